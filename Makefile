@@ -1,0 +1,33 @@
+# Nilpace: benches, tests and sign-off
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG = signoff/nilpace.toml
+
+.PHONY: setup lock check test signoff pending ring detector buffer divider band-plan
+
+setup:
+	$(PYTHON) -m pip install -r requirements.txt
+
+# typical-corner transistor lock run, figures printed
+lock:
+	$(SIGNOFF) sim $(CONFIG) loop --corner tt
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	$(SIGNOFF) run $(CONFIG)
+
+pending:
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+check: test signoff pending
+
+# single benches at the typical corner while designing
+ring detector buffer divider first_edge:
+	$(SIGNOFF) sim $(CONFIG) $@ --corner tt
+
+# recorded run outside CI: band plan with wire loads doubled
+band-plan:
+	$(SIGNOFF) sim $(CONFIG) band_plan --corner tt

@@ -1,0 +1,44 @@
+* bandgap
+.subckt bandgap pd vbg vdda vss
+
+* power-down level shift
+* The pull-up is a weak PMOS, so a few uA flow while pd is high.
+xlsn run pd vss vss sg13_hv_nmos w=1u l=0.45u          $ hv gate takes vddd pd
+xlsp run vss vdda vdda sg13_hv_pmos w=0.5u l=2u        $ weak pull-up
+
+* PTAT core, 1:8 npn
+xm1 g g vdda vdda sg13_hv_pmos w=10u l=2u              $ hv, node falls to 0 in pd
+xm2 b g vdda vdda sg13_hv_pmos w=10u l=2u              $ 5.4 uA
+xq1 b b vss vss npn13G2 Nx=1
+xq2a g b e2 vss npn13G2 Nx=1
+xq2b g b e2 vss npn13G2 Nx=1
+xq2c g b e2 vss npn13G2 Nx=1
+xq2d g b e2 vss npn13G2 Nx=1
+xq2e g b e2 vss npn13G2 Nx=1
+xq2f g b e2 vss npn13G2 Nx=1
+xq2g g b e2 vss npn13G2 Nx=1
+xq2h g b e2 vss npn13G2 Nx=1
+xr1 e2 vss vss rppd w=1u l=40u                         $ 10.4 kOhm, 54 mV at 27 C
+xcg g vdda cap_cmim w=10u l=10u                        $ core loop pole
+
+* output, scaled to 0.81 V
+* Rd shunts part of the PTAT current to ground, which scales the bandgap sum down
+* without changing its zero temperature coefficient.
+xm3 vbg g vdda vdda sg13_hv_pmos w=10u l=2u
+xr2 vbg c3 vss rppd w=0.5u l=120u                      $ sets the PTAT share
+xq3 c3 c3 vss vss npn13G2 Nx=1
+xrd vbg vss vss rppd w=0.5u l=500u                     $ sets the scale, 0.81 V
+xcv vbg vss cap_cmim w=10u l=10u
+xwv vbg vss cparasitic c=20f
+
+* start-up
+* The sense PMOS copies the core current and holds s high once the core runs.
+* While it is low the injector drives the npn bases up.
+xsen s g vdda vdda sg13_hv_pmos w=10u l=2u
+xspd s run vss vss sg13_hv_nmos w=0.3u l=20u           $ weak pull-down, under 1 uA
+xinj b s vdda vdda sg13_hv_pmos w=1u l=1u
+
+* power down
+xgpd g run vdda vdda sg13_hv_pmos w=1u l=0.45u
+xsph s run vdda vdda sg13_hv_pmos w=1u l=0.45u         $ injector off in pd
+.ends bandgap

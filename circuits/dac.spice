@@ -1,0 +1,131 @@
+* 8-bit tail current DAC
+.subckt dac d0 d1 d2 d3 d4 d5 d6 d7 ib_dac idac_ref tail0 tail1 tail2 tailr vdda vddd vss
+
+* unit cell reference
+xp0 ib_dac ib_dac vdda vdda sg13_lv_pmos w=8u l=1u                $ takes the 20 uA bias sink
+xp1 pu ib_dac vdda vdda sg13_lv_pmos w=8u l=1u
+xc1 nu vss pu vdda sg13_hv_pmos w=8u l=0.45u                     $ holds pu above 0.6 V
+xn0 nu nu vss vss sg13_lv_nmos w=1u l=4u m=37                     $ 37 units, 0.54 uA each
+xwu nu vss cparasitic c=20f
+
+* pedestal of 32 units
+* A standing 32 LSB keeps the output diode out of weak inversion at low codes, where
+* its ratio to the tail outputs would otherwise grow by half. The bias tails are
+* reduced by the same 75 uA.
+xup cellp nu vss vss sg13_lv_nmos w=1u l=4u m=32
+xsp collect vdda cellp vss sg13_hv_nmos w=0.3u l=0.45u m=32
+
+* bit 0
+xi0 db0 d0 vddd vss sg13g2_inv_1
+xln0 qb0 d0 vss vss sg13_hv_nmos w=4u l=0.45u           $ hv gate takes vddd data
+xlm0 q0 db0 vss vss sg13_hv_nmos w=4u l=0.45u
+xlp0 q0 qb0 vdda vdda sg13_hv_pmos w=1u l=0.45u
+xlq0 qb0 q0 vdda vdda sg13_hv_pmos w=1u l=0.45u
+xu0 cell0 nu vss vss sg13_lv_nmos w=1u l=4u m=1                $ unit current
+xsc0 collect q0 cell0 vss sg13_hv_nmos w=0.3u l=0.45u m=1     $ scaled with the cell, equal cell drain voltage
+xsd0 vdda qb0 cell0 vss sg13_hv_nmos w=0.3u l=0.45u m=1
+
+* bit 1
+xi1 db1 d1 vddd vss sg13g2_inv_1
+xln1 qb1 d1 vss vss sg13_hv_nmos w=4u l=0.45u
+xlm1 q1 db1 vss vss sg13_hv_nmos w=4u l=0.45u
+xlp1 q1 qb1 vdda vdda sg13_hv_pmos w=1u l=0.45u
+xlq1 qb1 q1 vdda vdda sg13_hv_pmos w=1u l=0.45u
+xu1 cell1 nu vss vss sg13_lv_nmos w=1u l=4u m=2
+xsc1 collect q1 cell1 vss sg13_hv_nmos w=0.3u l=0.45u m=2
+xsd1 vdda qb1 cell1 vss sg13_hv_nmos w=0.3u l=0.45u m=2
+
+* bit 2
+xi2 db2 d2 vddd vss sg13g2_inv_1
+xln2 qb2 d2 vss vss sg13_hv_nmos w=4u l=0.45u
+xlm2 q2 db2 vss vss sg13_hv_nmos w=4u l=0.45u
+xlp2 q2 qb2 vdda vdda sg13_hv_pmos w=1u l=0.45u
+xlq2 qb2 q2 vdda vdda sg13_hv_pmos w=1u l=0.45u
+xu2 cell2 nu vss vss sg13_lv_nmos w=1u l=4u m=4
+xsc2 collect q2 cell2 vss sg13_hv_nmos w=0.3u l=0.45u m=4
+xsd2 vdda qb2 cell2 vss sg13_hv_nmos w=0.3u l=0.45u m=4
+
+* bit 3
+xi3 db3 d3 vddd vss sg13g2_inv_1
+xln3 qb3 d3 vss vss sg13_hv_nmos w=4u l=0.45u
+xlm3 q3 db3 vss vss sg13_hv_nmos w=4u l=0.45u
+xlp3 q3 qb3 vdda vdda sg13_hv_pmos w=1u l=0.45u
+xlq3 qb3 q3 vdda vdda sg13_hv_pmos w=1u l=0.45u
+xu3 cell3 nu vss vss sg13_lv_nmos w=1u l=4u m=8
+xsc3 collect q3 cell3 vss sg13_hv_nmos w=0.3u l=0.45u m=8
+xsd3 vdda qb3 cell3 vss sg13_hv_nmos w=0.3u l=0.45u m=8
+
+* bit 4
+xi4 db4 d4 vddd vss sg13g2_inv_1
+xln4 qb4 d4 vss vss sg13_hv_nmos w=4u l=0.45u
+xlm4 q4 db4 vss vss sg13_hv_nmos w=4u l=0.45u
+xlp4 q4 qb4 vdda vdda sg13_hv_pmos w=1u l=0.45u
+xlq4 qb4 q4 vdda vdda sg13_hv_pmos w=1u l=0.45u
+xu4 cell4 nu vss vss sg13_lv_nmos w=1u l=4u m=16
+xsc4 collect q4 cell4 vss sg13_hv_nmos w=0.3u l=0.45u m=16
+xsd4 vdda qb4 cell4 vss sg13_hv_nmos w=0.3u l=0.45u m=16
+
+* bit 5
+xi5 db5 d5 vddd vss sg13g2_inv_1
+xln5 qb5 d5 vss vss sg13_hv_nmos w=4u l=0.45u
+xlm5 q5 db5 vss vss sg13_hv_nmos w=4u l=0.45u
+xlp5 q5 qb5 vdda vdda sg13_hv_pmos w=1u l=0.45u
+xlq5 qb5 q5 vdda vdda sg13_hv_pmos w=1u l=0.45u
+xu5 cell5 nu vss vss sg13_lv_nmos w=1u l=4u m=32
+xsc5 collect q5 cell5 vss sg13_hv_nmos w=0.3u l=0.45u m=32
+xsd5 vdda qb5 cell5 vss sg13_hv_nmos w=0.3u l=0.45u m=32
+
+* bit 6
+xi6 db6 d6 vddd vss sg13g2_inv_1
+xln6 qb6 d6 vss vss sg13_hv_nmos w=4u l=0.45u
+xlm6 q6 db6 vss vss sg13_hv_nmos w=4u l=0.45u
+xlp6 q6 qb6 vdda vdda sg13_hv_pmos w=1u l=0.45u
+xlq6 qb6 q6 vdda vdda sg13_hv_pmos w=1u l=0.45u
+xu6 cell6 nu vss vss sg13_lv_nmos w=1u l=4u m=64
+xsc6 collect q6 cell6 vss sg13_hv_nmos w=0.3u l=0.45u m=64
+xsd6 vdda qb6 cell6 vss sg13_hv_nmos w=0.3u l=0.45u m=64
+
+* bit 7
+xi7 db7 d7 vddd vss sg13g2_inv_1
+xln7 qb7 d7 vss vss sg13_hv_nmos w=4u l=0.45u
+xlm7 q7 db7 vss vss sg13_hv_nmos w=4u l=0.45u
+xlp7 q7 qb7 vdda vdda sg13_hv_pmos w=1u l=0.45u
+xlq7 qb7 q7 vdda vdda sg13_hv_pmos w=1u l=0.45u
+xu7 cell7 nu vss vss sg13_lv_nmos w=1u l=4u m=128
+xsc7 collect q7 cell7 vss sg13_hv_nmos w=0.3u l=0.45u m=128
+xsd7 vdda qb7 cell7 vss sg13_hv_nmos w=0.3u l=0.45u m=128
+
+* fold to the output diode
+xp2 collect collect vdda vdda sg13_lv_pmos w=48u l=1u              $ 145 uA full scale with the pedestal
+xp3 po collect vdda vdda sg13_lv_pmos w=48u l=1u
+xc3 y vss po vdda sg13_hv_pmos w=64u l=0.45u                     $ wide, or xp3 drops out of saturation
+xwc collect vss cparasitic c=20f
+
+* output diode with its drain lifted to tail level
+* A source follower drives the diode gate, so its drain sits one Vgs higher, above the
+* tail voltage. The drain bias that partly cancels the fold mirror error was found by sweep.
+xn1 y g1 vss vss sg13_lv_nmos w=40u l=0.5u ng=10                 $ 4u fingers as in the outputs
+xmf f y g1 vss sg13_lv_nmos w=2u l=0.5u                          $ follower, lifts the drain by 0.4 V
+xcf1 vdda vdda f vss sg13_hv_nmos w=2u l=0.45u                    $ keeps f below 0.9 V
+xmfb g1 nu vss vss sg13_lv_nmos w=1u l=4u m=20                    $ 9 uA follower bias
+xcy y vss cap_cmim w=30u l=30u                                   $ loop compensation
+xwy y vss cparasitic c=10f
+
+* 10 MHz filter
+xrf g1 gd vss rppd w=1u l=17u                                      $ 4.5 kOhm
+xcf gd vss cap_cmim w=20u l=20u                                    $ 0.6 pF beside 2.5 pF of gates
+xwg gd vss cparasitic c=20f
+
+* outputs
+xo0 tail0 gd vss vss sg13_lv_nmos w=192u l=0.5u ng=48             $ 4.8x, 2.35 uA per code
+xo1 tail1 gd vss vss sg13_lv_nmos w=192u l=0.5u ng=48
+xo2 tail2 gd vss vss sg13_lv_nmos w=192u l=0.5u ng=48
+xor tailr gd vss vss sg13_lv_nmos w=48u l=0.5u ng=12               $ quarter
+xoi ci gd vss vss sg13_lv_nmos w=3.8u l=0.5u                       $ 1/48 of a tail at its higher drain
+xci idac_ref vdda ci vss sg13_hv_nmos w=4u l=0.45u                 $ cascode, pin swings to vdda
+xw0 tail0 vss cparasitic c=20f
+xw1 tail1 vss cparasitic c=20f
+xw2 tail2 vss cparasitic c=20f
+xwr tailr vss cparasitic c=20f
+xwi idac_ref vss cparasitic c=10f
+.ends dac

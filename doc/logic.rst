@@ -1,0 +1,72 @@
+Logic
+=====
+
+The logic runs on the feedback clock fb, so it keeps running when the
+reference is lost. In lock the rising edges of ref and fb coincide, so every
+reference-domain signal (the BBPD decision, the PFD's dn level and first-edge
+flag, and a toggle that flips on every reference edge) is taken at the falling
+edge of fb, half a period away, and then passes two flops. A reference
+divide-by-4 counter times the count windows only.
+
+Integral path
+-------------
+
+The integral path is built and runs inside the transistor lock run through
+d_cosim with Icarus.
+
+================== =================================================================
+Module             Function
+================== =================================================================
+integral_path      brings ref and the BBPD decision onto fb, one update per
+                   reference cycle, integral word and modulator
+integral           22-bit word (8 integer bits to the DAC, 14 fraction bits), moved
+                   once per reference cycle against the decision
+dsm                MASH 1-1 on the word, input held to 2.0 .. 251.999 so the code
+                   stays in 1 .. 253
+================== =================================================================
+
+The step of the integral word is geared. It is loaded with the word (a preset
+step in units of 2^-14 LSB). Before the first sign change of the decision it
+doubles after eight equal decisions, when doubling is enabled. After the first
+sign change it only halves, once per sign change, down to the tracking step
+(6, about 2^-11.4 LSB), and only a new load re-arms doubling. This is the fix
+for the gear that never settled (R11): near lock the bang-bang loop runs in
+relay cycles of 9 to 15 equal decisions, so a step that could double again
+would undo each halving.
+
+=============== ===== ==========================================================
+Port            Bits  Meaning
+=============== ===== ==========================================================
+fb, ref_clk     1     feedback and reference clocks
+early           1     BBPD decision, 1 when fb led ref (word goes down)
+load            1     loads preset_word and preset_step on the next fb edge
+preset_word     22    word after a load
+preset_step     16    step after a load, 2^-14 LSB units
+track_step      16    least step, reached after the sign changes
+double_enable   1     allows doubling before the first sign change
+freeze          1     holds the word (holdover)
+code            8     DAC code from the modulator
+tracking        1     step at the tracking value after a sign change
+=============== ===== ==========================================================
+
+Parts not yet built
+-------------------
+
+The sequencer, band search, lock and loss-of-reference detection, holdover,
+frequency monitor and register block are not built yet. Their design follows
+the plan, with these rules added from the second review of the plan:
+
+* Acquisition hands the integral from the PFD's first-edge flag to the BBPD
+  once the phase is within half a period, while the step is still large, and
+  gears down on BBPD decisions from there. A part whose BBPD decision point
+  lies 20 ps from the PFD's then still locks within the lock-time limit. The
+  lock-time run takes offsets of +20 and -20 ps.
+* Acquisition starts at about 1 LSB a cycle with doubling disabled, so a sign
+  change caused by the starting phase cannot leave the step far below what the
+  frequency error needs. The lock-time run sweeps the starting phase over a
+  whole reference period.
+* Lock is dropped only after 512 equal BBPD decisions, not 32. With the
+  proportional path removing 11.5% of a phase error a cycle, decisions stay
+  correlated for about nine cycles, and runs of 32 equal signs come about once
+  in 350 cycles on a healthy loop. A long model run with random jitter fails if
+  the lock flag ever falls.

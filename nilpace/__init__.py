@@ -1,0 +1,1 @@
+"""Measurements and benches of the Nilpace PLL."""

@@ -1,0 +1,30 @@
+"""Reference spur of the detector and pump offsets, by the spur relation at 3.2 GHz."""
+
+import sys
+
+from .bench_log import need, read_figures, run_log
+from .spur import spur_dbc
+from .waveform import MeasurementError
+
+OUTPUT_HZ = 3.2e9
+
+
+def reduce(figures):
+    te_ps = need(figures, "te_ps")
+    alpha_gamma = need(figures, "alpha_gamma")
+    return {"spur_dbc": spur_dbc(OUTPUT_HZ, alpha_gamma, te_ps * 1e-12)}
+
+
+def main():
+    try:
+        result = reduce(read_figures(run_log()))
+    except MeasurementError as error:
+        print(f"detector reduction failed: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,88 @@
+// Integral word of the bang-bang path.
+// Once per reference cycle (update) the word moves by one step against the
+// decision: early (the feedback edge led) lowers it, late raises it. The step
+// is geared: before the first sign change it doubles after eight equal
+// decisions (when doubling is enabled), after it the step only halves, once per
+// sign change, down to the tracking step. Only a new load re-arms doubling.
+`timescale 1ns/1ps
+
+module integral #(
+    parameter int WORD_BITS = 22,
+    parameter int STEP_BITS = 16,
+    parameter int RUN_LENGTH = 8
+) (
+    input  logic                 clk,
+    input  logic                 rst_n,
+    input  logic                 update,
+    input  logic                 early,
+    input  logic                 freeze,
+    input  logic                 load,
+    input  logic [WORD_BITS-1:0] preset_word,
+    input  logic [STEP_BITS-1:0] preset_step,
+    input  logic [STEP_BITS-1:0] track_step,
+    input  logic                 double_enable,
+    output logic [WORD_BITS-1:0] word,
+    output logic [STEP_BITS-1:0] step,
+    output logic                 tracking
+);
+
+    localparam logic [WORD_BITS-1:0] WORD_MAX = '1;
+    localparam logic [STEP_BITS-1:0] STEP_MAX = {1'b1, {(STEP_BITS-1){1'b0}}};
+
+    logic       last_early;
+    logic       have_decision;
+    logic       sign_changed;
+    logic [3:0] run;
+
+    logic [WORD_BITS:0]   word_up;
+    logic [WORD_BITS:0]   word_down;
+    logic [STEP_BITS-1:0] step_half;
+    logic                 same_sign;
+
+    assign word_up   = {1'b0, word} + {{(WORD_BITS+1-STEP_BITS){1'b0}}, step};
+    assign word_down = {1'b0, word} - {{(WORD_BITS+1-STEP_BITS){1'b0}}, step};
+    assign step_half = (step >> 1) > track_step ? (step >> 1) : track_step;
+    assign same_sign = have_decision && (early == last_early);
+    assign tracking  = sign_changed && (step == track_step);
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            word          <= '0;
+            step          <= '0;
+            last_early    <= 1'b0;
+            have_decision <= 1'b0;
+            sign_changed  <= 1'b0;
+            run           <= '0;
+        end else if (load) begin
+            word          <= preset_word;
+            step          <= preset_step;
+            have_decision <= 1'b0;
+            sign_changed  <= 1'b0;
+            run           <= '0;
+        end else if (update && !freeze) begin
+
+            // word, saturating at both ends
+            if (early)
+                word <= word_down[WORD_BITS] ? '0 : word_down[WORD_BITS-1:0];
+            else
+                word <= word_up[WORD_BITS] ? WORD_MAX : word_up[WORD_BITS-1:0];
+
+            // gear
+            if (have_decision && !same_sign) begin
+                sign_changed <= 1'b1;
+                step         <= step_half;
+                run          <= 4'd1;
+            end else if (run == 4'(RUN_LENGTH - 1)) begin
+                run <= '0;
+                if (double_enable && !sign_changed && step < STEP_MAX)
+                    step <= step << 1;
+            end else begin
+                run <= run + 4'd1;
+            end
+
+            last_early    <= early;
+            have_decision <= 1'b1;
+        end
+    end
+
+endmodule

@@ -9,12 +9,6 @@ Vddd vddd 0 {vdd_logic}
 
 * static logic inputs
 Vpd pd 0 0
-Vpump_en pump_en 0 0
-Vup up 0 0
-Vdn dn 0 0
-Va0 a0 0 0
-Va1 a1 0 0
-Va2 a2 {vdd_logic}
 Ven en 0 {vdd_logic}
 Vb0 b0s 0 {vdd_logic*(band%2)}
 Vb1 b1s 0 {vdd_logic*(floor(band/2)%2)}
@@ -36,10 +30,12 @@ Vd6 d6 0 {vdd_logic*(floor(dcode/64)%2)}
 Vd7 d7 0 {vdd_logic*(floor(dcode/128)%2)}
 
 * tail currents, sensed between the ring and its sinks
+* The pump is left out: with pump_en low its standing source and sink cancel
+* to about 3 uA a tail, and its drivers would double the run time.
 xbandgap pd vbg vdda 0 bandgap
 xbias pd vbg sink0 sink1 sink2 tailr ib_sw ib_amp ib_div ib_buf ib_dac ib_pump vdda 0 bias
-xdac d0 d1 d2 d3 d4 d5 d6 d7 ib_dac idac_ref sink0 sink1 sink2 tailr vdda vddd 0 dac
-xpump up dn pump_en a0 a1 a2 ib_pump idac_ref sink0 sink1 sink2 tailr vdda vddd 0 pump
+xdac d0 d1 d2 d3 d4 d5 d6 d7 ib_dac ib_pump sink0 sink1 sink2 tailr vdda vddd 0 dac
+Rpump_ref vdda ib_pump 16k                 ; stands for the pump's reference diode, about 40 uA
 Vsense0 tail0 sink0 0
 Vsense1 tail1 sink1 0
 Vsense2 tail2 sink2 0
@@ -76,14 +72,14 @@ while b < 32
   while k < 3
     let index = 3*b + k
     let code = codes[k]
-    let stop = 2.5n + 12*period
+    let stop = 1.5n + 9*period
     let maxstep = period/60
     alterparam band = $&b
     alterparam dcode = $&code
     reset
     tran 1p $&stop 0 $&maxstep
 
-    * ten periods after start-up
+    * six periods after start-up
     let diff = v(ckp) - v(ckn)
     let sum = i(vsense0) + i(vsense1) + i(vsense2)
     let edge_start = 0
@@ -91,13 +87,13 @@ while b < 32
     let high = 0
     let low = 0
     let itail = 0
-    meas tran edge_start when diff=0 rise=1 td=2n
-    meas tran edge_end when diff=0 rise=11 td=2n
-    meas tran high max v(ckp) from=2n
-    meas tran low min v(ckp) from=2n
-    meas tran itail avg sum from=2n
+    meas tran edge_start when diff=0 rise=1 td=1.5n
+    meas tran edge_end when diff=0 rise=7 td=1.5n
+    meas tran high max v(ckp) from=1.5n
+    meas tran low min v(ckp) from=1.5n
+    meas tran itail avg sum from=1.5n
     let good = (edge_start gt 0) and (edge_end gt edge_start) and (high gt low) and (itail gt 0)
-    let value = good*10/(edge_end - edge_start + 1e-15)
+    let value = good*6/(edge_end - edge_start + 1e-15)
     let amplitude = high - low
     let stage = itail/3
     set value_text = "$&value"

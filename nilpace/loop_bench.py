@@ -292,7 +292,9 @@ def loop_deck(corner, band, word, reference_start_s, stop_s, closed):
         "rise_delay=10p fall_delay=10p)",
         f".model toanalog dac_bridge(out_low=0 out_high={vl} t_rise=30p t_fall=30p)",
         ".model integral d_cosim simulation=\"ivlng\" sim_args=[\"integral.vvp\"]",
-        "atodigital [fb ref early intrst load] [dfb dref dearly drst dload] todigital",
+        # The logic takes the reference from the source side: a bridge on the
+        # kit inverter's output collapsed the time step at the bench supply.
+        "atodigital [fb refsource early intrst load] [dfb dref dearly drst dload] todigital",
         "aintegral [dfb dref drst dearly dload] [q7 q6 q5 q4 q3 q2 q1 q0] integral",
         "atoanalog [q7 q6 q5 q4 q3 q2 q1 q0] [e7 e6 e5 e4 e3 e2 e1 e0] toanalog",
     ]
@@ -328,9 +330,9 @@ def compile_integral(corner, word):
 
 
 def open_loop_edges(corner, band, word):
-    stop = corner.enable_s + 25e-9
+    stop = corner.enable_s + 14e-9
     lines = loop_deck(corner, band, word, 0.0, stop, closed=False)
-    lines += [".control", "set num_threads=1", "save v(fb)", f"tran 5p {stop:.4e} 0 5p",
+    lines += [".control", "set num_threads=1", "save v(fb)", f"tran 5p {stop:.4e} 0 6.25p",
               "wrdata open.txt v(fb)", ".endc", ".end"]
     ngspice(corner, "open_loop", "\n".join(lines) + "\n")
     data = read_wrdata(corner.folder / "open.txt", ["fb"])
@@ -358,7 +360,7 @@ def closed_loop(corner, band, word, first_feedback_s):
     save = " ".join(["v(ref)", "v(fb)", "v(xpll.ckp)", "v(xpll.ckn)", "i(vdda)", "i(vddd)"]
                     + [f"v({n})" for n in nodes])
     text += "\n".join([
-        ".control", "set num_threads=1", f"save {save}", f"tran 5p {stop:.6e} 0 5p",
+        ".control", "set num_threads=1", f"save {save}", f"tran 5p {stop:.6e} 0 6.25p",
         "wrdata loop.txt v(ref) v(fb) v(xpll.ckp) v(xpll.ckn) i(vdda) i(vddd)",
         *stress_lines, ".endc", ".end"]) + "\n"
     log = ngspice(corner, "closed_loop", text)

@@ -3,7 +3,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/nilpace.toml
 
-.PHONY: setup lock check test signoff pending ring detector buffer divider band-plan
+.PHONY: setup lock check test signoff pending ring detector buffer divider divider_ring first_edge band-plan
 
 setup:
 	$(PYTHON) -m pip install -r requirements.txt
@@ -25,9 +25,9 @@ pending:
 check: test signoff pending
 
 # single benches at the typical corner while designing
-ring detector buffer divider first_edge:
-	$(SIGNOFF) sim $(CONFIG) $@ --corner tt
+ring detector buffer divider divider_ring first_edge:
+	$(SIGNOFF) sim $(CONFIG) $@ --corner tt --samples 0
 
 # recorded run outside CI: band plan with wire loads doubled
 band-plan:
-	$(SIGNOFF) sim $(CONFIG) band_plan --corner tt
+	$(SIGNOFF) sim $(CONFIG) ring --corner tt --at wire=2 --samples 0

@@ -72,7 +72,7 @@ while b < 32
   while k < 3
     let index = 3*b + k
     let code = codes[k]
-    let stop = 1.5n + 9*period
+    let stop = 1.5n + 12*period
     let maxstep = period/60
     alterparam band = $&b
     alterparam dcode = $&code

@@ -8,11 +8,22 @@ Xpm vbn ib_div vdda vdda sg13_lv_pmos w=4u l=0.5u ng=2               ; 1:1 copy
 Xnd vbn vbn vss vss sg13_lv_nmos w=1.25u l=0.13u                      ; one tail finger, gate level near 0.7 V
 Xcb vbn vss cap_cmim w=12u l=12u                                       ; 210 fF, holds vbn against clock feedthrough
 
+* clock amplifier
+* The ring swings only about 90 mV a side, too little to switch the tails
+* against the latches' own oscillation, so one HBT pair restores the clock first.
+Xna em_amp vbn vss vss sg13_lv_nmos w=10u l=0.13u ng=8               ; 8x unit, 0.4 mA
+Xqa1 clkn ckp em_amp vss npn13G2 Nx=1                                  ; Nx=1, about 15 fF on the ring
+Xqa2 clkp ckn em_amp vss npn13G2 Nx=1
+Xra1 vdda clkp vss rppd w=1u l=3.3u                                    ; about 0.3 V swing at 0.4 mA
+Xra2 vdda clkn vss rppd w=1u l=3.3u
+Xwclkp clkp vss cparasitic c=3f
+Xwclkn clkn vss cparasitic c=3f
+
 * clock coupling
-* The ring sits within 0.3 V of vdda, so each tail gate is AC-coupled and
+* The amplifier outputs sit near vdda, so each tail gate is AC-coupled and
 * biased from vbn to keep every sg13_lv device below 1.32 V.
-Xcp ckp gp cap_cmim w=5.4u l=5.4u                                      ; 44 fF, about 0.8 of the ring swing at the gates
-Xcn ckn gn cap_cmim w=5.4u l=5.4u
+Xcp clkp gp cap_cmim w=5.4u l=5.4u                                     ; 44 fF, about 0.8 of the swing at the gates
+Xcn clkn gn cap_cmim w=5.4u l=5.4u
 Xrp vbn gp vss rppd w=0.5u l=38u                                       ; 20 kOhm, corner near 150 MHz
 Xrn vbn gn vss rppd w=0.5u l=38u
 Xwgp gp vss cparasitic c=4f
@@ -23,9 +34,9 @@ Xq1 mn d2n em_md vss npn13G2 Nx=1
 Xq2 mp d2p em_md vss npn13G2 Nx=1
 Xq3 mn mp em_mh vss npn13G2 Nx=1
 Xq4 mp mn em_mh vss npn13G2 Nx=1
-Xnmd em_md gp vss vss sg13_lv_nmos w=2.5u l=0.13u ng=2                ; 0.1 mA at vbn, about 0.25 mA at the clock peak
+Xnmd em_md gp vss vss sg13_lv_nmos w=2.5u l=0.13u ng=2                ; 0.1 mA at vbn, about 0.2 mA at the clock peak
 Xnmh em_mh gn vss vss sg13_lv_nmos w=2.5u l=0.13u ng=2
-Xrm1 vdda mp vss rppd w=1u l=4.3u                                      ; 1.15 kOhm, 0.3 V swing at 0.25 mA peak
+Xrm1 vdda mp vss rppd w=1u l=4.3u                                      ; 1.15 kOhm, 0.25 V swing at 0.2 mA peak
 Xrm2 vdda mn vss rppd w=1u l=4.3u
 
 * slave latch, transparent with ckn high

@@ -45,7 +45,7 @@ class Corner:
     behavioural: tuple = ()
     alpha_code: int = 4
     phase_step_s: float = 1e-9
-    enable_s: float = 60e-9
+    enable_s: float = 110e-9
     settle_cycles: int = 46
     cpu_seconds: list = field(default_factory=list)
 
@@ -329,18 +329,34 @@ def compile_integral(corner, word):
         raise MeasurementError(f"iverilog failed:\n{result.stderr}")
 
 
-def open_loop_edges(corner, band, word):
+def open_loop(corner, band, word):
+    """First feedback edge after the loop would close, and the settled ring frequency."""
     stop = corner.enable_s + 14e-9
     lines = loop_deck(corner, band, word, 0.0, stop, closed=False)
-    lines += [".control", "set num_threads=1", "save v(fb)", f"tran 5p {stop:.4e} 0 6.25p",
-              "wrdata open.txt v(fb)", ".endc", ".end"]
+    lines += [".control", "set num_threads=1", "save v(fb) v(xpll.ckp) v(xpll.ckn)",
+              f"tran 5p {stop:.4e} 0 6.25p", "wrdata open.txt v(fb) v(xpll.ckp) v(xpll.ckn)",
+              ".endc", ".end"]
     ngspice(corner, "open_loop", "\n".join(lines) + "\n")
-    data = read_wrdata(corner.folder / "open.txt", ["fb"])
+    data = read_wrdata(corner.folder / "open.txt", ["fb", "ckp", "ckn"])
     edges = crossings(*data["fb"], corner.vdd_logic / 2)
     later = edges[edges > corner.enable_s + 2e-9]
     if later.size == 0:
         raise MeasurementError("no feedback edge after the loop would close: the divider is not running")
-    return later[0]
+    time_s, positive = data["ckp"]
+    _, negative = data["ckn"]
+    ring = crossings(time_s, positive - negative, 0.0)
+    ring = ring[(ring > corner.enable_s - 30e-9) & (ring <= corner.enable_s)]
+    if ring.size < 20:
+        raise MeasurementError(f"{ring.size} ring edges before the loop closes: not oscillating")
+    return later[0], (ring.size - 1) / (ring[-1] - ring[0])
+
+
+def corrected_word(corner, word, frequency_hz, slope_hz_per_code):
+    """Word that moves the settled ring onto the target, by the DAC slope."""
+    code = word / 2 ** FRACTION_BITS + (corner.target_hz - frequency_hz) / slope_hz_per_code
+    if not 2 <= code <= 251:
+        raise MeasurementError(f"corrected preset code {code:.2f} is outside the modulator's range")
+    return int(round(code * 2 ** FRACTION_BITS))
 
 
 def closed_loop(corner, band, word, first_feedback_s):
@@ -430,8 +446,20 @@ def main(argv=None):
         band, word, measured = choose_preset(corner, log)
         log(f"preset band {band}, word {word} ({word / 2 ** FRACTION_BITS:.4f} LSB)")
         compile_integral(corner, word)
-        first_feedback = open_loop_edges(corner, band, word)
-        run_log, pairs, reference_start, stop = closed_loop(corner, band, word, first_feedback)
+        first_feedback, settled = open_loop(corner, band, word)
+
+        # The short ring runs end before the tails and the replica have
+        # settled, so the word is corrected from the whole deck's ring
+        # frequency just before the loop closes. The feedback edge moves by
+        # about the frequency change times the time since the DAC took the word.
+        slope = (measured[band, 192] - measured[band, 64]) / 128
+        new_word = corrected_word(corner, word, settled, slope)
+        shift = (settled - corner.target_hz) / corner.target_hz * (first_feedback - 25e-9)
+        log(f"ring settled at {settled / 1e9:.5f} GHz, word corrected to {new_word} "
+            f"({new_word / 2 ** FRACTION_BITS:.4f} LSB), feedback edge moved by {shift * 1e12:.0f} ps")
+        word = new_word
+        compile_integral(corner, word)
+        run_log, pairs, reference_start, stop = closed_loop(corner, band, word, first_feedback + shift)
         result = figures(corner, run_log, pairs, reference_start, stop)
     except MeasurementError as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
@@ -439,6 +467,7 @@ def main(argv=None):
     log(f"largest sg13_lv stress across {result.pop('lv_stress_nodes')}")
     result["preset_band"] = band
     result["preset_code"] = word / 2 ** FRACTION_BITS
+    result["settled_ghz"] = settled / 1e9
     result["cpu_minutes"] = sum(corner.cpu_seconds) / 60
     result["wall_minutes"] = (time.time() - started) / 60
     for name, value in result.items():

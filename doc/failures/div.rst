@@ -55,3 +55,15 @@ The first frequency sweep measured fb over the first period after 6 ns. At the s
 1001 showed fb periodic from its third edge.
 
 Run: divider bench at ss, schematic, hand run (sweep point 2.2 GHz).
+
+Divide-by-2 free-running on the real ring
+-----------------------------------------
+
+The divide-by-2 was sized for a 0.3 V clock, but the ring swings about 90 mV a side. Coupled
+straight onto the tail gates, that swing could not pull the latches off their own oscillation
+near 4.8 GHz, so at 3.3 GHz (tt) the outputs ran free and the ratio was 0.69. The ring now drives
+one npn13G2 pair at 0.4 mA with resistive loads, and its 0.3 V outputs are coupled to the tails
+instead. The ratio is 2 at both ring points at tt and ff, and the converter duty at the top point
+rose from 35% to 46% at tt.
+
+Run: divider and ring bench at tt and ff, schematic, hand runs.

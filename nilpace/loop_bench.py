@@ -400,21 +400,23 @@ def figures(corner, log, pairs, reference_start, stop):
     reference_edges = crossings(*data["ref"], half)
     feedback_edges = crossings(*data["fb"], half)
     reference_edges = reference_edges[reference_edges > reference_start - 1e-9]
-    first = phase.edge_offsets(reference_edges[:1], feedback_edges[feedback_edges > 0])[0] \
-        if feedback_edges.size > 1 else None
+    if reference_edges.size < 21 or feedback_edges.size < 21:
+        raise MeasurementError(f"{reference_edges.size} reference and {feedback_edges.size} feedback edges")
     result = {}
+    nearest = feedback_edges[np.argmin(np.abs(feedback_edges - reference_edges[0]))]
+    result["phase_step_ps"] = float((nearest - reference_edges[0]) * 1e12)
     result["phase_error_ps"] = phase.phase_error_ps(reference_edges, feedback_edges, cycles=20,
                                                     end_time=stop - 2e-9)
     window = reference_edges[reference_edges <= stop - 2e-9][-20:]
     offsets = phase.edge_offsets(window, feedback_edges)
     result["static_offset_ps"] = float(np.mean(offsets) * 1e12)
-    if first is not None:
-        result["phase_step_ps"] = float(first * 1e12)
 
+    # spur over a whole number of reference periods
     time_s, positive = data["ckp"]
     _, negative = data["ckn"]
     ring_edges = crossings(time_s, positive - negative, 0.0)
-    ring_edges = ring_edges[(ring_edges >= window[0]) & (ring_edges < window[-1])]
+    periods = len(window) - 2
+    ring_edges = ring_edges[(ring_edges >= window[0]) & (ring_edges < window[0] + periods / REFERENCE_HZ)]
     result["spur_dbc"] = spur.spur_from_edges_dbc(ring_edges, REFERENCE_HZ)
 
     start, end = window[0], window[-1]

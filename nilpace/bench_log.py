@@ -3,6 +3,7 @@
 import math
 import os
 import re
+import sys
 from pathlib import Path
 
 from .waveform import MeasurementError
@@ -42,3 +43,15 @@ def need(figures, name):
     if not math.isfinite(value):
         raise MeasurementError(f"{name} is not finite")
     return value
+
+
+def post(reduce, what):
+    """Run a reduction on the deck's log and print its figures; 1 on failure."""
+    try:
+        result = reduce(read_figures(run_log()))
+    except MeasurementError as error:
+        print(f"{what} failed: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0

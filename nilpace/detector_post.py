@@ -2,9 +2,8 @@
 
 import sys
 
-from .bench_log import need, read_figures, run_log
+from .bench_log import need, post
 from .spur import spur_dbc
-from .waveform import MeasurementError
 
 OUTPUT_HZ = 3.2e9
 
@@ -16,14 +15,7 @@ def reduce(figures):
 
 
 def main():
-    try:
-        result = reduce(read_figures(run_log()))
-    except MeasurementError as error:
-        print(f"detector reduction failed: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post(reduce, "detector reduction")
 
 
 if __name__ == "__main__":

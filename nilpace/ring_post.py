@@ -2,9 +2,8 @@
 
 import sys
 
-from .bench_log import need, read_figures, run_log
+from .bench_log import need, post
 from .tuning import band_plan, gamma
-from .waveform import MeasurementError
 
 BANDS = 32
 CODES = 3
@@ -22,14 +21,7 @@ def reduce(figures):
 
 
 def main():
-    try:
-        result = reduce(read_figures(run_log()))
-    except MeasurementError as error:
-        print(f"ring reduction failed: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post(reduce, "ring reduction")
 
 
 if __name__ == "__main__":

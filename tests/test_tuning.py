@@ -1,5 +1,3 @@
-import math
-
 import pytest
 
 from nilpace.ring_post import reduce

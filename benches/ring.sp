@@ -72,14 +72,14 @@ while b < 32
   while k < 3
     let index = 3*b + k
     let code = codes[k]
-    let stop = 1.5n + 12*period
-    let maxstep = period/60
+    let stop = 1.2n + 10*period
+    let maxstep = period/40
     alterparam band = $&b
     alterparam dcode = $&code
     reset
     tran 1p $&stop 0 $&maxstep
 
-    * six periods after start-up
+    * five periods after start-up
     let diff = v(ckp) - v(ckn)
     let sum = i(vsense0) + i(vsense1) + i(vsense2)
     let edge_start = 0
@@ -87,13 +87,13 @@ while b < 32
     let high = 0
     let low = 0
     let itail = 0
-    meas tran edge_start when diff=0 rise=1 td=1.5n
-    meas tran edge_end when diff=0 rise=7 td=1.5n
-    meas tran high max v(ckp) from=1.5n
-    meas tran low min v(ckp) from=1.5n
-    meas tran itail avg sum from=1.5n
+    meas tran edge_start when diff=0 rise=1 td=1.2n
+    meas tran edge_end when diff=0 rise=6 td=1.2n
+    meas tran high max v(ckp) from=1.2n
+    meas tran low min v(ckp) from=1.2n
+    meas tran itail avg sum from=1.2n
     let good = (edge_start gt 0) and (edge_end gt edge_start) and (high gt low) and (itail gt 0)
-    let value = good*6/(edge_end - edge_start + 1e-15)
+    let value = good*5/(edge_end - edge_start + 1e-15)
     let amplitude = high - low
     let stage = itail/3
     set value_text = "$&value"

@@ -28,6 +28,11 @@ ROOT = Path(__file__).resolve().parent.parent
 REFERENCE_HZ = 100e6
 FRACTION_BITS = 14
 TRACK_STEP = 6
+
+# 40 steps a cycle at 3.2 GHz. The ring runs, the open loop and the closed
+# loop share it, and the preset is corrected from the open loop, so the
+# integration's own frequency error cancels.
+MAX_STEP = "7.8p"
 RATIO_BITS = {28: (0, 0), 30: (1, 0), 32: (0, 1)}
 BLOCKS = ("bandgap", "bias", "ring", "replica", "pump", "dac", "pfd", "bbpd",
           "div2", "cml2cmos", "prescaler", "swallow", "outbuf")
@@ -184,7 +189,7 @@ def ring_deck(corner, band, code, stop_s):
         ".control",
         "set num_threads=1",
         "save v(ckp) v(ckn)",
-        f"tran 5p {stop_s:.4g} 0 5p",
+        f"tran 5p {stop_s:.4g} 0 {MAX_STEP}",
         "wrdata ring.txt v(ckp) v(ckn)",
         ".endc",
         ".end",
@@ -192,14 +197,14 @@ def ring_deck(corner, band, code, stop_s):
     return "\n".join(lines) + "\n"
 
 
-def ring_frequency(corner, band, code, stop_s=16e-9):
+def ring_frequency(corner, band, code, stop_s=12e-9):
     text = ring_deck(corner, band, code, stop_s)
     ngspice(corner, f"ring_b{band:02d}_c{code:03d}", text)
     data = read_wrdata(corner.folder / "ring.txt", ["ckp", "ckn"])
     time_s, positive = data["ckp"]
     _, negative = data["ckn"]
     edges = crossings(time_s, positive - negative, 0.0)
-    edges = edges[edges > 6e-9]
+    edges = edges[edges > 4e-9]
     if edges.size < 10:
         raise MeasurementError(f"ring at band {band} code {code} gave {edges.size} edges: not oscillating")
     return (edges.size - 1) / (edges[-1] - edges[0])
@@ -334,7 +339,7 @@ def open_loop(corner, band, word):
     stop = corner.enable_s + 14e-9
     lines = loop_deck(corner, band, word, 0.0, stop, closed=False)
     lines += [".control", "set num_threads=1", "save v(fb) v(xpll.ckp) v(xpll.ckn)",
-              f"tran 5p {stop:.4e} 0 6.25p", "wrdata open.txt v(fb) v(xpll.ckp) v(xpll.ckn)",
+              f"tran 5p {stop:.4e} 0 {MAX_STEP}", "wrdata open.txt v(fb) v(xpll.ckp) v(xpll.ckn)",
               ".endc", ".end"]
     ngspice(corner, "open_loop", "\n".join(lines) + "\n")
     data = read_wrdata(corner.folder / "open.txt", ["fb", "ckp", "ckn"])
@@ -376,7 +381,7 @@ def closed_loop(corner, band, word, first_feedback_s):
     save = " ".join(["v(ref)", "v(fb)", "v(xpll.ckp)", "v(xpll.ckn)", "i(vdda)", "i(vddd)"]
                     + [f"v({n})" for n in nodes])
     text += "\n".join([
-        ".control", "set num_threads=1", f"save {save}", f"tran 5p {stop:.6e} 0 6.25p",
+        ".control", "set num_threads=1", f"save {save}", f"tran 5p {stop:.6e} 0 {MAX_STEP}",
         "wrdata loop.txt v(ref) v(fb) v(xpll.ckp) v(xpll.ckn) i(vdda) i(vddd)",
         *stress_lines, ".endc", ".end"]) + "\n"
     log = ngspice(corner, "closed_loop", text)

@@ -52,6 +52,9 @@ Cloadp outp 0 50f
 Cloadn outn 0 50f
 Rload outp outn 2k
 
+* The bandgap has a second, dead operating point, which one mismatch sample fell into.
+.nodeset v(vbg)=0.81
+
 * start-up kick
 Ikick ckp 0 pulse(0 200u 20p 10p 10p 50p)
 

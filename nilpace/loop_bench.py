@@ -185,6 +185,8 @@ def ring_deck(corner, band, code, stop_s):
         "xoutbuf bufp bufn en outp outn ib_buf vdda vddd 0 outbuf",
         "cloadp outp 0 50f",
         "cloadn outn 0 50f",
+        # The bandgap has a second, dead operating point, which some codes fell into.
+        ".nodeset v(vbg)=0.81",
         ".ic v(ckp)=1.5 v(ckn)=1.2",
         ".control",
         "set num_threads=1",
@@ -313,6 +315,7 @@ def loop_deck(corner, band, word, reference_start_s, stop_s, closed):
         "cloadn outn 0 50f",
         # Hold the prescaler clock low for the operating point: the converter's
         # self-biased output sits at the TSPC's trip point, where Newton fails.
+        ".nodeset v(xpll.vbg)=0.81",
         ".ic v(xpll.ckp)=1.5 v(xpll.ckn)=1.2 v(xpll.ck)=0",
     ]
     return lines

@@ -95,7 +95,9 @@ while b < 32
     meas tran high max v(ckp) from=1.2n
     meas tran low min v(ckp) from=1.2n
     meas tran itail avg sum from=1.2n
-    let good = (edge_start gt 0) and (edge_end gt edge_start) and (high gt low) and (itail gt 0)
+    * A start-up ring-down also crosses zero, so a point counts only with a
+    * sustained swing of 20 mV or more.
+    let good = (edge_start gt 0) and (edge_end gt edge_start) and (high - low gt 0.02) and (itail gt 0)
     let value = good*5/(edge_end - edge_start + 1e-15)
     let amplitude = high - low
     let stage = itail/3

@@ -92,11 +92,12 @@ while b < 32
     let itail = 0
     meas tran edge_start when diff=0 rise=1 td=1.2n
     meas tran edge_end when diff=0 rise=6 td=1.2n
-    meas tran high max v(ckp) from=1.2n
-    meas tran low min v(ckp) from=1.2n
+    let late = stop - 3*period
+    meas tran high max v(ckp) from=$&late
+    meas tran low min v(ckp) from=$&late
     meas tran itail avg sum from=1.2n
     * A start-up ring-down also crosses zero, so a point counts only with a
-    * sustained swing of 20 mV or more.
+    * swing of 20 mV or more in its last three periods.
     let good = (edge_start gt 0) and (edge_end gt edge_start) and (high - low gt 0.02) and (itail gt 0)
     let value = good*5/(edge_end - edge_start + 1e-15)
     let amplitude = high - low

@@ -91,6 +91,42 @@ def environment(arguments):
     return Corner(header, netlist, folder, vdd, vdd_logic, ratio, behavioural)
 
 
+# Ways to reach the operating point, tried in turn. The bandgap has a second,
+# dead operating point, and Newton fell into it or failed for some codes and
+# decks but not others, so a deck that finds no operating point is run again
+# with the next way. The closed loop reuses the open loop's way, so that both
+# start from the same point.
+OPERATING_POINT = (
+    (True, ".options noopiter"),
+    (False, ""),
+    (True, ""),
+    (False, ".options noopiter"),
+)
+NO_OPERATING_POINT = re.compile(r"initial timepoint|operating point could not|Transient op failed")
+
+
+def with_operating_point(deck, way, vbg_node):
+    nodeset, options = OPERATING_POINT[way]
+    lines = [options] if options else []
+    if nodeset:
+        lines.append(f".nodeset v({vbg_node})=0.81")
+    return deck.replace("* operating point\n", "\n".join(lines) + "\n" if lines else "")
+
+
+def run_deck(corner, name, deck, vbg_node, ways=None):
+    """Run a deck, trying the ways to its operating point; return (log, way)."""
+    failures = []
+    for way in (range(len(OPERATING_POINT)) if ways is None else ways):
+        try:
+            return ngspice(corner, name, with_operating_point(deck, way, vbg_node)), way
+        except MeasurementError:
+            log = (corner.folder / f"{name}.log").read_text(errors="replace")
+            if not NO_OPERATING_POINT.search(log):
+                raise
+            failures.append(str(way))
+    raise MeasurementError(f"{name}: no operating point in any of the ways tried ({', '.join(failures)})")
+
+
 def ngspice(corner, name, deck):
     """Run one deck in the corner's folder; return its log text."""
     path = corner.folder / f"{name}.sp"
@@ -185,8 +221,7 @@ def ring_deck(corner, band, code, stop_s):
         "xoutbuf bufp bufn en outp outn ib_buf vdda vddd 0 outbuf",
         "cloadp outp 0 50f",
         "cloadn outn 0 50f",
-        # The bandgap has a second, dead operating point, which some codes fell into.
-        ".nodeset v(vbg)=0.81",
+        "* operating point",
         ".ic v(ckp)=1.5 v(ckn)=1.2",
         ".control",
         "set num_threads=1",
@@ -201,7 +236,7 @@ def ring_deck(corner, band, code, stop_s):
 
 def ring_frequency(corner, band, code, stop_s=12e-9):
     text = ring_deck(corner, band, code, stop_s)
-    ngspice(corner, f"ring_b{band:02d}_c{code:03d}", text)
+    run_deck(corner, f"ring_b{band:02d}_c{code:03d}", text, "vbg")
     data = read_wrdata(corner.folder / "ring.txt", ["ckp", "ckn"])
     time_s, positive = data["ckp"]
     _, negative = data["ckn"]
@@ -315,7 +350,7 @@ def loop_deck(corner, band, word, reference_start_s, stop_s, closed):
         "cloadn outn 0 50f",
         # Hold the prescaler clock low for the operating point: the converter's
         # self-biased output sits at the TSPC's trip point, where Newton fails.
-        ".nodeset v(xpll.vbg)=0.81",
+        "* operating point",
         ".ic v(xpll.ckp)=1.5 v(xpll.ckn)=1.2 v(xpll.ck)=0",
     ]
     return lines
@@ -344,7 +379,7 @@ def open_loop(corner, band, word):
     lines += [".control", "set num_threads=1", "save v(fb) v(xpll.ckp) v(xpll.ckn)",
               f"tran 5p {stop:.4e} 0 {MAX_STEP}", "wrdata open.txt v(fb) v(xpll.ckp) v(xpll.ckn)",
               ".endc", ".end"]
-    ngspice(corner, "open_loop", "\n".join(lines) + "\n")
+    _, way = run_deck(corner, "open_loop", "\n".join(lines) + "\n", "xpll.vbg")
     data = read_wrdata(corner.folder / "open.txt", ["fb", "ckp", "ckn"])
     edges = crossings(*data["fb"], corner.vdd_logic / 2)
     later = edges[edges > corner.enable_s + 2e-9]
@@ -356,7 +391,7 @@ def open_loop(corner, band, word):
     ring = ring[(ring > corner.enable_s - 30e-9) & (ring <= corner.enable_s)]
     if ring.size < 20:
         raise MeasurementError(f"{ring.size} ring edges before the loop closes: not oscillating")
-    return later[0], (ring.size - 1) / (ring[-1] - ring[0])
+    return later[0], (ring.size - 1) / (ring[-1] - ring[0]), way
 
 
 def corrected_word(corner, word, frequency_hz, slope_hz_per_code):
@@ -367,7 +402,7 @@ def corrected_word(corner, word, frequency_hz, slope_hz_per_code):
     return int(round(code * 2 ** FRACTION_BITS))
 
 
-def closed_loop(corner, band, word, first_feedback_s):
+def closed_loop(corner, band, word, first_feedback_s, way):
     """Run the closed loop; return the log and the waveforms."""
     reference_start = first_feedback_s - corner.phase_step_s
     stop = reference_start + corner.settle_cycles * 10e-9 + 1e-9
@@ -387,7 +422,7 @@ def closed_loop(corner, band, word, first_feedback_s):
         ".control", "set num_threads=1", f"save {save}", f"tran 5p {stop:.6e} 0 {MAX_STEP}",
         "wrdata loop.txt v(ref) v(fb) v(xpll.ckp) v(xpll.ckn) i(vdda) i(vddd)",
         *stress_lines, ".endc", ".end"]) + "\n"
-    log = ngspice(corner, "closed_loop", text)
+    log, _ = run_deck(corner, "closed_loop", text, "xpll.vbg", ways=[way])
     return log, pairs, reference_start, stop
 
 
@@ -456,7 +491,7 @@ def main(argv=None):
         band, word, measured = choose_preset(corner, log)
         log(f"preset band {band}, word {word} ({word / 2 ** FRACTION_BITS:.4f} LSB)")
         compile_integral(corner, word)
-        first_feedback, settled = open_loop(corner, band, word)
+        first_feedback, settled, way = open_loop(corner, band, word)
 
         # The short ring runs end before the tails and the replica have
         # settled, so the word is corrected from the whole deck's ring
@@ -469,7 +504,7 @@ def main(argv=None):
             f"({new_word / 2 ** FRACTION_BITS:.4f} LSB), feedback edge moved by {shift * 1e12:.0f} ps")
         word = new_word
         compile_integral(corner, word)
-        run_log, pairs, reference_start, stop = closed_loop(corner, band, word, first_feedback + shift)
+        run_log, pairs, reference_start, stop = closed_loop(corner, band, word, first_feedback + shift, way)
         result = figures(corner, run_log, pairs, reference_start, stop)
     except MeasurementError as error:
         print(f"loop bench failed: {error}", file=sys.stderr)

@@ -3,7 +3,8 @@ Nilpace detector bench: PFD, pump and BBPD near zero phase offset
 .param te=0
 .param ib_pump_current=35.4u
 .param idac_ref_current=6.3u
-.options method=trap trtol=1 rshunt=1e12
+* noopiter: one mismatch sample found no operating point by the plain Newton start
+.options method=trap trtol=1 rshunt=1e12 noopiter
 
 * supplies
 Vdda vdda 0 {vdd}

@@ -1,7 +1,8 @@
 Ring tuning curves, every band at the least, middle and greatest DAC code
 
 .param band=0 dcode=0 wire=1
-.options method=trap rshunt=1e12
+* noopiter with the bandgap nodeset below: a mismatch sample found no operating point
+.options method=trap rshunt=1e12 noopiter
 
 * supplies
 Vdda vdda 0 {vdd}

@@ -39,7 +39,7 @@ Xsample_dn dn_q dn_qn fb_n dn rst_n vddd 0 sg13g2_dfrbp_1
 .control
 set num_threads=1
 let period = 10e-9
-let grid = 12
+let grid = 24
 let te_list = vector(grid + 6)
 let k = 0
 while k < grid

@@ -61,3 +61,35 @@ Up/dn mismatch at te = 0             -18.8 ps            detector bench (signoff
 Output buffer shortest pulse         49.0% of a period   buffer bench (signoff sim), 48.5% at ss
 Output buffer power                  5.17 mW             buffer bench
 ==================================== =================== =========================================
+
+Recorded runs outside sign-off
+------------------------------
+
+These benches carry no row of the specification, so sign-off does not run
+them. They run with ``make first_edge``, ``make divider`` and
+``make divider_ring``. The figures below are from hand runs of the same decks
+on the schematics, through wrapper decks that add the kit's corner libraries,
+at typical (tt, 1.5 V and 1.2 V, 27 C), slow (ss, 1.425 V and 1.14 V, 125 C,
+wcs) and fast (ff, 1.575 V and 1.26 V, -40 C, bcs).
+
+================================================ ============ ============ ============
+Figure                                           tt           slow         fast
+================================================ ============ ============ ============
+Divider chain ratio at r = 14, 15, 16            28, 30, 32   28, 30, 32   28, 30, 32
+Feedback duty at r = 16                          49.6%        49.4%        49.7%
+Largest sg13_lv voltage in the chain (divider)   1.38 V       1.30 V       1.45 V
+Divide-by-2 ratio from the ring, band 0 code 255 2.000        2.000        2.000
+Divide-by-2 ratio from the ring, band 21 code 140 2.000       0.634        2.000
+Converter duty from the ring, band 0 code 255    46.2%        48.8%        46.6%
+Least HBT Vce in the divide-by-2 (ring driven)   0.48 V       0.46 V       0.52 V
+Largest sg13_lv voltage, div2 and converter      1.25 V       1.17 V       1.32 V
+First-edge flag errors over a whole period       0            not run      not run
+================================================ ============ ============ ============
+
+The divider chain rows come from the divider bench before the divide-by-2
+gained its input amplifier; after it, the tt run gave the same ratios and a
+50.4% converter duty. At slow the ring does not oscillate at band 21, code 140,
+so the divide-by-2 has no clock there and its ratio is meaningless. The
+first-edge sweep at tt had 46 points with a four-inverter PFD reset (pfd_reset
+170 ps, no dead zone); after the reset went to eight inverters, 11 points were
+rerun with no error.

@@ -25,7 +25,32 @@ Every figure names the run that made it. All are from schematics (with
 junction areas and estimated wire loads); no block is drawn yet, so nothing
 here is extracted. Limits are the specification's.
 
-RESULTS_TABLE
+The ring, detector and buffer figures come from the sign-off run of this
+landing (`signoff run`, schematics, decks as listed in signoff/nilpace.toml).
+The lock-run figures come from the loop bench at the typical corner, the whole
+transistor deck with the integral path in Icarus, run by hand with the same
+command that sign-off runs (`python3 -m nilpace.loop_bench`).
+
+| Row | Limit | tt | slow | fast | Run |
+|---|---|---|---|---|---|
+| range_low, lowest band at least code | at most 2.8 GHz | 2.21 GHz | no sustained oscillation in the slow bands | 2.91 GHz (unmet) | ring bench, schematic |
+| range_high, highest band at greatest code | at least 3.2 GHz | 7.10 GHz | as above | 9.83 GHz | ring bench, schematic |
+| band_overlap | at least 3% | 19.2% | as above | 19.8% | ring bench, schematic |
+| band_overlap_mismatch, 5 samples at tt | at least 3% | 18.9% (sample 1), sample 5 found no operating point | | | ring bench, schematic |
+| spur_mismatch, 10 samples at tt | at most -32 dBc | -42.5 to -32.6 dBc over 8 samples, sample 6 found no operating point | | | detector bench and the spur relation, schematic |
+| glitch_free | at least 45% | 49.0% | 48.5% | 49.2% | buffer bench, schematic |
+LOOP_ROWS
+
+Ring gamma (d ln f / d ln I) runs from 0.69 to 0.94 over the bands at tt,
+0.67 to 0.88 at slow and 0.69 to 0.83 at fast (ring bench). The detector's
+nominal run at tt gives a BBPD decision 4.3 ps from the pump's zero net charge
+and an up/dn mismatch of 18.8 ps, so te = 23.1 ps, -41.4 dBc by the spur
+relation (detector bench, `signoff sim`, schematic).
+
+What is not met yet, and every part not built yet, is listed in
+signoff/pending with its reason. The loop model, the logic beyond the integral
+path, the drawn ring and three of the four planted faults are not built yet.
+
 
 ## Using it
 
@@ -59,4 +84,8 @@ ring bench with the estimated wire loads doubled, a recorded run outside CI.
 | nilpace/ | measurements (edges, phase error, spur, power, device stress, band plan) and the loop bench |
 | tests/ | pytest cases and the logic's unit benches; tests/faults holds the planted test bugs |
 | signoff/ | the sign-off configuration, the copy of the locked limits, and the pending list |
-| doc/ | levels of the nets between blocks, logic, design review, failures |
+| doc/ | datasheet, levels of the nets between blocks, logic, design review, failures, plots |
+
+doc/plots/tuning_tt.png is made by `python3 -m nilpace.plots tuning RUN_LOG OUT` from
+the ring bench's log at typical; doc/plots/lock_tt.png by
+`python3 -m nilpace.plots lock LOOP_FOLDER OUT` from the loop bench's run folder.

@@ -234,16 +234,20 @@ def ring_deck(corner, band, code, stop_s):
     return "\n".join(lines) + "\n"
 
 
-def ring_frequency(corner, band, code, stop_s=12e-9):
+def ring_frequency(corner, band, code, stop_s=10e-9):
     text = ring_deck(corner, band, code, stop_s)
     run_deck(corner, f"ring_b{band:02d}_c{code:03d}", text, "vbg")
     data = read_wrdata(corner.folder / "ring.txt", ["ckp", "ckn"])
     time_s, positive = data["ckp"]
     _, negative = data["ckn"]
-    edges = crossings(time_s, positive - negative, 0.0)
-    edges = edges[edges > 4e-9]
-    if edges.size < 10:
-        raise MeasurementError(f"ring at band {band} code {code} gave {edges.size} edges: not oscillating")
+    difference = positive - negative
+    edges = crossings(time_s, difference, 0.0)
+    edges = edges[edges > 3.5e-9]
+    # a start-up ring-down crosses zero too, so ask for a sustained swing
+    swing = np.ptp(difference[time_s > stop_s - 2e-9])
+    if edges.size < 10 or swing < 0.04:
+        raise MeasurementError(f"ring at band {band} code {code}: {edges.size} edges and "
+                               f"{swing * 1e3:.1f} mV of differential swing, not oscillating")
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
@@ -275,20 +279,13 @@ def choose_preset(corner, log):
             fast = middle
     band = min((slow, fast), key=lambda b: abs(measure(b, 128) - target))
 
-    # slope from two codes, then the pair of codes around the target
+    # slope from two codes; the open loop corrects what is left
     f_low, f_high = measure(band, 64), measure(band, 192)
     if not f_low < f_high:
         raise MeasurementError(f"band {band}: frequency does not rise with DAC code")
-    estimate = 64 + 128 * (target - f_low) / (f_high - f_low)
-    if not 8 <= estimate <= 246:
-        raise MeasurementError(f"band {band} needs code {estimate:.1f}, too near the end of the DAC")
-    below = int(np.floor(estimate))
-    f_below, f_above = measure(band, below), measure(band, below + 1)
-    if not f_below < f_above:
-        raise MeasurementError(f"band {band}: codes {below} and {below + 1} are not monotonic")
-    code = below + (target - f_below) / (f_above - f_below)
-    if not 2 <= code <= 251:
-        raise MeasurementError(f"preset code {code:.2f} is outside the modulator's range")
+    code = 64 + 128 * (target - f_low) / (f_high - f_low)
+    if not 8 <= code <= 246:
+        raise MeasurementError(f"band {band} needs code {code:.1f}, too near the end of the DAC")
     return band, int(round(code * 2 ** FRACTION_BITS)), measured
 
 

@@ -280,6 +280,18 @@ The first frequency sweep measured fb over the first period after 6 ns. At the s
 
 Run: divider bench at ss, schematic, hand run (sweep point 2.2 GHz).
 
+Divide-by-2 free-running on the real ring
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The divide-by-2 was sized for a 0.3 V clock, but the ring swings about 90 mV a side. Coupled
+straight onto the tail gates, that swing could not pull the latches off their own oscillation
+near 4.8 GHz, so at 3.3 GHz (tt) the outputs ran free and the ratio was 0.69. The ring now drives
+one npn13G2 pair at 0.4 mA with resistive loads, and its 0.3 V outputs are coupled to the tails
+instead. The ratio is 2 at both ring points at tt and ff, and the converter duty at the top point
+rose from 35% to 46% at tt.
+
+Run: divider and ring bench at tt and ff, schematic, hand runs.
+
 Output buffer
 -------------
 
@@ -377,4 +389,40 @@ prescaler clock low for the operating point with an initial condition, which
 is released at the first time step.
 
 Run: operating point of the whole transistor deck at typical, and the same deck with blocks removed one at a time.
+
+Divider miscounted the real ring
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first whole-deck lock run never locked: the ring ran at 3.2 to 3.47 GHz
+while fb came every 10.6 to 11.8 ns, so the divider was dividing by about 36.
+The divide-by-2 had been designed for a 0.3 V clock, and the ring swings only
+about 90 mV a side at 3.2 GHz, so its latches free-ran. The divide-by-2 now has
+an npn input amplifier, and a bench that drives it from the ring itself shows a
+ratio of exactly 2 at typical and fast.
+
+Run: whole-deck lock run at typical by hand, and the ring-driven divider bench at tt, ss and ff.
+
+Bandgap fell into its dead state
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Some ring runs of the preset search, one mismatch sample of the ring bench and
+one of the detector bench found no operating point: the npn self-heating model
+received NaN and the bandgap sat at zero current. A nodeset on vbg fixed the ring
+runs but broke the whole deck's operating point, which converged again with
+noopiter. The benches now start Newton with noopiter and the nodeset, and the
+loop bench tries the other ways in turn when a deck finds no operating point.
+
+Run: ring run at band 21, code 192 (typical), ring bench sample 5 and detector bench sample 6 in the sign-off run, whole-deck operating point by hand.
+
+Slow-corner ring dies in the slower bands
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At slow (ss, 1.425 V, 125 C) the ring does not sustain oscillation at band 21
+and slower: the start-up ringing decays from 6.5 mV to 0.9 mV in 14 ns, and
+the first ring bench measured that ring-down as a frequency. The bench now
+counts a point only when the swing over its last three periods is 20 mV or
+more, and the loop bench refuses a ring-down the same way. The ring itself is
+not fixed yet: the slow corner needs more loop gain at low tail current.
+
+Run: ring bench at slow in the sign-off run, and the ring-driven divider bench at ss.
 

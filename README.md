@@ -39,13 +39,30 @@ command that sign-off runs (`python3 -m nilpace.loop_bench`).
 | band_overlap_mismatch, 5 samples at tt | at least 3% | 18.9% (sample 1), sample 5 found no operating point | | | ring bench, schematic |
 | spur_mismatch, 10 samples at tt | at most -32 dBc | -42.5 to -32.6 dBc over 8 samples, sample 6 found no operating point | | | detector bench and the spur relation, schematic |
 | glitch_free | at least 45% | 49.0% | 48.5% | 49.2% | buffer bench, schematic |
-LOOP_ROWS
+| lock_typical, largest edge offset over the last 20 cycles | at most 50 ps | not measured yet on these blocks | | | loop bench, whole transistor deck |
+| power, both supplies at 3.2 GHz | at most 30 mW | 21.1 mW (unlocked run, see below) | | | loop bench, whole transistor deck |
+| device_voltage, largest sg13_lv terminal voltage | at most 1.32 V | 1.33 to 1.45 V in the divider chain (kit flip-flops and TSPC clock kicks) | 1.30 V | 1.45 V | divider bench, schematic |
 
 Ring gamma (d ln f / d ln I) runs from 0.69 to 0.94 over the bands at tt,
 0.67 to 0.88 at slow and 0.69 to 0.83 at fast (ring bench). The detector's
 nominal run at tt gives a BBPD decision 4.3 ps from the pump's zero net charge
 and an up/dn mismatch of 18.8 ps, so te = 23.1 ps, -41.4 dBc by the spur
 relation (detector bench, `signoff sim`, schematic).
+
+The whole transistor loop (every block of circuits/, the integral word and
+the MASH 1-1 modulator in Icarus through d_cosim) has been run by hand at
+typical once to the end. In that run the divide-by-2, then designed for a
+0.3 V clock, miscounted the ring's 90 mV swing, so fb came every 10.6 to
+11.8 ns while the ring ran at 3.2 to 3.47 GHz and the loop did not lock. Its
+supply currents over its last 200 ns (about 13.5 mA from vdda and 0.66 mA from vddd) give the 21.1 mW above.
+The divide-by-2 now has an input amplifier and divides the real ring by
+exactly 2 at typical and fast; the lock run with it had not finished when this
+was written, and it is the typical-corner job that `make lock` runs. That run
+took about 80 CPU minutes (12 ring runs for the preset, 85 ns open loop,
+525 ns closed loop at 6.25 ps steps), over the 30 minutes a corner that the
+specification allows, so the split run (behavioural oscillator and dividers for
+the settling, ten cycles on transistors) comes next. The loop bench now steps
+at 7.8 ps and makes 9 shorter ring runs.
 
 What is not met yet, and every part not built yet, is listed in
 signoff/pending with its reason. The loop model, the logic beyond the integral

@@ -72,19 +72,19 @@ on the schematics, through wrapper decks that add the kit's corner libraries,
 at typical (tt, 1.5 V and 1.2 V, 27 C), slow (ss, 1.425 V and 1.14 V, 125 C,
 wcs) and fast (ff, 1.575 V and 1.26 V, -40 C, bcs).
 
-================================================ ============ ============ ============
-Figure                                           tt           slow         fast
-================================================ ============ ============ ============
-Divider chain ratio at r = 14, 15, 16            28, 30, 32   28, 30, 32   28, 30, 32
-Feedback duty at r = 16                          49.6%        49.4%        49.7%
-Largest sg13_lv voltage in the chain (divider)   1.38 V       1.30 V       1.45 V
-Divide-by-2 ratio from the ring, band 0 code 255 2.000        2.000        2.000
-Divide-by-2 ratio from the ring, band 21 code 140 2.000       0.634        2.000
-Converter duty from the ring, band 0 code 255    46.2%        48.8%        46.6%
-Least HBT Vce in the divide-by-2 (ring driven)   0.48 V       0.46 V       0.52 V
-Largest sg13_lv voltage, div2 and converter      1.25 V       1.17 V       1.32 V
-First-edge flag errors over a whole period       0            not run      not run
-================================================ ============ ============ ============
+================================================== ============ ============ ============
+Figure                                             tt           slow         fast
+================================================== ============ ============ ============
+Divider chain ratio at r = 14, 15, 16              28, 30, 32   28, 30, 32   28, 30, 32
+Feedback duty at r = 16                            49.6%        49.4%        49.7%
+Largest sg13_lv voltage in the chain (divider)     1.38 V       1.30 V       1.45 V
+Divide-by-2 ratio from the ring, band 0 code 255   2.000        2.000        2.000
+Divide-by-2 ratio from the ring, band 21 code 140  2.000        0.634        2.000
+Converter duty from the ring, band 0 code 255      46.2%        48.8%        46.6%
+Least HBT Vce in the divide-by-2 (ring driven)     0.48 V       0.46 V       0.52 V
+Largest sg13_lv voltage, div2 and converter        1.25 V       1.17 V       1.32 V
+First-edge flag errors over a whole period         0            not run      not run
+================================================== ============ ============ ============
 
 The divider chain rows come from the divider bench before the divide-by-2
 gained its input amplifier; after it, the tt run gave the same ratios and a

@@ -23,22 +23,22 @@ R3    Loss of reference flagged after 9 to 11 periods, and    high     dn high a
 R4    Replica loop noise left out of the jitter budget        medium   2 ps replica line, npn input pair, filtered swing reference    replica .noise at the load gate (hand run: amplifier
                                                                                                                                       2.8 nV/rtHz, replica load device far above budget);
                                                                                                                                       jitter row of the model (not built yet)
-R5    A static offset beyond the BBPD's sign window makes     high     slope count and preset, PFD first-edge flag in acquisition,    first_edge bench (te over a whole period, first_edge_errors);
+R5    A static offset beyond the BBPD's sign window makes     high     slope count and preset, PFD first-edge flag in acquisition,    first_edge bench (te over a whole period, recorded run);
       the integral run away                                            fb duty 40 to 60%                                              model residual sweep (not built yet)
-R6    Holdover entered before first lock relocks on an       medium   holdover only from lock, restart of the search elsewhere       logic bench (not built yet)
+R6    Holdover entered before first lock relocks on an    medium   holdover only from lock, restart of the search elsewhere      logic bench (not built yet)
       unsearched band
 R7    Band search residual larger than the DAC's reach        high     nearest band after a neighbour count, DAC span of at least     DAC span and gamma from the ring bench; logic bench with the
                                                                        24%, cal_fail, modulator input held to codes 1 to 253          lowest-gamma fit (not built yet)
 R8    BBPD decisions taken through the divide-by-4 flag       high     decision used every reference cycle, taken at the fb falling   tests/rtl/tb_integral_path.sv: 1024 updates in 1024
       run the integral at a quarter rate                               edge                                                           reference cycles
-R9    vddd-level gates on PMOS devices in vdda wells          high     level shifters or sg13_hv devices on every crossing, the       device_voltage row of the lock run; divider bench
+R9    vddd-level gates on PMOS devices in vdda wells          high     level shifters or sg13_hv devices on every crossing, the       device_voltage row of the lock run; divider and divider_ring benches
                                                                        1.32 V rule counts bulk and every state                        lv_stress_v; a power-down and start-up bench (not built yet)
 R10   Lock run CPU time and preset error                      medium   0.6 us run from presets measured at the same corner            loop bench prints cpu_minutes, preset band and code, and the
                                                                                                                                       static offset
 R11   The geared integral never reaches the tracking step     high     halving only after the first sign change, doubling re-armed   tests/rtl/tb_integral.sv: runs of 12 equal decisions bring the
                                                                        only by a new load                                             step down monotonically to the tracking step
-R12   A stacked npn latch saturates at the ring's levels      high     HBTs on one level, divide-by-2 clocked through NMOS tails,     divider bench: division at the highest frequency, least HBT
-                                                                       converter by cap_cmim coupling                                 Vce, largest sg13_lv voltage
+R12   A stacked npn latch saturates at the ring's levels      high     HBTs on one level, divide-by-2 clocked through NMOS tails,     divider_ring bench, driven by the ring (recorded run): division
+                                                                       converter by cap_cmim coupling                                 at the highest frequency, least HBT Vce, largest sg13_lv voltage
 ===== ======================================================= ======== ============================================================= ================================================================
 
 Second review

@@ -32,7 +32,7 @@ Vd7 d7 0 {vdd_logic*(floor(dcode/128)%2)}
 
 * tail currents, sensed between the ring and its sinks
 * The pump is left out: with pump_en low its standing source and sink cancel
-* to about 3 uA a tail, and its drivers would double the run time.
+* to about 3 uA a tail, and its drivers add a quarter to the run time.
 xbandgap pd vbg vdda 0 bandgap
 xbias pd vbg sink0 sink1 sink2 tailr ib_sw ib_amp ib_div ib_buf ib_dac ib_pump vdda 0 bias
 xdac d0 d1 d2 d3 d4 d5 d6 d7 ib_dac ib_pump sink0 sink1 sink2 tailr vdda vddd 0 dac

@@ -43,8 +43,8 @@ command that sign-off runs (`python3 -m nilpace.loop_bench`).
 | power, both supplies at 3.2 GHz | at most 30 mW | 21.1 mW (unlocked run, see below) | | | loop bench, whole transistor deck |
 | device_voltage, largest sg13_lv terminal voltage | at most 1.32 V | 1.33 to 1.45 V in the divider chain (kit flip-flops and TSPC clock kicks) | 1.30 V | 1.45 V | divider bench, schematic |
 
-Ring gamma (d ln f / d ln I) runs from 0.69 to 0.94 over the bands at tt,
-0.67 to 0.88 at slow and 0.69 to 0.83 at fast (ring bench). The detector's
+Ring gamma (d ln f / d ln I) runs from 0.69 to 0.94 over the bands at tt and
+from 0.69 to 0.83 at fast (ring bench). The detector's
 nominal run at tt gives a BBPD decision 4.3 ps from the pump's zero net charge
 and an up/dn mismatch of 18.8 ps, so te = 23.1 ps, -41.4 dBc by the spur
 relation (detector bench, `signoff sim`, schematic).

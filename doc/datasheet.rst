@@ -93,3 +93,10 @@ so the divide-by-2 has no clock there and its ratio is meaningless. The
 first-edge sweep at tt had 46 points with a four-inverter PFD reset (pfd_reset
 170 ps, no dead zone); after the reset went to eight inverters, 11 points were
 rerun with no error.
+
+The band plan with the estimated wire loads doubled (R1) was run once at
+typical on the ring and replica alone, with bench current sources in the tails
+(1.70 mA plus 0, 0.30 and 0.60 mA for the DAC): the bands at mid code span
+2.02 to 5.18 GHz, against 2.05 to 5.30 GHz with the normal wire loads in the
+same deck. ``make band-plan`` repeats it on the ring bench with the real bias
+and DAC.

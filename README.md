@@ -25,11 +25,14 @@ Every figure names the run that made it. All are from schematics (with
 junction areas and estimated wire loads); no block is drawn yet, so nothing
 here is extracted. Limits are the specification's.
 
-The ring, detector and buffer figures come from the sign-off run of this
-landing (`signoff run`, schematics, decks as listed in signoff/nilpace.toml).
-The lock-run figures come from the loop bench at the typical corner, the whole
-transistor deck with the integral path in Icarus, run by hand with the same
-command that sign-off runs (`python3 -m nilpace.loop_bench`).
+The ring, detector and buffer figures come from the last whole sign-off run
+made before landing (`signoff run`, decks as listed in signoff/nilpace.toml).
+The ring bench has since gained a swing check, a bandgap nodeset and noopiter,
+and the detector bench noopiter; neither was run whole again. The lock-run
+figures come from the loop bench at the typical corner, the whole transistor
+deck with the integral path in Icarus, run by hand with the same command that
+sign-off runs (`python3 -m nilpace.loop_bench`). The device voltage comes from
+hand runs of the divider bench.
 
 | Row | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|
@@ -44,8 +47,8 @@ command that sign-off runs (`python3 -m nilpace.loop_bench`).
 | device_voltage, largest sg13_lv terminal voltage | at most 1.32 V | 1.33 to 1.45 V in the divider chain (kit flip-flops and TSPC clock kicks) | 1.30 V | 1.45 V | divider bench, schematic |
 
 Ring gamma (d ln f / d ln I) runs from 0.69 to 0.94 over the bands at tt and
-from 0.69 to 0.83 at fast (ring bench). The detector's
-nominal run at tt gives a BBPD decision 4.3 ps from the pump's zero net charge
+from 0.69 to 0.83 at fast (ring bench). The tuning curves at tt are in
+doc/plots/tuning_tt.png. The detector's nominal run at tt gives a BBPD decision 4.3 ps from the pump's zero net charge
 and an up/dn mismatch of 18.8 ps, so te = 23.1 ps, -41.4 dBc by the spur
 relation (detector bench, `signoff sim`, schematic).
 
@@ -54,7 +57,8 @@ the MASH 1-1 modulator in Icarus through d_cosim) has been run by hand at
 typical once to the end. In that run the divide-by-2, then designed for a
 0.3 V clock, miscounted the ring's 90 mV swing, so fb came every 10.6 to
 11.8 ns while the ring ran at 3.2 to 3.47 GHz and the loop did not lock. Its
-supply currents over its last 200 ns (about 13.5 mA from vdda and 0.66 mA from vddd) give the 21.1 mW above.
+supply currents over its last 200 ns (about 13.5 mA from vdda and 0.66 mA
+from vddd) give the 21.1 mW above.
 The divide-by-2 now has an input amplifier and divides the real ring by
 exactly 2 at typical and fast; the lock run with it had not finished when this
 was written, and it is the typical-corner job that `make lock` runs. That run
@@ -67,7 +71,6 @@ at 7.8 ps and makes 9 shorter ring runs.
 What is not met yet, and every part not built yet, is listed in
 signoff/pending with its reason. The loop model, the logic beyond the integral
 path, the drawn ring and three of the four planted faults are not built yet.
-
 
 ## Using it
 
@@ -88,7 +91,7 @@ which is what CI runs:
     make check
 
 Single benches run at the typical corner with `make ring`, `make detector`,
-`make buffer`, `make divider` and `make first_edge`. `make band-plan` runs the
+`make buffer`, `make divider`, `make divider_ring` and `make first_edge`. `make band-plan` runs the
 ring bench with the estimated wire loads doubled, a recorded run outside CI.
 
 ## Layout of the repository

@@ -22,7 +22,10 @@ pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-check: test signoff pending
+# the pending list is printed whatever the verdict
+check: test
+	$(SIGNOFF) run $(CONFIG); status=$$?; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 # single benches at the typical corner while designing
 ring detector buffer divider divider_ring first_edge:

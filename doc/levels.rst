@@ -2,9 +2,9 @@ Nets between blocks
 ===================
 
 Supplies are vdda (1.5 V, analog), vddd (1.2 V, logic) and vss, each +-5%.
-Levels below are the design values at the typical corner, mid band and mid
-DAC code, 3.2 GHz. Currents named "sink" are pulled out of the named pin by
-the block that drives it.
+Levels below are at the typical corner, mid band and mid DAC code, 3.2 GHz,
+from the block benches on the schematics. Currents named "sink" are pulled out
+of the named pin by the block that drives it.
 
 Subcircuit ports
 ----------------
@@ -37,21 +37,22 @@ Net levels
 Net                 Domain    DC level and swing             Notes
 =================== ========= ============================== ======================================
 tail0..2            vdda      0.45 to 0.6 V, 2.0 mA sink     common emitters of each ring stage;
-                                                             sinks: bias 1.70 mA, DAC 0 to 0.60 mA,
-                                                             pump +-alpha times the sum
+                                                             sinks: bias 1.625 mA, DAC 0.075 to
+                                                             0.67 mA (a 32-LSB pedestal), pump
+                                                             +-alpha times the sum
 tailr               vdda      same as tail0, quarter current replica stage tail, every sink / 4
 vpl                 vdda      0.3 to 0.7 V                   PMOS load gates, driven by the replica
-ckp/ckn, bufp/bufn  vdda      vdda-0.15 V common, 0.3 V      ring outputs (single-ended swing)
-                              single-ended swing
+ckp/ckn, bufp/bufn  vdda      near vdda-0.1 V, 0.09 to 0.11  ring outputs at speed; the replica
+                              V single-ended swing           holds 0.3 V at DC
 ib_sw               vdda      ~1.2 V, 100 uA sink            swing reference current into replica
-ib_amp, ib_div,     vdda      ~0.9 V, 50 uA sink each        into a diode-connected PMOS in the
-ib_buf                                                       consuming block
-ib_dac, ib_pump     vdda      internal to bias, dac, pump    reference currents, set by the
-                                                             dac and pump designs
-idac_ref            vdda      mirror of the DAC output       lets the pump copy the total tail
+ib_amp, ib_div,     vdda      0.5 to 0.9 V, 50 uA sink each  into a diode-connected PMOS in the
+ib_buf                                                       consuming block (ib_buf 0.68 V)
+ib_dac, ib_pump     vdda      about vdda-0.7 V, 20 uA and    reference currents of the DAC and
+                              33.7 uA sink                   the pump
+idac_ref            vdda      1/48 of a DAC tail, sink       lets the pump copy the total tail
                                                              current (bias + DAC)
-vbg                 vdda      ~1.2 V                         bandgap voltage into bias
-d2p/d2n             vdda      CML, 1.6 GHz                   divide-by-2 output
+vbg                 vdda      0.81 V                         bandgap voltage into bias
+d2p/d2n             vdda      CML, 0.28 V swing, 1.6 GHz     divide-by-2 output
 ck, pck, fb, mc     vddd      0 to vddd                      CMOS, 1.6 GHz, 0.53 to 0.8 GHz, 100 MHz
 ref                 vddd      0 to vddd                      100 MHz reference
 up, dn, up_first    vddd      0 to vddd                      PFD outputs

@@ -28,7 +28,8 @@ here is extracted. Limits are the specification's.
 The ring, detector and buffer figures come from the last whole sign-off run
 made before landing (`signoff run`, decks as listed in signoff/nilpace.toml).
 The ring bench has since gained a swing check, a bandgap nodeset and noopiter,
-and was not run whole again; the detector bench gained noopiter and its ten
+and was run again at tt with its five samples (`signoff sim`, same tt figures),
+but not at slow and fast; the detector bench gained noopiter and its ten
 samples were run again with `signoff sim`. The lock-run
 figures come from the loop bench at the typical corner, the whole transistor
 deck with the integral path in Icarus, run by hand with the same command that
@@ -40,7 +41,7 @@ hand runs of the divider bench.
 | range_low, lowest band at least code | at most 2.8 GHz | 2.21 GHz | no sustained oscillation in the slow bands | 2.91 GHz (unmet) | ring bench, schematic |
 | range_high, highest band at greatest code | at least 3.2 GHz | 7.10 GHz | as above | 9.83 GHz | ring bench, schematic |
 | band_overlap | at least 3% | 19.2% | as above | 19.8% | ring bench, schematic |
-| band_overlap_mismatch, 5 samples at tt | at least 3% | 18.9% (sample 1), sample 5 found no operating point | | | ring bench, schematic |
+| band_overlap_mismatch, 5 samples at tt | at least 3% | 18.3 to 20.4% (met) | | | ring bench, schematic, `signoff sim` after the nodeset was added |
 | spur_mismatch, 10 samples at tt | at most -32 dBc | -45.8 to -32.8 dBc (met) | | | detector bench and the spur relation, schematic, `signoff sim` after noopiter was added |
 | glitch_free | at least 45% | 49.0% | 48.5% | 49.2% | buffer bench, schematic |
 | lock_typical, largest edge offset over the last 20 cycles | at most 50 ps | not measured yet on these blocks | | | loop bench, whole transistor deck |

@@ -426,3 +426,14 @@ not fixed yet: the slow corner needs more loop gain at low tail current.
 
 Run: ring bench at slow in the sign-off run, and the ring-driven divider bench at ss.
 
+Whole-deck loop does not hold lock
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the divider fixed, the typical-corner lock run pulls a 959 ps step
+through zero in 12 cycles, but the ring then stays 0.3 to 0.8% fast and fb
+drifts on to 1.6 ns early. A static dn slows the ring by 10% in a ring run, so
+the suspects are the dn path between the PFD and the pump's tails in the loop
+(pulse shaping of the drivers, the gating by pump_en) and the reset overlap
+leaving a net up charge. Not fixed yet.
+
+Run: loop bench at typical by hand (phase error 1607 ps, static offset -1232 ps).

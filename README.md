@@ -44,9 +44,11 @@ hand runs of the divider bench.
 | band_overlap_mismatch, 5 samples at tt | at least 3% | 18.3 to 20.4% (met) | | | ring bench, schematic, `signoff sim` after the nodeset was added |
 | spur_mismatch, 10 samples at tt | at most -32 dBc | -45.8 to -32.8 dBc (met) | | | detector bench and the spur relation, schematic, `signoff sim` after noopiter was added |
 | glitch_free | at least 45% | 49.0% | 48.5% | 49.2% | buffer bench, schematic |
-| lock_typical, largest edge offset over the last 20 cycles | at most 50 ps | not measured yet on these blocks | | | loop bench, whole transistor deck |
-| power, both supplies at 3.2 GHz | at most 30 mW | 21.1 mW (unlocked run, see below) | | | loop bench, whole transistor deck |
-| device_voltage, largest sg13_lv terminal voltage | at most 1.32 V | 1.33 to 1.45 V in the divider chain (kit flip-flops and TSPC clock kicks) | 1.30 V | 1.45 V | divider bench, schematic |
+| lock_typical, largest edge offset over the last 20 cycles | at most 50 ps | 1607 ps (unmet, not locked) | | | loop bench, whole transistor deck |
+| spur | at most -32 dBc | -7.7 dBc (not locked) | | | loop bench, whole transistor deck |
+| power, both supplies at 3.2 GHz | at most 30 mW | 21.7 mW (not locked) | | | loop bench, whole transistor deck |
+| device_voltage, largest sg13_lv terminal voltage | at most 1.32 V | 1.52 V inside a kit NAND of the PFD | | | loop bench, whole transistor deck |
+| device_voltage, divider chain alone | at most 1.32 V | 1.38 V | 1.30 V | 1.45 V | divider bench, schematic |
 
 Ring gamma (d ln f / d ln I) runs from 0.69 to 0.94 over the bands at tt and
 from 0.69 to 0.83 at fast (ring bench). The tuning curves at tt are in
@@ -55,20 +57,22 @@ and an up/dn mismatch of 18.8 ps, so te = 23.1 ps, -41.4 dBc by the spur
 relation (detector bench, `signoff sim`, schematic).
 
 The whole transistor loop (every block of circuits/, the integral word and
-the MASH 1-1 modulator in Icarus through d_cosim) has been run by hand at
-typical once to the end. In that run the divide-by-2, then designed for a
-0.3 V clock, miscounted the ring's 90 mV swing, so fb came every 10.6 to
-11.8 ns while the ring ran at 3.2 to 3.47 GHz and the loop did not lock. Its
-supply currents over its last 200 ns (about 13.5 mA from vdda and 0.66 mA
-from vddd) give the 21.1 mW above.
-The divide-by-2 now has an input amplifier and divides the real ring by
-exactly 2 at typical and fast; the lock run with it had not finished when this
-was written, and it is the typical-corner job that `make lock` runs. That run
-took about 80 CPU minutes (12 ring runs for the preset, 85 ns open loop,
-525 ns closed loop at 6.25 ps steps), over the 30 minutes a corner that the
+the MASH 1-1 modulator in Icarus through d_cosim) was run by hand at typical
+with `python3 -m nilpace.loop_bench` twice. In the first run the
+divide-by-2, then designed for a 0.3 V clock, miscounted the ring's 90 mV
+swing, so the divider divided by about 36 and the loop could not lock. With
+its input amplifier the second run divides correctly: the ring settled at
+3.2077 GHz in the open loop, the word was corrected to 139.56 LSB on band 21,
+and the reference was placed 959 ps ahead of fb. The proportional path pulled
+the phase through zero in 12 cycles, but the ring then stayed 0.3 to 0.8%
+fast and fb ran on ahead, to 1.6 ns early after 46 cycles
+(doc/plots/lock_tt.png), so the loop did not lock. The steady drift with fb
+leading looks as if the pump's dn pulses do not reach the tails in the loop,
+though a static dn does slow the ring by 10%; this is the first thing to
+chase. That run took 55 CPU minutes (9 ring runs, 124 ns open loop, 571 ns
+closed loop at 7.8 ps steps), over the 30 minutes a corner that the
 specification allows, so the split run (behavioural oscillator and dividers for
-the settling, ten cycles on transistors) comes next. The loop bench now steps
-at 7.8 ps and makes 9 shorter ring runs.
+the settling, ten cycles on transistors) comes next.
 
 What is not met yet, and every part not built yet, is listed in
 signoff/pending with its reason. The loop model, the logic beyond the integral

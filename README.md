@@ -69,8 +69,8 @@ fast and fb ran on ahead, to 1.6 ns early after 46 cycles
 (doc/plots/lock_tt.png), so the loop did not lock. The steady drift with fb
 leading looks as if the pump's dn pulses do not reach the tails in the loop,
 though a static dn does slow the ring by 10%; this is the first thing to
-chase. That run took 55 CPU minutes (9 ring runs, 124 ns open loop, 571 ns
-closed loop at 7.8 ps steps), over the 30 minutes a corner that the
+chase. That run took 55 CPU minutes (11 ring runs, 124 ns open loop, 571 ns
+closed loop at 7.8 ps steps; the bench now makes 9 ring runs), over the 30 minutes a corner that the
 specification allows, so the split run (behavioural oscillator and dividers for
 the settling, ten cycles on transistors) comes next.
 

@@ -1,10 +1,11 @@
 core bias bench, bandgap and bias with their loads
 
-* supply, ramped from zero over 10 us in the transient
+* supply ramped from zero over 10 us in the transient, pd high from 25 to 30 us
 vdd vdda 0 dc {vdd} pwl(0 0 10u {vdd})
 vmg vdda vdda_g 0
 vmb vdda vdda_b 0
-vpd pds 0 0
+vpd pds pdt 0
+vpdt pdt 0 pwl(0 0 25u 0 25.05u {vdd_logic} 30u {vdd_logic} 30.05u 0)
 vlg lg 0 {vdd_logic}
 rpd pds pd 1k
 
@@ -32,13 +33,13 @@ xpdc dcr dcr vdda vdda sg13_lv_pmos w=8u l=1u
 vmpp ppr pp 0
 xppp ppr ppr vdda vdda sg13_lv_pmos w=2u l=1u m=16
 
-* The operating point at ss and -40 C converges only with a shunt on every node.
-.options method=trap rshunt=1e12
+.options method=trap
 
 .control
 set num_threads=1
 define mx(a,b) (a+b+abs(a-b))/2
 define mn(a,b) (a+b-abs(a-b))/2
+define span(w1,w2,w3,w4) mx(mx(w1,w2),mx(w3,w4)) - mn(mn(w1,w2),mn(w3,w4))
 let lv_stress = 0
 
 * operating point at 0.5 V tails
@@ -46,6 +47,9 @@ op
 let vlogic = v(lg)
 set vlog = "$&vlogic"
 echo vbg_v = $&v(vbg)
+set vbg_op = "$&v(vbg)"
+let x = -i(vt0)
+set it0_op = "$&x"
 let x = -i(vt0)*1e3
 echo i_tail0_ma = $&x
 let x = -i(vt1)*1e3
@@ -76,21 +80,23 @@ let x = i(vmb)*1e6
 echo i_bias_supply_ua = $&x
 let x = v(xbias.gt)
 echo tail_gate_v = $&x
-* lv stress at the operating point
-let lv_stress = mx(lv_stress, vecmax(mx(mx(0*v(vdda),v(xbias.n1)),mx(v(xbias.t),v(xbias.vbgf))) - mn(mn(0*v(vdda),v(xbias.n1)),mn(v(xbias.t),v(xbias.vbgf)))))
-let lv_stress = mx(lv_stress, vecmax(mx(mx(0*v(vdda),v(xbias.n2)),mx(v(xbias.t),v(xbias.x))) - mn(mn(0*v(vdda),v(xbias.n2)),mn(v(xbias.t),v(xbias.x)))))
-let lv_stress = mx(lv_stress, vecmax(mx(mx(v(vdda_b),v(xbias.d)),mx(v(vdda_b),v(vdda_b))) - mn(mn(v(vdda_b),v(xbias.d)),mn(v(vdda_b),v(vdda_b)))))
-let lv_stress = mx(lv_stress, vecmax(mx(mx(v(vdda_b),v(xbias.d)),mx(v(xbias.o),v(vdda_b))) - mn(mn(v(vdda_b),v(xbias.d)),mn(v(xbias.o),v(vdda_b)))))
-let lv_stress = mx(lv_stress, vecmax(mx(mx(v(vdda_b),v(xbias.o)),mx(v(xbias.pr),v(vdda_b))) - mn(mn(v(vdda_b),v(xbias.o)),mn(v(xbias.pr),v(vdda_b)))))
-let lv_stress = mx(lv_stress, vecmax(mx(mx(v(vdda_b),v(xbias.o)),mx(v(xbias.pt),v(vdda_b))) - mn(mn(v(vdda_b),v(xbias.o)),mn(v(xbias.pt),v(vdda_b)))))
-let lv_stress = mx(lv_stress, vecmax(mx(mx(0*v(vdda),v(xbias.nt)),mx(0*v(vdda),0*v(vdda))) - mn(mn(0*v(vdda),v(xbias.nt)),mn(0*v(vdda),0*v(vdda)))))
-let lv_stress = mx(lv_stress, vecmax(mx(mx(0*v(vdda),v(t0)),mx(v(xbias.gt),0*v(vdda))) - mn(mn(0*v(vdda),v(t0)),mn(v(xbias.gt),0*v(vdda)))))
-let lv_stress = mx(lv_stress, vecmax(mx(mx(0*v(vdda),v(t1)),mx(v(xbias.gt),0*v(vdda))) - mn(mn(0*v(vdda),v(t1)),mn(v(xbias.gt),0*v(vdda)))))
-let lv_stress = mx(lv_stress, vecmax(mx(mx(0*v(vdda),v(t2)),mx(v(xbias.gt),0*v(vdda))) - mn(mn(0*v(vdda),v(t2)),mn(v(xbias.gt),0*v(vdda)))))
-let lv_stress = mx(lv_stress, vecmax(mx(mx(0*v(vdda),v(tr)),mx(v(xbias.gt),0*v(vdda))) - mn(mn(0*v(vdda),v(tr)),mn(v(xbias.gt),0*v(vdda)))))
-let lv_stress = mx(lv_stress, vecmax(mx(mx(0*v(vdda),v(xbias.cp)),mx(v(xbias.gt),0*v(vdda))) - mn(mn(0*v(vdda),v(xbias.cp)),mn(v(xbias.gt),0*v(vdda)))))
-let lv_stress = mx(lv_stress, vecmax(mx(mx(v(vdda_b),v(xbias.o)),mx(v(xbias.ph),v(vdda_b))) - mn(mn(v(vdda_b),v(xbias.o)),mn(v(xbias.ph),v(vdda_b)))))
-
+* start-up sense must have shut the injector off
+let x = v(vdda) - v(xbg.s)
+echo startup_sense_margin_v = $&x
+* largest sg13_lv terminal span
+let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(xbias.n1), v(xbias.t), v(xbias.vbgf))))
+let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(xbias.n2), v(xbias.t), v(xbias.x))))
+let lv_stress = mx(lv_stress, vecmax(span(v(vdda_b), v(xbias.d), v(xbias.d), v(vdda_b))))
+let lv_stress = mx(lv_stress, vecmax(span(v(vdda_b), v(xbias.o), v(xbias.d), v(vdda_b))))
+let lv_stress = mx(lv_stress, vecmax(span(v(vdda_b), v(xbias.pr), v(xbias.o), v(vdda_b))))
+let lv_stress = mx(lv_stress, vecmax(span(v(vdda_b), v(xbias.pt), v(xbias.ot), v(vdda_b))))
+let lv_stress = mx(lv_stress, vecmax(span(v(vdda_b), v(xbias.ph), v(xbias.o), v(vdda_b))))
+let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(xbias.gt), v(xbias.gt), 0*v(vdda))))
+let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(t0), v(xbias.gt), 0*v(vdda))))
+let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(t1), v(xbias.gt), 0*v(vdda))))
+let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(t2), v(xbias.gt), 0*v(vdda))))
+let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(tr), v(xbias.gt), 0*v(vdda))))
+let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(xbias.cp), v(xbias.gt), 0*v(vdda))))
 * tail headroom
 foreach vt 0.4 0.6
   alter vt0 dc=$vt
@@ -102,19 +108,20 @@ foreach vt 0.4 0.6
   echo i_tail0_at_$vt = $&x
   let x = -i(vtr)*1e3
   echo i_tailr_at_$vt = $&x
-  let lv_stress = mx(lv_stress, vecmax(mx(mx(0*v(vdda),v(xbias.n1)),mx(v(xbias.t),v(xbias.vbgf))) - mn(mn(0*v(vdda),v(xbias.n1)),mn(v(xbias.t),v(xbias.vbgf)))))
-  let lv_stress = mx(lv_stress, vecmax(mx(mx(0*v(vdda),v(xbias.n2)),mx(v(xbias.t),v(xbias.x))) - mn(mn(0*v(vdda),v(xbias.n2)),mn(v(xbias.t),v(xbias.x)))))
-  let lv_stress = mx(lv_stress, vecmax(mx(mx(v(vdda_b),v(xbias.d)),mx(v(vdda_b),v(vdda_b))) - mn(mn(v(vdda_b),v(xbias.d)),mn(v(vdda_b),v(vdda_b)))))
-  let lv_stress = mx(lv_stress, vecmax(mx(mx(v(vdda_b),v(xbias.d)),mx(v(xbias.o),v(vdda_b))) - mn(mn(v(vdda_b),v(xbias.d)),mn(v(xbias.o),v(vdda_b)))))
-  let lv_stress = mx(lv_stress, vecmax(mx(mx(v(vdda_b),v(xbias.o)),mx(v(xbias.pr),v(vdda_b))) - mn(mn(v(vdda_b),v(xbias.o)),mn(v(xbias.pr),v(vdda_b)))))
-  let lv_stress = mx(lv_stress, vecmax(mx(mx(v(vdda_b),v(xbias.o)),mx(v(xbias.pt),v(vdda_b))) - mn(mn(v(vdda_b),v(xbias.o)),mn(v(xbias.pt),v(vdda_b)))))
-  let lv_stress = mx(lv_stress, vecmax(mx(mx(0*v(vdda),v(xbias.nt)),mx(0*v(vdda),0*v(vdda))) - mn(mn(0*v(vdda),v(xbias.nt)),mn(0*v(vdda),0*v(vdda)))))
-  let lv_stress = mx(lv_stress, vecmax(mx(mx(0*v(vdda),v(t0)),mx(v(xbias.gt),0*v(vdda))) - mn(mn(0*v(vdda),v(t0)),mn(v(xbias.gt),0*v(vdda)))))
-  let lv_stress = mx(lv_stress, vecmax(mx(mx(0*v(vdda),v(t1)),mx(v(xbias.gt),0*v(vdda))) - mn(mn(0*v(vdda),v(t1)),mn(v(xbias.gt),0*v(vdda)))))
-  let lv_stress = mx(lv_stress, vecmax(mx(mx(0*v(vdda),v(t2)),mx(v(xbias.gt),0*v(vdda))) - mn(mn(0*v(vdda),v(t2)),mn(v(xbias.gt),0*v(vdda)))))
-  let lv_stress = mx(lv_stress, vecmax(mx(mx(0*v(vdda),v(tr)),mx(v(xbias.gt),0*v(vdda))) - mn(mn(0*v(vdda),v(tr)),mn(v(xbias.gt),0*v(vdda)))))
-  let lv_stress = mx(lv_stress, vecmax(mx(mx(0*v(vdda),v(xbias.cp)),mx(v(xbias.gt),0*v(vdda))) - mn(mn(0*v(vdda),v(xbias.cp)),mn(v(xbias.gt),0*v(vdda)))))
-  let lv_stress = mx(lv_stress, vecmax(mx(mx(v(vdda_b),v(xbias.o)),mx(v(xbias.ph),v(vdda_b))) - mn(mn(v(vdda_b),v(xbias.o)),mn(v(xbias.ph),v(vdda_b)))))
+* largest sg13_lv terminal span
+let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(xbias.n1), v(xbias.t), v(xbias.vbgf))))
+let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(xbias.n2), v(xbias.t), v(xbias.x))))
+let lv_stress = mx(lv_stress, vecmax(span(v(vdda_b), v(xbias.d), v(xbias.d), v(vdda_b))))
+let lv_stress = mx(lv_stress, vecmax(span(v(vdda_b), v(xbias.o), v(xbias.d), v(vdda_b))))
+let lv_stress = mx(lv_stress, vecmax(span(v(vdda_b), v(xbias.pr), v(xbias.o), v(vdda_b))))
+let lv_stress = mx(lv_stress, vecmax(span(v(vdda_b), v(xbias.pt), v(xbias.ot), v(vdda_b))))
+let lv_stress = mx(lv_stress, vecmax(span(v(vdda_b), v(xbias.ph), v(xbias.o), v(vdda_b))))
+let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(xbias.gt), v(xbias.gt), 0*v(vdda))))
+let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(t0), v(xbias.gt), 0*v(vdda))))
+let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(t1), v(xbias.gt), 0*v(vdda))))
+let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(t2), v(xbias.gt), 0*v(vdda))))
+let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(tr), v(xbias.gt), 0*v(vdda))))
+let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(xbias.cp), v(xbias.gt), 0*v(vdda))))
 end
 alter vt0 dc=0.5
 alter vt1 dc=0.5
@@ -131,6 +138,16 @@ let it_90 = 0.9*i_05
 meas dc vds_90 when it=it_90
 echo tail_vds_for_90pct_v = $&vds_90
 
+* bandgap over temperature
+dc temp -40 125 5
+meas dc vbg_cold find v(vbg) at=-40
+meas dc vbg_hot find v(vbg) at=125
+let vbg_span = vecmax(v(vbg)) - vecmin(v(vbg))
+let x = vbg_span/mean(v(vbg))/165*1e6
+echo vbg_tc_ppm_per_c = $&x
+echo vbg_at_m40_v = $&vbg_cold
+echo vbg_at_125_v = $&vbg_hot
+
 * power down
 alter vpd dc=$vlog
 op
@@ -140,48 +157,89 @@ let x = i(vmb)*1e6
 echo pd_bias_ua = $&x
 let x = -i(vt0)*1e6
 echo pd_tail0_ua = $&x
-let lv_stress = mx(lv_stress, vecmax(mx(mx(0*v(vdda),v(xbias.n1)),mx(v(xbias.t),v(xbias.vbgf))) - mn(mn(0*v(vdda),v(xbias.n1)),mn(v(xbias.t),v(xbias.vbgf)))))
-let lv_stress = mx(lv_stress, vecmax(mx(mx(0*v(vdda),v(xbias.n2)),mx(v(xbias.t),v(xbias.x))) - mn(mn(0*v(vdda),v(xbias.n2)),mn(v(xbias.t),v(xbias.x)))))
-let lv_stress = mx(lv_stress, vecmax(mx(mx(v(vdda_b),v(xbias.d)),mx(v(vdda_b),v(vdda_b))) - mn(mn(v(vdda_b),v(xbias.d)),mn(v(vdda_b),v(vdda_b)))))
-let lv_stress = mx(lv_stress, vecmax(mx(mx(v(vdda_b),v(xbias.d)),mx(v(xbias.o),v(vdda_b))) - mn(mn(v(vdda_b),v(xbias.d)),mn(v(xbias.o),v(vdda_b)))))
-let lv_stress = mx(lv_stress, vecmax(mx(mx(v(vdda_b),v(xbias.o)),mx(v(xbias.pr),v(vdda_b))) - mn(mn(v(vdda_b),v(xbias.o)),mn(v(xbias.pr),v(vdda_b)))))
-let lv_stress = mx(lv_stress, vecmax(mx(mx(v(vdda_b),v(xbias.o)),mx(v(xbias.pt),v(vdda_b))) - mn(mn(v(vdda_b),v(xbias.o)),mn(v(xbias.pt),v(vdda_b)))))
-let lv_stress = mx(lv_stress, vecmax(mx(mx(0*v(vdda),v(xbias.nt)),mx(0*v(vdda),0*v(vdda))) - mn(mn(0*v(vdda),v(xbias.nt)),mn(0*v(vdda),0*v(vdda)))))
-let lv_stress = mx(lv_stress, vecmax(mx(mx(0*v(vdda),v(t0)),mx(v(xbias.gt),0*v(vdda))) - mn(mn(0*v(vdda),v(t0)),mn(v(xbias.gt),0*v(vdda)))))
-let lv_stress = mx(lv_stress, vecmax(mx(mx(0*v(vdda),v(t1)),mx(v(xbias.gt),0*v(vdda))) - mn(mn(0*v(vdda),v(t1)),mn(v(xbias.gt),0*v(vdda)))))
-let lv_stress = mx(lv_stress, vecmax(mx(mx(0*v(vdda),v(t2)),mx(v(xbias.gt),0*v(vdda))) - mn(mn(0*v(vdda),v(t2)),mn(v(xbias.gt),0*v(vdda)))))
-let lv_stress = mx(lv_stress, vecmax(mx(mx(0*v(vdda),v(tr)),mx(v(xbias.gt),0*v(vdda))) - mn(mn(0*v(vdda),v(tr)),mn(v(xbias.gt),0*v(vdda)))))
-let lv_stress = mx(lv_stress, vecmax(mx(mx(0*v(vdda),v(xbias.cp)),mx(v(xbias.gt),0*v(vdda))) - mn(mn(0*v(vdda),v(xbias.cp)),mn(v(xbias.gt),0*v(vdda)))))
-let lv_stress = mx(lv_stress, vecmax(mx(mx(v(vdda_b),v(xbias.o)),mx(v(xbias.ph),v(vdda_b))) - mn(mn(v(vdda_b),v(xbias.o)),mn(v(xbias.ph),v(vdda_b)))))
+* largest sg13_lv terminal span
+let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(xbias.n1), v(xbias.t), v(xbias.vbgf))))
+let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(xbias.n2), v(xbias.t), v(xbias.x))))
+let lv_stress = mx(lv_stress, vecmax(span(v(vdda_b), v(xbias.d), v(xbias.d), v(vdda_b))))
+let lv_stress = mx(lv_stress, vecmax(span(v(vdda_b), v(xbias.o), v(xbias.d), v(vdda_b))))
+let lv_stress = mx(lv_stress, vecmax(span(v(vdda_b), v(xbias.pr), v(xbias.o), v(vdda_b))))
+let lv_stress = mx(lv_stress, vecmax(span(v(vdda_b), v(xbias.pt), v(xbias.ot), v(vdda_b))))
+let lv_stress = mx(lv_stress, vecmax(span(v(vdda_b), v(xbias.ph), v(xbias.o), v(vdda_b))))
+let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(xbias.gt), v(xbias.gt), 0*v(vdda))))
+let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(t0), v(xbias.gt), 0*v(vdda))))
+let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(t1), v(xbias.gt), 0*v(vdda))))
+let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(t2), v(xbias.gt), 0*v(vdda))))
+let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(tr), v(xbias.gt), 0*v(vdda))))
+let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(xbias.cp), v(xbias.gt), 0*v(vdda))))
 alter vpd dc=0
 
-* start-up from the supply ramp
-tran 20n 20u
-meas tran vbg_end find v(vbg) at=19.9u
+* start-up from the supply ramp, then power down and restart
+tran 20n 45u 0 20n
+meas tran vbg_ramp find v(vbg) at=24.9u
+meas tran it0_ramp find i(vt0) at=24.9u
+meas tran vbg_end find v(vbg) at=44.9u
+meas tran it0_end find i(vt0) at=44.9u
 let vbg_95 = 0.95*vbg_end
 meas tran t_vbg95 when v(vbg)=vbg_95 rise=1
 let x = t_vbg95*1e6
 echo startup_vbg95_us = $&x
-echo startup_vbg_end_v = $&vbg_end
-meas tran it0_end find i(vt0) at=19.9u
-let x = -it0_end*1e3
-echo startup_tail0_end_ma = $&x
-meas tran it0_hi min i(vt0) from=0 to=20u
+let x = (vbg_ramp - $vbg_op)*1e3
+echo startup_vbg_from_op_mv = $&x
+let x = (-it0_ramp - $it0_op)/$it0_op*100
+echo startup_tail0_from_op_pct = $&x
+let x = (vbg_end - $vbg_op)*1e3
+echo restart_vbg_from_op_mv = $&x
+let x = (-it0_end - $it0_op)/$it0_op*100
+echo restart_tail0_from_op_pct = $&x
+meas tran it0_hi min i(vt0) from=0 to=45u
 let x = -it0_hi*1e3
 echo startup_tail0_peak_ma = $&x
-let lv_stress = mx(lv_stress, vecmax(mx(mx(0*v(vdda),v(xbias.n1)),mx(v(xbias.t),v(xbias.vbgf))) - mn(mn(0*v(vdda),v(xbias.n1)),mn(v(xbias.t),v(xbias.vbgf)))))
-let lv_stress = mx(lv_stress, vecmax(mx(mx(0*v(vdda),v(xbias.n2)),mx(v(xbias.t),v(xbias.x))) - mn(mn(0*v(vdda),v(xbias.n2)),mn(v(xbias.t),v(xbias.x)))))
-let lv_stress = mx(lv_stress, vecmax(mx(mx(v(vdda_b),v(xbias.d)),mx(v(vdda_b),v(vdda_b))) - mn(mn(v(vdda_b),v(xbias.d)),mn(v(vdda_b),v(vdda_b)))))
-let lv_stress = mx(lv_stress, vecmax(mx(mx(v(vdda_b),v(xbias.d)),mx(v(xbias.o),v(vdda_b))) - mn(mn(v(vdda_b),v(xbias.d)),mn(v(xbias.o),v(vdda_b)))))
-let lv_stress = mx(lv_stress, vecmax(mx(mx(v(vdda_b),v(xbias.o)),mx(v(xbias.pr),v(vdda_b))) - mn(mn(v(vdda_b),v(xbias.o)),mn(v(xbias.pr),v(vdda_b)))))
-let lv_stress = mx(lv_stress, vecmax(mx(mx(v(vdda_b),v(xbias.o)),mx(v(xbias.pt),v(vdda_b))) - mn(mn(v(vdda_b),v(xbias.o)),mn(v(xbias.pt),v(vdda_b)))))
-let lv_stress = mx(lv_stress, vecmax(mx(mx(0*v(vdda),v(xbias.nt)),mx(0*v(vdda),0*v(vdda))) - mn(mn(0*v(vdda),v(xbias.nt)),mn(0*v(vdda),0*v(vdda)))))
-let lv_stress = mx(lv_stress, vecmax(mx(mx(0*v(vdda),v(t0)),mx(v(xbias.gt),0*v(vdda))) - mn(mn(0*v(vdda),v(t0)),mn(v(xbias.gt),0*v(vdda)))))
-let lv_stress = mx(lv_stress, vecmax(mx(mx(0*v(vdda),v(t1)),mx(v(xbias.gt),0*v(vdda))) - mn(mn(0*v(vdda),v(t1)),mn(v(xbias.gt),0*v(vdda)))))
-let lv_stress = mx(lv_stress, vecmax(mx(mx(0*v(vdda),v(t2)),mx(v(xbias.gt),0*v(vdda))) - mn(mn(0*v(vdda),v(t2)),mn(v(xbias.gt),0*v(vdda)))))
-let lv_stress = mx(lv_stress, vecmax(mx(mx(0*v(vdda),v(tr)),mx(v(xbias.gt),0*v(vdda))) - mn(mn(0*v(vdda),v(tr)),mn(v(xbias.gt),0*v(vdda)))))
-let lv_stress = mx(lv_stress, vecmax(mx(mx(0*v(vdda),v(xbias.cp)),mx(v(xbias.gt),0*v(vdda))) - mn(mn(0*v(vdda),v(xbias.cp)),mn(v(xbias.gt),0*v(vdda)))))
-let lv_stress = mx(lv_stress, vecmax(mx(mx(v(vdda_b),v(xbias.o)),mx(v(xbias.ph),v(vdda_b))) - mn(mn(v(vdda_b),v(xbias.o)),mn(v(xbias.ph),v(vdda_b)))))
+meas tran vbg_pd find v(vbg) at=29.9u
+echo pd_vbg_v = $&vbg_pd
+
+* settling after pd falls at 30.05 us
+* The last time each node stands outside a band around its final value is its
+* settling time. The bands are 0.05% of vbgf and 50 uV at the gates, which is
+* about 0.05% of the tail current.
+meas tran final find v(xbias.vbgf) at=44.9u
+let away = abs(v(xbias.vbgf) - final)/(0.0005*final)
+meas tran last when away=1 cross=last from=30.05u
+let x = (last - 30.05u)*1e6
+echo settle_vbgf_us = $&x
+meas tran final find v(xbias.o) at=44.9u
+let away = abs(v(xbias.o) - final)/(50u)
+meas tran last when away=1 cross=last from=30.05u
+let x = (last - 30.05u)*1e6
+echo settle_o_us = $&x
+meas tran final find v(xbias.ot) at=44.9u
+let away = abs(v(xbias.ot) - final)/(50u)
+meas tran last when away=1 cross=last from=30.05u
+let x = (last - 30.05u)*1e6
+echo settle_ot_us = $&x
+meas tran final find v(xbias.gt) at=44.9u
+let away = abs(v(xbias.gt) - final)/(50u)
+meas tran last when away=1 cross=last from=30.05u
+let x = (last - 30.05u)*1e6
+echo settle_gt_us = $&x
+meas tran final find v(xbias.gh) at=44.9u
+let away = abs(v(xbias.gh) - final)/(50u)
+meas tran last when away=1 cross=last from=30.05u
+let x = (last - 30.05u)*1e6
+echo settle_gh_us = $&x
+* largest sg13_lv terminal span
+let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(xbias.n1), v(xbias.t), v(xbias.vbgf))))
+let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(xbias.n2), v(xbias.t), v(xbias.x))))
+let lv_stress = mx(lv_stress, vecmax(span(v(vdda_b), v(xbias.d), v(xbias.d), v(vdda_b))))
+let lv_stress = mx(lv_stress, vecmax(span(v(vdda_b), v(xbias.o), v(xbias.d), v(vdda_b))))
+let lv_stress = mx(lv_stress, vecmax(span(v(vdda_b), v(xbias.pr), v(xbias.o), v(vdda_b))))
+let lv_stress = mx(lv_stress, vecmax(span(v(vdda_b), v(xbias.pt), v(xbias.ot), v(vdda_b))))
+let lv_stress = mx(lv_stress, vecmax(span(v(vdda_b), v(xbias.ph), v(xbias.o), v(vdda_b))))
+let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(xbias.gt), v(xbias.gt), 0*v(vdda))))
+let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(t0), v(xbias.gt), 0*v(vdda))))
+let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(t1), v(xbias.gt), 0*v(vdda))))
+let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(t2), v(xbias.gt), 0*v(vdda))))
+let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(tr), v(xbias.gt), 0*v(vdda))))
+let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(xbias.cp), v(xbias.gt), 0*v(vdda))))
 echo lv_stress_v = $&lv_stress
 .endc
 

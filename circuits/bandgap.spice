@@ -32,11 +32,16 @@ xcv vbg vss cap_cmim w=10u l=10u
 xwv vbg vss cparasitic c=20f
 
 * start-up
-* The sense PMOS copies the core current and holds s high once the core runs.
-* While it is low the injector drives the npn bases up.
-xsen s g vdda vdda sg13_hv_pmos w=10u l=2u
-xspd s run vss vss sg13_hv_nmos w=0.3u l=20u           $ weak pull-down, under 1 uA
+* The core current is sensed on the diode side by an npn copy of xq1. Sensed through the
+* PMOS gate g, leakage into the eight collectors of xq2 reads as core current and shuts the
+* injector off while the core is still dead.
+xqs m b vss vss npn13G2 Nx=1                           $ copy of xq1, 5.4 uA
+xsd m m vdda vdda sg13_hv_pmos w=10u l=2u
+xsen s m vdda vdda sg13_hv_pmos w=10u l=2u
+xrs s sr vss rppd w=0.5u l=770u                        $ 400 kOhm, injects below about 1.7 uA
+xss sr run vss vss sg13_hv_nmos w=1u l=0.45u           $ no current in pd
 xinj b s vdda vdda sg13_hv_pmos w=1u l=1u
+xcs s vdda cap_cmim w=10u l=10u                        $ start-up loop pole, 60 ns with xrs
 
 * power down
 xgpd g run vdda vdda sg13_hv_pmos w=1u l=0.45u

@@ -31,12 +31,16 @@ xcr x vss pr vdda sg13_hv_pmos w=8u l=0.45u
 xrr x vss vss rppd w=1u l=157u                         $ 41 kOhm, 0.81 V / 20 uA
 xwx x vss cparasitic c=5f
 
-* tail group, 40 uA diode
-xmt pt o vdda vdda sg13_lv_pmos w=8u l=1u m=2
-xct nt vss pt vdda sg13_hv_pmos w=8u l=0.45u m=2
-xnt nt nt vss vss sg13_lv_nmos w=10u l=0.5u ng=2         $ 5u fingers as in the sinks
-xrtf nt gt vss rppd w=0.5u l=190u                      $ 100 kOhm
-xctf gt vss cap_cmim w=40u l=40u                       $ with the sink gates, 330 kHz
+* tail group, 160 uA diode
+* The diode drives the sink gates with no series resistor. The tails step when the ring
+* starts, and through the sinks' gate-drain capacitance that kicks the gates. A stiff gate
+* recovers in a few ns, where a filter resistor holds the error for microseconds. The
+* amplifier's noise is filtered at the PMOS gate instead.
+xrot o ot vss rppd w=0.5u l=38u                        $ 20 kOhm
+xcot ot vdda cap_cmim w=90u l=90u                      $ 12 pF, amplifier noise corner near 0.7 MHz
+xmt pt ot vdda vdda sg13_lv_pmos w=8u l=1u m=8
+xct gt vss pt vdda sg13_hv_pmos w=8u l=0.45u m=8
+xnt gt gt vss vss sg13_lv_nmos w=40u l=0.5u ng=8       $ 5u fingers as in the sinks, 1/gm near 450 Ohm
 xwt gt vss cparasitic c=20f
 
 * tail sinks

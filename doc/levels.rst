@@ -63,3 +63,77 @@ r0, r1, en, pd,
 rst_n
 outp/outn           vdda      CML, 0.3 V single-ended swing  into the next stage
 =================== ========= ============================== ======================================
+
+Bias settling
+-------------
+
+The bias has five filtered nodes, and the replica adds a sixth. In a deck started
+from its operating point every one of them is settled at time zero, so only two
+events move them: pd falling, which restarts the bandgap and everything behind it,
+and the ring starting to oscillate. When the ring leaves its static state the
+average level of its tails shifts by 7 to 60 mV, depending on how the deck starts
+it, and that step reaches every gate whose drain sits on a tail.
+
+After pd falls the bias is limited by the bandgap filter, because vbg charges the
+filter capacitor through 260 kOhm from its own high source impedance. Every node
+behind it follows, so the whole bias needs 5 to 8 us to come within 0.05% of its
+final value. The sequencer must allow for this before the band search.
+
+=========== ============================== ======== ======== ======== ========
+Node        Filter                         tt       slow     fast     Band
+=========== ============================== ======== ======== ======== ========
+vbgf        260 kOhm, 2.4 pF               5.9 us   7.2 us   5.0 us   0.05%
+o           0.6 pF dominant pole           6.2 us   7.7 us   5.1 us   50 uV
+ot          20 kOhm, 12 pF                 6.5 us   8.1 us   5.4 us   50 uV
+gt          160 uA diode, no filter        6.0 us   7.6 us   4.9 us   50 uV
+gh          100 kOhm, 1.35 pF and gates    6.3 us   7.9 us   5.2 us   50 uV
+ref         10 kOhm, 16 pF (replica)       7.2 us   8.8 us   none     50 uV
+=========== ============================== ======== ======== ======== ========
+
+The figures are the time from pd falling to the last moment outside the band
+(bias bench, schematic, pd high from 25 to 30 us after the supply ramp). A band of
+50 uV on a gate is about 0.05% of the current it sets. The replica's ref comes from
+the same bench with the replica in place of its load resistor and 0.5 pF standing
+for the ring load gates on vpl. At fast that run
+stopped 2 us after pd fell, with the time step collapsing in the replica's half
+stage, so it has no figure.
+
+At the ring start the tail sink gate gt is the node that matters, because the
+frequency moves by about 0.8% for each mV on gt. It is driven by its mirror diode
+with no series resistor, so a kick through the sinks' gate-drain capacitance
+decays with about 450 Ohm times the gate capacitance. The DAC's own 10 MHz filter
+and the replica's vpl move as well and take longer.
+
+=========== ============== ================================ ==========================================
+Node        Peak shift     Back within band                 Run
+=========== ============== ================================ ==========================================
+gt          0.45 mV        6 ns (50 uV)                     drift deck from its operating point, tt
+gd (DAC)    0.59 mV        28 ns (50 uV)                    same run
+vpl         1.9 mV         22 ns (100 uV)                   same run
+=========== ============== ================================ ==========================================
+
+The drift bench (``make drift``) runs the ring with its bias, replica, DAC, pump
+(pump_en low), divider and buffer for 1.5 us from the operating point and prints
+the frequency of every 10 ns window. Its short reading is taken as the ring bench
+takes it, over ten periods once the swing holds within 2% over five. The settled
+frequency is the mean of the last 100 ns. The short reading sits high while the
+DAC filter and vpl recover, and at fast the swing settles within 2 ns, well before
+them. A reading taken 40 ns or more after the start is within 0.05% of the settled
+frequency at every corner run, and from 1 us on the ring holds within 0.001%.
+
+=========== ========= ============ ========== ============= ============== ============ =======
+Corner      Band,     Settled      Short      Short vs      First window   Largest      CPU
+            code      frequency    reading    settled       (10 to 20 ns)  after 1 us   minutes
+=========== ========= ============ ========== ============= ============== ============ =======
+tt          21, 140   3.3225 GHz   at 3.2 ns  +0.213%       +0.041%        -0.0001%     75
+slow        8, 140    4.0032 GHz   at 5.5 ns  +0.055%       +0.011%        -0.0001%     61
+fast        21, 140   3.5741 GHz   at 1.8 ns  +1.245%       +0.260%        -0.0005%     95
+=========== ========= ============ ========== ============= ============== ============ =======
+
+At slow the first ring does not oscillate at band 21, so band 8 was run. The tt
+and fast runs went through ``make drift``, the slow run was the same deck by hand
+with the corner's models. The tt and slow runs had the first ring, replica and
+divide-by-2, and the fast run an intermediate version of the re-sized ones. At
+fast the sink gate settles 1.3 mV below its operating point within 10 ns of the
+start and stays there, which the other runs do not show and which is not
+explained yet. All figures are from the schematic.

@@ -1,5 +1,5 @@
 outbuf enable bench
-.param period=312.5p edge=60p
+.param period=312.5p swing=0.18 top=0.06
 .param enable_period={16*period+period/20} enable_width={8*period}
 .csparam clock_period={period} enable_cycle={16+1/20}
 
@@ -11,10 +11,12 @@ Vlogic vlogic 0 {vdd_logic}
 Ibias ib_buf 0 50u
 
 * ring clock, 100 ohm per side
-* The clock starts at its common mode, so the operating point leaves the coupling caps in
-* the buffer balanced.
-Vclockp sourcep 0 PWL(0 {vdd-0.15} {edge/2} {vdd} {period/2-edge/2} {vdd} {period/2+edge/2} {vdd-0.3} {period-edge/2} {vdd-0.3} {period+edge/2} {vdd}) r={edge/2}
-Vclockn sourcen 0 PWL(0 {vdd-0.15} {edge/2} {vdd-0.3} {period/2-edge/2} {vdd-0.3} {period/2+edge/2} {vdd} {period-edge/2} {vdd} {period+edge/2} {vdd-0.3}) r={edge/2}
+* The ring runs near sinusoidal at 3.2 GHz. Its least settled swing over the corners is
+* 0.18 V a side (ring bench), with the high level about 60 mV below vdda. The clock
+* starts at its common mode, so the operating point leaves the coupling caps in the
+* buffer balanced.
+Vclockp sourcep 0 SIN({vdd-top-swing/2} {swing/2} {1/period} 0 0 0)
+Vclockn sourcen 0 SIN({vdd-top-swing/2} {swing/2} {1/period} 0 0 180)
 Rsourcep sourcep bufp 100
 Rsourcen sourcen bufn 100
 

@@ -1,6 +1,6 @@
-Divide-by-2 and converter driven by the ring, top of the range and 3.2 GHz
+Divide-by-2 and converter driven by the ring, top of the range, 3.2 GHz and the least swing
 
-.param band=0 dcode=255 wire=1
+.param band=0 dcode=253 wire=1
 .options method=trap rshunt=1e12
 
 * supplies
@@ -54,8 +54,8 @@ Cloadp outp 0 50f
 Cloadn outn 0 50f
 Rload outp outn 2k
 
-* start-up kick
-Ikick ckp 0 pulse(0 200u 20p 10p 10p 50p)
+* The ring starts by itself from the operating point, as on the chip, so the
+* start-up stress on the divider is that of a real start.
 
 .control
 set num_threads=1
@@ -78,20 +78,21 @@ set lv_bulk = ( $lv_bulk vddd zero vddd zero vddd )
 set hbt_collector = ( xdiv2.mn xdiv2.mp xdiv2.mn xdiv2.mp d2n d2p d2n d2p )
 set hbt_emitter = ( xdiv2.em_md xdiv2.em_md xdiv2.em_mh xdiv2.em_mh xdiv2.em_sd xdiv2.em_sd xdiv2.em_sh xdiv2.em_sh )
 
-* points, top of the range and 3.2 GHz at typical
-set point_names = ( fast nominal )
-set point_bands = ( 0 21 )
-set point_codes = ( 255 140 )
-set point_periods = ( 141p 302p )
+* points, top of the range, 3.2 GHz at typical and the least swing
+* Band 16 at code 1 is within 1 mV of the ring bench's least settled swing at every corner.
+set point_names = ( fast nominal least )
+set point_bands = ( 0 13 16 )
+set point_codes = ( 253 128 1 )
+set point_periods = ( 110p 250p 280p )
 
-let settle = 3n
+let settle = 5n
 let stop = settle + 12n
 let all_good = 1
 let vce_all = 10
 let lv_all = 0
 
 let p = 1
-while p <= 2
+while p <= 3
   set i = $&p
   set point = $point_names[$i]
   alterparam band = $point_bands[$i]
@@ -120,6 +121,11 @@ while p <= 2
     let ring_period = ring_good*(ring_end - ring_start)/20
     let f_ring = ring_good/(ring_period + 1e-15)
     let coarse = ring_good and (maxstep gt ring_period/55)
+    let ring_high = 0
+    let ring_low = 0
+    meas tran ring_high max v(ckp) from=$&settle
+    meas tran ring_low min v(ckp) from=$&settle
+    let ring_swing = ring_high - ring_low
 
     * divider, 10 periods
     let div2_diff = v(d2p) - v(d2n)
@@ -193,6 +199,7 @@ while p <= 2
     set coarse_text = "$&coarse"
     set period_text = "$&ring_period"
     set f_ring_text = "$&f_ring"
+    set swing_text = "$&ring_swing"
     set f_div2_text = "$&f_div2"
     set ratio_text = "$&ratio"
     set duty_text = "$&duty"
@@ -223,6 +230,7 @@ while p <= 2
   if $ring_good_text
     let f_ghz = $f_ring_text/1e9
     echo "f_ring_{$point}_ghz = $&f_ghz"
+    echo "ring_swing_{$point}_v = $swing_text"
   end
   if $div2_good_text
     let f_ghz = $f_div2_text/1e9

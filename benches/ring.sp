@@ -1,8 +1,9 @@
-Ring tuning curves, every band at the least, middle and greatest DAC code
+Ring tuning curves, every band at the least and greatest integral code
 
-.param band=0 dcode=0 wire=1
-* noopiter with the bandgap nodeset below: a mismatch sample found no operating point
-.options method=trap rshunt=1e12 noopiter
+.param band=0 dcode=1 wire=1
+* No nodeset, noopiter or rshunt: with the present bandgap each of them makes the
+* operating point fail in some of the mismatch samples.
+.options method=trap
 
 * supplies
 Vdda vdda 0 {vdd}
@@ -46,76 +47,177 @@ xring tail0 tail1 tail2 vpl b0 b1 b2 b3 b4 ckp ckn bufp bufn vdda 0 ring wire={w
 xreplica tailr vpl ib_sw ib_amp vdda 0 replica
 
 * next stages
+* The converter behind the divide-by-2 stands here as its input, the coupling cap in
+* series with the first stage. Its rail-to-rail edges cost a fifth of the run time,
+* and the ring sees only the divider's input pair.
 xdiv2 ckp ckn d2p d2n ib_div vdda 0 div2
-xcml2cmos d2p d2n ck vdda vddd 0 cml2cmos
+Xconvertp d2p 0 cap_cmim w=3.3u l=3.3u     ; about 17 fF
+Xconvertn d2n 0 cap_cmim w=3.3u l=3.3u
 xoutbuf bufp bufn en outp outn ib_buf vdda vddd 0 outbuf
 Cloadp outp 0 50f
 Cloadn outn 0 50f
 Rload outp outn 2k
 
-* The bandgap has a second, dead operating point, which one mismatch sample fell into.
-.nodeset v(vbg)=0.81
-
-* start-up kick
-Ikick ckp 0 pulse(0 200u 20p 10p 10p 50p)
+* start near the limit cycle
+* Every stage starts with 0.1 V across its inputs, so the ring runs at full swing
+* within a period and each tail starts at its running level. A start from a true
+* snapshot of the cycle steps the tails, and the step kicks the DAC's filtered gate
+* through the output devices, which then takes some 70 ns to recover (0.7% in f).
+.ic v(ckp)={vdd-0.1} v(ckn)={vdd-0.2} v(bufp)={vdd-0.1} v(bufn)={vdd-0.2}
++ v(xring.ring3p)={vdd-0.2} v(xring.ring3n)={vdd-0.1}
 
 .control
 set num_threads=1
-let freq = vector(96)*0
-let current = vector(96)*0
-let swing = vector(96)*0
+save v(ckp) v(ckn) v(bufp) v(bufn) i(vsense0) i(vsense1) i(vsense2)
+
+* points, bands 0 to 31 at the integral word's limits
+* The modulator holds the word between codes 1 and 253, so those are the least and
+* greatest codes that the loop can set.
+let codes = vector(2)
+let codes[0] = 1
+let codes[1] = 253
+let points = 64
+let freq = vector(points)*0
+let current = vector(points)*0
+let swing = vector(points)*0
+let periods = vector(points)*0
 let failures = 0
-let codes = vector(3)
-let codes[0] = 0
-let codes[1] = 128
-let codes[2] = 255
-let period = 200p
+
+* run length
+* A point runs 17 periods of its guess: about two to settle from the initial
+* condition, five to show a steady amplitude and ten to measure. Each guess is
+* the period that the same code gave in the band before. A point fails when it
+* is not steady within 68 periods or four runs.
+let guess = vector(2)
+let guess[0] = 150p
+let guess[1] = 150p
+let most = 68
+
 let b = 0
-while b < 32
+while b lt 32
   let k = 0
-  while k < 3
-    let index = 3*b + k
+  while k lt 2
+    let index = 2*b + k
     let code = codes[k]
-    let stop = 1.2n + 10*period
-    let maxstep = period/40
     alterparam band = $&b
     alterparam dcode = $&code
-    reset
-    tran 1p $&stop 0 $&maxstep
+    let length = 17
+    let attempt = 0
+    let good = 0
+    while (good eq 0) & (attempt lt 4)
+      let attempt = attempt + 1
+      let period = guess[k]
+      let stop = length*period
+      let maxstep = period/50
+      reset
+      tran 1p $&stop 0 $&maxstep
 
-    * five periods after start-up
-    let diff = v(ckp) - v(ckn)
-    let sum = i(vsense0) + i(vsense1) + i(vsense2)
-    let edge_start = 0
-    let edge_end = 0
-    let high = 0
-    let low = 0
-    let itail = 0
-    meas tran edge_start when diff=0 rise=1 td=1.2n
-    meas tran edge_end when diff=0 rise=6 td=1.2n
-    let late = stop - 3*period
-    meas tran high max v(ckp) from=$&late
-    meas tran low min v(ckp) from=$&late
-    meas tran itail avg sum from=1.2n
-    * A start-up ring-down also crosses zero, so a point counts only with a
-    * swing of 20 mV or more in its last three periods.
-    let good = (edge_start gt 0) and (edge_end gt edge_start) and (high - low gt 0.02) and (itail gt 0)
-    let value = good*5/(edge_end - edge_start + 1e-15)
-    let amplitude = high - low
-    let stage = itail/3
-    set value_text = "$&value"
-    set amplitude_text = "$&amplitude"
-    set current_text = "$&stage"
-    set good_text = "$&good"
-    setplot const
-    destroy all
-    let freq[index] = $value_text
-    let swing[index] = $amplitude_text
-    let current[index] = $current_text
-    if $good_text
-      let period = 1/freq[index]
-    else
+      * rising zero crossings of stage 1
+      let diff = v(ckp) - v(ckn)
+      let cross = vector(80)*0
+      let count = 0
+      let found = 1
+      while found
+        let n = count + 1
+        let edge = -1
+        meas tran edge when diff=0 rise=$&n
+        if edge gt 0
+          let cross[count] = edge
+          let count = count + 1
+        else
+          let found = 0
+        end
+        if count ge 80
+          let found = 0
+        end
+      end
+
+      * peak-to-peak of each whole period
+      let amplitude = vector(80)*0
+      let j = 0
+      while j lt count - 1
+        let from = cross[j]
+        let to = cross[j+1]
+        meas tran top max diff from=$&from to=$&to
+        meas tran bottom min diff from=$&from to=$&to
+        let amplitude[j] = top - bottom
+        let j = j + 1
+      end
+
+      * first five steady periods with ten more behind them
+      let start = -1
+      let j = 0
+      while (j + 15 lt count) & (start lt 0)
+        let window = amplitude[j,j+4]
+        if vecmax(window) - vecmin(window) le 0.02*mean(window)
+          let start = j + 5
+        end
+        let j = j + 1
+      end
+
+      * measured window, ten periods
+      let measured = period
+      if count gt 2
+        let measured = (cross[count-1] - cross[0])/(count - 1)
+      end
+      let fine = 0
+      if start ge 0
+        let from = cross[start]
+        let to = cross[start+10]
+        let measured = (to - from)/10
+        let fine = measured gt 45*maxstep
+        meas tran itail0 avg i(vsense0) from=$&from to=$&to
+        meas tran itail1 avg i(vsense1) from=$&from to=$&to
+        meas tran itail2 avg i(vsense2) from=$&from to=$&to
+        meas tran ckp_high max v(ckp) from=$&from to=$&to
+        meas tran ckp_low min v(ckp) from=$&from to=$&to
+        meas tran ckn_high max v(ckn) from=$&from to=$&to
+        meas tran ckn_low min v(ckn) from=$&from to=$&to
+        meas tran bufp_high max v(bufp) from=$&from to=$&to
+        meas tran bufp_low min v(bufp) from=$&from to=$&to
+        meas tran bufn_high max v(bufn) from=$&from to=$&to
+        meas tran bufn_low min v(bufn) from=$&from to=$&to
+        let sides = vector(4)
+        let sides[0] = ckp_high - ckp_low
+        let sides[1] = ckn_high - ckn_low
+        let sides[2] = bufp_high - bufp_low
+        let sides[3] = bufn_high - bufn_low
+        let least = vecmin(sides)
+        let stage = (itail0 + itail1 + itail2)/3
+        set current_text = "$&stage"
+        set swing_text = "$&least"
+        set start_text = "$&start"
+      end
+
+      * A run too short for five steady periods and ten more gets twice the
+      * periods, and a run with fewer than 45 steps a period is repeated.
+      let longer = (start lt 0) & (count gt length - 4)
+      let dead = count lt 3
+      set value_text = "$&measured"
+      set good_text = "$&fine"
+      set longer_text = "$&longer"
+      set dead_text = "$&dead"
+      setplot const
+      destroy all
+
+      let guess[k] = $value_text
+      if $good_text
+        let freq[index] = 1/guess[k]
+        let current[index] = $current_text
+        let swing[index] = $swing_text
+        let periods[index] = $start_text
+        let good = 1
+      end
+      if $longer_text
+        let length = 2*length
+      end
+      if (length gt most) | $dead_text
+        let attempt = 4
+      end
+    end
+    if good eq 0
       let failures = failures + 1
+      echo "point failed: band $&b code $&code"
     end
     let k = k + 1
   end
@@ -123,32 +225,33 @@ while b < 32
 end
 
 * figures
-* A failed measure leaves a zero frequency, which the reduction refuses.
-echo "meas_failures = $&failures"
-let ma = current*1000
-let c0 = ma[48]
-let c1 = ma[49]
-let c2 = ma[50]
-echo "itail_c0_ma = $&c0"
-echo "itail_c1_ma = $&c1"
-echo "itail_c2_ma = $&c2"
-let ghz = freq/1e9
-let swing_mid = swing[49]
-echo "swing_v = $&swing_mid"
+echo
+echo "point_failures = $&failures"
 let b = 0
-while b < 32
-  let fa = ghz[3*b]
-  let fb = ghz[3*b+1]
-  let fc = ghz[3*b+2]
-  if b < 10
+while b lt 32
+  if b lt 10
     set tag = "b0$&b"
   else
     set tag = "b$&b"
   end
-  echo "f_{$tag}_c0_ghz = $&fa"
-  echo "f_{$tag}_c1_ghz = $&fb"
-  echo "f_{$tag}_c2_ghz = $&fc"
+  let k = 0
+  while k lt 2
+    set ctag = "c$&k"
+    let index = 2*b + k
+    let ghz = freq[index]/1e9
+    let ma = current[index]*1000
+    let volts = swing[index]
+    let settle = periods[index]
+    echo "f_{$tag}_{$ctag}_ghz = $&ghz"
+    echo "i_{$tag}_{$ctag}_ma = $&ma"
+    echo "swing_{$tag}_{$ctag}_v = $&volts"
+    echo "settle_{$tag}_{$ctag}_periods = $&settle"
+    let k = k + 1
+  end
   let b = b + 1
 end
+
+* CPU time of this ngspice, read from /proc by its child
+shell python3 -c "import os; name = lambda q: open('/proc/%d/comm' % q).read().strip(); parent = lambda q: int(open('/proc/%d/stat' % q).read().split()[3]); p = os.getppid(); p = p if name(p).startswith('ngspice') else parent(p); s = open('/proc/%d/stat' % p).read().split(); print(); print('cpu_minutes', chr(61), '%.2f' % ((int(s[13]) + int(s[14])) / os.sysconf('SC_CLK_TCK') / 60))"
 .endc
 .end

@@ -9,8 +9,9 @@ Xnd vbn vbn vss vss sg13_lv_nmos w=1.25u l=0.13u                      ; one tail
 Xcb vbn vss cap_cmim w=12u l=12u                                       ; 210 fF, holds vbn against clock feedthrough
 
 * clock amplifier
-* The ring swings only about 90 mV a side, too little to switch the tails
-* against the latches' own oscillation, so one HBT pair restores the clock first.
+* The ring swings about 0.18 V a side at speed. That steers an HBT pair fully but
+* is too little for the NMOS tails, which must beat the latches' own oscillation,
+* so one HBT pair restores the clock to 0.3 V first.
 Xna em_amp vbn vss vss sg13_lv_nmos w=10u l=0.13u ng=8               ; 8x unit, 0.4 mA
 Xqa1 clkn ckp em_amp vss npn13G2 Nx=1                                  ; Nx=1, about 15 fF on the ring
 Xqa2 clkp ckn em_amp vss npn13G2 Nx=1

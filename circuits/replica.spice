@@ -4,10 +4,11 @@
 
 * quarter half stage, on side
 Xq0 rep vdda tailr vss npn13G2 Nx=1 le=0.9u                 ; quarter of a ring pair device
-Xm0 rep vpl vdda vdda sg13_lv_pmos w=9u l=0.13u ng=3         ; quarter of a ring load
+Xm0 rep vpl vdda vdda sg13_lv_pmos w=4u l=0.13u ng=1         ; quarter of a ring load
+Xrp vdda rep vss rppd w=0.5u l=2.45u                       ; quarter of its rppd, 1.38 kOhm
 
 * swing reference
-Xr0 vdda ib_sw vss rppd w=1u l=11.4u                        ; 3 kOhm, 0.3 V at 100 uA
+Xr0 vdda ib_sw vss rppd w=1u l=15.3u                        ; 4 kOhm, 0.4 V at 100 uA
 Xr1 ib_sw ref vss rppd w=0.5u l=19u                         ; 10 kOhm
 Xc0 ref vdda cap_cmim w=103u l=103u                         ; 16 pF, corner near 0.8 MHz
 
@@ -33,6 +34,6 @@ Xr3 vdda xrep vss rppd w=2u l=9u
 Xn3 vpl xrep tail2 vss sg13_hv_nmos w=24u l=0.45u ng=6       ; 3:1 to Xn4, balanced near 75% steering
 Xn4 vdda xref tail2 vss sg13_hv_nmos w=8u l=0.45u ng=2
 Xr4 vdda vpl vss rppd w=1u l=30.7u                          ; 8 kOhm
-Xc1 vpl vdda cap_cmim w=24.5u l=24.5u                       ; 0.9 pF, with the load gates sets the dominant pole
+Xc1 vpl vdda cap_cmim w=10u l=10u                           ; 0.15 pF, with the load gates sets the dominant pole
 
 .ends replica

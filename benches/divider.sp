@@ -1,13 +1,15 @@
 Feedback divider chain, CML divide-by-2 to fb
 
 .param fghz=3.2 r0v=0 r1v=0
+* single-ended peak amplitude, set to the least settled ring swing at the corner
+.param amp=0.15
 .param fin={fghz*1e9}
-.param vcm={vdd-0.15}
+.param vcm={vdd-amp}
 .options method=trap
 
-* ring stand-in, 0.3 V single-ended swing behind 100 Ohm
-Vckp srcp 0 sin({vcm} 0.15 {fin} 0 0 0)
-Vckn srcn 0 sin({vcm} 0.15 {fin} 0 0 180)
+* ring stand-in behind 100 Ohm
+Vckp srcp 0 sin({vcm} {amp} {fin} 0 0 0)
+Vckn srcn 0 sin({vcm} {amp} {fin} 0 0 180)
 Rckp srcp ckp 100
 Rckn srcn ckn 100
 
@@ -43,103 +45,306 @@ set num_threads=1
 set lv_div2 = 0
 set lv_cml2cmos = 0
 set lv_prescaler = 0
-set lv_cells = 0
+set lv_swallow = 0
 set vce_all = 10
 
-* sg13_lv device nets
-* Every terminal pair of each device drawn here is listed, with vss as zero.
-* Kit cell nets are taken against the bulk of the devices they touch, vss for
-* NMOS and vddd for PMOS, and their other pairs are left out.
-set pair_hi = ( ib_div ib_div vdda_div2 xdiv2.em_md xdiv2.em_md )
-set pair_lo = ( vdda_div2 xdiv2.vbn xdiv2.vbn xdiv2.gp zero )
+* sg13_lv terminal pairs
+* Every pair of terminals of every sg13_lv device in the four blocks, kit
+* cells included, with the block it belongs to (0 div2, 1 cml2cmos,
+* 2 prescaler, 3 swallow) and vss as zero. The lists are taken from the
+* flattened netlists and must be made again when a block changes. A node
+* that no longer exists stops the run.
+set pair_hi = ( ib_div ib_div vdda_div2 xdiv2.vbn xdiv2.em_amp )
+set pair_lo = ( vdda_div2 xdiv2.vbn xdiv2.vbn zero xdiv2.vbn )
 set pair_block = ( 0 0 0 0 0 )
-set pair_hi = ( $pair_hi xdiv2.em_mh xdiv2.em_mh xdiv2.em_sd xdiv2.em_sd xdiv2.em_sh )
-set pair_lo = ( $pair_lo xdiv2.gn zero xdiv2.gn zero xdiv2.gp )
+set pair_hi = ( $pair_hi xdiv2.em_amp xdiv2.em_md xdiv2.em_md xdiv2.gp xdiv2.em_mh )
+set pair_lo = ( $pair_lo zero xdiv2.gp zero zero xdiv2.gn )
 set pair_block = ( $pair_block 0 0 0 0 0 )
-set pair_hi = ( $pair_hi xdiv2.em_sh xdiv2.gn xdiv2.gp xdiv2.vbn ck )
-set pair_lo = ( $pair_lo zero zero zero zero vddd_conv )
-set pair_block = ( $pair_block 0 0 0 0 1 )
-set pair_hi = ( $pair_hi ck ck vddd_conv vddd_conv vddd_conv )
-set pair_lo = ( $pair_lo xcml2cmos.o3 zero xcml2cmos.dummy xcml2cmos.in xcml2cmos.o1 )
+set pair_hi = ( $pair_hi xdiv2.em_mh xdiv2.gn xdiv2.em_sd xdiv2.em_sd xdiv2.em_sh )
+set pair_lo = ( $pair_lo zero zero xdiv2.gn zero xdiv2.gp )
+set pair_block = ( $pair_block 0 0 0 0 0 )
+set pair_hi = ( $pair_hi xdiv2.em_sh xcml2cmos.dummy xcml2cmos.odummy xcml2cmos.dummy vddd_conv )
+set pair_lo = ( $pair_lo zero xcml2cmos.odummy zero zero xcml2cmos.odummy )
+set pair_block = ( $pair_block 0 1 1 1 1 )
+set pair_hi = ( $pair_hi vddd_conv xcml2cmos.in xcml2cmos.o1 xcml2cmos.in vddd_conv )
+set pair_lo = ( $pair_lo xcml2cmos.dummy xcml2cmos.o1 zero zero xcml2cmos.o1 )
 set pair_block = ( $pair_block 1 1 1 1 1 )
-set pair_hi = ( $pair_hi vddd_conv vddd_conv vddd_conv xcml2cmos.dummy xcml2cmos.dummy )
-set pair_lo = ( $pair_lo xcml2cmos.o2 xcml2cmos.o3 xcml2cmos.odummy xcml2cmos.odummy zero )
+set pair_hi = ( $pair_hi vddd_conv xcml2cmos.o1 xcml2cmos.o2 vddd_conv xcml2cmos.o2 )
+set pair_lo = ( $pair_lo xcml2cmos.in xcml2cmos.o2 zero xcml2cmos.o2 xcml2cmos.o3 )
 set pair_block = ( $pair_block 1 1 1 1 1 )
-set pair_hi = ( $pair_hi xcml2cmos.in xcml2cmos.in xcml2cmos.o1 xcml2cmos.o1 xcml2cmos.o2 )
-set pair_lo = ( $pair_lo xcml2cmos.o1 zero xcml2cmos.o2 zero xcml2cmos.o3 )
+set pair_hi = ( $pair_hi xcml2cmos.o3 vddd_conv ck ck ck )
+set pair_lo = ( $pair_lo zero xcml2cmos.o3 xcml2cmos.o3 zero vddd_conv )
 set pair_block = ( $pair_block 1 1 1 1 1 )
-set pair_hi = ( $pair_hi xcml2cmos.o2 xcml2cmos.o3 xcml2cmos.odummy ck ck )
-set pair_lo = ( $pair_lo zero zero zero vddd_pre xprescaler.b1 )
-set pair_block = ( $pair_block 1 1 1 2 2 )
-set pair_hi = ( $pair_hi ck ck ck ck ck )
-set pair_lo = ( $pair_lo xprescaler.b2 xprescaler.s0 xprescaler.s3 xprescaler.t2 xprescaler.t3 )
+set pair_hi = ( $pair_hi ck vddd_pre ck xprescaler.q1 xprescaler.s0 )
+set pair_lo = ( $pair_lo xprescaler.s0 xprescaler.s0 vddd_pre xprescaler.s1 xprescaler.s1 )
 set pair_block = ( $pair_block 2 2 2 2 2 )
-set pair_hi = ( $pair_hi ck ck ck mc mc )
-set pair_lo = ( $pair_lo xprescaler.t4 xprescaler.t5 zero vddd_pre xprescaler.a1 )
+set pair_hi = ( $pair_hi vddd_pre xprescaler.q1 vddd_pre xprescaler.a1 xprescaler.a1 )
+set pair_lo = ( $pair_lo xprescaler.s1 xprescaler.s0 xprescaler.q1 xprescaler.q2b xprescaler.s1 )
 set pair_block = ( $pair_block 2 2 2 2 2 )
-set pair_hi = ( $pair_hi mc mc mc pck pck )
-set pair_lo = ( $pair_lo xprescaler.s1 xprescaler.t1 zero vddd_pre xprescaler.pckb )
+set pair_hi = ( $pair_hi vddd_pre xprescaler.q2b vddd_pre mc mc )
+set pair_lo = ( $pair_lo xprescaler.a1 xprescaler.s1 xprescaler.q2b xprescaler.a1 xprescaler.s1 )
 set pair_block = ( $pair_block 2 2 2 2 2 )
-set pair_hi = ( $pair_hi pck vddd_pre vddd_pre vddd_pre vddd_pre )
-set pair_lo = ( $pair_lo zero xprescaler.a1 xprescaler.a2 xprescaler.b1 xprescaler.b2 )
+set pair_hi = ( $pair_hi mc xprescaler.a1 xprescaler.a1 xprescaler.q1 xprescaler.a1 )
+set pair_lo = ( $pair_lo vddd_pre xprescaler.q1 zero zero xprescaler.t1 )
 set pair_block = ( $pair_block 2 2 2 2 2 )
-set pair_hi = ( $pair_hi vddd_pre vddd_pre vddd_pre vddd_pre vddd_pre )
-set pair_lo = ( $pair_lo xprescaler.pckb xprescaler.q1 xprescaler.q2 xprescaler.q2b xprescaler.s0 )
+set pair_hi = ( $pair_hi xprescaler.q2b xprescaler.q2b xprescaler.t1 mc mc )
+set pair_lo = ( $pair_lo xprescaler.t1 zero zero xprescaler.t1 zero )
 set pair_block = ( $pair_block 2 2 2 2 2 )
-set pair_hi = ( $pair_hi vddd_pre vddd_pre xprescaler.a1 xprescaler.a1 xprescaler.a1 )
-set pair_lo = ( $pair_lo xprescaler.s1 xprescaler.s3 xprescaler.b1 xprescaler.q1 xprescaler.q2b )
+set pair_hi = ( $pair_hi ck vddd_pre xprescaler.a1 xprescaler.b1 xprescaler.b1 )
+set pair_lo = ( $pair_lo xprescaler.b1 xprescaler.b1 xprescaler.b1 xprescaler.t2 zero )
 set pair_block = ( $pair_block 2 2 2 2 2 )
-set pair_hi = ( $pair_hi xprescaler.a1 xprescaler.a1 xprescaler.a1 xprescaler.a1 xprescaler.a2 )
-set pair_lo = ( $pair_lo xprescaler.s1 xprescaler.t1 xprescaler.t2 zero xprescaler.b2 )
+set pair_hi = ( $pair_hi xprescaler.a1 xprescaler.t2 ck ck xprescaler.b1 )
+set pair_lo = ( $pair_lo xprescaler.t2 zero xprescaler.t2 zero xprescaler.q1 )
 set pair_block = ( $pair_block 2 2 2 2 2 )
-set pair_hi = ( $pair_hi xprescaler.a2 xprescaler.a2 xprescaler.a2 xprescaler.a2 xprescaler.b1 )
-set pair_lo = ( $pair_lo xprescaler.q1 xprescaler.s3 xprescaler.t4 zero xprescaler.q1 )
+set pair_hi = ( $pair_hi xprescaler.q1 xprescaler.b1 xprescaler.t3 ck ck )
+set pair_lo = ( $pair_lo xprescaler.t3 xprescaler.t3 zero xprescaler.t3 xprescaler.s3 )
 set pair_block = ( $pair_block 2 2 2 2 2 )
-set pair_hi = ( $pair_hi xprescaler.b1 xprescaler.b1 xprescaler.b1 xprescaler.b2 xprescaler.b2 )
-set pair_lo = ( $pair_lo xprescaler.t2 xprescaler.t3 zero xprescaler.q2 xprescaler.t4 )
+set pair_hi = ( $pair_hi vddd_pre xprescaler.a2 xprescaler.a2 vddd_pre xprescaler.q1 )
+set pair_lo = ( $pair_lo xprescaler.s3 xprescaler.q1 xprescaler.s3 xprescaler.a2 xprescaler.s3 )
 set pair_block = ( $pair_block 2 2 2 2 2 )
-set pair_hi = ( $pair_hi xprescaler.b2 xprescaler.b2 xprescaler.pckb xprescaler.pckb xprescaler.q1 )
-set pair_lo = ( $pair_lo xprescaler.t5 zero xprescaler.q1 zero xprescaler.s0 )
+set pair_hi = ( $pair_hi xprescaler.a2 ck vddd_pre xprescaler.a2 xprescaler.b2 )
+set pair_lo = ( $pair_lo zero xprescaler.b2 xprescaler.b2 xprescaler.b2 xprescaler.t4 )
 set pair_block = ( $pair_block 2 2 2 2 2 )
-set pair_hi = ( $pair_hi xprescaler.q1 xprescaler.q1 xprescaler.q1 xprescaler.q1 xprescaler.q2 )
-set pair_lo = ( $pair_lo xprescaler.s1 xprescaler.s3 xprescaler.t3 zero xprescaler.q2b )
+set pair_hi = ( $pair_hi xprescaler.b2 xprescaler.a2 xprescaler.t4 ck xprescaler.b2 )
+set pair_lo = ( $pair_lo zero xprescaler.t4 zero xprescaler.t4 xprescaler.q2 )
 set pair_block = ( $pair_block 2 2 2 2 2 )
-set pair_hi = ( $pair_hi xprescaler.q2 xprescaler.q2 xprescaler.q2b xprescaler.q2b xprescaler.q2b )
-set pair_lo = ( $pair_lo xprescaler.t5 zero xprescaler.s1 xprescaler.t1 zero )
+set pair_hi = ( $pair_hi vddd_pre xprescaler.q2 xprescaler.q2 xprescaler.b2 xprescaler.t5 )
+set pair_lo = ( $pair_lo xprescaler.q2 xprescaler.t5 zero xprescaler.t5 zero )
 set pair_block = ( $pair_block 2 2 2 2 2 )
-set pair_hi = ( $pair_hi xprescaler.s0 xprescaler.t1 xprescaler.t2 xprescaler.t3 xprescaler.t4 )
-set pair_lo = ( $pair_lo xprescaler.s1 zero zero zero zero )
+set pair_hi = ( $pair_hi ck xprescaler.q2 xprescaler.pckb vddd_pre xprescaler.pckb )
+set pair_lo = ( $pair_lo xprescaler.t5 xprescaler.q2b xprescaler.q1 xprescaler.pckb zero )
 set pair_block = ( $pair_block 2 2 2 2 2 )
-set pair_hi = ( $pair_hi xprescaler.t5 )
-set pair_lo = ( $pair_lo zero )
-set pair_block = ( $pair_block 2 )
-set cell_nets_n = ( fb mc pck r0 r1 xswallow.d0 )
-set cell_nets_n = ( $cell_nets_n xswallow.mc_b xswallow.mc_next xswallow.q0 xswallow.q0b xswallow.q1 xswallow.q1b )
-set cell_nets_n = ( $cell_nets_n xswallow.q2 xswallow.q2b xswallow.q3 xswallow.q3b xswallow.sel xswallow.xf0.clkneg )
-set cell_nets_n = ( $cell_nets_n xswallow.xf0.clkpos xswallow.xf0.db xswallow.xf0.net1 xswallow.xf0.net10 xswallow.xf0.net11 xswallow.xf0.net12 )
-set cell_nets_n = ( $cell_nets_n xswallow.xf0.net2 xswallow.xf0.net4 xswallow.xf0.net5 xswallow.xf0.net6 xswallow.xf0.net8 xswallow.xf0.net9 )
-set cell_nets_n = ( $cell_nets_n xswallow.xf1.clkneg xswallow.xf1.clkpos xswallow.xf1.db xswallow.xf1.net1 xswallow.xf1.net10 xswallow.xf1.net11 )
-set cell_nets_n = ( $cell_nets_n xswallow.xf1.net12 xswallow.xf1.net2 xswallow.xf1.net4 xswallow.xf1.net5 xswallow.xf1.net6 xswallow.xf1.net8 )
-set cell_nets_n = ( $cell_nets_n xswallow.xf1.net9 xswallow.xf2.clkneg xswallow.xf2.clkpos xswallow.xf2.db xswallow.xf2.net1 xswallow.xf2.net10 )
-set cell_nets_n = ( $cell_nets_n xswallow.xf2.net11 xswallow.xf2.net12 xswallow.xf2.net2 xswallow.xf2.net4 xswallow.xf2.net5 xswallow.xf2.net6 )
-set cell_nets_n = ( $cell_nets_n xswallow.xf2.net8 xswallow.xf2.net9 xswallow.xf3.clkneg xswallow.xf3.clkpos xswallow.xf3.db xswallow.xf3.net1 )
-set cell_nets_n = ( $cell_nets_n xswallow.xf3.net10 xswallow.xf3.net11 xswallow.xf3.net12 xswallow.xf3.net2 xswallow.xf3.net4 xswallow.xf3.net5 )
-set cell_nets_n = ( $cell_nets_n xswallow.xf3.net6 xswallow.xf3.net8 xswallow.xf3.net9 xswallow.xf4.clkneg xswallow.xf4.clkpos xswallow.xf4.db )
-set cell_nets_n = ( $cell_nets_n xswallow.xf4.net1 xswallow.xf4.net10 xswallow.xf4.net11 xswallow.xf4.net12 xswallow.xf4.net2 xswallow.xf4.net4 )
-set cell_nets_n = ( $cell_nets_n xswallow.xf4.net5 xswallow.xf4.net6 xswallow.xf4.net8 xswallow.xf4.net9 xswallow.xg1.net1 xswallow.xg1.net2 )
-set cell_nets_n = ( $cell_nets_n xswallow.xg3.net1 )
-set cell_nets_p = ( fb mc pck r0 r1 xswallow.d0 )
-set cell_nets_p = ( $cell_nets_p xswallow.mc_b xswallow.mc_next xswallow.q0 xswallow.q0b xswallow.q1 xswallow.q1b )
-set cell_nets_p = ( $cell_nets_p xswallow.q2 xswallow.q2b xswallow.q3 xswallow.q3b xswallow.sel xswallow.xf0.clkneg )
-set cell_nets_p = ( $cell_nets_p xswallow.xf0.clkpos xswallow.xf0.db xswallow.xf0.net1 xswallow.xf0.net2 xswallow.xf0.net3 xswallow.xf0.net4 )
-set cell_nets_p = ( $cell_nets_p xswallow.xf0.net5 xswallow.xf0.net6 xswallow.xf0.net7 xswallow.xf1.clkneg xswallow.xf1.clkpos xswallow.xf1.db )
-set cell_nets_p = ( $cell_nets_p xswallow.xf1.net1 xswallow.xf1.net2 xswallow.xf1.net3 xswallow.xf1.net4 xswallow.xf1.net5 xswallow.xf1.net6 )
-set cell_nets_p = ( $cell_nets_p xswallow.xf1.net7 xswallow.xf2.clkneg xswallow.xf2.clkpos xswallow.xf2.db xswallow.xf2.net1 xswallow.xf2.net2 )
-set cell_nets_p = ( $cell_nets_p xswallow.xf2.net3 xswallow.xf2.net4 xswallow.xf2.net5 xswallow.xf2.net6 xswallow.xf2.net7 xswallow.xf3.clkneg )
-set cell_nets_p = ( $cell_nets_p xswallow.xf3.clkpos xswallow.xf3.db xswallow.xf3.net1 xswallow.xf3.net2 xswallow.xf3.net3 xswallow.xf3.net4 )
-set cell_nets_p = ( $cell_nets_p xswallow.xf3.net5 xswallow.xf3.net6 xswallow.xf3.net7 xswallow.xf4.clkneg xswallow.xf4.clkpos xswallow.xf4.db )
-set cell_nets_p = ( $cell_nets_p xswallow.xf4.net1 xswallow.xf4.net2 xswallow.xf4.net3 xswallow.xf4.net4 xswallow.xf4.net5 xswallow.xf4.net6 )
-set cell_nets_p = ( $cell_nets_p xswallow.xf4.net7 xswallow.xg0.net1 xswallow.xg1.net3 xswallow.xg2.net1 xswallow.xg3.net1 )
+set pair_hi = ( $pair_hi pck pck pck xswallow.xf0.net12 xswallow.xf0.net12 )
+set pair_lo = ( $pair_lo xprescaler.pckb vddd_pre zero xswallow.xf0.net2 zero )
+set pair_block = ( $pair_block 2 2 2 3 3 )
+set pair_hi = ( $pair_hi xswallow.xf0.net2 xswallow.xf0.clkneg xswallow.xf0.net12 xswallow.xf0.net5 xswallow.xf0.clkneg )
+set pair_lo = ( $pair_lo zero xswallow.xf0.net5 xswallow.xf0.net5 zero xswallow.xf0.net12 )
+set pair_block = ( $pair_block 3 3 3 3 3 )
+set pair_hi = ( $pair_hi xswallow.xf0.clkneg xswallow.xf0.net2 xswallow.xf0.net11 xswallow.xf0.net11 xswallow.xf0.net11 )
+set pair_lo = ( $pair_lo zero xswallow.xf0.net5 xswallow.xf0.net2 xswallow.xf0.net5 zero )
+set pair_block = ( $pair_block 3 3 3 3 3 )
+set pair_hi = ( $pair_hi vddd_sw vddd_sw xswallow.q0b xswallow.q0b xswallow.d0 )
+set pair_lo = ( $pair_lo xswallow.xf0.net11 zero xswallow.xf0.net5 zero xswallow.xf0.db )
+set pair_block = ( $pair_block 3 3 3 3 3 )
+set pair_hi = ( $pair_hi xswallow.xf0.db xswallow.xf0.db xswallow.d0 xswallow.d0 xswallow.xf0.net10 )
+set pair_lo = ( $pair_lo xswallow.xf0.net10 zero xswallow.xf0.net10 zero zero )
+set pair_block = ( $pair_block 3 3 3 3 3 )
+set pair_hi = ( $pair_hi vddd_sw xswallow.xf0.clkneg xswallow.xf0.db xswallow.xf0.clkneg xswallow.xf0.net6 )
+set pair_lo = ( $pair_lo xswallow.xf0.net10 xswallow.xf0.db xswallow.xf0.net6 xswallow.xf0.net6 zero )
+set pair_block = ( $pair_block 3 3 3 3 3 )
+set pair_hi = ( $pair_hi xswallow.xf0.clkpos xswallow.xf0.net6 xswallow.xf0.clkpos xswallow.xf0.clkpos xswallow.xf0.net9 )
+set pair_lo = ( $pair_lo xswallow.xf0.net6 xswallow.xf0.net9 xswallow.xf0.net9 zero zero )
+set pair_block = ( $pair_block 3 3 3 3 3 )
+set pair_hi = ( $pair_hi xswallow.xf0.net4 xswallow.xf0.net8 xswallow.xf0.net4 xswallow.xf0.net4 xswallow.xf0.net8 )
+set pair_lo = ( $pair_lo xswallow.xf0.net9 xswallow.xf0.net9 xswallow.xf0.net8 zero zero )
+set pair_block = ( $pair_block 3 3 3 3 3 )
+set pair_hi = ( $pair_hi vddd_sw xswallow.xf0.net4 pck pck xswallow.xf0.clkpos )
+set pair_lo = ( $pair_lo xswallow.xf0.net8 xswallow.xf0.net6 xswallow.xf0.clkneg zero xswallow.xf0.net4 )
+set pair_block = ( $pair_block 3 3 3 3 3 )
+set pair_hi = ( $pair_hi xswallow.xf0.net4 xswallow.xf0.clkpos xswallow.xf0.clkneg xswallow.q0 xswallow.q0 )
+set pair_lo = ( $pair_lo xswallow.xf0.net5 xswallow.xf0.net5 xswallow.xf0.clkpos xswallow.xf0.net1 zero )
+set pair_block = ( $pair_block 3 3 3 3 3 )
+set pair_hi = ( $pair_hi xswallow.xf0.net1 xswallow.xf0.net1 xswallow.xf0.net3 vddd_sw xswallow.xf0.clkpos )
+set pair_lo = ( $pair_lo zero xswallow.xf0.net5 xswallow.xf0.net5 xswallow.xf0.net5 xswallow.xf0.net3 )
+set pair_block = ( $pair_block 3 3 3 3 3 )
+set pair_hi = ( $pair_hi vddd_sw vddd_sw vddd_sw vddd_sw xswallow.xf0.clkpos )
+set pair_lo = ( $pair_lo xswallow.xf0.clkpos xswallow.xf0.net3 xswallow.xf0.net2 xswallow.q0b xswallow.xf0.db )
+set pair_block = ( $pair_block 3 3 3 3 3 )
+set pair_hi = ( $pair_hi vddd_sw vddd_sw vddd_sw xswallow.xf0.net4 vddd_sw )
+set pair_lo = ( $pair_lo xswallow.xf0.db xswallow.xf0.net6 xswallow.d0 xswallow.xf0.net7 xswallow.xf0.net7 )
+set pair_block = ( $pair_block 3 3 3 3 3 )
+set pair_hi = ( $pair_hi vddd_sw xswallow.xf0.net6 xswallow.xf0.clkneg vddd_sw pck )
+set pair_lo = ( $pair_lo xswallow.xf0.net4 xswallow.xf0.net7 xswallow.xf0.net7 xswallow.xf0.clkneg vddd_sw )
+set pair_block = ( $pair_block 3 3 3 3 3 )
+set pair_hi = ( $pair_hi xswallow.xf0.clkneg vddd_sw vddd_sw xswallow.xf0.net2 xswallow.xf1.net12 )
+set pair_lo = ( $pair_lo xswallow.xf0.net4 xswallow.q0 xswallow.xf0.net1 xswallow.xf0.net3 xswallow.xf1.net2 )
+set pair_block = ( $pair_block 3 3 3 3 3 )
+set pair_hi = ( $pair_hi xswallow.xf1.net12 xswallow.xf1.net2 xswallow.xf1.clkneg xswallow.xf1.net12 xswallow.xf1.net5 )
+set pair_lo = ( $pair_lo zero zero xswallow.xf1.net5 xswallow.xf1.net5 zero )
+set pair_block = ( $pair_block 3 3 3 3 3 )
+set pair_hi = ( $pair_hi xswallow.xf1.clkneg xswallow.xf1.clkneg xswallow.xf1.net2 xswallow.xf1.net11 xswallow.xf1.net11 )
+set pair_lo = ( $pair_lo xswallow.xf1.net12 zero xswallow.xf1.net5 xswallow.xf1.net2 xswallow.xf1.net5 )
+set pair_block = ( $pair_block 3 3 3 3 3 )
+set pair_hi = ( $pair_hi xswallow.xf1.net11 vddd_sw xswallow.q1b xswallow.q1b xswallow.q0 )
+set pair_lo = ( $pair_lo zero xswallow.xf1.net11 xswallow.xf1.net5 zero xswallow.xf1.db )
+set pair_block = ( $pair_block 3 3 3 3 3 )
+set pair_hi = ( $pair_hi xswallow.xf1.db xswallow.xf1.db xswallow.q0 xswallow.xf1.net10 vddd_sw )
+set pair_lo = ( $pair_lo xswallow.xf1.net10 zero xswallow.xf1.net10 zero xswallow.xf1.net10 )
+set pair_block = ( $pair_block 3 3 3 3 3 )
+set pair_hi = ( $pair_hi xswallow.xf1.clkneg xswallow.xf1.db xswallow.xf1.clkneg xswallow.xf1.net6 xswallow.xf1.clkpos )
+set pair_lo = ( $pair_lo xswallow.xf1.db xswallow.xf1.net6 xswallow.xf1.net6 zero xswallow.xf1.net6 )
+set pair_block = ( $pair_block 3 3 3 3 3 )
+set pair_hi = ( $pair_hi xswallow.xf1.net6 xswallow.xf1.clkpos xswallow.xf1.clkpos xswallow.xf1.net9 xswallow.xf1.net4 )
+set pair_lo = ( $pair_lo xswallow.xf1.net9 xswallow.xf1.net9 zero zero xswallow.xf1.net9 )
+set pair_block = ( $pair_block 3 3 3 3 3 )
+set pair_hi = ( $pair_hi xswallow.xf1.net8 xswallow.xf1.net4 xswallow.xf1.net4 xswallow.xf1.net8 vddd_sw )
+set pair_lo = ( $pair_lo xswallow.xf1.net9 xswallow.xf1.net8 zero zero xswallow.xf1.net8 )
+set pair_block = ( $pair_block 3 3 3 3 3 )
+set pair_hi = ( $pair_hi xswallow.xf1.net4 pck xswallow.xf1.clkpos xswallow.xf1.net4 xswallow.xf1.clkpos )
+set pair_lo = ( $pair_lo xswallow.xf1.net6 xswallow.xf1.clkneg xswallow.xf1.net4 xswallow.xf1.net5 xswallow.xf1.net5 )
+set pair_block = ( $pair_block 3 3 3 3 3 )
+set pair_hi = ( $pair_hi xswallow.xf1.clkneg xswallow.q1 xswallow.q1 xswallow.xf1.net1 xswallow.xf1.net1 )
+set pair_lo = ( $pair_lo xswallow.xf1.clkpos xswallow.xf1.net1 zero zero xswallow.xf1.net5 )
+set pair_block = ( $pair_block 3 3 3 3 3 )
+set pair_hi = ( $pair_hi xswallow.xf1.net3 vddd_sw xswallow.xf1.clkpos vddd_sw vddd_sw )
+set pair_lo = ( $pair_lo xswallow.xf1.net5 xswallow.xf1.net5 xswallow.xf1.net3 xswallow.xf1.clkpos xswallow.xf1.net3 )
+set pair_block = ( $pair_block 3 3 3 3 3 )
+set pair_hi = ( $pair_hi vddd_sw vddd_sw xswallow.xf1.clkpos vddd_sw vddd_sw )
+set pair_lo = ( $pair_lo xswallow.xf1.net2 xswallow.q1b xswallow.xf1.db xswallow.xf1.db xswallow.xf1.net6 )
+set pair_block = ( $pair_block 3 3 3 3 3 )
+set pair_hi = ( $pair_hi xswallow.xf1.net4 vddd_sw vddd_sw xswallow.xf1.net6 xswallow.xf1.clkneg )
+set pair_lo = ( $pair_lo xswallow.xf1.net7 xswallow.xf1.net7 xswallow.xf1.net4 xswallow.xf1.net7 xswallow.xf1.net7 )
+set pair_block = ( $pair_block 3 3 3 3 3 )
+set pair_hi = ( $pair_hi vddd_sw xswallow.xf1.clkneg vddd_sw vddd_sw xswallow.xf1.net2 )
+set pair_lo = ( $pair_lo xswallow.xf1.clkneg xswallow.xf1.net4 xswallow.q1 xswallow.xf1.net1 xswallow.xf1.net3 )
+set pair_block = ( $pair_block 3 3 3 3 3 )
+set pair_hi = ( $pair_hi xswallow.xf2.net12 xswallow.xf2.net12 xswallow.xf2.net2 xswallow.xf2.clkneg xswallow.xf2.net12 )
+set pair_lo = ( $pair_lo xswallow.xf2.net2 zero zero xswallow.xf2.net5 xswallow.xf2.net5 )
+set pair_block = ( $pair_block 3 3 3 3 3 )
+set pair_hi = ( $pair_hi xswallow.xf2.net5 xswallow.xf2.clkneg xswallow.xf2.clkneg xswallow.xf2.net2 xswallow.xf2.net11 )
+set pair_lo = ( $pair_lo zero xswallow.xf2.net12 zero xswallow.xf2.net5 xswallow.xf2.net2 )
+set pair_block = ( $pair_block 3 3 3 3 3 )
+set pair_hi = ( $pair_hi xswallow.xf2.net11 xswallow.xf2.net11 vddd_sw xswallow.q2b xswallow.q2b )
+set pair_lo = ( $pair_lo xswallow.xf2.net5 zero xswallow.xf2.net11 xswallow.xf2.net5 zero )
+set pair_block = ( $pair_block 3 3 3 3 3 )
+set pair_hi = ( $pair_hi xswallow.q1 xswallow.xf2.db xswallow.xf2.db xswallow.q1 xswallow.xf2.net10 )
+set pair_lo = ( $pair_lo xswallow.xf2.db xswallow.xf2.net10 zero xswallow.xf2.net10 zero )
+set pair_block = ( $pair_block 3 3 3 3 3 )
+set pair_hi = ( $pair_hi vddd_sw xswallow.xf2.clkneg xswallow.xf2.db xswallow.xf2.clkneg xswallow.xf2.net6 )
+set pair_lo = ( $pair_lo xswallow.xf2.net10 xswallow.xf2.db xswallow.xf2.net6 xswallow.xf2.net6 zero )
+set pair_block = ( $pair_block 3 3 3 3 3 )
+set pair_hi = ( $pair_hi xswallow.xf2.clkpos xswallow.xf2.net6 xswallow.xf2.clkpos xswallow.xf2.clkpos xswallow.xf2.net9 )
+set pair_lo = ( $pair_lo xswallow.xf2.net6 xswallow.xf2.net9 xswallow.xf2.net9 zero zero )
+set pair_block = ( $pair_block 3 3 3 3 3 )
+set pair_hi = ( $pair_hi xswallow.xf2.net4 xswallow.xf2.net8 xswallow.xf2.net4 xswallow.xf2.net4 xswallow.xf2.net8 )
+set pair_lo = ( $pair_lo xswallow.xf2.net9 xswallow.xf2.net9 xswallow.xf2.net8 zero zero )
+set pair_block = ( $pair_block 3 3 3 3 3 )
+set pair_hi = ( $pair_hi vddd_sw xswallow.xf2.net4 pck xswallow.xf2.clkpos xswallow.xf2.net4 )
+set pair_lo = ( $pair_lo xswallow.xf2.net8 xswallow.xf2.net6 xswallow.xf2.clkneg xswallow.xf2.net4 xswallow.xf2.net5 )
+set pair_block = ( $pair_block 3 3 3 3 3 )
+set pair_hi = ( $pair_hi xswallow.xf2.clkpos xswallow.xf2.clkneg xswallow.q2 xswallow.q2 xswallow.xf2.net1 )
+set pair_lo = ( $pair_lo xswallow.xf2.net5 xswallow.xf2.clkpos xswallow.xf2.net1 zero zero )
+set pair_block = ( $pair_block 3 3 3 3 3 )
+set pair_hi = ( $pair_hi xswallow.xf2.net1 xswallow.xf2.net3 vddd_sw xswallow.xf2.clkpos vddd_sw )
+set pair_lo = ( $pair_lo xswallow.xf2.net5 xswallow.xf2.net5 xswallow.xf2.net5 xswallow.xf2.net3 xswallow.xf2.clkpos )
+set pair_block = ( $pair_block 3 3 3 3 3 )
+set pair_hi = ( $pair_hi vddd_sw vddd_sw vddd_sw xswallow.xf2.clkpos vddd_sw )
+set pair_lo = ( $pair_lo xswallow.xf2.net3 xswallow.xf2.net2 xswallow.q2b xswallow.xf2.db xswallow.xf2.db )
+set pair_block = ( $pair_block 3 3 3 3 3 )
+set pair_hi = ( $pair_hi vddd_sw xswallow.xf2.net4 vddd_sw vddd_sw xswallow.xf2.net6 )
+set pair_lo = ( $pair_lo xswallow.xf2.net6 xswallow.xf2.net7 xswallow.xf2.net7 xswallow.xf2.net4 xswallow.xf2.net7 )
+set pair_block = ( $pair_block 3 3 3 3 3 )
+set pair_hi = ( $pair_hi xswallow.xf2.clkneg vddd_sw xswallow.xf2.clkneg vddd_sw vddd_sw )
+set pair_lo = ( $pair_lo xswallow.xf2.net7 xswallow.xf2.clkneg xswallow.xf2.net4 xswallow.q2 xswallow.xf2.net1 )
+set pair_block = ( $pair_block 3 3 3 3 3 )
+set pair_hi = ( $pair_hi xswallow.xf2.net2 xswallow.xf3.net12 xswallow.xf3.net12 xswallow.xf3.net2 xswallow.xf3.clkneg )
+set pair_lo = ( $pair_lo xswallow.xf2.net3 xswallow.xf3.net2 zero zero xswallow.xf3.net5 )
+set pair_block = ( $pair_block 3 3 3 3 3 )
+set pair_hi = ( $pair_hi xswallow.xf3.net12 xswallow.xf3.net5 xswallow.xf3.clkneg xswallow.xf3.clkneg xswallow.xf3.net2 )
+set pair_lo = ( $pair_lo xswallow.xf3.net5 zero xswallow.xf3.net12 zero xswallow.xf3.net5 )
+set pair_block = ( $pair_block 3 3 3 3 3 )
+set pair_hi = ( $pair_hi xswallow.xf3.net11 xswallow.xf3.net11 xswallow.xf3.net11 vddd_sw xswallow.q3b )
+set pair_lo = ( $pair_lo xswallow.xf3.net2 xswallow.xf3.net5 zero xswallow.xf3.net11 xswallow.xf3.net5 )
+set pair_block = ( $pair_block 3 3 3 3 3 )
+set pair_hi = ( $pair_hi xswallow.q3b xswallow.q2 xswallow.xf3.db xswallow.xf3.db xswallow.q2 )
+set pair_lo = ( $pair_lo zero xswallow.xf3.db xswallow.xf3.net10 zero xswallow.xf3.net10 )
+set pair_block = ( $pair_block 3 3 3 3 3 )
+set pair_hi = ( $pair_hi xswallow.xf3.net10 vddd_sw xswallow.xf3.clkneg xswallow.xf3.db xswallow.xf3.clkneg )
+set pair_lo = ( $pair_lo zero xswallow.xf3.net10 xswallow.xf3.db xswallow.xf3.net6 xswallow.xf3.net6 )
+set pair_block = ( $pair_block 3 3 3 3 3 )
+set pair_hi = ( $pair_hi xswallow.xf3.net6 xswallow.xf3.clkpos xswallow.xf3.net6 xswallow.xf3.clkpos xswallow.xf3.clkpos )
+set pair_lo = ( $pair_lo zero xswallow.xf3.net6 xswallow.xf3.net9 xswallow.xf3.net9 zero )
+set pair_block = ( $pair_block 3 3 3 3 3 )
+set pair_hi = ( $pair_hi xswallow.xf3.net9 xswallow.xf3.net4 xswallow.xf3.net8 xswallow.xf3.net4 xswallow.xf3.net4 )
+set pair_lo = ( $pair_lo zero xswallow.xf3.net9 xswallow.xf3.net9 xswallow.xf3.net8 zero )
+set pair_block = ( $pair_block 3 3 3 3 3 )
+set pair_hi = ( $pair_hi xswallow.xf3.net8 vddd_sw xswallow.xf3.net4 pck xswallow.xf3.clkpos )
+set pair_lo = ( $pair_lo zero xswallow.xf3.net8 xswallow.xf3.net6 xswallow.xf3.clkneg xswallow.xf3.net4 )
+set pair_block = ( $pair_block 3 3 3 3 3 )
+set pair_hi = ( $pair_hi xswallow.xf3.net4 xswallow.xf3.clkpos xswallow.xf3.clkneg xswallow.q3 xswallow.q3 )
+set pair_lo = ( $pair_lo xswallow.xf3.net5 xswallow.xf3.net5 xswallow.xf3.clkpos xswallow.xf3.net1 zero )
+set pair_block = ( $pair_block 3 3 3 3 3 )
+set pair_hi = ( $pair_hi xswallow.xf3.net1 xswallow.xf3.net1 xswallow.xf3.net3 vddd_sw xswallow.xf3.clkpos )
+set pair_lo = ( $pair_lo zero xswallow.xf3.net5 xswallow.xf3.net5 xswallow.xf3.net5 xswallow.xf3.net3 )
+set pair_block = ( $pair_block 3 3 3 3 3 )
+set pair_hi = ( $pair_hi vddd_sw vddd_sw vddd_sw vddd_sw xswallow.xf3.clkpos )
+set pair_lo = ( $pair_lo xswallow.xf3.clkpos xswallow.xf3.net3 xswallow.xf3.net2 xswallow.q3b xswallow.xf3.db )
+set pair_block = ( $pair_block 3 3 3 3 3 )
+set pair_hi = ( $pair_hi vddd_sw vddd_sw xswallow.xf3.net4 vddd_sw vddd_sw )
+set pair_lo = ( $pair_lo xswallow.xf3.db xswallow.xf3.net6 xswallow.xf3.net7 xswallow.xf3.net7 xswallow.xf3.net4 )
+set pair_block = ( $pair_block 3 3 3 3 3 )
+set pair_hi = ( $pair_hi xswallow.xf3.net6 xswallow.xf3.clkneg vddd_sw xswallow.xf3.clkneg vddd_sw )
+set pair_lo = ( $pair_lo xswallow.xf3.net7 xswallow.xf3.net7 xswallow.xf3.clkneg xswallow.xf3.net4 xswallow.q3 )
+set pair_block = ( $pair_block 3 3 3 3 3 )
+set pair_hi = ( $pair_hi vddd_sw xswallow.xf3.net2 xswallow.d0 xswallow.d0 xswallow.q3 )
+set pair_lo = ( $pair_lo xswallow.xf3.net1 xswallow.xf3.net3 xswallow.q3 xswallow.q2 xswallow.xg0.net1 )
+set pair_block = ( $pair_block 3 3 3 3 3 )
+set pair_hi = ( $pair_hi vddd_sw xswallow.d0 xswallow.q2 r0 xswallow.xg1.net1 )
+set pair_lo = ( $pair_lo xswallow.xg0.net1 xswallow.xg0.net1 xswallow.xg0.net1 xswallow.xg1.net1 zero )
+set pair_block = ( $pair_block 3 3 3 3 3 )
+set pair_hi = ( $pair_hi r0 xswallow.q3b xswallow.sel xswallow.sel xswallow.q3b )
+set pair_lo = ( $pair_lo zero xswallow.sel xswallow.xg1.net1 zero xswallow.xg1.net1 )
+set pair_block = ( $pair_block 3 3 3 3 3 )
+set pair_hi = ( $pair_hi xswallow.q1 xswallow.xg1.net2 r1 xswallow.sel r1 )
+set pair_lo = ( $pair_lo xswallow.xg1.net2 zero xswallow.sel xswallow.xg1.net2 xswallow.xg1.net2 )
+set pair_block = ( $pair_block 3 3 3 3 3 )
+set pair_hi = ( $pair_hi r1 r0 xswallow.sel vddd_sw r0 )
+set pair_lo = ( $pair_lo zero xswallow.sel xswallow.xg1.net3 xswallow.sel xswallow.xg1.net3 )
+set pair_block = ( $pair_block 3 3 3 3 3 )
+set pair_hi = ( $pair_hi r0 vddd_sw xswallow.q3b xswallow.q1 r1 )
+set pair_lo = ( $pair_lo vddd_sw xswallow.xg1.net3 xswallow.xg1.net3 xswallow.xg1.net3 xswallow.xg1.net3 )
+set pair_block = ( $pair_block 3 3 3 3 3 )
+set pair_hi = ( $pair_hi r1 xswallow.mc_next xswallow.mc_next xswallow.mc_next xswallow.q2b )
+set pair_lo = ( $pair_lo vddd_sw xswallow.q2b zero xswallow.sel xswallow.xg2.net1 )
+set pair_block = ( $pair_block 3 3 3 3 3 )
+set pair_hi = ( $pair_hi vddd_sw xswallow.mc_next vddd_sw xswallow.sel xswallow.xf4.net12 )
+set pair_lo = ( $pair_lo xswallow.xg2.net1 xswallow.xg2.net1 xswallow.mc_next xswallow.xg2.net1 xswallow.xf4.net2 )
+set pair_block = ( $pair_block 3 3 3 3 3 )
+set pair_hi = ( $pair_hi xswallow.xf4.net12 xswallow.xf4.net2 xswallow.xf4.clkneg xswallow.xf4.net12 xswallow.xf4.net5 )
+set pair_lo = ( $pair_lo zero zero xswallow.xf4.net5 xswallow.xf4.net5 zero )
+set pair_block = ( $pair_block 3 3 3 3 3 )
+set pair_hi = ( $pair_hi xswallow.xf4.clkneg xswallow.xf4.clkneg xswallow.xf4.net2 xswallow.xf4.net11 xswallow.xf4.net11 )
+set pair_lo = ( $pair_lo xswallow.xf4.net12 zero xswallow.xf4.net5 xswallow.xf4.net2 xswallow.xf4.net5 )
+set pair_block = ( $pair_block 3 3 3 3 3 )
+set pair_hi = ( $pair_hi xswallow.xf4.net11 vddd_sw xswallow.mc_b xswallow.mc_b xswallow.mc_next )
+set pair_lo = ( $pair_lo zero xswallow.xf4.net11 xswallow.xf4.net5 zero xswallow.xf4.db )
+set pair_block = ( $pair_block 3 3 3 3 3 )
+set pair_hi = ( $pair_hi xswallow.xf4.db xswallow.xf4.db xswallow.mc_next xswallow.xf4.net10 vddd_sw )
+set pair_lo = ( $pair_lo xswallow.xf4.net10 zero xswallow.xf4.net10 zero xswallow.xf4.net10 )
+set pair_block = ( $pair_block 3 3 3 3 3 )
+set pair_hi = ( $pair_hi xswallow.xf4.clkneg xswallow.xf4.db xswallow.xf4.clkneg xswallow.xf4.net6 xswallow.xf4.clkpos )
+set pair_lo = ( $pair_lo xswallow.xf4.db xswallow.xf4.net6 xswallow.xf4.net6 zero xswallow.xf4.net6 )
+set pair_block = ( $pair_block 3 3 3 3 3 )
+set pair_hi = ( $pair_hi xswallow.xf4.net6 xswallow.xf4.clkpos xswallow.xf4.clkpos xswallow.xf4.net9 xswallow.xf4.net4 )
+set pair_lo = ( $pair_lo xswallow.xf4.net9 xswallow.xf4.net9 zero zero xswallow.xf4.net9 )
+set pair_block = ( $pair_block 3 3 3 3 3 )
+set pair_hi = ( $pair_hi xswallow.xf4.net8 xswallow.xf4.net4 xswallow.xf4.net4 xswallow.xf4.net8 vddd_sw )
+set pair_lo = ( $pair_lo xswallow.xf4.net9 xswallow.xf4.net8 zero zero xswallow.xf4.net8 )
+set pair_block = ( $pair_block 3 3 3 3 3 )
+set pair_hi = ( $pair_hi xswallow.xf4.net4 pck xswallow.xf4.clkpos xswallow.xf4.net4 xswallow.xf4.clkpos )
+set pair_lo = ( $pair_lo xswallow.xf4.net6 xswallow.xf4.clkneg xswallow.xf4.net4 xswallow.xf4.net5 xswallow.xf4.net5 )
+set pair_block = ( $pair_block 3 3 3 3 3 )
+set pair_hi = ( $pair_hi xswallow.xf4.clkneg mc mc xswallow.xf4.net1 xswallow.xf4.net1 )
+set pair_lo = ( $pair_lo xswallow.xf4.clkpos xswallow.xf4.net1 zero zero xswallow.xf4.net5 )
+set pair_block = ( $pair_block 3 3 3 3 3 )
+set pair_hi = ( $pair_hi xswallow.xf4.net3 vddd_sw xswallow.xf4.clkpos vddd_sw vddd_sw )
+set pair_lo = ( $pair_lo xswallow.xf4.net5 xswallow.xf4.net5 xswallow.xf4.net3 xswallow.xf4.clkpos xswallow.xf4.net3 )
+set pair_block = ( $pair_block 3 3 3 3 3 )
+set pair_hi = ( $pair_hi vddd_sw vddd_sw xswallow.xf4.clkpos vddd_sw vddd_sw )
+set pair_lo = ( $pair_lo xswallow.xf4.net2 xswallow.mc_b xswallow.xf4.db xswallow.xf4.db xswallow.xf4.net6 )
+set pair_block = ( $pair_block 3 3 3 3 3 )
+set pair_hi = ( $pair_hi xswallow.xf4.net4 vddd_sw vddd_sw xswallow.xf4.net6 xswallow.xf4.clkneg )
+set pair_lo = ( $pair_lo xswallow.xf4.net7 xswallow.xf4.net7 xswallow.xf4.net4 xswallow.xf4.net7 xswallow.xf4.net7 )
+set pair_block = ( $pair_block 3 3 3 3 3 )
+set pair_hi = ( $pair_hi vddd_sw xswallow.xf4.clkneg mc vddd_sw xswallow.xf4.net2 )
+set pair_lo = ( $pair_lo xswallow.xf4.clkneg xswallow.xf4.net4 vddd_sw xswallow.xf4.net1 xswallow.xf4.net3 )
+set pair_block = ( $pair_block 3 3 3 3 3 )
+set pair_hi = ( $pair_hi xswallow.q3 xswallow.xg3.net1 fb fb fb )
+set pair_lo = ( $pair_lo xswallow.xg3.net1 zero xswallow.xg3.net1 zero vddd_sw )
+set pair_block = ( $pair_block 3 3 3 3 3 )
+set pair_hi = ( $pair_hi vddd_sw )
+set pair_lo = ( $pair_lo xswallow.xg3.net1 )
+set pair_block = ( $pair_block 3 )
 
 * ratio runs at 3.2 GHz
 * fb is measured over its last whole period, well after the counter has
@@ -209,7 +414,7 @@ foreach code 14 15 16
     echo "p_swallow_mw = $&p_swallow_mw"
   end
 
-  * sg13_lv terminal stress, div2, cml2cmos, prescaler and kit cells
+  * sg13_lv terminal stress per block
   let zero = 0*time
   let lv_block = vector(4)*0
   let k = 1
@@ -220,18 +425,6 @@ foreach code 14 15 16
       let lv_block[$pair_block[$i]] = lv_pair
     end
     let k = k + 1
-  end
-  foreach net $cell_nets_n
-    let lv_net = vecmax(abs(v($net)))
-    if lv_net > lv_block[3]
-      let lv_block[3] = lv_net
-    end
-  end
-  foreach net $cell_nets_p
-    let lv_net = vecmax(abs(v(vddd_sw)-v($net)))
-    if lv_net > lv_block[3]
-      let lv_block[3] = lv_net
-    end
   end
   let lv_prev = $lv_div2
   let lv_this = lv_block[0]
@@ -248,10 +441,10 @@ foreach code 14 15 16
   if lv_this > lv_prev
     set lv_prescaler = "$&lv_this"
   end
-  let lv_prev = $lv_cells
+  let lv_prev = $lv_swallow
   let lv_this = lv_block[3]
   if lv_this > lv_prev
-    set lv_cells = "$&lv_this"
+    set lv_swallow = "$&lv_this"
   end
 
   * least HBT collector-emitter voltage
@@ -306,6 +499,39 @@ foreach fghz 2.2 4.2 5.2 6.0 6.7
     let chain_ratio = (tf2-tf1)*fhz
   end
   echo "sweep $fghz GHz: div2 ratio $&div2_ratio, chain ratio $&chain_ratio"
+
+  * sg13_lv terminal stress per block
+  let zero = 0*time
+  let lv_block = vector(4)*0
+  let k = 1
+  while k <= $#pair_hi
+    set i = $&k
+    let lv_pair = vecmax(abs(v($pair_hi[$i])-v($pair_lo[$i])))
+    if lv_pair > lv_block[$pair_block[$i]]
+      let lv_block[$pair_block[$i]] = lv_pair
+    end
+    let k = k + 1
+  end
+  let lv_prev = $lv_div2
+  let lv_this = lv_block[0]
+  if lv_this > lv_prev
+    set lv_div2 = "$&lv_this"
+  end
+  let lv_prev = $lv_cml2cmos
+  let lv_this = lv_block[1]
+  if lv_this > lv_prev
+    set lv_cml2cmos = "$&lv_this"
+  end
+  let lv_prev = $lv_prescaler
+  let lv_this = lv_block[2]
+  if lv_this > lv_prev
+    set lv_prescaler = "$&lv_this"
+  end
+  let lv_prev = $lv_swallow
+  let lv_this = lv_block[3]
+  if lv_this > lv_prev
+    set lv_swallow = "$&lv_this"
+  end
   if $fghz = 2.2
     echo "fb_ratio_low = $&chain_ratio"
   else
@@ -342,13 +568,13 @@ let lv_all = vector(4)
 let lv_all[0] = $lv_div2
 let lv_all[1] = $lv_cml2cmos
 let lv_all[2] = $lv_prescaler
-let lv_all[3] = $lv_cells
+let lv_all[3] = $lv_swallow
 let lv_stress_v = vecmax(lv_all)
 echo "lv_stress_v = $&lv_stress_v"
 echo "lv_stress_div2_v = $lv_div2"
 echo "lv_stress_cml2cmos_v = $lv_cml2cmos"
 echo "lv_stress_prescaler_v = $lv_prescaler"
-echo "lv_stress_cells_v = $lv_cells"
+echo "lv_stress_swallow_v = $lv_swallow"
 echo "hbt_vce_min_v = $vce_all"
 .endc
 

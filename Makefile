@@ -3,14 +3,18 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/nilpace.toml
 
-.PHONY: setup lock check test signoff pending ring detector buffer divider divider_ring first_edge band-plan
+.PHONY: setup lock lock-transistor check test signoff pending ring detector buffer divider divider_ring first_edge band-plan drift
 
 setup:
 	$(PYTHON) -m pip install -r requirements.txt
 
-# typical-corner transistor lock run, figures printed
+# loop bench at typical: settling run and ten cycles on transistors, figures printed
 lock:
-	$(SIGNOFF) sim $(CONFIG) loop --corner tt
+	$(SIGNOFF) sim $(CONFIG) loop --corner tt --samples 0
+
+# recorded run outside CI: the whole transistor lock run at typical, some hours of CPU
+lock-transistor:
+	NILPACE_LOOP=whole $(SIGNOFF) sim $(CONFIG) loop --corner tt --samples 0
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -34,3 +38,9 @@ ring detector buffer divider divider_ring first_edge:
 # recorded run outside CI: band plan with wire loads doubled
 band-plan:
 	$(SIGNOFF) sim $(CONFIG) ring --corner tt --at wire=2 --samples 0
+
+# recorded run outside CI: ring frequency per 10 ns window for 1.5 us after start,
+# 60 to 95 CPU minutes a corner (make drift DRIFT_CORNER=slow)
+DRIFT_CORNER ?= tt
+drift:
+	$(SIGNOFF) sim $(CONFIG) drift --corner $(DRIFT_CORNER) --samples 0

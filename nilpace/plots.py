@@ -1,4 +1,4 @@
-"""Plots for the datasheet, from the logs and waveforms of finished runs.
+"""Plots for the datasheet, from the logs and run folders of finished runs.
 
     python3 -m nilpace.plots tuning RUN_LOG OUT.png
     python3 -m nilpace.plots lock LOOP_FOLDER OUT.png
@@ -10,8 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from .bench_log import read_figures
-from .phase import edge_offsets
-from .waveform import MeasurementError, crossings, read_wrdata
+from .waveform import MeasurementError
 
 
 def tuning(log_path, out_path):
@@ -34,24 +33,35 @@ def tuning(log_path, out_path):
     fig.savefig(out_path)
 
 
+def read_offsets(path):
+    """(reference time, offset in ps) columns of an offsets file the loop bench wrote."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such offsets file")
+    rows = [line.split(",") for line in path.read_text().splitlines()[1:] if line and not line.startswith("#")]
+    try:
+        return np.array([float(r[1]) for r in rows]), np.array([float(r[2]) for r in rows])
+    except (IndexError, ValueError):
+        raise MeasurementError(f"{path}: unreadable offsets") from None
+
+
 def lock(folder, out_path):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    data = read_wrdata(Path(folder) / "loop.txt", ["ref", "fb", "ckp", "ckn", "ia", "id"])
-    level = float(np.max(data["ref"][1])) / 2
-    reference = crossings(*data["ref"], level)
-    feedback = crossings(*data["fb"], level)
-    reference = reference[(reference > feedback[0] + 5e-9) & (reference < data["ref"][0][-1] - 2e-9)]
-    offsets = edge_offsets(reference, feedback)
-    fig, ax = plt.subplots(figsize=(5, 3.2), dpi=100)
-    ax.plot(reference * 1e9, offsets * 1e12, marker=".", linewidth=0.8)
-    ax.axhline(50, color="tab:red", linewidth=0.6, linestyle="--")
-    ax.axhline(-50, color="tab:red", linewidth=0.6, linestyle="--")
-    ax.set_xlabel("time (ns)")
-    ax.set_ylabel("fb minus ref edge (ps)")
-    ax.set_title("Transistor lock run at typical, N = 32, 1 ns phase step", fontsize=9)
+    fig, (settle, ten) = plt.subplots(1, 2, figsize=(8, 3.2), dpi=100)
+    time, offsets = read_offsets(Path(folder) / "settling_offsets.csv")
+    settle.plot(time * 1e9, offsets, marker=".", linewidth=0.8)
+    settle.set_title("Settling run, 1 ns step", fontsize=9)
+    time, offsets = read_offsets(Path(folder) / "ten_cycle_offsets.csv")
+    ten.plot(time * 1e9, offsets, marker=".", linewidth=0.8)
+    ten.set_title("Ten cycles on transistors, 200 ps step", fontsize=9)
+    for ax in (settle, ten):
+        ax.axhline(50, color="tab:red", linewidth=0.6, linestyle="--")
+        ax.axhline(-50, color="tab:red", linewidth=0.6, linestyle="--")
+        ax.set_xlabel("time (ns)")
+    settle.set_ylabel("fb minus ref edge (ps)")
     fig.tight_layout()
     fig.savefig(out_path)
 

@@ -26,9 +26,10 @@ def spur_dbc(fout_hz, alpha_gamma, te_s):
 def spur_from_edges_dbc(edges, reference_hz):
     """Reference spur of a clock from its rising-edge times.
 
-    The edges are fitted with an ideal clock; what is left is the phase
-    modulation. Its component at the reference frequency has amplitude beta
-    (in radians), which puts each sideband at 20*log10(beta/2) dBc.
+    The edges are fitted with an ideal clock and a sinusoid at the reference
+    frequency together, so that a window of only a few reference periods
+    gives the modulation in full. The sinusoid's amplitude beta (in radians)
+    puts each sideband at 20*log10(beta/2) dBc.
     """
     import numpy as np
 
@@ -40,15 +41,16 @@ def spur_from_edges_dbc(edges, reference_hz):
     if reference_hz <= 0:
         raise MeasurementError("reference_hz must be positive")
     count = np.arange(edges.size)
-    slope, intercept = np.polyfit(count, edges, 1)
+    slope = np.polyfit(count, edges, 1)[0]
     span = edges[-1] - edges[0]
     cycles = span * reference_hz
     if cycles < 2 or abs(cycles - round(cycles)) > 0.05:
         raise MeasurementError(
             f"the edges span {cycles:.2f} reference periods; use a whole number of at least 2")
-    phase = 2 * np.pi * (edges - (slope * count + intercept)) / slope
-    weights = np.exp(-2j * np.pi * reference_hz * edges)
-    beta = 2 * abs(np.mean(phase * weights))
+    angle = 2 * np.pi * reference_hz * edges
+    basis = np.column_stack([np.ones_like(count, dtype=float), count, np.sin(angle), np.cos(angle)])
+    coefficients, *_ = np.linalg.lstsq(basis, edges, rcond=None)
+    beta = 2 * np.pi * np.hypot(coefficients[2], coefficients[3]) / slope
     if beta == 0:
         return -math.inf
     return 20 * math.log10(beta / 2)

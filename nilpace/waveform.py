@@ -45,3 +45,22 @@ def crossings(time, value, level, rising=True):
     v0, v1 = value[index], value[index + 1]
     t0, t1 = time[index], time[index + 1]
     return t0 + (t1 - t0) * (-v0) / (v1 - v0)
+
+
+def rise_times(time, value, low, high):
+    """Time from each rising crossing of low to the next crossing of high."""
+    if not low < high:
+        raise MeasurementError("the low level must lie below the high level")
+    starts = crossings(time, value, low)
+    ends = crossings(time, value, high)
+    if starts.size == 0 or ends.size == 0:
+        raise MeasurementError("no rising edge crosses both levels")
+    index = np.searchsorted(ends, starts)
+    keep = index < ends.size
+    starts, ends = starts[keep], ends[index[keep]]
+    # an edge is only a start followed by its end, before the next start
+    following = np.append(starts[1:], np.inf)
+    keep = ends < following
+    if not np.any(keep):
+        raise MeasurementError("no rising edge crosses both levels")
+    return ends[keep] - starts[keep]

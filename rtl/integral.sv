@@ -1,9 +1,10 @@
 // Integral word of the bang-bang path.
-// Once per reference cycle (update) the word moves by one step against the
-// decision: early (the feedback edge led) lowers it, late raises it. The step
-// is geared: before the first sign change it doubles after eight equal
-// decisions (when doubling is enabled), after it the step only halves, once per
-// sign change, down to the tracking step. Only a new load re-arms doubling.
+// Once per reference cycle the word moves one step against the decision, which
+// comes from the PFD's first-edge flag after a load with acquire set, and from
+// the BBPD once that flag has changed sign (the phase has just passed zero).
+// The step doubles after eight equal decisions only before the first sign
+// change (when enabled), then halves at each sign change down to the tracking
+// step, and only a load re-arms doubling and acquisition.
 `timescale 1ns/1ps
 
 module integral #(
@@ -15,6 +16,8 @@ module integral #(
     input  logic                 rst_n,
     input  logic                 update,
     input  logic                 early,
+    input  logic                 ref_first,
+    input  logic                 acquire,
     input  logic                 freeze,
     input  logic                 load,
     input  logic [WORD_BITS-1:0] preset_word,
@@ -23,6 +26,7 @@ module integral #(
     input  logic                 double_enable,
     output logic [WORD_BITS-1:0] word,
     output logic [STEP_BITS-1:0] step,
+    output logic                 bbpd_sign,
     output logic                 tracking
 );
 
@@ -34,16 +38,20 @@ module integral #(
     logic       sign_changed;
     logic [3:0] run;
 
+    logic                 decision;
     logic [WORD_BITS:0]   word_up;
     logic [WORD_BITS:0]   word_down;
     logic [STEP_BITS-1:0] step_half;
     logic                 same_sign;
 
+    // ref first means fb came late, the same sense as a low early
+    assign decision  = bbpd_sign ? early : !ref_first;
+
     assign word_up   = {1'b0, word} + {{(WORD_BITS+1-STEP_BITS){1'b0}}, step};
     assign word_down = {1'b0, word} - {{(WORD_BITS+1-STEP_BITS){1'b0}}, step};
     assign step_half = (step >> 1) > track_step ? (step >> 1) : track_step;
-    assign same_sign = have_decision && (early == last_early);
-    assign tracking  = sign_changed && (step == track_step);
+    assign same_sign = have_decision && (decision == last_early);
+    assign tracking  = sign_changed && bbpd_sign && (step == track_step);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -52,24 +60,27 @@ module integral #(
             last_early    <= 1'b0;
             have_decision <= 1'b0;
             sign_changed  <= 1'b0;
+            bbpd_sign     <= 1'b1;
             run           <= '0;
         end else if (load) begin
             word          <= preset_word;
             step          <= preset_step;
             have_decision <= 1'b0;
             sign_changed  <= 1'b0;
+            bbpd_sign     <= !acquire;
             run           <= '0;
         end else if (update && !freeze) begin
 
             // word, saturating at both ends
-            if (early)
+            if (decision)
                 word <= word_down[WORD_BITS] ? '0 : word_down[WORD_BITS-1:0];
             else
                 word <= word_up[WORD_BITS] ? WORD_MAX : word_up[WORD_BITS-1:0];
 
-            // gear
+            // gear and handover
             if (have_decision && !same_sign) begin
                 sign_changed <= 1'b1;
+                bbpd_sign    <= 1'b1;
                 step         <= step_half;
                 run          <= 4'd1;
             end else if (run == 4'(RUN_LENGTH - 1)) begin
@@ -80,7 +91,7 @@ module integral #(
                 run <= run + 4'd1;
             end
 
-            last_early    <= early;
+            last_early    <= decision;
             have_decision <= 1'b1;
         end
     end

@@ -55,3 +55,11 @@ def test_spur_from_edges_refuses_short_or_garbled():
         spur_from_edges_dbc(edges, 100e6)
     with pytest.raises(MeasurementError, match="whole number"):
         spur_from_edges_dbc(_modulated_edges(0.01)[:100], 100e6)
+
+
+def test_spur_from_two_reference_periods():
+    from nilpace.spur import spur_from_edges_dbc
+    # a linear fit alone took part of the sinusoid over so short a window
+    for beta in (0.01, 0.04):
+        assert spur_from_edges_dbc(_modulated_edges(beta, periods=2), 100e6) == \
+            pytest.approx(20 * math.log10(beta / 2), abs=0.1)

@@ -34,3 +34,19 @@ def test_read_wrdata_refuses_bad_files(tmp_path, text):
 def test_read_wrdata_missing_file(tmp_path):
     with pytest.raises(MeasurementError, match="no such"):
         read_wrdata(tmp_path / "none.txt", ["a"])
+
+
+def test_rise_times_of_a_ramp_clock():
+    from nilpace.waveform import rise_times
+    time = np.arange(0, 40e-9, 1e-12)
+    period, rise = 10e-9, 100e-12
+    phase = time % period
+    value = np.clip(phase / rise, 0, 1) * (phase < period / 2) + \
+        np.clip(1 - (phase - period / 2) / rise, 0, 1) * (phase >= period / 2)
+    times = rise_times(time, 1.2 * value, 0.12, 1.08)
+    assert times.size == 4
+    assert np.allclose(times, 80e-12, atol=2e-12)
+    with pytest.raises(MeasurementError):
+        rise_times(time, 1.2 * value, 1.08, 0.12)
+    with pytest.raises(MeasurementError):
+        rise_times(time, 0.5 * value, 0.12, 1.08)

@@ -7,11 +7,13 @@ module tb_integral;
     logic        rst_n = 0;
     logic        update = 0;
     logic        early = 0;
+    logic        ref_first = 0;
+    logic        acquire = 0;
     logic        load = 0;
     logic        double_enable;
     logic [21:0] word;
     logic [15:0] step;
-    logic        tracking;
+    logic        bbpd_sign, tracking;
     int          failures = 0;
 
     localparam logic [21:0] MID = 22'd128 << 14;
@@ -19,9 +21,10 @@ module tb_integral;
     localparam logic [15:0] TRACK = 16'd6;
 
     integral dut (
-        .clk(clk), .rst_n(rst_n), .update(update), .early(early), .freeze(1'b0),
-        .load(load), .preset_word(MID), .preset_step(ONE_LSB), .track_step(TRACK),
-        .double_enable(double_enable), .word(word), .step(step), .tracking(tracking)
+        .clk(clk), .rst_n(rst_n), .update(update), .early(early), .ref_first(ref_first),
+        .acquire(acquire), .freeze(1'b0), .load(load), .preset_word(MID),
+        .preset_step(ONE_LSB), .track_step(TRACK), .double_enable(double_enable),
+        .word(word), .step(step), .bbpd_sign(bbpd_sign), .tracking(tracking)
     );
 
     always #5 clk = ~clk;
@@ -38,6 +41,15 @@ module tb_integral;
         load = 1;
         @(posedge clk);
         #1 load = 0;
+    endtask
+
+    // one update with the flag and the BBPD disagreeing
+    task automatic decide_both(input logic flag, input logic bbpd);
+        ref_first = flag;
+        early     = bbpd;
+        update    = 1;
+        @(posedge clk);
+        #1 update = 0;
     endtask
 
     // runs of 12 equal decisions, alternating
@@ -99,6 +111,50 @@ module tb_integral;
 
         alternate_runs("runs with doubling", 1);
         alternate_runs("runs without doubling", 0);
+
+        // acquisition: the flag decides and the BBPD is ignored
+        acquire = 1;
+        preset(0);
+        if (bbpd_sign) begin
+            $display("FAIL acquire: BBPD sign selected right after a load with acquire");
+            failures++;
+        end
+        repeat (3) decide_both(1, 1);
+        if (word != MID + 3 * ONE_LSB || step != ONE_LSB || bbpd_sign) begin
+            $display("FAIL acquire: word %0d step %0d bbpd %0b after three cycles of ref first, expected %0d %0d 0",
+                     word, step, bbpd_sign, MID + 3 * ONE_LSB, ONE_LSB);
+            failures++;
+        end
+
+        // handover at the first change of the flag, with the step halved
+        decide_both(0, 0);
+        if (word != MID + 2 * ONE_LSB || step != ONE_LSB >> 1 || !bbpd_sign) begin
+            $display("FAIL handover: word %0d step %0d bbpd %0b, expected %0d %0d 1",
+                     word, step, bbpd_sign, MID + 2 * ONE_LSB, ONE_LSB >> 1);
+            failures++;
+        end
+
+        // from there the BBPD decides and the flag is ignored
+        decide_both(1, 1);
+        decide_both(1, 1);
+        if (word != MID + ONE_LSB || step != ONE_LSB >> 1) begin
+            $display("FAIL after handover: word %0d step %0d, expected %0d %0d",
+                     word, step, MID + ONE_LSB, ONE_LSB >> 1);
+            failures++;
+        end
+        if (tracking) begin
+            $display("FAIL tracking raised above the tracking step");
+            failures++;
+        end
+
+        // no acquisition: the BBPD decides from the load
+        acquire = 0;
+        preset(0);
+        decide_both(1, 1);
+        if (!bbpd_sign || word != MID - ONE_LSB) begin
+            $display("FAIL no acquire: bbpd %0b word %0d, expected 1 and %0d", bbpd_sign, word, MID - ONE_LSB);
+            failures++;
+        end
 
         $display("integral: %0d failures", failures);
         $finish;

@@ -1,0 +1,274 @@
+"""Corner settings, deck pieces and ngspice runs shared by the loop bench."""
+
+import os
+import re
+import resource
+import subprocess
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .waveform import MeasurementError
+
+ROOT = Path(__file__).resolve().parent.parent
+REFERENCE_HZ = 100e6
+FRACTION_BITS = 14
+RATIO_BITS = {28: (0, 0), 30: (1, 0), 32: (0, 1)}
+STEPS_PER_CYCLE = 50
+RTL = ("rtl/integral.sv", "rtl/dsm.sv", "rtl/integral_path.sv", "benches/loop/integral_cosim.sv")
+
+
+@dataclass
+class Corner:
+    header: Path
+    netlist: Path
+    folder: Path
+    vdd: float
+    vdd_logic: float
+    ratio: int
+    cpu_seconds: dict = field(default_factory=dict)
+
+    @property
+    def target_hz(self):
+        return self.ratio * REFERENCE_HZ
+
+    @property
+    def max_step(self):
+        """Largest time step, a fiftieth of a period at the target frequency."""
+        return 1 / (self.target_hz * STEPS_PER_CYCLE)
+
+    def cpu_minutes(self, prefix=""):
+        return sum(v for k, v in self.cpu_seconds.items() if k.startswith(prefix)) / 60
+
+
+def environment(arguments):
+    """Corner settings from signoff's variables, or from the command line."""
+    def value(name, fallback):
+        text = os.environ.get(name) or fallback
+        if text is None:
+            raise MeasurementError(f"{name} is not set")
+        return text
+
+    header = Path(value("SIGNOFF_HEADER", arguments.header))
+    netlist = Path(value("SIGNOFF_NETLIST", arguments.netlist))
+    folder = Path(value("SIGNOFF_DIR", arguments.folder)).resolve()
+    for path in (header, netlist):
+        if not path.is_file():
+            raise MeasurementError(f"{path}: no such file")
+    folder.mkdir(parents=True, exist_ok=True)
+    try:
+        vdd = float(value("SIGNOFF_VDD", arguments.vdd))
+        vdd_logic = float(value("SIGNOFF_VDD_LOGIC", arguments.vdd_logic))
+        ratio = int(value("SIGNOFF_DIVIDE_RATIO", arguments.ratio))
+    except ValueError as error:
+        raise MeasurementError(f"unreadable corner setting: {error}") from None
+    if ratio not in RATIO_BITS:
+        raise MeasurementError(f"divide ratio {ratio} is not one of {sorted(RATIO_BITS)}")
+    return Corner(header.resolve(), netlist.resolve(), folder, vdd, vdd_logic, ratio)
+
+
+# Ways to reach the operating point, tried in turn. The bandgap has a second,
+# dead operating point, and Newton fell into it or failed for some codes and
+# decks but not others, so a deck that finds no operating point is run again
+# with the next way. Decks that hold the ring's neighbours start first from
+# the solution of a ring run (guess), which the larger decks needed.
+OPERATING_POINT = (
+    ("guess", ".options noopiter"),
+    ("guess", ""),
+    ("bandgap", ".options noopiter"),
+    ("", ""),
+    ("bandgap", ""),
+    ("", ".options noopiter"),
+)
+NO_OPERATING_POINT = re.compile(r"initial timepoint|operating point could not|Transient op failed|"
+                                r"op simulation\(s\) aborted|no convergence")
+
+
+def with_operating_point(deck, way, vbg_node, guess=()):
+    start, options = OPERATING_POINT[way]
+    lines = [options] if options else []
+    if start == "bandgap":
+        lines.append(f".nodeset v({vbg_node})=0.81")
+    if start == "guess":
+        lines += list(guess)
+    return deck.replace("* operating point\n", "\n".join(lines) + "\n" if lines else "")
+
+
+def run_deck(corner, name, deck, vbg_node, guess=()):
+    """Run a deck, trying the ways to its operating point; return (log, way)."""
+    failures = []
+    for way, (start, _) in enumerate(OPERATING_POINT):
+        if start == "guess" and not guess:
+            continue
+        try:
+            return ngspice(corner, name, with_operating_point(deck, way, vbg_node, guess)), way
+        except MeasurementError:
+            log = (corner.folder / f"{name}.log").read_text(errors="replace")
+            if not NO_OPERATING_POINT.search(log):
+                raise
+            failures.append(str(way))
+    raise MeasurementError(f"{name}: no operating point in any of the ways tried ({', '.join(failures)})")
+
+
+def initial_solution(log_text):
+    """Node voltages of the initial transient solution that ngspice printed."""
+    match = re.search(r"Initial Transient Solution\s*\n-+\s*\n\s*Node\s+Voltage\s*\n-+\s+-+\s*\n(.*?)\n\s*\n",
+                      log_text, re.DOTALL)
+    if not match:
+        raise MeasurementError("the log holds no initial transient solution")
+    solution = {}
+    for line in match.group(1).splitlines():
+        parts = line.split()
+        if len(parts) == 2 and "#" not in parts[0]:
+            try:
+                solution[parts[0]] = float(parts[1])
+            except ValueError:
+                continue
+    if not solution:
+        raise MeasurementError("the initial transient solution lists no node")
+    return solution
+
+
+def nodesets(solution, blocks, nets, prefix):
+    """.nodeset lines for the nodes of blocks and nets, renamed under prefix."""
+    lines = []
+    for node, volts in solution.items():
+        top = node.split(".")[0]
+        if node in nets or (top.startswith("x") and top[1:] in blocks):
+            lines.append(f".nodeset v({prefix}{node})={volts:.6g}")
+    if not lines:
+        raise MeasurementError("no node of the solution belongs to the blocks asked for")
+    return lines
+
+
+def ngspice(corner, name, deck):
+    """Run one deck in the corner's folder; return its log text."""
+    path = corner.folder / f"{name}.sp"
+    path.write_text(deck)
+    log = corner.folder / f"{name}.log"
+    environment = dict(os.environ)
+    if "SPICE_USERINIT_DIR" not in environment:
+        environment["SPICE_USERINIT_DIR"] = str(spice_init(corner.folder))
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(log, "w") as stream:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=corner.folder, env=environment,
+                                stdout=stream, stderr=subprocess.STDOUT)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    seconds = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    corner.cpu_seconds[name] = corner.cpu_seconds.get(name, 0.0) + seconds
+    text = log.read_text(errors="replace")
+    if result.returncode != 0 or re.search(r"^Error|simulation interrupted|aborted|timestep too small",
+                                           text, re.MULTILINE | re.IGNORECASE):
+        tail = "\n".join(text.splitlines()[-15:])
+        raise MeasurementError(f"ngspice failed on {path.name} (exit {result.returncode}):\n{tail}")
+    return text
+
+
+def spice_init(folder):
+    """A .spiceinit loading the kit's compiled models, for runs outside signoff."""
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+    models = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+    missing = [name for name in models if not (kit / name).is_file()]
+    if missing:
+        raise MeasurementError(f"the kit's compiled models are missing from {kit}: {', '.join(missing)}")
+    init = folder / "spiceinit"
+    init.mkdir(exist_ok=True)
+    (init / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\n"
+                                     + "".join(f"osdi {kit / name}\n" for name in models))
+    return init
+
+
+def includes(corner, stand_ins=()):
+    """Include lines for a deck: the corner header, the cells and any stand-ins."""
+    lines = [f".include {corner.header}", f".include {corner.netlist}"]
+    lines += [f".include {ROOT / 'benches/behavioural' / (stand_in + '.spice')}" for stand_in in stand_ins]
+    return lines
+
+
+def supplies(corner):
+    # rshunt lets the operating point converge at the cold corners
+    return [".options rshunt=1e12",
+            f"vdda vdda 0 {corner.vdd}",
+            f"vddd vddd 0 {corner.vdd_logic}",
+            f"vbench vbench 0 {corner.vdd_logic}"]
+
+
+def static_bit(name, level, corner):
+    return f"v{name} {name} 0 {corner.vdd_logic if level else 0}"
+
+
+def band_bits(band):
+    return [(band >> k) & 1 for k in range(5)]
+
+
+def controls(corner, band, alpha_code):
+    """Static band, pump ratio, divide ratio and enables."""
+    r0, r1 = RATIO_BITS[corner.ratio]
+    lines = [static_bit(f"b{k}", bit, corner) for k, bit in enumerate(band_bits(band))]
+    lines += [static_bit(f"a{k}", (alpha_code >> k) & 1, corner) for k in range(3)]
+    lines += [static_bit("pd", 0, corner), static_bit("en", 1, corner),
+              static_bit("r0", r0, corner), static_bit("r1", r1, corner)]
+    return lines
+
+
+def step_source(node, at_s, rising, level, width_s=15e-12):
+    """A step with no corners, so it puts no breakpoint on the time axis."""
+    sign = "" if rising else "-"
+    return f"b{node} {node} 0 v = {level / 2} * (1 + tanh({sign}(time - {at_s:.6e}) / {width_s:.3e}))"
+
+
+def compile_integral(corner, name, word, preset_step, track_step, acquire):
+    """The integral path with its preset, built for d_cosim in the run folder."""
+    binary = corner.folder / f"{name}.vvp"
+    command = ["iverilog", "-g2012", f"-Pintegral_cosim.PRESET_WORD={word}",
+               f"-Pintegral_cosim.PRESET_STEP={preset_step}",
+               f"-Pintegral_cosim.TRACK_STEP={track_step}",
+               f"-Pintegral_cosim.ACQUIRE={int(acquire)}",
+               "-o", str(binary)] + [str(ROOT / source) for source in RTL]
+    result = subprocess.run(command, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise MeasurementError(f"iverilog failed:\n{result.stderr}")
+    return binary
+
+
+def integral_lines(corner, name, preset_code, reset_s=2e-9):
+    """Integral path in Icarus behind bridges, its code into the DAC through 500 ohm.
+
+    The deck drives the node load. d_cosim drives no code for the operating
+    point, so each code line blends from the preset bit to the bridge over
+    the first 0.3 ns. Without it the DAC started at code 0 and took 50 ns to
+    reach the preset.
+    """
+    vl = corner.vdd_logic
+    lines = [
+        "* integral path in Icarus",
+        step_source("intrst", reset_s, rising=True, level=vl),
+        # One threshold: a time point between two thresholds gives an unknown
+        # state, which the logic counted as a second rising edge.
+        f".model todigital adc_bridge(in_low={vl / 2:.4f} in_high={vl / 2:.4f} "
+        "rise_delay=10p fall_delay=10p)",
+        f".model toanalog dac_bridge(out_low=0 out_high={vl} t_rise=30p t_fall=30p)",
+        f".model integral d_cosim simulation=\"ivlng\" sim_args=[\"{name}.vvp\"]",
+        # The logic takes the reference from the source side: a bridge on the
+        # kit inverter's output collapsed the time step at the bench supply.
+        "atodigital [fb refsource early intrst load up_first] [dfb dref dearly drst dload dfirst] todigital",
+        "aintegral [dfb dref drst dearly dload dfirst] [q7 q6 q5 q4 q3 q2 q1 q0] integral",
+        "atoanalog [q7 q6 q5 q4 q3 q2 q1 q0] [e7 e6 e5 e4 e3 e2 e1 e0] toanalog",
+        "* code lines",
+    ]
+    # Kit buffers behind the bridge collapsed the time step at their supply in long runs.
+    for k in range(8):
+        bit = vl if (preset_code >> k) & 1 else 0
+        lines += [f"bcode{k} c{k} 0 v = {bit} + (v(e{k}) - {bit}) * 0.5 * (1 + tanh((time - 0.3e-9) / 50e-12))",
+                  f"rcode{k} c{k} d{k} 500"]
+    return lines
+
+
+def stdcell_files(corner):
+    paths = []
+    for line in corner.header.read_text().splitlines():
+        match = re.match(r'\s*\.include\s+"?([^"\s]+)"?', line, re.IGNORECASE)
+        if match and "stdcell" in match.group(1):
+            paths.append(Path(match.group(1)))
+    if not paths:
+        raise MeasurementError(f"{corner.header} includes no standard-cell netlist")
+    return paths

@@ -54,6 +54,13 @@ Cloadp outp 0 50f
 Cloadn outn 0 50f
 Rload outp outn 2k
 
+* point of the least settled swing
+* Ring bench on the schematic, one run a corner: band 24 at code 1 at tt (0.185 V a
+* side) and slow (0.183 V), band 28 at code 253 at fast (0.184 V).
+.csparam least_band={vdd > 1.55 ? 28 : 24}
+.csparam least_code={vdd > 1.55 ? 253 : 1}
+.csparam least_period={vdd < 1.45 ? 640p : vdd > 1.55 ? 290p : 470p}
+
 * The ring starts by itself from the operating point, as on the chip, so the
 * start-up stress on the divider is that of a real start.
 
@@ -79,14 +86,15 @@ set hbt_collector = ( xdiv2.mn xdiv2.mp xdiv2.mn xdiv2.mp d2n d2p d2n d2p )
 set hbt_emitter = ( xdiv2.em_md xdiv2.em_md xdiv2.em_mh xdiv2.em_mh xdiv2.em_sd xdiv2.em_sd xdiv2.em_sh xdiv2.em_sh )
 
 * points, top of the range, 3.2 GHz at typical and the least swing
-* Band 16 at code 1 is within 1 mV of the ring bench's least settled swing at every corner.
+set least_band_text = "$&least_band"
+set least_code_text = "$&least_code"
+set least_period_text = "$&least_period"
 set point_names = ( fast nominal least )
-set point_bands = ( 0 13 16 )
-set point_codes = ( 253 128 1 )
-set point_periods = ( 110p 250p 280p )
+set point_bands = ( 0 13 $least_band_text )
+set point_codes = ( 253 128 $least_code_text )
+set point_periods = ( 110p 250p $least_period_text )
 
 let settle = 5n
-let stop = settle + 12n
 let all_good = 1
 let vce_all = 10
 let lv_all = 0
@@ -98,6 +106,12 @@ while p <= 3
   alterparam band = $point_bands[$i]
   alterparam dcode = $point_codes[$i]
   let period = $point_periods[$i]
+
+  * 20 ring periods after the settling time, at least 12 ns
+  let stop = settle + 12n
+  if 24*period gt 12n
+    let stop = settle + 24*period
+  end
   let attempt = 0
   let repeat = 1
 

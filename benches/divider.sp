@@ -1,8 +1,8 @@
 Feedback divider chain, CML divide-by-2 to fb
 
 .param fghz=3.2 r0v=0 r1v=0
-* single-ended peak amplitude, set to the least settled ring swing at the corner
-.param amp=0.15
+* single-ended peak amplitude, half the least settled ring swing (0.18 V a side)
+.param amp=0.09
 .param fin={fghz*1e9}
 .param vcm={vdd-amp}
 .options method=trap
@@ -114,237 +114,168 @@ set pair_block = ( $pair_block 2 2 2 2 2 )
 set pair_hi = ( $pair_hi ck xprescaler.q2 xprescaler.pckb vddd_pre xprescaler.pckb )
 set pair_lo = ( $pair_lo xprescaler.t5 xprescaler.q2b xprescaler.q1 xprescaler.pckb zero )
 set pair_block = ( $pair_block 2 2 2 2 2 )
-set pair_hi = ( $pair_hi pck pck pck xswallow.xf0.net12 xswallow.xf0.net12 )
-set pair_lo = ( $pair_lo xprescaler.pckb vddd_pre zero xswallow.xf0.net2 zero )
+set pair_hi = ( $pair_hi pck pck pck pck xswallow.f0_ckb )
+set pair_lo = ( $pair_lo xprescaler.pckb vddd_pre zero xswallow.f0_ckb zero )
 set pair_block = ( $pair_block 2 2 2 3 3 )
-set pair_hi = ( $pair_hi xswallow.xf0.net2 xswallow.xf0.clkneg xswallow.xf0.net12 xswallow.xf0.net5 xswallow.xf0.clkneg )
-set pair_lo = ( $pair_lo zero xswallow.xf0.net5 xswallow.xf0.net5 zero xswallow.xf0.net12 )
+set pair_hi = ( $pair_hi pck vddd_sw pck xswallow.f0_ckb xswallow.f0_cki )
+set pair_lo = ( $pair_lo zero xswallow.f0_ckb vddd_sw xswallow.f0_cki zero )
 set pair_block = ( $pair_block 3 3 3 3 3 )
-set pair_hi = ( $pair_hi xswallow.xf0.clkneg xswallow.xf0.net2 xswallow.xf0.net11 xswallow.xf0.net11 xswallow.xf0.net11 )
-set pair_lo = ( $pair_lo zero xswallow.xf0.net5 xswallow.xf0.net2 xswallow.xf0.net5 zero )
+set pair_hi = ( $pair_hi vddd_sw xswallow.d0 xswallow.d0 xswallow.d0 xswallow.f0_ckb )
+set pair_lo = ( $pair_lo xswallow.f0_cki xswallow.f0_ckb xswallow.f0_m zero xswallow.f0_m )
 set pair_block = ( $pair_block 3 3 3 3 3 )
-set pair_hi = ( $pair_hi vddd_sw vddd_sw xswallow.q0b xswallow.q0b xswallow.d0 )
-set pair_lo = ( $pair_lo xswallow.xf0.net11 zero xswallow.xf0.net5 zero xswallow.xf0.db )
+set pair_hi = ( $pair_hi xswallow.f0_m xswallow.d0 vddd_sw xswallow.f0_cki vddd_sw )
+set pair_lo = ( $pair_lo zero xswallow.f0_cki xswallow.d0 xswallow.f0_m xswallow.f0_m )
 set pair_block = ( $pair_block 3 3 3 3 3 )
-set pair_hi = ( $pair_hi xswallow.xf0.db xswallow.xf0.db xswallow.d0 xswallow.d0 xswallow.xf0.net10 )
-set pair_lo = ( $pair_lo xswallow.xf0.net10 zero xswallow.xf0.net10 zero zero )
+set pair_hi = ( $pair_hi xswallow.f0_m xswallow.f0_mb vddd_sw xswallow.f0_mb xswallow.f0_mf )
+set pair_lo = ( $pair_lo xswallow.f0_mb zero xswallow.f0_mb xswallow.f0_mf zero )
 set pair_block = ( $pair_block 3 3 3 3 3 )
-set pair_hi = ( $pair_hi vddd_sw xswallow.xf0.clkneg xswallow.xf0.db xswallow.xf0.clkneg xswallow.xf0.net6 )
-set pair_lo = ( $pair_lo xswallow.xf0.net10 xswallow.xf0.db xswallow.xf0.net6 xswallow.xf0.net6 zero )
+set pair_hi = ( $pair_hi vddd_sw xswallow.f0_cki xswallow.f0_m xswallow.f0_ckb xswallow.f0_cki )
+set pair_lo = ( $pair_lo xswallow.f0_mf xswallow.f0_mf xswallow.f0_mf xswallow.f0_mf xswallow.f0_mb )
 set pair_block = ( $pair_block 3 3 3 3 3 )
-set pair_hi = ( $pair_hi xswallow.xf0.clkpos xswallow.xf0.net6 xswallow.xf0.clkpos xswallow.xf0.clkpos xswallow.xf0.net9 )
-set pair_lo = ( $pair_lo xswallow.xf0.net6 xswallow.xf0.net9 xswallow.xf0.net9 zero zero )
+set pair_hi = ( $pair_hi xswallow.f0_mb xswallow.f0_cki xswallow.f0_s xswallow.f0_ckb xswallow.f0_ckb )
+set pair_lo = ( $pair_lo xswallow.f0_s xswallow.f0_s zero xswallow.f0_mb xswallow.f0_s )
 set pair_block = ( $pair_block 3 3 3 3 3 )
-set pair_hi = ( $pair_hi xswallow.xf0.net4 xswallow.xf0.net8 xswallow.xf0.net4 xswallow.xf0.net4 xswallow.xf0.net8 )
-set pair_lo = ( $pair_lo xswallow.xf0.net9 xswallow.xf0.net9 xswallow.xf0.net8 zero zero )
+set pair_hi = ( $pair_hi vddd_sw xswallow.f0_s xswallow.q0 vddd_sw xswallow.q0 )
+set pair_lo = ( $pair_lo xswallow.f0_s xswallow.q0 zero xswallow.q0 xswallow.q0_k )
 set pair_block = ( $pair_block 3 3 3 3 3 )
-set pair_hi = ( $pair_hi vddd_sw xswallow.xf0.net4 pck pck xswallow.xf0.clkpos )
-set pair_lo = ( $pair_lo xswallow.xf0.net8 xswallow.xf0.net6 xswallow.xf0.clkneg zero xswallow.xf0.net4 )
+set pair_hi = ( $pair_hi xswallow.q0_k vddd_sw xswallow.f0_ckb xswallow.f0_s xswallow.f0_cki )
+set pair_lo = ( $pair_lo zero xswallow.q0_k xswallow.q0_k xswallow.q0_k xswallow.q0_k )
 set pair_block = ( $pair_block 3 3 3 3 3 )
-set pair_hi = ( $pair_hi xswallow.xf0.net4 xswallow.xf0.clkpos xswallow.xf0.clkneg xswallow.q0 xswallow.q0 )
-set pair_lo = ( $pair_lo xswallow.xf0.net5 xswallow.xf0.net5 xswallow.xf0.clkpos xswallow.xf0.net1 zero )
+set pair_hi = ( $pair_hi pck xswallow.f1_ckb vddd_sw xswallow.f1_ckb xswallow.f1_cki )
+set pair_lo = ( $pair_lo xswallow.f1_ckb zero xswallow.f1_ckb xswallow.f1_cki zero )
 set pair_block = ( $pair_block 3 3 3 3 3 )
-set pair_hi = ( $pair_hi xswallow.xf0.net1 xswallow.xf0.net1 xswallow.xf0.net3 vddd_sw xswallow.xf0.clkpos )
-set pair_lo = ( $pair_lo zero xswallow.xf0.net5 xswallow.xf0.net5 xswallow.xf0.net5 xswallow.xf0.net3 )
+set pair_hi = ( $pair_hi vddd_sw xswallow.f1_ckb xswallow.f1_m xswallow.f1_ckb xswallow.f1_m )
+set pair_lo = ( $pair_lo xswallow.f1_cki xswallow.q0 xswallow.q0 xswallow.f1_m zero )
 set pair_block = ( $pair_block 3 3 3 3 3 )
-set pair_hi = ( $pair_hi vddd_sw vddd_sw vddd_sw vddd_sw xswallow.xf0.clkpos )
-set pair_lo = ( $pair_lo xswallow.xf0.clkpos xswallow.xf0.net3 xswallow.xf0.net2 xswallow.q0b xswallow.xf0.db )
+set pair_hi = ( $pair_hi xswallow.f1_cki xswallow.f1_cki vddd_sw xswallow.f1_m xswallow.f1_mb )
+set pair_lo = ( $pair_lo xswallow.q0 xswallow.f1_m xswallow.f1_m xswallow.f1_mb zero )
 set pair_block = ( $pair_block 3 3 3 3 3 )
-set pair_hi = ( $pair_hi vddd_sw vddd_sw vddd_sw xswallow.xf0.net4 vddd_sw )
-set pair_lo = ( $pair_lo xswallow.xf0.db xswallow.xf0.net6 xswallow.d0 xswallow.xf0.net7 xswallow.xf0.net7 )
+set pair_hi = ( $pair_hi vddd_sw xswallow.f1_mb xswallow.f1_mf vddd_sw xswallow.f1_cki )
+set pair_lo = ( $pair_lo xswallow.f1_mb xswallow.f1_mf zero xswallow.f1_mf xswallow.f1_mf )
 set pair_block = ( $pair_block 3 3 3 3 3 )
-set pair_hi = ( $pair_hi vddd_sw xswallow.xf0.net6 xswallow.xf0.clkneg vddd_sw pck )
-set pair_lo = ( $pair_lo xswallow.xf0.net4 xswallow.xf0.net7 xswallow.xf0.net7 xswallow.xf0.clkneg vddd_sw )
+set pair_hi = ( $pair_hi xswallow.f1_m xswallow.f1_ckb xswallow.f1_cki xswallow.f1_mb xswallow.f1_cki )
+set pair_lo = ( $pair_lo xswallow.f1_mf xswallow.f1_mf xswallow.f1_mb xswallow.f1_s xswallow.f1_s )
 set pair_block = ( $pair_block 3 3 3 3 3 )
-set pair_hi = ( $pair_hi xswallow.xf0.clkneg vddd_sw vddd_sw xswallow.xf0.net2 xswallow.xf1.net12 )
-set pair_lo = ( $pair_lo xswallow.xf0.net4 xswallow.q0 xswallow.xf0.net1 xswallow.xf0.net3 xswallow.xf1.net2 )
+set pair_hi = ( $pair_hi xswallow.f1_s xswallow.f1_ckb xswallow.f1_ckb vddd_sw xswallow.f1_s )
+set pair_lo = ( $pair_lo zero xswallow.f1_mb xswallow.f1_s xswallow.f1_s xswallow.q1 )
 set pair_block = ( $pair_block 3 3 3 3 3 )
-set pair_hi = ( $pair_hi xswallow.xf1.net12 xswallow.xf1.net2 xswallow.xf1.clkneg xswallow.xf1.net12 xswallow.xf1.net5 )
-set pair_lo = ( $pair_lo zero zero xswallow.xf1.net5 xswallow.xf1.net5 zero )
+set pair_hi = ( $pair_hi xswallow.q1 vddd_sw xswallow.q1 xswallow.q1_k vddd_sw )
+set pair_lo = ( $pair_lo zero xswallow.q1 xswallow.q1_k zero xswallow.q1_k )
 set pair_block = ( $pair_block 3 3 3 3 3 )
-set pair_hi = ( $pair_hi xswallow.xf1.clkneg xswallow.xf1.clkneg xswallow.xf1.net2 xswallow.xf1.net11 xswallow.xf1.net11 )
-set pair_lo = ( $pair_lo xswallow.xf1.net12 zero xswallow.xf1.net5 xswallow.xf1.net2 xswallow.xf1.net5 )
+set pair_hi = ( $pair_hi xswallow.f1_ckb xswallow.f1_s xswallow.f1_cki pck xswallow.f2_ckb )
+set pair_lo = ( $pair_lo xswallow.q1_k xswallow.q1_k xswallow.q1_k xswallow.f2_ckb zero )
 set pair_block = ( $pair_block 3 3 3 3 3 )
-set pair_hi = ( $pair_hi xswallow.xf1.net11 vddd_sw xswallow.q1b xswallow.q1b xswallow.q0 )
-set pair_lo = ( $pair_lo zero xswallow.xf1.net11 xswallow.xf1.net5 zero xswallow.xf1.db )
+set pair_hi = ( $pair_hi vddd_sw xswallow.f2_ckb xswallow.f2_cki vddd_sw xswallow.f2_ckb )
+set pair_lo = ( $pair_lo xswallow.f2_ckb xswallow.f2_cki zero xswallow.f2_cki xswallow.q1 )
 set pair_block = ( $pair_block 3 3 3 3 3 )
-set pair_hi = ( $pair_hi xswallow.xf1.db xswallow.xf1.db xswallow.q0 xswallow.xf1.net10 vddd_sw )
-set pair_lo = ( $pair_lo xswallow.xf1.net10 zero xswallow.xf1.net10 zero xswallow.xf1.net10 )
+set pair_hi = ( $pair_hi xswallow.f2_m xswallow.f2_ckb xswallow.f2_m xswallow.f2_cki xswallow.f2_cki )
+set pair_lo = ( $pair_lo xswallow.q1 xswallow.f2_m zero xswallow.q1 xswallow.f2_m )
 set pair_block = ( $pair_block 3 3 3 3 3 )
-set pair_hi = ( $pair_hi xswallow.xf1.clkneg xswallow.xf1.db xswallow.xf1.clkneg xswallow.xf1.net6 xswallow.xf1.clkpos )
-set pair_lo = ( $pair_lo xswallow.xf1.db xswallow.xf1.net6 xswallow.xf1.net6 zero xswallow.xf1.net6 )
+set pair_hi = ( $pair_hi vddd_sw xswallow.f2_m xswallow.f2_mb vddd_sw xswallow.f2_mb )
+set pair_lo = ( $pair_lo xswallow.f2_m xswallow.f2_mb zero xswallow.f2_mb xswallow.f2_mf )
 set pair_block = ( $pair_block 3 3 3 3 3 )
-set pair_hi = ( $pair_hi xswallow.xf1.net6 xswallow.xf1.clkpos xswallow.xf1.clkpos xswallow.xf1.net9 xswallow.xf1.net4 )
-set pair_lo = ( $pair_lo xswallow.xf1.net9 xswallow.xf1.net9 zero zero xswallow.xf1.net9 )
+set pair_hi = ( $pair_hi xswallow.f2_mf vddd_sw xswallow.f2_cki xswallow.f2_m xswallow.f2_ckb )
+set pair_lo = ( $pair_lo zero xswallow.f2_mf xswallow.f2_mf xswallow.f2_mf xswallow.f2_mf )
 set pair_block = ( $pair_block 3 3 3 3 3 )
-set pair_hi = ( $pair_hi xswallow.xf1.net8 xswallow.xf1.net4 xswallow.xf1.net4 xswallow.xf1.net8 vddd_sw )
-set pair_lo = ( $pair_lo xswallow.xf1.net9 xswallow.xf1.net8 zero zero xswallow.xf1.net8 )
+set pair_hi = ( $pair_hi xswallow.f2_cki xswallow.f2_mb xswallow.f2_cki xswallow.f2_s xswallow.f2_ckb )
+set pair_lo = ( $pair_lo xswallow.f2_mb xswallow.f2_s xswallow.f2_s zero xswallow.f2_mb )
 set pair_block = ( $pair_block 3 3 3 3 3 )
-set pair_hi = ( $pair_hi xswallow.xf1.net4 pck xswallow.xf1.clkpos xswallow.xf1.net4 xswallow.xf1.clkpos )
-set pair_lo = ( $pair_lo xswallow.xf1.net6 xswallow.xf1.clkneg xswallow.xf1.net4 xswallow.xf1.net5 xswallow.xf1.net5 )
+set pair_hi = ( $pair_hi xswallow.f2_ckb vddd_sw xswallow.f2_s xswallow.q2 vddd_sw )
+set pair_lo = ( $pair_lo xswallow.f2_s xswallow.f2_s xswallow.q2 zero xswallow.q2 )
 set pair_block = ( $pair_block 3 3 3 3 3 )
-set pair_hi = ( $pair_hi xswallow.xf1.clkneg xswallow.q1 xswallow.q1 xswallow.xf1.net1 xswallow.xf1.net1 )
-set pair_lo = ( $pair_lo xswallow.xf1.clkpos xswallow.xf1.net1 zero zero xswallow.xf1.net5 )
+set pair_hi = ( $pair_hi xswallow.q2 xswallow.q2_k vddd_sw xswallow.f2_ckb xswallow.f2_s )
+set pair_lo = ( $pair_lo xswallow.q2_k zero xswallow.q2_k xswallow.q2_k xswallow.q2_k )
 set pair_block = ( $pair_block 3 3 3 3 3 )
-set pair_hi = ( $pair_hi xswallow.xf1.net3 vddd_sw xswallow.xf1.clkpos vddd_sw vddd_sw )
-set pair_lo = ( $pair_lo xswallow.xf1.net5 xswallow.xf1.net5 xswallow.xf1.net3 xswallow.xf1.clkpos xswallow.xf1.net3 )
+set pair_hi = ( $pair_hi xswallow.f2_cki pck xswallow.f3_ckb vddd_sw xswallow.f3_ckb )
+set pair_lo = ( $pair_lo xswallow.q2_k xswallow.f3_ckb zero xswallow.f3_ckb xswallow.f3_cki )
 set pair_block = ( $pair_block 3 3 3 3 3 )
-set pair_hi = ( $pair_hi vddd_sw vddd_sw xswallow.xf1.clkpos vddd_sw vddd_sw )
-set pair_lo = ( $pair_lo xswallow.xf1.net2 xswallow.q1b xswallow.xf1.db xswallow.xf1.db xswallow.xf1.net6 )
+set pair_hi = ( $pair_hi xswallow.f3_cki vddd_sw xswallow.f3_ckb xswallow.f3_m xswallow.f3_ckb )
+set pair_lo = ( $pair_lo zero xswallow.f3_cki xswallow.q2 xswallow.q2 xswallow.f3_m )
 set pair_block = ( $pair_block 3 3 3 3 3 )
-set pair_hi = ( $pair_hi xswallow.xf1.net4 vddd_sw vddd_sw xswallow.xf1.net6 xswallow.xf1.clkneg )
-set pair_lo = ( $pair_lo xswallow.xf1.net7 xswallow.xf1.net7 xswallow.xf1.net4 xswallow.xf1.net7 xswallow.xf1.net7 )
+set pair_hi = ( $pair_hi xswallow.f3_m xswallow.f3_cki xswallow.f3_cki vddd_sw xswallow.f3_m )
+set pair_lo = ( $pair_lo zero xswallow.q2 xswallow.f3_m xswallow.f3_m xswallow.f3_mb )
 set pair_block = ( $pair_block 3 3 3 3 3 )
-set pair_hi = ( $pair_hi vddd_sw xswallow.xf1.clkneg vddd_sw vddd_sw xswallow.xf1.net2 )
-set pair_lo = ( $pair_lo xswallow.xf1.clkneg xswallow.xf1.net4 xswallow.q1 xswallow.xf1.net1 xswallow.xf1.net3 )
+set pair_hi = ( $pair_hi xswallow.f3_mb vddd_sw xswallow.f3_mb xswallow.f3_mf vddd_sw )
+set pair_lo = ( $pair_lo zero xswallow.f3_mb xswallow.f3_mf zero xswallow.f3_mf )
 set pair_block = ( $pair_block 3 3 3 3 3 )
-set pair_hi = ( $pair_hi xswallow.xf2.net12 xswallow.xf2.net12 xswallow.xf2.net2 xswallow.xf2.clkneg xswallow.xf2.net12 )
-set pair_lo = ( $pair_lo xswallow.xf2.net2 zero zero xswallow.xf2.net5 xswallow.xf2.net5 )
+set pair_hi = ( $pair_hi xswallow.f3_cki xswallow.f3_m xswallow.f3_ckb xswallow.f3_cki xswallow.f3_mb )
+set pair_lo = ( $pair_lo xswallow.f3_mf xswallow.f3_mf xswallow.f3_mf xswallow.f3_mb xswallow.f3_s )
 set pair_block = ( $pair_block 3 3 3 3 3 )
-set pair_hi = ( $pair_hi xswallow.xf2.net5 xswallow.xf2.clkneg xswallow.xf2.clkneg xswallow.xf2.net2 xswallow.xf2.net11 )
-set pair_lo = ( $pair_lo zero xswallow.xf2.net12 zero xswallow.xf2.net5 xswallow.xf2.net2 )
+set pair_hi = ( $pair_hi xswallow.f3_cki xswallow.f3_s xswallow.f3_ckb xswallow.f3_ckb vddd_sw )
+set pair_lo = ( $pair_lo xswallow.f3_s zero xswallow.f3_mb xswallow.f3_s xswallow.f3_s )
 set pair_block = ( $pair_block 3 3 3 3 3 )
-set pair_hi = ( $pair_hi xswallow.xf2.net11 xswallow.xf2.net11 vddd_sw xswallow.q2b xswallow.q2b )
-set pair_lo = ( $pair_lo xswallow.xf2.net5 zero xswallow.xf2.net11 xswallow.xf2.net5 zero )
+set pair_hi = ( $pair_hi xswallow.f3_s xswallow.q3 vddd_sw xswallow.q3 xswallow.q3_k )
+set pair_lo = ( $pair_lo xswallow.q3 zero xswallow.q3 xswallow.q3_k zero )
 set pair_block = ( $pair_block 3 3 3 3 3 )
-set pair_hi = ( $pair_hi xswallow.q1 xswallow.xf2.db xswallow.xf2.db xswallow.q1 xswallow.xf2.net10 )
-set pair_lo = ( $pair_lo xswallow.xf2.db xswallow.xf2.net10 zero xswallow.xf2.net10 zero )
+set pair_hi = ( $pair_hi vddd_sw xswallow.f3_ckb xswallow.f3_s xswallow.f3_cki xswallow.d0 )
+set pair_lo = ( $pair_lo xswallow.q3_k xswallow.q3_k xswallow.q3_k xswallow.q3_k xswallow.q2 )
 set pair_block = ( $pair_block 3 3 3 3 3 )
-set pair_hi = ( $pair_hi vddd_sw xswallow.xf2.clkneg xswallow.xf2.db xswallow.xf2.clkneg xswallow.xf2.net6 )
-set pair_lo = ( $pair_lo xswallow.xf2.net10 xswallow.xf2.db xswallow.xf2.net6 xswallow.xf2.net6 zero )
+set pair_hi = ( $pair_hi xswallow.d0 xswallow.d0 xswallow.g0_s vddd_sw xswallow.g0_s )
+set pair_lo = ( $pair_lo xswallow.q3 xswallow.g0_s xswallow.q2 xswallow.g0_s xswallow.q3 )
 set pair_block = ( $pair_block 3 3 3 3 3 )
-set pair_hi = ( $pair_hi xswallow.xf2.clkpos xswallow.xf2.net6 xswallow.xf2.clkpos xswallow.xf2.clkpos xswallow.xf2.net9 )
-set pair_lo = ( $pair_lo xswallow.xf2.net6 xswallow.xf2.net9 xswallow.xf2.net9 zero zero )
+set pair_hi = ( $pair_hi xswallow.g0_s r0 xswallow.r0_b r0 vddd_sw )
+set pair_lo = ( $pair_lo zero xswallow.r0_b zero zero xswallow.r0_b )
 set pair_block = ( $pair_block 3 3 3 3 3 )
-set pair_hi = ( $pair_hi xswallow.xf2.net4 xswallow.xf2.net8 xswallow.xf2.net4 xswallow.xf2.net4 xswallow.xf2.net8 )
-set pair_lo = ( $pair_lo xswallow.xf2.net9 xswallow.xf2.net9 xswallow.xf2.net8 zero zero )
+set pair_hi = ( $pair_hi r0 r1 xswallow.r1_b r1 vddd_sw )
+set pair_lo = ( $pair_lo vddd_sw xswallow.r1_b zero zero xswallow.r1_b )
 set pair_block = ( $pair_block 3 3 3 3 3 )
-set pair_hi = ( $pair_hi vddd_sw xswallow.xf2.net4 pck xswallow.xf2.clkpos xswallow.xf2.net4 )
-set pair_lo = ( $pair_lo xswallow.xf2.net8 xswallow.xf2.net6 xswallow.xf2.clkneg xswallow.xf2.net4 xswallow.xf2.net5 )
+set pair_hi = ( $pair_hi r1 r1 xswallow.sel3 xswallow.r0_b xswallow.s3_s )
+set pair_lo = ( $pair_lo vddd_sw xswallow.sel3 zero xswallow.sel3 xswallow.sel3 )
 set pair_block = ( $pair_block 3 3 3 3 3 )
-set pair_hi = ( $pair_hi xswallow.xf2.clkpos xswallow.xf2.clkneg xswallow.q2 xswallow.q2 xswallow.xf2.net1 )
-set pair_lo = ( $pair_lo xswallow.xf2.net5 xswallow.xf2.clkpos xswallow.xf2.net1 zero zero )
+set pair_hi = ( $pair_hi vddd_sw r1 vddd_sw xswallow.r0_b xswallow.s3_s )
+set pair_lo = ( $pair_lo xswallow.sel3 xswallow.s3_s xswallow.s3_s xswallow.s3_s zero )
 set pair_block = ( $pair_block 3 3 3 3 3 )
-set pair_hi = ( $pair_hi xswallow.xf2.net1 xswallow.xf2.net3 vddd_sw xswallow.xf2.clkpos vddd_sw )
-set pair_lo = ( $pair_lo xswallow.xf2.net5 xswallow.xf2.net5 xswallow.xf2.net5 xswallow.xf2.net3 xswallow.xf2.clkpos )
+set pair_hi = ( $pair_hi xswallow.sel3 xswallow.sel3_b vddd_sw r1 xswallow.selz )
+set pair_lo = ( $pair_lo xswallow.sel3_b zero xswallow.sel3_b xswallow.selz zero )
 set pair_block = ( $pair_block 3 3 3 3 3 )
-set pair_hi = ( $pair_hi vddd_sw vddd_sw vddd_sw xswallow.xf2.clkpos vddd_sw )
-set pair_lo = ( $pair_lo xswallow.xf2.net3 xswallow.xf2.net2 xswallow.q2b xswallow.xf2.db xswallow.xf2.db )
+set pair_hi = ( $pair_hi r0 xswallow.selz vddd_sw r1 vddd_sw )
+set pair_lo = ( $pair_lo xswallow.selz xswallow.sz_s xswallow.selz xswallow.sz_s xswallow.sz_s )
 set pair_block = ( $pair_block 3 3 3 3 3 )
-set pair_hi = ( $pair_hi vddd_sw xswallow.xf2.net4 vddd_sw vddd_sw xswallow.xf2.net6 )
-set pair_lo = ( $pair_lo xswallow.xf2.net6 xswallow.xf2.net7 xswallow.xf2.net7 xswallow.xf2.net4 xswallow.xf2.net7 )
+set pair_hi = ( $pair_hi r0 xswallow.sz_s xswallow.q3 xswallow.q3_b vddd_sw )
+set pair_lo = ( $pair_lo xswallow.sz_s zero xswallow.q3_b zero xswallow.q3_b )
 set pair_block = ( $pair_block 3 3 3 3 3 )
-set pair_hi = ( $pair_hi xswallow.xf2.clkneg vddd_sw xswallow.xf2.clkneg vddd_sw vddd_sw )
-set pair_lo = ( $pair_lo xswallow.xf2.net7 xswallow.xf2.clkneg xswallow.xf2.net4 xswallow.q2 xswallow.xf2.net1 )
+set pair_hi = ( $pair_hi r1 xswallow.msel r1 xswallow.msel xswallow.q1 )
+set pair_lo = ( $pair_lo xswallow.q1 xswallow.q1 xswallow.msel zero xswallow.r1_b )
 set pair_block = ( $pair_block 3 3 3 3 3 )
-set pair_hi = ( $pair_hi xswallow.xf2.net2 xswallow.xf3.net12 xswallow.xf3.net12 xswallow.xf3.net2 xswallow.xf3.clkneg )
-set pair_lo = ( $pair_lo xswallow.xf2.net3 xswallow.xf3.net2 zero zero xswallow.xf3.net5 )
+set pair_hi = ( $pair_hi xswallow.msel vddd_sw xswallow.q3_b xswallow.msel xswallow.msel )
+set pair_lo = ( $pair_lo xswallow.r1_b xswallow.msel xswallow.sel3 xswallow.q3_b xswallow.sel3 )
 set pair_block = ( $pair_block 3 3 3 3 3 )
-set pair_hi = ( $pair_hi xswallow.xf3.net12 xswallow.xf3.net5 xswallow.xf3.clkneg xswallow.xf3.clkneg xswallow.xf3.net2 )
-set pair_lo = ( $pair_lo xswallow.xf3.net5 zero xswallow.xf3.net12 zero xswallow.xf3.net5 )
+set pair_hi = ( $pair_hi xswallow.q3_b xswallow.msel xswallow.msel xswallow.mc_next_b xswallow.mc_next_b )
+set pair_lo = ( $pair_lo xswallow.sel3_b xswallow.sel3_b xswallow.selz xswallow.msel xswallow.mcn_s )
 set pair_block = ( $pair_block 3 3 3 3 3 )
-set pair_hi = ( $pair_hi xswallow.xf3.net11 xswallow.xf3.net11 xswallow.xf3.net11 vddd_sw xswallow.q3b )
-set pair_lo = ( $pair_lo xswallow.xf3.net2 xswallow.xf3.net5 zero xswallow.xf3.net11 xswallow.xf3.net5 )
+set pair_hi = ( $pair_hi xswallow.mc_next_b xswallow.mcn_s xswallow.mcn_s xswallow.mcn_s vddd_sw )
+set pair_lo = ( $pair_lo zero xswallow.msel zero xswallow.q2 xswallow.mc_next_b )
 set pair_block = ( $pair_block 3 3 3 3 3 )
-set pair_hi = ( $pair_hi xswallow.q3b xswallow.q2 xswallow.xf3.db xswallow.xf3.db xswallow.q2 )
-set pair_lo = ( $pair_lo zero xswallow.xf3.db xswallow.xf3.net10 zero xswallow.xf3.net10 )
+set pair_hi = ( $pair_hi xswallow.mc_next_b vddd_sw xswallow.mc_next xswallow.mc_next vddd_sw )
+set pair_lo = ( $pair_lo xswallow.q2 xswallow.mcn_s xswallow.mc_next_b zero xswallow.mc_next )
 set pair_block = ( $pair_block 3 3 3 3 3 )
-set pair_hi = ( $pair_hi xswallow.xf3.net10 vddd_sw xswallow.xf3.clkneg xswallow.xf3.db xswallow.xf3.clkneg )
-set pair_lo = ( $pair_lo zero xswallow.xf3.net10 xswallow.xf3.db xswallow.xf3.net6 xswallow.xf3.net6 )
+set pair_hi = ( $pair_hi pck xswallow.f4_ckb vddd_sw xswallow.f4_ckb xswallow.f4_cki )
+set pair_lo = ( $pair_lo xswallow.f4_ckb zero xswallow.f4_ckb xswallow.f4_cki zero )
 set pair_block = ( $pair_block 3 3 3 3 3 )
-set pair_hi = ( $pair_hi xswallow.xf3.net6 xswallow.xf3.clkpos xswallow.xf3.net6 xswallow.xf3.clkpos xswallow.xf3.clkpos )
-set pair_lo = ( $pair_lo zero xswallow.xf3.net6 xswallow.xf3.net9 xswallow.xf3.net9 zero )
+set pair_hi = ( $pair_hi vddd_sw xswallow.f4_ckb xswallow.f4_m xswallow.f4_ckb xswallow.f4_m )
+set pair_lo = ( $pair_lo xswallow.f4_cki xswallow.mc_next xswallow.mc_next xswallow.f4_m zero )
 set pair_block = ( $pair_block 3 3 3 3 3 )
-set pair_hi = ( $pair_hi xswallow.xf3.net9 xswallow.xf3.net4 xswallow.xf3.net8 xswallow.xf3.net4 xswallow.xf3.net4 )
-set pair_lo = ( $pair_lo zero xswallow.xf3.net9 xswallow.xf3.net9 xswallow.xf3.net8 zero )
+set pair_hi = ( $pair_hi xswallow.f4_cki xswallow.f4_cki vddd_sw xswallow.f4_m xswallow.f4_mb )
+set pair_lo = ( $pair_lo xswallow.mc_next xswallow.f4_m xswallow.f4_m xswallow.f4_mb zero )
 set pair_block = ( $pair_block 3 3 3 3 3 )
-set pair_hi = ( $pair_hi xswallow.xf3.net8 vddd_sw xswallow.xf3.net4 pck xswallow.xf3.clkpos )
-set pair_lo = ( $pair_lo zero xswallow.xf3.net8 xswallow.xf3.net6 xswallow.xf3.clkneg xswallow.xf3.net4 )
+set pair_hi = ( $pair_hi vddd_sw xswallow.f4_mb xswallow.f4_mf vddd_sw xswallow.f4_cki )
+set pair_lo = ( $pair_lo xswallow.f4_mb xswallow.f4_mf zero xswallow.f4_mf xswallow.f4_mf )
 set pair_block = ( $pair_block 3 3 3 3 3 )
-set pair_hi = ( $pair_hi xswallow.xf3.net4 xswallow.xf3.clkpos xswallow.xf3.clkneg xswallow.q3 xswallow.q3 )
-set pair_lo = ( $pair_lo xswallow.xf3.net5 xswallow.xf3.net5 xswallow.xf3.clkpos xswallow.xf3.net1 zero )
+set pair_hi = ( $pair_hi xswallow.f4_m xswallow.f4_ckb xswallow.f4_cki xswallow.f4_mb xswallow.f4_cki )
+set pair_lo = ( $pair_lo xswallow.f4_mf xswallow.f4_mf xswallow.f4_mb xswallow.f4_s xswallow.f4_s )
 set pair_block = ( $pair_block 3 3 3 3 3 )
-set pair_hi = ( $pair_hi xswallow.xf3.net1 xswallow.xf3.net1 xswallow.xf3.net3 vddd_sw xswallow.xf3.clkpos )
-set pair_lo = ( $pair_lo zero xswallow.xf3.net5 xswallow.xf3.net5 xswallow.xf3.net5 xswallow.xf3.net3 )
+set pair_hi = ( $pair_hi xswallow.f4_s xswallow.f4_ckb xswallow.f4_ckb vddd_sw mc )
+set pair_lo = ( $pair_lo zero xswallow.f4_mb xswallow.f4_s xswallow.f4_s xswallow.f4_s )
 set pair_block = ( $pair_block 3 3 3 3 3 )
-set pair_hi = ( $pair_hi vddd_sw vddd_sw vddd_sw vddd_sw xswallow.xf3.clkpos )
-set pair_lo = ( $pair_lo xswallow.xf3.clkpos xswallow.xf3.net3 xswallow.xf3.net2 xswallow.q3b xswallow.xf3.db )
+set pair_hi = ( $pair_hi mc mc mc xswallow.mc_k vddd_sw )
+set pair_lo = ( $pair_lo zero vddd_sw xswallow.mc_k zero xswallow.mc_k )
 set pair_block = ( $pair_block 3 3 3 3 3 )
-set pair_hi = ( $pair_hi vddd_sw vddd_sw xswallow.xf3.net4 vddd_sw vddd_sw )
-set pair_lo = ( $pair_lo xswallow.xf3.db xswallow.xf3.net6 xswallow.xf3.net7 xswallow.xf3.net7 xswallow.xf3.net4 )
+set pair_hi = ( $pair_hi xswallow.f4_ckb xswallow.f4_s xswallow.f4_cki xswallow.fb_b xswallow.fb_b )
+set pair_lo = ( $pair_lo xswallow.mc_k xswallow.mc_k xswallow.mc_k xswallow.q3 zero )
 set pair_block = ( $pair_block 3 3 3 3 3 )
-set pair_hi = ( $pair_hi xswallow.xf3.net6 xswallow.xf3.clkneg vddd_sw xswallow.xf3.clkneg vddd_sw )
-set pair_lo = ( $pair_lo xswallow.xf3.net7 xswallow.xf3.net7 xswallow.xf3.clkneg xswallow.xf3.net4 xswallow.q3 )
-set pair_block = ( $pair_block 3 3 3 3 3 )
-set pair_hi = ( $pair_hi vddd_sw xswallow.xf3.net2 xswallow.d0 xswallow.d0 xswallow.q3 )
-set pair_lo = ( $pair_lo xswallow.xf3.net1 xswallow.xf3.net3 xswallow.q3 xswallow.q2 xswallow.xg0.net1 )
-set pair_block = ( $pair_block 3 3 3 3 3 )
-set pair_hi = ( $pair_hi vddd_sw xswallow.d0 xswallow.q2 r0 xswallow.xg1.net1 )
-set pair_lo = ( $pair_lo xswallow.xg0.net1 xswallow.xg0.net1 xswallow.xg0.net1 xswallow.xg1.net1 zero )
-set pair_block = ( $pair_block 3 3 3 3 3 )
-set pair_hi = ( $pair_hi r0 xswallow.q3b xswallow.sel xswallow.sel xswallow.q3b )
-set pair_lo = ( $pair_lo zero xswallow.sel xswallow.xg1.net1 zero xswallow.xg1.net1 )
-set pair_block = ( $pair_block 3 3 3 3 3 )
-set pair_hi = ( $pair_hi xswallow.q1 xswallow.xg1.net2 r1 xswallow.sel r1 )
-set pair_lo = ( $pair_lo xswallow.xg1.net2 zero xswallow.sel xswallow.xg1.net2 xswallow.xg1.net2 )
-set pair_block = ( $pair_block 3 3 3 3 3 )
-set pair_hi = ( $pair_hi r1 r0 xswallow.sel vddd_sw r0 )
-set pair_lo = ( $pair_lo zero xswallow.sel xswallow.xg1.net3 xswallow.sel xswallow.xg1.net3 )
-set pair_block = ( $pair_block 3 3 3 3 3 )
-set pair_hi = ( $pair_hi r0 vddd_sw xswallow.q3b xswallow.q1 r1 )
-set pair_lo = ( $pair_lo vddd_sw xswallow.xg1.net3 xswallow.xg1.net3 xswallow.xg1.net3 xswallow.xg1.net3 )
-set pair_block = ( $pair_block 3 3 3 3 3 )
-set pair_hi = ( $pair_hi r1 xswallow.mc_next xswallow.mc_next xswallow.mc_next xswallow.q2b )
-set pair_lo = ( $pair_lo vddd_sw xswallow.q2b zero xswallow.sel xswallow.xg2.net1 )
-set pair_block = ( $pair_block 3 3 3 3 3 )
-set pair_hi = ( $pair_hi vddd_sw xswallow.mc_next vddd_sw xswallow.sel xswallow.xf4.net12 )
-set pair_lo = ( $pair_lo xswallow.xg2.net1 xswallow.xg2.net1 xswallow.mc_next xswallow.xg2.net1 xswallow.xf4.net2 )
-set pair_block = ( $pair_block 3 3 3 3 3 )
-set pair_hi = ( $pair_hi xswallow.xf4.net12 xswallow.xf4.net2 xswallow.xf4.clkneg xswallow.xf4.net12 xswallow.xf4.net5 )
-set pair_lo = ( $pair_lo zero zero xswallow.xf4.net5 xswallow.xf4.net5 zero )
-set pair_block = ( $pair_block 3 3 3 3 3 )
-set pair_hi = ( $pair_hi xswallow.xf4.clkneg xswallow.xf4.clkneg xswallow.xf4.net2 xswallow.xf4.net11 xswallow.xf4.net11 )
-set pair_lo = ( $pair_lo xswallow.xf4.net12 zero xswallow.xf4.net5 xswallow.xf4.net2 xswallow.xf4.net5 )
-set pair_block = ( $pair_block 3 3 3 3 3 )
-set pair_hi = ( $pair_hi xswallow.xf4.net11 vddd_sw xswallow.mc_b xswallow.mc_b xswallow.mc_next )
-set pair_lo = ( $pair_lo zero xswallow.xf4.net11 xswallow.xf4.net5 zero xswallow.xf4.db )
-set pair_block = ( $pair_block 3 3 3 3 3 )
-set pair_hi = ( $pair_hi xswallow.xf4.db xswallow.xf4.db xswallow.mc_next xswallow.xf4.net10 vddd_sw )
-set pair_lo = ( $pair_lo xswallow.xf4.net10 zero xswallow.xf4.net10 zero xswallow.xf4.net10 )
-set pair_block = ( $pair_block 3 3 3 3 3 )
-set pair_hi = ( $pair_hi xswallow.xf4.clkneg xswallow.xf4.db xswallow.xf4.clkneg xswallow.xf4.net6 xswallow.xf4.clkpos )
-set pair_lo = ( $pair_lo xswallow.xf4.db xswallow.xf4.net6 xswallow.xf4.net6 zero xswallow.xf4.net6 )
-set pair_block = ( $pair_block 3 3 3 3 3 )
-set pair_hi = ( $pair_hi xswallow.xf4.net6 xswallow.xf4.clkpos xswallow.xf4.clkpos xswallow.xf4.net9 xswallow.xf4.net4 )
-set pair_lo = ( $pair_lo xswallow.xf4.net9 xswallow.xf4.net9 zero zero xswallow.xf4.net9 )
-set pair_block = ( $pair_block 3 3 3 3 3 )
-set pair_hi = ( $pair_hi xswallow.xf4.net8 xswallow.xf4.net4 xswallow.xf4.net4 xswallow.xf4.net8 vddd_sw )
-set pair_lo = ( $pair_lo xswallow.xf4.net9 xswallow.xf4.net8 zero zero xswallow.xf4.net8 )
-set pair_block = ( $pair_block 3 3 3 3 3 )
-set pair_hi = ( $pair_hi xswallow.xf4.net4 pck xswallow.xf4.clkpos xswallow.xf4.net4 xswallow.xf4.clkpos )
-set pair_lo = ( $pair_lo xswallow.xf4.net6 xswallow.xf4.clkneg xswallow.xf4.net4 xswallow.xf4.net5 xswallow.xf4.net5 )
-set pair_block = ( $pair_block 3 3 3 3 3 )
-set pair_hi = ( $pair_hi xswallow.xf4.clkneg mc mc xswallow.xf4.net1 xswallow.xf4.net1 )
-set pair_lo = ( $pair_lo xswallow.xf4.clkpos xswallow.xf4.net1 zero zero xswallow.xf4.net5 )
-set pair_block = ( $pair_block 3 3 3 3 3 )
-set pair_hi = ( $pair_hi xswallow.xf4.net3 vddd_sw xswallow.xf4.clkpos vddd_sw vddd_sw )
-set pair_lo = ( $pair_lo xswallow.xf4.net5 xswallow.xf4.net5 xswallow.xf4.net3 xswallow.xf4.clkpos xswallow.xf4.net3 )
-set pair_block = ( $pair_block 3 3 3 3 3 )
-set pair_hi = ( $pair_hi vddd_sw vddd_sw xswallow.xf4.clkpos vddd_sw vddd_sw )
-set pair_lo = ( $pair_lo xswallow.xf4.net2 xswallow.mc_b xswallow.xf4.db xswallow.xf4.db xswallow.xf4.net6 )
-set pair_block = ( $pair_block 3 3 3 3 3 )
-set pair_hi = ( $pair_hi xswallow.xf4.net4 vddd_sw vddd_sw xswallow.xf4.net6 xswallow.xf4.clkneg )
-set pair_lo = ( $pair_lo xswallow.xf4.net7 xswallow.xf4.net7 xswallow.xf4.net4 xswallow.xf4.net7 xswallow.xf4.net7 )
-set pair_block = ( $pair_block 3 3 3 3 3 )
-set pair_hi = ( $pair_hi vddd_sw xswallow.xf4.clkneg mc vddd_sw xswallow.xf4.net2 )
-set pair_lo = ( $pair_lo xswallow.xf4.clkneg xswallow.xf4.net4 vddd_sw xswallow.xf4.net1 xswallow.xf4.net3 )
-set pair_block = ( $pair_block 3 3 3 3 3 )
-set pair_hi = ( $pair_hi xswallow.q3 xswallow.xg3.net1 fb fb fb )
-set pair_lo = ( $pair_lo xswallow.xg3.net1 zero xswallow.xg3.net1 zero vddd_sw )
-set pair_block = ( $pair_block 3 3 3 3 3 )
-set pair_hi = ( $pair_hi vddd_sw )
-set pair_lo = ( $pair_lo xswallow.xg3.net1 )
-set pair_block = ( $pair_block 3 )
+set pair_hi = ( $pair_hi vddd_sw fb fb fb )
+set pair_lo = ( $pair_lo xswallow.fb_b xswallow.fb_b zero vddd_sw )
+set pair_block = ( $pair_block 3 3 3 3 )
 
 * ratio runs at 3.2 GHz
 * fb is measured over its last whole period, well after the counter has

@@ -57,6 +57,12 @@ let first_errors = vector(2)
 let pump_errors = vector(2)
 let first_errors[0] = 0
 let pump_errors[0] = 0
+let decision = vector(2)
+let lower = vector(1)
+let upper = vector(1)
+let which = vector(1)
+let step = vector(1)
+let level = vector(1)
 
 * whole-period sweep, two sampled cycles a point
 let k = 0
@@ -100,6 +106,57 @@ while k < points
   let k = k + 1
 end
 
+* decision points
+* The flag and the BBPD are each bisected from -100 to 100 ps to 3.1 ps,
+* reading the blocks' outputs 4.5 ns after the second edge pair. The flag
+* of the first pair is not used, because before the first ref edge both
+* parity flops hold 0 and the sense amplifiers see no difference.
+let which[0] = 0
+while which < 2
+  let lower[0] = -100e-12
+  let upper[0] = 100e-12
+  let step[0] = 0
+  while step < 6
+    let tv = (lower + upper)/2
+    alterparam te=$&tv
+    reset
+    tran 5p 25n 0 100p
+    meas tran supply find v(vddd) at=0.1n
+    meas tran flag_level find v(up_first) at=24.9n
+    meas tran early_level find v(early) at=24.9n
+    if which = 0
+      let level[0] = flag_level
+      if level > supply/2
+        let upper[0] = tv
+      else
+        let lower[0] = tv
+      end
+    else
+      let level[0] = early_level
+      if level > supply/2
+        let lower[0] = tv
+      else
+        let upper[0] = tv
+      end
+    end
+    let step[0] = step + 1
+  end
+  let decision[which] = (lower + upper)/2
+  let which[0] = which + 1
+end
+let flag_flip_ps = decision[0]*1e12
+let bbpd_flip_ps = decision[1]*1e12
+let flag_to_bbpd_ps = flag_flip_ps - bbpd_flip_ps
+* A bisection that ran into an end found no decision, so it prints none.
+let inside = (abs(flag_flip_ps) lt 95) & (abs(bbpd_flip_ps) lt 95)
+if inside
+  echo "flag_flip_ps = $&flag_flip_ps"
+  echo "bbpd_flip_ps = $&bbpd_flip_ps"
+  echo "flag_to_bbpd_ps = $&flag_to_bbpd_ps"
+else
+  echo "a decision lies beyond 100 ps: flag $&flag_flip_ps ps, BBPD $&bbpd_flip_ps ps"
+end
+
 * reset overlap and pulse height at zero offset
 alterparam te=0
 reset
@@ -108,8 +165,8 @@ meas tran supply find v(vddd) at=0.1n
 let half = supply/2
 meas tran up_width trig v(up) val=$&half rise=1 targ v(up) val=$&half fall=1
 meas tran dn_width trig v(dn) val=$&half rise=1 targ v(dn) val=$&half fall=1
-meas tran up_peak max v(up) from=10.4n to=11.4n
-meas tran dn_peak max v(dn) from=10.4n to=11.4n
+meas tran up_peak max v(up) from=10.4n to=12.4n
+meas tran dn_peak max v(dn) from=10.4n to=12.4n
 
 let pfd_reset_ps = up_width*1e12
 let pfd_reset_dn_ps = dn_width*1e12

@@ -15,7 +15,7 @@ Xclock_in2p ref_d ref_b vddd vddd sg13_lv_pmos w=0.3u l=0.13u
 Xwrefb ref_b vss cparasitic c=5f
 Xwrefd ref_d vss cparasitic c=5f
 
-* sample sample pulse
+* sample pulse
 Xsample_d0n sample_d0 ref_d vss vss sg13_lv_nmos w=0.15u l=0.13u
 Xsample_d0p sample_d0 ref_d vddd vddd sg13_lv_pmos w=0.3u l=0.13u
 Xwsample_d0 sample_d0 vss cparasitic c=5f
@@ -69,11 +69,13 @@ Xwdata6 data6 vss cparasitic c=4f
 Xdata7n data_b data6 vss vss sg13_lv_nmos w=1u l=0.13u
 Xdata7p data_b data6 vddd vddd sg13_lv_pmos w=1.5u l=0.13u
 Xwdata7 data_b vss cparasitic c=20f
+Xdata_b_trim data_b vss cap_cmim w=2.6u l=2.6u                          ; about 10 fF, moves the decision onto the pump's zero net charge
 Xdata8n data data_b vss vss sg13_lv_nmos w=1u l=0.13u
 Xdata8p data data_b vddd vddd sg13_lv_pmos w=1.5u l=0.13u
 Xwdata8 data vss cparasitic c=20f
+Xdata_trim data vss cap_cmim w=2.6u l=2.6u
 
-* sense amplifier at sa fb edges
+* sense amplifier
 Xsa_tail sa_tail clock vss vss sg13_lv_nmos w=2u l=0.13u ng=2          ; fast decision
 Xsa_sense_p sa_drain_p data sa_tail vss sg13_lv_nmos w=1u l=0.2u       ; small, to keep data edges off the drains
 Xsa_sense_n sa_drain_n data_b sa_tail vss sg13_lv_nmos w=1u l=0.2u

@@ -9,8 +9,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from . import oscillator_fit, ring_points, settling_run, transistor_run
-from .simulate import (FRACTION_BITS, REFERENCE_HZ, compile_integral, environment, initial_solution, nodesets,
-                       run_deck)
+from .simulate import FRACTION_BITS, REFERENCE_HZ, compile_integral, environment, initial_solution, run_deck
 from .waveform import MeasurementError
 
 ONE_LSB_STEP = 2 ** FRACTION_BITS
@@ -23,11 +22,7 @@ TRACK_STEP = 6
 ACQUISITION_STEP = ONE_LSB_STEP // 8
 SETTLING_CYCLES = 130
 PHASE_STEP_S = 1e-9
-FREE_RUN_S = 40e-9
 SETTLING_ENABLE_S = 30e-9
-SETTLING_NETS = {"tail0", "tail1", "tail2", "tailr", "vpl", "vbg", "ib_sw", "ib_amp", "ib_div", "ib_buf",
-                 "ib_dac", "ib_pump", "idac_ref"}
-SETTLING_BLOCKS = {"bandgap", "bias", "replica", "pump", "dac"}
 
 
 def main(argv=None):
@@ -75,17 +70,30 @@ def main(argv=None):
         report(result)
         return value
 
+    lead = attempt("reference buffers", lambda result: reference(corner, log, result))
+    if lead is None:
+        return finish(corner, started, arguments.whole, report, ["reference buffers"])
     if arguments.whole:
-        attempt("whole lock run", lambda result: whole(corner, preset, log, result))
+        attempt("whole lock run", lambda result: whole(corner, preset, log, result, lead))
     else:
-        lead = attempt("settling run", lambda result: settling(corner, preset, log, result))
-        if lead is None:
-            log("no reference pin delay from the settling run, so the ten-cycle run leads by none")
-        attempt("ten-cycle run", lambda result: ten_cycles(corner, preset, log, result, lead or 0.0))
+        divider = attempt("ten-cycle run", lambda result: ten_cycles(corner, preset, log, result, lead))
+        if divider is None:
+            # a figure that failed after the run still leaves the divider's timing in its waveform
+            arm = ring_points.SETTLED_S - transistor_run.CLOSE_AFTER_S
+            divider = attempt("divider timing", lambda result: transistor_run.ten_cycle_divider(corner, arm))
+        if divider is None:
+            log("no divider timing from the ten-cycle run, so the settling run is not made")
+            failed.append("settling run")
+        else:
+            attempt("settling run", lambda result: settling(corner, preset, log, result, divider))
+    return finish(corner, started, arguments.whole, report, failed)
 
+
+def finish(corner, started, whole_run, report, failed):
+    """CPU minutes of every run, and the exit status."""
     cpu = {"ring_cpu_minutes": corner.cpu_minutes("ring_") + corner.cpu_minutes("tail_hold"),
-           "free_run_cpu_minutes": corner.cpu_minutes("free_run")}
-    if arguments.whole:
+           "reference_cpu_minutes": corner.cpu_minutes("reference_lead")}
+    if whole_run:
         cpu["whole_lock_cpu_minutes"] = corner.cpu_minutes("whole_lock")
     else:
         cpu["settling_cpu_minutes"] = corner.cpu_minutes("settling")
@@ -105,21 +113,13 @@ class Preset:
     word: int
     slope_hz_per_code: float
     oscillator: settling_run.Oscillator
-    free: transistor_run.FreeRun
-    trimmed: int
-    whole_guess: list
-    settling_guess: list
 
 
 def prepare(corner, log, result):
-    """Ring points, the stand-in's fit and the free run of the whole deck."""
-    band, word, in_band, _ = ring_points.choose_preset(corner, log)
-    slope = (in_band[-1].frequency_hz - in_band[0].frequency_hz) / (in_band[-1].code - in_band[0].code)
+    """Ring points and the stand-in's fit."""
+    band, word, in_band, slope, nearest, drift = ring_points.choose_preset(corner, log)
     log(f"preset band {band}, code {word / ONE_LSB_STEP:.3f}, {slope / 1e6:.3f} MHz a code")
-    nearest = min(in_band, key=lambda p: abs(p.code - word / ONE_LSB_STEP))
     solution = initial_solution((corner.folder / f"{nearest.name}.log").read_text())
-    whole_guess = nodesets(solution, transistor_run.GUESS_BLOCKS, transistor_run.GUESS_NETS, "xpll.")
-    settling_guess = nodesets(solution, SETTLING_BLOCKS, SETTLING_NETS, "xpll.")
 
     # The stand-in is fitted to the current that the held tails draw at the
     # codes of the ring points. The ring's tails ripple at twice its
@@ -132,8 +132,7 @@ def prepare(corner, log, result):
                                    loads, levels)
     code = int(round(word / ONE_LSB_STEP))
     settings = [(p.code, None) for p in in_band] + [(code, (1, 0))]
-    currents = settling_run.hold_currents(corner, band, held, settings,
-                                          nodesets(solution, SETTLING_BLOCKS, SETTLING_NETS, ""))
+    currents = settling_run.hold_currents(corner, band, held, settings)
     law = oscillator_fit.fit(currents[:len(in_band)], [p.frequency_hz for p in in_band])
     oscillator = settling_run.Oscillator(law.f0_hz, law.i0_a, law.gamma, holds, resistance, loads, levels)
     pump_share = currents[-1] / float(np.interp(code, [p.code for p in in_band], currents[:len(in_band)])) - 1
@@ -143,29 +142,60 @@ def prepare(corner, log, result):
     result["ring_gamma"] = law.gamma
     result["fit_error_pct"] = law.worst_error * 100
     result["static_alpha_gamma"] = pump_share * law.gamma
-
-    # free run of the whole deck at an integer code, then the trim
-    compile_integral(corner, "free_run", code * ONE_LSB_STEP, TRACK_STEP, TRACK_STEP, False)
-    free, _ = transistor_run.free_run(corner, band, code * ONE_LSB_STEP, whole_guess, FREE_RUN_S)
-    trimmed = int(round((code + (corner.target_hz - free.ring_hz) / slope) * ONE_LSB_STEP))
-    log(f"free run at code {code}: {free.ring_hz / 1e9:.5f} GHz, divider delay {free.delay_s * 1e12:.0f} ps, "
-        f"fb rise {free.rise_s * 1e12:.0f} ps; word trimmed to {trimmed / ONE_LSB_STEP:.4f} LSB")
     result["preset_band"] = band
     result["preset_code"] = word / ONE_LSB_STEP
-    result["free_run_ghz"] = free.ring_hz / 1e9
-    result["trimmed_code"] = trimmed / ONE_LSB_STEP
-    return Preset(band, word, slope, oscillator, free, trimmed, whole_guess, settling_guess)
+    result["preset_point_code"] = nearest.code
+    result["preset_point_ghz"] = nearest.frequency_hz / 1e9
+    result["start_drift_pct"] = drift * 100
+    return Preset(band, word, slope, oscillator)
 
 
-def settling(corner, preset, log, result):
+def reference(corner, log, result):
+    lead = transistor_run.reference_lead(corner)
+    log(f"reference source to ref pin: {lead * 1e12:.1f} ps")
+    result["reference_pin_delay_ps"] = lead * 1e12
+    return lead
+
+
+def ten_cycles(corner, preset, log, result, lead_s):
+    """Ten cycles on transistors started in lock, the reference stepped by 200 ps.
+
+    The word is the preset, read from the settled ring points around it, and
+    the run checks it against the whole deck's own frequency before the loop
+    closes. lead_s is the delay from the reference source to the ref pin.
+    """
+    compile_integral(corner, "ten_cycles", preset.word, TRACK_STEP, TRACK_STEP, False)
+    arm = ring_points.SETTLED_S - transistor_run.CLOSE_AFTER_S
+    ten_log, pairs = transistor_run.ten_cycles(corner, preset.band, preset.word, arm, lead_s)
+    ten = transistor_run.ten_cycle_figures(corner, arm, ten_log, pairs)
+    trim_error = (corner.target_hz - ten["ring_hz"]) / preset.slope_hz_per_code
+    divider = ten["divider"]
+    log(f"ten cycles: ring {ten['ring_hz'] / 1e9:.5f} GHz before closing ({trim_error:+.3f} LSB from the "
+        f"target), slip {ten['slip_s'] * 1e12:+.2f} ps a cycle, ring periods {' '.join(map(str, ten['counts']))}, "
+        f"divider delay {divider.delay_s * 1e12:.0f} ps, fb rise {divider.rise_s * 1e12:.0f} ps")
+    log(f"largest sg13_lv stress across {ten['lv_stress_pair'][0]} {ten['lv_stress_pair'][1]}")
+    result["count_errors"] = ten["count_errors"]
+    result["sign_errors"] = ten["sign_errors"]
+    result["spur_dbc"] = ten["spur_dbc"]
+    result["power_mw"] = ten["power_mw"]
+    result["lv_stress_v"] = ten["lv_stress_v"]
+    result["free_run_ghz"] = ten["ring_hz"] / 1e9
+    result["trim_error_lsb"] = trim_error
+    result["slip_ps"] = ten["slip_s"] * 1e12
+    for k, offset in enumerate(ten["offsets"]):
+        result[f"ten_cycle_offset_{k}_ps"] = offset * 1e12
+    transistor_run.write_offsets(corner, ten)
+    return divider
+
+
+def settling(corner, preset, log, result, divider):
     """Settling run from the ring-point preset after a 1 ns phase step, with the gear."""
     enable = SETTLING_ENABLE_S
     stop = enable + SETTLING_CYCLES / REFERENCE_HZ + 1e-9
     compile_integral(corner, "settling", preset.word, ACQUISITION_STEP, TRACK_STEP, True)
-    divider = settling_run.Divider(preset.free.delay_s, preset.free.rise_s)
     deck, timing = settling_run.deck(corner, "settling", preset.band, int(round(preset.word / ONE_LSB_STEP)),
                                      preset.oscillator, divider, enable, enable + 2e-9, PHASE_STEP_S, stop)
-    settling_log, _ = run_deck(corner, "settling", deck, "xpll.vbg", preset.settling_guess)
+    settling_log = run_deck(corner, "settling", deck)
     settled = settling_run.figures(corner, "settling", timing, settling_log)
     gear = settling_run.gear_summary(settled.trace)
     log(f"settling run: step {settled.phase_step_ps:.0f} ps at the pins, handover at {gear['handover_ns']:.0f} ns, "
@@ -175,43 +205,15 @@ def settling(corner, preset, log, result):
     result["settling_handover_ns"] = gear["handover_ns"]
     result["settling_halvings"] = gear["halvings"]
     result["settling_last_step_lsb"] = gear["last_step_lsb"]
-    result["reference_pin_delay_ps"] = settled.reference_delay_s * 1e12
     settling_run.write_offsets(corner, settled)
-    return settled.reference_delay_s
 
 
-def ten_cycles(corner, preset, log, result, lead_s):
-    """Ten cycles on transistors started in lock, the reference stepped by 200 ps.
-
-    lead_s is the delay from the reference source to the ref pin, which the
-    settling run measured with the same buffers.
-    """
-    compile_integral(corner, "ten_cycles", preset.trimmed, TRACK_STEP, TRACK_STEP, False)
-    arm = FREE_RUN_S - transistor_run.CLOSE_AFTER_S - 0.5 / REFERENCE_HZ
-    ten_log, pairs = transistor_run.ten_cycles(corner, preset.band, preset.trimmed, preset.whole_guess, arm, lead_s)
-    ten = transistor_run.ten_cycle_figures(corner, arm, ten_log, pairs)
-    trim_error = (corner.target_hz - ten["ring_hz"]) / preset.slope_hz_per_code
-    log(f"ten cycles: ring {ten['ring_hz'] / 1e9:.5f} GHz before closing ({trim_error:+.3f} LSB from the "
-        f"target), slip {ten['slip_s'] * 1e12:+.2f} ps a cycle, ring periods {' '.join(map(str, ten['counts']))}")
-    log(f"largest sg13_lv stress across {ten['lv_stress_pair'][0]} {ten['lv_stress_pair'][1]}")
-    result["count_errors"] = ten["count_errors"]
-    result["sign_errors"] = ten["sign_errors"]
-    result["spur_dbc"] = ten["spur_dbc"]
-    result["power_mw"] = ten["power_mw"]
-    result["lv_stress_v"] = ten["lv_stress_v"]
-    result["trim_error_lsb"] = trim_error
-    result["slip_ps"] = ten["slip_s"] * 1e12
-    for k, offset in enumerate(ten["offsets"]):
-        result[f"ten_cycle_offset_{k}_ps"] = offset * 1e12
-    transistor_run.write_offsets(corner, ten)
-
-
-def whole(corner, preset, log, result):
+def whole(corner, preset, log, result, lead_s):
     """The whole transistor deck closed from the preset with a 1 ns step, acquiring as the settling run."""
     compile_integral(corner, "whole_lock", preset.word, ACQUISITION_STEP, TRACK_STEP, True)
-    arm = FREE_RUN_S - transistor_run.CLOSE_AFTER_S - 0.5 / REFERENCE_HZ
-    offsets, error, whole_log = transistor_run.whole_lock(corner, preset.band, preset.word, preset.whole_guess,
-                                                         arm, SETTLING_CYCLES, PHASE_STEP_S)
+    arm = ring_points.SETTLED_S - transistor_run.CLOSE_AFTER_S
+    offsets, error, whole_log = transistor_run.whole_lock(corner, preset.band, preset.word, arm, SETTLING_CYCLES,
+                                                         PHASE_STEP_S, lead_s)
     gear = settling_run.gear_summary(settling_run.gear_trace(whole_log))
     log(f"whole lock run: step {offsets[0] * 1e12:.0f} ps, handover at {gear['handover_ns']:.0f} ns, "
         f"{gear['halvings']} halvings to {gear['last_step_lsb']:.5f} LSB")

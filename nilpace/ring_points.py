@@ -1,18 +1,24 @@
 """Free-running ring points: band, preset code and the tail currents behind them."""
 
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 import numpy as np
 
-from .simulate import (FRACTION_BITS, controls, includes, initial_solution, nodesets, run_deck, static_bit,
-                       supplies)
+from .simulate import FRACTION_BITS, controls, includes, kick, run_deck, static_bit, supplies
 from .oscillation import settled_frequency
 from .waveform import MeasurementError, read_wrdata
 
 # least steady single-ended swing taken as oscillation; a start-up ring-down is far below it
 LEAST_SWING = 0.04
-FIT_CODES = (96, 128, 160)
+END_CODES = (96, 160)
 MID_CODE = 128
+# The ring drifts by about 1% while the DAC filter and vpl recover from its
+# start, and from 40 ns on the drift bench found every corner within 0.05% of
+# settled. Each settled point costs several CPU minutes, so only the preset's
+# own point is run that long. The other points are read as soon as the
+# amplitude holds and scaled by the drift that the preset's run shows.
+SETTLED_S = 40e-9
+EARLY_S = 0.2e-9
 
 
 @dataclass
@@ -59,8 +65,7 @@ def ring_deck(corner, name, band, code, stop_s, alpha_code=4, pump=None):
         "xoutbuf bufp bufn en outp outn ib_buf vdda vddd 0 outbuf",
         "cloadp outp 0 50f",
         "cloadn outn 0 50f",
-        "* operating point",
-        f".ic v(ckp)={corner.vdd} v(ckn)={corner.vdd - 0.3:.3f}",
+        kick("ckp"),
         ".control",
         "set num_threads=1",
         "save v(ckp) v(ckn) i(vsense0) i(vsense1) i(vsense2) v(tail0) v(tail1) v(tail2)",
@@ -73,52 +78,82 @@ def ring_deck(corner, name, band, code, stop_s, alpha_code=4, pump=None):
     return "\n".join(lines) + "\n"
 
 
-def measure(corner, band, code, expected_hz, pump=None, guess=(), tries=3):
-    """Settled ring point; the run is doubled in length until the amplitude is steady."""
+def measure(corner, band, code, expected_hz, afters, pump=None, tries=3):
+    """Ring points of one run, read after each time in afters.
+
+    The run is doubled in length beyond the last of them until the amplitude
+    is steady.
+    """
     name = f"ring_b{band:02d}_c{code:03d}" + ("" if pump is None else f"_up{pump[0]}dn{pump[1]}")
-    stop = 1.5e-9 + 22 / expected_hz
+    last = max(afters)
+    stop = last + 1.5e-9 + 22 / expected_hz
     for _ in range(tries):
-        run_deck(corner, name, ring_deck(corner, name, band, code, stop, pump=pump), "vbg", guess)
+        run_deck(corner, name, ring_deck(corner, name, band, code, stop, pump=pump))
         data = read_wrdata(corner.folder / f"{name}.txt",
                            ["difference", "i0", "i1", "i2", "v0", "v1", "v2", "level"])
         time, difference = data["difference"]
+        points = []
         try:
-            frequency, start, end, swing = settled_frequency(time, difference, after=0.2e-9,
-                                                            least_swing=2 * LEAST_SWING)
+            for after in afters:
+                frequency, start, end, swing = settled_frequency(time, difference, after=after,
+                                                                least_swing=2 * LEAST_SWING)
+                window = (time >= start) & (time <= end)
+                currents = tuple(float(np.mean(data[k][1][window])) for k in ("i0", "i1", "i2"))
+                voltages = tuple(float(np.mean(data[k][1][window])) for k in ("v0", "v1", "v2"))
+                level = float(np.mean(data["level"][1][window]))
+                points.append(RingPoint(band, code, frequency, currents, voltages, swing / 2, start, name, level))
         except MeasurementError as error:
             if "only" in str(error) or "not steady" in str(error):
-                stop *= 2
+                stop = last + 2 * (stop - last)
                 continue
             raise MeasurementError(f"ring at band {band} code {code}: {error}") from None
-        window = (time >= start) & (time <= end)
-        currents = tuple(float(np.mean(data[k][1][window])) for k in ("i0", "i1", "i2"))
-        voltages = tuple(float(np.mean(data[k][1][window])) for k in ("v0", "v1", "v2"))
-        level = float(np.mean(data["level"][1][window]))
-        return RingPoint(band, code, frequency, currents, voltages, swing / 2, start, name, level)
+        return points
     raise MeasurementError(f"ring at band {band} code {code}: amplitude not steady "
                            f"within {stop * 1e9:.0f} ns")
 
 
+def drift_scaled(points, early, settled):
+    """Points read early, scaled by the drift from early to settled that one run showed.
+
+    Currents and levels stay as read, and only the frequency is scaled.
+    """
+    if early.frequency_hz <= 0 or settled.frequency_hz <= 0:
+        raise MeasurementError("ring frequencies must be positive")
+    ratio = settled.frequency_hz / early.frequency_hz
+    return [replace(p, frequency_hz=p.frequency_hz * ratio) for p in points]
+
+
+def preset_code(target_hz, codes, frequencies):
+    """DAC code for target_hz by linear interpolation, extending the nearer segment beyond the points."""
+    codes = np.asarray(codes, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if codes.size < 2 or codes.shape != frequencies.shape:
+        raise MeasurementError("need at least two points of equal length lists")
+    if not np.all(np.diff(codes) > 0):
+        raise MeasurementError("codes must rise")
+    if not np.all(np.diff(frequencies) > 0):
+        raise MeasurementError("frequency does not rise with DAC code")
+    k = int(np.clip(np.searchsorted(frequencies, target_hz) - 1, 0, codes.size - 2))
+    slope = (frequencies[k + 1] - frequencies[k]) / (codes[k + 1] - codes[k])
+    return float(codes[k] + (target_hz - frequencies[k]) / slope), float(slope)
+
+
 def choose_preset(corner, log):
-    """Band nearest the target at mid code, its preset word and three points of that band."""
+    """Band nearest the target at mid code, its end codes, and the preset's own point read settled.
+
+    Returns (band, word, in_band points by code, slope in Hz a code at the
+    preset, the preset's settled point, its drift from the early reading).
+    """
     target = corner.target_hz
     points = {}
-    guess = []
 
     def point(band, code):
         if (band, code) not in points:
-            points[band, code] = measure(corner, band, code, target, guess=guess)
-            if not guess:
-                # later points start from this one's solution, less its band and code lines
-                solution = initial_solution((corner.folder / f"{points[band, code].name}.log").read_text())
-                guess.extend(nodesets(solution, {"bandgap", "bias", "replica", "dac", "pump"},
-                                      {"vbg", "tail0", "tail1", "tail2", "tailr", "vpl", "ib_sw", "ib_amp",
-                                       "ib_div", "ib_buf", "ib_dac", "ib_pump", "idac_ref"}, ""))
-            p = points[band, code]
-            log(f"ring band {band:2d} code {code:3d}: {p.frequency_hz / 1e9:.4f} GHz, "
-                f"{p.mean_current_a * 1e3:.3f} mA a tail, {p.swing_v * 1e3:.0f} mV swing, "
-                f"steady at {p.settled_at_s * 1e9:.2f} ns")
-        return points[band, code].frequency_hz
+            p, = points[band, code] = measure(corner, band, code, target, [EARLY_S])
+            log(f"ring band {band:2d} code {code:3d}: {p.frequency_hz / 1e9:.4f} GHz from "
+                f"{p.settled_at_s * 1e9:.1f} ns, {p.mean_current_a * 1e3:.3f} mA a tail, "
+                f"{p.swing_v * 1e3:.0f} mV swing")
+        return points[band, code][0].frequency_hz
 
     # the bank is binary, so 1/f is close to linear in the band code
     ends = {0: point(0, MID_CODE), 31: point(31, MID_CODE)}
@@ -139,19 +174,21 @@ def choose_preset(corner, log):
         raise MeasurementError("band search did not close in on the target")
     band = b1 if target - f1 < f2 - target else b2
 
-    for code in FIT_CODES:
+    # early points across the band, then the preset's own run read early and settled
+    for code in END_CODES:
         point(band, code)
-    in_band = [points[band, code] for code in FIT_CODES]
-    frequencies = [p.frequency_hz for p in in_band]
-    if not all(a < b for a, b in zip(frequencies, frequencies[1:])):
-        raise MeasurementError(f"band {band}: frequency does not rise with DAC code")
-    code = float(np.interp(target, frequencies, FIT_CODES,
-                           left=np.nan, right=np.nan))
-    if not np.isfinite(code):
-        # beyond the fit points: extend the nearer segment
-        k = 0 if target < frequencies[0] else -2
-        slope = (frequencies[k + 1] - frequencies[k]) / (FIT_CODES[k + 1] - FIT_CODES[k])
-        code = FIT_CODES[k] + (target - frequencies[k]) / slope
+    early = {code: points[band, code][0] for code in sorted({*END_CODES, MID_CODE})}
+    code, _ = preset_code(target, list(early), [p.frequency_hz for p in early.values()])
     if not 8 <= code <= 246:
         raise MeasurementError(f"band {band} needs code {code:.1f}, too near the end of the DAC")
-    return band, int(round(code * 2 ** FRACTION_BITS)), in_band, points
+    nearest = int(round(code))
+    first, settled = measure(corner, band, nearest, target, [EARLY_S, SETTLED_S])
+    drift = settled.frequency_hz / first.frequency_hz - 1
+    log(f"ring band {band:2d} code {nearest:3d}: {first.frequency_hz / 1e9:.5f} GHz from "
+        f"{first.settled_at_s * 1e9:.1f} ns, {settled.frequency_hz / 1e9:.5f} GHz settled from "
+        f"{settled.settled_at_s * 1e9:.1f} ns ({drift * 100:+.3f}%)")
+    scaled = dict(zip(early, drift_scaled(list(early.values()), first, settled)))
+    scaled[nearest] = settled
+    in_band = [scaled[c] for c in sorted(scaled)]
+    code, slope = preset_code(target, [p.code for p in in_band], [p.frequency_hz for p in in_band])
+    return band, int(round(code * 2 ** FRACTION_BITS)), in_band, slope, settled, drift

@@ -149,7 +149,6 @@ def deck(corner, name, band, preset_code, oscillator, divider, enable_s, first_f
         step_source("load", enable_s, rising=False, level=vl),
         "xpll vdda vddd 0 pd ref rst_n fb early up_first d0 d1 d2 d3 d4 d5 d6 d7",
         "+ b0 b1 b2 b3 b4 a0 a1 a2 pump_en r0 r1 en outp outn nilpace_settling",
-        "* operating point",
         ".control",
         "set num_threads=1",
         "save v(ref) v(fb) v(xpll.phase) v(xpll.frequency)",
@@ -161,7 +160,7 @@ def deck(corner, name, band, preset_code, oscillator, divider, enable_s, first_f
     return "\n".join(lines) + "\n", timing
 
 
-def hold_currents(corner, band, oscillator, settings, guess):
+def hold_currents(corner, band, oscillator, settings):
     """Current that bias, DAC and pump pull from the held tails, for each (code, pump) setting.
 
     pump is None for the pump off, or (up, dn). Returns the mean of the three
@@ -186,7 +185,6 @@ def hold_currents(corner, band, oscillator, settings, guess):
         "* bias inputs of the divide-by-2 and the output buffer, held where their diodes held them",
         f"vdiv ib_div 0 {oscillator.bias_levels_v[0]:.4f}",
         f"vbuf ib_buf 0 {oscillator.bias_levels_v[1]:.4f}",
-        "* operating point",
         ".control",
         "set num_threads=1",
     ]
@@ -200,7 +198,7 @@ def hold_currents(corner, band, oscillator, settings, guess):
                   "echo hold_current = $&v.xoscillator.vsense0#branch $&v.xoscillator.vsense1#branch "
                   "$&v.xoscillator.vsense2#branch"]
     lines += [".endc", ".end"]
-    log, _ = run_deck(corner, name, "\n".join(lines) + "\n", "vbg", guess)
+    log = run_deck(corner, name, "\n".join(lines) + "\n")
     rows = re.findall(r"^hold_current = (\S+) (\S+) (\S+)\s*$", log, re.MULTILINE)
     if len(rows) != len(settings):
         raise MeasurementError(f"{name}: {len(rows)} of {len(settings)} operating points printed their currents")

@@ -66,47 +66,19 @@ def environment(arguments):
     return Corner(header.resolve(), netlist.resolve(), folder, vdd, vdd_logic, ratio)
 
 
-# Ways to reach the operating point, tried in turn. The bandgap has a second,
-# dead operating point, and Newton fell into it or failed for some codes and
-# decks but not others, so a deck that finds no operating point is run again
-# with the next way. Decks that hold the ring's neighbours start first from
-# the solution of a ring run (guess), which the larger decks needed.
-OPERATING_POINT = (
-    ("guess", ".options noopiter"),
-    ("guess", ""),
-    ("bandgap", ".options noopiter"),
-    ("", ""),
-    ("bandgap", ""),
-    ("", ".options noopiter"),
-)
-NO_OPERATING_POINT = re.compile(r"initial timepoint|operating point could not|Transient op failed|"
-                                r"op simulation\(s\) aborted|no convergence")
+def run_deck(corner, name, deck):
+    """Run a deck from its plain operating point; return the log."""
+    return ngspice(corner, name, deck)
 
 
-def with_operating_point(deck, way, vbg_node, guess=()):
-    start, options = OPERATING_POINT[way]
-    lines = [options] if options else []
-    if start == "bandgap":
-        lines.append(f".nodeset v({vbg_node})=0.81")
-    if start == "guess":
-        lines += list(guess)
-    return deck.replace("* operating point\n", "\n".join(lines) + "\n" if lines else "")
+def kick(node):
+    """A short current pulse that starts the ring from its balanced operating point.
 
-
-def run_deck(corner, name, deck, vbg_node, guess=()):
-    """Run a deck, trying the ways to its operating point; return (log, way)."""
-    failures = []
-    for way, (start, _) in enumerate(OPERATING_POINT):
-        if start == "guess" and not guess:
-            continue
-        try:
-            return ngspice(corner, name, with_operating_point(deck, way, vbg_node, guess)), way
-        except MeasurementError:
-            log = (corner.folder / f"{name}.log").read_text(errors="replace")
-            if not NO_OPERATING_POINT.search(log):
-                raise
-            failures.append(str(way))
-    raise MeasurementError(f"{name}: no operating point in any of the ways tried ({', '.join(failures)})")
+    An initial condition on the ring's outputs holds the bases of the next
+    stages a volt above their emitters while gmin is stepped, and the
+    operating point then fails at some corners.
+    """
+    return f"ikick {node} 0 pulse(0 200u 20p 10p 10p 50p)"
 
 
 def initial_solution(log_text):
@@ -126,18 +98,6 @@ def initial_solution(log_text):
     if not solution:
         raise MeasurementError("the initial transient solution lists no node")
     return solution
-
-
-def nodesets(solution, blocks, nets, prefix):
-    """.nodeset lines for the nodes of blocks and nets, renamed under prefix."""
-    lines = []
-    for node, volts in solution.items():
-        top = node.split(".")[0]
-        if node in nets or (top.startswith("x") and top[1:] in blocks):
-            lines.append(f".nodeset v({prefix}{node})={volts:.6g}")
-    if not lines:
-        raise MeasurementError("no node of the solution belongs to the blocks asked for")
-    return lines
 
 
 def ngspice(corner, name, deck):
@@ -185,9 +145,7 @@ def includes(corner, stand_ins=()):
 
 
 def supplies(corner):
-    # rshunt lets the operating point converge at the cold corners
-    return [".options rshunt=1e12",
-            f"vdda vdda 0 {corner.vdd}",
+    return [f"vdda vdda 0 {corner.vdd}",
             f"vddd vddd 0 {corner.vdd_logic}",
             f"vbench vbench 0 {corner.vdd_logic}"]
 

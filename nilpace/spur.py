@@ -44,7 +44,7 @@ def spur_from_edges_dbc(edges, reference_hz):
     slope = np.polyfit(count, edges, 1)[0]
     span = edges[-1] - edges[0]
     cycles = span * reference_hz
-    if cycles < 2 or abs(cycles - round(cycles)) > 0.05:
+    if round(cycles) < 2 or abs(cycles - round(cycles)) > 0.05:
         raise MeasurementError(
             f"the edges span {cycles:.2f} reference periods; use a whole number of at least 2")
     angle = 2 * np.pi * reference_hz * edges

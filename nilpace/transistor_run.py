@@ -1,19 +1,15 @@
-"""Whole transistor deck: the free run for the trim, ten cycles started in lock, the whole lock run."""
-
-from dataclasses import dataclass
+"""Whole transistor deck: ten cycles started in lock, and the whole lock run."""
 
 import numpy as np
 
 from . import lock_checks, phase, power, spur, stress
-from .simulate import (REFERENCE_HZ, ROOT, controls, includes, integral_lines, run_deck,
+from .settling_run import Divider, node_delay
+from .simulate import (REFERENCE_HZ, ROOT, controls, includes, integral_lines, kick, run_deck,
                        stdcell_files, step_source, supplies)
 from .waveform import MeasurementError, crossings, read_wrdata, rise_times
 
 TOP = ("xpll vdda vddd 0 pd ref rst_n fb early up_first d0 d1 d2 d3 d4 d5 d6 d7 "
        "b0 b1 b2 b3 b4 a0 a1 a2 pump_en r0 r1 en outp outn nilpace")
-GUESS_BLOCKS = {"bandgap", "bias", "ring", "replica", "pump", "dac", "div2", "cml2cmos", "outbuf"}
-GUESS_NETS = {"tail0", "tail1", "tail2", "tailr", "vpl", "vbg", "ib_sw", "ib_amp", "ib_div", "ib_buf",
-              "ib_dac", "ib_pump", "idac_ref", "bufp", "bufn", "d2p", "d2n"}
 CYCLES_BEFORE_STEP = 3
 CYCLES_AFTER_STEP = 7
 STEP_S = 200e-12
@@ -21,13 +17,8 @@ PERIOD_S = 1 / REFERENCE_HZ
 # the loop closes in the low half of the reference, after the edge it is phased to
 CLOSE_AFTER_S = 0.75 * PERIOD_S
 STEP_AFTER_S = (CYCLES_BEFORE_STEP + 0.75) * PERIOD_S
-
-
-@dataclass
-class FreeRun:
-    ring_hz: float
-    delay_s: float
-    rise_s: float
+# fb edges from here to the close give the divider chain's delay and fb's rise
+FREE_FROM_S = 10e-9
 
 
 def whole_deck(corner, name, band, preset_code, controls_lines, stop_s, save, writes):
@@ -47,10 +38,7 @@ def whole_deck(corner, name, band, preset_code, controls_lines, stop_s, save, wr
              "+" + TOP[TOP.index(" b0"):],
              "cloadp outp 0 50f",
              "cloadn outn 0 50f",
-             # Hold the prescaler clock low for the operating point: the converter's
-             # self-biased output sits at the TSPC's trip point, where Newton fails.
-             "* operating point",
-             f".ic v(xpll.ckp)={corner.vdd} v(xpll.ckn)={corner.vdd - 0.3:.3f} v(xpll.ck)=0",
+             kick("xpll.ckp"),
              ".control",
              "set num_threads=1",
              f"save {' '.join(save)}",
@@ -61,34 +49,38 @@ def whole_deck(corner, name, band, preset_code, controls_lines, stop_s, save, wr
     return "\n".join(lines) + "\n"
 
 
-def free_run(corner, band, word, guess, stop_s, window_s=8e-9):
-    """Whole deck with the pump off and no reference; the ring frequency at the end."""
-    name = "free_run"
+def reference_lead(corner, periods=2, max_step_s=20e-12):
+    """Delay from the reference source to the ref pin through the bench's kit buffers.
+
+    The pin carries the PFD and the BBPD as its load, with fb and rst_n low.
+    Edges take the steps they need, so the bound only spans the flat parts.
+    """
+    name = "reference_lead"
     vl = corner.vdd_logic
-    idle = ["* loop open, word held at its preset",
-            "vrefsource refsource 0 0", "vpumpen pump_en_source 0 0", "vrstn rst_n_source 0 0",
-            f"vload load 0 {vl}"]
-    deck = whole_deck(corner, name, band, round(word / 2 ** 14), idle, stop_s,
-                      ["v(fb)", "v(xpll.ckp)", "v(xpll.ckn)"],
-                      [f"wrdata {name}.txt v(xpll.ckp)-v(xpll.ckn) v(fb)"])
-    _, way = run_deck(corner, name, deck, "xpll.vbg", guess)
-    data = read_wrdata(corner.folder / f"{name}.txt", ["ring", "fb"])
-    ring = crossings(*data["ring"], 0.0)
-    ring_hz = lock_checks.frequency_hz(ring[ring > stop_s - window_s])
-    time, fb = data["fb"]
-    feedback = crossings(time, fb, vl / 2)
-    if feedback.size < 2:
-        raise MeasurementError(f"free run: {feedback.size} feedback edges in {stop_s * 1e9:.0f} ns, "
-                               "the divider is not running")
-    # The chain's delay is read modulo a ring period, from the ring edge before
-    # each fb edge, and one period is added: the divide-by-2, converter,
-    # prescaler, flop and buffer take more than one, and a delay line shorter
-    # than the settling run's time step stalled it. A period more or less moves
-    # fb by its share of a frequency change, a few ps over an acquisition.
-    before = ring[np.searchsorted(ring, feedback) - 1]
-    delay = float(np.median(feedback - before)) + 1 / ring_hz
-    rise = float(np.median(rise_times(time, fb, 0.1 * vl, 0.9 * vl)))
-    return FreeRun(ring_hz, delay, rise), way
+    start = 2e-9
+    lines = [f"Nilpace reference buffers into the detectors", *includes(corner), *supplies(corner),
+             f"brefsource refsource 0 v = {vl / 2} * (1 + tanh(117 * sin({2 * np.pi * REFERENCE_HZ:.9e} * "
+             f"(time - {start:.6e}))))",
+             "rrefsource refsource refdrive 50",
+             "xrefa refbar refdrive vbench 0 sg13g2_inv_1",
+             "xrefb ref refbar vbench 0 sg13g2_inv_2",
+             "vfb fb 0 0",
+             "vrst_n rst_n 0 0",
+             "xpfd ref fb rst_n up dn up_first vddd 0 pfd",
+             "xbbpd ref fb early vddd 0 bbpd",
+             ".control",
+             "set num_threads=1",
+             "save v(ref)",
+             f"tran 5p {start + periods * PERIOD_S:.6e} 0 {max_step_s:.4e}",
+             f"wrdata {name}.txt v(ref)",
+             ".endc",
+             ".end"]
+    run_deck(corner, name, "\n".join(lines) + "\n")
+    time, ref = read_wrdata(corner.folder / f"{name}.txt", ["ref"])["ref"]
+    edges = crossings(time, ref, vl / 2)
+    if edges.size < periods:
+        raise MeasurementError(f"{name}: {edges.size} ref edges in {periods} periods")
+    return node_delay(edges, start + PERIOD_S * np.arange(periods + 1))
 
 
 def sequence_lines(corner, arm_s, step_s, lead_s, step_after_s=STEP_AFTER_S):
@@ -146,7 +138,7 @@ def held_edge(feedback_edges, arm_s):
     return float(later[0])
 
 
-def ten_cycles(corner, band, word, guess, arm_s, lead_s):
+def ten_cycles(corner, band, word, arm_s, lead_s):
     """Run the whole deck from the trimmed word and close the loop in lock."""
     name = "ten_cycles"
     subcircuits = corner.netlist.read_text() + (ROOT / "circuits/nilpace.spice").read_text()
@@ -165,8 +157,17 @@ def ten_cycles(corner, band, word, guess, arm_s, lead_s):
                       sequence_lines(corner, arm_s, STEP_S, lead_s), stop, save,
                       [f"wrdata {name}.txt v(ref) v(fb) v(xpll.ckp)-v(xpll.ckn) i(vdda) i(vddd)",
                        window, *stress_lines])
-    log, _ = run_deck(corner, name, deck, "xpll.vbg", guess)
+    log = run_deck(corner, name, deck)
     return log, pairs
+
+
+def ten_cycle_divider(corner, arm_s):
+    """The divider chain's timing from the free-running part of a ten-cycle run, on its own."""
+    data = read_wrdata(corner.folder / "ten_cycles.txt", ["ref", "fb", "ring", "ia", "id"])
+    half = corner.vdd_logic / 2
+    feedback = crossings(*data["fb"], half)
+    close = held_edge(feedback, arm_s) + CLOSE_AFTER_S
+    return divider_timing(data["fb"], crossings(*data["ring"], 0.0), feedback, half, FREE_FROM_S, close)
 
 
 def ten_cycle_figures(corner, arm_s, log, pairs):
@@ -188,6 +189,7 @@ def ten_cycle_figures(corner, arm_s, log, pairs):
     before = ring[(ring > close - PERIOD_S) & (ring < close)]
     result["ring_hz"] = lock_checks.frequency_hz(before)
     result["slip_s"] = lock_checks.slip_per_cycle(result["ring_hz"], corner.ratio, REFERENCE_HZ)
+    result["divider"] = divider_timing(data["fb"], ring, feedback, half, FREE_FROM_S, close)
 
     # count over every fb period that ends after the loop closed
     closed = feedback[feedback > close - PERIOD_S]
@@ -215,6 +217,30 @@ def ten_cycle_figures(corner, arm_s, log, pairs):
                                          "vddd": (corner.vdd_logic, *data["id"])}, start, end)
     result["lv_stress_v"], result["lv_stress_pair"] = stress.worst(pairs, log)
     return result
+
+
+def divider_timing(fb, ring_edges, feedback_edges, half, start_s, stop_s):
+    """The divider chain's delay and fb's 10-90% rise, from the free-running cycles between start_s and stop_s.
+
+    The delay is read modulo a ring period, from the ring edge before each fb
+    edge, and one period is added: the divide-by-2, converter, prescaler, flop
+    and buffer take more than one, and a delay line shorter than the settling
+    run's time step stalled it. A period more or less moves fb by its share of
+    a frequency change, a few ps over an acquisition.
+    """
+    ring = np.asarray(ring_edges, dtype=float)
+    feedback = np.asarray(feedback_edges, dtype=float)
+    free = feedback[(feedback > start_s) & (feedback < stop_s)]
+    ring = ring[(ring > start_s - 1e-9) & (ring < stop_s)]
+    if free.size < 2 or ring.size < 3:
+        raise MeasurementError(f"{free.size} fb edges and {ring.size} ring edges between "
+                               f"{start_s * 1e9:.1f} and {stop_s * 1e9:.1f} ns, the divider is not running")
+    before = ring[np.clip(np.searchsorted(ring, free) - 1, 0, None)]
+    delay = float(np.median(free - before)) + 1 / lock_checks.frequency_hz(ring)
+    time, value = fb
+    window = (time > start_s) & (time < stop_s)
+    rise = float(np.median(rise_times(time[window], value[window], 0.2 * half, 1.8 * half)))
+    return Divider(delay, rise)
 
 
 def nearest_offsets(reference_edges, feedback_edges):
@@ -251,14 +277,14 @@ def write_offsets(corner, result, name="ten_cycle_offsets.csv"):
     (corner.folder / name).write_text("\n".join(lines) + "\n")
 
 
-def whole_lock(corner, band, word, guess, arm_s, cycles, step_s):
+def whole_lock(corner, band, word, arm_s, cycles, step_s, lead_s):
     """The whole deck closed from the preset with the reference step_s ahead, acquiring."""
     name = "whole_lock"
     stop = arm_s + PERIOD_S + (cycles + 0.3) * PERIOD_S
     deck = whole_deck(corner, name, band, round(word / 2 ** 14),
-                      sequence_lines(corner, arm_s, step_s, 0.0, step_after_s=0.25 * PERIOD_S),
+                      sequence_lines(corner, arm_s, step_s, lead_s, step_after_s=0.25 * PERIOD_S),
                       stop, ["v(ref)", "v(fb)"], [f"wrdata {name}.txt v(ref) v(fb)"])
-    log, _ = run_deck(corner, name, deck, "xpll.vbg", guess)
+    log = run_deck(corner, name, deck)
     data = read_wrdata(corner.folder / f"{name}.txt", ["ref", "fb"])
     half = corner.vdd_logic / 2
     reference = crossings(*data["ref"], half)

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from nilpace.simulate import Corner
-from nilpace.transistor_run import (CLOSE_AFTER_S, CYCLES_AFTER_STEP, CYCLES_BEFORE_STEP, STEP_S,
+from nilpace.transistor_run import (CLOSE_AFTER_S, CYCLES_AFTER_STEP, CYCLES_BEFORE_STEP, STEP_S, divider_timing, ten_cycle_divider,
                                     nearest_offsets, ten_cycle_figures)
 from nilpace.waveform import MeasurementError
 
@@ -115,3 +115,34 @@ def test_lost_lock_counts_as_sign_errors(tmp_path):
     result = ten_cycle_figures(_corner(tmp_path), arm, LOG, PAIRS)
     assert np.count_nonzero(np.isnan(result["offsets"])) == 4
     assert result["sign_errors"] == CYCLES_AFTER_STEP - 1
+
+
+def test_divider_timing_known_answer():
+    ring = np.arange(0, 40e-9, 1 / 3.2e9)
+    feedback = ring[::RATIO][1:] + 0.45e-9
+    time = np.arange(0, 40e-9, 1e-12)
+    fb = _square(time, feedback, 1.2, rise=80e-12)
+    divider = divider_timing((time, fb), ring, feedback, 0.6, 5e-9, 38e-9)
+    assert divider.delay_s == pytest.approx(0.45e-9, abs=1e-13)
+    assert divider.rise_s == pytest.approx(64e-12, abs=1e-13)
+
+
+def test_divider_timing_needs_fb_edges():
+    ring = np.arange(0, 40e-9, 1 / 3.2e9)
+    time = np.arange(0, 40e-9, 1e-12)
+    with pytest.raises(MeasurementError):
+        divider_timing((time, np.zeros_like(time)), ring, np.array([39e-9]), 0.6, 5e-9, 38e-9)
+
+
+def test_ten_cycles_give_the_fb_rise(tmp_path):
+    arm, _ = _run(tmp_path)
+    result = ten_cycle_figures(_corner(tmp_path), arm, LOG, PAIRS)
+    assert result["divider"].rise_s == pytest.approx(16e-12, abs=0.5e-12)
+
+
+def test_divider_timing_alone_matches_the_figures(tmp_path):
+    arm, _ = _run(tmp_path)
+    alone = ten_cycle_divider(_corner(tmp_path), arm)
+    assert alone == ten_cycle_figures(_corner(tmp_path), arm, LOG, PAIRS)["divider"]
+    with pytest.raises(MeasurementError):
+        ten_cycle_divider(_corner(tmp_path / "empty"), arm)

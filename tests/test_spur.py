@@ -63,3 +63,12 @@ def test_spur_from_two_reference_periods():
     for beta in (0.01, 0.04):
         assert spur_from_edges_dbc(_modulated_edges(beta, periods=2), 100e6) == \
             pytest.approx(20 * math.log10(beta / 2), abs=0.1)
+
+
+def test_spur_window_a_hair_short_of_two_periods():
+    from nilpace.spur import spur_from_edges_dbc
+    # a ring a few ppm faster than its average puts 64 periods just under 20 ns
+    edges = _modulated_edges(0.01, periods=2) * (1 - 2e-4)
+    assert spur_from_edges_dbc(edges, 100e6) == pytest.approx(20 * math.log10(0.01 / 2), abs=0.1)
+    with pytest.raises(MeasurementError, match="whole number"):
+        spur_from_edges_dbc(_modulated_edges(0.01, periods=2)[:50], 100e6)

@@ -3,7 +3,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/nilpace.toml
 
-.PHONY: setup lock lock-transistor check test signoff pending ring detector buffer divider divider_ring first_edge band-plan drift
+.PHONY: setup lock lock-transistor check test signoff pending ring detector buffer divider divider_ring first_edge pulse band-plan drift headroom
 
 setup:
 	$(PYTHON) -m pip install -r requirements.txt
@@ -32,7 +32,7 @@ check: test
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 # single benches at the typical corner while designing
-ring detector buffer divider divider_ring first_edge:
+ring detector buffer divider divider_ring first_edge pulse:
 	$(SIGNOFF) sim $(CONFIG) $@ --corner tt --samples 0
 
 # recorded run outside CI: band plan with wire loads doubled
@@ -44,3 +44,7 @@ band-plan:
 DRIFT_CORNER ?= tt
 drift:
 	$(SIGNOFF) sim $(CONFIG) drift --corner $(DRIFT_CORNER) --samples 0
+
+# recorded run outside CI: tail headroom at the cold low-supply crossing
+headroom:
+	$(SIGNOFF) sim $(CONFIG) headroom --corner slow --at temp=-40 --samples 0

@@ -104,5 +104,8 @@ echo "duty_pct = $&duty_pct"
 echo "swing_v = $&swing_v"
 echo "power_mw = $power"
 echo "edges = $&edges"
+
+* CPU time of this ngspice, read from /proc by its child
+shell python3 -c "import os; name = lambda q: open('/proc/%d/comm' % q).read().strip(); parent = lambda q: int(open('/proc/%d/stat' % q).read().split()[3]); p = os.getppid(); p = p if name(p).startswith('ngspice') else parent(p); s = open('/proc/%d/stat' % p).read().split(); print(); print('cpu_minutes', chr(61), '%.2f' % ((int(s[13]) + int(s[14])) / os.sysconf('SC_CLK_TCK') / 60))"
 .endc
 .end

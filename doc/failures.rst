@@ -56,6 +56,148 @@ measure is counted and suppresses the figures.
 
 Shown by a trial of the ring bench on bands 0 and 1 (schematic, typical corner).
 
+Ring gain-starved, dead at the slow corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first ring swung only 0.09 to 0.11 V a side at speed against the 0.3 V
+that the replica held at DC, so it ran as a near-linear oscillator with little
+excess loop gain. At slow the sign-off ring bench counted 62 of 96 points as
+failed, with bands 13 to 31 not oscillating: the bands with the most switched
+capacitance died first, because a series switch and cap add a loss of about
+1/(w^2 Ron Cb^2) across the load. Three causes were found. The triode PMOS
+loads gave the running ring half the swing that the replica set (see "Triode
+PMOS loads kept the ring at half its swing"), the sg13_hv band switches had a
+poor Ron times Coff, and the fixed caps were small against the switched ones.
+Each load is now an rppd in parallel with a PMOS, the swing reference is
+0.4 V, the band switches are sg13_lv NMOS with both terminals held at 0 V by
+rppd, and the fixed caps are 244 fF. The ring now oscillates at every band and
+code at every corner with 0.18 to 0.21 V a side, and starts by itself at slow
+with the most switched capacitance.
+
+Run: ring bench at tt, slow and fast in sign-off runs before the change (slow:
+62 of 96 points failed) and signoff sim after it (64 of 64 points at each
+corner and in five mismatch samples); start run at slow, band 31, code 1.
+
+Triode PMOS loads kept the ring at half its swing
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the swing reference raised to 0.5 V and PMOS loads alone, the ring still swung
+only 0.17 to 0.20 V a side at speed. At 0.13 um the PMOS is close to saturation at
+the full swing, so the replica sets a large-signal resistance that the running ring
+never sees: near vdda the PMOS conducts about twice as much, and the nodes stay in
+that region. A narrower PMOS made it worse, with gamma falling to 0.40. Each load
+is now an rppd carrying about 60% of the tail in parallel with a smaller PMOS, and
+the swing reference is 0.4 V. The ring swings 0.18 to 0.21 V a side, and gamma is
+0.78 to 0.95 over bands and corners.
+
+Run: hand runs of ring, replica and bias with div2 and outbuf as loads, band 0 and 31,
+tail current 0.85 and 1.15 of nominal (schematic, typical).
+
+Parallel load slowed the replica loop
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the rppd carrying most of the replica current, the PMOS transconductance in the
+replica loop fell by half, and the loop crossed unity gain at 141 MHz at the slow
+corner. A 12% step on every tail then took about 4 ns to settle in frequency, where
+2 ns is the target. The dominant-pole cap on vpl went from 0.9 pF to 0.15 pF. The
+loop now crosses unity at 0.68 GHz (slow) to 2.1 GHz (fast) with at least 78 degrees
+of phase margin, and the step settles to 96% in 2 ns at the slow corner.
+
+Run: replica loop broken at the load gates, ac at tt, ss, ff and the slow-cold
+crossing; ring and replica with a 12% tail step at ss and ff (schematic).
+
+Ring bench start kicked the DAC gate
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first settled-point bench started each point from a snapshot of the running
+ring, with stage 1 at its peak. That held stage 2 fully switched at the operating
+point, so its tail stepped down by 47 mV when the ring was released. The step
+reached the DAC's filtered gate through the output devices' gate-drain capacitance
+and took some 70 ns to recover, and the bench read 0.67% below the frequency of a
+150 ns run although the amplitude was steady within 2% from the first period.
+Every stage now starts with 0.1 V across its inputs, which puts each tail at its
+running level. The bench's reading and the 150 ns run then agree within 0.02%.
+
+Run: ring bench and a 150 ns single-point run at band 13, code 253, with the DAC and
+bias nodes probed (schematic, typical).
+
+Ring bench point looped without end
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A comparison written with ">" in an ngspice let statement was taken as an output
+redirection, so the step count check never passed and the first point repeated its
+run until the job was stopped. Every comparison in the control section now uses gt,
+lt, ge and le, and a point gives up after four runs.
+
+Run: ring bench on bands 30 and 31 at tt (schematic, hand run).
+
+Ring bench twice as slow at the fast corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At ff, 1.575 V and -40 C every operating point of the ring bench failed dynamic and
+true gmin stepping and was found by source stepping, so the bench took 30 CPU minutes
+against 15 at typical. The cause is the bandgap's operating point, not the ring.
+
+Run: ring bench at ff with the bandgap of the first landing (schematic, hand run).
+
+Ring bench operating point lost in one mismatch sample
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In mismatch sample 5 at typical, the ring bench found no operating point for band 1
+at code 1. Dynamic and true gmin stepping, source stepping and the transient
+operating point all failed, with NaN at the bandgap's npn. The deck then held both
+noopiter and the initial condition on the ring outputs. With noopiter the operating
+point goes straight to gmin stepping, and with the ring outputs held there it failed
+in that sample. Without noopiter the same sample and point converge, with the earlier
+bandgap and with the present one, and noopiter with the initial condition still fails
+with the present bandgap. The bench keeps the initial condition and has no noopiter,
+and all 64 points of every sample now run.
+
+Run: ring bench, tt mismatch sample 5, band 1 at code 1, operating point with and
+without noopiter and the initial condition, earlier and present bandgap (schematic,
+hand run); ring bench, tt mismatch samples 1 to 5 (schematic, hand runs).
+
+Current kick start read the ring 1.3% high
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+To drop the initial condition, the ring bench was started by a 0.3 mA differential
+current through the first stage's outputs, held in the operating point and released
+at 1 ps. The first point of each run then read 1.3% above the earlier bench (band 0
+at code 253, 6.181 against 6.100 GHz) with the tails 1.6% above their running
+level, and the following points fell back over some 10 ns as the DAC's gate
+recovered. The bench went back to the initial condition, which puts each tail at its
+running level.
+
+Run: ring bench, bands 0 to 3 at codes 253 and 1, tt (schematic, hand run).
+
+Ring bench over its CPU budget
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ring bench took 16 to 20 CPU minutes a run against about 6. Each of the 64 points
+needs about 17 periods at 50 steps, about 3.5 Newton iterations a step, and device
+evaluation is 80% of the run. The bench now holds four bands of one code in one
+transient and moves the band while the ring runs, so 16 operating points replace 64,
+and the divider and buffer are represented by their input stages. This brought it to
+10.0 to 14.6 CPU minutes. Of the time per iteration, the ring, replica and the input
+stages take a third, the bandgap and bias a third and the DAC a third, so the bench
+cannot reach 6 minutes with the whole bias and DAC at 64 points of 17 periods. Not
+met yet.
+
+Run: ring bench at tt, slow, fast and tt mismatch samples 1 to 5; one 3.2 ns point
+with the DAC and then the bias replaced by ideal sources, load time per iteration
+compared (schematic, hand runs).
+
+Initial condition broke the headroom deck's operating point
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At the cold low-supply crossing (ss, 1.425 V, -40 C, wcs), the headroom deck with the
+ring bench's initial condition found no operating point at band 31 (gmin and source
+stepping and the transient operating point failed, NaN at the bandgap's npn), with
+no noopiter in the deck. Band 0 converged. The deck now lets the ring start by
+itself from the operating point, which converged at both bands.
+
+Run: headroom bench, ss, 1.425 V, -40 C, bands 0 and 31 at code 253 (schematic).
+
 Bandgap, bias, DAC and pump
 ---------------------------
 
@@ -133,6 +275,96 @@ was 1.34 V. The small pass gate that balances the two drive paths let its output
 and the nand2 output ring about 70 mV beyond the vddd rails. A pass gate three
 times wider holds the overshoot to about 50 mV and the largest terminal voltage to
 1.31 V. Seen in the pump bench at the fast corner.
+
+Tail sink gate kicked at the ring start
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ring drifted up by 3.3% over 1.5 us after it started, which the first lock
+run could not follow. The sink gate gt sat behind a 100 kOhm filter. When the
+ring left its static operating point the average of its tails fell from 0.65 V
+to 0.59 V, and through the sinks' gate-drain capacitance gt fell 4.2 mV within
+1 ns. The filter then brought it back with a 0.77 us time constant, and the tail
+current and the frequency rose with it. Self-heating played no part, and the
+gate's DC level with the ring running equals its operating point. The mirror
+diode now drives the sink gates directly at 160 uA, so the kick decays in a few
+ns, and the amplifier's noise is filtered at the PMOS mirror gate instead
+(20 kOhm, 12 pF).
+
+Run: ring deck of the loop bench at band 21, code 140, tt, 30 ns from the
+operating point with gt, its diode node and the tails probed (schematic, hand
+run); drift bench after the change.
+
+Start-up sense fooled by leakage at the core's PMOS gate
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The bandgap start-up copied the core current from the PMOS gate g and compared
+it with a pull-down of about 100 nA. Any current into g reads as core current,
+and in the ring deck at ss and -40 C the gmin stepping stopped at a fold near
+2e-7 S. There the shunts on the internal nodes of the eight xq2 collectors put
+2.5 uA into the sense copy while the core ran at 60 nA, and the injector stayed
+off. Junction leakage at g does the same on silicon. The core current is now
+sensed by an npn copy of xq1 with its own PMOS diode, against a 400 kOhm
+threshold near 1.7 uA, so a shunt on the diode side turns the injector on
+rather than off.
+
+Run: ring deck of the loop bench, band 21 code 140, operating point at ss,
+1.425 V, -40 C with the gmin trace on, and the nodes at the fold read with a
+matching rshunt (schematic, hand runs).
+
+Start-up loop collapsed the time step at a restart
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the new sense path the bandgap restart after pd stopped with "timestep too
+small" in xq1 at slow and at ff, 1.425 V, 125 C, 20 ns after pd fell. The loop
+from the injector through the core, the sense npn and its mirror back to the
+injector gate had no dominant pole. A 0.15 pF cap_cmim on the injector gate
+gives it one near 60 ns, and the restart then completes at every corner.
+
+Run: bias bench at slow and at the fast and hot crossing, pd high from 25 to
+30 us (schematic, hand runs).
+
+Initial conditions on the ring outputs break the operating point
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ring and loop decks of the loop bench set .ic on ckp and ckn. During gmin
+stepping every other node is shunted towards ground, so the forced outputs hold
+the bases of the second ring stage and of the divider's input pair about a volt
+above their emitters, and the homotopy folds near 6e-3 S. The same decks with
+ideal stand-ins for the bandgap and the bias still failed at fast and on one
+mismatch sample, so the bandgap was not the cause there. With a 200 uA, 50 ps
+current kick on ckp in place of the .ic, the ring deck found its operating
+point with plain options at all five corners and crossings and on all five
+mismatch samples.
+
+Run: ring and loop decks built by the loop bench at tt, slow, fast, the two
+crossings and five mismatch samples, plain options, with and without the .ic,
+and with ideal stand-ins for the bandgap and bias (schematic, hand runs).
+
+Filter resistors are the largest noise at the tails
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.noise of a tail sink current put 1.06 nA/rtHz at 100 kHz and 228 pA/rtHz at
+1 MHz on 1.62 mA. The 100 kOhm gate resistor alone gave the sink gates about
+40 nV/rtHz below its corner, and vbg carries about 110 nV/rtHz from the 260 kOhm
+output divider up to a few MHz. Taken as frequency noise of weight one through
+the loop's error response, that is about 22 ps rms from 10 kHz to 50 MHz at
+3.2 GHz, against a budget of 2 ps for bias and replica together. The new gate
+drive brings the estimate to about 15 ps. The rest needs a quieter reference.
+
+Run: .noise of the bias bench with the tails held at 0.55 V, at tt, slow and
+fast (schematic, hand runs), folded into an estimate with gamma taken as 1.
+
+Pump up leg left the bandgap without an operating point
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The tail headroom deck held up or dn high through the operating point. At the
+slow-cold crossing the operating point failed with up held high in every try (gmin
+and source stepping, then the transient op, with the bandgap's npn receiving NaN),
+while the same deck with up and dn low converged. Up and dn now switch on 0.5 ns
+into the run.
+
+Run: headroom deck with ring, bias, DAC and pump at ss, 1.425 V, -40 C (schematic,
+hand run).
 
 Detectors
 ---------
@@ -222,6 +454,129 @@ agreed within 1 ps with a run at a 5 ps step limit.
 Shown by hand runs of the detector bench with a stand-in load for the pump at
 offsets of 0, 4 ps and 8 ps (schematic, typical corner).
 
+Detector bench gave no value for a mismatch sample
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The bench scanned te from -40 to 40 ps and interpolated the zero net charge
+between scan points. Mismatch sample 1 had no sign change inside the scan, so
+zero_charge stayed at its 1 us default and te_ps came out as 1.00004e6. Its
+first edge pair also came 1.5 ns after rst_n rose, while the PFD's reset takes
+about 1.2 ns to clear through its buffer chain. The bench now releases the
+reset at 0.1 ns, widens a missing bracket in 80 ps steps and prints no te_ps
+when a bracket is never closed. Sample 1 now gives te_ps = 14.7 ps.
+
+Run: detector bench, tt mismatch sample 1, schematic, hand runs of the old and
+the new deck.
+
+Detector bench over its CPU budget
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+One nominal run took 5.5 CPU minutes (eleven scan runs and six bisection runs
+of one edge pair each), against 2 minutes for a bench that CI runs 13 times.
+Each run now holds four edge pairs 4 ns apart, and three runs give the coarse
+points and two narrowing steps. A first try with 50 ps steps everywhere put the
+up current 20% and the mismatch 2x off at fast, because the net charge is a
+small difference of two large pulse charges, so the coarse run keeps short
+steps.
+
+Run: detector bench at tt and fast, schematic, against a deck with trtol=1 and
+one with 10 ps steps throughout.
+
+BBPD decision up to 28 ps after the zero net charge
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The BBPD decided 15 ps (tt) and 28 ps (fast) after the pump's zero net charge,
+against 20 ps. A minimum MIM trim on one of the small inverters of the data
+delay moved the decision by 55 to 75 ps, far too coarse. A 10 fF MIM cap on
+each of data and data_b moves it by -12.5 ps, to 1.8 ps (tt) and 17 ps (fast)
+from the zero.
+
+Run: detector bench at tt and fast, schematic, four trim variants, the fast
+figure checked against a deck with trtol=1 (15 ps).
+
+BBPD sense amplifier does not resolve at slow
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At slow the delayed fb edge reaches the sense amplifier about 0.4 ns after its
+clock when te is near zero. By then sa_out_p has fallen only to 0.44 V, and
+once data flips the falling side loses its path to the tail, so both outputs
+stall between the rails and the hold latch keeps its old state. The decision
+then depends on history: the first_edge bench puts it at -52 ps and the
+detector bench at +6 ps. The fix is a latch that regenerates through its own
+path to the tail, or a data delay that holds the sampled level until the latch
+has resolved.
+
+Run: first_edge and detector bench decks at slow with te = 0, schematic,
+waveforms of data, clock, sa_out_p, sa_out_n and hold.
+
+BBPD decision depends on the previous decision at every corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Approached from an early and from a late previous edge pair, the BBPD changes
+its decision at 0 to 10 ps and -40 to -20 ps (tt), 10 to 20 ps and -20 to
+-10 ps (fast), and 0 to 10 ps and below -40 ps (slow). The sense amplifier
+regenerates only through its data inputs, so a data edge that arrives while
+the outputs are still separating leaves both of them between the rails and the
+hold latch keeps its old state. The detector bench places its points in one
+order, which hides the hysteresis. Not fixed.
+
+Run: BBPD-only hand deck (ref and fb through two kit inverters and 10 fF,
+pairs 4 ns apart, each te preceded by a pair at -150 ps and at +150 ps) at
+tt, slow and fast, schematic.
+
+Regeneration path moves the BBPD decision off the zero net charge
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A 0.3 um path from each drain to the tail, clocked two inverters after the
+sample clock, made the decision the same from either history at every corner.
+With the present data path, however, the decision sat at about -70 ps (tt),
+-100 ps (slow) and -30 ps (fast). With two data stages removed it sat at
++100, +150 and +60 ps, and with four removed at +125, +175 and +80 ps. The
+spread of 70 to 95 ps across the corners comes from the fixed data and
+regeneration delays, and it exceeds the 40 ps window. Gating the path from
+the outputs, or clocking it four inverters late, kept slow below -60 ps.
+Not adopted.
+
+Run: BBPD-only hand deck as above, tt, slow and fast, schematic, variants
+with regeneration widths 0.3 and 0.6 um and data paths of 4 to 8 stages.
+
+First-edge flag of the first cycle after reset is arbitrary
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Both ref parity flops of the PFD reset to 0, so before the first ref edge the
+sense amplifiers see data equal to data_b. An fb edge that comes first then
+gives a flag that the amplifier's own offset decides: at te = -50 ps the first
+cycle flagged ref first, and the second cycle was right. The first_edge bench
+reads the flag from the second cycle on. Resetting the older parity flop to 1
+would make the first flag right.
+
+Run: first_edge bench deck at tt with te = -50 and 50 ps, schematic, waveforms
+of up_first, odd and even_b.
+
+First-edge flag does not track the BBPD over the corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The flag decides at +4.7 ps (tt), +35.9 ps (slow) and -39.1 ps (fast), while
+the BBPD decides at +4.7 ps (tt) and +14.1 ps (fast), so the two are 53 ps
+apart at fast against 20 ps. The flag's data path has two more small inverters
+and a MIM trim than its sample clock path, a fixed extra delay that grows and
+shrinks with the corner. Matching the two paths stage for stage would let them
+track.
+
+Run: first_edge bench decision points at tt, slow and fast, schematic.
+
+Mismatch sample 10 exceeds the detector spur limit
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the rebuilt pump, tt mismatch sample 10 gives zero net charge at
++37.5 ps, the BBPD decision at -38.8 ps and a mismatch of -44.6 ps, so te is
+120.8 ps and the spur -27.0 dBc against at most -32 dBc. The other nine samples
+give -32.7 to -60.8 dBc. Sample 6 (BBPD at -38.8 ps, zero at +7.9 ps) shows
+that the BBPD's own offset is a large part of it. Not fixed.
+
+Run: detector bench, tt and mismatch samples 1 to 10, schematic, with the
+pump's rebuilt drive chains.
+
 Feedback divider
 ----------------
 
@@ -291,6 +646,109 @@ instead. The ratio is 2 at both ring points at tt and ff, and the converter duty
 rose from 35% to 46% at tt.
 
 Run: divider and ring bench at tt and ff, schematic, hand runs.
+
+Kit NOR in the swallow counter lifted its inner node to 1.42 V
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ten-cycle transistor run at tt measured 1.421 V across the lower PMOS of
+the kit NOR that makes mc_next (mc_next against the NOR's inner node). When
+q2b rises while sel is high, both series PMOS are off, and the channel charge
+and overlap of the device at the rail lift the floating inner node to 1.42 V
+while mc_next sits at 0 V. The kit flops of the counter did the same on their
+own inner stack nodes (1.40 to 1.42 V). The counter is now built from own gates
+and transmission-gate flops, with a tie device on every stack node and a driver
+on every latch node, and reaches 1.25 V at tt.
+
+Run: hand chain run (div2, cml2cmos, prescaler, swallow, ring stand-in at 0.2 V
+a side, 3.2 GHz, r = 16) at tt, schematic, 1.421 V on the same pair as the loop.
+
+Own counter flops overshot at the fast corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With vddd at 1.26 V only 60 mV of overshoot is allowed. The first own counter
+reached 1.339 V on every master node, lifted by the ckb edge that leads cki by
+one inverter delay, mc fell to -72 mV when the prescaler's first stage switched
+under its gates, and the stack node of the mc_next NAND reached 1.324 V on the
+rising edge of q2. A 5 fF MIM cap on each master node, a wider mc driver, a
+narrower tie in the NAND and 5 fF of wire on its output bring the block to
+1.316 V at fast.
+
+Run: hand chain runs at fast, 3.2 GHz, r = 16, 0.18 V a side, schematic, and
+the divider bench at fast (lv_stress_swallow_v = 1.316 V).
+
+Own counter too slow at slow above 4 GHz
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At slow the own counter divides by 28, 30 and 32 at 3.2 GHz but not at 4.2 GHz
+(fb ratio 54, 52 with 2.5 fF hold caps), while the kit-cell counter still gives
+32 there and the ring reaches 4.4 GHz at slow. The master node of the first
+flop needs about 0.5 ns to charge its 5 fF hold cap and 5 fF of wire through
+the 0.3/0.45 um input transmission gate from the weak NOR that makes d0, and
+pck is low for only 0.45 ns. Not fixed: a wider input gate and NOR left the
+operating point of the chain deck unsolved at slow in the hand run, and
+without the hold caps the master nodes reach 1.34 V at fast.
+
+Run: hand chain runs at slow, 4.2 GHz, r = 16, 0.18 V a side, own and kit
+counters, and the divider bench at slow (chain_fmax_ghz = 3.2), schematic.
+
+Divide-by-2 without its input amplifier
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the ring's swing doubled, the divide-by-2 was tried with the ring coupled
+straight onto its tail gates. It divided at 6.1 and 3.2 GHz, but at band 16, code 1
+(2.56 GHz, 0.187 V a side) the latches ran on their own oscillation and the ratio was
+1.14. The HBT input amplifier stays.
+
+Run: divider_ring bench at tt with the amplifier removed from div2 (schematic, hand run).
+
+Divider bench start from an initial condition
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the ring started from an initial condition, the ring-driven divider bench
+reported a least HBT collector-emitter voltage of 0.27 V. It occurred 0.25 ns into the
+run, when the released ring stepped the divider's clock amplifier; after 3 ns the
+least was 0.45 V. The bench now lets the ring start by itself from the operating
+point, as on the chip, and waits 5 ns.
+
+Run: divider_ring bench at tt, HBT nodes of div2 probed (schematic, hand run).
+
+Divide-by-2 runs on its own below 1.6 GHz at the slow corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Driven by the ring at its least settled swing at slow, band 24 at code 1 (1.53 GHz,
+0.183 V a side), the divide-by-2 gave a ratio of 1.78, and at band 31 at code 1
+(1.31 GHz) 1.27. The latches toggle on their own while the slow sinusoidal clock
+crosses, so the output runs near 0.9 to 1.0 GHz whatever the input. Halving the
+tail current at the clock crossing (tail bias diode from 1.25 to 2.5 um) made it
+worse (ratio 0.61). The same bench divides by 2.000 at the top and middle of the
+range at every corner and at the least-swing points of tt (2.04 GHz) and fast
+(3.39 GHz). The divider is not fixed yet. A sharper clock at the latch tails, from
+a second amplifier stage, is the likely cure.
+
+Run: divider_ring bench at slow, least-swing point, and a hand run at band 31 at
+code 1 with and without the wider bias diode (schematic).
+
+Divider bench too short for its lowest point
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the least-swing point moved to band 24 at code 1, the ring-driven divider bench
+at slow found no 21st ring crossing, because 12 ns after the settling time holds
+fewer than 20 periods at 1.5 GHz. Each point now runs 24 periods of its guess after
+the settling time, and at least 12 ns.
+
+Run: divider_ring bench at slow (schematic).
+
+TSPC prescaler nodes beyond 1.32 V
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The prescaler's stack and dynamic nodes are kicked by every clock and data
+edge: s0 to 1.45 V and b2 to -0.16 V at tt, which puts 1.38 V across xp23 (tt),
+1.46 V at fast in the hand chain run and 1.54 V in the divider bench at fast.
+A 5 fF MIM cap on each of the eight stack nodes left 1.43 V at fast and broke
+division (26 instead of 32 at 3.2 GHz). Not fixed.
+
+Run: hand chain runs at tt, slow and fast (3.2 GHz, r = 16, 0.18 V a side) and
+the divider bench at fast, schematic.
 
 Output buffer
 -------------
@@ -409,8 +867,17 @@ Some ring runs of the preset search, one mismatch sample of the ring bench and
 one of the detector bench found no operating point: the npn self-heating model
 received NaN and the bandgap sat at zero current. A nodeset on vbg fixed the ring
 runs but broke the whole deck's operating point, which converged again with
-noopiter. The benches now start Newton with noopiter and the nodeset, and the
-loop bench tries the other ways in turn when a deck finds no operating point.
+noopiter. The benches then started Newton with noopiter and the nodeset, and the
+loop bench tried the other ways in turn. Even so the loop bench at the fast
+corner found no operating point in any way. Two causes were found. The
+start-up circuit sensed the core current through the PMOS mirror gate, so any
+current into that gate, from the homotopy's shunts or from junction leakage,
+read as a running core and held the injector off (see "Start-up sense fooled
+by leakage at the core's PMOS gate"). And the loop bench's .ic on the ring
+outputs folded the homotopy even with ideal stand-ins for the bandgap and the
+bias (see "Initial conditions on the ring outputs break the operating point").
+With the core current sensed by an npn copy of xq1 and the ring started by a
+current kick, the decks find their operating point with plain options.
 
 Run: ring run at band 21, code 192 (typical), ring bench sample 5 and detector bench sample 6 in the sign-off run, whole-deck operating point by hand.
 
@@ -429,11 +896,18 @@ Run: ring bench at slow in the sign-off run, and the ring-driven divider bench a
 Whole-deck loop does not hold lock
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-With the divider fixed, the typical-corner lock run pulls a 959 ps step
-through zero in 12 cycles, but the ring then stays 0.3 to 0.8% fast and fb
-drifts on to 1.6 ns early. A static dn slows the ring by 10% in a ring run, so
-the suspects are the dn path between the PFD and the pump's tails in the loop
-(pulse shaping of the drivers, the gating by pump_en) and the reset overlap
-leaving a net up charge. Not fixed yet.
+With the divider fixed, the typical-corner lock run pulled a 959 ps step
+through zero in 12 cycles, but the ring then stayed 0.3 to 0.8% fast and fb
+drifted on to 1.6 ns early. The dn path between the PFD and the pump was
+suspected first. The cause was the ring's own drift after it starts (see "Tail
+sink gate kicked at the ring start"): a proportional-only loop holds an edge
+offset of df/(f alpha gamma) of a period, and the -1.6 ns matched the 1.8%
+that the ring had drifted since its preset, while the integral ran at its
+tracking step with gearing off and could not follow. The sink gates are now
+driven directly, the lock run is split into a settling run and a ten-cycle
+transistor run started from a settled deck, and acquisition uses the
+first-edge flag and the gear.
 
-Run: loop bench at typical by hand (phase error 1607 ps, static offset -1232 ps).
+Run: loop bench at typical by hand (phase error 1607 ps, static offset -1232
+ps), and an open-loop run of its ring deck for 1.5 us (3.199 GHz at 20 ns,
+3.306 GHz at 1.48 us).

@@ -25,6 +25,14 @@ dsm                MASH 1-1 on the word, input held to 2.0 .. 251.999 so the cod
                    stays in 1 .. 253
 ================== =================================================================
 
+The decision that moves the word has two sources. After a load with acquire
+set, it comes from the PFD's first-edge flag (up_first), which is right over a
+whole reference period and so can pull in a large phase error. The first time
+that flag changes sign, the phase has just passed zero, and the integral hands
+over to the BBPD decision (early) for good, with bbpd_sign set. The BBPD is the
+finer detector near lock, and its decision point lies within a few tens of
+picoseconds of the PFD's. A load with acquire low starts on the BBPD at once.
+
 The step of the integral word is geared. It is loaded with the word (a preset
 step in units of 2^-14 LSB). Before the first sign change of the decision it
 doubles after eight equal decisions, when doubling is enabled. After the first
@@ -39,6 +47,8 @@ Port            Bits  Meaning
 =============== ===== ==========================================================
 fb, ref_clk     1     feedback and reference clocks
 early           1     BBPD decision, 1 when fb led ref (word goes down)
+up_first        1     PFD first-edge flag, 1 when ref came first (fb late)
+acquire         1     with load, starts on up_first and hands over to early
 load            1     loads preset_word and preset_step on the next fb edge
 preset_word     22    word after a load
 preset_step     16    step after a load, 2^-14 LSB units
@@ -46,8 +56,16 @@ track_step      16    least step, reached after the sign changes
 double_enable   1     allows doubling before the first sign change
 freeze          1     holds the word (holdover)
 code            8     DAC code from the modulator
+word, step      22/16 present word and step, for the monitor
+bbpd_sign       1     the decision now comes from the BBPD
 tracking        1     step at the tracking value after a sign change
+update          1     one fb cycle per reference cycle, when the word moves
 =============== ===== ==========================================================
+
+up_first and early are both taken at the falling edge of fb and pass two
+flops, so the first decision after a load still reflects the phase before it.
+The settling run therefore releases the PFD with the pump off three reference
+cycles before acquisition starts.
 
 Parts not yet built
 -------------------

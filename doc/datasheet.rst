@@ -48,55 +48,163 @@ from an extracted layout.
 Figure                               Value               Run
 ==================================== =================== =========================================
 Bandgap output                       0.81 V              core bias bench, tt, ss and ff
+Bias settled after pd falls          5 to 8 us           bias bench, tt, slow and fast
 Tail current per stage, code 0..255  1.70 to 2.30 mA     core DAC bench
 DAC step per tail                    2.33 uA, DNL under  core DAC bench
                                      0.1 LSB
 DAC filter corner                    10.5 MHz            core DAC bench
 Pump alpha, codes 0 to 7             0.062 to 0.167      core pump bench
 Pump up/dn mismatch, 1 ns / 0.2 ns   -4.5% / -16%        core pump bench
-Replica loop unity gain, margin      718 MHz, 58 deg     replica loop-break run
+Static alpha times gamma, up / dn    0.093 / 0.102       pulse bench, band 21, code 140
+Replica loop unity gain              0.68 GHz (slow) to  replica loop-break run
+                                     2.1 GHz (fast),
+                                     78 deg or more
 Replica amplifier input noise        2.8 nV/rtHz, 10 MHz replica .noise run
-BBPD decision to zero net charge     +4.3 ps             detector bench (signoff sim)
-Up/dn mismatch at te = 0             -18.8 ps            detector bench (signoff sim)
-Output buffer shortest pulse         49.0% of a period   buffer bench (signoff sim), 48.5% at ss
 Output buffer power                  5.17 mW             buffer bench
 ==================================== =================== =========================================
+
+The pump passes short pulses poorly. A net pulse of 100 to 300 ps moves the
+ring 81 to 84% (up) and 192 to 232% (dn) as far as its static alpha times
+gamma predicts, and pulses under about 100 ps pass nothing, because the kit
+NAND at the head of each drive chain turns them into runts (pulse bench, tt,
+hand runs). A tapered drive and a DAC whose output gate the tails cannot kick
+have been designed and measured by hand (doc/failures.rst), but neither has
+been run in the loop yet, so neither is in the product.
+
+Band plan
+---------
+
+The ring bench runs the least and greatest DAC code of all 32 bands, each
+point until its amplitude holds within 2% over five periods, with frequency
+over the next ten (last whole sign-off run, schematic). Every one of the 64
+points oscillates at every corner.
+
+=================================== ============ ============ ============
+Figure                              tt           slow         fast
+=================================== ============ ============ ============
+Lowest band, least code (f_low)     1.700 GHz    1.256 GHz    2.342 GHz
+Highest band, greatest code         6.102 GHz    4.419 GHz    8.429 GHz
+Least overlap of adjacent bands     20.4%        18.0%        23.1%
+Least settled swing, a side         0.185 V      0.183 V      0.184 V
+gamma, band 0 to band 31            0.81 to 0.92 0.77 to 0.87 0.82 to 0.95
+CPU minutes of the run              11.2         11.5         13.7
+=================================== ============ ============ ============
+
+The five tt mismatch samples give 19.3, 20.5, 21.2, 19.5 and 19.6% overlap in
+11.3 to 11.9 CPU minutes each. The gamma spread over bands and
+corners is 0.946/0.773 = 1.22. With the wire loads doubled the tt range is
+1.689 to 5.991 GHz (``make band-plan``, on the previous bench form). The
+tuning curves are in doc/plots/tuning_tt.png, tuning_slow.png and
+tuning_fast.png.
+
+Lock
+----
+
+The loop bench runs two runs at each corner at N = 32 (``make lock`` at tt).
+The settling run holds the bandgap, bias, replica, pump, DAC, PFD and BBPD on
+transistors and the integral path in Icarus, with a behavioural oscillator and
+dividers fitted to ring points that the same bench measures first. It starts
+from the preset with a 1 ns phase step and runs 130 reference cycles. The
+ten-cycle run holds every block on transistors, trims the word from the whole
+deck's own free-running period, runs three locked cycles and then a 200 ps
+phase step. The figures below are from the last whole sign-off run
+(schematic, noiseless); doc/plots/lock_tt.png, lock_slow.png and lock_fast.png
+show the edge offsets of both runs.
+
+================================== ============ ============ ============
+Figure                             tt           slow         fast
+================================== ============ ============ ============
+Settling run, last 20 cycles       48.3 ps      112.6 ps     24.9 ps
+Handover to the BBPD               261 ns       281 ns       241 ns
+Halvings of the step after it      2            3            9
+Trim error before closing          0.055 LSB    -0.100 LSB   -0.064 LSB
+Count errors / sign errors         0 / 0        0 / 0        0 / 0
+Spur, locked cycles                -37.3 dBc    -38.7 dBc    -46.5 dBc
+Power, both supplies               22.0 mW      18.6 mW      27.1 mW
+Largest sg13_lv voltage            1.380 V      1.298 V      1.458 V
+CPU minutes, whole bench           54.5         55.9         62.0
+================================== ============ ============ ============
+
+In the settling runs the phase overshoots after the handover (to about
+-100 ps at tt and -163 ps at slow) and then closes at about 1 ps a cycle on
+the BBPD's decisions with the step already halved, so tt ends just inside the
+limit and slow outside it. Hand runs of the same bench before the swallow
+counter was rebuilt and the BBPD trimmed left 14.3 ps (tt) and 38.5 ps (slow).
+
+The gear starts at 1/8 LSB a cycle with doubling off, hands over to the BBPD at
+the first sign change of the first-edge flag, and halves at each later sign
+change. From 1 LSB a cycle the same tt run left 55.9 ps.
+
+Device voltage
+--------------
+
+Largest voltage between any two terminals of an sg13_lv device, limit 1.32 V,
+from hand runs of the divider chain and the detectors driven as in the loop.
+
+=========== ========== ========== ========== ====================================
+Block       tt         slow       fast       Largest pair
+=========== ========== ========== ========== ====================================
+div2        0.823 V    0.848 V    0.924 V    xpm d-s
+cml2cmos    1.250 V    1.189 V    1.317 V    xn4 d-s (ck, vss)
+prescaler   1.379 V    1.389 V    1.542 V    xp23 d-g (b2, ck), xn14 d-s
+swallow     1.254 V    1.189 V    1.316 V    xmcnb d-s (mcn_s, vss)
+pfd         1.253 V    1.193 V    1.316 V    xmux_ab d-s at fast
+bbpd        1.246 V    1.180 V    1.315 V    xsa_cross_np d-b at fast
+pump        not run    not run    1.320 V    xgupn.xp1 g-s (pump_en, vddd)
+=========== ========== ========== ========== ====================================
+
+The prescaler misses the limit at every corner, and pump, PFD, BBPD, swallow
+and converter have 0 to 5 mV of margin at fast. The BBPD's tt and slow figures
+are from its version before the 10 fF data trim.
 
 Recorded runs outside sign-off
 ------------------------------
 
 These benches carry no row of the specification, so sign-off does not run
-them. They run with ``make first_edge``, ``make divider`` and
-``make divider_ring``. The figures below are from hand runs of the same decks
-on the schematics, through wrapper decks that add the kit's corner libraries,
-at typical (tt, 1.5 V and 1.2 V, 27 C), slow (ss, 1.425 V and 1.14 V, 125 C,
-wcs) and fast (ff, 1.575 V and 1.26 V, -40 C, bcs).
+them. They run with the make targets of the same names.
 
 ================================================== ============ ============ ============
 Figure                                             tt           slow         fast
 ================================================== ============ ============ ============
-Divider chain ratio at r = 14, 15, 16              28, 30, 32   28, 30, 32   28, 30, 32
-Feedback duty at r = 16                            49.6%        49.4%        49.7%
-Largest sg13_lv voltage in the chain (divider)     1.38 V       1.30 V       1.45 V
-Divide-by-2 ratio from the ring, band 0 code 255   2.000        2.000        2.000
-Divide-by-2 ratio from the ring, band 21 code 140  2.000        0.634        2.000
-Converter duty from the ring, band 0 code 255      46.2%        48.8%        46.6%
-Least HBT Vce in the divide-by-2 (ring driven)     0.48 V       0.46 V       0.52 V
-Largest sg13_lv voltage, div2 and converter        1.25 V       1.17 V       1.32 V
-First-edge flag errors over a whole period         0            not run      not run
+Divider chain ratio at r = 14, 15, 16, 3.2 GHz     28, 30, 32   28, 30, 32   28, 30, 32
+Feedback duty at r = 14, 15, 16                    42.6 to      42.2 to      42.7 to
+                                                   49.7%        49.4%        49.8%
+Divide-by-2 ratio from the ring, top and middle    2.000        2.000        2.000
+Divide-by-2 ratio from the ring, least swing       2.0005       1.78         2.0002
+Least HBT Vce in the divide-by-2 (ring driven)     0.450 V      0.382 V      0.500 V
+Output buffer shortest pulse at the least swing    48.75%       47.95%       48.97%
+BBPD decision minus zero net charge                1.8 ps       6.8 ps       16.9 ps
+First-edge flag and BBPD decision points           +4.7, +4.7   +35.9, none  -39.1, +14.1
+                                                   ps           resolved     ps
 ================================================== ============ ============ ============
 
-The divider chain rows come from the divider bench before the divide-by-2
-gained its input amplifier; after it, the tt run gave the same ratios and a
-50.4% converter duty. At slow the ring does not oscillate at band 21, code 140,
-so the divide-by-2 has no clock there and its ratio is meaningless. The
-first-edge sweep at tt had 46 points with a four-inverter PFD reset (pfd_reset
-170 ps, no dead zone); after the reset went to eight inverters, 11 points were
-rerun with no error.
+Two divider limits remain. At slow the divide-by-2 runs on its own below about
+1.6 GHz (least-swing point band 24, code 1, 1.53 GHz), and the own-gate
+swallow counter divides at 3.2 GHz but not at 4.2 GHz. The band search aims at
+2.8 GHz or more, so neither is in the path of a lock, but the search's first
+trials must stay inside the range where the chain divides.
 
-The band plan with the estimated wire loads doubled (R1) was run once at
-typical on the ring and replica alone, with bench current sources in the tails
-(1.70 mA plus 0, 0.30 and 0.60 mA for the DAC): the bands at mid code span
-2.02 to 5.18 GHz, against 2.05 to 5.30 GHz with the normal wire loads in the
-same deck. ``make band-plan`` repeats it on the ring bench with the real bias
-and DAC.
+The BBPD's decision depends on the previous decision by up to 40 ps, and at
+slow its sense amplifier can fail to resolve near te = 0 (doc/failures.rst).
+
+Other recorded runs, all schematic:
+
+* Start without a kick at slow (125 C), band 31, code 1: the ring starts from
+  its operating point, reaches 20 mV at 6.2 ns and settles at 0.187 V a side
+  and 1.2554 GHz, against 1.2556 GHz from the bench.
+* Tail headroom at the cold low-supply crossing (ss, 1.425 V, -40 C, wcs,
+  ``make headroom``), pump at its largest ratio: least tail voltage 0.396 V
+  (band 0) and 0.384 V (band 31); alpha times gamma with the pump held up and
+  down 0.092 and 0.105 (band 0), 0.109 and 0.123 (band 31).
+* L2 covering run at tt, band 12, code 253, 150 ns: settled at 3.75063 GHz,
+  the bench reads 3.74988 GHz (0.020% low). At fast the first point of a run
+  reads 0.110% high (5.28107 against 5.2752 GHz).
+* Drift bench (``make drift``): the ring's frequency moves by less than
+  0.0005% after 1 us at tt, slow and fast.
+
+Crossings
+---------
+
+Of the crossings, only the cold low-supply one has been run (the headroom run
+above). Slow and cold, fast and hot at low supply, and passives against
+transistors are still to be run for every block.

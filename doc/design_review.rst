@@ -25,7 +25,7 @@ R4    Replica loop noise left out of the jitter budget        medium   2 ps repl
                                                                                                                                       jitter row of the model (not built yet)
 R5    A static offset beyond the BBPD's sign window makes     high     slope count and preset, PFD first-edge flag in acquisition,    first_edge bench (te over a whole period, recorded run);
       the integral run away                                            fb duty 40 to 60%                                              model residual sweep (not built yet)
-R6    Holdover entered before first lock relocks on an    medium   holdover only from lock, restart of the search elsewhere      logic bench (not built yet)
+R6    Holdover entered before first lock relocks on an        medium   holdover only from lock, restart of the search elsewhere      logic bench (not built yet)
       unsearched band
 R7    Band search residual larger than the DAC's reach        high     nearest band after a neighbour count, DAC span of at least     DAC span and gamma from the ring bench; logic bench with the
                                                                        24%, cal_fail, modulator input held to codes 1 to 253          lowest-gamma fit (not built yet)
@@ -54,4 +54,70 @@ S2    The starting phase gives a false first sign change,     high     start acq
       leaving the step far too small for the residual                  (double_enable and preset_step are ports of the integral)     (not built yet)
 S3    Ordinary jitter gives runs of 32 equal decisions, so    medium   unlock after 512 equal decisions                               long model run with random jitter in which lock never falls
       the lock flag falls on a healthy loop                                                                                           (not built yet)
+===== ======================================================= ======== ============================================================= ================================================================
+
+Review of the first landing
+---------------------------
+
+The first landing was read as a design review, from the block netlists, the
+benches, the loop bench and the sign-off logs of a whole run. Its findings are
+repairs.
+
+===== ======================================================= ======== ============================================================= ================================================================
+ID    Failing case                                            Severity Fix                                                           Covered by
+===== ======================================================= ======== ============================================================= ================================================================
+L1    The ring swung 0.09 to 0.11 V a side with little excess high     rppd loads with a PMOS in parallel, swing reference 0.4 V,    ring bench at tt, slow and fast and five mismatch samples (64 of
+      loop gain, and at slow bands 13 to 31 did not oscillate          sg13_lv band switches with both terminals at 0 V, 244 fF      64 points, swing_min_v 0.183 to 0.185 V); start without a kick
+      (62 of 96 points failed)                                         fixed caps; the divide-by-2 keeps its input amplifier         at slow, band 31, code 1 (hand run); headroom bench at 1.425 V
+                                                                                                                                     and -40 C (least tail 0.384 V, alpha gamma 0.092 to 0.123);
+                                                                                                                                     buffer and divider_ring benches driven at the least swing. Open:
+                                                                                                                                     the divide-by-2 runs on its own below 1.6 GHz at slow
+L2    Ring points read during start-up, so the preset put the medium   each point runs until its amplitude is steady within 2% over  ring bench; long single-point run at tt (band 12, code 253:
+      whole deck 0.24% off                                             five periods, then frequency over ten periods; a point that   bench 0.020% below the settled 3.75063 GHz); loop bench ring
+                                                                       never settles fails                                           points with the preset read from 40 ns
+L3    The ring drifted +3.3% over 1.5 us after its start and  high     sink gates driven directly by a 160 uA diode, no 100 kOhm     drift bench at tt, slow and fast (within 0.0005% after 1 us);
+      the lock run could not follow                                    filter; the lock run split into a settling run and a ten-     ring bench short reading within 0.02% at tt and 0.11% at fast
+                                                                       cycle run from a settled preset; acquisition from the first-  (first point of a run; the DAC gate's kick, whose fix is not
+                                                                       edge flag with the gear                                       adopted yet); settling run at every corner (lock_corners unmet
+                                                                                                                                     at slow, 112.6 ps)
+L4    sg13_lv devices over 1.32 V: 1.52 V in a kit NAND of    high     PFD and BBPD reworked, swallow counter rebuilt from own gates device_voltage row of the ten-cycle run at every corner; divider
+      the PFD, 1.33 to 1.45 V in the prescaler and kit flops           and transmission-gate flops (1.25 V tt, 1.32 V fast)          bench per block. Open: the TSPC prescaler (1.38 to 1.54 V),
+                                                                                                                                     listed in signoff/pending
+L5    The transistor lock run took 55 CPU minutes at tt and   high     settling run with a fitted behavioural oscillator and         loop bench prints the CPU minutes of each run; last whole sign-
+      CI 106 minutes                                                   dividers, ten-cycle run on transistors; the whole run is make off run 77 minutes on 8 cores, 302 CPU minutes, loop 54.5 to
+                                                                       lock-transistor                                               62.0 a corner. Open: over 25 a corner, listed; a goal cannot
+                                                                                                                                     hold a bench figure in this sign-off kind (tool row in
+                                                                                                                                     signoff/pending)
+L6    Bias filters of 0.2 to 0.6 us met benches that read     medium   settling time of each filtered node stated; benches start     doc/levels.rst (bias bench, 5 to 8 us after pd); ring bench and
+      within nanoseconds                                               from the operating point and the loop reads its preset 40 ns  loop bench
+                                                                       after the ring start
+L7    The bandgap had no robust operating point: the loop     high     bandgap start-up sensed by an npn copy of xq1; the ring       bias bench operating point at every corner, both crossings and
+      bench at fast failed in all four ways                            started by a current kick instead of an .ic; nodeset,         five samples with plain options; loop bench at tt, slow and fast
+                                                                       noopiter and rshunt removed from the benches                  with plain options
+===== ======================================================= ======== ============================================================= ================================================================
+
+Review of the repair plan
+-------------------------
+
+The repair plan and the split lock run were then read against the
+specification and the plan, by reading and hand calculation.
+
+===== ======================================================= ======== ============================================================= ================================================================
+ID    Failing case                                            Severity Fix                                                           Covered by
+===== ======================================================= ======== ============================================================= ================================================================
+M1    A spur taken after the ten-cycle run's step measures    high     word trimmed to a quarter LSB from the whole deck's own free- ten-cycle run (trim error 0.021 LSB tt, -0.074 slow, -0.064
+      the step                                                         running period; spur, power and device voltage from the       fast)
+                                                                       locked cycles before the step
+M2    An offset that grows can be a frequency error rather    medium   a sign error is a correction, less the slip measured before   tests/test_lock_checks.py; ten-cycle run at every corner
+      than a wrong correction                                          closing, that does not oppose the offset or is under half of  (lock_sign)
+                                                                       alpha gamma times it
+M3    The CPU budget could not hold with the model rows at    medium   model rows once a corner; every bench prints its CPU minutes  every bench prints its CPU minutes; the goals could not be kept,
+      three ratios                                                     and a goal holds it                                           because this sign-off kind gives goals only the rows' figures
+                                                                                                                                     (tool row in signoff/pending); the model is not built yet
+M4    Nothing in CI would see the ring's slow drift           medium   recorded drift run at every corner; ring bench short reading  drift bench (make drift); settling run fitted to the preset read
+                                                                       against the settled frequency; behavioural ring fitted to     from 40 ns
+                                                                       settled figures
+M5    A larger swing can spend the tail headroom where no CI  medium   swing judged by what the divider and buffer need; the cold    headroom bench at ss, 1.425 V, -40 C (make headroom); the
+      corner looks                                                     low-supply crossing run with the headroom and alpha gamma     extracted ring is not drawn yet
+                                                                       shown
 ===== ======================================================= ======== ============================================================= ================================================================

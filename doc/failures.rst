@@ -366,6 +366,74 @@ into the run.
 Run: headroom deck with ring, bias, DAC and pump at ss, 1.425 V, -40 C (schematic,
 hand run).
 
+Pump pulses under 200 ps never reach the switches
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each drive chain of the pump starts with a kit nand2_1 that loads about 45 fF
+with its two series 0.74 um NMOS, so its output falls at about 7 mV/ps and
+every later stage sees a runt. For a 170 ps pulse at the pump input up_q peaks
+at 0.1 V, so the PFD's 150 ps reset pulses and any small net pulse on top of
+them pass nothing. A 300 ps net pulse moves the ring 81% (up) and 192% (dn) as
+far as the static response predicts, because the longer of the two pulses
+passes in part and the shorter not at all. A tapered drive (1 um input
+inverter, own NAND, 64/24 um final stage) passes 150 ps pulses at full swing at
+typical and fast, but not at slow, and with it equal reset pulses move the
+ring (next entry). It is not adopted yet, because the loop has not been run
+with it.
+
+Run: pulse bench by hand, typical, fast and slow, the ring at band 21, code
+140, net pulses of 0 to 2 ns on 150 ps reset pulses; pump probe deck with tails
+held at 0.6 V (schematic).
+
+Equal reset pulses move the ring with a fast pump drive
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the tapered drive a pair of equal 150 ps up and dn pulses leaves only
+1 to 5 fC net on a held tail, yet in the ring it moves the edges 2.3 to 10.9 ps
+later, as a net dn pulse of 24 to 112 ps would. The figure changes with the
+pump's delay by 40 ps and with the ring phase at which the pair arrives, so the
+ring answers the fast current doublet of the switch edges (a 140 uA spike on
+the replica's tail, with vpl moving 14 mV) rather than its net charge. A final
+stage skewed for make-before-break made it worse, because the dummies then no
+longer cancel the gate feedthrough edge by edge. Not mended yet. A reset width
+near 300 ps would keep both pulses in the pump's linear region at every corner.
+
+Run: pulse bench by hand, typical, reset pulses alone with three drive
+variants; the same deck with a current sense in the pump's tail0 and tailr
+legs (schematic).
+
+Driver undershoot put 1.35 V across the pump's input inverter
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The tapered drive first had a bare 1 um input inverter on up and dn. At fast
+(vddd 1.26 V) the kit inverter that drives up undershot by about 90 mV through
+its own gate-drain capacitance while the input inverter's drain sat at vddd, so
+it saw 1.350 V and the next stage 1.333 V. A 14 fF cap on each input held the
+largest lv voltage to 1.313 V but slowed the edge so much that the 150 ps reset
+pulses fell on the steep part of the charge curve. Each input now reaches its
+first gate through 5 kOhm of rppd, which filters the undershoot without loading
+the driver, and the largest lv voltage at fast is 1.310 V.
+
+Run: core pump bench by hand at fast with the tapered drive, every lv device's
+largest terminal voltage printed; pump probe deck and pulse bench at typical
+(schematic).
+
+DAC output gate kicked by the tail drop at ring start
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The DAC's 10 MHz filter sits between the output diode and the output gates, so
+a 60 mV drop of the tails at ring start kicks gd by 7.5 mV through the output
+devices' gate-drain capacitance, and gd takes 55 ns to return within 50 uV.
+With the filter moved to the gate of the diode's follower, and a second
+follower matched to the first in current density driving gd, the kick falls to
+2.9 mV and settles within 50 uV in 4.7 ns at typical (4.1 ns fast, 6.0 ns
+slow), with the step response corner at 8.7 MHz. That version is not adopted
+yet, because the loop has not been run with it; the loop bench reads its
+preset 40 ns after the ring start meanwhile.
+
+Run: core DAC bench by hand, typical, fast and slow, tails stepped from 0.5 to
+0.44 V in 2 ns (schematic).
+
 Detectors
 ---------
 
@@ -911,3 +979,216 @@ first-edge flag and the gear.
 Run: loop bench at typical by hand (phase error 1607 ps, static offset -1232
 ps), and an open-loop run of its ring deck for 1.5 us (3.199 GHz at 20 ns,
 3.306 GHz at 1.48 us).
+
+DAC at code 0 at the whole deck's operating point
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+d_cosim drives no digital output for the operating point, so every whole-deck
+run of the first landing started with the DAC at code 0, and its 10 MHz filter
+took some 50 ns to reach the preset while the bench read the ring as if it sat
+there. Each code line of the loop bench now blends from the preset bit to the
+bridge during the first 0.3 ns.
+
+Run: whole deck open loop at band 21, code 139.6, typical, schematic (initial
+transient solution with d0 to d7 at 0 V).
+
+Integral path unknown after reset in the cosimulation
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The bridge holds rst_n low from time zero, which Icarus does not take as a
+falling edge, so the word and the modulator never reset. Once the wrapper let
+the modulator through after the load, the DAC code was unknown, and the first
+landing's lock run drove the DAC from it. The wrapper now gives the flops a
+reset pulse at start, and its unit bench holds rst_n low from time zero.
+
+Run: Icarus run of the cosimulation wrapper with rst_n low from time zero
+(code unknown from the third fb edge).
+
+Unknown bridge state counted as a second fb edge
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The adc_bridge had a low and a high threshold. A time point between them gave
+an unknown state, which the logic took as a second rising edge of fb, so the
+integral updated twice within 35 ps and skipped later cycles. Each bridge now
+has one threshold at half the logic supply.
+
+Run: settling run at typical with 200 ps steps (updates at 51.868 and 51.903 ns).
+
+First-edge flag read before the PFD ran
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The flag passes a half-cycle capture and two flops, so the first decision after
+the load still came from before the PFD's reset was released, and it pointed
+the wrong way. The integral then saw a sign change on its second decision and
+handed over to the BBPD with fb still 1 ns late. The settling run now releases
+the PFD at its start with the pump off, three cycles before acquisition.
+
+Run: settling run at typical, 30 cycles.
+
+Divider stand-in glitched when the pump switched
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first divider stand-in took the chain's delay as the present frequency
+times the delay. A pump edge steps the frequency by about 10%, so it stepped the
+delayed phase by 40 ps, and at an fb edge that gave a second edge. The phase now
+reaches fb through a matched line as long as the delay.
+
+Run: settling run at typical (double integral updates at the end of up pulses).
+
+Ideal sources on the tails left no operating point
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the three tails held by ideal sources at their levels from the ring runs,
+the settling deck found no operating point in any of the bench's ways (a NaN at
+the HBT temperature limit, then gmin and source stepping failed). Each tail now
+hangs from its source through the slope of its level with current that the
+ring points give (about 35 ohm).
+
+Run: settling deck operating point at typical.
+
+Held tails draw more than the running ring
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ring's tails ripple at twice its frequency, and the sinks leave saturation
+for part of it, so at the same code the running ring drew 2.009 mA a tail
+against 2.129 mA for a tail held at the ring's mean level, 6% less at every
+code. The behavioural ring is therefore fitted to the currents that held tails
+draw at the codes of the ring points, not to the ring's own currents. A ring
+point with the pump held up then agrees with the stand-in within 2% of the
+pump's effect.
+
+Run: ring points at band 21, codes 96, 140, 160 and 141 with the pump up, and
+the tail-hold deck, typical.
+
+Acquisition from 1 LSB turned the 1 ns step into a frequency error
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Started at 1 LSB a cycle, the first-edge flag raised the word for 16 cycles
+while the proportional path pulled in the 1 ns step, 13 LSB past its final
+value. The halving gear then needed about 200 cycles to bring the offset under
+50 ps, and 160 cycles left 89 ps. The settling run now starts the gear at an
+eighth of an LSB, since its preset comes from the corner's own ring points.
+On silicon the same happens after any phase error at acquisition.
+
+Run: settling run at typical, 160 cycles, and the gear model fitted to it.
+
+Coarse time steps moved edge crossings by 25 ps
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With a 200 ps bound on the step, crossings of the ref and fb pins interpolated
+between coarse points moved by up to 25 ps from run to run, although the loop's
+own response agreed within 3 ps of a run with a 20 ps bound. The settling run
+now takes the edges from the reference source and from the oscillator's phase,
+moved by the median delay of each pin.
+
+Run: settling runs at typical with 20 ps and 200 ps bounds, 12 cycles.
+
+Ten-cycle reference phased to the free run's fb
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first ten-cycle run froze the reference phase at a time taken from the
+free run's fb edges. The divider woke up in another phase with the trimmed
+word, the freeze fell while fb was low, and the reference started 2.2 ns off.
+Flops clocked by fb now time the reference, pump, PFD reset and logic from the
+first fb edge after an arm time.
+
+Run: ten-cycle run at typical (9 fb edges against 10 reference edges).
+
+fb gains on the reference once the pump is enabled in lock
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the ten-cycle run the ring ran 0.7 ps a cycle slow before the loop closed,
+and once the pump and PFD were enabled fb gained about 30 ps a cycle on the
+reference whatever the offset, as a net up pulse of about 300 ps every cycle
+would. The static pump is balanced (up +10.2%, dn -10.2%, enabled with neither
++0.0%), so the excess comes with the PFD's pulses. It gave one sign error
+after the 200 ps step and -26.5 dBc. It was not seen again once the PFD and
+BBPD had been reworked for device voltage: the ten-cycle runs at all three
+corners then slipped less than 0.7 ps a cycle. The cause was not isolated.
+
+Run: ten-cycle run at typical with the circuits of the first landing (offsets
+-63, -54, -52 ps, then 151, 123, 93, 64, 28, -8, -42 ps after the step), and
+ring points at band 21, code 141 with the pump held up, down and enabled alone.
+
+Detector decisions displaced in the settling run
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the PFD and BBPD as mended for device voltage, the first-edge flag still
+read ref first with fb 150 ps early, and the BBPD read early with fb 137 ps
+late, so the loop wandered between -314 and +149 ps and ended 149 ps off after
+130 cycles. With the PFD and BBPD of the next round the settling runs left
+14.3 ps (tt), 38.5 ps (slow) and 24.9 ps (fast), without the cause having been
+isolated; the BBPD's remaining dependence on its previous decision is in "BBPD
+decision depends on the previous decision at every corner".
+
+Run: settling run at typical, 130 cycles, gear trace against the edge offsets.
+
+Ring points read while the ring still drifted after its start
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The loop bench read each ring point once the amplitude held within 2% over
+five periods, about 2 ns after the start, while the DAC filter and vpl were
+still recovering from it. In the earlier lock run at typical the whole deck's
+free run at band 12, code 126 went from 3.161 GHz in its first 3 ns to
+3.314 GHz at 37 ns, and the slope taken from the early points was 8% low, so
+the word trimmed across 37 codes left the ten-cycle run 3.2 LSB off, with fb
+slipping 30.5 ps a cycle. Started by a current kick, the early reading sits
+about 1.05% off the settled one, by the same share at both end codes (-1.039%
+at code 96, -1.065% at code 160). The preset's own point is now read from
+40 ns on, and the band's early points are scaled by the drift of that run. The
+ten-cycle run then found the whole deck 0.021 LSB from the target at typical
+and -0.064 LSB at fast.
+
+Run: loop bench at typical (band 12), ring points at band 13, codes 96 and 160
+read from 2 ns and from 40 ns, loop bench at typical and fast, schematic.
+
+Spur window a hair short of two reference periods
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The spur is fitted over the ring edges of the two locked cycles before the
+step, cut with the ring frequency read before the loop closed. At fast the
+edges spanned 1.9996 periods, and the check refused anything under 2, so the
+ten-cycle figures failed and the settling run, which takes the divider timing
+from that run, was not made. The check now rounds the span, and the divider
+timing is read from the waveform even when a figure fails.
+
+Run: loop bench at fast, schematic (ten-cycle run complete, figures refused).
+
+Acquisition from 1 LSB still leaves the step unsettled
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the present detectors the proportional path pulls a 1 ns step in at about
+11% a cycle. Started at 1 LSB a cycle, the first-edge flag still raised the word
+14 LSB above the preset, fb swung to 692 ps early and then 249 ps late, and
+55.9 ps remained over the last 20 of 130 cycles. From 1/8 LSB the same run left
+14.3 ps.
+
+Run: settling run at typical, 130 cycles, preset step 1 LSB and 1/8 LSB,
+schematic.
+
+sg13_lv stress in the divider in the ten-cycle run
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Over the locked cycles of the ten-cycle run the largest sg13_lv stress was
+1.421 V at typical and 1.332 V at slow, across the kit-cell swallow's mc_next
+and xg2.net1, and 1.458 V at fast, across ck and the prescaler's b2. The limit
+is 1.32 V. The swallow counter has since been rebuilt from own gates (see "Kit
+NOR in the swallow counter lifted its inner node to 1.42 V"); the prescaler is
+not mended yet.
+
+Run: ten-cycle runs at typical, slow and fast, schematic.
+
+Settling run at slow closes too slowly after the handover
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the own-gate swallow counter and the trimmed BBPD, the settling run at
+slow overshot to -163 ps after the handover at 281 ns and then closed at about
+1 ps a cycle, so -112.6 ps remained over the last 20 of 130 cycles. At typical
+the same run overshot to about -100 ps and ended at 48.3 ps, just inside the
+limit, where the hand runs with the kit-cell counter and the earlier BBPD had
+left 38.5 ps (slow) and 14.3 ps (tt). The step had halved two to three times
+by then, and the BBPD's decision near te = 0 depends on its previous decision
+and does not always resolve at slow (see the detector entries), so the integral
+moves slowly and not always the right way. Not fixed.
+
+Run: loop bench at tt, slow and fast in the whole sign-off run (schematic).

@@ -42,8 +42,8 @@ tail0..2            vdda      0.45 to 0.6 V, 2.0 mA sink     common emitters of 
                                                              +-alpha times the sum
 tailr               vdda      same as tail0, quarter current replica stage tail, every sink / 4
 vpl                 vdda      0.3 to 0.7 V                   PMOS load gates, driven by the replica
-ckp/ckn, bufp/bufn  vdda      near vdda-0.1 V, 0.09 to 0.11  ring outputs at speed; the replica
-                              V single-ended swing           holds 0.3 V at DC
+ckp/ckn, bufp/bufn  vdda      1.23 to 1.45 V, 0.18 to 0.21   ring outputs at speed (ring bench,
+                              V single-ended swing           tt); the replica holds 0.4 V at DC
 ib_sw               vdda      ~1.2 V, 100 uA sink            swing reference current into replica
 ib_amp, ib_div,     vdda      0.5 to 0.9 V, 50 uA sink each  into a diode-connected PMOS in the
 ib_buf                                                       consuming block (ib_buf 0.68 V)

@@ -67,6 +67,18 @@ flops, so the first decision after a load still reflects the phase before it.
 The settling run therefore releases the PFD with the pump off three reference
 cycles before acquisition starts.
 
+Two points depart from the plan's gear. The plan hands over to the BBPD when
+the step reaches the tracking value; the integral hands over at the first sign
+change of up_first instead, while the step is still large, and gears down on
+BBPD decisions from there. And the plan starts acquisition at about 1 LSB a
+cycle, while the settling run starts at 1/8 LSB a cycle (preset_step 2048)
+with doubling off. Its preset comes from the corner's own ring points, so the
+1 ns phase step is the only error to acquire, and a larger step only drives
+the word away while the proportional path pulls the phase in: from 1 LSB the
+typical run rose 14 LSB above the preset and left 55.9 ps, from 1/8 LSB it left
+14.3 ps. On silicon the start step must also cover the error of the slope
+count, so the sequencer will choose it from the count error.
+
 Parts not yet built
 -------------------
 

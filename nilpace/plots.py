@@ -19,16 +19,17 @@ def tuning(log_path, out_path):
     import matplotlib.pyplot as plt
 
     figures = read_figures(Path(log_path).read_text(errors="replace"))
-    currents = [figures[f"itail_c{k}_ma"] for k in range(3)]
+    corner = Path(log_path).parent.name
     fig, ax = plt.subplots(figsize=(5, 3.6), dpi=100)
     for band in range(32):
-        values = [figures[f"f_b{band:02d}_c{k}_ghz"] for k in range(3)]
+        currents = [figures[f"i_b{band:02d}_c{k}_ma"] for k in range(2)]
+        values = [figures[f"f_b{band:02d}_c{k}_ghz"] for k in range(2)]
         ax.plot(currents, values, color="tab:blue", linewidth=0.8, marker=".", markersize=3)
     for level in (2.8, 3.2):
         ax.axhline(level, color="tab:red", linewidth=0.6, linestyle="--")
-    ax.set_xlabel("tail current per stage (mA): DAC code 0, 128, 255")
+    ax.set_xlabel("tail current per stage (mA), least and greatest DAC code")
     ax.set_ylabel("ring frequency (GHz)")
-    ax.set_title("Ring tuning curves, 32 bands, schematic, typical", fontsize=9)
+    ax.set_title(f"Ring tuning curves, 32 bands, schematic, {corner}", fontsize=9)
     fig.tight_layout()
     fig.savefig(out_path)
 

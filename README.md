@@ -23,56 +23,52 @@ ref ──► PFD ──up/dn──► pump ────────────
 
 Every figure names the run that made it. All are from schematics (with
 junction areas and estimated wire loads); no block is drawn yet, so nothing
-here is extracted. Limits are the specification's.
-
-The ring, detector and buffer figures come from the last whole sign-off run
-made before landing (`signoff run`, decks as listed in signoff/nilpace.toml).
-The ring bench has since gained a swing check, a bandgap nodeset and noopiter,
-and was run again at tt with its five samples (`signoff sim`, same tt figures),
-but not at slow and fast; the detector bench gained noopiter and its ten
-samples were run again with `signoff sim`. The lock-run
-figures come from the loop bench at the typical corner, the whole transistor
-deck with the integral path in Icarus, run by hand with the same command that
-sign-off runs (`python3 -m nilpace.loop_bench`). The device voltage comes from
-hand runs of the divider bench.
+here is extracted. Limits are the specification's. The table gives the run
+that makes each row in sign-off and its figures in the last whole sign-off run
+(.ci/run on a clean clone). That run ended SIGNOFF FAIL because its CPU goals
+could not be judged and lock_corners was not yet listed; both have since been
+dealt with in signoff/pending, with no circuit or bench changed. The hand runs
+behind these figures are in doc/datasheet.rst.
 
 | Row | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|
-| range_low, lowest band at least code | at most 2.8 GHz | 2.21 GHz | no sustained oscillation in the slow bands | 2.91 GHz (unmet) | ring bench, schematic |
-| range_high, highest band at greatest code | at least 3.2 GHz | 7.10 GHz | as above | 9.83 GHz | ring bench, schematic |
-| band_overlap | at least 3% | 19.2% | as above | 19.8% | ring bench, schematic |
-| band_overlap_mismatch, 5 samples at tt | at least 3% | 18.3 to 20.4% (met) | | | ring bench, schematic, `signoff sim` after the nodeset was added |
-| spur_mismatch, 10 samples at tt | at most -32 dBc | -45.8 to -32.8 dBc (met) | | | detector bench and the spur relation, schematic, `signoff sim` after noopiter was added |
-| glitch_free | at least 45% | 49.0% | 48.5% | 49.2% | buffer bench, schematic |
-| lock_typical, largest edge offset over the last 20 cycles | at most 50 ps | 1607 ps (unmet, not locked) | | | loop bench, whole transistor deck |
-| spur | at most -32 dBc | -7.7 dBc (not locked) | | | loop bench, whole transistor deck |
-| power, both supplies at 3.2 GHz | at most 30 mW | 21.7 mW (not locked) | | | loop bench, whole transistor deck |
-| device_voltage, largest sg13_lv terminal voltage | at most 1.32 V | 1.52 V inside a kit NAND of the PFD | | | loop bench, whole transistor deck |
-| device_voltage, divider chain alone | at most 1.32 V | 1.38 V | 1.30 V | 1.45 V | divider bench, schematic |
+| range_low, lowest band at least code | at most 2.8 GHz | 1.700 GHz | 1.256 GHz | 2.342 GHz | ring bench |
+| range_high, highest band at greatest code | at least 3.2 GHz | 6.102 GHz | 4.419 GHz | 8.429 GHz | ring bench |
+| band_overlap | at least 3% | 20.4% | 18.0% | 23.1% | ring bench |
+| band_overlap_mismatch, 5 samples at tt | at least 3% | 19.3 to 21.2% | | | ring bench |
+| lock_typical, lock_corners: largest edge offset over the last 20 cycles | at most 50 ps | 48.3 ps | 112.6 ps (unmet) | 24.9 ps | settling run |
+| lock_count, periods other than N ring periods | 0 | 0 | 0 | 0 | ten-cycle transistor run |
+| lock_sign, cycles whose correction does not oppose the offset | 0 | 0 | 0 | 0 | ten-cycle transistor run |
+| spur, locked cycles before the step | at most -32 dBc | -37.3 dBc | -38.7 dBc | -46.5 dBc | ten-cycle transistor run |
+| power, both supplies at 3.2 GHz | at most 30 mW | 22.0 mW | | | ten-cycle transistor run |
+| device_voltage, largest sg13_lv terminal voltage | at most 1.32 V | 1.380 V (unmet) | 1.298 V | 1.458 V (unmet) | ten-cycle transistor run |
+| spur_mismatch, 10 samples at tt | at most -32 dBc | -48.7 to -27.3 dBc, samples 5 and 10 unmet | | | detector bench and the spur relation |
+| glitch_free, shortest output pulse | at least 45% | 48.7% | 48.0% | 49.0% | buffer bench at the least ring swing |
+| bandwidth, peaking, jitter, lock_time, lor_flag, holdover, agreement | | not built | | | model |
+| logic_bench, logic_reset, route, setup_slack, hold_slack | | not built | | | logic bench, flow |
 
-Ring gamma (d ln f / d ln I) runs from 0.69 to 0.94 over the bands at tt and
-from 0.69 to 0.83 at fast (ring bench). The tuning curves at tt are in
-doc/plots/tuning_tt.png. The detector's nominal run at tt gives a BBPD decision 4.3 ps from the pump's zero net charge
-and an up/dn mismatch of 18.8 ps, so te = 23.1 ps, -41.4 dBc by the spur
-relation (detector bench, `signoff sim`, schematic).
+The last whole sign-off run took 77 minutes on this 8-core machine and 302
+CPU minutes: the loop bench 54.5 (tt), 55.9 (slow) and 62.0 (fast) CPU minutes
+a corner (ring points about 7, ten-cycle run 22 to 27, settling run 25), the
+ring bench 11.2 to 13.7 a run over eight runs, the detector bench 1.5 to 1.7
+over ten samples and the buffer 0.7 to 1.0. That is over the 200 CPU minutes
+that would let a 2-core machine finish within 120 minutes, so the loop and ring
+benches must still come down (signoff/pending).
 
-The whole transistor loop (every block of circuits/, the integral word and
-the MASH 1-1 modulator in Icarus through d_cosim) was run by hand at typical
-with `python3 -m nilpace.loop_bench` twice. In the first run the
-divide-by-2, then designed for a 0.3 V clock, miscounted the ring's 90 mV
-swing, so the divider divided by about 36 and the loop could not lock. With
-its input amplifier the second run divides correctly: the ring settled at
-3.2077 GHz in the open loop, the word was corrected to 139.56 LSB on band 21,
-and the reference was placed 959 ps ahead of fb. The proportional path pulled
-the phase through zero in 12 cycles, but the ring then stayed 0.3 to 0.8%
-fast and fb ran on ahead, to 1.6 ns early after 46 cycles
-(doc/plots/lock_tt.png), so the loop did not lock. The steady drift with fb
-leading looks as if the pump's dn pulses do not reach the tails in the loop,
-though a static dn does slow the ring by 10%; this is the first thing to
-chase. That run took 55 CPU minutes (11 ring runs, 124 ns open loop, 571 ns
-closed loop at 7.8 ps steps; the bench now makes 9 ring runs), over the 30 minutes a corner that the
-specification allows, so the split run (behavioural oscillator and dividers for
-the settling, ten cycles on transistors) comes next.
+The lock rows come from the two runs of the loop bench at each corner, at
+N = 32. The settling run keeps the bandgap, bias, replica, pump, DAC, PFD and
+BBPD on transistors and runs the integral path in Icarus through d_cosim, with
+a behavioural oscillator and dividers fitted to ring points that the same
+bench measures first; it gives phase_error_ps after a 1 ns phase step. The
+ten-cycle run holds every block on transistors, started in lock from the
+word trimmed to the whole deck's own free-running period; its locked cycles
+give spur, power and device voltage, and a 200 ps step then gives the count
+and sign errors. All of these are noiseless runs.
+
+The whole transistor lock run (`make lock-transistor`) has not been run on the
+present circuits. Its last run, on the first landing's circuits, did not lock
+(1607 ps) for the reason given in doc/failures.rst ("Whole-deck loop does not
+hold lock") and took 55 CPU minutes.
 
 What is not met yet, and every part not built yet, is listed in
 signoff/pending with its reason. The loop model, the logic beyond the integral
@@ -86,8 +82,8 @@ Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11, and
 line reads `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything
 that failed is listed in `signoff/pending`.
 
-Set up a fresh machine, then run the main job, the transistor lock run at the
-typical corner, which prints its figures:
+Set up a fresh machine, then run the main job, the loop bench at the typical
+corner (settling run and ten-cycle transistor run), which prints its figures:
 
     make setup && make lock
 
@@ -97,8 +93,12 @@ which is what CI runs:
     make check
 
 Single benches run at the typical corner with `make ring`, `make detector`,
-`make buffer`, `make divider`, `make divider_ring` and `make first_edge`. `make band-plan` runs the
-ring bench with the estimated wire loads doubled, a recorded run outside CI.
+`make buffer`, `make divider`, `make divider_ring`, `make first_edge` and
+`make pulse`. Recorded runs outside CI: `make band-plan` (the ring bench with
+the estimated wire loads doubled), `make headroom` (tail headroom at 1.425 V
+and -40 C), `make drift DRIFT_CORNER=tt` (the ring's frequency for 1.5 us
+after its start, 60 to 95 CPU minutes) and `make lock-transistor` (the whole
+transistor lock run, hours of CPU).
 
 ## Layout of the repository
 
@@ -112,6 +112,8 @@ ring bench with the estimated wire loads doubled, a recorded run outside CI.
 | signoff/ | the sign-off configuration, the copy of the locked limits, and the pending list |
 | doc/ | datasheet, levels of the nets between blocks, logic, design review, failures, plots |
 
-doc/plots/tuning_tt.png is made by `python3 -m nilpace.plots tuning RUN_LOG OUT` from
-the ring bench's log at typical; doc/plots/lock_tt.png by
-`python3 -m nilpace.plots lock LOOP_FOLDER OUT` from the loop bench's run folder.
+The plots in doc/plots are generated files. tuning_CORNER.png is made by
+`python3 -m nilpace.plots tuning RUN_LOG OUT` from the ring bench's run.log at
+that corner, and lock_CORNER.png by `python3 -m nilpace.plots lock LOOP_FOLDER
+OUT` from the loop bench's run folder, both from the last whole sign-off run.
+The plots need matplotlib, which `make setup` installs.

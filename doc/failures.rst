@@ -434,6 +434,17 @@ preset 40 ns after the ring start meanwhile.
 Run: core DAC bench by hand, typical, fast and slow, tails stepped from 0.5 to
 0.44 V in 2 ns (schematic).
 
+Follower-driven DAC gate left a ring deck without an operating point
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the follower-driven DAC gate and the tapered pump drive in place, the loop
+bench at typical stopped at its fifth ring run (band 13, code 96): gmin and
+source stepping and the transient operating point failed, with the time step
+collapsing in the bandgap's xq1. The four ring runs before it converged. This
+is one more reason why neither change is in the product yet.
+
+Run: loop bench at typical with both candidate circuits (schematic).
+
 Detectors
 ---------
 

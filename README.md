@@ -110,6 +110,7 @@ transistor lock run, hours of CPU).
 | nilpace/ | measurements (edges, phase error, spur, power, device stress, band plan) and the loop bench |
 | tests/ | pytest cases and the logic's unit benches; tests/faults holds the planted test bugs |
 | signoff/ | the sign-off configuration, the copy of the locked limits, and the pending list |
+| candidates/ | design changes measured by hand but not in the product yet, as patches |
 | doc/ | datasheet, levels of the nets between blocks, logic, design review, failures, plots |
 
 The plots in doc/plots are generated files. tuning_CORNER.png is made by

@@ -92,8 +92,10 @@ L6    Bias filters of 0.2 to 0.6 us met benches that read     medium   settling 
       within nanoseconds                                               from the operating point and the loop reads its preset 40 ns  loop bench
                                                                        after the ring start
 L7    The bandgap had no robust operating point: the loop     high     bandgap start-up sensed by an npn copy of xq1; the ring       bias bench operating point at every corner, both crossings and
-      bench at fast failed in all four ways                            started by a current kick instead of an .ic; nodeset,         five samples with plain options; loop bench at tt, slow and fast
-                                                                       noopiter and rshunt removed from the benches                  with plain options
+      bench at fast failed in all four ways                            started by a current kick instead of an .ic in the loop       five samples with plain options; ring and loop benches at tt,
+                                                                       bench; nodeset, noopiter and rshunt removed from the ring and slow and fast with plain options. Open: the detector bench still
+                                                                       loop benches                                                  carries noopiter and a 1 TOhm rshunt, and the divider_ring and
+                                                                                                                                     core benches rshunt
 ===== ======================================================= ======== ============================================================= ================================================================
 
 Review of the repair plan

@@ -200,7 +200,8 @@ Other recorded runs, all schematic:
   the bench reads 3.74988 GHz (0.020% low). At fast the first point of a run
   reads 0.110% high (5.28107 against 5.2752 GHz).
 * Drift bench (``make drift``): the ring's frequency moves by less than
-  0.0005% after 1 us at tt, slow and fast.
+  0.0005% after 1 us at tt, slow and fast. These runs were made while the
+  ring was being re-sized and have not been repeated on the final ring.
 
 Crossings
 ---------

@@ -75,11 +75,12 @@ L1    The ring swung 0.09 to 0.11 V a side with little excess high     rppd load
 L2    Ring points read during start-up, so the preset put the medium   each point runs until its amplitude is steady within 2% over  ring bench; long single-point run at tt (band 12, code 253:
       whole deck 0.24% off                                             five periods, then frequency over ten periods; a point that   bench 0.020% below the settled 3.75063 GHz); loop bench ring
                                                                        never settles fails                                           points with the preset read from 40 ns
-L3    The ring drifted +3.3% over 1.5 us after its start and  high     sink gates driven directly by a 160 uA diode, no 100 kOhm     drift bench at tt, slow and fast (within 0.0005% after 1 us);
-      the lock run could not follow                                    filter; the lock run split into a settling run and a ten-     ring bench short reading within 0.02% at tt and 0.11% at fast
-                                                                       cycle run from a settled preset; acquisition from the first-  (first point of a run; the DAC gate's kick, whose fix is not
-                                                                       edge flag with the gear                                       adopted yet); settling run at every corner (lock_corners unmet
-                                                                                                                                     at slow, 112.6 ps)
+L3    The ring drifted +3.3% over 1.5 us after its start and  high     sink gates driven directly by a 160 uA diode, no 100 kOhm     drift bench at tt, slow and fast (within 0.0005% after 1 us, run
+      the lock run could not follow                                    filter; the lock run split into a settling run and a ten-     during the ring's re-size, not repeated on the final ring); ring
+                                                                       cycle run from a settled preset; acquisition from the first-  bench short reading within 0.02% at tt and 0.11% at fast (first
+                                                                       edge flag with the gear                                       point of a run; the DAC gate's kick, whose fix is not adopted
+                                                                                                                                     yet); settling run at every corner (lock_corners unmet at slow,
+                                                                                                                                     112.6 ps)
 L4    sg13_lv devices over 1.32 V: 1.52 V in a kit NAND of    high     PFD and BBPD reworked, swallow counter rebuilt from own gates device_voltage row of the ten-cycle run at every corner; divider
       the PFD, 1.33 to 1.45 V in the prescaler and kit flops           and transmission-gate flops (1.25 V tt, 1.32 V fast)          bench per block. Open: the TSPC prescaler (1.38 to 1.54 V),
                                                                                                                                      listed in signoff/pending

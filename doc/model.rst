@@ -1,0 +1,288 @@
+Loop model
+==========
+
+The loop model is an edge-by-edge simulation of Nilpace in Python (package
+``loopmodel``). It follows the loop one reference edge, one feedback edge and
+one detector decision at a time, with the analog side reduced to a handful of
+fitted figures and the digital side either in Icarus (through cocotb) or in a
+Python copy of the integral path that matches the RTL bit for bit. The same
+figures also give a linearised loop, from which we take the jitter transfer,
+its bandwidth and peaking, and the integral coefficient.
+
+Every figure in this document comes from the model. Where a parameter set is
+named, ``nominal`` is the design centre in ``loopmodel.parameters.nominal``
+and ``model_tt`` is ``tests/cases/model_tt.json``, which holds the typical
+schematic figures of the ring bench and the datasheet. Neither is a fit of a
+corner; the model bench makes those.
+
+Parameters
+----------
+
+================== ==========================================================
+Field              Meaning
+================== ==========================================================
+reference_hz       reference frequency
+band_hz            32 ring frequencies at mid code (128), pump off
+gamma              32 values of d ln f / d ln I, one a band
+tail_current_a     tail current at code 128
+dac_lsb_a          tail current a DAC code
+dac_tau_s          DAC filter time constant
+alpha_gamma_up     relative frequency rise while up alone is high
+alpha_gamma_dn     relative frequency fall while dn alone is high (positive)
+alpha_steps        pump ratio of each alpha code (only ratios to the default
+                   code are used)
+alpha_default_code the alpha code at which the two figures above were taken
+bbpd_offset_s      BBPD decision point after the reference edge
+pfd_reset_s        PFD reset delay (up and dn overlap this long)
+divider_delay_s    ring crossing to fb pin edge
+fb_duty            fb high time as a share of N ring periods
+sigma_t_s          Gaussian jitter on each BBPD decision (0 for noiseless runs)
+================== ==========================================================
+
+``Parameters.from_json`` refuses a missing or unknown key, a band list that
+is not 32 long, a negative time and a divide ratio other than 28, 30 or 32,
+each with a message that names it.
+
+Plant
+-----
+
+The ring phase is counted in ring cycles. Between events its frequency is
+
+.. math::
+
+   f(t) = f_b \left(1 + \frac{(x(t) - 128)\, I_{lsb}}{I_{tail}}\right)^{\gamma_b}
+          \bigl(1 + s_\alpha (\alpha\gamma_{up}\, up - \alpha\gamma_{dn}\, dn)\bigr)
+
+where :math:`f_b` and :math:`\gamma_b` belong to the selected band and
+:math:`s_\alpha` is the pump ratio of the alpha code relative to the default
+code. The filtered DAC level :math:`x` relaxes to the code with time constant
+``dac_tau_s``. The phase integral of this law is summed in closed form
+(a binomial series in the filter's remaining share of the current), so a
+crossing time is exact to double precision and no time step is involved.
+
+fb rises ``divider_delay_s`` after the phase passes a multiple of N and falls
+after ``fb_duty`` times N more ring cycles. The PFD sets up on a reference
+rising edge and dn on an fb rising edge, the first of the two sets
+``up_first``, and both clear ``pfd_reset_s`` after the second. While
+``pfd_reset`` is held both stay low, and the pump acts only while
+``pump_enabled``. The BBPD reads the fb level at each reference edge plus
+``bbpd_offset_s`` (and a Gaussian draw of ``sigma_t_s`` from the seeded
+generator), so early is 1 when fb led.
+
+An up pulse of width te therefore moves the next fb edge by
+:math:`\alpha\gamma_{up} t_e`, which is the proportional path of the chip
+with the pump current mirrored from the tails.
+
+Integral path
+-------------
+
+``loop.IntegralWord`` and ``loop.Mash11`` are the integral word and the
+MASH 1-1 of the logic, and ``loop.IntegralPath`` joins them as the RTL does:
+the decision and the reference toggle are taken at the fb falling edge, pass
+two flops, move the word at the next fb rising edge, and the modulator turns
+the word into a code one edge later. A decision taken at reference edge k
+therefore reaches the DAC at fb edge k + 4. A pytest feeds one sequence of
+decisions, loads, freezes and gear settings to both the Python and the RTL
+(in Icarus) and compares word, step and code on every cycle, saturation at
+both ends included.
+
+``loop.step_offsets`` runs the closed loop from lock for the comparison with
+the ten-cycle transistor run. The ring is set to run free at the slip that
+the transistor deck showed before closing (positive when fb runs slow), the
+loop runs three locked cycles, and then every reference edge comes ``step_s``
+earlier. It returns the fb-minus-ref offset at each reference edge from the
+first stepped one. ``loop.agreement_pct`` gives the largest difference of two
+such records per cycle as a percentage of the step. It refuses records of
+unequal length and any missing value, because a missing edge means the loop
+slipped.
+
+Coefficient mapping
+-------------------
+
+We start from the type II prototype with loop gain
+:math:`A(s) = K_p/s + K_i/s^2`. The pump sets the proportional corner,
+:math:`K_p = \alpha\gamma\, f_{ref}`, and the damping sets the rest,
+:math:`\omega_n = K_p / 2\zeta`, :math:`K_i = \omega_n^2`, with
+:math:`\zeta = 1.5`. The bilinear transform turns :math:`K_i/s` into
+:math:`(K_i T/2)(1 + z^{-1})/(1 - z^{-1})`, which is an accumulator of
+:math:`\kappa = K_i T^2` a cycle and a proportional share of
+:math:`\kappa/2`. That share is under 1% of :math:`\alpha\gamma` and is left
+to the pump.
+
+The accumulator is the integral word. Each decision moves the word by
+:math:`K_I` codes, a code moves the ring by :math:`K_{dac} = \gamma I_{lsb} /
+I_{tail}` of its frequency, and the BBPD is linearised at the jitter at its
+input, :math:`K_{bb} = \sqrt{2/\pi}/\sigma_t`. So
+:math:`\kappa = K_{dac} K_I K_{bb} T` and
+
+.. math::
+
+   K_I = \frac{(\alpha\gamma / 2\zeta)^2}{K_{dac} K_{bb} T}.
+
+The real form is this number of codes, and the integer form is the step that
+``integral.sv`` takes as ``track_step``, :math:`K_I \cdot 2^{14}` rounded to
+the nearest whole number (halves up, at least 1). At the design centre
+(:math:`\alpha\gamma = 0.115`, 0.1% a code, :math:`\sigma_t = 2` ps) this
+gives :math:`2^{-11.41}` LSB, a step of 6, which is the tracking step in the
+logic.
+
+Natural frequency
+-----------------
+
+A thesis on a digital IIR loop filter for an ADPLL (translated from
+Portuguese) maps a type II prototype to the filter by the bilinear
+transform, in real and integer form, and reports that the prototype's
+natural frequency (its first model) missed the simulated loop, which a
+second model with a correction factor fixed. Only its abstract was
+available here, so we derived our own factor for this loop.
+
+We take the natural frequency as the prototype does,
+:math:`\omega_n^2 = \lim_{s \to 0} s^2 A(s)`. For the sampled loop the
+latency and the DAC filter do not change this limit. Near :math:`z = 1` the
+loop gain below tends to :math:`\kappa/(z-1)^2` whatever the latency, so
+sampling and latency move the damping, not :math:`\omega_n`. What does
+change it is the detector. The BBPD decides on the offset plus its own
+jitter, but the offset already carries the loop's own wander: the
+modulator's quantisation seen through the DAC filter and the dither of the
+integral word. Both are fast compared with :math:`\omega_n` and close to
+Gaussian, so for the slow part of the offset the mean decision is
+:math:`\sqrt{2/\pi}\,\bar e / \sqrt{\sigma_t^2 + \sigma_w^2}`. The two models
+are then
+
+* model 1, the prototype: :math:`\omega_{n1} = f_{ref}\sqrt{K_{dac} K_I K_{bb}(\sigma_t) T}`,
+* model 2: :math:`\omega_{n2} = c\, \omega_{n1}` with
+  :math:`c = \bigl(\sigma_t^2 / (\sigma_t^2 + \sigma_w^2)\bigr)^{1/4}`.
+
+The wander follows from the linearised loop of the next section. With
+:math:`H_d(z)` the edge shift of a code held for one cycle through the DAC
+filter (below) and :math:`L = 3`,
+
+.. math::
+
+   \sigma_w^2 = \frac{1}{\pi}\int_0^\pi
+     \frac{\tfrac{1}{12}\,|H_d (1 - z^{-1})^2|^2 + K_I^2\, |H_d\, z^{-L}/(z-1)|^2}
+          {|1 + A(z)|^2}\, d\theta, \quad z = e^{j\theta},
+
+where the first term is the MASH 1-1 quantisation (uniform, 1/12 code
+squared, shaped by :math:`(1 - z^{-1})^2`) and the second the random part
+of the decisions. :math:`A` itself depends on :math:`K_{bb}`, so the two are
+solved together. At the nominal figures and 2 ps this gives 1.07 ps, and a
+locked run of 2500 cycles of the edge model shows 1.08 ps rms of offset
+(``tests/test_model_transfer.py``).
+
+The factor is checked on the edge model's response to a reference frequency
+step. When the reference period shortens by :math:`\Delta`, the word must
+take up a slip of :math:`\Delta` a cycle, so in the detector's linear range
+the offsets sum to :math:`\Delta/\kappa` and
+:math:`\omega_n = f_{ref}\sqrt{\Delta / \sum e_k}`. Each seed runs the step
+both ways, with the peak offset near 0.6 of the detector's total jitter.
+Results at the logic's step of 6 (nominal set, N = 32, eight pairs of 400
+cycles, ``tests/test_model_mapping.py``):
+
+=========== ================= ================= ===================
+sigma_t     Measured          Model 2           Model 1
+=========== ================= ================= ===================
+0.5 ps      4.59 Mrad/s       5.01 Mrad/s       7.68 Mrad/s
+2 ps        3.57 Mrad/s       3.60 Mrad/s       3.84 Mrad/s
+=========== ================= ================= ===================
+
+The test holds model 2 within 15% at 0.5 ps and 10% at 2 ps, and requires
+model 1 to be at least a third high at 0.5 ps, where the factor is 0.65.
+``mapping.corrected_integral_step`` gives the step that puts model 2 at
+:math:`\zeta = 1.5`. It is larger than the prototype's because the detector's
+gain is lower.
+
+The latency costs damping instead. With the nominal set at N = 32, 2 ps and
+a step of 6, model 2 gives 3.60 Mrad/s and a damping of 1.35 from the gain
+alone, while the two dominant poles of the sampled loop give 3.65 Mrad/s and
+1.27. The transfer calculation works with the sampled loop, so it carries
+this.
+
+Jitter transfer
+---------------
+
+Per reference cycle, with offsets in seconds (fb minus ref), the loop gain is
+
+.. math::
+
+   A(z) = \frac{\alpha\gamma}{z - 1}
+        + \kappa\, \frac{z^{-L}}{z - 1}\, H_d(z), \qquad
+   H_d(z) = \frac{1}{z - 1} - r + \frac{r (z - 1)}{z - a},
+
+with :math:`r = \tau_{dac}/T` and :math:`a = e^{-1/r}`. The word moves
+:math:`L = 3` fb edges after the decision, and :math:`1/(z - 1)` holds the
+accumulation and the modulator's one edge. :math:`H_d` is the exact hold equivalent of the DAC's
+first-order filter followed by the ring's phase integration, and
+:math:`\alpha\gamma` is the mean of the up and dn figures scaled by the
+band's gamma. The jitter transfer from reference phase to output phase is
+:math:`H = A/(1 + A)`, with the detector's gain of model 2. The bandwidth is
+the first frequency where :math:`|H|` falls 3 dB below its low-frequency
+value, and peaking is the largest :math:`|H|` in dB.
+``transfer.closed_loop`` gives :math:`H(f)` for the jitter estimate.
+
+The transfer is checked against the edge model with a 4 ps sinusoidal
+modulation of the reference edges, 3200 cycles at each frequency, 2 ps of
+detector jitter (nominal set, N = 32):
+
+=========== ==================== ====================
+Frequency   Edge model           Linearised
+=========== ==================== ====================
+0.3125 MHz  0.76 dB, -9.0 deg    0.85 dB, -8.9 deg
+1 MHz       -0.67 dB, -37.3 deg  -0.53 dB, -38.0 deg
+2 MHz       -3.95 dB, -58.1 deg  -3.90 dB, -59.6 deg
+4 MHz       -8.75 dB, -75.0 deg  -8.75 dB, -77.0 deg
+=========== ==================== ====================
+
+The test allows a complex difference of 0.05. Two known answers hold the
+calculation itself: with the integral off the loop is first order and its
+bandwidth is exactly :math:`\arccos\bigl((1 + (1-a)^2 - 2a^2)/(2(1-a))\bigr)
+f_{ref}/2\pi` for :math:`a = \alpha\gamma`, and a slow loop without latency
+or filter gives the continuous type II bandwidth and peaking.
+
+``transfer.loop_figures`` gives the bandwidth and peaking at one ratio, on
+the band nearest N times the reference at mid code. ``transfer.worst_figures``
+repeats it at the least and greatest gamma of the set and at half and twice
+the jitter estimate, and returns the least and greatest bandwidth and the
+greatest peaking with the case that gave each (R2 of the design review).
+
+Typical figures
+---------------
+
+The nominal set holds the typical schematic figures (gamma 0.866 in every
+band, alpha times gamma 0.093 up and 0.102 down, 3.2 MHz a code at 3.2 GHz,
+a 10.5 MHz DAC filter). With the logic's step of 6 and the plan's jitter of
+2 ps (an assumption until the jitter estimate is wired in) it gives:
+
+=================================== ============================
+Figure                              Nominal set, N = 28, 30, 32
+=================================== ============================
+Bandwidth                           1.72 MHz
+Peaking                             0.88 dB
+Loop wander at the BBPD             1.07 ps
+Bandwidth, 1 to 4 ps                1.68 to 1.78 MHz
+Peaking, 1 to 4 ps                  at most 1.33 dB
+Prototype step (2^-14 LSB)          4.30, rounded to 4
+Model 2 step (2^-14 LSB)            4.88, rounded to 5
+=================================== ============================
+
+The three ratios agree because the nominal set has one gamma for every band.
+With band frequencies, gamma (0.81 to 0.92) and DAC taken from the typical
+ring bench run (schematic) instead, N = 32 spans 1.55 to 1.84 MHz over the
+extremes of gamma and 1 to 4 ps, with at most 1.46 dB of peaking.
+
+The measured alpha times gamma is below the design centre of 0.115, so the
+mapping asks for a step of 4 (5 by model 2) where the logic has 6. At 6 the
+damping is 1.27 by the prototype and by the sampled loop's dominant poles,
+against the 1.5 of the plan.
+
+What the model leaves out
+-------------------------
+
+* Ring and reference phase noise. Random jitter enters only as the Gaussian
+  draw on each BBPD decision. The jitter estimate is made separately.
+* The pump's loss of short pulses. The pulse bench shows pulses under about
+  100 ps passing almost nothing, while the model's pump is linear down to
+  zero width.
+* The BBPD's dependence on its previous decision and its metastability.
+* The replica's settling (2 ns), the divider's delay variation, the DAC's
+  nonlinearity and any drift of supply or temperature.

@@ -3,8 +3,11 @@
 // comes from the PFD's first-edge flag after a load with acquire set, and from
 // the BBPD once that flag has changed sign (the phase has just passed zero).
 // The step doubles after eight equal decisions only before the first sign
-// change (when enabled), then halves at each sign change down to the tracking
-// step, and only a load re-arms doubling and acquisition.
+// change (when enabled). It halves at that change and then every gear_cycles
+// updates whatever the decisions do, dropping straight to the tracking step
+// once half of it would fall below two tracking steps. Only a load re-arms
+// doubling and acquisition. settled rises one halving before tracking, so that
+// the lock window can start during the last gear stage.
 `timescale 1ns/1ps
 
 module integral #(
@@ -24,10 +27,12 @@ module integral #(
     input  logic [STEP_BITS-1:0] preset_step,
     input  logic [STEP_BITS-1:0] track_step,
     input  logic                 double_enable,
+    input  logic [5:0]           gear_cycles,
     output logic [WORD_BITS-1:0] word,
     output logic [STEP_BITS-1:0] step,
     output logic                 bbpd_sign,
-    output logic                 tracking
+    output logic                 tracking,
+    output logic                 settled
 );
 
     localparam logic [WORD_BITS-1:0] WORD_MAX = '1;
@@ -37,6 +42,7 @@ module integral #(
     logic       have_decision;
     logic       sign_changed;
     logic [3:0] run;
+    logic [5:0] gear_count;
 
     logic                 decision;
     logic [WORD_BITS:0]   word_up;
@@ -49,9 +55,10 @@ module integral #(
 
     assign word_up   = {1'b0, word} + {{(WORD_BITS+1-STEP_BITS){1'b0}}, step};
     assign word_down = {1'b0, word} - {{(WORD_BITS+1-STEP_BITS){1'b0}}, step};
-    assign step_half = (step >> 1) > track_step ? (step >> 1) : track_step;
+    assign step_half = {1'b0, step >> 1} >= {track_step, 1'b0} ? (step >> 1) : track_step;
     assign same_sign = have_decision && (decision == last_early);
     assign tracking  = sign_changed && bbpd_sign && (step == track_step);
+    assign settled   = sign_changed && bbpd_sign && (step_half == track_step);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -62,6 +69,7 @@ module integral #(
             sign_changed  <= 1'b0;
             bbpd_sign     <= 1'b1;
             run           <= '0;
+            gear_count    <= '0;
         end else if (load) begin
             word          <= preset_word;
             step          <= preset_step;
@@ -69,6 +77,7 @@ module integral #(
             sign_changed  <= 1'b0;
             bbpd_sign     <= !acquire;
             run           <= '0;
+            gear_count    <= '0;
         end else if (update && !freeze) begin
 
             // word, saturating at both ends
@@ -77,15 +86,22 @@ module integral #(
             else
                 word <= word_up[WORD_BITS] ? WORD_MAX : word_up[WORD_BITS-1:0];
 
-            // gear and handover
-            if (have_decision && !same_sign) begin
+            // handover, then the time gear
+            if (sign_changed) begin
+                if (gear_count == gear_cycles - 6'd1) begin
+                    step       <= step_half;
+                    gear_count <= '0;
+                end else begin
+                    gear_count <= gear_count + 6'd1;
+                end
+            end else if (have_decision && !same_sign) begin
                 sign_changed <= 1'b1;
                 bbpd_sign    <= 1'b1;
                 step         <= step_half;
-                run          <= 4'd1;
+                gear_count   <= '0;
             end else if (run == 4'(RUN_LENGTH - 1)) begin
                 run <= '0;
-                if (double_enable && !sign_changed && step < STEP_MAX)
+                if (double_enable && step < STEP_MAX)
                     step <= step << 1;
             end else begin
                 run <= run + 4'd1;

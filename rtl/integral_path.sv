@@ -23,11 +23,13 @@ module integral_path #(
     input  logic [STEP_BITS-1:0] preset_step,
     input  logic [STEP_BITS-1:0] track_step,
     input  logic                 double_enable,
+    input  logic [5:0]           gear_cycles = 6'd28,
     output logic [7:0]           code,
     output logic [WORD_BITS-1:0] word,
     output logic [STEP_BITS-1:0] step,
     output logic                 bbpd_sign,
     output logic                 tracking,
+    output logic                 settled,
     output logic                 update
 );
 
@@ -81,10 +83,12 @@ module integral_path #(
         .preset_step   (preset_step),
         .track_step    (track_step),
         .double_enable (double_enable),
+        .gear_cycles   (gear_cycles),
         .word          (word),
         .step          (step),
         .bbpd_sign     (bbpd_sign),
-        .tracking      (tracking)
+        .tracking      (tracking),
+        .settled       (settled)
     );
 
     dsm #(.INT_BITS(8), .FRAC_BITS(WORD_BITS - 8)) u_dsm (

@@ -13,18 +13,21 @@ module tb_integral;
     logic        double_enable;
     logic [21:0] word;
     logic [15:0] step;
-    logic        bbpd_sign, tracking;
+    logic        bbpd_sign, tracking, settled;
     int          failures = 0;
 
     localparam logic [21:0] MID = 22'd128 << 14;
     localparam logic [15:0] ONE_LSB = 16'd16384;
     localparam logic [15:0] TRACK = 16'd6;
+    localparam int GEAR = 28;
+
+    logic [15:0] start_step = ONE_LSB;
 
     integral dut (
         .clk(clk), .rst_n(rst_n), .update(update), .early(early), .ref_first(ref_first),
         .acquire(acquire), .freeze(1'b0), .load(load), .preset_word(MID),
-        .preset_step(ONE_LSB), .track_step(TRACK), .double_enable(double_enable),
-        .word(word), .step(step), .bbpd_sign(bbpd_sign), .tracking(tracking)
+        .preset_step(start_step), .track_step(TRACK), .double_enable(double_enable), .gear_cycles(6'(GEAR)),
+        .word(word), .step(step), .bbpd_sign(bbpd_sign), .tracking(tracking), .settled(settled)
     );
 
     always #5 clk = ~clk;
@@ -52,15 +55,16 @@ module tb_integral;
         #1 update = 0;
     endtask
 
-    // runs of 12 equal decisions, alternating
-    task automatic alternate_runs(input string name, input logic doubling);
+    // equal and opposite runs of a given length, alternating
+    task automatic alternate_runs(input string name, input logic doubling, input int length);
         logic [15:0] previous;
         logic        changed = 0;
         int          rises = 0;
+        int          blocks = (480 + length - 1) / length;
         preset(doubling);
         previous = step;
-        for (int block = 0; block < 40; block++)
-            for (int k = 0; k < 12; k++) begin
+        for (int block = 0; block < blocks; block++)
+            for (int k = 0; k < length; k++) begin
                 decide(block % 2 == 0);
                 if (block > 0) changed = 1;
                 if (changed && step > previous) rises++;
@@ -71,7 +75,8 @@ module tb_integral;
             failures++;
         end
         if (step != TRACK || !tracking) begin
-            $display("FAIL %s: step %0d after 480 decisions, expected the tracking step %0d", name, step, TRACK);
+            $display("FAIL %s: step %0d after %0d decisions, expected the tracking step %0d", name, step,
+                     blocks * length, TRACK);
             failures++;
         end
     endtask
@@ -109,8 +114,58 @@ module tb_integral;
             failures++;
         end
 
-        alternate_runs("runs with doubling", 1);
-        alternate_runs("runs without doubling", 0);
+        // time gear: the next halving comes GEAR updates after the handover
+        repeat (GEAR - 1 - 16) decide(1);
+        if (step != ONE_LSB) begin
+            $display("FAIL gear: step %0d %0d updates after the handover, expected %0d", step, GEAR - 1, ONE_LSB);
+            failures++;
+        end
+        decide(1);
+        if (step != ONE_LSB >> 1) begin
+            $display("FAIL gear: step %0d %0d updates after the handover, expected %0d", step, GEAR, ONE_LSB >> 1);
+            failures++;
+        end
+
+        // sign changes after the handover do not halve the step
+        preset(0);
+        decide(1);
+        decide(0);
+        for (int k = 0; k < GEAR - 1; k++) decide(k % 2 == 0);
+        if (step != ONE_LSB >> 1) begin
+            $display("FAIL chatter: step %0d after the handover and %0d alternating decisions, expected %0d",
+                     step, GEAR - 1, ONE_LSB >> 1);
+            failures++;
+        end
+        decide(1);
+        if (step != ONE_LSB >> 2) begin
+            $display("FAIL chatter: step %0d %0d updates after the handover, expected %0d", step, GEAR, ONE_LSB >> 2);
+            failures++;
+        end
+
+        // the last halving drops straight to the tracking step
+        start_step = 16'd32;
+        preset(0);
+        decide(1);
+        decide(0);
+        if (step != 16'd16) begin
+            $display("FAIL jump: step %0d after the handover from 32, expected 16", step);
+            failures++;
+        end
+        if (!settled || tracking) begin
+            $display("FAIL settled: %0d, tracking %0d at step 16, expected 1 and 0", settled, tracking);
+            failures++;
+        end
+        repeat (GEAR) decide(0);
+        if (step != TRACK || !tracking) begin
+            $display("FAIL jump: step %0d from 16, expected the tracking step %0d", step, TRACK);
+            failures++;
+        end
+        start_step = ONE_LSB;
+
+        alternate_runs("runs of 12 with doubling", 1, 12);
+        alternate_runs("runs of 12 without doubling", 0, 12);
+        alternate_runs("runs of 40", 0, 40);
+        alternate_runs("runs of 3", 0, 3);
 
         // acquisition: the flag decides and the BBPD is ignored
         acquire = 1;
@@ -142,8 +197,8 @@ module tb_integral;
                      word, step, MID + ONE_LSB, ONE_LSB >> 1);
             failures++;
         end
-        if (tracking) begin
-            $display("FAIL tracking raised above the tracking step");
+        if (tracking || settled) begin
+            $display("FAIL tracking or settled raised at step %0d", step);
             failures++;
         end
 

@@ -1,4 +1,4 @@
-* bbpd: sense-amplifier bang-bang detector, fb level at the ref rising edge
+* bbpd: bang-bang detector, edge arbiter between ref and fb
 
 .subckt bbpd ref fb early vddd vss
 
@@ -6,121 +6,131 @@
 Xwref ref vss cparasitic c=8f
 Xwfb fb vss cparasitic c=8f
 
-* clock
-Xclock_inn ref_b ref vss vss sg13_lv_nmos w=0.15u l=0.13u
-Xclock_inp ref_b ref vddd vddd sg13_lv_pmos w=0.3u l=0.13u
-Xclock_trim ref_b vss cap_cmim w=1.1u l=1.1u
-Xclock_in2n ref_d ref_b vss vss sg13_lv_nmos w=0.15u l=0.13u
-Xclock_in2p ref_d ref_b vddd vddd sg13_lv_pmos w=0.3u l=0.13u
-Xwrefb ref_b vss cparasitic c=5f
-Xwrefd ref_d vss cparasitic c=5f
+* input buffers, twins
+Xref_bn ref_b ref vss vss sg13_lv_nmos w=0.6u l=0.13u                 ; wide, for small delay mismatch
+Xref_bp ref_b ref vddd vddd sg13_lv_pmos w=1.2u l=0.13u
+Xref_in ref_i ref_b vss vss sg13_lv_nmos w=0.6u l=0.13u
+Xref_ip ref_i ref_b vddd vddd sg13_lv_pmos w=1.2u l=0.13u
+Xfb_bn fb_b fb vss vss sg13_lv_nmos w=0.6u l=0.13u
+Xfb_bp fb_b fb vddd vddd sg13_lv_pmos w=1.2u l=0.13u
+Xfb_in fb_i fb_b vss vss sg13_lv_nmos w=0.6u l=0.13u
+Xfb_ip fb_i fb_b vddd vddd sg13_lv_pmos w=1.2u l=0.13u
+Xwref_b ref_b vss cparasitic c=3f
+Xwref_i ref_i vss cparasitic c=4f
+Xwfb_b fb_b vss cparasitic c=3f
+Xwfb_i fb_i vss cparasitic c=4f
 
-* sample pulse
-Xsample_d0n sample_d0 ref_d vss vss sg13_lv_nmos w=0.15u l=0.13u
-Xsample_d0p sample_d0 ref_d vddd vddd sg13_lv_pmos w=0.3u l=0.13u
-Xwsample_d0 sample_d0 vss cparasitic c=5f
-Xsample_d1n sample_d1 sample_d0 vss vss sg13_lv_nmos w=0.15u l=0.13u
-Xsample_d1p sample_d1 sample_d0 vddd vddd sg13_lv_pmos w=0.3u l=0.13u
-Xwsample_d1 sample_d1 vss cparasitic c=5f
-Xsample_d2n sample_d2 sample_d1 vss vss sg13_lv_nmos w=0.15u l=0.13u
-Xsample_d2p sample_d2 sample_d1 vddd vddd sg13_lv_pmos w=0.3u l=0.13u
-Xwsample_d2 sample_d2 vss cparasitic c=5f
-Xsample_d3n sample_d3 sample_d2 vss vss sg13_lv_nmos w=0.15u l=0.13u
-Xsample_d3p sample_d3 sample_d2 vddd vddd sg13_lv_pmos w=0.3u l=0.13u
-Xwsample_d3 sample_d3 vss cparasitic c=5f
-Xsample_d4n sample_d4 sample_d3 vss vss sg13_lv_nmos w=0.15u l=0.13u
-Xsample_d4p sample_d4 sample_d3 vddd vddd sg13_lv_pmos w=0.3u l=0.13u
-Xwsample_d4 sample_d4 vss cparasitic c=5f
-Xsample_d5n sample_d5 sample_d4 vss vss sg13_lv_nmos w=0.15u l=0.13u
-Xsample_d5p sample_d5 sample_d4 vddd vddd sg13_lv_pmos w=0.3u l=0.13u
-Xwsample_d5 sample_d5 vss cparasitic c=5f
-Xsample_d6n sample_late sample_d5 vss vss sg13_lv_nmos w=0.15u l=0.13u
-Xsample_d6p sample_late sample_d5 vddd vddd sg13_lv_pmos w=0.3u l=0.13u
-Xwsample_d6 sample_late vss cparasitic c=5f
-Xsample_gatea sample_clock_b ref_d sample_gate_s vss sg13_lv_nmos w=0.3u l=0.13u
-Xsample_gateb sample_gate_s sample_late vss vss sg13_lv_nmos w=0.3u l=0.13u
-Xsample_gatec sample_clock_b ref_d vddd vddd sg13_lv_pmos w=0.3u l=0.13u
-Xsample_gated sample_clock_b sample_late vddd vddd sg13_lv_pmos w=0.3u l=0.13u
-Xsample_gatek sample_gate_s sample_late sample_clock_b vddd sg13_lv_pmos w=0.3u l=0.13u
-Xwsample_cb sample_clock_b vss cparasitic c=5f
-Xsample_clockn clock sample_clock_b vss vss sg13_lv_nmos w=1u l=0.13u
-Xsample_clockp clock sample_clock_b vddd vddd sg13_lv_pmos w=1.5u l=0.13u
-Xwsample_ck clock vss cparasitic c=12f
+* arbiter
+* Two cross-coupled NANDs: the first rising input pulls its own output low and
+* holds the other side high, so the decision is the order of the two edges.
+Xwin_ra ref_won_b ref_i ref_won_s vss sg13_lv_nmos w=1u l=0.13u       ; fast regeneration, small offset
+Xwin_rb ref_won_s fb_won_b vss vss sg13_lv_nmos w=1u l=0.13u
+Xwin_rc ref_won_b ref_i vddd vddd sg13_lv_pmos w=0.6u l=0.13u
+Xwin_rd ref_won_b fb_won_b vddd vddd sg13_lv_pmos w=0.6u l=0.13u
+Xwin_rk ref_won_s fb_won_b ref_won_b vddd sg13_lv_pmos w=0.15u l=0.13u      ; ties the stack node
+Xwin_fa fb_won_b fb_i fb_won_s vss sg13_lv_nmos w=1u l=0.13u
+Xwin_fb fb_won_s ref_won_b vss vss sg13_lv_nmos w=1u l=0.13u
+Xwin_fc fb_won_b fb_i vddd vddd sg13_lv_pmos w=0.6u l=0.13u
+Xwin_fd fb_won_b ref_won_b vddd vddd sg13_lv_pmos w=0.6u l=0.13u
+Xwin_fk fb_won_s ref_won_b fb_won_b vddd sg13_lv_pmos w=0.15u l=0.13u
+Xwref_won ref_won_b vss cparasitic c=4f
+Xwfb_won fb_won_b vss cparasitic c=4f
+Xwref_won_s ref_won_s vss cparasitic c=1f
+Xwfb_won_s fb_won_s vss cparasitic c=1f
+Xref_won_hold ref_won_s vss cap_cmim w=1.1u l=1.1u                    ; steadies the stack node against gate kicks
+Xfb_won_hold fb_won_s vss cap_cmim w=1.1u l=1.1u
 
-* data
-Xdata1n data1 fb vss vss sg13_lv_nmos w=0.15u l=0.13u
-Xdata1p data1 fb vddd vddd sg13_lv_pmos w=0.3u l=0.13u
-Xwdata1 data1 vss cparasitic c=4f
-Xdata2n data2 data1 vss vss sg13_lv_nmos w=0.15u l=0.13u
-Xdata2p data2 data1 vddd vddd sg13_lv_pmos w=0.3u l=0.13u
-Xwdata2 data2 vss cparasitic c=4f
-Xdata3n data3 data2 vss vss sg13_lv_nmos w=0.15u l=0.13u
-Xdata3p data3 data2 vddd vddd sg13_lv_pmos w=0.3u l=0.13u
-Xwdata3 data3 vss cparasitic c=4f
-Xdata4n data4 data3 vss vss sg13_lv_nmos w=0.15u l=0.13u
-Xdata4p data4 data3 vddd vddd sg13_lv_pmos w=0.3u l=0.13u
-Xwdata4 data4 vss cparasitic c=4f
-Xdata5n data5 data4 vss vss sg13_lv_nmos w=0.15u l=0.13u
-Xdata5p data5 data4 vddd vddd sg13_lv_pmos w=0.3u l=0.13u
-Xwdata5 data5 vss cparasitic c=4f
-Xdata6n data6 data5 vss vss sg13_lv_nmos w=0.15u l=0.13u
-Xdata6p data6 data5 vddd vddd sg13_lv_pmos w=0.3u l=0.13u
-Xwdata6 data6 vss cparasitic c=4f
-Xdata7n data_b data6 vss vss sg13_lv_nmos w=1u l=0.13u
-Xdata7p data_b data6 vddd vddd sg13_lv_pmos w=1.5u l=0.13u
-Xwdata7 data_b vss cparasitic c=20f
-Xdata_b_trim data_b vss cap_cmim w=2.6u l=2.6u                          ; about 10 fF, moves the decision onto the pump's zero net charge
-Xdata8n data data_b vss vss sg13_lv_nmos w=1u l=0.13u
-Xdata8p data data_b vddd vddd sg13_lv_pmos w=1.5u l=0.13u
-Xwdata8 data vss cparasitic c=20f
-Xdata_trim data vss cap_cmim w=2.6u l=2.6u
+* capture window after the ref edge
+* The window lasts about eleven gate delays, long enough for the arbiter to
+* settle from a near tie and far shorter than the time before fb can fall.
+Xlate1n late1 ref vss vss sg13_lv_nmos w=0.6u l=0.13u                  ; same load on ref as the dummy on fb
+Xlate1p late1 ref vddd vddd sg13_lv_pmos w=1.2u l=0.13u
+Xfb_dummyn fb_dummy fb vss vss sg13_lv_nmos w=0.6u l=0.13u
+Xfb_dummyp fb_dummy fb vddd vddd sg13_lv_pmos w=1.2u l=0.13u
+Xwfb_dummy fb_dummy vss cparasitic c=3f
+Xlate2n late2 late1 vss vss sg13_lv_nmos w=0.15u l=0.13u               ; minimum, the chain sets the window
+Xlate2p late2 late1 vddd vddd sg13_lv_pmos w=0.3u l=0.13u
+Xlate3n late3 late2 vss vss sg13_lv_nmos w=0.15u l=0.13u
+Xlate3p late3 late2 vddd vddd sg13_lv_pmos w=0.3u l=0.13u
+Xlate4n late4 late3 vss vss sg13_lv_nmos w=0.15u l=0.13u
+Xlate4p late4 late3 vddd vddd sg13_lv_pmos w=0.3u l=0.13u
+Xlate5n late5 late4 vss vss sg13_lv_nmos w=0.15u l=0.13u
+Xlate5p late5 late4 vddd vddd sg13_lv_pmos w=0.3u l=0.13u
+Xlate6n late6 late5 vss vss sg13_lv_nmos w=0.15u l=0.13u
+Xlate6p late6 late5 vddd vddd sg13_lv_pmos w=0.3u l=0.13u
+Xlate7n late7 late6 vss vss sg13_lv_nmos w=0.15u l=0.13u
+Xlate7p late7 late6 vddd vddd sg13_lv_pmos w=0.3u l=0.13u
+Xlate8n late8 late7 vss vss sg13_lv_nmos w=0.15u l=0.13u
+Xlate8p late8 late7 vddd vddd sg13_lv_pmos w=0.3u l=0.13u
+Xlate9n late9 late8 vss vss sg13_lv_nmos w=0.15u l=0.13u
+Xlate9p late9 late8 vddd vddd sg13_lv_pmos w=0.3u l=0.13u
+Xlate10n late10 late9 vss vss sg13_lv_nmos w=0.15u l=0.13u
+Xlate10p late10 late9 vddd vddd sg13_lv_pmos w=0.3u l=0.13u
+Xlate11n late_b late10 vss vss sg13_lv_nmos w=0.15u l=0.13u
+Xlate11p late_b late10 vddd vddd sg13_lv_pmos w=0.3u l=0.13u
+Xwlate1 late1 vss cparasitic c=3f
+Xwlate2 late2 vss cparasitic c=3f
+Xwlate3 late3 vss cparasitic c=3f
+Xwlate4 late4 vss cparasitic c=3f
+Xwlate5 late5 vss cparasitic c=3f
+Xwlate6 late6 vss cparasitic c=3f
+Xwlate7 late7 vss cparasitic c=3f
+Xwlate8 late8 vss cparasitic c=3f
+Xwlate9 late9 vss cparasitic c=3f
+Xwlate10 late10 vss cparasitic c=3f
+Xwlate_b late_b vss cparasitic c=3f
+Xref_dn ref_d late1 vss vss sg13_lv_nmos w=0.3u l=0.13u
+Xref_dp ref_d late1 vddd vddd sg13_lv_pmos w=0.6u l=0.13u
+Xwref_d ref_d vss cparasitic c=3f
+Xshuta shut ref_d shut_s vss sg13_lv_nmos w=0.3u l=0.13u
+Xshutb shut_s late_b vss vss sg13_lv_nmos w=0.3u l=0.13u
+Xshutc shut ref_d vddd vddd sg13_lv_pmos w=0.3u l=0.13u
+Xshutd shut late_b vddd vddd sg13_lv_pmos w=0.3u l=0.13u
+Xshutk shut_s late_b shut vddd sg13_lv_pmos w=0.15u l=0.13u
+Xwshut shut vss cparasitic c=4f
+Xwshut_s shut_s vss cparasitic c=1f
 
-* sense amplifier
-Xsa_tail sa_tail clock vss vss sg13_lv_nmos w=2u l=0.13u ng=2          ; fast decision
-Xsa_sense_p sa_drain_p data sa_tail vss sg13_lv_nmos w=1u l=0.2u       ; small, to keep data edges off the drains
-Xsa_sense_n sa_drain_n data_b sa_tail vss sg13_lv_nmos w=1u l=0.2u
-Xsa_cross_np sa_out_n sa_out_p sa_drain_p vss sg13_lv_nmos w=1u l=0.13u
-Xsa_cross_nn sa_out_p sa_out_n sa_drain_n vss sg13_lv_nmos w=1u l=0.13u
-Xsa_cross_pp sa_out_n sa_out_p vddd vddd sg13_lv_pmos w=1u l=0.13u
-Xsa_cross_pn sa_out_p sa_out_n vddd vddd sg13_lv_pmos w=1u l=0.13u
-Xsa_pre_out_n sa_out_n clock vddd vddd sg13_lv_pmos w=0.3u l=0.26u     ; slow rise, small kick across
-Xsa_pre_out_p sa_out_p clock vddd vddd sg13_lv_pmos w=0.3u l=0.26u
-Xsa_pre_drain_p sa_drain_p clock vddd vddd sg13_lv_pmos w=0.3u l=0.13u
-Xsa_pre_drain_n sa_drain_n clock vddd vddd sg13_lv_pmos w=0.3u l=0.13u
-Xwsa_op sa_out_p vss cparasitic c=8f
-Xwsa_on sa_out_n vss cparasitic c=8f
-Xwsa_dp sa_drain_p vss cparasitic c=12f
-Xwsa_dn sa_drain_n vss cparasitic c=12f
-Xsa_bn1n sa_on1 sa_out_n vss vss sg13_lv_nmos w=0.15u l=0.13u
-Xsa_bn1p sa_on1 sa_out_n vddd vddd sg13_lv_pmos w=0.3u l=0.13u
-Xsa_bn2n sa_on2 sa_on1 vss vss sg13_lv_nmos w=0.15u l=0.13u
-Xsa_bn2p sa_on2 sa_on1 vddd vddd sg13_lv_pmos w=0.3u l=0.13u
-Xsa_bp1n sa_op1 sa_out_p vss vss sg13_lv_nmos w=0.15u l=0.13u
-Xsa_bp1p sa_op1 sa_out_p vddd vddd sg13_lv_pmos w=0.3u l=0.13u
-Xsa_bp2n sa_op2 sa_op1 vss vss sg13_lv_nmos w=0.15u l=0.13u
-Xsa_bp2p sa_op2 sa_op1 vddd vddd sg13_lv_pmos w=0.3u l=0.13u
-Xwsa_on1 sa_on1 vss cparasitic c=5f
-Xwsa_on2 sa_on2 vss cparasitic c=5f
-Xwsa_op1 sa_op1 vss cparasitic c=5f
-Xwsa_op2 sa_op2 vss cparasitic c=5f
-Xsa_seta hold sa_on2 sa_set_s vss sg13_lv_nmos w=0.3u l=0.13u
-Xsa_setb sa_set_s hold_b vss vss sg13_lv_nmos w=0.3u l=0.13u
-Xsa_setc hold sa_on2 vddd vddd sg13_lv_pmos w=0.3u l=0.13u
-Xsa_setd hold hold_b vddd vddd sg13_lv_pmos w=0.3u l=0.13u
-Xsa_setk sa_set_s hold_b hold vddd sg13_lv_pmos w=0.3u l=0.13u
-Xsa_reseta hold_b sa_op2 sa_reset_s vss sg13_lv_nmos w=0.3u l=0.13u
-Xsa_resetb sa_reset_s hold vss vss sg13_lv_nmos w=0.3u l=0.13u
-Xsa_resetc hold_b sa_op2 vddd vddd sg13_lv_pmos w=0.3u l=0.13u
-Xsa_resetd hold_b hold vddd vddd sg13_lv_pmos w=0.3u l=0.13u
-Xsa_resetk sa_reset_s hold hold_b vddd sg13_lv_pmos w=0.3u l=0.13u
-Xwsa_q hold vss cparasitic c=8f
-Xwsa_qb hold_b vss cparasitic c=8f
+* gated set and reset
+* shut is low only inside the window, so the latch follows the arbiter there
+* and holds outside it.
+Xseta set fb_won_b vss vss sg13_lv_nmos w=0.3u l=0.13u
+Xsetb set shut vss vss sg13_lv_nmos w=0.3u l=0.13u
+Xsetc set_s fb_won_b vddd vddd sg13_lv_pmos w=0.6u l=0.13u
+Xsetd set shut set_s vddd sg13_lv_pmos w=0.6u l=0.13u
+Xsetk set_s fb_won_b set vss sg13_lv_nmos w=0.15u l=0.13u        ; ties the stack node
+Xreseta reset ref_won_b vss vss sg13_lv_nmos w=0.3u l=0.13u
+Xresetb reset shut vss vss sg13_lv_nmos w=0.3u l=0.13u
+Xresetc reset_s ref_won_b vddd vddd sg13_lv_pmos w=0.6u l=0.13u
+Xresetd reset shut reset_s vddd sg13_lv_pmos w=0.6u l=0.13u
+Xresetk reset_s ref_won_b reset vss sg13_lv_nmos w=0.15u l=0.13u
+Xwset set vss cparasitic c=3f
+Xwreset reset vss cparasitic c=3f
+Xwset_s set_s vss cparasitic c=1f
+Xwreset_s reset_s vss cparasitic c=1f
+Xset_hold set_s vss cap_cmim w=1.1u l=1.1u
+Xreset_hold reset_s vss cap_cmim w=1.1u l=1.1u
+
+* hold latch, NOR pair
+Xholda hold reset vss vss sg13_lv_nmos w=0.3u l=0.13u
+Xholdb hold hold_b vss vss sg13_lv_nmos w=0.3u l=0.13u
+Xholdc hold_s reset vddd vddd sg13_lv_pmos w=0.6u l=0.13u
+Xholdd hold hold_b hold_s vddd sg13_lv_pmos w=0.6u l=0.13u
+Xholdk hold_s reset hold vss sg13_lv_nmos w=0.15u l=0.13u
+Xhold_ba hold_b set vss vss sg13_lv_nmos w=0.3u l=0.13u
+Xhold_bb hold_b hold vss vss sg13_lv_nmos w=0.3u l=0.13u
+Xhold_bc hold_bs set vddd vddd sg13_lv_pmos w=0.6u l=0.13u
+Xhold_bd hold_b hold hold_bs vddd sg13_lv_pmos w=0.6u l=0.13u
+Xhold_bk hold_bs set hold_b vss sg13_lv_nmos w=0.15u l=0.13u
+Xwhold hold vss cparasitic c=5f
+Xwhold_b hold_b vss cparasitic c=5f
+Xwhold_s hold_s vss cparasitic c=1f
+Xwhold_bs hold_bs vss cparasitic c=1f
 
 * outputs
-Xbuffern early hold_b vss vss sg13_lv_nmos w=0.15u l=0.13u
-Xbufferp early hold_b vddd vddd sg13_lv_pmos w=0.3u l=0.13u
-Xbalancen balance hold vss vss sg13_lv_nmos w=0.15u l=0.13u
-Xbalancep balance hold vddd vddd sg13_lv_pmos w=0.3u l=0.13u
+Xbuffern early hold_b vss vss sg13_lv_nmos w=0.3u l=0.13u
+Xbufferp early hold_b vddd vddd sg13_lv_pmos w=0.6u l=0.13u
+Xbalancen balance hold vss vss sg13_lv_nmos w=0.3u l=0.13u
+Xbalancep balance hold vddd vddd sg13_lv_pmos w=0.6u l=0.13u
 Xwearly early vss cparasitic c=5f
 Xwbalance balance vss cparasitic c=5f
 .ends bbpd

@@ -8,7 +8,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from . import oscillator_fit, ring_points, settling_run, transistor_run
+from . import agreement, oscillator_fit, ring_points, settling_run, transistor_run
 from .simulate import FRACTION_BITS, REFERENCE_HZ, compile_integral, environment, initial_solution, run_deck
 from .waveform import MeasurementError
 
@@ -113,11 +113,15 @@ class Preset:
     word: int
     slope_hz_per_code: float
     oscillator: settling_run.Oscillator
+    mid_code_hz: dict
+    held_currents: dict
+    pump_shares: tuple
+    law: oscillator_fit.PowerLaw
 
 
 def prepare(corner, log, result):
     """Ring points and the stand-in's fit."""
-    band, word, in_band, slope, nearest, drift = ring_points.choose_preset(corner, log)
+    band, word, in_band, slope, nearest, drift, mid_code = ring_points.choose_preset(corner, log)
     log(f"preset band {band}, code {word / ONE_LSB_STEP:.3f}, {slope / 1e6:.3f} MHz a code")
     solution = initial_solution((corner.folder / f"{nearest.name}.log").read_text())
 
@@ -131,23 +135,27 @@ def prepare(corner, log, result):
     held = settling_run.Oscillator(nearest.frequency_hz, nearest.mean_current_a, 1.0, holds, resistance,
                                    loads, levels)
     code = int(round(word / ONE_LSB_STEP))
-    settings = [(p.code, None) for p in in_band] + [(code, (1, 0))]
+    settings = [(p.code, None) for p in in_band] + [(code, (1, 0)), (code, (0, 1))]
     currents = settling_run.hold_currents(corner, band, held, settings)
     law = oscillator_fit.fit(currents[:len(in_band)], [p.frequency_hz for p in in_band])
     oscillator = settling_run.Oscillator(law.f0_hz, law.i0_a, law.gamma, holds, resistance, loads, levels)
-    pump_share = currents[-1] / float(np.interp(code, [p.code for p in in_band], currents[:len(in_band)])) - 1
+    pump_off = float(np.interp(code, [p.code for p in in_band], currents[:len(in_band)]))
+    pump_share = currents[-2] / pump_off - 1
+    pump_dn_share = 1 - currents[-1] / pump_off
     log(f"fit f = {law.f0_hz / 1e9:.4f} GHz (I / {law.i0_a * 1e3:.4f} mA) ^ {law.gamma:.3f}, worst miss "
         f"{law.worst_error * 100:.3f}%, tails held at {np.mean(holds):.3f} V through {resistance:.1f} ohm, "
         f"pump up adds {pump_share * 100:.1f}% of the tail current")
     result["ring_gamma"] = law.gamma
     result["fit_error_pct"] = law.worst_error * 100
     result["static_alpha_gamma"] = pump_share * law.gamma
+    result["static_alpha_gamma_dn"] = pump_dn_share * law.gamma
     result["preset_band"] = band
     result["preset_code"] = word / ONE_LSB_STEP
     result["preset_point_code"] = nearest.code
     result["preset_point_ghz"] = nearest.frequency_hz / 1e9
     result["start_drift_pct"] = drift * 100
-    return Preset(band, word, slope, oscillator)
+    held_currents = {p.code: current for p, current in zip(in_band, currents)}
+    return Preset(band, word, slope, oscillator, mid_code, held_currents, (pump_share, pump_dn_share), law)
 
 
 def reference(corner, log, result):
@@ -185,6 +193,17 @@ def ten_cycles(corner, preset, log, result, lead_s):
     for k, offset in enumerate(ten["offsets"]):
         result[f"ten_cycle_offset_{k}_ps"] = offset * 1e12
     transistor_run.write_offsets(corner, ten)
+
+    # the model from this bench's own block runs, started at the same offset and slip
+    parameters = agreement.loop_parameters(os.environ.get("SIGNOFF_CORNER", corner.folder.name), corner.netlist.read_text(), preset.mid_code_hz,
+                                           preset.band, preset.law, preset.held_currents, preset.pump_shares,
+                                           divider.delay_s)
+    model, share = agreement.compare(parameters, corner.ratio, preset.band, transistor_run.STEP_S,
+                                     ten["slip_s"], ten["offsets"], transistor_run.CYCLES_BEFORE_STEP)
+    log("model after the step: " + " ".join(f"{offset * 1e12:.1f}" for offset in model) + " ps")
+    result["agreement_pct"] = share
+    for k, offset in enumerate(model):
+        result[f"model_offset_{k + transistor_run.CYCLES_BEFORE_STEP}_ps"] = offset * 1e12
     return divider
 
 

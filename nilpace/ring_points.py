@@ -19,6 +19,11 @@ MID_CODE = 128
 # amplitude holds and scaled by the drift that the preset's run shows.
 SETTLED_S = 40e-9
 EARLY_S = 0.2e-9
+# Periods run after the reading time. The kicked ring holds a steady swing
+# about 2 ns after it starts and a reading then takes 15 periods, so 16 cover a
+# point near the target. The end bands of the search can run far slower.
+NEAR_PERIODS = 16
+FAR_PERIODS = 22
 
 
 @dataclass
@@ -78,15 +83,15 @@ def ring_deck(corner, name, band, code, stop_s, alpha_code=4, pump=None):
     return "\n".join(lines) + "\n"
 
 
-def measure(corner, band, code, expected_hz, afters, pump=None, tries=3):
+def measure(corner, band, code, expected_hz, afters, pump=None, tries=3, periods=FAR_PERIODS):
     """Ring points of one run, read after each time in afters.
 
-    The run is doubled in length beyond the last of them until the amplitude
-    is steady.
+    The run lasts periods of expected_hz beyond the last of them, and is
+    doubled in length beyond it until the amplitude is steady.
     """
     name = f"ring_b{band:02d}_c{code:03d}" + ("" if pump is None else f"_up{pump[0]}dn{pump[1]}")
     last = max(afters)
-    stop = last + 1.5e-9 + 22 / expected_hz
+    stop = last + 1.5e-9 + periods / expected_hz
     for _ in range(tries):
         run_deck(corner, name, ring_deck(corner, name, band, code, stop, pump=pump))
         data = read_wrdata(corner.folder / f"{name}.txt",
@@ -142,21 +147,22 @@ def choose_preset(corner, log):
     """Band nearest the target at mid code, its end codes, and the preset's own point read settled.
 
     Returns (band, word, in_band points by code, slope in Hz a code at the
-    preset, the preset's settled point, its drift from the early reading).
+    preset, the preset's settled point, its drift from the early reading, and
+    the mid-code frequency of every band read, scaled by that drift).
     """
     target = corner.target_hz
     points = {}
 
-    def point(band, code):
+    def point(band, code, periods=NEAR_PERIODS):
         if (band, code) not in points:
-            p, = points[band, code] = measure(corner, band, code, target, [EARLY_S])
+            p, = points[band, code] = measure(corner, band, code, target, [EARLY_S], periods=periods)
             log(f"ring band {band:2d} code {code:3d}: {p.frequency_hz / 1e9:.4f} GHz from "
                 f"{p.settled_at_s * 1e9:.1f} ns, {p.mean_current_a * 1e3:.3f} mA a tail, "
                 f"{p.swing_v * 1e3:.0f} mV swing")
         return points[band, code][0].frequency_hz
 
     # the bank is binary, so 1/f is close to linear in the band code
-    ends = {0: point(0, MID_CODE), 31: point(31, MID_CODE)}
+    ends = {0: point(0, MID_CODE, FAR_PERIODS), 31: point(31, MID_CODE, FAR_PERIODS)}
     if not min(ends.values()) < target < max(ends.values()):
         raise MeasurementError(f"{target / 1e9:.3f} GHz lies outside the bands at mid code "
                                f"({min(ends.values()) / 1e9:.3f} to {max(ends.values()) / 1e9:.3f} GHz)")
@@ -182,7 +188,7 @@ def choose_preset(corner, log):
     if not 8 <= code <= 246:
         raise MeasurementError(f"band {band} needs code {code:.1f}, too near the end of the DAC")
     nearest = int(round(code))
-    first, settled = measure(corner, band, nearest, target, [EARLY_S, SETTLED_S])
+    first, settled = measure(corner, band, nearest, target, [EARLY_S, SETTLED_S], periods=NEAR_PERIODS)
     drift = settled.frequency_hz / first.frequency_hz - 1
     log(f"ring band {band:2d} code {nearest:3d}: {first.frequency_hz / 1e9:.5f} GHz from "
         f"{first.settled_at_s * 1e9:.1f} ns, {settled.frequency_hz / 1e9:.5f} GHz settled from "
@@ -191,4 +197,5 @@ def choose_preset(corner, log):
     scaled[nearest] = settled
     in_band = [scaled[c] for c in sorted(scaled)]
     code, slope = preset_code(target, [p.code for p in in_band], [p.frequency_hz for p in in_band])
-    return band, int(round(code * 2 ** FRACTION_BITS)), in_band, slope, settled, drift
+    mid_code = {b: p[0].frequency_hz * (1 + drift) for (b, c), p in points.items() if c == MID_CODE}
+    return band, int(round(code * 2 ** FRACTION_BITS)), in_band, slope, settled, drift, mid_code

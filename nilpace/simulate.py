@@ -116,8 +116,10 @@ def ngspice(corner, name, deck):
     seconds = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
     corner.cpu_seconds[name] = corner.cpu_seconds.get(name, 0.0) + seconds
     text = log.read_text(errors="replace")
-    if result.returncode != 0 or re.search(r"^Error|simulation interrupted|aborted|timestep too small",
-                                           text, re.MULTILINE | re.IGNORECASE):
+    # a run that a stop condition of the deck ended was interrupted on purpose
+    stopped = re.search(r"condition met: stop", text)
+    if result.returncode != 0 or re.search(r"^Error|aborted|timestep too small", text, re.MULTILINE | re.IGNORECASE) \
+            or (not stopped and re.search(r"simulation interrupted", text, re.IGNORECASE)):
         tail = "\n".join(text.splitlines()[-15:])
         raise MeasurementError(f"ngspice failed on {path.name} (exit {result.returncode}):\n{tail}")
     return text

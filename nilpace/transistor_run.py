@@ -21,8 +21,11 @@ STEP_AFTER_S = (CYCLES_BEFORE_STEP + 0.75) * PERIOD_S
 FREE_FROM_S = 10e-9
 
 
-def whole_deck(corner, name, band, preset_code, controls_lines, stop_s, save, writes):
-    """Every block of circuits/ on transistors, the integral path in Icarus."""
+def whole_deck(corner, name, band, preset_code, controls_lines, stop_s, save, writes, after_held_s=None):
+    """Every block of circuits/ on transistors, the integral path in Icarus.
+
+    With after_held_s the run ends that long after the held edge, or at stop_s.
+    """
     lines = [f"Nilpace whole deck at N = {corner.ratio}", *includes(corner),
              f".include {ROOT / 'circuits/nilpace.spice'}", *supplies(corner),
              *controls(corner, band, 4),
@@ -41,12 +44,33 @@ def whole_deck(corner, name, band, preset_code, controls_lines, stop_s, save, wr
              kick("xpll.ckp"),
              ".control",
              "set num_threads=1",
-             f"save {' '.join(save)}",
-             f"tran 5p {stop_s:.6e} 0 {corner.max_step:.4e}",
+             f"save {' '.join(save + (['v(held)'] if after_held_s else []))}",
+             *(end_after_held(corner, stop_s, after_held_s) if after_held_s else
+               [f"tran 5p {stop_s:.6e} 0 {corner.max_step:.4e}"]),
              *writes,
              ".endc",
              ".end"]
     return "\n".join(lines) + "\n"
+
+
+def end_after_held(corner, stop_s, after_held_s):
+    """Control lines that pause the run at the held edge and end it after_held_s later.
+
+    The held edge comes up to a period after the arm time. The pause adds no
+    node to the circuit, so the operating point stays as it was. The logic's
+    flops can settle in either state there, and a change of solver (KLU)
+    flipped them at the fast corner, which moved fb by 1.25 ns.
+    """
+    level = corner.vdd_logic / 2
+    return [f"stop when v(held) > {level:.4f}",
+            f"tran 5p {stop_s:.6e} 0 {corner.max_step:.4e}",
+            "let paused = time[length(time) - 1]",
+            f"if paused lt {stop_s - 1e-12:.6e}",
+            f"  let finish = paused + {after_held_s:.6e}",
+            "  delete all",
+            "  stop when time > $&finish",
+            "  resume",
+            "end"]
 
 
 def reference_lead(corner, periods=2, max_step_s=20e-12):
@@ -152,11 +176,13 @@ def ten_cycles(corner, band, word, arm_s, lead_s):
     nodes = sorted({n for _, terminals in devices for n in terminals if n not in stress.GROUND})
     save = ["v(ref)", "v(fb)", "v(xpll.ckp)", "v(xpll.ckn)", "i(vdda)", "i(vddd)", "v(start)", "v(stepped)"]
     save += [f"v({n})" for n in nodes]
-    stop = arm_s + PERIOD_S + (CYCLES_BEFORE_STEP + CYCLES_AFTER_STEP + 0.3) * PERIOD_S
-    deck = whole_deck(corner, name, band, round(word / 2 ** 14),
-                      sequence_lines(corner, arm_s, STEP_S, lead_s), stop, save,
+    after_held = (CYCLES_BEFORE_STEP + CYCLES_AFTER_STEP + 0.3) * PERIOD_S
+    code = round(word / 2 ** 14)
+    sequence = sequence_lines(corner, arm_s, STEP_S, lead_s)
+
+    deck = whole_deck(corner, name, band, code, sequence, arm_s + PERIOD_S + after_held, save,
                       [f"wrdata {name}.txt v(ref) v(fb) v(xpll.ckp)-v(xpll.ckn) i(vdda) i(vddd)",
-                       window, *stress_lines])
+                       window, *stress_lines], after_held_s=after_held)
     log = run_deck(corner, name, deck)
     return log, pairs
 

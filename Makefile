@@ -3,7 +3,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/nilpace.toml
 
-.PHONY: setup lock lock-transistor check test signoff pending ring detector buffer divider divider_ring first_edge pulse band-plan drift headroom
+.PHONY: setup lock lock-transistor check test signoff pending ring detector buffer divider divider_ring first_edge pulse logic model band-plan drift headroom
 
 setup:
 	$(PYTHON) -m pip install -r requirements.txt
@@ -32,8 +32,12 @@ check: test
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 # single benches at the typical corner while designing
-ring detector buffer divider divider_ring first_edge pulse:
+ring detector buffer divider divider_ring first_edge pulse model:
 	$(SIGNOFF) sim $(CONFIG) $@ --corner tt --samples 0
+
+# logic bench: the logic in Icarus around the model's typical fit
+logic:
+	$(SIGNOFF) sim $(CONFIG) logic --corner tt
 
 # recorded run outside CI: band plan with wire loads doubled
 band-plan:

@@ -5,7 +5,7 @@ Nilpace multiplies a 100 MHz reference by N = 28, 30 or 32 on IHP SG13G2. Its
 proportional path is a tri-state PFD driving a charge pump straight into the
 tails of a three-stage npn13G2 CML ring, with the pump current mirrored from
 the total tail current, so the phase correction per cycle (alpha times gamma)
-is set by a current ratio. Its integral path is a sense-amplifier BBPD, a
+is set by a current ratio. Its integral path is an edge-arbiter BBPD, a
 22-bit integral word updated once per reference cycle, a MASH 1-1 modulator and
 an 8-bit current DAC, RC filtered near 10 MHz, into the same tails.
 
@@ -149,13 +149,13 @@ cml2cmos    1.250 V    1.189 V    1.317 V    xn4 d-s (ck, vss)
 prescaler   1.379 V    1.389 V    1.542 V    xp23 d-g (b2, ck), xn14 d-s
 swallow     1.254 V    1.189 V    1.316 V    xmcnb d-s (mcn_s, vss)
 pfd         1.253 V    1.193 V    1.316 V    xmux_ab d-s at fast
-bbpd        1.246 V    1.180 V    1.315 V    xsa_cross_np d-b at fast
+bbpd        1.262 V    1.193 V    1.319 V    NOR stack at fast (loop-like drive)
 pump        not run    not run    1.320 V    xgupn.xp1 g-s (pump_en, vddd)
 =========== ========== ========== ========== ====================================
 
 The prescaler misses the limit at every corner, and pump, PFD, BBPD, swallow
-and converter have 0 to 5 mV of margin at fast. The BBPD's tt and slow figures
-are from its version before the 10 fF data trim.
+and converter have 0 to 5 mV of margin at fast. The BBPD figures are from the
+edge arbiter, driven with the PFD and pump behind 50 ohm and kit cells.
 
 Recorded runs outside sign-off
 ------------------------------
@@ -173,9 +173,10 @@ Divide-by-2 ratio from the ring, top and middle    2.000        2.000        2.0
 Divide-by-2 ratio from the ring, least swing       2.0005       1.78         2.0002
 Least HBT Vce in the divide-by-2 (ring driven)     0.450 V      0.382 V      0.500 V
 Output buffer shortest pulse at the least swing    48.75%       47.95%       48.97%
-BBPD decision minus zero net charge                1.8 ps       6.8 ps       16.9 ps
-First-edge flag and BBPD decision points           +4.7, +4.7   +35.9, none  -39.1, +14.1
-                                                   ps           resolved     ps
+BBPD decision minus zero net charge                -0.85 ps     +1.91 ps     +2.46 ps
+BBPD decision from an early and a late history     -1 to -0.5   -1 to -0.5   -1 to -0.5
+                                                   ps, both     ps, both     ps, both
+First-edge flag decision point                     +4.7 ps      +35.9 ps     -39.1 ps
 ================================================== ============ ============ ============
 
 Two divider limits remain. At slow the divide-by-2 runs on its own below about
@@ -184,8 +185,12 @@ swallow counter divides at 3.2 GHz but not at 4.2 GHz. The band search aims at
 2.8 GHz or more, so neither is in the path of a lock, but the search's first
 trials must stay inside the range where the chain divides.
 
-The BBPD's decision depends on the previous decision by up to 40 ps, and at
-slow its sense amplifier can fail to resolve near te = 0 (doc/failures.rst).
+The BBPD is an edge arbiter whose decision is latched in a window of eleven
+gate delays, and it decides the same way from either history at every corner.
+The first-edge flag of the PFD has not been reworked, so it sits 35 to 40 ps
+from the BBPD at slow and fast against the plan's 20 ps. The BBPD rows come
+from the detector bench at each corner (no mismatch) and a BBPD-only hand deck
+in which each te is preceded by a pair at -150 ps and one at +150 ps.
 
 Other recorded runs, all schematic:
 
@@ -206,6 +211,50 @@ Other recorded runs, all schematic:
 Crossings
 ---------
 
-Of the crossings, only the cold low-supply one has been run (the headroom run
-above). Slow and cold, fast and hot at low supply, and passives against
-transistors are still to be run for every block.
+Each block's shortest bench was run once outside sign-off at the crossings
+that the specification's ranges allow, on the schematic. The temperature and
+supply crossings ran through ``signoff sim --at``, and the passive crossings
+with corner headers written by hand. Not every bench ran at every crossing,
+and the table says so. The ring ran a reduced set (bands 0 to 3, 12 to 15,
+20 to 23 and 28 to 31 at codes 1 and 253), so its figures are the points, not
+the rows. The detector rows were run with the sense-amplifier BBPD that the
+edge arbiter has since replaced. The divider, ring and first_edge failures are
+in doc/failures.rst.
+
+============ ======================= =========== =========== =========== ===========
+Bench        Figure                  ss 1.425 V  ff 1.425 V  ss 1.425 V  ff 1.575 V
+                                     -40 C wcs   125 C bcs   125 C bcs   -40 C wcs
+============ ======================= =========== =========== =========== ===========
+buffer       shortest pulse          48.63%      48.07%      48.04%      48.5%
+buffer       swing                   0.306 V     0.244 V     0.232 V     0.319 V
+detector     te                      15.9 ps     31.3 ps     17.4 ps     6.3 ps
+detector     spur                    -44.7 dBc   -38.8 dBc   -43.9 dBc   -52.6 dBc
+core_bias    vbg                     0.812 V     0.809 V     0.808 V     0.813 V
+core_bias    tail0 current           1.423 mA    1.824 mA    1.724 mA    1.520 mA
+core_bias    vbg at 95%              8.25 us     7.20 us     7.82 us     6.97 us
+core_bias    tail0 in power-down     0.2 nA      14.5 uA     1.37 uA     11.7 nA
+core_bias    largest sg13_lv         1.020 V     1.146 V     1.080 V     1.236 V
+core_dac     LSB, INL                1.73 uA,    not run     not run     not run
+                                     0.86 LSB
+core_dac     filter corner           10.6 MHz    not run     not run     not run
+headroom     least tail, band 0, 31  0.396 V,    not run     not run     not run
+                                     0.384 V
+divider      ratio at r = 14, 15, 16 no op       28, 30, 32  not run     not run
+divider      prescaler sg13_lv       no op       1.314 V     not run     not run
+ring         band 0 code 253         not run     not run     6.094 GHz   no op
+ring         band 31 code 1          not run     not run     1.894 GHz   no op
+ring         bands 12 to 15          not run     not run     2.867 to    2.388 to
+                                                             3.869 GHz   3.540 GHz
+ring         least settled swing     not run     not run     0.186 V     0.183 V
+first_edge   whole bench             measure     not run     not run     not run
+                                     failed
+============ ======================= =========== =========== =========== ===========
+
+The buffer keeps its shortest pulse above 45% and the detector its spur under
+-32 dBc at every crossing. Three failures are open: the divider bench finds no
+operating point at slow and cold (it runs with noopiter, which points at the
+divide-by-2's bias start), the ring bench finds none with fast devices and
+slow passives for the runs that start at bands 0 and 28, and the first_edge
+bench lost its closing measure at slow and cold. core_pump, divider_ring and
+pulse have not been run at the crossings. The crossings stay open in
+signoff/pending.

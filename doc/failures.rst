@@ -158,7 +158,7 @@ without noopiter and the initial condition, earlier and present bandgap (schemat
 hand run); ring bench, tt mismatch samples 1 to 5 (schematic, hand runs).
 
 Current kick start read the ring 1.3% high
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 To drop the initial condition, the ring bench was started by a 0.3 mA differential
 current through the first stage's outputs, held in the operating point and released
@@ -197,6 +197,100 @@ no noopiter in the deck. Band 0 converged. The deck now lets the ring start by
 itself from the operating point, which converged at both bands.
 
 Run: headroom bench, ss, 1.425 V, -40 C, bands 0 and 31 at code 253 (schematic).
+
+Ring bench operating point lost with fast devices and slow passives
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At ff, 1.575 V, -40 C with wcs res, cap and hbt the ring bench found no operating
+point in the runs that start at bands 0 and 28, at both codes ("trouble with
+xring.xq1a" at the initial timepoint), so 16 of 32 points failed. The runs from
+bands 12 and 20 read normally (3.54 to 1.87 GHz, least swing 0.183 V). Not mended.
+
+Run: reduced ring bench (bands 0-3, 12-15, 20-23, 28-31 at codes 253 and 1), ff
+devices with wcs passives, hand header, schematic.
+
+Replica load flicker sets the jitter estimate
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The jitter estimate came to 29.6 ps at tt, 25.8 ps at slow and 43.3 ps at fast
+against the specification's 8 ps, 25 to 43 ps of it from the replica and bias.
+With the replica loop closed and the ring held, vpl carries 675 nV/rtHz at
+10 kHz and 87 nV/rtHz at 1 MHz, and the ring moves by -4.4 to -9.0 GHz/V with
+vpl. The replica's own load device (xreplica.xm0, w=4u l=0.13u) gives 61% of
+that power at 10 kHz and 38% at 1 MHz, almost all flicker, because the replica
+loop copies any change of its own load onto every ring load. The bias block's
+mirrors (xmh, xnt, xnh, xsr, xmr) give most of the rest. The amplifier's
+earlier input-noise figure, taken with the loop opened, did not include the
+replica load. This is the analysis behind the attempts below. Not fixed.
+
+Run: loopmodel.noise_runs.measure at tt, slow and fast, and .noise of vpl with
+its device contributions at tt (schematic).
+
+Least-length ring loads put flicker on the outputs up to 10 MHz
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+An output node carries 0.63 nA/rtHz at 10 kHz against 15 to 48 pA/rtHz of
+white noise, so its flicker corner lies near 10 MHz. The mean of the output's
+impulse sensitivity (1.2 rad/pC against an rms of 7.0) converts it, and the
+ring outputs give 6.1 to 6.3 ps after the loop against the ring's 1.5 ps
+budget. The cause is the PMOS loads at the least length (w=16u l=0.13u).
+Not fixed.
+
+Run: loopmodel.noise_runs.measure at tt, slow and fast (schematic).
+
+jitter, attempt 1: longer ring and replica loads left the replica at 17 ps
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ring loads and the replica load went to twice the least length (32u/0.26u
+and 8u/0.26u), the swing reference current was taken from the tail group
+through an lv sink with an hv cascode, and the reference, tail and hv mirror
+PMOS went to 16u/2u. The estimate fell from 29.6 to 17.3 ps at tt (ring
+outputs 4.80, ring tails 2.56, replica and bias 16.40, DSM 0.97, BBPD 0.33 ps),
+against the 8 ps limit. At 10 kHz the replica load still gave 38% of the vpl
+noise and the new 23u/0.5u swing sink 21%, so the sink's own flicker undid part
+of what its correlation with the tails gained. The least settled swing also
+fell from 0.185 to 0.177 V a side, below what the divider and buffer were run
+at.
+
+Run: noise_runs.measure and jitter.loop_estimate, tt, band 13, code 118
+(3.142 GHz), loop of tests/cases/model_tt.json; ring bench, tt (schematic,
+hand runs on a copy of the circuits).
+
+jitter, attempt 2: tail group at l=1u and larger bias filters stayed at 14 to 17 ps
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+On top of attempt 1, the tail diode, sinks, pump reference and swing sink went
+to l=1u at twice the width, the swing current to 105 uA, the ot filter to
+24 pF and the gh filter to 5.4 pF. The estimate came to 16.0 ps at tt, 16.9 ps
+at fast and 13.9 ps at slow. The replica and bias term was 15.2, 16.1 and
+13.0 ps, the ring outputs 4.3, 4.2 and 4.5 ps, the ring tails 2.1, 2.6 and
+1.7 ps, the DSM 0.97 ps and the BBPD 0.3 ps. The replica load at l=0.26u still
+gave 47% of the vpl noise at 10 kHz at tt. The DAC filter, the pump reference,
+xsr and the tail diode and mirror at 10 MHz came next. A quarter-size load that
+sets six full loads copies its flicker onto all of them, and only more gate
+length in both removes it. The ring bench at tt still met its rows (1.645 to
+5.246 GHz, overlap 21.5%, least swing 0.215 V). Kept as
+candidates/replica_ring_noise.patch, not adopted.
+
+Run: noise_runs.measure and jitter.loop_estimate, tt band 9 code 118, fast
+band 20 code 119, slow band 3 code 130, with bandgap nodesets at fast and
+slow; ring bench, tt; headroom bench, slow at -40 C (schematic, hand runs on a
+copy of the circuits).
+
+jitter, attempt 3: loads at three times the least length lost the operating point
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the ring loads at 48u/0.39u and the replica load at 12u/0.39u, both with
+the replica's output stage doubled to 300 uA into 4 kOhm without Xc1 and with
+it unchanged, the plain operating point of the estimator's ring deck failed
+in the bandgap npn (timestep too small) at bands 7, 8 and 9 at tt. No estimate
+was made. A 4.2 kOhm swing resistor failed the same way at bands 10 and 13,
+and the attempt 2 circuits did too at tt band 10 and at fast bands 20, 21, 22
+and 25 until bandgap nodesets were given. The bandgap still has no robust
+operating point in these decks (L7).
+
+Run: the estimator's reference deck for 14 ns, tt and fast (schematic, hand
+runs on a copy of the circuits).
 
 Bandgap, bias, DAC and pump
 ---------------------------
@@ -403,7 +497,7 @@ variants; the same deck with a current sense in the pump's tail0 and tailr
 legs (schematic).
 
 Driver undershoot put 1.35 V across the pump's input inverter
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The tapered drive first had a bare 1 um input inverter on up and dn. At fast
 (vddd 1.26 V) the kit inverter that drives up undershot by about 90 mV through
@@ -435,7 +529,7 @@ Run: core DAC bench by hand, typical, fast and slow, tails stepped from 0.5 to
 0.44 V in 2 ns (schematic).
 
 Follower-driven DAC gate left a ring deck without an operating point
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 With the follower-driven DAC gate and the tapered pump drive in place, the loop
 bench at typical stopped at its fifth ring run (band 13, code 96): gmin and
@@ -583,7 +677,7 @@ stall between the rails and the hold latch keeps its old state. The decision
 then depends on history: the first_edge bench puts it at -52 ps and the
 detector bench at +6 ps. The fix is a latch that regenerates through its own
 path to the tail, or a data delay that holds the sampled level until the latch
-has resolved.
+has resolved. The edge-arbiter BBPD that replaced it resolves at every corner.
 
 Run: first_edge and detector bench decks at slow with te = 0, schematic,
 waveforms of data, clock, sa_out_p, sa_out_n and hold.
@@ -597,14 +691,16 @@ its decision at 0 to 10 ps and -40 to -20 ps (tt), 10 to 20 ps and -20 to
 regenerates only through its data inputs, so a data edge that arrives while
 the outputs are still separating leaves both of them between the rails and the
 hold latch keeps its old state. The detector bench places its points in one
-order, which hides the hysteresis. Not fixed.
+order, which hides the hysteresis. Fixed by the edge-arbiter BBPD, which
+decides at -1 to -0.5 ps from either history at every corner ("Stack caps made
+the BBPD's near-tie decision depend on history").
 
 Run: BBPD-only hand deck (ref and fb through two kit inverters and 10 fF,
 pairs 4 ns apart, each te preceded by a pair at -150 ps and at +150 ps) at
 tt, slow and fast, schematic.
 
 Regeneration path moves the BBPD decision off the zero net charge
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 A 0.3 um path from each drain to the tail, clocked two inverters after the
 sample clock, made the decision the same from either history at every corner.
@@ -633,7 +729,7 @@ Run: first_edge bench deck at tt with te = -50 and 50 ps, schematic, waveforms
 of up_first, odd and even_b.
 
 First-edge flag does not track the BBPD over the corners
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The flag decides at +4.7 ps (tt), +35.9 ps (slow) and -39.1 ps (fast), while
 the BBPD decides at +4.7 ps (tt) and +14.1 ps (fast), so the two are 53 ps
@@ -655,6 +751,105 @@ that the BBPD's own offset is a large part of it. Not fixed.
 
 Run: detector bench, tt and mismatch samples 1 to 10, schematic, with the
 pump's rebuilt drive chains.
+
+BBPD arbiter stack nodes beyond the rails at fast
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first edge-arbiter BBPD put 1.431 V across the upper NMOS of each arbiter
+NAND at fast. When the other side wins, the lower NMOS turns off while the
+upper one is already off, and its falling gate pulls the isolated stack node to
+-0.17 V. A 0.15 um PMOS tie from the stack node to the output, as in the other
+NAND stacks of the detectors, left 1.345 V, now with the node pushed above
+vddd by the next rising input. The tie together with a 1.1 um by 1.1 um
+cap_cmim on each stack node brought the BBPD-only deck to 1.315 V at fast. In
+the loop-like drive with PFD and pump, the PMOS stacks of the gated set and
+reset NORs then reached 1.324 V at fast (stack node at -0.06 V), and the same
+cap on those two stack nodes brings the BBPD-only deck back to 1.315 V.
+
+Run: BBPD-only hand deck (pairs 4 ns apart, each te preceded by pairs at -150
+and +150 ps) at fast, five variants, and the loop-like drive of PFD, BBPD and
+pump (ref and fb behind 50 ohm and kit cells) at fast, schematic.
+
+Stack caps made the BBPD's near-tie decision depend on history
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the 2.5 fF caps on the arbiter's stack nodes, the arbiter regenerates
+more slowly, and a near tie was not settled when the seven-gate capture window
+closed. The latch then kept the previous decision: after an early pair the BBPD
+still said early at +1.5 to +3 ps at fast, after a late pair it said late from
+-1 ps. The window now lasts eleven gate delays, and the decision lies between
+-1 and -0.5 ps from either history at tt, slow and fast.
+
+Run: BBPD-only hand deck as above at tt, slow and fast, seven- and
+eleven-stage windows, schematic.
+
+First-edge flag from an arbiter on the phase flops
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A first-edge flag made of cross-coupled NANDs on the phase flops' outputs qu
+and qd, latched while the flops are not being reset, decided at -10.9 ps at tt
+against +1.6 ps for the BBPD, but was wrong at 8 of the 30 points of the
+whole-period sweep (te beyond +8.2 ns and -8.2 ns, and the first pair at
+-9.9 ns). The phase flops need about 0.7 ns from clock to output and about
+1.1 ns more to reset after the second edge, and a ref edge inside that time is
+lost, so the flag follows the pump's own wrong sign near a whole period. The
+flag must count edges from reset, as the parity flops do. Not adopted.
+
+Run: first_edge bench deck at tt, schematic, hand run, and the same deck at
+te = +8.18 ns with qu, qd and the reset probed.
+
+Older parity flop reset to 1 by swapping its gates
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The older ref parity flop was made to reset to 1 by turning its master gate
+into a NOR with rst and its slave gate into a NAND with rst_i. The first flag
+after reset was then still wrong, and at te = +50 ps the flag alternated from
+cycle to cycle. The changed flop switched trb 40 ps before tr at odd ref edges
+and 60 ps after it at even ones, so the odd and even sense amplifiers saw data
+and data_b cross at different times. A reset to 1 needs a flop with the same
+rise and fall delays as the tr flop. Not adopted.
+
+Run: first_edge bench deck at tt, te = +50 ps, schematic, hand run with tr,
+trb, up_first and first_q probed.
+
+Parity arbiters for the first-edge flag skewed by a shared buffer
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A flag built from two arbiters on the parity toggles (one for the rising pair
+of tr and tf, one for the falling pair), each latched in a window of seven gate
+delays from the first edge of its pair, decided at -2 to 0 ps on odd pairs at
+tt from either history. On even pairs it moved by 7 ps with the history, first
+15 ps when the arbiters hung directly on the slow toggle outputs. An arbiter
+loads its inputs differently depending on the side that won last, and the
+other arbiter's race went through the same nets. Separate buffer chains for
+the two arbiters gave -2 to -1 ps on even pairs from either history. The
+window NANDs then put 1.39 V across a stack device at tt when both parities
+fell together. Not adopted, and the PFD's flag is unchanged: it still decides
+at about +5, +36 and -39 ps at tt, slow and fast.
+
+Run: PFD and BBPD hand deck (pairs 4 ns apart, each te preceded by pairs at
+-150 and +150 ps, odd and even pairs) at tt, schematic, three variants.
+
+spur_mismatch, attempt 2: sample 5 with the edge-arbiter BBPD
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Attempt 1 is "Mismatch sample 10 exceeds the detector spur limit". With the
+BBPD rebuilt as an edge arbiter, its seven-gate window version met the row on
+all ten tt samples (-54.2 to -34.4 dBc). The final version, with stack caps and
+an eleven-gate window, misses it on sample 5 at -30.8 dBc: zero net charge at
++29.5 ps, BBPD at -8.75 ps and a mismatch of -40.5 ps, so te is 78.8 ps. The
+other nine give -60.5 to -33.6 dBc. The BBPD decided at the same te in every
+sample of both runs, but the added devices moved the pump's mismatch draws, so
+its sample 5 went from a mismatch of -25.4 to -40.5 ps. Over the ten samples
+the pump's up current spans 921 to 1534 uA and its mismatch -40.5 to +32.5 ps
+(sigma 27.6 ps). Because te adds the offset to the mismatch and the zero moves
+with the mismatch, a sample fails once its mismatch passes about 40 ps,
+wherever a BBPD sits that decides near the nominal zero. The remedy lies in the
+pump's up and dn matching. A shorter PFD overlap (275 ps now) would cut the
+part of the mismatch that scales with it, which was not measured. Not fixed.
+
+Run: detector bench, tt mismatch samples 1 to 10, schematic, both BBPD
+versions (signoff sim, one worker).
 
 Feedback divider
 ----------------
@@ -727,7 +922,7 @@ rose from 35% to 46% at tt.
 Run: divider and ring bench at tt and ff, schematic, hand runs.
 
 Kit NOR in the swallow counter lifted its inner node to 1.42 V
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The ten-cycle transistor run at tt measured 1.421 V across the lower PMOS of
 the kit NOR that makes mc_next (mc_next against the NOR's inner node). When
@@ -742,7 +937,7 @@ Run: hand chain run (div2, cml2cmos, prescaler, swallow, ring stand-in at 0.2 V
 a side, 3.2 GHz, r = 16) at tt, schematic, 1.421 V on the same pair as the loop.
 
 Own counter flops overshot at the fast corner
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 With vddd at 1.26 V only 60 mV of overshoot is allowed. The first own counter
 reached 1.339 V on every master node, lifted by the ckb edge that leads cki by
@@ -792,7 +987,7 @@ point, as on the chip, and waits 5 ns.
 Run: divider_ring bench at tt, HBT nodes of div2 probed (schematic, hand run).
 
 Divide-by-2 runs on its own below 1.6 GHz at the slow corner
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Driven by the ring at its least settled swing at slow, band 24 at code 1 (1.53 GHz,
 0.183 V a side), the divide-by-2 gave a ratio of 1.78, and at band 31 at code 1
@@ -828,6 +1023,68 @@ division (26 instead of 32 at 3.2 GHz). Not fixed.
 
 Run: hand chain runs at tt, slow and fast (3.2 GHz, r = 16, 0.18 V a side) and
 the divider bench at fast, schematic.
+
+Static latch prescaler too slow at the slow corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The 2/3 prescaler was redrawn from transmission-gate latches with always-on weak
+keepers, a NOR with a tie on its stack node, and mc gated by a second NOR, so that
+every node has a driver. With 4 fF of wire on each node, 10 fF on each clock phase
+and 5 fF MIM caps on the latch nodes it divided by 32 at fast (4.2 GHz) with its
+largest sg13_lv terminal voltage at 1.339 V, against 1.530 V for the TSPC in the
+same run. At slow it lost pck edges (pck stuck high at 4.4 GHz), and a lighter
+version without the caps gave one pck per five ck periods at 3.6 GHz. The loop
+passes five stages a ck period where the TSPC passes three, and the slow top leaves
+455 ps. It also took 23 to 43% more transient CPU. The TSPC stays and its overshoot
+is not fixed.
+
+Run: hand chain runs (div2, cml2cmos, prescaler, swallow, ring stand-in at 0.09 V a
+side, r = 16) at fast 4.2 GHz and slow 2.2, 3.6 and 4.4 GHz, schematic.
+
+Tie device of an AOI stack passed a low badly
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the first static candidate the merged gate not(q1 or (q2 and mc)) was an AOI21.
+The PMOS tie on its NMOS stack node holds the node only while the output is high,
+but the output can be low through the q1 device while the mc device is off. The
+node then floated at 0 V and the falling edge of mc took it to -0.18 V at tt and
+-0.22 V at fast. A tie is only safe where the output is at the level the tie passes
+well whenever the rail-side device is off, as in a plain NAND or NOR, so mc was
+gated by its own NOR in the later candidates.
+
+Run: hand chain runs at tt 3.2 GHz and fast 4.2 GHz, r = 16, schematic.
+
+Converter output at the limit at fast
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At fast the cml2cmos output ck swings from -0.036 to 1.317 V with the TSPC as its
+load, and to 1.320 V with the static candidate (about 20 fF either way). Every
+prescaler device with ck on one terminal and the opposite rail on another sits at
+1.317 to 1.320 V before the prescaler adds its own overshoot, so no prescaler has
+margin at fast until the converter's output edge overshoots less. Not fixed.
+
+Run: hand chain runs at fast 4.2 GHz, r = 16, schematic (v(ck) extremes).
+
+Divider bench operating point lost at the slow, cold crossing
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At ss, 1.425 V, -40 C with wcs passives the divider bench found no operating point.
+Gmin and source stepping failed, the HBT temperature limiter received NaN, and ckp,
+ckn, ib_div and the div2 amplifier nodes came out NaN. The same deck converges with
+.option noopiter and then runs, which points at the div2 bias start, not the logic.
+Not mended, because the workaround is one that the benches are to drop.
+
+Run: divider bench at the slow, cold crossing (signoff sim --corner slow --at
+temp=-40), and a hand op of the same deck with and without noopiter, schematic.
+
+First-edge bench found no reset pulse at the slow, cold crossing
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At ss, 1.425 V, -40 C the closing measure of the first-edge bench (up and dn
+pulse widths at zero offset) found no half-supply crossing, so no figure that rests
+on it was printed. The log was lost before it was read, and the cause is not known.
+
+Run: first_edge bench, signoff sim --corner slow --at temp=-40, schematic.
 
 Output buffer
 -------------
@@ -992,7 +1249,7 @@ ps), and an open-loop run of its ring deck for 1.5 us (3.199 GHz at 20 ns,
 3.306 GHz at 1.48 us).
 
 DAC at code 0 at the whole deck's operating point
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 d_cosim drives no digital output for the operating point, so every whole-deck
 run of the first landing started with the DAC at code 0, and its 10 MHz filter
@@ -1026,7 +1283,7 @@ has one threshold at half the logic supply.
 Run: settling run at typical with 200 ps steps (updates at 51.868 and 51.903 ns).
 
 First-edge flag read before the PFD ran
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The flag passes a half-cycle capture and two flops, so the first decision after
 the load still came from before the PFD's reset was released, and it pointed
@@ -1084,7 +1341,7 @@ On silicon the same happens after any phase error at acquisition.
 Run: settling run at typical, 160 cycles, and the gear model fitted to it.
 
 Coarse time steps moved edge crossings by 25 ps
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 With a 200 ps bound on the step, crossings of the ref and fb pins interpolated
 between coarse points moved by up to 25 ps from run to run, although the loop's
@@ -1200,6 +1457,240 @@ limit, where the hand runs with the kit-cell counter and the earlier BBPD had
 left 38.5 ps (slow) and 14.3 ps (tt). The step had halved two to three times
 by then, and the BBPD's decision near te = 0 depends on its previous decision
 and does not always resolve at slow (see the detector entries), so the integral
-moves slowly and not always the right way. Not fixed.
+moves slowly and not always the right way. With the edge-arbiter BBPD the
+settling deck at slow, run by hand with only the BBPD changed, left 16.6 ps,
+and the loop bench at slow in a copy of the tree 18.9 ps.
 
 Run: loop bench at tt, slow and fast in the whole sign-off run (schematic).
+
+KLU left the logic's flops in other states at the operating point
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With KLU the whole deck's operating point at the fast corner held the PFD, BBPD
+and swallow flops in the opposite states from the default solver's, with the
+analog bias the same to six digits. fb ran 1.25 ns later, the modulator took
+one more clock after its reset, the trim error read -0.428 instead of
+-0.064 LSB and the spur -47.00 instead of -46.46 dBc. KLU with any .nodeset or
+.ic stopped ngspice with "out of memory", so the ten-cycle run keeps the
+default solver.
+
+Run: ten-cycle deck at fast, default solver against KLU, schematic.
+
+An initial condition on the ring stopped the loop decks' operating point
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A start with 0.1 V across each stage's inputs cut the ring's drift from
++0.160% to +0.024% 15 ns after the start, but the operating point then failed
+in gmin and source stepping for the ring-point deck at band 0 (tt) and band 25
+(fast), and for the whole deck at slow and fast, also with the second stage
+left free. The loop decks keep the current kick.
+
+Run: ring-point and whole decks at tt, slow and fast, operating point only,
+schematic.
+
+The settling run's phase error moves with the solver's tolerances
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With reltol 2e-3 or chgtol 1e-13 the settling run took 22% or 45% less CPU,
+but the phase step at the pins read 994 or 996 ps against 980 ps, and the
+error over the last 20 cycles 60.2 or 94.5 ps against 48.3 ps. The first offset
+moves because edges get fewer steps, and the later cycles follow the bang-bang
+decisions. Default tolerances stay.
+
+Run: settling deck at tt, three tolerance settings, schematic.
+
+Logic
+-----
+
+Integral gear too slow for the lock-time row
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the logic closed around the model's typical fit, the integral's step
+halved only at sign changes, and each halving waited for a relay half-cycle of
+about 44 reference cycles, so twelve halvings from 1 LSB to the tracking step
+needed about 5 us. The 4 us acquisition time-out came first, the search
+restarted, the second try timed out as well and cal_fail rose at 17.8 us. With
+the time-out lengthened in a copy, lock came 10.0 to 12.8 us after the start.
+The step now halves at the handover and then every gear_cycles updates, and a
+16-cycle pull-in with the word held precedes acquisition.
+
+Run: logic bench (python3 -m nilpace.logic_bench), lock_n28, lock_n30 and
+lock_n32, model with the logic in Icarus under cocotb, tests/cases/model_tt.json,
+logic before the time gear.
+
+Time gear shorter than the relay lag
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With a halving every 20 or 24 updates, the steps still to come after the
+handover summed to less than the overshoot at gamma/sqrt(2) (a lag of 24 to 26
+cycles), the word stopped 0.1 to 0.5 LSB short and the tracking step needed
+microseconds for the rest. A fixed count of 28 then missed lock at alpha code 2
+at the least gamma and at code 0 even on the typical fit, so the count follows
+the pump ratio and the slope count.
+
+Run: Python closed loop of the plant and the integral twin, typical and
+gamma/sqrt(2) fits, preset 2 to 20 LSB off, eight starting phases.
+
+Word driven the wrong way by the starting phase
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At the start of acquisition the first-edge flag followed the starting phase,
+not the frequency error, and moved the word up to 25 LSB the wrong way before
+the first sign change, which then marked the end of the phase transient. The
+pump now pulls the phase in for 16 reference cycles with the preset word held
+before the word moves. Pull-ins of 8 and 12 cycles left some starts without
+lock within 10 us.
+
+Run: Python closed loop, typical and gamma/sqrt(2) fits, preset +16 LSB,
+start phase a quarter period, pull-in of 8, 12 and 16 cycles.
+
+Step collapse on dithered decisions
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Halving at sign changes on top of the time gear, with or without a minimum run
+of 4 to 12 equal decisions, halved on decision flips from the modulator's dither
+near the right value and left the word off by more than the tracking step could
+remove within the lock-time limit. After the handover only the count halves the
+step.
+
+Run: Python closed loop, typical and gamma/sqrt(2) fits.
+
+Gear count from the slope too close to the lag
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With a count of ceil(640 / ((alpha + 4) d)) + 12, gamma/sqrt(2) gave 24 when
+both slope counts read at their far integers (d = 7 for a true 5.4), and some
+starts then missed lock because the step shrank faster than the word could
+travel (the model needs 26). The offset is now 14, which covers a d that reads
+up to two away from the truth.
+
+Run: Python closed loop, gamma/sqrt(2) fit, every reading the counts can give.
+
+Registers undefined without pd at power-up
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the register block reset by pd alone, a bench that held pd low from time
+zero left alpha unknown and every case failed. The start-up sequence now
+requires pd high at power-up, and the logic bench raises it first.
+
+Run: logic bench, logic with the pd-only register reset.
+
+Ratio written after reset release delayed the lock
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ratio reset to N = 32 and another could only be written after reset
+release. The 32-bit frame at sclk = fref/8 takes 2.68 us and restarted the
+search, so N = 28 locked 12.2 us after release. The register block is now
+reset by pd alone and the ratio is written with rst_n low.
+
+Run: logic bench case lock_n28 with the acquisition time-out lengthened in a
+copy, model, first typical parameter set.
+
+Lowest-gamma midway target over the lock-time limit
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With every gamma at the fit's least divided by sqrt(2) and bands 13 and 14
+moved to +5.40% and -5.40% of 3.2 GHz, the first time gear left a frequency
+residual that kept every BBPD decision early, the 64-decision lock window never
+balanced and cal_fail rose; with a count of 28 the lock came 10.025 us after
+rst_n release. The gear count from the slope and alpha and a lock window that
+starts on the step before the tracking step brought it to 8.8 us.
+
+Run: logic bench case midway_low_gamma, model, typical fit.
+
+Relock beyond the stretch
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Relock from holdover on the first-edge flag at the tracking step took 2.3 to
+2.4 us. While the proportional path pulled in up to a period of phase error,
+the flag walked the word 0.03 LSB away, and the tracking step needed 0.8 us
+more to bring it back. The sequencer now pulls the phase in for 64 reference
+cycles with the pump on and the word frozen, then starts the integral on the
+BBPD, and relock takes 1.7 to 1.9 us at tt.
+
+Run: logic bench case holdover_phases, typical fit, acquisition time-out
+lengthened in a copy, model.
+
+Modulator code reached the DAC before the preset
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+When the DAC was switched from the search code to the modulator, the modulator
+still ran on the integral word left by reset, so code 2 reached the DAC for a
+cycle before the preset load took effect. The code select now follows the load
+by two fb cycles.
+
+Run: hand run of the logic top with a behavioural test ring in Icarus, state
+log at the start of ARM.
+
+One settle tick after a search start
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With one settle tick a start could fall one fb cycle before a toggle change, so
+a window began before the band switch had settled, and a fixed band read 52
+for a true 53.16. A start now waits one change more than a window end does.
+
+Run: tests/rtl/tb_band_search.sv (Icarus), band_search with SETTLE_TICKS = 1.
+
+Loop model and estimates
+------------------------
+
+Band law straight in the bank capacitance
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model first took the ring's period as straight in the switched bank
+capacitance (1/f = a + s C). Against all 32 bands of the ring bench at tt this
+missed by up to 2.6% at band 0 and 2.1% at band 31, because the frequency falls
+faster than 1/C as the bank grows. A power law in the whole node capacitance,
+f proportional to (C0 + C) to the power -p, fits every band within 0.42% from
+bands 0, 13, 22 and 31 alone, and the model bench fits that law at each corner.
+
+Run: ring bench at tt, codes 1 and 253 (schematic, last whole sign-off run),
+refitted by hand.
+
+DAC step across a carry dips the tails first
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A code step from 112 to 144, which turns bits 5 and 6 off and bit 7 on, first
+pulled the held tail current down by about 10 uA for some 5 ns before it rose
+by 76 uA, and the time constant taken from the area of the step came to
+20.6 ns. The model bench now steps from 128 to 160, where one bit turns on, and
+reads 17.3 ns with 0.1% overshoot. The glitch itself stays in the DAC, and the
+model leaves it out.
+
+Run: model bench DAC step deck, held tails, tt (schematic, hand run).
+
+Bandwidth under 1.5 MHz at the slow corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At slow the pump held up or down moves the ring by 8.2 and 8.4% at alpha code
+4 (9.9 and 10.0% at tt), and gamma runs from 0.768 (band 0) to 0.860 (band 31).
+At the least gamma the model's jitter transfer then has a -3 dB bandwidth of
+1.34 MHz at every ratio, below the 1.5 MHz of the bandwidth row. At tt the
+least is 1.57 MHz, near the same edge. Not fixed. By the same model an alpha
+default of code 6 gives 1.64 to 1.85 MHz at slow and 1.96 to 2.22 MHz at tt
+with the estimated sigma_t, closer to the 2.1 MHz centre of the plan.
+
+Run: model bench at slow and tt, N = 28, 30 and 32 (schematic block runs,
+signoff sim); the code 6 figures from the same fits with alpha scaled.
+
+Model warnings split a line of the ngspice log
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The alpha deck of the model bench printed its 16 tail currents with echo into
+the log, and one of them came out cut by a "dynamic gmin stepping" note, so
+15 of 16 were read and the bench stopped. The kit's models write to stderr,
+which shares the log with stdout. The deck now writes its currents with echo
+into a file of its own.
+
+Run: model bench alpha deck, tt (schematic, hand run).
+
+Noise operating points at slow fell back to gmin stepping
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Started from the plain run's nodesets, every .noise operating point of the held
+ring deck at slow met a NaN in an HBT's self-heating and fell back to gmin
+stepping, about 20 s a run, so the noise runs took 9.2 CPU minutes. Without
+nodesets the same point takes about 5 s, while at fast it is not found without
+them. The noise runs now probe first and drop the nodesets where they fail.
+
+Run: noise_held.sp of loopmodel.noise_runs at slow (schematic).

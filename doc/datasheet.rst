@@ -33,9 +33,10 @@ en             in         vddd CMOS    output enable, glitch free
 outp, outn     out        CML, vdda    output clock
 ============== ========== ============ ===========================================
 
-The logic that will drive d0..d7, b0..b4, a0..a2, pump_en and r0, r1 is
-described in the logic document. In the lock run the integral path runs in
-Icarus through d_cosim and the static controls come from the bench.
+The logic drives d0..d7, b0..b4, a0..a2, pump_en and r0, r1. Its own ports,
+the register map and the start-up sequence that a PHY integrator follows are
+in doc/logic.rst. In the lock runs the integral path runs in Icarus through
+d_cosim and the static controls come from the bench.
 
 Block figures
 -------------
@@ -87,11 +88,11 @@ Highest band, greatest code         6.102 GHz    4.419 GHz    8.429 GHz
 Least overlap of adjacent bands     20.4%        18.0%        23.1%
 Least settled swing, a side         0.185 V      0.183 V      0.184 V
 gamma, band 0 to band 31            0.81 to 0.92 0.77 to 0.87 0.82 to 0.95
-CPU minutes of the run              11.2         11.5         13.7
+CPU minutes of the run              13.0         12.8         15.0
 =================================== ============ ============ ============
 
 The five tt mismatch samples give 19.3, 20.5, 21.2, 19.5 and 19.6% overlap in
-11.3 to 11.9 CPU minutes each. The gamma spread over bands and
+12.7 to 13.3 CPU minutes each. The gamma spread over bands and
 corners is 0.946/0.773 = 1.22. With the wire loads doubled the tt range is
 1.689 to 5.991 GHz (``make band-plan``, on the previous bench form). The
 tuning curves are in doc/plots/tuning_tt.png, tuning_slow.png and
@@ -114,26 +115,80 @@ show the edge offsets of both runs.
 ================================== ============ ============ ============
 Figure                             tt           slow         fast
 ================================== ============ ============ ============
-Settling run, last 20 cycles       48.3 ps      112.6 ps     24.9 ps
+Settling run, last 20 cycles       23.8 ps      24.7 ps      28.3 ps
 Handover to the BBPD               261 ns       281 ns       241 ns
-Halvings of the step after it      2            3            9
-Trim error before closing          0.055 LSB    -0.100 LSB   -0.064 LSB
+Halvings of the step after it      4            4            4
+Trim error before closing          0.037 LSB    -0.099 LSB   -0.064 LSB
 Count errors / sign errors         0 / 0        0 / 0        0 / 0
-Spur, locked cycles                -37.3 dBc    -38.7 dBc    -46.5 dBc
-Power, both supplies               22.0 mW      18.6 mW      27.1 mW
-Largest sg13_lv voltage            1.380 V      1.298 V      1.458 V
-CPU minutes, whole bench           54.5         55.9         62.0
+Spur, locked cycles                -36.3 dBc    -37.4 dBc    -43.8 dBc
+Power, both supplies               22.0 mW      18.5 mW      27.1 mW
+Largest sg13_lv voltage            1.380 V      1.298 V      1.457 V
+Model against the ten-cycle run    18.3%        23.3%        6.1%
+CPU minutes, whole bench           41.0         41.1         46.0
 ================================== ============ ============ ============
 
-In the settling runs the phase overshoots after the handover (to about
--100 ps at tt and -163 ps at slow) and then closes at about 1 ps a cycle on
-the BBPD's decisions with the step already halved, so tt ends just inside the
-limit and slow outside it. Hand runs of the same bench before the swallow
-counter was rebuilt and the BBPD trimmed left 14.3 ps (tt) and 38.5 ps (slow).
+The settling run's integral is the logic's own, with the time gear: after the
+handover the step halves every 28 updates down to the tracking step, so the
+four halvings after the handover bring it to 1/128 LSB within the 130 cycles.
+With the edge-arbiter BBPD, whose decision does not depend on its history, the
+phase settles within the limit at every corner. The model's agreement is the
+largest difference, as a share of the 200 ps step, between the ten-cycle run's
+edge offsets and those of the loop model fitted to the same bench's ring
+points and held tail currents (nilpace/agreement.py); the model stays above
+the transistors in every cycle at every corner, and slow misses the 20% row
+(doc/failures.rst).
 
-The gear starts at 1/8 LSB a cycle with doubling off, hands over to the BBPD at
-the first sign change of the first-edge flag, and halves at each later sign
-change. From 1 LSB a cycle the same tt run left 55.9 ps.
+Loop model
+----------
+
+The model bench measures the ring, pump and DAC at each corner, fits the
+edge-by-edge model (doc/model.rst), and runs it with the logic in Icarus under
+cocotb (last whole sign-off run, schematic block runs). Bandwidth and peaking
+are the worst over the corner's least and greatest gamma and sigma_t at half
+and twice the estimate, and do not depend on N. The lock, loss-of-reference,
+holdover and relock figures are given for N = 28, 30 and 32. The jitter is an
+estimate from the ring's impulse sensitivity and .noise (doc/jitter.rst), at
+N = 32, not a transient measurement.
+
+=================================== ================ ================ ================
+Figure                              tt               slow             fast
+=================================== ================ ================ ================
+alpha times gamma, up / dn          0.0985 / 0.1003  0.0816 / 0.0835  0.1177 / 0.1192
+DAC filter                          17.3 ns          19.9 ns          16.0 ns
+Bandwidth, least to greatest        1.566 to         1.339 to         1.788 to
+                                    1.778 MHz        1.516 MHz        2.056 MHz
+Peaking                             0.15 dB          0.18 dB          0.14 dB
+Lock after rst_n, N = 28, 30, 32    7.51, 8.12,      7.77, 7.67,      7.25, 7.26,
+                                    8.24 us          8.97 us          7.85 us
+Loss of reference flagged           5.33 periods     5.27 periods     5.41 periods
+Holdover error over 20 us           0.029 to 0.034%  0.021 to 0.024%  0.030 to 0.038%
+Relock after the reference returns  1.79 to 1.85 us  2.55 to 2.60 us  1.67 to 1.72 us
+Jitter estimate, 10 kHz to 50 MHz   29.0 ps          29.3 ps          27.0 ps
+CPU minutes                         11.1             13.4             12.8
+=================================== ================ ================ ================
+
+Bandwidth misses its row at slow, because alpha times gamma at the pump's
+default code is 0.082 there against the plan's 0.115. The jitter estimate
+misses its row by more than three times at every corner, almost all of it
+from the replica's load and the bias mirrors as frequency noise; a candidate
+with longer loads reaches 14 to 17 ps (candidates/replica_ring_noise.patch).
+Relock misses its stretch row at slow. doc/plots/phase_noise.png shows the
+phase noise by source at tt.
+
+Logic
+-----
+
+The logic bench runs the logic in Icarus around the model's typical fit
+(tests/cases/model_tt.json) through every case of doc/logic.rst, in 0.85 CPU
+minutes, and reports no failure in the last whole sign-off run. Its main
+figures are lock at 7.5, 8.1 and 8.2 us after rst_n release for N = 28, 30
+and 32, cal_fail raised with lock low when no band can reach the target, lock
+7.3 to 8.0 us after the reference returns when it arrives late or is removed
+during any search step or acquisition, loss of reference at 5.33 periods from
+every phase of the divide-by-4 counter with the pump off at least a cycle
+before, 1024 integral updates in 1024 reference cycles, and lock 8.8 us after
+release for a target midway between bands on the least-gamma fit. The reset
+test finds no unknown output.
 
 Device voltage
 --------------

@@ -4,56 +4,76 @@ Design review
 The plan was reviewed before design work by reading and hand calculation, and
 again later from the plan and the specification alone. Each finding below has
 a failing case, the fix taken into the design, and the test or run that covers
-it. Where the covering part is not built yet, the finding stays open in
-signoff/pending.
+it. Where the covering part is not built yet, or a run has not been made, the
+cell says so and the open part stays in signoff/pending.
 
 First review
 ------------
 
 ===== ======================================================= ======== ============================================================= ================================================================
-ID    Failing case                                            Severity Fix                                                            Covered by
+ID    Failing case                                            Severity Fix                                                           Covered by
 ===== ======================================================= ======== ============================================================= ================================================================
-R1    A schematic band plan aimed at the fast corner leaves   high     32 bands over about 2.35:1 on the schematic with wire loads,   ring bench at every corner (range_low, range_high,
-      the slow corner and the extracted ring below 3.2 GHz             node capacitance mostly cap_cmim, logic rated at the highest   band_overlap, gamma per band); doubled wire loads at typical
-                                                                       frequency the loop can reach                                   as a recorded run; the extracted ring comes with the layout
-R2    With the plan's own gamma spread the bandwidth leaves   high     alpha*gamma = 0.115, zeta = 1.5, alpha a register              model rows bandwidth and peaking (model not built yet)
-      1.5 to 3 MHz and peaking passes 2 dB
-R3    Loss of reference flagged after 9 to 11 periods, and    high     dn high at the fb falling edge in lock cuts the pump, the      model rows lor_flag and holdover, logic bench (not built yet)
-      holdover starts off frequency                                    second such cycle raises lor
-R4    Replica loop noise left out of the jitter budget        medium   2 ps replica line, npn input pair, filtered swing reference    replica .noise at the load gate (hand run: amplifier
-                                                                                                                                      2.8 nV/rtHz, replica load device far above budget);
-                                                                                                                                      jitter row of the model (not built yet)
-R5    A static offset beyond the BBPD's sign window makes     high     slope count and preset, PFD first-edge flag in acquisition,    first_edge bench (te over a whole period, recorded run);
-      the integral run away                                            fb duty 40 to 60%                                              model residual sweep (not built yet)
-R6    Holdover entered before first lock relocks on an        medium   holdover only from lock, restart of the search elsewhere      logic bench (not built yet)
-      unsearched band
-R7    Band search residual larger than the DAC's reach        high     nearest band after a neighbour count, DAC span of at least     DAC span and gamma from the ring bench; logic bench with the
-                                                                       24%, cal_fail, modulator input held to codes 1 to 253          lowest-gamma fit (not built yet)
-R8    BBPD decisions taken through the divide-by-4 flag       high     decision used every reference cycle, taken at the fb falling   tests/rtl/tb_integral_path.sv: 1024 updates in 1024
-      run the integral at a quarter rate                               edge                                                           reference cycles
-R9    vddd-level gates on PMOS devices in vdda wells          high     level shifters or sg13_hv devices on every crossing, the       device_voltage row of the lock run; divider and divider_ring benches
-                                                                       1.32 V rule counts bulk and every state                        lv_stress_v; a power-down and start-up bench (not built yet)
-R10   Lock run CPU time and preset error                      medium   0.6 us run from presets measured at the same corner            loop bench prints cpu_minutes, preset band and code, and the
-                                                                                                                                      static offset
-R11   The geared integral never reaches the tracking step     high     halving only after the first sign change, doubling re-armed   tests/rtl/tb_integral.sv: runs of 12 equal decisions bring the
-                                                                       only by a new load                                             step down monotonically to the tracking step
-R12   A stacked npn latch saturates at the ring's levels      high     HBTs on one level, divide-by-2 clocked through NMOS tails,     divider_ring bench, driven by the ring (recorded run): division
-                                                                       converter by cap_cmim coupling                                 at the highest frequency, least HBT Vce, largest sg13_lv voltage
+R1    A schematic band plan aimed at the fast corner leaves   high     32 bands over about 2.35:1 on the schematic with wire loads,  ring bench at every corner (range_low, range_high, band_overlap,
+      the slow corner and the extracted ring below 3.2 GHz             node capacitance mostly cap_cmim, logic rated at the highest  gamma per band); doubled wire loads at typical as a recorded
+                                                                       frequency the loop can reach                                  run; the extracted ring comes with the layout
+R2    With the plan's own gamma spread the bandwidth leaves   high     alpha*gamma = 0.115, zeta = 1.5, alpha a register             model bench: bandwidth and peaking at N = 28, 30 and 32, the
+      1.5 to 3 MHz and peaking passes 2 dB                                                                                           largest and smallest gamma of each corner and sigma_t at half
+                                                                                                                                     and twice the estimate; known answers in
+                                                                                                                                     tests/test_model_mapping.py and tests/test_model_transfer.py.
+                                                                                                                                     Open: bandwidth 1.339 MHz at slow, listed in signoff/pending
+R3    Loss of reference flagged after 9 to 11 periods, and    high     dn high at the fb falling edge in lock cuts the pump, the     logic bench holdover case (eight stops at the four phases of the
+      holdover starts off frequency                                    second such cycle raises lor                                  divide-by-4 counter, reference left high and low: lor at 5.33
+                                                                                                                                     periods, pump off at least a cycle before lor, 0.027 to 0.034%
+                                                                                                                                     over 20 us); model bench rows lor_flag and holdover at every
+                                                                                                                                     corner and ratio
+R4    Replica loop noise left out of the jitter budget        medium   2 ps replica line, npn input pair, filtered swing reference   noise runs of the model bench (.noise of vpl with the replica
+                                                                                                                                     loop closed, df/dVpl and df/dI) in the jitter row. Open: 27 to
+                                                                                                                                     29 ps estimated, listed; a candidate with longer loads reaches
+                                                                                                                                     14 to 17 ps
+R5    A static offset beyond the BBPD's sign window makes the high     slope count and preset, PFD first-edge flag in acquisition,   first_edge bench (te over a whole period, recorded run); logic
+      integral run away                                                fb duty 40 to 60%                                             bench lock cases; Python closed loop with presets 2 to 70 LSB
+                                                                                                                                     off and eight starting phases at the typical and gamma/sqrt(2)
+                                                                                                                                     fits (hand runs). Not run yet: the model's residual sweep from
+                                                                                                                                     -9% to +9%
+R6    Holdover entered before first lock relocks on an        medium   holdover only from lock, restart of the search elsewhere      logic bench: reference late by 3 us, removed during each search
+      unsearched band                                                                                                                step and during acquisition, each locking 7.3 to 8.0 us after
+                                                                                                                                     its return with no holdover before the first lock; fault
+                                                                                                                                     search_loss_to_holdover
+R7    Band search residual larger than the DAC's reach        high     nearest band after a neighbour count, DAC span of at least    DAC span and gamma from the ring bench; logic bench
+                                                                       24%, cal_fail, modulator input held to codes 1 to 253         midway_low_gamma (lowest-gamma fit, target midway between bands,
+                                                                                                                                     count error at its limit: lock in 8.8 us) and calibration_fails
+                                                                                                                                     (cal_fail, lock low)
+R8    BBPD decisions taken through the divide-by-4 flag run   high     decision used every reference cycle, taken at the fb falling  tests/rtl/tb_integral_path.sv; logic bench updates_per_cycle
+      the integral at a quarter rate                                   edge                                                          (1024 updates in 1024 reference cycles, monitor 1024)
+R9    vddd-level gates on PMOS devices in vdda wells          high     level shifters or sg13_hv devices on every crossing, the 1.32 device_voltage row of the lock run; divider and divider_ring
+                                                                       V rule counts bulk and every state                            benches lv_stress_v. Not built yet: the power-down and start-up
+                                                                                                                                     bench
+R10   Lock run CPU time and preset error                      medium   0.6 us run from presets measured at the same corner           loop bench prints cpu_minutes, preset band and code, and the
+                                                                                                                                     static offset
+R11   The geared integral never reaches the tracking step     high     after the first sign change the step only falls, halving      tests/rtl/tb_integral.sv (alternating runs of 3, 12 and 40 equal
+                                                                       every gear_cycles updates (chosen from the slope count and    decisions bring the step to the tracking value and it never
+                                                                       alpha); doubling re-armed only by a new load                  rises); logic bench gear case (8192 to 6, monotonic)
+R12   A stacked npn latch saturates at the ring's levels      high     HBTs on one level, divide-by-2 clocked through NMOS tails,    divider_ring bench, driven by the ring (recorded run): division
+                                                                       converter by cap_cmim coupling                                at the highest frequency, least HBT Vce, largest sg13_lv voltage
 ===== ======================================================= ======== ============================================================= ================================================================
 
 Second review
 -------------
 
 ===== ======================================================= ======== ============================================================= ================================================================
-ID    Failing case                                            Severity Fix                                                            Covered by
+ID    Failing case                                            Severity Fix                                                           Covered by
 ===== ======================================================= ======== ============================================================= ================================================================
-S1    A part with its BBPD 20 ps from the PFD stalls when     high     hand over to the BBPD within half a period while the step is   model lock_time with offsets of +20 and -20 ps (not built yet)
-      the BBPD takes over at the tracking step, and raises             still large, then gear down on BBPD decisions
-      cal_fail
-S2    The starting phase gives a false first sign change,     high     start acquisition at about 1 LSB a cycle with doubling off     model lock_time swept over a whole period of starting phase
-      leaving the step far too small for the residual                  (double_enable and preset_step are ports of the integral)     (not built yet)
-S3    Ordinary jitter gives runs of 32 equal decisions, so    medium   unlock after 512 equal decisions                               long model run with random jitter in which lock never falls
-      the lock flag falls on a healthy loop                                                                                           (not built yet)
+S1    A part with its BBPD 20 ps from the PFD stalls when the high     hand over to the BBPD within half a period while the step is  not covered yet: the model bench runs with the BBPD at zero
+      BBPD takes over at the tracking step, and raises                 still large, then gear down on BBPD decisions                 offset, and lock_time with offsets of +20 and -20 ps has not
+      cal_fail                                                                                                                       been run
+S2    The starting phase gives a false first sign change,     high     start acquisition at about 1 LSB a cycle with doubling off    Python closed loop over eight starting phases (hand runs, lock
+      leaving the step far too small for the residual                  (double_enable and preset_step are ports of the integral)     2.9 to 5.2 us after the pump opens); acquisition starts at 1 LSB
+                                                                                                                                     with doubling off after a 16-cycle pull-in. Not yet in the model
+                                                                                                                                     bench's lock_time
+S3    Ordinary jitter gives runs of 32 equal decisions, so    medium   unlock after 512 equal decisions                              tests/rtl/tb_lock_detect.sv (runs of 511 and 32 keep lock, the
+      the lock flag falls on a healthy loop                                                                                          512th equal decision drops it); logic bench cases hold lock for
+                                                                                                                                     8 us (noiseless). Not covered yet: the long model run with
+                                                                                                                                     random jitter
 ===== ======================================================= ======== ============================================================= ================================================================
 
 Review of the first landing
@@ -79,14 +99,15 @@ L3    The ring drifted +3.3% over 1.5 us after its start and  high     sink gate
       the lock run could not follow                                    filter; the lock run split into a settling run and a ten-     during the ring's re-size, not repeated on the final ring); ring
                                                                        cycle run from a settled preset; acquisition from the first-  bench short reading within 0.02% at tt and 0.11% at fast (first
                                                                        edge flag with the gear                                       point of a run; the DAC gate's kick, whose fix is not adopted
-                                                                                                                                     yet); settling run at every corner (lock_corners unmet at slow,
-                                                                                                                                     112.6 ps)
+                                                                                                                                     yet); settling run at every corner with the time gear (23.8,
+                                                                                                                                     24.7 and 28.3 ps in the last whole run)
 L4    sg13_lv devices over 1.32 V: 1.52 V in a kit NAND of    high     PFD and BBPD reworked, swallow counter rebuilt from own gates device_voltage row of the ten-cycle run at every corner; divider
-      the PFD, 1.33 to 1.45 V in the prescaler and kit flops           and transmission-gate flops (1.25 V tt, 1.32 V fast)          bench per block. Open: the TSPC prescaler (1.38 to 1.54 V),
-                                                                                                                                     listed in signoff/pending
+      the PFD, 1.33 to 1.45 V in the prescaler and kit flops           and transmission-gate flops (1.25 V tt, 1.32 V fast)          bench per block. Open: the TSPC prescaler (1.38 to 1.54 V; a
+                                                                                                                                     static latch candidate lost edges at slow), listed in
+                                                                                                                                     signoff/pending
 L5    The transistor lock run took 55 CPU minutes at tt and   high     settling run with a fitted behavioural oscillator and         loop bench prints the CPU minutes of each run; last whole sign-
-      CI 106 minutes                                                   dividers, ten-cycle run on transistors; the whole run is make off run 77 minutes on 8 cores, 302 CPU minutes, loop 54.5 to
-                                                                       lock-transistor                                               62.0 a corner. Open: over 25 a corner, listed; a goal cannot
+      CI 106 minutes                                                   dividers, ten-cycle run on transistors; the whole run is make off run 66 minutes on 8 cores, 303 CPU minutes, loop 41.0 to
+                                                                       lock-transistor                                               46.0 a corner. Open: over 25 a corner, listed; a goal cannot
                                                                                                                                      hold a bench figure in this sign-off kind (tool row in
                                                                                                                                      signoff/pending)
 L6    Bias filters of 0.2 to 0.6 us met benches that read     medium   settling time of each filtered node stated; benches start     doc/levels.rst (bias bench, 5 to 8 us after pd); ring bench and
@@ -114,9 +135,10 @@ M1    A spur taken after the ten-cycle run's step measures    high     word trim
 M2    An offset that grows can be a frequency error rather    medium   a sign error is a correction, less the slip measured before   tests/test_lock_checks.py; ten-cycle run at every corner
       than a wrong correction                                          closing, that does not oppose the offset or is under half of  (lock_sign)
                                                                        alpha gamma times it
-M3    The CPU budget could not hold with the model rows at    medium   model rows once a corner; every bench prints its CPU minutes  every bench prints its CPU minutes; the goals could not be kept,
-      three ratios                                                     and a goal holds it                                           because this sign-off kind gives goals only the rows' figures
-                                                                                                                                     (tool row in signoff/pending); the model is not built yet
+M3    The CPU budget could not hold with the model rows at    medium   model rows once a corner; every bench prints its CPU minutes  every bench prints its CPU minutes; the model bench runs once a
+      three ratios                                                     and a goal holds it                                           corner and prints each N (11.4 to 17.4 CPU minutes a corner);
+                                                                                                                                     the goals could not be kept, because this sign-off kind gives
+                                                                                                                                     goals only the rows' figures (tool row in signoff/pending)
 M4    Nothing in CI would see the ring's slow drift           medium   recorded drift run at every corner; ring bench short reading  drift bench (make drift); settling run fitted to the preset read
                                                                        against the settled frequency; behavioural ring fitted to     from 40 ns
                                                                        settled figures

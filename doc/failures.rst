@@ -1694,3 +1694,19 @@ nodesets the same point takes about 5 s, while at fast it is not found without
 them. The noise runs now probe first and drop the nodesets where they fail.
 
 Run: noise_held.sp of loopmodel.noise_runs at slow (schematic).
+
+Model pulls in slower than the ten-cycle run at slow
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+After the same 200 ps step, started at the same offset and slip, the model
+fitted to the loop bench's own ring points and held tail currents stayed above
+the ten-cycle run's offsets in every cycle, and the largest difference came to
+23.3% of the step at slow against the agreement row's 20% (18.3% at tt, 6.1%
+at fast). The model's pump moves the edge by the static alpha times gamma for
+any pulse width, while the pulse bench shows 100 to 300 ps dn pulses moving
+the ring by about twice their static share, so the transistor loop pulls in
+faster. Not fixed. The model needs the pump's pulse response, measured at the
+corner.
+
+Run: loop bench at tt, slow and fast in the whole sign-off run (ten-cycle run
+and the model from nilpace/agreement.py, schematic).

@@ -5,7 +5,7 @@ Nilpace is the transmit-clock PLL of a serial-link PHY on IHP SG13G2. From a
 full-rate lanes. The loop is split in two. An analog proportional path (a
 tri-state PFD and a charge pump whose current is mirrored from the ring's tail
 current) corrects the phase every reference cycle straight in the tails of a
-three-stage npn13G2 CML ring. A digital integral path (a sense-amplifier
+three-stage npn13G2 CML ring. A digital integral path (an edge-arbiter
 bang-bang detector, a 22-bit integral word, a MASH 1-1 modulator and an 8-bit
 current DAC) holds the frequency in a register and feeds the same tails, so
 nothing leaks in holdover.
@@ -25,10 +25,11 @@ Every figure names the run that made it. All are from schematics (with
 junction areas and estimated wire loads); no block is drawn yet, so nothing
 here is extracted. Limits are the specification's. The table gives the run
 that makes each row in sign-off and its figures in the last whole sign-off run
-(.ci/run on a clean clone). That run ended SIGNOFF FAIL because its CPU goals
-could not be judged and lock_corners was not yet listed; both have since been
-dealt with in signoff/pending, with no circuit or bench changed. The hand runs
-behind these figures are in doc/datasheet.rst.
+(.ci/run on a clean clone of the commit before this table was written, whose
+sign-off ended SIGNOFF FAIL only because the agreement row at slow was not yet
+listed; it is now). The hand runs behind other figures are in
+doc/datasheet.rst, and every row that is not met is listed with its reason in
+signoff/pending.
 
 | Row | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|
@@ -36,48 +37,79 @@ behind these figures are in doc/datasheet.rst.
 | range_high, highest band at greatest code | at least 3.2 GHz | 6.102 GHz | 4.419 GHz | 8.429 GHz | ring bench |
 | band_overlap | at least 3% | 20.4% | 18.0% | 23.1% | ring bench |
 | band_overlap_mismatch, 5 samples at tt | at least 3% | 19.3 to 21.2% | | | ring bench |
-| lock_typical, lock_corners: largest edge offset over the last 20 cycles | at most 50 ps | 48.3 ps | 112.6 ps (unmet) | 24.9 ps | settling run |
+| lock_typical, lock_corners: largest edge offset over the last 20 cycles | at most 50 ps | 23.8 ps | 24.7 ps | 28.3 ps | settling run |
 | lock_count, periods other than N ring periods | 0 | 0 | 0 | 0 | ten-cycle transistor run |
 | lock_sign, cycles whose correction does not oppose the offset | 0 | 0 | 0 | 0 | ten-cycle transistor run |
-| spur, locked cycles before the step | at most -32 dBc | -37.3 dBc | -38.7 dBc | -46.5 dBc | ten-cycle transistor run |
+| spur, locked cycles before the step | at most -32 dBc | -36.3 dBc | -37.4 dBc | -43.8 dBc | ten-cycle transistor run |
 | power, both supplies at 3.2 GHz | at most 30 mW | 22.0 mW | | | ten-cycle transistor run |
-| device_voltage, largest sg13_lv terminal voltage | at most 1.32 V | 1.380 V (unmet) | 1.298 V | 1.458 V (unmet) | ten-cycle transistor run |
-| spur_mismatch, 10 samples at tt | at most -32 dBc | -48.7 to -27.3 dBc, samples 5 and 10 unmet | | | detector bench and the spur relation |
+| device_voltage, largest sg13_lv terminal voltage | at most 1.32 V | 1.380 V (unmet) | 1.298 V | 1.457 V (unmet) | ten-cycle transistor run |
+| agreement, model against transistors after a 200 ps step | at most 20% | 18.3% | 23.3% (unmet) | 6.1% | ten-cycle transistor run and model |
+| spur_mismatch, 10 samples at tt | at most -32 dBc | -60.5 to -30.8 dBc, sample 5 unmet | | | detector bench and the spur relation |
 | glitch_free, shortest output pulse | at least 45% | 48.7% | 48.0% | 49.0% | buffer bench at the least ring swing |
-| bandwidth, peaking, jitter, lock_time, lor_flag, holdover, agreement | | not built | | | model |
-| logic_bench, logic_reset, route, setup_slack, hold_slack | | not built | | | logic bench, flow |
+| bandwidth, N = 28, 30, 32 | 1.5 to 3 MHz | 1.566 to 1.778 MHz | 1.339 MHz (unmet) to 1.516 MHz | 1.788 to 2.056 MHz | model |
+| peaking, N = 28, 30, 32 | at most 2 dB | 0.15 dB | 0.18 dB | 0.14 dB | model |
+| jitter, 10 kHz to 50 MHz at N = 32 | at most 8 ps (stretch 5) | 29.0 ps (unmet) | 29.3 ps (unmet) | 27.0 ps (unmet) | model, estimate |
+| lock_time after rst_n, N = 28, 30, 32 | at most 10 us | 7.51, 8.12, 8.24 us | 7.77, 7.67, 8.97 us | 7.25, 7.26, 7.85 us | model with the logic |
+| lor_flag | at most 8 periods | 5.33 | 5.27 | 5.41 | model with the logic |
+| holdover, error over 20 us | at most 0.5% | 0.034% | 0.024% | 0.038% | model with the logic |
+| relock_stretch | at most 2 us (stretch) | 1.85 us | 2.60 us (unmet) | 1.72 us | model with the logic |
+| logic_bench, failed checks | 0 | 0 | | | logic bench |
+| logic_reset, unknown outputs after reset | 0 | 0 | | | logic bench |
+| route, setup_slack, hold_slack | | not built | | | flow |
 
-The last whole sign-off run took 77 minutes on this 8-core machine and 302
-CPU minutes: the loop bench 54.5 (tt), 55.9 (slow) and 62.0 (fast) CPU minutes
-a corner (ring points about 7, ten-cycle run 22 to 27, settling run 25), the
-ring bench 11.2 to 13.7 a run over eight runs, the detector bench 1.5 to 1.7
-over ten samples and the buffer 0.7 to 1.0. That is over the 200 CPU minutes
-that would let a 2-core machine finish within 120 minutes, so the loop and ring
-benches must still come down (signoff/pending).
+The last whole sign-off run took 66 minutes on this 8-core machine and 303
+CPU minutes: the loop bench 41.0 (tt), 41.1 (slow) and 46.0 (fast) CPU minutes
+a corner (ring points 5.5 to 7.1, ten-cycle run 16.9 to 20.5, settling run
+17.7 to 18.1), the ring bench 12.7 to 15.0 a run over eight runs, the model
+bench 11.1 to 13.4 a corner, the detector bench 1.1 to 1.7 over ten samples,
+the buffer 0.7 to 0.8 and the logic bench 0.85; the two faults took 4 minutes.
+That is still over the 200 CPU minutes that would let a 2-core machine finish
+within 120 minutes, so the loop and ring benches must come down further
+(signoff/pending).
 
 The lock rows come from the two runs of the loop bench at each corner, at
 N = 32. The settling run keeps the bandgap, bias, replica, pump, DAC, PFD and
 BBPD on transistors and runs the integral path in Icarus through d_cosim, with
 a behavioural oscillator and dividers fitted to ring points that the same
-bench measures first; it gives phase_error_ps after a 1 ns phase step. The
-ten-cycle run holds every block on transistors, started in lock from the
-word trimmed to the whole deck's own free-running period; its locked cycles
-give spur, power and device voltage, and a 200 ps step then gives the count
-and sign errors. All of these are noiseless runs.
+bench measures first; it gives phase_error_ps after a 1 ns phase step. Its
+integral runs the logic's time gear with gear_cycles at 28, the count that the
+logic takes at its default alpha code when the slope count differs by 6; at
+tt the logic itself would take 24. The ten-cycle run holds every block on
+transistors, started in lock from the word trimmed to the whole deck's own
+free-running period; its locked cycles give spur, power and device voltage,
+and a 200 ps step then gives the count and sign errors. The loop model, fitted
+to the same bench's ring points and held tail currents, is started at the same
+offset and slip and stepped alike, and agreement_pct is its largest difference
+per cycle as a share of the step. All of these are noiseless runs.
+
+The model rows come from the model bench at each corner. It measures the ring,
+pump and DAC through the corner's netlist, fits the edge-by-edge loop model
+(doc/model.rst), and runs it with the logic in Icarus under cocotb for the
+lock, loss-of-reference, holdover and relock figures at N = 28, 30 and 32.
+Bandwidth and peaking are the worst over the corner's largest and smallest
+gamma and sigma_t at half and twice the estimate. The jitter figure is an
+estimate from the ring's impulse sensitivity, .noise at held points of its
+cycle, and the replica and bias as frequency noise (doc/jitter.rst); it is
+not a transient measurement. The logic bench runs the logic around the model's
+typical fit (tests/cases/model_tt.json, written by the model bench) through
+every case of doc/logic.rst, and also counts unknown outputs after reset.
 
 The whole transistor lock run (`make lock-transistor`) has not been run on the
 present circuits. Its last run, on the first landing's circuits, did not lock
 (1607 ps) for the reason given in doc/failures.rst ("Whole-deck loop does not
 hold lock") and took 55 CPU minutes.
 
-What is not met yet, and every part not built yet, is listed in
-signoff/pending with its reason. The loop model, the logic beyond the integral
-path, the drawn ring and three of the four planted faults are not built yet.
+Not built yet, and listed in signoff/pending: the drawn ring with its DRC, LVS
+and extraction, the logic's OpenROAD flow, the power-down and start-up bench,
+and the layout fault. The crossings have been run in part (doc/datasheet.rst).
+Two candidate changes measured by hand but not adopted are kept as patches in
+candidates/.
 
 ## Using it
 
 The project needs these tools on the machine: ngspice 45 with d_cosim,
-Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11, and
+Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 (numpy,
+scipy, cocotb, pytest and matplotlib, which `make setup` installs), and
 `signoff`, the sign-off command that judges every row. Only a run whose last
 line reads `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything
 that failed is listed in `signoff/pending`.
@@ -93,8 +125,8 @@ which is what CI runs:
     make check
 
 Single benches run at the typical corner with `make ring`, `make detector`,
-`make buffer`, `make divider`, `make divider_ring`, `make first_edge` and
-`make pulse`. Recorded runs outside CI: `make band-plan` (the ring bench with
+`make buffer`, `make divider`, `make divider_ring`, `make first_edge`,
+`make pulse` and `make model`; `make logic` runs the logic bench. Recorded runs outside CI: `make band-plan` (the ring bench with
 the estimated wire loads doubled), `make headroom` (tail headroom at 1.425 V
 and -40 C), `make drift DRIFT_CORNER=tt` (the ring's frequency for 1.5 us
 after its start, 60 to 95 CPU minutes) and `make lock-transistor` (the whole
@@ -105,16 +137,20 @@ transistor lock run, hours of CPU).
 | Folder | Contents |
 |---|---|
 | circuits/ | one SPICE subcircuit a block, and the top level nilpace.spice |
-| rtl/ | integral word, MASH 1-1 modulator and the path that joins them (SystemVerilog) |
-| benches/ | ngspice decks, the bench wrapper of the logic for d_cosim, and behavioural stand-ins used for bring-up |
-| nilpace/ | measurements (edges, phase error, spur, power, device stress, band plan) and the loop bench |
+| rtl/ | the logic: sequencer, band search, lock and loss-of-reference detection, frequency monitor, registers, integral word and MASH 1-1 modulator (SystemVerilog) |
+| loopmodel/ | the edge-by-edge loop model, its fit and bench, the jitter estimate, and the cocotb harness that joins the logic to the model |
+| benches/ | ngspice decks, the bench wrapper of the logic for d_cosim, the logic's cocotb cases, and the behavioural stand-ins of the settling run |
+| nilpace/ | measurements (edges, phase error, spur, power, device stress, band plan), the loop bench, and the logic bench and reset test |
 | tests/ | pytest cases and the logic's unit benches; tests/faults holds the planted test bugs |
 | signoff/ | the sign-off configuration, the copy of the locked limits, and the pending list |
 | candidates/ | design changes measured by hand but not in the product yet, as patches |
-| doc/ | datasheet, levels of the nets between blocks, logic, design review, failures, plots |
+| doc/ | datasheet, levels of the nets between blocks, logic, loop model, jitter estimate, design review, failures, plots |
 
 The plots in doc/plots are generated files. tuning_CORNER.png is made by
 `python3 -m nilpace.plots tuning RUN_LOG OUT` from the ring bench's run.log at
 that corner, and lock_CORNER.png by `python3 -m nilpace.plots lock LOOP_FOLDER
 OUT` from the loop bench's run folder, both from the last whole sign-off run.
+phase_noise.png is made by `python3 -m
+loopmodel.noise_plot` from a hand run of the noise runs at tt, as doc/jitter.rst
+describes.
 The plots need matplotlib, which `make setup` installs.

@@ -195,7 +195,8 @@ def ten_cycles(corner, preset, log, result, lead_s):
     transistor_run.write_offsets(corner, ten)
 
     # the model from this bench's own block runs, started at the same offset and slip
-    parameters = agreement.loop_parameters(os.environ.get("SIGNOFF_CORNER", corner.folder.name), corner.netlist.read_text(), preset.mid_code_hz,
+    corner_name = os.environ.get("SIGNOFF_CORNER", corner.folder.name)
+    parameters = agreement.loop_parameters(corner_name, corner.netlist.read_text(), preset.mid_code_hz,
                                            preset.band, preset.law, preset.held_currents, preset.pump_shares,
                                            divider.delay_s)
     model, share = agreement.compare(parameters, corner.ratio, preset.band, transistor_run.STEP_S,

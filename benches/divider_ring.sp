@@ -1,6 +1,6 @@
 Divide-by-2 and converter driven by the ring, top of the range, 3.2 GHz and the least swing
 
-.param band=0 dcode=253 wire=1
+.param band=0 dcode=253
 .options method=trap rshunt=1e12
 
 * supplies
@@ -39,7 +39,7 @@ xdac d0 d1 d2 d3 d4 d5 d6 d7 ib_dac ib_pump tail0 tail1 tail2 tailr vdda vddd 0 
 Rpump_ref vdda ib_pump 16k                 ; stands for the pump's reference diode, about 40 uA
 
 * oscillator
-xring tail0 tail1 tail2 vpl b0 b1 b2 b3 b4 ckp ckn bufp bufn vdda 0 ring wire={wire}
+xring tail0 tail1 tail2 vpl b0 b1 b2 b3 b4 ckp ckn bufp bufn vdda 0 ring
 xreplica tailr vpl ib_sw ib_amp vdda 0 replica
 
 * divider chain

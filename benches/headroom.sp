@@ -1,6 +1,6 @@
 Ring tail headroom with its sinks, pump and DAC, pump held up, held down and off
 
-.param band=0 dcode=253 wire=1 up_on=0 dn_on=0
+.param band=0 dcode=253 up_on=0 dn_on=0
 .options method=trap
 
 * supplies
@@ -49,7 +49,7 @@ xdac d0 d1 d2 d3 d4 d5 d6 d7 ib_dac idac_ref tail0 tail1 tail2 tailr vdda vddd 0
 xpump up dn pump_en a0 a1 a2 ib_pump idac_ref tail0 tail1 tail2 tailr vdda vddd 0 pump
 
 * oscillator and its next stages
-xring tail0 tail1 tail2 vpl b0 b1 b2 b3 b4 ckp ckn bufp bufn vdda 0 ring wire={wire}
+xring tail0 tail1 tail2 vpl b0 b1 b2 b3 b4 ckp ckn bufp bufn vdda 0 ring
 xreplica tailr vpl ib_sw ib_amp vdda 0 replica
 xdiv2 ckp ckn d2p d2n ib_div vdda 0 div2
 Xconvertp d2p 0 cap_cmim w=3.3u l=3.3u     ; converter input, about 17 fF

@@ -1,6 +1,6 @@
 Ring tuning curves, every band at the least and greatest integral code
 
-.param band=0 dcode=1 wire=1
+.param band=0 dcode=1
 * No nodeset, noopiter or rshunt: with the present bandgap each of them makes the
 * operating point fail in some of the mismatch samples.
 .options method=trap
@@ -45,7 +45,7 @@ Vsense1 tail1 sink1 0
 Vsense2 tail2 sink2 0
 
 * oscillator
-xring tail0 tail1 tail2 vpl b0 b1 b2 b3 b4 ckp ckn bufp bufn vdda 0 ring wire={wire}
+xring tail0 tail1 tail2 vpl b0 b1 b2 b3 b4 ckp ckn bufp bufn vdda 0 ring
 xreplica tailr vpl ib_sw ib_amp vdda 0 replica
 
 * divide-by-2 input

@@ -1,6 +1,6 @@
 * Three-stage npn13G2 CML ring with a 5-bit switched cap_cmim band bank
 
-.subckt ring tail0 tail1 tail2 vpl b0 b1 b2 b3 b4 ckp ckn bufp bufn vdda vss wire=1
+.subckt ring tail0 tail1 tail2 vpl b0 b1 b2 b3 b4 ckp ckn bufp bufn vdda vss
 
 * Each load is an rppd in parallel with a PMOS whose gate the replica sets. The rppd
 * keeps the load nearly linear over the swing, which a triode PMOS alone is not, and
@@ -15,8 +15,6 @@ Xr1a vdda ckn vss rppd w=2u l=2.4u                            ; 345 Ohm, 1.15 mA
 Xr1b vdda ckp vss rppd w=2u l=2.4u
 Xc1p ckp vss cap_cmim w=12.7u l=12.7u                         ; 244 fF, sets the top band, 63% of the node there
 Xc1n ckn vss cap_cmim w=12.7u l=12.7u
-Xw1p ckp vss cparasitic c={6f*wire}
-Xw1n ckn vss cparasitic c={6f*wire}
 
 * stage 2, drives the output buffer
 Xq2a bufn ckp tail1 vss npn13G2 Nx=4 le=0.9u
@@ -27,8 +25,6 @@ Xr2a vdda bufn vss rppd w=2u l=2.4u
 Xr2b vdda bufp vss rppd w=2u l=2.4u
 Xc2p bufp vss cap_cmim w=12.7u l=12.7u
 Xc2n bufn vss cap_cmim w=12.7u l=12.7u
-Xw2p bufp vss cparasitic c={6f*wire}
-Xw2n bufn vss cparasitic c={6f*wire}
 
 * stage 3, dummy load, feeds stage 1 inverted
 Xq3a ring3n bufp tail2 vss npn13G2 Nx=4 le=0.9u
@@ -39,12 +35,8 @@ Xr3a vdda ring3n vss rppd w=2u l=2.4u
 Xr3b vdda ring3p vss rppd w=2u l=2.4u
 Xc3p ring3p vss cap_cmim w=12.7u l=12.7u
 Xc3n ring3n vss cap_cmim w=12.7u l=12.7u
-Xw3p ring3p vss cparasitic c={6f*wire}
-Xw3n ring3n vss cparasitic c={6f*wire}
 Xd3p ring3p vss cap_cmim w=3.1u l=3.1u                        ; 15 fF, as the divider or buffer input
 Xd3n ring3n vss cap_cmim w=3.1u l=3.1u
-Xwd3p ring3p vss cparasitic c={5f*wire}
-Xwd3n ring3n vss cparasitic c={5f*wire}
 
 * stage 1 band bank
 * Each bit switches its cap pair differentially, so a side sees half the switch
@@ -129,11 +121,5 @@ Xb3n4 ring3n ring3n_bit4 cap_cmim w=16u l=16u
 Xs3_4 ring3p_bit4 b4 ring3n_bit4 vss sg13_lv_nmos w=57.6u l=0.13u ng=32
 Xr3p4 ring3p_bit4 vss vss rppd w=0.5u l=38u
 Xr3n4 ring3n_bit4 vss vss rppd w=0.5u l=38u
-
-* long nets
-Xwtail0 tail0 vss cparasitic c={5f*wire}
-Xwtail1 tail1 vss cparasitic c={5f*wire}
-Xwtail2 tail2 vss cparasitic c={5f*wire}
-Xwvpl vpl vss cparasitic c={10f*wire}
 
 .ends ring

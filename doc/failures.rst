@@ -3,7 +3,7 @@ Design failures
 
 Each entry is a design or bench failure met while bringing up a block or the
 loop, with its cause, the fix, and the run that showed it. Every run named here
-was a schematic run.
+was a schematic run, except those of the ring layout, which name the drawn ring.
 
 Oscillator and replica
 ----------------------
@@ -291,6 +291,67 @@ operating point in these decks (L7).
 
 Run: the estimator's reference deck for 14 ns, tt and fast (schematic, hand
 runs on a copy of the circuits).
+
+Ring layout
+-----------
+
+Stage 2 bases left floating in the first ring layout
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+LVS of the first drawn ring found that ckp and ckn each lacked one npn13G2
+base, and two unmatched nets held only a base. The links from stage 1 to stage
+2 were drawn as if they crossed the channel like the other links, so their legs
+ran toward stage 3 and never reached the stage 2 base taps. Each link now names
+the channel edge at both of its ends.
+
+Run: signoff run signoff/ring.toml --only drc,lvs,pex, drawn ring.
+
+Via stacks too close where two stages abut
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+DRC flagged M2.b, M3.b, V1.b and V2.b at the joint between stages 1 and 2.
+Each stage cell carried its own vdda and vpl drops at both edges, so the drops
+of the two stages met their mirror images 0.2 to 0.6 um apart. The drops to
+stage 3 are now drawn in the ring cell, on the outer edges only.
+
+Run: signoff run signoff/ring.toml --only drc,lvs,pex, drawn ring.
+
+Dummy load strap under the TopMetal1 width
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+DRC flagged TM1.a on the strap from the ring3 dummy load to the load column,
+which was 1.6 um wide against 1.64 um. It was widened.
+
+Run: signoff run signoff/ring.toml --only drc,lvs,pex, drawn ring.
+
+Gate contacts, via pads and ties in the first test cell
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first cell with one device of each kind failed DRC in three ways. Gate
+contacts overhung the ends of the poly bar (Cnt.g), the inner metals of
+single-via stacks were under their minimum area (M2.d to M4.d), and an NMOS sat
+more than 20 um from a substrate tie (LU.b). The gate bar now runs 0.15 um past
+the outer gates, every via stack gets 0.4 um landing pads on its inner metals,
+and every band switch has a ptap1 beside it on the stage axis.
+
+Run: signoff run --only drc,lvs,pex on a test cell drawn by hand outside the
+repository.
+
+Output node capacitance four times the schematic estimate
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The extracted ring carries 23.4 to 23.9 fF on ckp, ckn, bufp and bufn and 25.5
+to 26.0 fF on ring3p and ring3n, where the schematic estimated 6 and 11 fF.
+About 12 fF comes from the capacitor column itself, because Magic gives the MIM
+top plates 6.4 fF to the substrate and 5.3 fF to the bottom plates. About 2 fF
+is the coupling between the PMOS load's fingers and vdda, and about 4 fF is the
+70 um channel link. We moved the ckp and ckn tracks from 1.5 to 4 um apart,
+which cut their mutual coupling from 2.07 to 0.73 fF. The extracted ring still
+reaches 3.99 GHz at the top band and the greatest code at the slow corner,
+against 4.42 GHz on the schematic.
+
+Run: signoff extract signoff/ring.toml ring, then signoff sim signoff/ring.toml
+ringcell --corner slow, extracted layout.
 
 Bandgap, bias, DAC and pump
 ---------------------------

@@ -110,8 +110,18 @@ Xbuf_outputn 0 buf_lown 0 0 sg13_lv_nmos w=60u l=0.13u ng=6
 * through the output devices, which then takes some 70 ns to recover (0.7% in f).
 * A 0.3 mA differential kick on the first stage, released at 1 ps, read the first
 * point 1.3% high with the tails 1.6% above their running level.
-.ic v(ckp)={vdd-0.1} v(ckn)={vdd-0.2} v(bufp)={vdd-0.1} v(bufn)={vdd-0.2}
-+ v(xring.ring3p)={vdd-0.2} v(xring.ring3n)={vdd-0.1}
+* The six nodes are pulled to the levels below through 5 Ohm, which lets go over
+* the first picosecond, and sit within 7 mV of them in the operating point. An .ic
+* pinned them instead. With base and collector of every ring transistor pinned,
+* gmin stepping failed with NaN in the transistors' self-heating, and with ff
+* devices and wcs passives no operating point was found.
+Vstart start 0 pwl(0 1 1p 0)
+Bstart1 ckp 0 i = 0.2*(v(ckp) - ({vdd}-0.1))*v(start)
+Bstart2 ckn 0 i = 0.2*(v(ckn) - ({vdd}-0.2))*v(start)
+Bstart3 bufp 0 i = 0.2*(v(bufp) - ({vdd}-0.1))*v(start)
+Bstart4 bufn 0 i = 0.2*(v(bufn) - ({vdd}-0.2))*v(start)
+Bstart5 xring.ring3p 0 i = 0.2*(v(xring.ring3p) - ({vdd}-0.2))*v(start)
+Bstart6 xring.ring3n 0 i = 0.2*(v(xring.ring3n) - ({vdd}-0.1))*v(start)
 
 * logic level for the band bits
 .csparam logic={vdd_logic}

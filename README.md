@@ -99,16 +99,17 @@ present circuits. Its last run, on the first landing's circuits, did not lock
 (1607 ps) for the reason given in doc/failures.rst ("Whole-deck loop does not
 hold lock") and took 55 CPU minutes.
 
-Not built yet, and listed in signoff/pending: the drawn ring with its DRC, LVS
-and extraction, the logic's OpenROAD flow, the power-down and start-up bench,
-and the layout fault. The crossings have been run in part (doc/datasheet.rst).
+Not built yet, and listed in signoff/pending: the logic's OpenROAD flow and
+the power-down and start-up bench. The crossings have been run in part
+(doc/datasheet.rst).
 Two candidate changes measured by hand but not adopted are kept as patches in
 candidates/.
 
 ## Using it
 
 The project needs these tools on the machine: ngspice 45 with d_cosim,
-Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 (numpy,
+Icarus Verilog, Magic, Netgen, KLayout and a Python with its klayout module
+(`$PYTHON_EXE`, by default /opt/eda/bin/python3), the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 (numpy,
 scipy, cocotb, pytest and matplotlib, which `make setup` installs), and
 `signoff`, the sign-off command that judges every row. Only a run whose last
 line reads `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything
@@ -119,15 +120,17 @@ corner (settling run and ten-cycle transistor run), which prints its figures:
 
     make setup && make lock
 
-Run the tests (unit tests, then the whole sign-off, then the pending list),
-which is what CI runs:
+Run the tests (unit tests, the drawing and extraction of the ring, then the
+whole sign-off of the drawn ring alone and of the PLL, then the pending
+list), which is what CI runs:
 
     make check
 
 Single benches run at the typical corner with `make ring`, `make detector`,
 `make buffer`, `make divider`, `make divider_ring`, `make first_edge`,
-`make pulse` and `make model`; `make logic` runs the logic bench. Recorded runs outside CI: `make band-plan` (the ring bench with
-the estimated wire loads doubled), `make headroom` (tail headroom at 1.425 V
+`make pulse` and `make model`; `make logic` runs the logic bench. `make layout` draws the ring
+(build/layout/ring.gds), `make extract` extracts it for the benches, and
+`make layout-plot` redraws doc/plots/ring_layout.png. Recorded runs outside CI: `make headroom` (tail headroom at 1.425 V
 and -40 C), `make drift DRIFT_CORNER=tt` (the ring's frequency for 1.5 us
 after its start, 60 to 95 CPU minutes) and `make lock-transistor` (the whole
 transistor lock run, hours of CPU).
@@ -137,12 +140,13 @@ transistor lock run, hours of CPU).
 | Folder | Contents |
 |---|---|
 | circuits/ | one SPICE subcircuit a block, and the top level nilpace.spice |
+| layout/ | the ring's layout script and the script that draws its plot |
 | rtl/ | the logic: sequencer, band search, lock and loss-of-reference detection, frequency monitor, registers, integral word and MASH 1-1 modulator (SystemVerilog) |
 | loopmodel/ | the edge-by-edge loop model, its fit and bench, the jitter estimate, and the cocotb harness that joins the logic to the model |
 | benches/ | ngspice decks, the bench wrapper of the logic for d_cosim, the logic's cocotb cases, and the behavioural stand-ins of the settling run |
 | nilpace/ | measurements (edges, phase error, spur, power, device stress, band plan), the loop bench, and the logic bench and reset test |
 | tests/ | pytest cases and the logic's unit benches; tests/faults holds the planted test bugs |
-| signoff/ | the sign-off configuration, the copy of the locked limits, and the pending list |
+| signoff/ | the sign-off configurations of the PLL (nilpace.toml) and of the drawn ring alone (ring.toml), the copies of the locked limits, and the pending list |
 | candidates/ | design changes measured by hand but not in the product yet, as patches |
 | doc/ | datasheet, levels of the nets between blocks, logic, loop model, jitter estimate, design review, failures, plots |
 
@@ -152,5 +156,6 @@ that corner, and lock_CORNER.png by `python3 -m nilpace.plots lock LOOP_FOLDER
 OUT` from the loop bench's run folder, both from the last whole sign-off run.
 phase_noise.png is made by `python3 -m
 loopmodel.noise_plot` from a hand run of the noise runs at tt, as doc/jitter.rst
-describes.
+describes. ring_layout.png is drawn from build/layout/ring.gds by layout/plot.py
+(`make layout-plot`).
 The plots need matplotlib, which `make setup` installs.

@@ -42,8 +42,9 @@ Block figures
 -------------
 
 Figures from hand runs and bench runs of the schematics at the typical corner
-(tt, 1.5 V and 1.2 V, 27 C) unless another corner is named. Nothing here is
-from an extracted layout.
+(tt, 1.5 V and 1.2 V, 27 C) unless another corner is named. The ring figures
+in the rows below come from runs with the ring's schematic and its estimated
+wire loads, before it was drawn.
 
 ==================================== =================== =========================================
 Figure                               Value               Run
@@ -77,26 +78,107 @@ Band plan
 
 The ring bench runs the least and greatest DAC code of all 32 bands, each
 point until its amplitude holds within 2% over five periods, with frequency
-over the next ten (last whole sign-off run, schematic). Every one of the 64
-points oscillates at every corner.
+over the next ten. The figures are from the extracted ring in the last whole
+sign-off run (.ci/run on a clean clone of the commit that brought in the drawn
+ring), with every other block on the schematic. Every one of the 64 points
+oscillates at every corner.
 
 =================================== ============ ============ ============
 Figure                              tt           slow         fast
 =================================== ============ ============ ============
-Lowest band, least code (f_low)     1.700 GHz    1.256 GHz    2.342 GHz
-Highest band, greatest code         6.102 GHz    4.419 GHz    8.429 GHz
-Least overlap of adjacent bands     20.4%        18.0%        23.1%
-Least settled swing, a side         0.185 V      0.183 V      0.184 V
-gamma, band 0 to band 31            0.81 to 0.92 0.77 to 0.87 0.82 to 0.95
-CPU minutes of the run              13.0         12.8         15.0
+Lowest band, least code (f_low)     1.674 GHz    1.238 GHz    2.302 GHz
+Highest band, greatest code         5.417 GHz    3.941 GHz    7.462 GHz
+Least overlap of adjacent bands     21.6%        19.2%        24.2%
+Least settled swing, a side         0.185 V      0.183 V      0.183 V
+gamma, band 0 to band 31            0.82 to 0.92 0.78 to 0.87 0.83 to 0.95
+CPU minutes of the run              17.3         17.7         23.3
 =================================== ============ ============ ============
 
-The five tt mismatch samples give 19.3, 20.5, 21.2, 19.5 and 19.6% overlap in
-12.7 to 13.3 CPU minutes each. The gamma spread over bands and
-corners is 0.946/0.773 = 1.22. With the wire loads doubled the tt range is
-1.689 to 5.991 GHz (``make band-plan``, on the previous bench form). The
-tuning curves are in doc/plots/tuning_tt.png, tuning_slow.png and
-tuning_fast.png.
+The five tt mismatch samples give 20.0, 20.6, 21.2, 22.0 and 21.2% overlap in
+17.0 to 17.7 CPU minutes each. The gamma spread over bands and corners is
+0.948/0.784 = 1.21. On the schematic, before the ring was drawn, the same
+bench gave 1.700 to 6.102 GHz at tt, 1.256 to 4.419 GHz at slow and 2.342 to
+8.429 GHz at fast with the estimated wire loads, and 1.689 to 5.991 GHz at tt
+with those loads doubled. The tuning curves of the extracted ring are in
+doc/plots/tuning_tt.png, tuning_slow.png and tuning_fast.png.
+
+Ring layout
+-----------
+
+The ring is the one drawn block. layout/ring.py places the kit's PCells
+(npn13G2, pmos, nmos, rppd, cmim, ntap1, ptap1 and via stacks) and draws every
+wire as a hand-placed box; ``make layout`` writes build/layout/ring.gds and
+``make layout-plot`` draws doc/plots/ring_layout.png from it with
+layout/plot.py.
+
+The cell is 131 by 237 um (31,156 um2). Stages 1 and 2 sit side by side at
+the top and stage 3 below them, turned upside down, so that the three npn13G2
+pairs face one routing channel about 38 um deep and each stage-to-stage link
+is about 70 um of Metal5, the two wires of a link within 7 um of each other.
+Each stage is 63 by 95 um and mirrored about its own vertical axis. The pair
+sits at the channel edge with its tail strap between the emitters, and the
+PMOS and rppd loads of each side sit above it under the vpl and vdda rails.
+Above the loads each output has one column of MIM capacitors, the 244 fF load
+capacitor first and then the bank from bit 4 to bit 0, with the top plates
+joined on TopMetal1. The bank switches sit on the stage axis between the two
+capacitors of their bit, beside the band-bit lines and substrate ties, and the
+20 kOhm bank resistors run along the outer edges. The band bits run round the
+left side of the cell.
+
+Sign-off of the drawing is its own configuration, signoff/ring.toml: the
+kit's KLayout deck finds no DRC error, Magic and netgen match 101 devices and
+15 ports, and the capacitance-only extraction holds 820.6 fF of wiring. Magic
+writes each gate stripe as its own device, 210 PSP instances where the
+schematic has 21, which made the ring bench take 2.4 times as long. ``make
+extract`` therefore joins fingers that share nets, sizes and junctions into
+one instance with m set to their count (nilpace/merge_fingers.py, 39
+devices), and both configurations simulate that netlist. On the ring-alone
+bench at tt it reads the same 5.17959 GHz as Magic's netlist in a third of
+the time; folding the fingers into ng instead read 3% high, because the kit's
+model splits the junction perimeter by finger count.
+
+Wiring capacitance on each ring node, from the extraction
+(``python3 -m nilpace.node_caps build/extracted/ring.spice``):
+
+============================ ================ ===================
+Node                         Extracted        Schematic estimate
+============================ ================ ===================
+ckp, ckn, bufp, bufn         23.4 to 23.9 fF  6 fF
+ring3p, ring3n               25.5, 26.0 fF    11 fF
+tail0, tail1, tail2          4.7 fF           5 fF
+vpl                          35.1 fF          10 fF
+============================ ================ ===================
+
+About 12 fF of an output's wiring is the capacitor column itself (the MIM top
+plates to the substrate and to the bottom plates), 2 fF the PMOS load's
+fingers and 4 fF the channel link.
+
+The ring-alone bench (benches/ringcell.sp, row ring_range_high) feeds each
+tail 2.295 mA, the bias sink and the DAC at code 253, from ideal sinks with
+the capacitance of the real sink devices, sets vpl with the replica, and loads
+the outputs as the divider and buffer inputs do.
+
+=================================== ============ ============ ============
+Figure                              tt           slow         fast
+=================================== ============ ============ ============
+Top band, schematic                 5.942 GHz    4.553 GHz    7.673 GHz
+Top band, extracted                 5.180 GHz    3.987 GHz    6.668 GHz
+Layout factor                       0.872        0.876        0.869
+=================================== ============ ============ ============
+
+The layout factor over the band plan, from the ring bench at tt (extracted
+against schematic, both without estimated wire loads), is 0.869 and 0.872 at
+band 0 (codes 1 and 253), 0.940 and 0.942 at band 16, and 0.978 at band 31,
+so the R1 target of at least 0.85 holds. The loss at band 0 is mostly the
+wiring of the bank's bottom-plate nodes seen through the switched-off band
+capacitors: with those capacitors removed from the extracted netlist the top
+band reads 5.644 GHz instead of 5.180 GHz. With the estimated wire loads
+doubled, the schematic lost 1.8% at the top of the range (5.991 against 6.102
+GHz); the extraction loses 11.2% against the schematic with estimated wires,
+so doubling the estimate understated the top-band loss about sixfold. At the
+bottom of the range the extraction is 1.5% below it. The extracted netlist
+writes no le on the npn13G2; the kit's model scales with Nx alone, and a hand
+run with le = 2u gave the same frequency.
 
 Lock
 ----
@@ -266,15 +348,45 @@ Other recorded runs, all schematic:
 Crossings
 ---------
 
-Each block's shortest bench was run once outside sign-off at the crossings
-that the specification's ranges allow, on the schematic. The temperature and
-supply crossings ran through ``signoff sim --at``, and the passive crossings
-with corner headers written by hand. Not every bench ran at every crossing,
-and the table says so. The ring ran a reduced set (bands 0 to 3, 12 to 15,
-20 to 23 and 28 to 31 at codes 1 and 253), so its figures are the points, not
-the rows. The detector rows were run with the sense-amplifier BBPD that the
-edge arbiter has since replaced. The divider, ring and first_edge failures are
-in doc/failures.rst.
+The drawn ring was run at the four crossings that the specification's ranges
+allow, on its extraction, with every other block on the schematic. The ring
+keeps a wide margin to both range rows at every crossing. The top band at the
+greatest code reaches 4.34 GHz at the slow, cold crossing, 36% above the 3.2
+GHz that range_high asks for, and the bottom band at the least code comes down
+to 2.04 GHz at most, 27% under the 2.8 GHz of range_low at the fast, hot
+low-supply crossing. Every point settled. The two 125 C crossings read a
+reduced set of bands (0 to 3, 12 to 15, 20 to 23 and 28 to 31), so their
+overlap was not measured.
+
+=================== =========== =========== =========== ===========
+Figure              ss 1.425 V  ff 1.425 V  ss 1.425 V  ff 1.575 V
+                    -40 C wcs   125 C bcs   125 C bcs   -40 C wcs
+=================== =========== =========== =========== ===========
+Band 0, code 253    4.341 GHz   6.146 GHz   5.368 GHz   4.862 GHz
+Band 31, code 1     1.271 GHz   2.035 GHz   1.861 GHz   1.382 GHz
+Least overlap       19.7%       not run     not run     23.6%
+Least swing a side  0.181 V     0.176 V     0.185 V     0.178 V
+Point failures      0 of 64     0 of 32     0 of 32     0 of 64
+Run                 signoff sim hand header hand header hand header
+=================== =========== =========== =========== ===========
+
+The slow, cold column comes from ``signoff sim`` of the ring bench with
+``--at temp=-40``, and the others from corner headers written by hand with the
+cell netlists of such runs. The first and last columns simulated Magic's
+extraction with its fingers apart, and the middle two the netlist with the
+fingers joined; the GDS was written again by the same script between them,
+with no change in its geometry. At the cold low-supply crossing (ss, 1.425 V,
+-40 C, wcs) the headroom bench on the extracted ring, with the pump at its
+largest ratio, keeps every tail at 0.394 V or more at band 0 and 0.385 V at
+band 31. Alpha times gamma with the pump held up and down is 0.093 and 0.106
+at band 0 and 0.108 and 0.124 at band 31, within 2% of the schematic run.
+
+Each other block's shortest bench was run once at the same crossings, on the
+schematic. The temperature and supply crossings ran through ``signoff sim
+--at``, and the passive crossings with corner headers written by hand. Not
+every bench ran at every crossing, and the table says so. The detector rows
+were run with the sense-amplifier BBPD that the edge arbiter has since
+replaced.
 
 ============ ======================= =========== =========== =========== ===========
 Bench        Figure                  ss 1.425 V  ff 1.425 V  ss 1.425 V  ff 1.575 V
@@ -292,24 +404,15 @@ core_bias    largest sg13_lv         1.020 V     1.146 V     1.080 V     1.236 V
 core_dac     LSB, INL                1.73 uA,    not run     not run     not run
                                      0.86 LSB
 core_dac     filter corner           10.6 MHz    not run     not run     not run
-headroom     least tail, band 0, 31  0.396 V,    not run     not run     not run
-                                     0.384 V
 divider      ratio at r = 14, 15, 16 no op       28, 30, 32  not run     not run
 divider      prescaler sg13_lv       no op       1.314 V     not run     not run
-ring         band 0 code 253         not run     not run     6.094 GHz   no op
-ring         band 31 code 1          not run     not run     1.894 GHz   no op
-ring         bands 12 to 15          not run     not run     2.867 to    2.388 to
-                                                             3.869 GHz   3.540 GHz
-ring         least settled swing     not run     not run     0.186 V     0.183 V
 first_edge   whole bench             measure     not run     not run     not run
                                      failed
 ============ ======================= =========== =========== =========== ===========
 
 The buffer keeps its shortest pulse above 45% and the detector its spur under
--32 dBc at every crossing. Three failures are open: the divider bench finds no
+-32 dBc at every crossing. Two failures are open: the divider bench finds no
 operating point at slow and cold (it runs with noopiter, which points at the
-divide-by-2's bias start), the ring bench finds none with fast devices and
-slow passives for the runs that start at bands 0 and 28, and the first_edge
-bench lost its closing measure at slow and cold. core_pump, divider_ring and
-pulse have not been run at the crossings. The crossings stay open in
-signoff/pending.
+divide-by-2's bias start), and the first_edge bench lost its closing measure
+at slow and cold. core_pump, divider_ring and pulse have not been run at the
+crossings. These crossings stay open in signoff/pending.

@@ -13,9 +13,14 @@ First review
 ===== ======================================================= ======== ============================================================= ================================================================
 ID    Failing case                                            Severity Fix                                                           Covered by
 ===== ======================================================= ======== ============================================================= ================================================================
-R1    A schematic band plan aimed at the fast corner leaves   high     32 bands over about 2.35:1 on the schematic with wire loads,  ring bench at every corner (range_low, range_high, band_overlap,
-      the slow corner and the extracted ring below 3.2 GHz             node capacitance mostly cap_cmim, logic rated at the highest  gamma per band); doubled wire loads at typical as a recorded
-                                                                       frequency the loop can reach                                  run; the extracted ring comes with the layout
+R1    A schematic band plan aimed at the fast corner leaves   high     32 bands over about 2.35:1 on the schematic with wire loads,  ring bench at every corner on the extracted ring (range_low,
+      the slow corner and the extracted ring below 3.2 GHz             node capacitance mostly cap_cmim, logic rated at the highest  range_high, band_overlap, gamma per band): 1.238 to 7.462 GHz
+                                                                       frequency the loop can reach                                  over the corners, overlap 19.2% or more, layout factor 0.869 at
+                                                                                                                                     band 0 and 0.978 at band 31 at tt; ringcell bench on the drawn
+                                                                                                                                     ring alone (ring_range_high, 3.99 GHz at slow); the four
+                                                                                                                                     crossings on the extracted ring (hand runs); the schematic run
+                                                                                                                                     with doubled wire loads is recorded in the datasheet against the
+                                                                                                                                     extraction
 R2    With the plan's own gamma spread the bandwidth leaves   high     alpha*gamma = 0.115, zeta = 1.5, alpha a register             model bench: bandwidth and peaking at N = 28, 30 and 32, the
       1.5 to 3 MHz and peaking passes 2 dB                                                                                           largest and smallest gamma of each corner and sigma_t at half
                                                                                                                                      and twice the estimate; known answers in
@@ -142,7 +147,7 @@ M3    The CPU budget could not hold with the model rows at    medium   model row
 M4    Nothing in CI would see the ring's slow drift           medium   recorded drift run at every corner; ring bench short reading  drift bench (make drift); settling run fitted to the preset read
                                                                        against the settled frequency; behavioural ring fitted to     from 40 ns
                                                                        settled figures
-M5    A larger swing can spend the tail headroom where no CI  medium   swing judged by what the divider and buffer need; the cold    headroom bench at ss, 1.425 V, -40 C (make headroom); the
-      corner looks                                                     low-supply crossing run with the headroom and alpha gamma     extracted ring is not drawn yet
-                                                                       shown
+M5    A larger swing can spend the tail headroom where no CI  medium   swing judged by what the divider and buffer need; the cold    headroom bench at ss, 1.425 V, -40 C on the extracted ring (hand
+      corner looks                                                     low-supply crossing run with the headroom and alpha gamma     run): least tail 0.394 V at band 0 and 0.385 V at band 31, alpha
+                                                                       shown                                                         times gamma 0.093 to 0.124
 ===== ======================================================= ======== ============================================================= ================================================================

@@ -198,16 +198,31 @@ itself from the operating point, which converged at both bands.
 
 Run: headroom bench, ss, 1.425 V, -40 C, bands 0 and 31 at code 253 (schematic).
 
-Ring bench operating point lost with fast devices and slow passives
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Ring bench start held too stiffly for fast devices and slow passives
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-At ff, 1.575 V, -40 C with wcs res, cap and hbt the ring bench found no operating
-point in the runs that start at bands 0 and 28, at both codes ("trouble with
-xring.xq1a" at the initial timepoint), so 16 of 32 points failed. The runs from
-bands 12 and 20 read normally (3.54 to 1.87 GHz, least swing 0.183 V). Not mended.
+At ff, 1.575 V, -40 C with wcs res, cap and hbt the ring bench found no
+operating point in the runs that start at bands 0 and 28 ("trouble with
+xring.xq1a" at the initial timepoint), and once the schematic wire loads were
+gone it failed in 15 of its 16 run starts. The direct Newton iteration ends in
+NaN at every corner, and dynamic gmin stepping normally finds the point. The
+.ic pinned base and collector of all six ring transistors, and with both held,
+gmin, source and transient stepping all failed with NaN in the transistors'
+self-heating. Pinning one stage, or holding all six nodes through 5 or 10 Ohm,
+converged, and a 1 Ohm hold failed like the .ic. The bench now pulls the six
+nodes to the former levels through 5 Ohm and lets go over the first
+picosecond, which leaves them within 7 mV of those levels. All 16 starts
+converge at tt, slow, fast, the other three crossings and tt mismatch samples
+1 to 5. At tt every frequency moved by at most 0.007% and the least swing by
+0.13%, and on the extracted ring with fast devices and slow passives the bench
+read all 64 points.
 
-Run: reduced ring bench (bands 0-3, 12-15, 20-23, 28-31 at codes 253 and 1), ff
-devices with wcs passives, hand header, schematic.
+Run: operating point of the ring bench's 16 run starts with the .ic, with the
+.ic on one and on two stages, and with 1, 5, 10 and 20 Ohm holds, ff with wcs
+passives; the 5 and 10 Ohm holds at every corner, crossing and tt mismatch
+samples 1 to 5 (schematic, hand runs); ring bench at tt with the .ic and with
+the hold (schematic); ring bench at ff with wcs passives (extracted ring, hand
+header).
 
 Replica load flicker sets the jitter estimate
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -352,6 +367,50 @@ against 4.42 GHz on the schematic.
 
 Run: signoff extract signoff/ring.toml ring, then signoff sim signoff/ring.toml
 ringcell --corner slow, extracted layout.
+
+Ring-alone bench without sink capacitance
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first form of the ring-alone bench fed each tail from a bare ideal current
+source and read the top band at 4.951 GHz, where the ring with its bias and
+DAC on transistors reads 6.175 GHz at nearly the same current. The tails of a
+CML stage draw their switching charge from the sinks' drain capacitance, and
+an ideal source has none. Off copies of the bias and DAC output devices with
+their 40 fF wire load on every tail brought the bench to 5.942 GHz, within 4%
+of the ring with its bias and DAC.
+
+Run: benches/ringcell.sp and hand variants of it, tt, schematic.
+
+Replica tail above a quarter
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the bias and DAC on transistors at code 253 the replica tail carried
+0.616 mA against 2.339 mA in a ring tail, 0.263 of it rather than a quarter.
+The replica's emitter node sits about 0.1 V above the ring's tails because its
+base is on vdda, and the quarter sinks (l = 0.5 um) follow their drain
+voltage. The replica then sets loads that are too strong for the ring: with
+bare ideal sinks the ring ran at a 6.6% smaller swing and 5.3% faster with
+the replica at 0.263 than at an exact quarter (5.301 against 5.033 GHz). It is
+not mended yet; a cascode or a matched drain level on the quarter sinks would
+remove it.
+
+Run: hand deck of the ring with bandgap, bias and DAC, band 0, code 253, tt,
+schematic.
+
+Extracted ring simulated finger by finger
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Magic writes each gate stripe as its own device, so the extracted ring held
+210 PSP instances against 21 in the schematic, and the ring bench took 24.8
+CPU minutes at tt against 10.4 on the schematic. Joining parallel fingers
+into one multi-finger device (ng) read the ring-alone bench 3.4% fast (5.356
+against 5.180 GHz), because the kit's model splits the junction perimeter by
+finger count, so that form was dropped. Fingers with the same nets, sizes and
+junctions now become one instance with m set to their count (39 devices),
+which reads exactly 5.17959 GHz again in 30 s against 91 s.
+
+Run: benches/ringcell.sp by hand on Magic's netlist, the ng form and the m
+form, tt, extracted ring.
 
 Bandgap, bias, DAC and pump
 ---------------------------
@@ -1559,6 +1618,35 @@ moves because edges get fewer steps, and the later cycles follow the bang-bang
 decisions. Default tolerances stay.
 
 Run: settling deck at tt, three tolerance settings, schematic.
+
+ngspice notes inside a printed line of the tail hold run
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In a whole sign-off run the loop bench at tt stopped with "5 of 6 operating
+points printed their currents". All six had printed, but ngspice's note on
+the next operating point's gmin stepping went to stderr while the printed
+line still sat in the stdout buffer, and both streams shared one log file, so
+the note landed inside the line. The bench's ngspice runs now keep stdout,
+which the figures are read from, and stderr in separate files, and failures
+are looked for in both.
+
+Run: loop bench, tail hold run, tt, extracted ring (.ci/run).
+
+Ring deck operating point lost at fast without the ring's wire loads
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the estimated wire loads gone from the ring, the first ring deck of the
+loop and model benches at fast (band 0, codes 128 and 192) found no operating
+point ("initial timepoint: trouble with xbandgap.xq1", NaN in the self-heating
+after the first Newton step), on the extracted ring and on the schematic
+alike. The same deck with the old ring and its wire capacitors converged,
+although capacitors carry nothing in the operating point, so the Newton path
+is what changed. itl, gminsteps, srcsteps, rshunt and pivrel did not help;
+gshunt = 1e-12 and KLU converged. A deck whose operating point is lost now
+runs once more with gshunt = 1e-12, which carries under 2 pA at the supply.
+
+Run: ring deck band 0, code 128, fast, with the extracted ring, the schematic
+without and with wire loads and six option sets (hand runs).
 
 Logic
 -----

@@ -4,6 +4,7 @@
     python3 -m nilpace.plots lock LOOP_FOLDER OUT.png
 """
 
+import re
 import sys
 from pathlib import Path
 
@@ -11,6 +12,15 @@ import numpy as np
 
 from .bench_log import read_figures
 from .waveform import MeasurementError
+
+
+def ring_source(folder):
+    """Whether the run beside its cell netlist held the extracted ring or its schematic."""
+    cells = Path(folder) / "cells.spice"
+    if not cells.is_file():
+        raise MeasurementError(f"{cells} is missing, so the plot cannot say which ring it shows")
+    text = cells.read_text(errors="replace")
+    return "extracted ring" if re.search(r"^\* ring, extracted by", text, re.MULTILINE) else "schematic"
 
 
 def tuning(log_path, out_path):
@@ -29,7 +39,7 @@ def tuning(log_path, out_path):
         ax.axhline(level, color="tab:red", linewidth=0.6, linestyle="--")
     ax.set_xlabel("tail current per stage (mA), least and greatest DAC code")
     ax.set_ylabel("ring frequency (GHz)")
-    ax.set_title(f"Ring tuning curves, 32 bands, schematic, {corner}", fontsize=9)
+    ax.set_title(f"Ring tuning curves, 32 bands, {ring_source(Path(log_path).parent)}, {corner}", fontsize=9)
     fig.tight_layout()
     fig.savefig(out_path)
 

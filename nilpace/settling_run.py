@@ -82,7 +82,9 @@ def vpl_loads(netlist_text, level_v, ground):
         if len(tokens) > 5 and tokens[0].lower().startswith("x") and tokens[2].lower() == "vpl" \
                 and tokens[5].lower() == "sg13_lv_pmos":
             sizes = [t for t in tokens[6:] if "=" in t]
-            lines.append(f"xvpl_{tokens[0].lower()} vpl_load vpl {tokens[3]} {tokens[4]} sg13_lv_pmos {' '.join(sizes)}")
+            # an extraction may name either end first; the source is the end on the bulk
+            source = tokens[1] if tokens[1] == tokens[4] else tokens[3]
+            lines.append(f"xvpl_{tokens[0].lower()} vpl_load vpl {source} {tokens[4]} sg13_lv_pmos {' '.join(sizes)}")
     if not lines:
         raise MeasurementError("no sg13_lv_pmos of the ring has its gate on vpl")
     return ["* the ring's load gates on vpl", *lines, f"vvpl_load vpl_load {ground} {level_v:.4f}"]

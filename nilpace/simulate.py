@@ -66,9 +66,28 @@ def environment(arguments):
     return Corner(header.resolve(), netlist.resolve(), folder, vdd, vdd_logic, ratio)
 
 
+class OperatingPointLost(MeasurementError):
+    pass
+
+
+OPERATING_POINT_LOST = re.compile(r"initial timepoint: trouble|operating point could not be simulated", re.IGNORECASE)
+SHUNT = ".options gshunt=1e-12"
+
+
 def run_deck(corner, name, deck):
-    """Run a deck from its plain operating point; return the log."""
-    return ngspice(corner, name, deck)
+    """Run a deck from its plain operating point; return the log.
+
+    At fast the first Newton step of a ring deck can end in NaN in the
+    bandgap's self-heating, after which gmin, source and transient stepping all
+    fail. Such a deck runs once more with 1e-12 S from every node to ground,
+    which carries under 2 pA at the supply.
+    """
+    try:
+        return ngspice(corner, name, deck)
+    except OperatingPointLost:
+        pass
+    title, _, body = deck.partition("\n")
+    return ngspice(corner, name, f"{title}\n{SHUNT}\n{body}")
 
 
 def kick(node):
@@ -109,19 +128,25 @@ def ngspice(corner, name, deck):
     if "SPICE_USERINIT_DIR" not in environment:
         environment["SPICE_USERINIT_DIR"] = str(spice_init(corner.folder))
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with open(log, "w") as stream:
+    # ngspice's notes on stderr would otherwise land inside printed lines
+    errors = corner.folder / f"{name}.err"
+    with open(log, "w") as stream, open(errors, "w") as error_stream:
         result = subprocess.run(["ngspice", "-b", path.name], cwd=corner.folder, env=environment,
-                                stdout=stream, stderr=subprocess.STDOUT)
+                                stdout=stream, stderr=error_stream)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     seconds = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
     corner.cpu_seconds[name] = corner.cpu_seconds.get(name, 0.0) + seconds
     text = log.read_text(errors="replace")
+    both = text + "\n" + errors.read_text(errors="replace")
     # a run that a stop condition of the deck ended was interrupted on purpose
-    stopped = re.search(r"condition met: stop", text)
-    if result.returncode != 0 or re.search(r"^Error|aborted|timestep too small", text, re.MULTILINE | re.IGNORECASE) \
-            or (not stopped and re.search(r"simulation interrupted", text, re.IGNORECASE)):
-        tail = "\n".join(text.splitlines()[-15:])
-        raise MeasurementError(f"ngspice failed on {path.name} (exit {result.returncode}):\n{tail}")
+    stopped = re.search(r"condition met: stop", both)
+    if result.returncode != 0 or re.search(r"^Error|aborted|timestep too small", both, re.MULTILINE | re.IGNORECASE) \
+            or (not stopped and re.search(r"simulation interrupted", both, re.IGNORECASE)):
+        tail = "\n".join(text.splitlines()[-8:] + errors.read_text(errors="replace").splitlines()[-8:])
+        lost = OPERATING_POINT_LOST.search(both)
+        failure = OperatingPointLost if lost else MeasurementError
+        reason = f"{lost.group(0)}\n" if lost else ""
+        raise failure(f"ngspice failed on {path.name} (exit {result.returncode}):\n{reason}{tail}")
     return text
 
 

@@ -20,3 +20,16 @@ def test_offsets_file_missing_or_garbled(tmp_path):
     path.write_text("cycle,reference_s,offset_ps\n0,soon\n")
     with pytest.raises(MeasurementError):
         read_offsets(path)
+
+
+def test_ring_source(tmp_path):
+    from nilpace.plots import ring_source
+    from nilpace.waveform import MeasurementError
+    with pytest.raises(MeasurementError, match="cells.spice"):
+        ring_source(tmp_path)
+    (tmp_path / "cells.spice").write_text(".subckt ring a b\nX1 a b rppd\n.ends ring\n")
+    assert ring_source(tmp_path) == "schematic"
+    (tmp_path / "cells.spice").write_text("* ring, extracted by the project\n.subckt ring a b\n.ends ring\n")
+    assert ring_source(tmp_path) == "extracted ring"
+    (tmp_path / "cells.spice").write_text("* bias\n.subckt ring a b\n* not a ring, extracted by hand\n.ends ring\n")
+    assert ring_source(tmp_path) == "schematic"

@@ -102,6 +102,8 @@ Xq1 ckn ckp tail0 vss npn13G2 Nx=4
     assert devices == ["xvpl_xm1a vpl_load vpl vdda vdda sg13_lv_pmos w=36u l=0.13u ng=12",
                        "xvpl_xm1b vpl_load vpl vdda vdda sg13_lv_pmos w=36u l=0.13u ng=12"]
     assert "vvpl_load vpl_load 0 1.3500" in lines
+    turned = vpl_loads(netlist.replace("Xm1b ckp vpl vdda vdda", "Xm1b vdda vpl ckp vdda"), 1.35, "0")
+    assert [line for line in turned if line.startswith("x")] == devices
     with pytest.raises(MeasurementError):
         vpl_loads(netlist.replace("vpl vdda vdda sg13_lv_pmos", "vbias vdda vdda sg13_lv_pmos"), 1.35, "0")
     with pytest.raises(MeasurementError):

@@ -10,7 +10,7 @@ import time
 from argparse import Namespace
 from pathlib import Path
 
-from nilpace.simulate import environment
+from nilpace.simulate import environment, ring_view
 from nilpace.waveform import MeasurementError
 
 from . import fit
@@ -76,9 +76,10 @@ def main(argv=None):
     except (MeasurementError, ParameterError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         return 1
-    report_fit(record, parameters, figures)
+    view = ring_view(corner.netlist.read_text(errors="replace"))
+    report_fit(record, parameters, figures, view)
     if arguments.write_case:
-        write_case(parameters, arguments.write_case)
+        write_case(parameters, arguments.write_case, view)
         log(f"parameters written to {arguments.write_case}")
     if arguments.fit_only:
         return finish(started, failed)
@@ -124,19 +125,19 @@ def finish(started, failed):
     return 0
 
 
-def write_case(parameters, path):
+def write_case(parameters, path, view):
     """The fitted set as a test case, its generator named in the first key."""
     data = json.loads(parameters.to_json())
     data.pop("generator")
     generator = (f"python3 -m loopmodel.bench --write-case {path}: parameters fitted to the block runs of the "
-                 f"{parameters.corner} corner (schematic)")
+                 f"{parameters.corner} corner (ring {view}, other blocks schematic)")
     data = {"generator": generator, **data}
     Path(path).write_text(json.dumps(data, indent=1) + "\n")
 
 
-def report_fit(record, parameters, figures):
+def report_fit(record, parameters, figures, view):
     law = figures["law"]
-    log(f"corner {record['corner']}, schematic block runs")
+    log(f"corner {record['corner']}, block runs with the ring {view} and the other blocks schematic")
     for point in record["points"]:
         log(f"fitted point band {point['band']:2d} code {point['code']:3d}: {point['frequency_hz'] / 1e9:.5f} GHz")
     log(f"start drift of the early readings {record.get('start_drift', float('nan')) * 100:+.3f}%, "
@@ -199,7 +200,7 @@ def jitter_estimate(corner, parameters):
     target = TARGET_RATIO * parameters.reference_hz
     band = band_for(parameters, target)
     code = int(round(word_for(parameters, band, target)[0]))
-    log(f"noise runs at band {band}, code {code}, schematic")
+    log(f"noise runs at band {band}, code {code}, ring {ring_view(corner.netlist.read_text(errors='replace'))}")
     measurement = noise_runs.measure(corner, band, code, expected_hz=parameters.ring_hz(band, code), log=log)
     (corner.folder / "noise_measurement.json").write_text(measurement.to_json())
     result = jitter.loop_estimate(measurement, parameters, ratio=TARGET_RATIO, start_sigma_t_s=DESIGN_SIGMA_T_S)

@@ -287,7 +287,7 @@ def fit(record):
         sigma_t_s=0.0,
         alpha_default_code=ALPHA_DEFAULT,
         corner=record["corner"],
-        generator="python3 -m loopmodel.bench (loopmodel.fit from the corner's block runs, schematic)",
+        generator="python3 -m loopmodel.bench (loopmodel.fit from the corner's block runs)",
     )
     point_errors = [parameters.ring_hz(p["band"], p["code"]) / p["frequency_hz"] - 1 for p in record["points"]]
     figures = {

@@ -4,13 +4,13 @@
     python3 -m nilpace.plots lock LOOP_FOLDER OUT.png
 """
 
-import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from .bench_log import read_figures
+from .simulate import ring_view
 from .waveform import MeasurementError
 
 
@@ -19,8 +19,7 @@ def ring_source(folder):
     cells = Path(folder) / "cells.spice"
     if not cells.is_file():
         raise MeasurementError(f"{cells} is missing, so the plot cannot say which ring it shows")
-    text = cells.read_text(errors="replace")
-    return "extracted ring" if re.search(r"^\* ring, extracted by", text, re.MULTILINE) else "schematic"
+    return "extracted ring" if ring_view(cells.read_text(errors="replace")) == "extracted" else "schematic"
 
 
 def tuning(log_path, out_path):

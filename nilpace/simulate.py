@@ -66,12 +66,18 @@ def environment(arguments):
     return Corner(header.resolve(), netlist.resolve(), folder, vdd, vdd_logic, ratio)
 
 
+def ring_view(netlist_text):
+    """"extracted" where the netlist's ring came from its layout, else "schematic"."""
+    return "extracted" if re.search(r"^\* ring, extracted by", netlist_text, re.MULTILINE) else "schematic"
+
+
 class OperatingPointLost(MeasurementError):
     pass
 
 
 OPERATING_POINT_LOST = re.compile(r"initial timepoint: trouble|operating point could not be simulated", re.IGNORECASE)
 SHUNT = ".options gshunt=1e-12"
+SOLVER = ".options klu"
 
 
 def run_deck(corner, name, deck):
@@ -80,14 +86,19 @@ def run_deck(corner, name, deck):
     At fast the first Newton step of a ring deck can end in NaN in the
     bandgap's self-heating, after which gmin, source and transient stepping all
     fail. Such a deck runs once more with 1e-12 S from every node to ground,
-    which carries under 2 pA at the supply.
+    which carries under 2 pA at the supply, and where that fails too and the
+    deck has no .noise (which KLU breaks), once more with the KLU solver.
     """
-    try:
-        return ngspice(corner, name, deck)
-    except OperatingPointLost:
-        pass
     title, _, body = deck.partition("\n")
-    return ngspice(corner, name, f"{title}\n{SHUNT}\n{body}")
+    tries = [deck, f"{title}\n{SHUNT}\n{body}"]
+    if not re.search(r"^\s*\.?noise\b", deck, re.MULTILINE | re.IGNORECASE):
+        tries.append(f"{title}\n{SHUNT}\n{SOLVER}\n{body}")
+    for attempt, text in enumerate(tries, 1):
+        try:
+            return ngspice(corner, name, text)
+        except OperatingPointLost:
+            if attempt == len(tries):
+                raise
 
 
 def kick(node):

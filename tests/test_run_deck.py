@@ -37,12 +37,30 @@ def test_other_failures_are_not_run_again(monkeypatch):
     assert len(decks) == 1
 
 
-def test_second_loss_fails(monkeypatch):
+def test_third_try_with_klu(monkeypatch):
+    lost = "Error: The operating point could not be simulated successfully."
+    decks = fake_runs(monkeypatch, [lost, lost])
+    assert simulate.run_deck(None, "r", "Title\nv1 a 0 1\n.end\n") == "log"
+    assert len(decks) == 3
+    assert decks[2].splitlines()[:4] == ["Title", simulate.SHUNT, simulate.SOLVER, "v1 a 0 1"]
+    assert simulate.SOLVER not in decks[1]
+
+
+def test_every_try_lost_fails(monkeypatch):
+    lost = "Error: The operating point could not be simulated successfully."
+    decks = fake_runs(monkeypatch, [lost, lost, lost])
+    with pytest.raises(MeasurementError, match="operating point"):
+        simulate.run_deck(None, "r", "Title\n.end\n")
+    assert len(decks) == 3
+
+
+def test_noise_deck_never_runs_with_klu(monkeypatch):
     lost = "Error: The operating point could not be simulated successfully."
     decks = fake_runs(monkeypatch, [lost, lost])
     with pytest.raises(MeasurementError, match="operating point"):
-        simulate.run_deck(None, "r", "Title\n.end\n")
+        simulate.run_deck(None, "r", "Title\n.control\nnoise v(a) vin dec 5 1k 1g\n.endc\n.end\n")
     assert len(decks) == 2
+    assert not any(simulate.SOLVER in deck for deck in decks)
 
 
 def test_ngspice_tells_a_lost_operating_point_apart(tmp_path, monkeypatch):

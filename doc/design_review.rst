@@ -25,16 +25,17 @@ R2    With the plan's own gamma spread the bandwidth leaves   high     alpha*gam
       1.5 to 3 MHz and peaking passes 2 dB                                                                                           largest and smallest gamma of each corner and sigma_t at half
                                                                                                                                      and twice the estimate; known answers in
                                                                                                                                      tests/test_model_mapping.py and tests/test_model_transfer.py.
-                                                                                                                                     Open: bandwidth 1.339 MHz at slow, listed in signoff/pending
+                                                                                                                                     Open: bandwidth 1.364 MHz at slow on the extracted ring, listed
+                                                                                                                                     in signoff/pending
 R3    Loss of reference flagged after 9 to 11 periods, and    high     dn high at the fb falling edge in lock cuts the pump, the     logic bench holdover case (eight stops at the four phases of the
       holdover starts off frequency                                    second such cycle raises lor                                  divide-by-4 counter, reference left high and low: lor at 5.33
                                                                                                                                      periods, pump off at least a cycle before lor, 0.027 to 0.034%
                                                                                                                                      over 20 us); model bench rows lor_flag and holdover at every
                                                                                                                                      corner and ratio
 R4    Replica loop noise left out of the jitter budget        medium   2 ps replica line, npn input pair, filtered swing reference   noise runs of the model bench (.noise of vpl with the replica
-                                                                                                                                     loop closed, df/dVpl and df/dI) in the jitter row. Open: 27 to
-                                                                                                                                     29 ps estimated, listed; a candidate with longer loads reaches
-                                                                                                                                     14 to 17 ps
+                                                                                                                                     loop closed, df/dVpl and df/dI) in the jitter row. Open: 26.8 to
+                                                                                                                                     30.3 ps estimated on the extracted ring, listed; a candidate
+                                                                                                                                     with longer loads reaches 14 to 17 ps on the schematic
 R5    A static offset beyond the BBPD's sign window makes the high     slope count and preset, PFD first-edge flag in acquisition,   first_edge bench (te over a whole period, recorded run); logic
       integral run away                                                fb duty 40 to 60%                                             bench lock cases; Python closed loop with presets 2 to 70 LSB
                                                                                                                                      off and eight starting phases at the typical and gamma/sqrt(2)
@@ -141,9 +142,10 @@ M2    An offset that grows can be a frequency error rather    medium   a sign er
       than a wrong correction                                          closing, that does not oppose the offset or is under half of  (lock_sign)
                                                                        alpha gamma times it
 M3    The CPU budget could not hold with the model rows at    medium   model rows once a corner; every bench prints its CPU minutes  every bench prints its CPU minutes; the model bench runs once a
-      three ratios                                                     and a goal holds it                                           corner and prints each N (11.4 to 17.4 CPU minutes a corner);
-                                                                                                                                     the goals could not be kept, because this sign-off kind gives
-                                                                                                                                     goals only the rows' figures (tool row in signoff/pending)
+      three ratios                                                     and a goal holds it                                           corner and prints each N (14.4 to 22.1 CPU minutes a corner on
+                                                                                                                                     the extracted ring); the goals could not be kept, because this
+                                                                                                                                     sign-off kind gives goals only the rows' figures (tool row in
+                                                                                                                                     signoff/pending)
 M4    Nothing in CI would see the ring's slow drift           medium   recorded drift run at every corner; ring bench short reading  drift bench (make drift); settling run fitted to the preset read
                                                                        against the settled frequency; behavioural ring fitted to     from 40 ns
                                                                        settled figures

@@ -186,27 +186,28 @@ Lock
 The loop bench runs two runs at each corner at N = 32 (``make lock`` at tt).
 The settling run holds the bandgap, bias, replica, pump, DAC, PFD and BBPD on
 transistors and the integral path in Icarus, with a behavioural oscillator and
-dividers fitted to ring points that the same bench measures first. It starts
-from the preset with a 1 ns phase step and runs 130 reference cycles. The
-ten-cycle run holds every block on transistors, trims the word from the whole
-deck's own free-running period, runs three locked cycles and then a 200 ps
-phase step. The figures below are from the last whole sign-off run
-(schematic, noiseless); doc/plots/lock_tt.png, lock_slow.png and lock_fast.png
-show the edge offsets of both runs.
+dividers fitted to ring points that the same bench measures first on the
+extracted ring. It starts from the preset with a 1 ns phase step and runs 130
+reference cycles. The ten-cycle run holds every block on transistors, the ring
+extracted, trims the word from the whole deck's own free-running period, runs
+three locked cycles and then a 200 ps phase step. The slow column is from the
+last whole sign-off run, tt and fast from ``signoff sim`` of the mended bench
+on the same extraction (noiseless runs); doc/plots/lock_tt.png, lock_slow.png
+and lock_fast.png show the edge offsets of both runs.
 
 ================================== ============ ============ ============
 Figure                             tt           slow         fast
 ================================== ============ ============ ============
-Settling run, last 20 cycles       23.8 ps      24.7 ps      28.3 ps
-Handover to the BBPD               261 ns       281 ns       241 ns
+Settling run, last 20 cycles       22.0 ps      31.5 ps      25.1 ps
+Handover to the BBPD               251 ns       281 ns       241 ns
 Halvings of the step after it      4            4            4
-Trim error before closing          0.037 LSB    -0.099 LSB   -0.064 LSB
+Trim error before closing          -0.343 LSB   -0.174 LSB   -0.418 LSB
 Count errors / sign errors         0 / 0        0 / 0        0 / 0
-Spur, locked cycles                -36.3 dBc    -37.4 dBc    -43.8 dBc
-Power, both supplies               22.0 mW      18.5 mW      27.1 mW
-Largest sg13_lv voltage            1.380 V      1.298 V      1.457 V
-Model against the ten-cycle run    18.3%        23.3%        6.1%
-CPU minutes, whole bench           41.0         41.1         46.0
+Spur, locked cycles                -38.6 dBc    -38.2 dBc    -45.9 dBc
+Power, both supplies               22.4 mW      18.6 mW      27.2 mW
+Largest sg13_lv voltage            1.380 V      1.298 V      1.458 V
+Model against the ten-cycle run    8.1%         19.1%        5.8%
+CPU minutes, whole bench           57.6         55.5         69.0
 ================================== ============ ============ ============
 
 The settling run's integral is the logic's own, with the time gear: after the
@@ -216,37 +217,39 @@ With the edge-arbiter BBPD, whose decision does not depend on its history, the
 phase settles within the limit at every corner. The model's agreement is the
 largest difference, as a share of the 200 ps step, between the ten-cycle run's
 edge offsets and those of the loop model fitted to the same bench's ring
-points and held tail currents (nilpace/agreement.py); the model stays above
-the transistors in every cycle at every corner, and slow misses the 20% row
-(doc/failures.rst).
+points and held tail currents (nilpace/agreement.py). The model stays above
+the transistors in every cycle at every corner, and on the extracted ring it
+meets the 20% row everywhere, with slow the closest at 19.1%; on the schematic
+with estimated wire loads slow had missed it at 23.3%.
 
 Loop model
 ----------
 
 The model bench measures the ring, pump and DAC at each corner, fits the
 edge-by-edge model (doc/model.rst), and runs it with the logic in Icarus under
-cocotb (last whole sign-off run, schematic block runs). Bandwidth and peaking
-are the worst over the corner's least and greatest gamma and sigma_t at half
-and twice the estimate, and do not depend on N. The lock, loss-of-reference,
-holdover and relock figures are given for N = 28, 30 and 32. The jitter is an
-estimate from the ring's impulse sensitivity and .noise (doc/jitter.rst), at
-N = 32, not a transient measurement.
+cocotb. Its block runs hold the extracted ring; tt and slow are from the last
+whole sign-off run and fast from ``signoff sim`` of the mended bench.
+Bandwidth and peaking are the worst over the corner's least and greatest gamma
+and sigma_t at half and twice the estimate, and do not depend on N. The lock,
+loss-of-reference, holdover and relock figures are given for N = 28, 30 and
+32. The jitter is an estimate from the ring's impulse sensitivity and .noise
+(doc/jitter.rst), at N = 32, not a transient measurement.
 
 =================================== ================ ================ ================
 Figure                              tt               slow             fast
 =================================== ================ ================ ================
-alpha times gamma, up / dn          0.0985 / 0.1003  0.0816 / 0.0835  0.1177 / 0.1192
+alpha times gamma, up / dn          0.0982 / 0.1000  0.0817 / 0.0836  0.1174 / 0.1189
 DAC filter                          17.3 ns          19.9 ns          16.0 ns
-Bandwidth, least to greatest        1.566 to         1.339 to         1.788 to
-                                    1.778 MHz        1.516 MHz        2.056 MHz
+Bandwidth, least to greatest        1.581 to         1.364 to         1.785 to
+                                    1.781 MHz        1.526 MHz        2.059 MHz
 Peaking                             0.15 dB          0.18 dB          0.14 dB
-Lock after rst_n, N = 28, 30, 32    7.51, 8.12,      7.77, 7.67,      7.25, 7.26,
-                                    8.24 us          8.97 us          7.85 us
-Loss of reference flagged           5.33 periods     5.27 periods     5.41 periods
-Holdover error over 20 us           0.029 to 0.034%  0.021 to 0.024%  0.030 to 0.038%
-Relock after the reference returns  1.79 to 1.85 us  2.55 to 2.60 us  1.67 to 1.72 us
-Jitter estimate, 10 kHz to 50 MHz   29.0 ps          29.3 ps          27.0 ps
-CPU minutes                         11.1             13.4             12.8
+Lock after rst_n, N = 28, 30, 32    7.34, 7.32,      8.18, 8.15,      7.32, 7.20,
+                                    9.15 us          9.76 us          8.56 us
+Loss of reference flagged           5.33 periods     5.27 periods     5.40 periods
+Holdover error over 20 us           0.026 to 0.032%  0.023%  0.035 to 0.037%
+Relock after the reference returns  1.78 to 1.81 us  2.57 to 2.58 us  1.61 to 1.66 us
+Jitter estimate, 10 kHz to 50 MHz   28.9 ps          30.3 ps          26.8 ps
+CPU minutes                         14.4             16.5             22.1
 =================================== ================ ================ ================
 
 Bandwidth misses its row at slow, because alpha times gamma at the pump's

@@ -21,51 +21,63 @@ ref ──► PFD ──up/dn──► pump ────────────
 
 ## Results
 
-Every figure names the run that made it. All are from schematics (with
-junction areas and estimated wire loads); no block is drawn yet, so nothing
-here is extracted. Limits are the specification's. The table gives the run
-that makes each row in sign-off and its figures in the last whole sign-off run
-(.ci/run on a clean clone of the commit before this table was written, whose
-sign-off ended SIGNOFF FAIL only because the agreement row at slow was not yet
-listed; it is now). The hand runs behind other figures are in
-doc/datasheet.rst, and every row that is not met is listed with its reason in
-signoff/pending.
+Every figure names the run that made it. The ring is drawn (layout/ring.py),
+and every bench that holds it simulates its capacitance-only extraction; the
+other blocks are schematics with junction areas and estimated wire loads.
+Limits are the specification's. The table gives the run that makes each row
+in sign-off and its figures from the last whole sign-off run (.ci/run on a
+clean clone of the commit that brought in the drawn ring), except the loop
+bench at tt and fast and the model bench at fast. In that run those three
+stopped: a note of ngspice's gmin stepping landed inside a printed line of
+the tail hold run at tt, and the first ring deck at fast found no operating
+point. Both are mended (doc/failures.rst), and their figures here come from
+`signoff sim` of the mended benches at those corners, on the same extraction.
+The hand runs behind other figures are in doc/datasheet.rst, and every row
+that is not met is listed with its reason in signoff/pending.
 
 | Row | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|
-| range_low, lowest band at least code | at most 2.8 GHz | 1.700 GHz | 1.256 GHz | 2.342 GHz | ring bench |
-| range_high, highest band at greatest code | at least 3.2 GHz | 6.102 GHz | 4.419 GHz | 8.429 GHz | ring bench |
-| band_overlap | at least 3% | 20.4% | 18.0% | 23.1% | ring bench |
-| band_overlap_mismatch, 5 samples at tt | at least 3% | 19.3 to 21.2% | | | ring bench |
-| lock_typical, lock_corners: largest edge offset over the last 20 cycles | at most 50 ps | 23.8 ps | 24.7 ps | 28.3 ps | settling run |
+| range_low, lowest band at least code | at most 2.8 GHz | 1.674 GHz | 1.238 GHz | 2.302 GHz | ring bench |
+| range_high, highest band at greatest code | at least 3.2 GHz | 5.417 GHz | 3.941 GHz | 7.462 GHz | ring bench |
+| band_overlap | at least 3% | 21.6% | 19.2% | 24.2% | ring bench |
+| band_overlap_mismatch, 5 samples at tt | at least 3% | 20.0 to 22.0% | | | ring bench |
+| ring_range_high, the drawn ring alone (signoff/ring.toml) | at least 3.2 GHz | 5.180 GHz | 3.987 GHz | 6.668 GHz | ringcell bench |
+| lock_typical, lock_corners: largest edge offset over the last 20 cycles | at most 50 ps | 22.0 ps | 31.5 ps | 25.1 ps | settling run |
 | lock_count, periods other than N ring periods | 0 | 0 | 0 | 0 | ten-cycle transistor run |
 | lock_sign, cycles whose correction does not oppose the offset | 0 | 0 | 0 | 0 | ten-cycle transistor run |
-| spur, locked cycles before the step | at most -32 dBc | -36.3 dBc | -37.4 dBc | -43.8 dBc | ten-cycle transistor run |
-| power, both supplies at 3.2 GHz | at most 30 mW | 22.0 mW | | | ten-cycle transistor run |
-| device_voltage, largest sg13_lv terminal voltage | at most 1.32 V | 1.380 V (unmet) | 1.298 V | 1.457 V (unmet) | ten-cycle transistor run |
-| agreement, model against transistors after a 200 ps step | at most 20% | 18.3% | 23.3% (unmet) | 6.1% | ten-cycle transistor run and model |
+| spur, locked cycles before the step | at most -32 dBc | -38.6 dBc | -38.2 dBc | -45.9 dBc | ten-cycle transistor run |
+| power, both supplies at 3.2 GHz | at most 30 mW | 22.4 mW | | | ten-cycle transistor run |
+| device_voltage, largest sg13_lv terminal voltage | at most 1.32 V | 1.380 V (unmet) | 1.298 V | 1.458 V (unmet) | ten-cycle transistor run |
+| agreement, model against transistors after a 200 ps step | at most 20% | 8.1% | 19.1% | 5.8% | ten-cycle transistor run and model |
 | spur_mismatch, 10 samples at tt | at most -32 dBc | -60.5 to -30.8 dBc, sample 5 unmet | | | detector bench and the spur relation |
 | glitch_free, shortest output pulse | at least 45% | 48.7% | 48.0% | 49.0% | buffer bench at the least ring swing |
-| bandwidth, N = 28, 30, 32 | 1.5 to 3 MHz | 1.566 to 1.778 MHz | 1.339 MHz (unmet) to 1.516 MHz | 1.788 to 2.056 MHz | model |
+| bandwidth, N = 28, 30, 32 | 1.5 to 3 MHz | 1.581 to 1.781 MHz | 1.364 MHz (unmet) to 1.526 MHz | 1.785 to 2.059 MHz | model |
 | peaking, N = 28, 30, 32 | at most 2 dB | 0.15 dB | 0.18 dB | 0.14 dB | model |
-| jitter, 10 kHz to 50 MHz at N = 32 | at most 8 ps (stretch 5) | 29.0 ps (unmet) | 29.3 ps (unmet) | 27.0 ps (unmet) | model, estimate |
-| lock_time after rst_n, N = 28, 30, 32 | at most 10 us | 7.51, 8.12, 8.24 us | 7.77, 7.67, 8.97 us | 7.25, 7.26, 7.85 us | model with the logic |
-| lor_flag | at most 8 periods | 5.33 | 5.27 | 5.41 | model with the logic |
-| holdover, error over 20 us | at most 0.5% | 0.034% | 0.024% | 0.038% | model with the logic |
-| relock_stretch | at most 2 us (stretch) | 1.85 us | 2.60 us (unmet) | 1.72 us | model with the logic |
+| jitter, 10 kHz to 50 MHz at N = 32 | at most 8 ps (stretch 5) | 28.9 ps (unmet) | 30.3 ps (unmet) | 26.8 ps (unmet) | model, estimate |
+| lock_time after rst_n, N = 28, 30, 32 | at most 10 us | 7.34, 7.32, 9.15 us | 8.18, 8.15, 9.76 us | 7.32, 7.20, 8.56 us | model with the logic |
+| lor_flag | at most 8 periods | 5.33 | 5.27 | 5.40 | model with the logic |
+| holdover, error over 20 us | at most 0.5% | 0.032% | 0.023% | 0.037% | model with the logic |
+| relock_stretch | at most 2 us (stretch) | 1.81 us | 2.58 us (unmet) | 1.66 us | model with the logic |
 | logic_bench, failed checks | 0 | 0 | | | logic bench |
 | logic_reset, unknown outputs after reset | 0 | 0 | | | logic bench |
 | route, setup_slack, hold_slack | | not built | | | flow |
 
-The last whole sign-off run took 66 minutes on this 8-core machine and 303
-CPU minutes: the loop bench 41.0 (tt), 41.1 (slow) and 46.0 (fast) CPU minutes
-a corner (ring points 5.5 to 7.1, ten-cycle run 16.9 to 20.5, settling run
-17.7 to 18.1), the ring bench 12.7 to 15.0 a run over eight runs, the model
-bench 11.1 to 13.4 a corner, the detector bench 1.1 to 1.7 over ten samples,
-the buffer 0.7 to 0.8 and the logic bench 0.85; the two faults took 4 minutes.
-That is still over the 200 CPU minutes that would let a 2-core machine finish
-within 120 minutes, so the loop and ring benches must come down further
-(signoff/pending).
+The drawn ring passes its own sign-off (signoff/ring.toml): the kit's KLayout
+DRC deck finds no error, Magic and netgen match it to the schematic, and the
+ring alone reaches 3.99 GHz at the top band at slow. The layout factor, the
+wiring of each node and the crossings on the extraction are in
+doc/datasheet.rst.
+
+The last whole sign-off run took 84 minutes on this 8-core machine and 282
+CPU minutes, with the loop bench at tt and fast and the model bench at fast
+cut short as said above. The ring bench took 17.0 to 23.3 CPU minutes a run
+over eight runs (12.7 to 15.0 on the schematic), the loop bench 55.5 at slow
+(ring points 8.3, ten-cycle run 25.0, settling run 21.8), the model bench 14.4
+(tt) and 16.5 (slow), the detector bench 1.7 to 1.8 a sample over ten samples
+and the logic bench under a minute; the drawn ring's own sign-off took about a
+minute. The mended loop bench took 57.6 CPU minutes at tt and 69.0 at fast, and the model bench 22.1 at fast. That is over the 200 CPU minutes that would let a
+2-core machine finish within 120 minutes, so the loop and ring benches must
+come down further (signoff/pending).
 
 The lock rows come from the two runs of the loop bench at each corner, at
 N = 32. The settling run keeps the bandgap, bias, replica, pump, DAC, PFD and
@@ -80,7 +92,8 @@ free-running period; its locked cycles give spur, power and device voltage,
 and a 200 ps step then gives the count and sign errors. The loop model, fitted
 to the same bench's ring points and held tail currents, is started at the same
 offset and slip and stepped alike, and agreement_pct is its largest difference
-per cycle as a share of the step. All of these are noiseless runs.
+per cycle as a share of the step. All of these are noiseless runs, and the
+ring in them is the extraction.
 
 The model rows come from the model bench at each corner. It measures the ring,
 pump and DAC through the corner's netlist, fits the edge-by-edge loop model
@@ -91,7 +104,8 @@ gamma and sigma_t at half and twice the estimate. The jitter figure is an
 estimate from the ring's impulse sensitivity, .noise at held points of its
 cycle, and the replica and bias as frequency noise (doc/jitter.rst); it is
 not a transient measurement. The logic bench runs the logic around the model's
-typical fit (tests/cases/model_tt.json, written by the model bench) through
+typical fit (tests/cases/model_tt.json, written by the model bench from the
+schematic before the ring was drawn) through
 every case of doc/logic.rst, and also counts unknown outputs after reset.
 
 The whole transistor lock run (`make lock-transistor`) has not been run on the

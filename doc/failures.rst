@@ -1642,8 +1642,12 @@ after the first Newton step), on the extracted ring and on the schematic
 alike. The same deck with the old ring and its wire capacitors converged,
 although capacitors carry nothing in the operating point, so the Newton path
 is what changed. itl, gminsteps, srcsteps, rshunt and pivrel did not help;
-gshunt = 1e-12 and KLU converged. A deck whose operating point is lost now
-runs once more with gshunt = 1e-12, which carries under 2 pA at the supply.
+gshunt = 1e-12 and KLU converged, and at band 24 only KLU did. A deck whose
+operating point is lost now runs once more with gshunt = 1e-12, which carries
+under 2 pA at the supply, and then, unless it is a noise deck, with KLU. In
+the loop and model benches at fast on the extracted ring, the ten-cycle deck,
+both noise decks and four ring decks ran with the shunt, and five ring decks
+(bands 12, 24 and 25) needed KLU as well; tt and slow needed neither.
 
 Run: ring deck band 0, code 128, fast, with the extracted ring, the schematic
 without and with wire loads and six option sets (hand runs).

@@ -5,12 +5,14 @@
 * Each load is an rppd in parallel with a PMOS whose gate the replica sets. The rppd
 * keeps the load nearly linear over the swing, which a triode PMOS alone is not, and
 * the PMOS still carries a fifth of the least tail current with the pump fully down.
+* The PMOS is at twice the least length, four times the first cut's gate area for
+* its flicker, at the same W/L and so the same overdrive.
 
 * stage 1, drives the divider
 Xq1a ckn ring3n tail0 vss npn13G2 Nx=4 le=0.9u                ; 2 mA at 0.5 mA an emitter
 Xq1b ckp ring3p tail0 vss npn13G2 Nx=4 le=0.9u
-Xm1a ckn vpl vdda vdda sg13_lv_pmos w=16u l=0.13u ng=4        ; 35 to 50% of the tail
-Xm1b ckp vpl vdda vdda sg13_lv_pmos w=16u l=0.13u ng=4
+Xm1a ckn vpl vdda vdda sg13_lv_pmos w=32u l=0.26u ng=8        ; 35 to 50% of the tail
+Xm1b ckp vpl vdda vdda sg13_lv_pmos w=32u l=0.26u ng=8
 Xr1a vdda ckn vss rppd w=2u l=2.4u                            ; 345 Ohm, 1.15 mA at the 0.4 V swing
 Xr1b vdda ckp vss rppd w=2u l=2.4u
 Xc1p ckp vss cap_cmim w=12.7u l=12.7u                         ; 244 fF, sets the top band, 63% of the node there
@@ -19,8 +21,8 @@ Xc1n ckn vss cap_cmim w=12.7u l=12.7u
 * stage 2, drives the output buffer
 Xq2a bufn ckp tail1 vss npn13G2 Nx=4 le=0.9u
 Xq2b bufp ckn tail1 vss npn13G2 Nx=4 le=0.9u
-Xm2a bufn vpl vdda vdda sg13_lv_pmos w=16u l=0.13u ng=4
-Xm2b bufp vpl vdda vdda sg13_lv_pmos w=16u l=0.13u ng=4
+Xm2a bufn vpl vdda vdda sg13_lv_pmos w=32u l=0.26u ng=8
+Xm2b bufp vpl vdda vdda sg13_lv_pmos w=32u l=0.26u ng=8
 Xr2a vdda bufn vss rppd w=2u l=2.4u
 Xr2b vdda bufp vss rppd w=2u l=2.4u
 Xc2p bufp vss cap_cmim w=12.7u l=12.7u
@@ -29,8 +31,8 @@ Xc2n bufn vss cap_cmim w=12.7u l=12.7u
 * stage 3, dummy load, feeds stage 1 inverted
 Xq3a ring3n bufp tail2 vss npn13G2 Nx=4 le=0.9u
 Xq3b ring3p bufn tail2 vss npn13G2 Nx=4 le=0.9u
-Xm3a ring3n vpl vdda vdda sg13_lv_pmos w=16u l=0.13u ng=4
-Xm3b ring3p vpl vdda vdda sg13_lv_pmos w=16u l=0.13u ng=4
+Xm3a ring3n vpl vdda vdda sg13_lv_pmos w=32u l=0.26u ng=8
+Xm3b ring3p vpl vdda vdda sg13_lv_pmos w=32u l=0.26u ng=8
 Xr3a vdda ring3n vss rppd w=2u l=2.4u
 Xr3b vdda ring3p vss rppd w=2u l=2.4u
 Xc3p ring3p vss cap_cmim w=12.7u l=12.7u

@@ -66,16 +66,13 @@ class Cell:
 
 
 # MOS with combs
-# Every device of the ring has 0.13 um gates, so the fingers sit on a 0.51 um pitch.
-PITCH = 0.51
-
-
-def mos(kind, width, fingers):
+def mos(kind, width, fingers, length=0.13):
     finger = width / fingers
-    device = Cell(f"{kind}_{width:g}_{fingers}")
-    device.pcell(kind, {"w": f"{width:g}u", "l": "0.13u", "ng": fingers})
-    strips = [0.15 + PITCH * i for i in range(fingers + 1)]
-    gates = [0.405 + PITCH * i for i in range(fingers)]
+    pitch = length + 0.38
+    device = Cell(f"{kind}_{width:g}_{fingers}_{nm(length)}")
+    device.pcell(kind, {"w": f"{width:g}u", "l": f"{length:g}u", "ng": fingers})
+    strips = [0.15 + pitch * i for i in range(fingers + 1)]
+    gates = [0.34 + length / 2 + pitch * i for i in range(fingers)]
 
     # gate bar under the fingers
     device.box("GatPoly", gates[0] - 0.15, -0.56, gates[-1] + 0.15, -0.14)
@@ -97,14 +94,15 @@ def mos(kind, width, fingers):
     return device.cell, strips[-1] + 0.15
 
 
-PMOS, _ = mos("pmos", 16, 4)
+PMOS, _ = mos("pmos", 32, 8, 0.26)
 SWITCH = {bit: mos("nmos", 3.6 * 2 ** bit, 2 * 2 ** bit) for bit in range(5)}
 
 # Stage floor plan (um, stage axis at x = 0, pair emitters at y = 0)
 HALF = 31.5                    # half width; stages abut here
 BOTTOM, TOP = -5.5, 89.5
 NPN_X = 3.85                   # pair origins, 1 um apart across the axis
-INPUT_X, OUTPUT_X, RISER_X = 6.6, 10.0, 8.0
+INPUT_X, OUTPUT_X = 6.6, 10.0
+LOAD_X, RESISTOR_X = 3.0, 9.4   # PMOS and rppd origins
 VPL_Y, VDDA_Y, VSS_Y = 6.65, 12.5, -4.5
 VSS_X, VPL_X, VDDA_X = 30.5, 29.6, 31.3
 CAP_X = 4.8                    # inner edge of every MIM of the column
@@ -153,23 +151,23 @@ def side(stage, sign, load):
         stage.via("Metal1", "Metal2", x, -4.6)
 
     # load: PMOS with its well tie, and the rppd
-    stage.place(PMOS, 3.0, 7.0)
+    stage.place(PMOS, LOAD_X, 7.0)
     stage.box("NWell", 2.6, 6.6, 5.8, 13.4)
     stage.pcell("ntap1", {"w": "1u", "l": "1u"}, 3.5, 12.0)
     stage.vline("Metal1", 4.0, 11.3, VDDA_Y)
-    stage.pcell("rppd", {"w": "2u", "l": "2.4u"}, 7.0, 7.0)
-    stage.vline("Metal1", 8.5, 9.6, VDDA_Y)
+    stage.pcell("rppd", {"w": "2u", "l": "2.4u"}, RESISTOR_X, 7.0)
+    stage.vline("Metal1", RESISTOR_X + 1.5, 9.6, VDDA_Y)
     stage.via("Metal1", "Metal4", 5.0, VPL_Y)
 
-    # output riser from collector to the column
-    stage.vline("Metal1", RISER_X, 1.4, 2.0)
-    stage.via("Metal1", "Metal3", RISER_X, 1.8)
-    stage.via("Metal1", "Metal3", RISER_X, 6.72)
-    stage.hline("Metal2", 4.6, RISER_X, 9.0, 0.29)
-    stage.via("Metal2", "Metal3", RISER_X, 9.0)
-    stage.vline("Metal3", RISER_X, 1.8, 13.0)
-    stage.via("Metal3", "TopMetal1", RISER_X, 13.0)
-    stage.vline("TopMetal1", RISER_X, 13.0, ROWS["main"] + 0.5, 1.64)
+    # output riser from the output tap to the column
+    # The riser starts on the output tap's via stack instead of a collector tap of its own,
+    # which keeps the node's wire short.
+    stage.via("Metal1", "Metal3", OUTPUT_X, 6.72)
+    stage.hline("Metal2", LOAD_X + 4.6, OUTPUT_X, 9.0, 0.29)
+    stage.via("Metal2", "Metal3", OUTPUT_X, 9.0)
+    stage.vline("Metal3", OUTPUT_X, 1.8, 13.0)
+    stage.via("Metal3", "TopMetal1", OUTPUT_X, 13.0)
+    stage.vline("TopMetal1", OUTPUT_X, 13.0, ROWS["main"] + 0.5, 1.64)
 
     # output column: main cap to vss, then the bank caps, top plates joined on TopMetal1
     stage.pcell("cmim", {"w": f"{MAIN}u", "l": f"{MAIN}u"}, CAP_X, ROWS["main"])

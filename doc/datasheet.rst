@@ -102,6 +102,14 @@ bench gave 1.700 to 6.102 GHz at tt, 1.256 to 4.419 GHz at slow and 2.342 to
 with those loads doubled. The tuning curves of the extracted ring are in
 doc/plots/tuning_tt.png, tuning_slow.png and tuning_fast.png.
 
+The table is from the first ring loads (16u/0.13u). With the loads at
+32u/0.26u, ``signoff sim signoff/nilpace.toml ring --corner tt --samples 0``
+on their extraction gives 1.721 to 5.255 GHz, 18.9% least overlap, a least
+settled swing of 0.170 V a side and gamma 0.74 to 0.84, in 15.7 CPU minutes.
+The swing is below what the divider and buffer benches are driven at (Design
+failures, Ring layout). The slow and fast corners have not been run with these
+loads.
+
 Ring layout
 -----------
 
@@ -118,6 +126,9 @@ is about 70 um of Metal5, the two wires of a link within 7 um of each other.
 Each stage is 63 by 95 um and mirrored about its own vertical axis. The pair
 sits at the channel edge with its tail strap between the emitters, and the
 PMOS and rppd loads of each side sit above it under the vpl and vdda rails.
+The PMOS (32u/0.26u in eight 4 um fingers) is 5.4 um across, with the rppd
+beside it, and the output rises on Metal3 from the pair's output tap past both
+loads to its column. The larger loads fit in the stage without growing it.
 Above the loads each output has one column of MIM capacitors, the 244 fF load
 capacitor first and then the bank from bit 4 to bit 0, with the top plates
 joined on TopMetal1. The bank switches sit on the stage axis between the two
@@ -127,31 +138,39 @@ left side of the cell.
 
 Sign-off of the drawing is its own configuration, signoff/ring.toml: the
 kit's KLayout deck finds no DRC error, Magic and netgen match 101 devices and
-15 ports, and the capacitance-only extraction holds 820.6 fF of wiring. Magic
-writes each gate stripe as its own device, 210 PSP instances where the
-schematic has 21, which made the ring bench take 2.4 times as long. ``make
-extract`` therefore joins fingers that share nets, sizes and junctions into
-one instance with m set to their count (nilpace/merge_fingers.py, 39
-devices), and both configurations simulate that netlist. On the ring-alone
-bench at tt it reads the same 5.17959 GHz as Magic's netlist in a third of
-the time; folding the fingers into ng instead read 3% high, because the kit's
-model splits the junction perimeter by finger count.
+15 ports, and the capacitance-only extraction holds 835.5 fF of wiring. Magic
+writes each gate stripe as its own device, 234 PSP instances where the
+schematic has 21, which on the first drawing made the ring bench take 2.4
+times as long. ``make extract`` therefore joins fingers that share nets, sizes
+and junctions into one instance with m set to their count
+(nilpace/merge_fingers.py, 39 devices), and both configurations simulate that
+netlist. On the ring-alone
+bench at tt it reads the same 5.0483 GHz as Magic's netlist, in 31 CPU seconds
+against 86. Folding the fingers into ng instead read 3% high on the first
+drawing, because the kit's model splits the junction perimeter by finger
+count.
 
-Wiring capacitance on each ring node, from the extraction
-(``python3 -m nilpace.node_caps build/extracted/ring.spice``):
+Wiring capacitance on each ring node, from the extraction of the drawing with
+32u/0.26u loads (``make extract``, then ``python3 -m nilpace.node_caps
+build/extracted/ring.spice``):
 
 ============================ ================ ===================
 Node                         Extracted        Schematic estimate
 ============================ ================ ===================
-ckp, ckn, bufp, bufn         23.4 to 23.9 fF  6 fF
-ring3p, ring3n               25.5, 26.0 fF    11 fF
-tail0, tail1, tail2          4.7 fF           5 fF
-vpl                          35.1 fF          10 fF
+ckp, ckn, bufp, bufn         24.6 to 25.1 fF  6 fF
+ring3p, ring3n               27.3, 26.7 fF    11 fF
+tail0, tail1, tail2          4.6 to 4.7 fF    5 fF
+vpl                          47.1 fF          10 fF
 ============================ ================ ===================
 
 About 12 fF of an output's wiring is the capacitor column itself (the MIM top
-plates to the substrate and to the bottom plates), 2 fF the PMOS load's
-fingers and 4 fF the channel link.
+plates to the substrate and to the bottom plates), 3.8 fF the PMOS load's
+fingers and drain comb against vdda and vpl, and 4 fF the channel link.
+Against the first drawing (23.4 to 26.0 fF) every output gained 1.25 fF,
+which is 0.9 fF more to vdda and 0.5 fF more to vpl in the longer device, less
+0.1 fF to vss. The routed wire of an output is shorter than before. The riser
+now starts on the output tap instead of a collector tap of its own, and its
+Metal2 strap to the drain comb is 2.4 um long instead of 3.4 um.
 
 The ring-alone bench (benches/ringcell.sp, row ring_range_high) feeds each
 tail 2.295 mA, the bias sink and the DAC at code 253, from ideal sinks with
@@ -161,22 +180,28 @@ the outputs as the divider and buffer inputs do.
 =================================== ============ ============ ============
 Figure                              tt           slow         fast
 =================================== ============ ============ ============
-Top band, schematic                 5.942 GHz    4.553 GHz    7.673 GHz
-Top band, extracted                 5.180 GHz    3.987 GHz    6.668 GHz
-Layout factor                       0.872        0.876        0.869
+Top band, schematic                 5.744 GHz    4.439 GHz    7.366 GHz
+Top band, extracted                 5.048 GHz    3.918 GHz    6.455 GHz
+Layout factor                       0.879        0.883        0.876
 =================================== ============ ============ ============
 
-The layout factor over the band plan, from the ring bench at tt (extracted
-against schematic, both without estimated wire loads), is 0.869 and 0.872 at
-band 0 (codes 1 and 253), 0.940 and 0.942 at band 16, and 0.978 at band 31,
-so the R1 target of at least 0.85 holds. The loss at band 0 is mostly the
+These are from ``signoff run signoff/ring.toml`` (extracted) and ``signoff sim
+signoff/ring.toml ringcell --schematic`` at the three corners, with the loads
+at 32u/0.26u. With the first loads (16u/0.13u) the same bench gave 5.942,
+4.553 and 7.673 GHz on the schematic and 5.180, 3.987 and 6.668 GHz extracted.
+
+With the first loads, the layout factor over the band plan, from the ring
+bench at tt (extracted against schematic, both without estimated wire loads),
+was 0.869 and 0.872 at band 0 (codes 1 and 253), 0.940 and 0.942 at band 16,
+and 0.978 at band 31, so the R1 target of at least 0.85 held. It has not been
+run over the band plan with the new loads. The loss at band 0 is mostly the
 wiring of the bank's bottom-plate nodes seen through the switched-off band
 capacitors: with those capacitors removed from the extracted netlist the top
-band reads 5.644 GHz instead of 5.180 GHz. With the estimated wire loads
+band read 5.644 GHz instead of 5.180 GHz. With the estimated wire loads
 doubled, the schematic lost 1.8% at the top of the range (5.991 against 6.102
-GHz); the extraction loses 11.2% against the schematic with estimated wires,
+GHz); the extraction lost 11.2% against the schematic with estimated wires,
 so doubling the estimate understated the top-band loss about sixfold. At the
-bottom of the range the extraction is 1.5% below it. The extracted netlist
+bottom of the range the extraction was 1.5% below it. The extracted netlist
 writes no le on the npn13G2; the kit's model scales with Nx alone, and a hand
 run with le = 2u gave the same frequency.
 

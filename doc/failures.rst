@@ -412,6 +412,27 @@ which reads exactly 5.17959 GHz again in 30 s against 91 s.
 Run: benches/ringcell.sp by hand on Magic's netlist, the ng form and the m
 form, tt, extracted ring.
 
+Longer ring loads lowered the least swing to 0.170 V
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the six ring loads at 32u/0.26u and the replica load left at 4u/0.13u,
+the ring bench at tt gave a least settled swing of 0.170 V a side, against
+0.185 V with the first loads and below the 0.18 to 0.185 V at which the
+divider and buffer benches are driven. Every row of the bench is still met.
+The least swings fall at the least code (bands 16 to 28), while the greatest
+code gives 0.187 to 0.190 V. Part of the cause is the replica. At the same
+gate voltage and with 0.185 V across it, a 32u/0.26u load carries 4% (vpl at
+0.5 V) to 12% (vpl at 0.7 V) more than four 4u/0.13u replica loads, and the
+replica therefore sets the ring loads stronger than its own. A hand run with
+the replica load at 8u/0.26u brought the least swing to 0.177 V (1.667 to
+5.184 GHz, overlap 20.3%), as in jitter attempt 1. The remaining 8 mV has not
+been traced. Not fixed. The replica load at 8u/0.26u is the first step, and
+the divider and buffer benches must then be run at the swing that remains.
+
+Run: signoff sim signoff/nilpace.toml ring --corner tt --samples 0 on the
+extraction of the drawn ring, and the same on a copy of the circuits with the
+replica load at 8u/0.26u; a DC sweep of vpl on the three load sizes, tt.
+
 Bandgap, bias, DAC and pump
 ---------------------------
 

@@ -25,7 +25,7 @@ vd3 d3 0 0.5
 
 * alpha code and enable
 va0 a0 0 0
-va1 a1 0 0
+va1 a1 0 {vdd_logic}
 va2 a2 0 {vdd_logic}
 ven en 0 {vdd_logic}
 
@@ -209,10 +209,10 @@ let x = (-i(vtr) - op16.ir0)/(-i(vt0) - op16.i0)
 echo tailr_ratio_code7 = $&x
 alter vupdc dc = 0
 alter va0 dc = 0
-alter va1 dc = 0
+alter va1 dc = $vl
 alter va2 dc = $vl
 
-* pulses at code 4
+* pulses at code 6
 tran 4p 130n 15n
 meas tran idle avg i(vt0) from=15n to=19n
 meas tran idler avg i(vtr) from=15n to=19n

@@ -15,7 +15,7 @@ Vpump_en pump_en 0 0
 Vup up 0 0
 Vdn dn 0 0
 Va0 a0 0 0
-Va1 a1 0 0
+Va1 a1 0 {vdd_logic}
 Va2 a2 0 {vdd_logic}
 Vb0 b0s 0 {vdd_logic*(band%2)}
 Vb1 b1s 0 {vdd_logic*(floor(band/2)%2)}

@@ -16,7 +16,7 @@ Vpd pd 0 0
 Ven en 0 {vdd_logic}
 Vpump_en pump_en 0 {vdd_logic}
 Va0 a0 0 0
-Va1 a1 0 0
+Va1 a1 0 {vdd_logic}
 Va2 a2 0 {vdd_logic}
 Vb0 b0s 0 {vdd_logic*(band%2)}
 Vb1 b1s 0 {vdd_logic*(floor(band/2)%2)}

@@ -276,7 +276,7 @@ returns zeros and sets the error bit too. The next accepted write clears it.
 ======= ============ ====== =================================================================
 Address Name         Access Fields (reset value)
 ======= ============ ====== =================================================================
-0x00    CONTROL      r/w    1..0 ratio (2), 2 out_en (0), 5..3 alpha (4), 6 manual band
+0x00    CONTROL      r/w    1..0 ratio (2), 2 out_en (0), 5..3 alpha (6), 6 manual band
                             enable (0), 11..7 manual band (16)
 0x01    PRESET_STEP  r/w    15..0 acquisition start step, 2^-14 LSB (16384)
 0x02    TRACK_STEP   r/w    15..0 tracking step, 2^-14 LSB (6)
@@ -378,31 +378,38 @@ in the direction of the end code) is 64 times the relative frequency step from
 code 128 to the end code, about 64 gamma times 125 DAC LSB over the tail
 current. The pump's alpha gamma is gamma times the pump's share of the tail
 current. Their ratio depends on current ratios alone, which the bias sets from
-one reference, so 1/(alpha gamma) is close to K / d at the default alpha code.
-The fitted typical set gives d = 7.7 to 8.1 and K = 76 to 83 at N = 28 to 32,
-and the same K at gamma/sqrt(2) (d = 4.9 to 5.4), so we take K = 80. The pump
-current of code c is about (c + 4)/8 of the default. The top holds the gear
-count as a table over d (1 to 15) and the alpha code,
+one reference, so 1/(alpha gamma) is close to K / d at a given alpha code.
+At code 4 the fitted typical set gives d = 7.7 to 8.1 and K = 76 to 83 at
+N = 28 to 32, and the same K at gamma/sqrt(2) (d = 4.9 to 5.4), so we take
+K = 80 there. The pump current of code c is about (c + 4)/8 of code 4's. The
+top holds the gear count as a table over d (1 to 15) and the alpha code,
 
     G = ceil(640 / ((c + 4) d)) + 14, at most 48
 
 where the 14 cycles cover the path from a decision to the DAC and a count that
 reads one off at each end. Each count reads one of the two integers around its
-true value, so d reads within two of the true difference. At gamma/sqrt(2) and
-N = 32 (true d = 5.4) it reads 5, 6 or 7, and the table gives 30, 28 or 26, at
-least the 26 that the model needs. At the typical fit it reads 7, 8 or 9 and
-gives 26, 24 or 23, against the 18 that the model needs. A difference of zero
-or of the wrong sign gives 48. The cap keeps ten halvings (480 cycles) within
-the 500-cycle time-out.
+true value, so d reads within two of the true difference. At code 4, at
+gamma/sqrt(2) and N = 32 (true d = 5.4) it reads 5, 6 or 7, and the table
+gives 30, 28 or 26, at least the 26 that the model needs. At the typical fit
+it reads 7, 8 or 9 and gives 26, 24 or 23, against the 18 that the model
+needs. A difference of zero or of the wrong sign gives 48. The cap keeps ten
+halvings (480 cycles) within the 500-cycle time-out.
 
-===== == == == == == == == == == == ==
-d     3  4  5  6  7  8  9  10 11 12 15
-G     41 34 30 28 26 24 23 22 22 21 20
-===== == == == == == == == == == == ==
+============ == == == == == == == == == == ==
+d            3  4  5  6  7  8  9  10 11 12 15
+G at code 6  36 30 27 25 24 22 22 21 20 20 19
+G at code 4  41 34 30 28 26 24 23 22 22 21 20
+============ == == == == == == == == == == ==
 
-The row above is for the default alpha code 4. Codes 0 and 7 give 48, 48, 46,
-41, 37, 34, 32, 30, 29, 28, 25 and 34, 29, 26, 24, 23, 22, 21, 20, 20, 19, 18
-for the same d.
+Code 6 is the reset value. Codes 0 and 7 give 48, 48, 46, 41, 37, 34, 32,
+30, 29, 28, 25 and 34, 29, 26, 24, 23, 22, 21, 20, 20, 19, 18 for the same d.
+
+The reset value was 4 until the loop's bandwidth was centred (see Alpha code
+in the loop model's document), and the least counts that the model needed, as
+well as the model's lock times below, were found at code 4. At code 6 the
+pump's lag 1/(alpha gamma) is about 1.24 times shorter, and the table's lag
+part shrinks by 8/10. The model study of the least count has not been
+repeated at code 6. The logic bench runs the logic at its reset code.
 
 Later sign changes do not halve the step. Near the right value the dither of
 the modulator flips single decisions, and a gear that halved on every flip
@@ -421,10 +428,10 @@ preset before it take 5.1 us after an rst_n released with pd and 4.2 us after
 one released after a register write. The plan allows 2.0 us for acquisition
 and 0.6 us for lock detection, so the gear is still about 0.6 us slower than the
 plan on average at the typical fit. In the logic bench, run with the start-up
-sequence above, lock comes 7.5, 8.1 and 8.2 us after rst_n release at N = 28,
-30 and 32 and 8.8 us in the low-gamma case with the target midway between
-bands. The worst start in the model at N = 32 gives about 9.3 us at the typical
-fit and 9.9 us at gamma/sqrt(2).
+sequence above at alpha code 6, lock comes 7.3, 7.3 and 8.1 us after rst_n
+release at N = 28, 30 and 32 and 8.5 us in the low-gamma case with the target
+midway between bands. The worst start in the model at N = 32 gives about
+9.3 us at the typical fit and 9.9 us at gamma/sqrt(2).
 
 =============== ===== ==========================================================
 Port            Bits  Meaning
@@ -438,7 +445,7 @@ preset_word     22    word after a load
 preset_step     16    step after a load, 2^-14 LSB units
 track_step      16    least step, reached by the gear
 double_enable   1     allows doubling before the first sign change
-gear_cycles     6     updates between halvings after the handover (28 if
+gear_cycles     6     updates between halvings after the handover (25 if
                       left unconnected, from the gear table in the top)
 freeze          1     holds the word (holdover)
 code            8     DAC code from the modulator
@@ -479,7 +486,10 @@ preset exact), the largest offset over the last 20 of 130 cycles is 9.2 ps
 with 24 against 14.6 ps with 28 at the typical fit, and 72.7 ps with 30
 against 82.8 ps with 28 at gamma/sqrt(2), where d reads 5. With the preset
 1 LSB high the typical run gets worse (58.5 ps with 24 against 30.6 ps with
-28), because the shorter gear leaves less time for the word to travel.
+28), because the shorter gear leaves less time for the word to travel. These
+runs were made at alpha code 4. The settling run leaves gear_cycles
+unconnected, so it now takes 25, the table's count at d = 6 and code 6, and
+the loop bench has not been run with it yet.
 
 Verification
 ------------
@@ -507,8 +517,8 @@ through the 512-decision rule and acquire again with doubling enabled. It
 also reads the gear count at every alpha code after lock and with the slope
 count forced to no difference, the wrong sign and a steep slope, which pytest
 compares with the table of the model's twin. With the default constants the
-test ring locks 8.3 us after reset release, 3.3 us after the pump opens, and
-relocks 1.55 us after the reference returns from
+test ring locks 8.1 us after reset release, 3.1 us after the pump opens, and
+relocks 1.57 us after the reference returns from
 holdover. lor rises 4.9 reference periods after the last edge, one period
 after the pump is cut. The integral bench checks the gear on its own: the
 halving 28 updates after the handover and not before, no halving on a run of

@@ -13,13 +13,12 @@ from nilpace import ring_points, settling_run
 from nilpace.simulate import REFERENCE_HZ, initial_solution, run_deck, static_bit, step_source
 from nilpace.waveform import MeasurementError, read_wrdata
 
-from .parameters import ALPHA_CODES, BANDS, MID_CODE, Parameters
+from .parameters import ALPHA_CODES, ALPHA_DEFAULT, BANDS, MID_CODE, Parameters
 
 BAND_BITS = 5
 GAMMA_CODES = (64, 192)
 HELD_CODES = (64, MID_CODE, 192)
 LAW_TOLERANCE = 0.01
-ALPHA_DEFAULT = 4
 # one bit turns on, so that no carry glitch through the DAC's cells enters the response
 DAC_STEP_CODES = (128, 160)
 DAC_STEP_AT_S = 5e-9

@@ -14,7 +14,7 @@ WORD_BITS = 22
 STEP_BITS = 16
 FRACTION_BITS = 14
 RUN_LENGTH = 8
-GEAR_CYCLES = 28
+GEAR_CYCLES = 25
 GEAR_MAX = 48
 TRACK_STEP = 6
 # fb rising edges from a BBPD decision to the DAC code that carries it

@@ -8,6 +8,8 @@ from pathlib import Path
 
 BANDS = 32
 ALPHA_CODES = 8
+# the logic's reset code (ALPHA_RESET in rtl/regs.sv)
+ALPHA_DEFAULT = 6
 RATIOS = (28, 30, 32)
 MID_CODE = 128
 
@@ -38,7 +40,7 @@ class Parameters:
     divider_delay_s: float
     fb_duty: float
     sigma_t_s: float = 0.0
-    alpha_default_code: int = 4
+    alpha_default_code: int = ALPHA_DEFAULT
     corner: str = ""
     generator: str = ""
 
@@ -138,6 +140,7 @@ def nominal(**changes):
     Ring gamma 0.866 with 3.2 GHz on band 13 at mid code and 3% between bands,
     2.33 uA a DAC code on 2.0 mA of tail (3.2 MHz a code at 3.2 GHz), a
     10.5 MHz DAC filter, and alpha times gamma of 0.093 up and 0.102 down.
+    The pump figures are those of alpha code 4, and the set names that code.
     A corner's own set comes from the fit of its block runs.
     """
     values = dict(reference_hz=100e6,
@@ -154,6 +157,7 @@ def nominal(**changes):
                   divider_delay_s=400e-12,
                   fb_duty=0.46,
                   sigma_t_s=0.0,
+                  alpha_default_code=4,
                   corner="tt",
                   generator="loopmodel.parameters.nominal")
     values.update(changes)

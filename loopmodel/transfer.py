@@ -35,12 +35,15 @@ class LinearLoop:
     corrected: bool = True
 
     @classmethod
-    def from_parameters(cls, parameters, ratio, sigma_t_s, step_lsb=None, gamma=None, corrected=True):
+    def from_parameters(cls, parameters, ratio, sigma_t_s, step_lsb=None, gamma=None, corrected=True,
+                        alpha_code=None):
+        """The loop at this ratio, at the alpha code the pump figures were taken at unless alpha_code is given."""
         ratio = check_ratio(ratio)
         band = band_for(parameters, ratio * parameters.reference_hz)
         fitted = parameters.gamma[band_for(parameters, FIT_HZ)]
         gamma = parameters.gamma[band] if gamma is None else gamma
-        alpha_gamma = 0.5 * (parameters.alpha_gamma_up + parameters.alpha_gamma_dn) * gamma / fitted
+        scale = 1.0 if alpha_code is None else parameters.pump_scale(alpha_code)
+        alpha_gamma = 0.5 * (parameters.alpha_gamma_up + parameters.alpha_gamma_dn) * gamma / fitted * scale
         step = TRACK_STEP / 2 ** FRACTION_BITS if step_lsb is None else step_lsb
         return cls(alpha_gamma, dac_gain(parameters, band) * gamma / parameters.gamma[band], step, sigma_t_s,
                    parameters.reference_hz, parameters.dac_tau_s, corrected=corrected)
@@ -142,21 +145,22 @@ def closed_loop(parameters, ratio, sigma_t_s, step_lsb=None):
     return fixed.response
 
 
-def loop_figures(parameters, ratio, sigma_t_s, step_lsb=None, gamma=None):
+def loop_figures(parameters, ratio, sigma_t_s, step_lsb=None, gamma=None, alpha_code=None):
     """Bandwidth in MHz and peaking in dB of the jitter transfer at this ratio."""
-    loop = LinearLoop.from_parameters(parameters, ratio, sigma_t_s, step_lsb=step_lsb, gamma=gamma)
+    loop = LinearLoop.from_parameters(parameters, ratio, sigma_t_s, step_lsb=step_lsb, gamma=gamma,
+                                      alpha_code=alpha_code)
     bandwidth, peaking = loop.figures()
     return {"bandwidth_mhz": bandwidth / 1e6, "peaking_db": peaking}
 
 
-def worst_figures(parameters, ratio, sigma_t_s, step_lsb=None):
+def worst_figures(parameters, ratio, sigma_t_s, step_lsb=None, alpha_code=None):
     """Least and greatest bandwidth and greatest peaking over the corner's gamma extremes and sigma_t / 2 .. 2 sigma_t."""
     if not sigma_t_s > 0:
         raise ParameterError(f"sigma_t_s must be positive, got {sigma_t_s}")
     cases = []
     for gamma in sorted({min(parameters.gamma), max(parameters.gamma)}):
         for sigma in (0.5 * sigma_t_s, 2 * sigma_t_s):
-            figures = loop_figures(parameters, ratio, sigma, step_lsb=step_lsb, gamma=gamma)
+            figures = loop_figures(parameters, ratio, sigma, step_lsb=step_lsb, gamma=gamma, alpha_code=alpha_code)
             cases.append((figures, gamma, sigma))
     low = min(cases, key=lambda case: case[0]["bandwidth_mhz"])
     high = max(cases, key=lambda case: case[0]["bandwidth_mhz"])

@@ -4,7 +4,7 @@ from dataclasses import dataclass, replace
 
 import numpy as np
 
-from .simulate import FRACTION_BITS, controls, includes, kick, run_deck, static_bit, supplies
+from .simulate import ALPHA_DEFAULT, FRACTION_BITS, controls, includes, kick, run_deck, static_bit, supplies
 from .oscillation import settled_frequency
 from .waveform import MeasurementError, read_wrdata
 
@@ -43,7 +43,7 @@ class RingPoint:
         return float(np.mean(self.tail_current_a))
 
 
-def ring_deck(corner, name, band, code, stop_s, alpha_code=4, pump=None):
+def ring_deck(corner, name, band, code, stop_s, alpha_code=ALPHA_DEFAULT, pump=None):
     """Ring with everything on its nodes and tails, band and code static.
 
     The ring's tails reach the sinks through zero-volt sources, so that the

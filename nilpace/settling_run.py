@@ -6,8 +6,8 @@ from dataclasses import dataclass
 import numpy as np
 
 from . import phase
-from .simulate import (REFERENCE_HZ, ROOT, controls, includes, integral_lines, run_deck, static_bit,
-                       step_source, supplies)
+from .simulate import (ALPHA_DEFAULT, REFERENCE_HZ, ROOT, controls, includes, integral_lines, run_deck,
+                       static_bit, step_source, supplies)
 from .waveform import MeasurementError, crossings, read_wrdata
 
 REPLACED = ("xring", "xdiv2", "xcml2cmos", "xprescaler", "xswallow", "xoutbuf")
@@ -123,7 +123,7 @@ def top_level(oscillator, divider, target_hz, origin_s, vdd_logic):
 
 
 def deck(corner, name, band, preset_code, oscillator, divider, enable_s, first_feedback_s, step_s,
-         stop_s, alpha_code=4):
+         stop_s, alpha_code=ALPHA_DEFAULT):
     vl = corner.vdd_logic
     reference_start = first_feedback_s - step_s
     origin = first_feedback_s - divider.delay_s
@@ -172,7 +172,7 @@ def hold_currents(corner, band, oscillator, settings):
     first_code, first_pump = settings[0]
     up, down = first_pump or (0, 0)
     lines = [f"Nilpace tails held by the ring stand-in at band {band}",
-             *includes(corner, stand_ins=("oscillator",)), *supplies(corner), *controls(corner, band, 4)]
+             *includes(corner, stand_ins=("oscillator",)), *supplies(corner), *controls(corner, band)]
     lines += [static_bit(f"d{k}", (first_code >> k) & 1, corner) for k in range(8)]
     lines += [static_bit("pump_en", first_pump is not None, corner), static_bit("up", up, corner),
               static_bit("dn", down, corner)]

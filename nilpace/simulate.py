@@ -13,6 +13,8 @@ ROOT = Path(__file__).resolve().parent.parent
 REFERENCE_HZ = 100e6
 FRACTION_BITS = 14
 RATIO_BITS = {28: (0, 0), 30: (1, 0), 32: (0, 1)}
+# the logic's reset code (ALPHA_RESET in rtl/regs.sv)
+ALPHA_DEFAULT = 6
 STEPS_PER_CYCLE = 50
 RTL = ("rtl/integral.sv", "rtl/dsm.sv", "rtl/integral_path.sv", "benches/loop/integral_cosim.sv")
 
@@ -196,7 +198,7 @@ def band_bits(band):
     return [(band >> k) & 1 for k in range(5)]
 
 
-def controls(corner, band, alpha_code):
+def controls(corner, band, alpha_code=ALPHA_DEFAULT):
     """Static band, pump ratio, divide ratio and enables."""
     r0, r1 = RATIO_BITS[corner.ratio]
     lines = [static_bit(f"b{k}", bit, corner) for k, bit in enumerate(band_bits(band))]

@@ -28,7 +28,7 @@ def whole_deck(corner, name, band, preset_code, controls_lines, stop_s, save, wr
     """
     lines = [f"Nilpace whole deck at N = {corner.ratio}", *includes(corner),
              f".include {ROOT / 'circuits/nilpace.spice'}", *supplies(corner),
-             *controls(corner, band, 4),
+             *controls(corner, band),
              *integral_lines(corner, name, preset_code),
              *controls_lines,
              "* reference and controls through kit cells behind 50 ohm",

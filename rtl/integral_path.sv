@@ -23,7 +23,7 @@ module integral_path #(
     input  logic [STEP_BITS-1:0] preset_step,
     input  logic [STEP_BITS-1:0] track_step,
     input  logic                 double_enable,
-    input  logic [5:0]           gear_cycles = 6'd28,
+    input  logic [5:0]           gear_cycles = 6'd25,
     output logic [7:0]           code,
     output logic [WORD_BITS-1:0] word,
     output logic [STEP_BITS-1:0] step,

@@ -127,10 +127,39 @@ def test_gear_count_follows_the_slope_count_and_the_pump_ratio(sequence_binaries
     assert int(rows[10][4]) == gear_cycles_for(15, int(rows[10][3]))
 
 
+# ceil(640 / ((c + 4) d)) + 14, at most 48: at code 6 and d = 6, 640 / 60 = 10.7 gives 11 + 14
 @pytest.mark.parametrize("difference, alpha, cycles", [(8, 4, 24), (5, 4, 30), (6, 4, 28), (16, 4, 20),
+                                                       (6, 6, 25), (8, 6, 22), (5, 6, 27), (3, 6, 36),
                                                        (8, 0, 34), (8, 7, 22), (0, 4, 48), (-3, 4, 48),
                                                        (1, 7, 48)])
 def test_gear_count_table(difference, alpha, cycles):
     from loopmodel.loop import gear_cycles_for
 
     assert gear_cycles_for(difference, alpha) == cycles
+
+
+def rtl_default(path, pattern):
+    match = re.search(pattern, (RTL / path).read_text())
+    assert match, f"rtl/{path} holds no {pattern!r}"
+    return int(match.group(1))
+
+
+def test_alpha_default_is_the_same_everywhere():
+    from loopmodel.loop import GEAR_CYCLES, gear_cycles_for
+    from loopmodel.parameters import ALPHA_DEFAULT, Parameters
+    from nilpace import simulate
+
+    reset = rtl_default("regs.sv", r"ALPHA_RESET\s*=\s*3'd(\d)")
+    assert reset == 6
+    assert ALPHA_DEFAULT == simulate.ALPHA_DEFAULT == reset
+    fixture = (ROOT / "benches" / "logic" / "harness_fixture.sv").read_text()
+    assert re.search(r"assign alpha\s*=\s*3'd(\d);", fixture).group(1) == str(reset)
+    assert Parameters.__dataclass_fields__["alpha_default_code"].default == reset
+    for deck in ("pulse.sp", "drift.sp", "core_pump.sp"):
+        levels = dict(re.findall(r"^va(\d) a\d 0 (\S+)$", (ROOT / "benches" / deck).read_text(),
+                                 re.MULTILINE | re.IGNORECASE))
+        assert sorted(levels) == ["0", "1", "2"], deck
+        assert sum(1 << int(bit) for bit, level in levels.items() if level != "0") == reset, deck
+    # the integral's unconnected gear is the table's count at d = 6 and the reset code
+    gear = rtl_default("integral_path.sv", r"gear_cycles\s*=\s*6'd(\d+)")
+    assert gear == GEAR_CYCLES == gear_cycles_for(6, reset) == 25

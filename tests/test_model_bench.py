@@ -65,8 +65,11 @@ def test_band_law_and_gamma_recovered():
     assert parameters.dac_tau_s == pytest.approx(15e-9)
     assert parameters.alpha_gamma_up == pytest.approx(1.116 ** gamma_of(13) - 1, rel=1e-9)
     assert parameters.alpha_gamma_dn == pytest.approx(1 - 0.883 ** gamma_of(13), rel=1e-9)
-    assert parameters.alpha_steps[4] == 1
-    assert parameters.alpha_steps[0] == pytest.approx(0.05 / 0.11)
+    # pump shares 0.05 + 0.015 k, taken relative to code 6
+    assert parameters.alpha_default_code == 6
+    assert parameters.alpha_steps[6] == 1
+    assert parameters.alpha_steps[0] == pytest.approx(0.05 / 0.14)
+    assert parameters.alpha_steps[4] == pytest.approx(0.11 / 0.14)
 
 
 def test_gamma_in_both_orders():

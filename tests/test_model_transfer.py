@@ -119,3 +119,17 @@ def test_bad_inputs_refused():
         loop_figures(nominal(), 29, 2e-12)
     with pytest.raises(ParameterError, match="unstable"):
         LinearLoop(2.5, 1e-3, 6 / 2 ** 14, 2e-12, REFERENCE, 15e-9).figures()
+
+
+def test_alpha_code_scales_the_pump():
+    # nominal is taken at code 4, and the design legs give code 6 (4 + 7.2) / (4 + 4.8) of its pump
+    parameters = nominal()
+    own = LinearLoop.from_parameters(parameters, 32, 2e-12)
+    moved = LinearLoop.from_parameters(parameters, 32, 2e-12, alpha_code=6)
+    assert own.alpha_gamma == pytest.approx(0.0975)
+    assert moved.alpha_gamma == pytest.approx(0.0975 * 11.2 / 8.8)
+    assert LinearLoop.from_parameters(parameters, 32, 2e-12, alpha_code=4).alpha_gamma == own.alpha_gamma
+    scaled = nominal(alpha_gamma_up=0.093 * 11.2 / 8.8, alpha_gamma_dn=0.102 * 11.2 / 8.8)
+    assert loop_figures(parameters, 32, 2e-12, alpha_code=6) == pytest.approx(loop_figures(scaled, 32, 2e-12))
+    with pytest.raises(ParameterError, match="alpha code"):
+        LinearLoop.from_parameters(parameters, 32, 2e-12, alpha_code=8)

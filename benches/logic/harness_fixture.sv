@@ -34,7 +34,7 @@ module harness_fixture #(
 
     assign band      = 5'(BAND);
     assign code      = 8'(CODE);
-    assign alpha     = 3'd4;
+    assign alpha     = 3'd6;
     assign pump_en   = 1'b0;
     assign pfd_reset = 1'b1;
     assign ratio     = 2'(RATIO);

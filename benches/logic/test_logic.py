@@ -10,7 +10,7 @@ import cocotb
 from cocotb.triggers import Timer
 
 from loopmodel.cosim import RATIO_CODES, Cosim, find_handle
-from loopmodel.parameters import Parameters
+from loopmodel.parameters import ALPHA_DEFAULT, Parameters
 from loopmodel.plant import Plant
 from record import Record
 
@@ -549,6 +549,9 @@ async def registers(dut):
 
     control = await read_register(cosim, CONTROL)
     record.check("ratio resets to N = 32", control & 0x3 == CODES_FOR_RATIO[32], f"control {control:06x}")
+    record.check(f"alpha resets to code {ALPHA_DEFAULT}", control >> 3 & 0x7 == ALPHA_DEFAULT
+                 and cosim.controls["alpha"] == ALPHA_DEFAULT,
+                 f"control {control:06x}, alpha pins {cosim.controls['alpha']}")
     written = (control & ~0x1C) | (5 << 3)
     await write_register(cosim, CONTROL, written)
     back = await read_register(cosim, CONTROL)

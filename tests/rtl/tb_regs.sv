@@ -80,13 +80,13 @@ module tb_regs;
         #100;
 
         // reset values
-        expect_read("control after reset", CONTROL, {12'd0, 5'd16, 1'b0, 3'd4, 1'b0, 2'd2});
+        expect_read("control after reset", CONTROL, {12'd0, 5'd16, 1'b0, 3'd6, 1'b0, 2'd2});
         expect_read("preset step after reset", PRESET_STEP, 24'd16384);
         expect_read("track step after reset", TRACK_STEP, 24'd6);
 
-        // control write: ratio 1, output on, alpha 6, manual band 9
-        write(CONTROL, {12'd0, 5'd9, 1'b1, 3'd6, 1'b1, 2'd1});
-        if (ratio !== 2'd1 || !out_en || alpha !== 3'd6 || !manual_enable || manual_band !== 5'd9) begin
+        // control write: ratio 1, output on, alpha 3, manual band 9
+        write(CONTROL, {12'd0, 5'd9, 1'b1, 3'd3, 1'b1, 2'd1});
+        if (ratio !== 2'd1 || !out_en || alpha !== 3'd3 || !manual_enable || manual_band !== 5'd9) begin
             $display("FAIL control write: ratio %0d out_en %b alpha %0d manual %b band %0d",
                      ratio, out_en, alpha, manual_enable, manual_band);
             failures++;
@@ -95,7 +95,7 @@ module tb_regs;
             $display("FAIL %0d ratio change pulses after a new ratio, expected 1", ratio_changes);
             failures++;
         end
-        expect_read("control read back", CONTROL, {12'd0, 5'd9, 1'b1, 3'd6, 1'b1, 2'd1});
+        expect_read("control read back", CONTROL, {12'd0, 5'd9, 1'b1, 3'd3, 1'b1, 2'd1});
 
         // the same ratio again is no change
         write(CONTROL, {12'd0, 5'd9, 1'b1, 3'd5, 1'b1, 2'd1});

@@ -32,6 +32,7 @@ alpha_gamma_dn     relative frequency fall while dn alone is high (positive)
 alpha_steps        pump ratio of each alpha code (only ratios to the default
                    code are used)
 alpha_default_code the alpha code at which the two figures above were taken
+                   (the model bench takes them at the logic's reset code, 6)
 bbpd_offset_s      BBPD decision point after the reference edge
 pfd_reset_s        PFD reset delay (up and dn overlap this long)
 divider_delay_s    ring crossing to fb pin edge
@@ -72,6 +73,26 @@ generator), so early is 1 when fb led.
 An up pulse of width te therefore moves the next fb edge by
 :math:`\alpha\gamma_{up} t_e`, which is the proportional path of the chip
 with the pump current mirrored from the tails.
+
+Alpha code
+----------
+
+The logic resets the pump ratio to alpha code 6, and the benches' decks run
+the pump at that code, so a fit made by the model bench names code 6 and its
+alpha times gamma is that of the running loop. At code 4, the earlier reset value, alpha times gamma on the extracted
+ring was 0.082 at slow, and the bandwidth there was 1.364 MHz against the
+row's 1.5. Code 6 raises the pump current by (4 + 1.2 x 6) / (4 + 1.2 x 4) =
+1.27 by the design legs (1.235 as measured on the typical schematic), which
+centres the spread of the corners in the row. The slope count is too coarse
+to choose the code for each part, so the reset value itself moved.
+
+The nominal set and ``model_tt`` hold figures taken at code 4 and name that
+code. The plant scales the pump by the ratio of ``alpha_steps`` whenever the
+logic drives another code, so the logic bench, which runs ``model_tt``, runs
+its pump at code 6. The linear loop of the transfer calculation takes the
+set's own code unless it is given one (``alpha_code`` of
+``transfer.loop_figures`` and ``transfer.worst_figures``), and the tracking
+step below is always mapped at code 6.
 
 Integral path
 -------------
@@ -245,13 +266,89 @@ repeats it at the least and greatest gamma of the set and at half and twice
 the jitter estimate, and returns the least and greatest bandwidth and the
 greatest peaking with the case that gave each (R2 of the design review).
 
+Tracking step for every corner
+------------------------------
+
+The logic has one tracking step for every corner, while the model bench
+judges peaking at each corner's own jitter estimate from half to twice it
+and at the least and greatest gamma of the corner. The damping is least at
+the least sigma_t judged, because the detector's gain rises as sigma_t
+falls, and at the least alpha times gamma, because
+:math:`\zeta = \alpha\gamma f_{ref} / 2\omega_n` and :math:`\omega_n` grows
+only as the root of gamma. ``mapping.tracking_step`` therefore maps the step
+at :math:`\zeta = 1.5` at half the least corner estimate of sigma_t and on
+the least damped of the cases (each corner at each end of its gamma range).
+That case asks for the least step, and at that step every other case is
+damped more, so the least step is kept and rounded to a whole step.
+
+The plain prototype leaves out the delay of the integral path. Near lock,
+with :math:`z = e^{sT}` and :math:`sT` small, the integral's part of
+:math:`A(z)` expands to :math:`\kappa/(sT)^2 - \kappa D/(sT)`, where
+:math:`D = L + 1 + \tau_{dac}/T` counts the three cycles of latency, the
+edge of the accumulator and modulator, and the DAC filter (5.7 cycles at
+tt). The delayed integral thus acts as a proportional path of
+:math:`-\kappa D` beside the pump, and the prototype to map is the type II
+loop on :math:`\alpha\gamma - \kappa D`. Its bilinear accumulator is
+:math:`\kappa = ((\alpha\gamma - \kappa D)/2\zeta)^2`, which gives
+
+.. math::
+
+   \sqrt{\kappa} = \frac{\alpha\gamma}{\zeta + \sqrt{\zeta^2 + \alpha\gamma D}}.
+
+For alpha times gamma from 0.08 to 0.13 and a 17.3 ns DAC filter this
+:math:`\kappa` is 9 to 14% below the plain prototype's, and it puts the
+dominant poles of the sampled loop at a damping of 1.52, where the plain
+prototype's gives 1.39 to 1.44. The step then follows from
+:math:`\kappa = K_{dac} K_I K_{bb} T`, with the detector's gain of model 2
+(the mapped sigma_t and the loop's own wander, solved together).
+
+As a worked example (the known answer of ``tests/test_model_mapping.py``),
+take gamma 1.0 in every band but one of 0.8, alpha times gamma 0.1 at
+gamma 1.0, 0.1% of frequency a code at gamma 1.0, a 10 ns DAC filter and an
+estimate of 8 ps, without the wander. The step is mapped at 4 ps, where
+:math:`K_{bb}` is 1.995e11 /s. At gamma 0.8, alpha times gamma is 0.08 and
+D is 5, so :math:`\sqrt{\kappa} = 0.08 / (1.5 + \sqrt{2.65}) = 0.02558`,
+:math:`\kappa = 6.54 \times 10^{-4}` and
+:math:`K_I = \kappa / (0.8 \times 10^{-3} \cdot 1.995 \times 10^{11} \cdot 10^{-8}) = 4.10 \times 10^{-4}`
+LSB, which is 6.72 in units of :math:`2^{-14}` LSB. Gamma 1.0 asks for
+8.23, so the step is 7.
+
+``python3 -m loopmodel.mapping`` prints the step for fitted parameter files
+and their estimates (in ps, one a file in the same order), with each case,
+the case that set the step, and the bandwidth and peaking at that step
+wherever the model bench judges them. It fails when peaking reaches 2 dB, or
+on a missing or unreadable file or a sigma_t that is not a positive figure in
+ps. The model bench saves each corner's fitted set in its run folder
+(``logic_32/parameters.json``). With those files and the estimates in ps in
+place of TT, SLOW and FAST:
+
+    python3 -m loopmodel.mapping tt.json slow.json fast.json --sigma-t TT SLOW FAST
+
+On ``model_tt`` alone at code 6 it gives:
+
+============= ========== ====== ======================= ==============
+Estimate      Mapped at  Step   Bandwidth, N = 28 to 32 Peaking
+============= ========== ====== ======================= ==============
+5 ps          2.5 ps     8      1.966 to 2.238 MHz      0.68 dB
+8 ps          4 ps       12     1.965 to 2.237 MHz      0.66 dB
+12 ps         6 ps       18     1.965 to 2.237 MHz      0.67 dB
+============= ========== ====== ======================= ==============
+
+The logic keeps its tracking step of 6 (``TRACK_STEP_RESET`` in the logic,
+``TRACK_STEP`` of the loop bench) until the corners' jitter estimates are
+known. On ``model_tt`` at code 6 a step of 6 gives 0.52, 0.35 and 0.24 dB of
+peaking at these three estimates. The fit of the model bench at tt on the
+extracted ring, at code 6, asks for the same steps of 8, 12 and 18, and for
+36 at that run's own estimate of 24.6 ps.
+
 Typical figures
 ---------------
 
-The nominal set holds the typical schematic figures (gamma 0.866 in every
-band, alpha times gamma 0.093 up and 0.102 down, 3.2 MHz a code at 3.2 GHz,
-a 10.5 MHz DAC filter). With the logic's step of 6 and the plan's jitter of
-2 ps (an assumption until the jitter estimate is wired in) it gives:
+The nominal set holds the typical schematic figures at alpha code 4 (gamma
+0.866 in every band, alpha times gamma 0.093 up and 0.102 down, 3.2 MHz a
+code at 3.2 GHz, a 10.5 MHz DAC filter). With the logic's step of 6 and the
+plan's jitter of 2 ps (an assumption until the jitter estimate is wired in)
+it gives:
 
 =================================== ============================
 Figure                              Nominal set, N = 28, 30, 32

@@ -56,8 +56,8 @@ DAC step per tail                    2.33 uA, DNL under  core DAC bench
                                      0.1 LSB
 DAC filter corner                    10.5 MHz            core DAC bench
 Pump alpha, codes 0 to 7             0.062 to 0.167      core pump bench
-Pump up/dn mismatch, 1 ns / 0.2 ns   -4.5% / -16%        core pump bench
-Static alpha times gamma, up / dn    0.093 / 0.102       pulse bench, band 21, code 140
+Pump up/dn mismatch, 1 ns / 0.2 ns   -4.5% / -16%        core pump bench, alpha code 4
+Static alpha times gamma, up / dn    0.093 / 0.102       pulse bench, alpha 4, band 21, code 140
 Replica loop unity gain              0.68 GHz (slow) to  replica loop-break run
                                      2.1 GHz (fast),
                                      78 deg or more
@@ -71,7 +71,9 @@ gamma predicts, and pulses under about 100 ps pass nothing, because the kit
 NAND at the head of each drive chain turns them into runts (pulse bench, tt,
 hand runs). A tapered drive and a DAC whose output gate the tails cannot kick
 have been designed and measured by hand (doc/failures.rst), but neither has
-been run in the loop yet, so neither is in the product.
+been run in the loop yet, so neither is in the product. The pulse, core pump
+and drift benches now hold the pump at alpha code 6, the logic's reset code,
+and have not been run at that code.
 
 Band plan
 ---------
@@ -211,8 +213,11 @@ CPU minutes, whole bench           57.6         55.5         69.0
 ================================== ============ ============ ============
 
 The settling run's integral is the logic's own, with the time gear: after the
-handover the step halves every 28 updates down to the tracking step, so the
-four halvings after the handover bring it to 1/128 LSB within the 130 cycles.
+handover the step halved every 28 updates in these runs, down to the tracking
+step, so the four halvings after the handover brought it to 1/128 LSB within
+the 130 cycles. These runs were made with the pump at alpha code 4. The
+settling run now takes 25 updates, the logic's count at its reset code 6,
+and the loop bench has not been run at code 6.
 With the edge-arbiter BBPD, whose decision does not depend on its history, the
 phase settles within the limit at every corner. The model's agreement is the
 largest difference, as a share of the 200 ps step, between the ten-cycle run's
@@ -252,8 +257,15 @@ Jitter estimate, 10 kHz to 50 MHz   28.9 ps          30.3 ps          26.8 ps
 CPU minutes                         14.4             16.5             22.1
 =================================== ================ ================ ================
 
-Bandwidth misses its row at slow, because alpha times gamma at the pump's
-default code is 0.082 there against the plan's 0.115. The jitter estimate
+These runs were made with the pump at alpha code 4, and bandwidth misses its
+row at slow because alpha times gamma at that code is 0.082 there against the
+plan's 0.115. The logic now resets the pump to code 6. At that code the model
+bench at tt (``signoff sim``, extracted ring, 14.4 CPU minutes) gives alpha
+times gamma of 0.1209 up and 0.1236 down, a bandwidth of 1.972 to 2.219 MHz,
+0.12 dB of peaking, lock 7.41, 7.41 and 8.80 us after rst_n release at
+N = 28, 30 and 32, loss of reference flagged at 5.42 periods, a holdover
+error of 0.029 to 0.034%, relock in 1.62 to 1.66 us and a jitter estimate of
+24.3 ps. Slow and fast have not been run at code 6. The jitter estimate
 misses its row by more than three times at every corner, almost all of it
 from the replica's load and the bias mirrors as frequency noise; a candidate
 with longer loads reaches 14 to 17 ps (candidates/replica_ring_noise.patch).
@@ -273,7 +285,11 @@ during any search step or acquisition, loss of reference at 5.33 periods from
 every phase of the divide-by-4 counter with the pump off at least a cycle
 before, 1024 integral updates in 1024 reference cycles, and lock 8.8 us after
 release for a target midway between bands on the least-gamma fit. The reset
-test finds no unknown output.
+test finds no unknown output. These figures are from the logic at alpha code
+4. At its reset code 6 (``signoff sim`` of the logic bench, 0.87 CPU minutes)
+the bench again reports no failure and no unknown output, with lock at 7.3,
+7.3 and 8.1 us after rst_n release for N = 28, 30 and 32, loss of reference
+at 5.42 periods and lock 8.5 us after release in the midway case.
 
 Device voltage
 --------------

@@ -83,10 +83,11 @@ The lock rows come from the two runs of the loop bench at each corner, at
 N = 32. The settling run keeps the bandgap, bias, replica, pump, DAC, PFD and
 BBPD on transistors and runs the integral path in Icarus through d_cosim, with
 a behavioural oscillator and dividers fitted to ring points that the same
-bench measures first; it gives phase_error_ps after a 1 ns phase step. Its
-integral runs the logic's time gear with gear_cycles at 28, the count that the
-logic takes at its default alpha code when the slope count differs by 6; at
-tt the logic itself would take 24. The ten-cycle run holds every block on
+bench measures first; it gives phase_error_ps after a 1 ns phase step. In the
+runs behind the table its integral ran the logic's time gear with gear_cycles
+at 28, the count that the logic took at alpha code 4 when the slope count
+differs by 6 (at tt the logic itself would have taken 24). At the reset code
+6 that count is 25, which the settling run now takes. The ten-cycle run holds every block on
 transistors, started in lock from the word trimmed to the whole deck's own
 free-running period; its locked cycles give spur, power and device voltage,
 and a 200 ps step then gives the count and sign errors. The loop model, fitted
@@ -107,6 +108,27 @@ not a transient measurement. The logic bench runs the logic around the model's
 typical fit (tests/cases/model_tt.json, written by the model bench from the
 schematic before the ring was drawn) through
 every case of doc/logic.rst, and also counts unknown outputs after reset.
+
+The logic now resets the pump's alpha code to 6, where it was 4 in every run
+of the table. Code 6 raises alpha times gamma by about 1.24 and centres the
+bandwidth spread of the corners in its row (loop model document, section
+Alpha code). At code 6 only the model bench at tt and the logic bench have
+been run so far, each by `signoff sim` on the extracted ring:
+
+| Figure at alpha code 6 | tt | Run |
+|---|---|---|
+| alpha times gamma, up / dn | 0.1209 / 0.1236 | model bench |
+| bandwidth, N = 28, 30, 32 | 1.972 to 2.219 MHz | model |
+| peaking, N = 28, 30, 32 | 0.12 dB | model |
+| lock_time after rst_n, N = 28, 30, 32 | 7.41, 7.41, 8.80 us | model with the logic |
+| lor_flag | 5.42 periods | model with the logic |
+| holdover, error over 20 us | 0.029 to 0.034% | model with the logic |
+| relock_stretch | 1.62 to 1.66 us | model with the logic |
+| jitter, 10 kHz to 50 MHz at N = 32 | 24.3 ps (unmet) | model, estimate |
+| logic_bench, logic_reset | 0 failures, 0 unknown outputs | logic bench |
+
+The model bench took 14.4 CPU minutes. The loop, ring and detector benches,
+and every bench at slow and fast, have not been run at code 6.
 
 The whole transistor lock run (`make lock-transistor`) has not been run on the
 present circuits. Its last run, on the first landing's circuits, did not lock

@@ -10,6 +10,7 @@ import time
 from argparse import Namespace
 from pathlib import Path
 
+from nilpace.pool import Pool
 from nilpace.simulate import environment, ring_view
 from nilpace.waveform import MeasurementError
 
@@ -57,7 +58,6 @@ def main(argv=None):
     started = time.time()
     failed = []
 
-    # corner and fit
     try:
         if not arguments.corner:
             raise MeasurementError("SIGNOFF_CORNER is not set and no --corner was given")
@@ -65,11 +65,22 @@ def main(argv=None):
         corner = environment(Namespace(header=arguments.header, netlist=arguments.netlist,
                                        folder=arguments.folder, vdd=arguments.vdd, vdd_logic=arguments.vdd_logic,
                                        ratio=str(TARGET_RATIO)))
+    except MeasurementError as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        return 1
+    with Pool(corner.folder) as pool:
+        return run(arguments, corner, pool, started, failed)
+
+
+def run(arguments, corner, pool, started, failed):
+    """The fit, then the jitter estimate beside the logic runs at every ratio."""
+    # fit
+    try:
         if arguments.measurements:
             record = fit.read_record(arguments.measurements)
             log(f"measurements read from {arguments.measurements}")
         else:
-            record = fit.measure(corner, arguments.corner, log)
+            record = fit.measure(corner, arguments.corner, log, pool)
             record["cpu_minutes"] = corner.cpu_minutes()
             fit.write_record(record, corner.folder / "measurements.json")
         parameters, figures = fit.fit(record)
@@ -84,10 +95,14 @@ def main(argv=None):
     if arguments.fit_only:
         return finish(started, failed)
 
+    # The logic runs do not wait on the jitter estimate, so they go first into
+    # the pool, and their figures are printed where the serial bench printed them.
+    logic = {ratio: pool.submit(f"logic_{ratio}", logic_run, parameters, ratio) for ratio in RATIOS}
+
     # jitter first, because its sigma_t sets the loop figures' sweep
     sigma_t, jitter_ps = None, None
     try:
-        sigma_t, jitter_ps = jitter_estimate(corner, parameters)
+        sigma_t, jitter_ps = jitter_estimate(corner, parameters, pool)
     except Exception as error:
         print(f"model bench: jitter estimate not made: {error}", file=sys.stderr)
         failed.append("jitter")
@@ -99,9 +114,10 @@ def main(argv=None):
 
     for ratio in RATIOS:
         log(f"N = {ratio}")
-        for title, rows in (("loop figures", loop_rows), ("logic runs", logic_rows)):
+        for title, rows in (("loop figures", lambda: loop_rows(parameters, ratio, sigma_t)),
+                            ("logic runs", lambda: logic_rows(logic[ratio]))):
             try:
-                rows(parameters, ratio, sigma_t, corner.folder)
+                rows()
             except Exception as error:
                 print(f"model bench: {title} at N = {ratio} not made: {error}", file=sys.stderr)
                 failed.append(f"{title} at N = {ratio}")
@@ -164,7 +180,7 @@ def report_fit(record, parameters, figures, view):
         log(f"measurement {record['cpu_minutes']:.2f} CPU minutes")
 
 
-def loop_rows(parameters, ratio, sigma_t, folder):
+def loop_rows(parameters, ratio, sigma_t):
     try:
         from . import transfer
     except ImportError as error:
@@ -177,20 +193,25 @@ def loop_rows(parameters, ratio, sigma_t, folder):
     figure("peaking_db", result["peaking_db"])
 
 
-def logic_rows(parameters, ratio, sigma_t, folder):
+def logic_run(folder, parameters, ratio):
+    """The logic in Icarus around the fitted plant at one ratio, in a worker."""
     try:
         from . import cosim
     except ImportError as error:
         raise RowError(f"the logic harness is not there ({error})") from None
     if not hasattr(cosim, "model_rows"):
         raise RowError("loopmodel.cosim has no model_rows yet")
+    return cosim.model_rows(parameters, ratio, folder)
+
+
+def logic_rows(job):
     log("logic in Icarus around the fitted plant, noiseless")
-    result = cosim.model_rows(parameters, ratio, folder / f"logic_{ratio}")
+    result = job.result()
     for name in ("lock_time_us", "lor_flag_periods", "holdover_error_pct", "relock_time_us"):
         figure(name, result[name])
 
 
-def jitter_estimate(corner, parameters):
+def jitter_estimate(corner, parameters, pool):
     """Noise runs at the band and code that N = 32 locks on, and the estimate through the fitted loop."""
     try:
         from . import jitter, noise_runs
@@ -201,7 +222,8 @@ def jitter_estimate(corner, parameters):
     band = band_for(parameters, target)
     code = int(round(word_for(parameters, band, target)[0]))
     log(f"noise runs at band {band}, code {code}, ring {ring_view(corner.netlist.read_text(errors='replace'))}")
-    measurement = noise_runs.measure(corner, band, code, expected_hz=parameters.ring_hz(band, code), log=log)
+    measurement = noise_runs.measure(corner, band, code, expected_hz=parameters.ring_hz(band, code), log=log,
+                                     pool=pool)
     (corner.folder / "noise_measurement.json").write_text(measurement.to_json())
     result = jitter.loop_estimate(measurement, parameters, ratio=TARGET_RATIO, start_sigma_t_s=DESIGN_SIGMA_T_S)
     for line in result.lines():

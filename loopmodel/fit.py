@@ -10,6 +10,7 @@ import numpy as np
 from scipy.optimize import least_squares
 
 from nilpace import ring_points, settling_run
+from nilpace.pool import finished
 from nilpace.simulate import REFERENCE_HZ, initial_solution, run_deck, static_bit, step_source
 from nilpace.waveform import MeasurementError, read_wrdata
 
@@ -344,26 +345,39 @@ def read_record(path):
 
 # block runs
 
-def measure(corner, corner_name, log):
+def measure(corner, corner_name, log, pool):
     """Ring points, held tail currents, pump, alpha and DAC step at one corner.
 
-    Returns the measurement record that fit() takes.
+    Returns the measurement record that fit() takes. Runs that do not wait
+    on each other go side by side in the pool, and are logged in the order
+    of the serial bench.
     """
     bits = bank_capacitances(corner.netlist.read_text())
     points = []
 
-    def point(band, code, expected_hz, afters=(ring_points.EARLY_S,)):
-        read = ring_points.measure(corner, band, code, expected_hz, list(afters))
-        log(f"ring band {band:2d} code {code:3d}: {read[0].frequency_hz / 1e9:.4f} GHz from "
+    def start(band, code, expected_hz, afters=(ring_points.EARLY_S,)):
+        name = ring_points.point_name(band, code)
+        return pool.submit(name, ring_points.measure_in, corner, band, code, expected_hz, list(afters))
+
+    def take(future):
+        read = future.result()
+        log(f"ring band {read[0].band:2d} code {read[0].code:3d}: {read[0].frequency_hz / 1e9:.4f} GHz from "
             f"{read[0].settled_at_s * 1e9:.1f} ns, {read[0].mean_current_a * 1e3:.3f} mA a tail")
         points.append(read[0])
         return read
 
-    # the band ends at two codes give gamma at its extremes
-    top, = point(0, GAMMA_CODES[1], 4e9)
-    point(0, GAMMA_CODES[0], 0.9 * top.frequency_hz)
-    slow, = point(BANDS - 1, GAMMA_CODES[1], top.frequency_hz / 3.0)
-    point(BANDS - 1, GAMMA_CODES[0], 0.9 * slow.frequency_hz)
+    # The band ends at two codes give gamma at its extremes. The expected
+    # frequency sets a run's length, so each end waits on the reading it is
+    # scaled from.
+    top, = take(start(0, GAMMA_CODES[1], 4e9))
+    futures = [start(0, GAMMA_CODES[0], 0.9 * top.frequency_hz),
+               start(BANDS - 1, GAMMA_CODES[1], top.frequency_hz / 3.0)]
+    if futures[1].exception() is None:
+        futures.append(start(BANDS - 1, GAMMA_CODES[0], 0.9 * futures[1].result()[0].frequency_hz))
+    finished(futures)
+    take(futures[0])
+    slow, = take(futures[1])
+    take(futures[2])
 
     # A rough law from the ends places the band nearest 3.2 GHz at mid code. Its
     # fixed capacitance is taken as 0.9 of the bank's, about what the typical ring shows.
@@ -377,16 +391,18 @@ def measure(corner, corner_name, log):
 
     target = 32 * REFERENCE_HZ
     preset = min(range(BANDS), key=lambda b: abs(rough(b) - target))
-    first, settled = point(preset, MID_CODE, target, (ring_points.EARLY_S, ring_points.SETTLED_S))
-    drift = settled.frequency_hz / first.frequency_hz - 1
-    log(f"ring band {preset:2d} code {MID_CODE}: {settled.frequency_hz / 1e9:.5f} GHz settled from "
-        f"{settled.settled_at_s * 1e9:.1f} ns ({drift * 100:+.3f}% from the early reading)")
 
     # one more band inside the widest gap, so that the law has a point to miss
     known = sorted({0, preset, BANDS - 1})
     low, high = max(zip(known, known[1:]), key=lambda pair: pair[1] - pair[0])
     check = (low + high) // 2
-    point(check, MID_CODE, rough(check))
+    futures = finished([start(preset, MID_CODE, target, (ring_points.EARLY_S, ring_points.SETTLED_S)),
+                        start(check, MID_CODE, rough(check))])
+    first, settled = take(futures[0])
+    drift = settled.frequency_hz / first.frequency_hz - 1
+    log(f"ring band {preset:2d} code {MID_CODE}: {settled.frequency_hz / 1e9:.5f} GHz settled from "
+        f"{settled.settled_at_s * 1e9:.1f} ns ({drift * 100:+.3f}% from the early reading)")
+    take(futures[1])
 
     # early readings carry the start's drift, which the settled run shows
     scaled = ring_points.drift_scaled(points, first, settled)
@@ -394,24 +410,27 @@ def measure(corner, corner_name, log):
     # tails held at the ring's level: DAC codes, pump and alpha
     band_points = sorted([p for p in scaled if p.band == BANDS - 1], key=lambda p: p.code)
     resistance, holds = settling_run.tail_hold(band_points)
-    solution = initial_solution((corner.folder / f"{settled.name}.log").read_text())
+    solution = initial_solution((settled.folder / f"{settled.name}.log").read_text())
     levels = (solution["ib_div"], solution["ib_buf"])
     loads = settling_run.vpl_loads(corner.netlist.read_text(), settled.output_level_v, "0")
     # the stand-in's own frequency law plays no part in an operating point
     oscillator = settling_run.Oscillator(settled.frequency_hz, settled.mean_current_a, 1.0, holds, resistance,
                                          loads, levels)
     settings = [(code, None) for code in HELD_CODES] + [(MID_CODE, (1, 0)), (MID_CODE, (0, 1))]
-    currents = settling_run.hold_currents(corner, preset, oscillator, settings)
+    hold_folder = pool.folder_for("tail_hold")
+    currents = settling_run.hold_currents(corner.within(hold_folder), preset, oscillator, settings)
     held = dict(zip(map(str, HELD_CODES), currents))
     pump = {"off": currents[1], "up": currents[3], "dn": currents[4]}
     log(f"held tails at codes {', '.join(map(str, HELD_CODES))}: "
         f"{', '.join(f'{i * 1e3:.4f}' for i in currents[:3])} mA; pump up {pump['up'] * 1e3:.4f} mA, "
         f"down {pump['dn'] * 1e3:.4f} mA")
-    deck = (corner.folder / "tail_hold.sp").read_text()
-    alpha = alpha_currents(corner, deck)
+    deck = (hold_folder / "tail_hold.sp").read_text()
+    futures = finished([pool.submit("alpha_hold", lambda folder: alpha_currents(corner.within(folder), deck)),
+                        pool.submit("dac_step", lambda folder: dac_step(corner.within(folder), deck))])
+    alpha = futures[0].result()
     log("alpha codes 0 to 7, pump share held up: "
         + ", ".join(f"{(on / off - 1) * 100:.2f}%" for off, on in alpha))
-    tau, rise, overshoot = dac_step(corner, deck)
+    tau, rise, overshoot = futures[1].result()
     log(f"DAC step {DAC_STEP_CODES[0]} to {DAC_STEP_CODES[1]}: area time constant {tau * 1e9:.2f} ns, "
         f"63% after {rise * 1e9:.2f} ns, overshoot {overshoot * 100:.1f}%")
 

@@ -6,6 +6,7 @@ from dataclasses import asdict, dataclass, field
 
 import numpy as np
 
+from nilpace.pool import Pool
 from nilpace.ring_points import ring_deck
 from nilpace.simulate import initial_solution, run_deck
 from nilpace.waveform import MeasurementError, crossings, read_wrdata
@@ -411,25 +412,38 @@ def nodesets(log_text):
             if re.fullmatch(r"[a-z0-9_.]+", node) and node not in HELD.values()}
 
 
-def measure(corner, band, code, expected_hz=None, log=lambda message: None):
-    """Every run of the estimate at one corner, band and code, in the corner's folder."""
+def measure(corner, band, code, expected_hz=None, log=lambda message: None, pool=None):
+    """Every run of the estimate at one corner, band and code, each in its own folder under the corner's.
+
+    Without a pool the runs take one of their own.
+    """
+    if pool is None:
+        with Pool(corner.folder) as own:
+            return measure(corner, band, code, expected_hz, log, own)
     frequency = expected_hz or corner.target_hz
     kicks_end = sensitivity_start(frequency)
     stop = kicks_end + 5 * SEGMENT_S
 
     # reference and kicked transients
-    reference_log = run_deck(corner, "noise_reference",
-                             transient(corner, "noise_reference", band, code, frequency, False, True, stop))
-    run_deck(corner, "noise_kicked", transient(corner, "noise_kicked", band, code, frequency, True, False, kicks_end))
-    return from_transients(corner, band, code, frequency, reference_log, log)
+    reference_log, _ = pool.run([
+        ("noise_reference", transient_run, corner, band, code, frequency, False, True, stop),
+        ("noise_kicked", transient_run, corner, band, code, frequency, True, False, kicks_end)])
+    return from_transients(corner, band, code, frequency, reference_log, log, pool)
 
 
-def from_transients(corner, band, code, frequency, reference_log, log=lambda message: None):
+def transient_run(folder, corner, band, code, frequency_hz, kicks, sensitivity, stop_s):
+    """One of the pair of transients, named after its folder."""
+    name = folder.name
+    return run_deck(corner.within(folder), name,
+                    transient(corner, name, band, code, frequency_hz, kicks, sensitivity, stop_s))
+
+
+def from_transients(corner, band, code, frequency, reference_log, log, pool):
     """The figures of the kick pair and the steps, then the .noise runs."""
     schedule = kick_schedule(frequency)
     kicks_end = sensitivity_start(frequency)
-    reference = read_wrdata(corner.folder / "noise_reference.txt", SAVED)
-    kicked = read_wrdata(corner.folder / "noise_kicked.txt", SAVED)
+    reference = read_wrdata(pool.folder / "noise_reference" / "noise_reference.txt", SAVED)
+    kicked = read_wrdata(pool.folder / "noise_kicked" / "noise_kicked.txt", SAVED)
 
     time, difference = reference["difference"]
     edges = crossings(time, difference, 0.0)
@@ -471,11 +485,14 @@ def from_transients(corner, band, code, frequency, reference_log, log=lambda mes
 
     # noise at the held points, then the replica
     levels, point_phase = held_levels(reference, edges, FIRST_KICK_S, measured_hz)
-    start = operating_start(corner, band, code, levels, nodesets(reference_log))
-    noise_frequency, spectra, sink_sum = held_noise(corner, "noise_held", band, code, levels, start)
-    _, vpl_noise, combined = replica_noise(corner, "noise_replica", band, code, levels, start, df_dvpl, df_dtail)
+    start = pool.call("noise_probe", lambda folder: operating_start(corner.within(folder), band, code, levels,
+                                                                    nodesets(reference_log)))
+    (noise_frequency, spectra, sink_sum), (_, vpl_noise, combined) = pool.run([
+        ("noise_held", lambda folder: held_noise(corner.within(folder), "noise_held", band, code, levels, start)),
+        ("noise_replica", lambda folder: replica_noise(corner.within(folder), "noise_replica", band, code, levels,
+                                                       start, df_dvpl, df_dtail))])
 
-    cpu = {k: v for k, v in corner.cpu_seconds.items() if k.startswith("noise_")}
+    cpu = corner.cpu_seconds_of("noise_")
     log(f"noise runs: {sum(cpu.values()) / 60:.2f} CPU minutes")
     return Measurement(band, code, measured_hz, kick_phase, kick_sensitivity, double_phase, double_sensitivity,
                        point_phase, noise_frequency.tolist(), [s.tolist() for s in spectra["nout"]],

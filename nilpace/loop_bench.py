@@ -4,11 +4,12 @@ import argparse
 import os
 import sys
 import time
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 import numpy as np
 
 from . import agreement, oscillator_fit, ring_points, settling_run, transistor_run
+from .pool import Pool
 from .simulate import FRACTION_BITS, REFERENCE_HZ, compile_integral, environment, initial_solution, run_deck
 from .waveform import MeasurementError
 
@@ -41,55 +42,95 @@ def main(argv=None):
     def log(message):
         print(f"# {message}", flush=True)
 
-    failed = []
-
-    def report(result):
-        for name, value in result.items():
-            if isinstance(value, float) and not np.isfinite(value):
-                continue
-            print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}", flush=True)
-
     try:
         corner = environment(arguments)
+    except MeasurementError as error:
+        print(f"loop bench failed: {error}", file=sys.stderr)
+        return 1
+    with Pool(corner.folder) as pool:
+        return stages(corner, pool, arguments.whole, log, started)
+
+
+def report(result):
+    for name, value in result.items():
+        if isinstance(value, float) and not np.isfinite(value):
+            continue
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}", flush=True)
+
+
+@dataclass
+class Outcome:
+    """What a stage left in its worker: its value, log lines, figures and the error that ended it."""
+    value: object = None
+    lines: list = field(default_factory=list)
+    result: dict = field(default_factory=dict)
+    error: MeasurementError = None
+
+
+def staged(folder, stage, corner, *args):
+    """Run a stage in a worker, keeping its lines and figures for the main thread to print in order."""
+    outcome = Outcome()
+    try:
+        outcome.value = stage(corner, folder, *args, outcome.lines.append, outcome.result)
+    except MeasurementError as error:
+        outcome.error = error
+    return outcome
+
+
+def stages(corner, pool, whole_run, log, started):
+    """The runs of the bench, side by side where one does not wait on another.
+
+    The reference buffers run beside the ring points, and the settling run,
+    after its own short divider run, beside the ten-cycle run. Lines and
+    figures come out in the order of the serial bench.
+    """
+    failed = []
+    lead_job = pool.submit("reference_lead", staged, reference, corner)
+    try:
         result = {}
-        preset = prepare(corner, log, result)
+        preset = prepare(corner, log, result, pool)
         report(result)
     except MeasurementError as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         return 1
 
-    def attempt(title, run):
-        """Run one stage and print its figures as it ends, so a failed run leaves the others'."""
-        result = {}
-        try:
-            value = run(result)
-        except MeasurementError as error:
-            print(f"loop bench: {title} failed: {error}", file=sys.stderr)
+    def attempt(title, outcome):
+        """Print one stage's lines and figures; a failed stage still leaves the others'."""
+        for line in outcome.lines:
+            log(line)
+        if outcome.error is not None:
+            print(f"loop bench: {title} failed: {outcome.error}", file=sys.stderr)
             failed.append(title)
-            value = None
-        report(result)
-        return value
+        report(outcome.result)
+        return outcome.value
 
-    lead = attempt("reference buffers", lambda result: reference(corner, log, result))
+    lead = attempt("reference buffers", lead_job.result())
     if lead is None:
-        return finish(corner, started, arguments.whole, report, ["reference buffers"])
-    if arguments.whole:
-        attempt("whole lock run", lambda result: whole(corner, preset, log, result, lead))
+        return finish(corner, started, whole_run, ["reference buffers"])
+    if whole_run:
+        attempt("whole lock run", pool.call("whole_lock", staged, whole, corner, preset, lead))
+        return finish(corner, started, whole_run, failed)
+
+    ten_job = pool.submit("ten_cycles", staged, ten_cycles, corner, preset, lead)
+    divider_job = pool.submit("divider_timing", staged, divider_timing, corner, preset, lead)
+    divider_outcome = divider_job.result()
+    settling_job = None
+    if divider_outcome.error is None:
+        settling_job = pool.submit("settling", staged, settling, corner, preset, divider_outcome.value)
+    ten = attempt("ten-cycle run", ten_job.result())
+    divider = attempt("divider timing", divider_outcome)
+    if divider is None:
+        log("no divider timing from its own run, so the settling run is not made")
+        failed.append("settling run")
     else:
-        divider = attempt("ten-cycle run", lambda result: ten_cycles(corner, preset, log, result, lead))
-        if divider is None:
-            # a figure that failed after the run still leaves the divider's timing in its waveform
-            arm = ring_points.SETTLED_S - transistor_run.CLOSE_AFTER_S
-            divider = attempt("divider timing", lambda result: transistor_run.ten_cycle_divider(corner, arm))
-        if divider is None:
-            log("no divider timing from the ten-cycle run, so the settling run is not made")
-            failed.append("settling run")
-        else:
-            attempt("settling run", lambda result: settling(corner, preset, log, result, divider))
-    return finish(corner, started, arguments.whole, report, failed)
+        log(f"settling run's divider timing from its own run to the close: delay {divider.delay_s * 1e12:.2f} ps, "
+            f"fb rise {divider.rise_s * 1e12:.2f} ps"
+            + (f", {(divider.delay_s - ten.delay_s) * 1e12:+.2f} ps from the ten-cycle run's delay" if ten else ""))
+        attempt("settling run", settling_job.result())
+    return finish(corner, started, whole_run, failed)
 
 
-def finish(corner, started, whole_run, report, failed):
+def finish(corner, started, whole_run, failed):
     """CPU minutes of every run, and the exit status."""
     cpu = {"ring_cpu_minutes": corner.cpu_minutes("ring_") + corner.cpu_minutes("tail_hold"),
            "reference_cpu_minutes": corner.cpu_minutes("reference_lead")}
@@ -98,6 +139,7 @@ def finish(corner, started, whole_run, report, failed):
     else:
         cpu["settling_cpu_minutes"] = corner.cpu_minutes("settling")
         cpu["ten_cycle_cpu_minutes"] = corner.cpu_minutes("ten_cycles")
+        cpu["divider_cpu_minutes"] = corner.cpu_minutes("divider_timing")
     cpu["cpu_minutes"] = corner.cpu_minutes()
     cpu["wall_minutes"] = (time.time() - started) / 60
     report(cpu)
@@ -119,11 +161,11 @@ class Preset:
     law: oscillator_fit.PowerLaw
 
 
-def prepare(corner, log, result):
+def prepare(corner, log, result, pool):
     """Ring points and the stand-in's fit."""
-    band, word, in_band, slope, nearest, drift, mid_code = ring_points.choose_preset(corner, log)
+    band, word, in_band, slope, nearest, drift, mid_code = ring_points.choose_preset(corner, log, pool)
     log(f"preset band {band}, code {word / ONE_LSB_STEP:.3f}, {slope / 1e6:.3f} MHz a code")
-    solution = initial_solution((corner.folder / f"{nearest.name}.log").read_text())
+    solution = initial_solution((nearest.folder / f"{nearest.name}.log").read_text())
 
     # The stand-in is fitted to the current that the held tails draw at the
     # codes of the ring points. The ring's tails ripple at twice its
@@ -136,7 +178,8 @@ def prepare(corner, log, result):
                                    loads, levels)
     code = int(round(word / ONE_LSB_STEP))
     settings = [(p.code, None) for p in in_band] + [(code, (1, 0)), (code, (0, 1))]
-    currents = settling_run.hold_currents(corner, band, held, settings)
+    currents = pool.call("tail_hold", lambda folder: settling_run.hold_currents(corner.within(folder), band, held,
+                                                                                settings))
     law = oscillator_fit.fit(currents[:len(in_band)], [p.frequency_hz for p in in_band])
     oscillator = settling_run.Oscillator(law.f0_hz, law.i0_a, law.gamma, holds, resistance, loads, levels)
     pump_off = float(np.interp(code, [p.code for p in in_band], currents[:len(in_band)]))
@@ -158,24 +201,25 @@ def prepare(corner, log, result):
     return Preset(band, word, slope, oscillator, mid_code, held_currents, (pump_share, pump_dn_share), law)
 
 
-def reference(corner, log, result):
-    lead = transistor_run.reference_lead(corner)
+def reference(corner, folder, log, result):
+    lead = transistor_run.reference_lead(corner.within(folder))
     log(f"reference source to ref pin: {lead * 1e12:.1f} ps")
     result["reference_pin_delay_ps"] = lead * 1e12
     return lead
 
 
-def ten_cycles(corner, preset, log, result, lead_s):
+def ten_cycles(corner, folder, preset, lead_s, log, result):
     """Ten cycles on transistors started in lock, the reference stepped by 200 ps.
 
     The word is the preset, read from the settled ring points around it, and
     the run checks it against the whole deck's own frequency before the loop
     closes. lead_s is the delay from the reference source to the ref pin.
     """
-    compile_integral(corner, "ten_cycles", preset.word, TRACK_STEP, TRACK_STEP, False)
+    run = corner.within(folder)
+    compile_integral(run, "ten_cycles", preset.word, TRACK_STEP, TRACK_STEP, False)
     arm = ring_points.SETTLED_S - transistor_run.CLOSE_AFTER_S
-    ten_log, pairs = transistor_run.ten_cycles(corner, preset.band, preset.word, arm, lead_s)
-    ten = transistor_run.ten_cycle_figures(corner, arm, ten_log, pairs)
+    ten_log, pairs = transistor_run.ten_cycles(run, preset.band, preset.word, arm, lead_s)
+    ten = transistor_run.ten_cycle_figures(run, arm, ten_log, pairs)
     trim_error = (corner.target_hz - ten["ring_hz"]) / preset.slope_hz_per_code
     divider = ten["divider"]
     log(f"ten cycles: ring {ten['ring_hz'] / 1e9:.5f} GHz before closing ({trim_error:+.3f} LSB from the "
@@ -208,15 +252,29 @@ def ten_cycles(corner, preset, log, result, lead_s):
     return divider
 
 
-def settling(corner, preset, log, result, divider):
+def divider_timing(corner, folder, preset, lead_s, log, result):
+    """The divider chain's timing for the settling run, from a run of the ten-cycle deck that ends at the close.
+
+    Up to the close it is the ten-cycle run itself, so the settling run need
+    not wait for that run's waveform.
+    """
+    run = corner.within(folder)
+    compile_integral(run, transistor_run.DIVIDER_RUN, preset.word, TRACK_STEP, TRACK_STEP, False)
+    arm = ring_points.SETTLED_S - transistor_run.CLOSE_AFTER_S
+    transistor_run.divider_run(run, preset.band, preset.word, arm, lead_s)
+    return transistor_run.ten_cycle_divider(run, arm, transistor_run.DIVIDER_RUN)
+
+
+def settling(corner, folder, preset, divider, log, result):
     """Settling run from the ring-point preset after a 1 ns phase step, with the gear."""
+    run = corner.within(folder)
     enable = SETTLING_ENABLE_S
     stop = enable + SETTLING_CYCLES / REFERENCE_HZ + 1e-9
-    compile_integral(corner, "settling", preset.word, ACQUISITION_STEP, TRACK_STEP, True)
-    deck, timing = settling_run.deck(corner, "settling", preset.band, int(round(preset.word / ONE_LSB_STEP)),
+    compile_integral(run, "settling", preset.word, ACQUISITION_STEP, TRACK_STEP, True)
+    deck, timing = settling_run.deck(run, "settling", preset.band, int(round(preset.word / ONE_LSB_STEP)),
                                      preset.oscillator, divider, enable, enable + 2e-9, PHASE_STEP_S, stop)
-    settling_log = run_deck(corner, "settling", deck)
-    settled = settling_run.figures(corner, "settling", timing, settling_log)
+    settling_log = run_deck(run, "settling", deck)
+    settled = settling_run.figures(run, "settling", timing, settling_log)
     gear = settling_run.gear_summary(settled.trace)
     log(f"settling run: step {settled.phase_step_ps:.0f} ps at the pins, handover at {gear['handover_ns']:.0f} ns, "
         f"{gear['halvings']} halvings to {gear['last_step_lsb']:.5f} LSB")
@@ -228,11 +286,12 @@ def settling(corner, preset, log, result, divider):
     settling_run.write_offsets(corner, settled)
 
 
-def whole(corner, preset, log, result, lead_s):
+def whole(corner, folder, preset, lead_s, log, result):
     """The whole transistor deck closed from the preset with a 1 ns step, acquiring as the settling run."""
-    compile_integral(corner, "whole_lock", preset.word, ACQUISITION_STEP, TRACK_STEP, True)
+    run = corner.within(folder)
+    compile_integral(run, "whole_lock", preset.word, ACQUISITION_STEP, TRACK_STEP, True)
     arm = ring_points.SETTLED_S - transistor_run.CLOSE_AFTER_S
-    offsets, error, whole_log = transistor_run.whole_lock(corner, preset.band, preset.word, arm, SETTLING_CYCLES,
+    offsets, error, whole_log = transistor_run.whole_lock(run, preset.band, preset.word, arm, SETTLING_CYCLES,
                                                          PHASE_STEP_S, lead_s)
     gear = settling_run.gear_summary(settling_run.gear_trace(whole_log))
     log(f"whole lock run: step {offsets[0] * 1e12:.0f} ps, handover at {gear['handover_ns']:.0f} ns, "

@@ -1,9 +1,11 @@
 """Free-running ring points: band, preset code and the tail currents behind them."""
 
 from dataclasses import dataclass, replace
+from pathlib import Path
 
 import numpy as np
 
+from .pool import finished
 from .simulate import FRACTION_BITS, controls, includes, kick, run_deck, static_bit, supplies
 from .oscillation import settled_frequency
 from .waveform import MeasurementError, read_wrdata
@@ -37,6 +39,7 @@ class RingPoint:
     settled_at_s: float
     name: str
     output_level_v: float = 0.0
+    folder: Path = None
 
     @property
     def mean_current_a(self):
@@ -89,7 +92,7 @@ def measure(corner, band, code, expected_hz, afters, pump=None, tries=3, periods
     The run lasts periods of expected_hz beyond the last of them, and is
     doubled in length beyond it until the amplitude is steady.
     """
-    name = f"ring_b{band:02d}_c{code:03d}" + ("" if pump is None else f"_up{pump[0]}dn{pump[1]}")
+    name = point_name(band, code, pump)
     last = max(afters)
     stop = last + 1.5e-9 + periods / expected_hz
     for _ in range(tries):
@@ -106,7 +109,8 @@ def measure(corner, band, code, expected_hz, afters, pump=None, tries=3, periods
                 currents = tuple(float(np.mean(data[k][1][window])) for k in ("i0", "i1", "i2"))
                 voltages = tuple(float(np.mean(data[k][1][window])) for k in ("v0", "v1", "v2"))
                 level = float(np.mean(data["level"][1][window]))
-                points.append(RingPoint(band, code, frequency, currents, voltages, swing / 2, start, name, level))
+                points.append(RingPoint(band, code, frequency, currents, voltages, swing / 2, start, name, level,
+                                        corner.folder))
         except MeasurementError as error:
             if "only" in str(error) or "not steady" in str(error):
                 stop = last + 2 * (stop - last)
@@ -115,6 +119,15 @@ def measure(corner, band, code, expected_hz, afters, pump=None, tries=3, periods
         return points
     raise MeasurementError(f"ring at band {band} code {code}: amplitude not steady "
                            f"within {stop * 1e9:.0f} ns")
+
+
+def point_name(band, code, pump=None):
+    return f"ring_b{band:02d}_c{code:03d}" + ("" if pump is None else f"_up{pump[0]}dn{pump[1]}")
+
+
+def measure_in(folder, corner, band, code, expected_hz, afters, periods=FAR_PERIODS):
+    """measure() as a pool job, in its own run folder."""
+    return measure(corner.within(folder), band, code, expected_hz, afters, periods=periods)
 
 
 def drift_scaled(points, early, settled):
@@ -143,26 +156,35 @@ def preset_code(target_hz, codes, frequencies):
     return float(codes[k] + (target_hz - frequencies[k]) / slope), float(slope)
 
 
-def choose_preset(corner, log):
+def choose_preset(corner, log, pool):
     """Band nearest the target at mid code, its end codes, and the preset's own point read settled.
 
     Returns (band, word, in_band points by code, slope in Hz a code at the
     preset, the preset's settled point, its drift from the early reading, and
-    the mid-code frequency of every band read, scaled by that drift).
+    the mid-code frequency of every band read, scaled by that drift). Points
+    that do not wait on each other run side by side in the pool, and are
+    logged in the order of the serial search.
     """
     target = corner.target_hz
     points = {}
 
-    def point(band, code, periods=NEAR_PERIODS):
-        if (band, code) not in points:
-            p, = points[band, code] = measure(corner, band, code, target, [EARLY_S], periods=periods)
+    def read(requests):
+        requests = [(band, code, periods) for band, code, periods in requests if (band, code) not in points]
+        futures = [pool.submit(point_name(band, code), measure_in, corner, band, code, target, [EARLY_S],
+                               periods) for band, code, periods in requests]
+        for (band, code, _), future in zip(requests, finished(futures)):
+            p, = points[band, code] = future.result()
             log(f"ring band {band:2d} code {code:3d}: {p.frequency_hz / 1e9:.4f} GHz from "
                 f"{p.settled_at_s * 1e9:.1f} ns, {p.mean_current_a * 1e3:.3f} mA a tail, "
                 f"{p.swing_v * 1e3:.0f} mV swing")
+
+    def point(band, code, periods=NEAR_PERIODS):
+        read([(band, code, periods)])
         return points[band, code][0].frequency_hz
 
     # the bank is binary, so 1/f is close to linear in the band code
-    ends = {0: point(0, MID_CODE, FAR_PERIODS), 31: point(31, MID_CODE, FAR_PERIODS)}
+    read([(0, MID_CODE, FAR_PERIODS), (31, MID_CODE, FAR_PERIODS)])
+    ends = {0: point(0, MID_CODE), 31: point(31, MID_CODE)}
     if not min(ends.values()) < target < max(ends.values()):
         raise MeasurementError(f"{target / 1e9:.3f} GHz lies outside the bands at mid code "
                                f"({min(ends.values()) / 1e9:.3f} to {max(ends.values()) / 1e9:.3f} GHz)")
@@ -181,14 +203,15 @@ def choose_preset(corner, log):
     band = b1 if target - f1 < f2 - target else b2
 
     # early points across the band, then the preset's own run read early and settled
-    for code in END_CODES:
-        point(band, code)
+    read([(band, code, NEAR_PERIODS) for code in END_CODES])
     early = {code: points[band, code][0] for code in sorted({*END_CODES, MID_CODE})}
     code, _ = preset_code(target, list(early), [p.frequency_hz for p in early.values()])
     if not 8 <= code <= 246:
         raise MeasurementError(f"band {band} needs code {code:.1f}, too near the end of the DAC")
     nearest = int(round(code))
-    first, settled = measure(corner, band, nearest, target, [EARLY_S, SETTLED_S], periods=NEAR_PERIODS)
+    # its deck is named as an early point's may be, so it takes a folder of its own
+    first, settled = pool.call(point_name(band, nearest) + "_settled", measure_in, corner, band, nearest, target,
+                               [EARLY_S, SETTLED_S], NEAR_PERIODS)
     drift = settled.frequency_hz / first.frequency_hz - 1
     log(f"ring band {band:2d} code {nearest:3d}: {first.frequency_hz / 1e9:.5f} GHz from "
         f"{first.settled_at_s * 1e9:.1f} ns, {settled.frequency_hz / 1e9:.5f} GHz settled from "

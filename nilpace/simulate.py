@@ -2,9 +2,9 @@
 
 import os
 import re
-import resource
 import subprocess
-from dataclasses import dataclass, field
+import threading
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from .waveform import MeasurementError
@@ -15,6 +15,7 @@ FRACTION_BITS = 14
 RATIO_BITS = {28: (0, 0), 30: (1, 0), 32: (0, 1)}
 STEPS_PER_CYCLE = 50
 RTL = ("rtl/integral.sv", "rtl/dsm.sv", "rtl/integral_path.sv", "benches/loop/integral_cosim.sv")
+ACCOUNTS = threading.Lock()
 
 
 @dataclass
@@ -37,7 +38,20 @@ class Corner:
         return 1 / (self.target_hz * STEPS_PER_CYCLE)
 
     def cpu_minutes(self, prefix=""):
-        return sum(v for k, v in self.cpu_seconds.items() if k.startswith(prefix)) / 60
+        with ACCOUNTS:
+            return sum(v for k, v in self.cpu_seconds.items() if k.startswith(prefix)) / 60
+
+    def cpu_seconds_of(self, prefix):
+        with ACCOUNTS:
+            return {k: v for k, v in self.cpu_seconds.items() if k.startswith(prefix)}
+
+    def charge(self, name, seconds):
+        with ACCOUNTS:
+            self.cpu_seconds[name] = self.cpu_seconds.get(name, 0.0) + seconds
+
+    def within(self, folder):
+        """The same corner with its runs in another folder, their CPU time still counted here."""
+        return replace(self, folder=Path(folder))
 
 
 def environment(arguments):
@@ -138,27 +152,41 @@ def ngspice(corner, name, deck):
     environment = dict(os.environ)
     if "SPICE_USERINIT_DIR" not in environment:
         environment["SPICE_USERINIT_DIR"] = str(spice_init(corner.folder))
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     # ngspice's notes on stderr would otherwise land inside printed lines
     errors = corner.folder / f"{name}.err"
     with open(log, "w") as stream, open(errors, "w") as error_stream:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=corner.folder, env=environment,
-                                stdout=stream, stderr=error_stream)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    seconds = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
-    corner.cpu_seconds[name] = corner.cpu_seconds.get(name, 0.0) + seconds
+        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=corner.folder, env=environment,
+                                   stdout=stream, stderr=error_stream)
+        seconds, returncode = reap(process)
+    corner.charge(name, seconds)
     text = log.read_text(errors="replace")
     both = text + "\n" + errors.read_text(errors="replace")
     # a run that a stop condition of the deck ended was interrupted on purpose
     stopped = re.search(r"condition met: stop", both)
-    if result.returncode != 0 or re.search(r"^Error|aborted|timestep too small", both, re.MULTILINE | re.IGNORECASE) \
+    if returncode != 0 or re.search(r"^Error|aborted|timestep too small", both, re.MULTILINE | re.IGNORECASE) \
             or (not stopped and re.search(r"simulation interrupted", both, re.IGNORECASE)):
         tail = "\n".join(text.splitlines()[-8:] + errors.read_text(errors="replace").splitlines()[-8:])
         lost = OPERATING_POINT_LOST.search(both)
         failure = OperatingPointLost if lost else MeasurementError
         reason = f"{lost.group(0)}\n" if lost else ""
-        raise failure(f"ngspice failed on {path.name} (exit {result.returncode}):\n{reason}{tail}")
+        raise failure(f"ngspice failed on {path.name} (exit {returncode}):\n{reason}{tail}")
     return text
+
+
+def reap(process):
+    """Wait for one child; returns its own CPU seconds and exit code.
+
+    The usage comes from wait4 on that child alone. RUSAGE_CHILDREN before and
+    after would also take in whatever runs other workers reaped meanwhile.
+    """
+    try:
+        _, status, usage = os.wait4(process.pid, 0)
+    except BaseException:
+        process.kill()
+        process.wait()
+        raise
+    process.returncode = os.waitstatus_to_exitcode(status)
+    return usage.ru_utime + usage.ru_stime, process.returncode
 
 
 def spice_init(folder):

@@ -19,6 +19,11 @@ CLOSE_AFTER_S = 0.75 * PERIOD_S
 STEP_AFTER_S = (CYCLES_BEFORE_STEP + 0.75) * PERIOD_S
 # fb edges from here to the close give the divider chain's delay and fb's rise
 FREE_FROM_S = 10e-9
+DIVIDER_RUN = "divider_timing"
+# the divider run goes on this long past the close, so that its last edges before it are whole
+DIVIDER_MARGIN_S = 1e-9
+SAVED = ["v(ref)", "v(fb)", "v(xpll.ckp)", "v(xpll.ckn)", "i(vdda)", "i(vddd)", "v(start)", "v(stepped)"]
+AFTER_HELD_S = (CYCLES_BEFORE_STEP + CYCLES_AFTER_STEP + 0.3) * PERIOD_S
 
 
 def whole_deck(corner, name, band, preset_code, controls_lines, stop_s, save, writes, after_held_s=None):
@@ -174,22 +179,35 @@ def ten_cycles(corner, band, word, arm_s, lead_s):
     window = f"let window = (v(start) gt {corner.vdd_logic / 2}) * (v(stepped) lt {corner.vdd_logic / 2})"
     stress_lines = [line.replace("vecmax(abs(", "vecmax(window * abs(") for line in stress_lines]
     nodes = sorted({n for _, terminals in devices for n in terminals if n not in stress.GROUND})
-    save = ["v(ref)", "v(fb)", "v(xpll.ckp)", "v(xpll.ckn)", "i(vdda)", "i(vddd)", "v(start)", "v(stepped)"]
-    save += [f"v({n})" for n in nodes]
-    after_held = (CYCLES_BEFORE_STEP + CYCLES_AFTER_STEP + 0.3) * PERIOD_S
-    code = round(word / 2 ** 14)
-    sequence = sequence_lines(corner, arm_s, STEP_S, lead_s)
-
-    deck = whole_deck(corner, name, band, code, sequence, arm_s + PERIOD_S + after_held, save,
-                      [f"wrdata {name}.txt v(ref) v(fb) v(xpll.ckp)-v(xpll.ckn) i(vdda) i(vddd)",
-                       window, *stress_lines], after_held_s=after_held)
+    save = SAVED + [f"v({n})" for n in nodes]
+    deck = ten_cycle_deck(corner, name, band, word, arm_s, lead_s, save, [window, *stress_lines], AFTER_HELD_S)
     log = run_deck(corner, name, deck)
     return log, pairs
 
 
-def ten_cycle_divider(corner, arm_s):
-    """The divider chain's timing from the free-running part of a ten-cycle run, on its own."""
-    data = read_wrdata(corner.folder / "ten_cycles.txt", ["ref", "fb", "ring", "ia", "id"])
+def ten_cycle_deck(corner, name, band, word, arm_s, lead_s, save, measures, after_held_s):
+    """The ten-cycle deck, ended after_held_s after the held edge.
+
+    Only the saved vectors, the measures and the end differ between the
+    ten-cycle run and the divider run, and none of them moves a time step, so
+    both follow the same solution up to the end of the shorter.
+    """
+    code = round(word / 2 ** 14)
+    sequence = sequence_lines(corner, arm_s, STEP_S, lead_s)
+    return whole_deck(corner, name, band, code, sequence, arm_s + PERIOD_S + AFTER_HELD_S, save,
+                      [f"wrdata {name}.txt v(ref) v(fb) v(xpll.ckp)-v(xpll.ckn) i(vdda) i(vddd)", *measures],
+                      after_held_s=after_held_s)
+
+
+def divider_run(corner, band, word, arm_s, lead_s):
+    """The ten-cycle deck run only to just past the loop's close, for the divider chain's timing."""
+    run_deck(corner, DIVIDER_RUN, ten_cycle_deck(corner, DIVIDER_RUN, band, word, arm_s, lead_s, SAVED, [],
+                                                  CLOSE_AFTER_S + DIVIDER_MARGIN_S))
+
+
+def ten_cycle_divider(corner, arm_s, name="ten_cycles"):
+    """The divider chain's timing from the free-running part of a ten-cycle deck's waveform, on its own."""
+    data = read_wrdata(corner.folder / f"{name}.txt", ["ref", "fb", "ring", "ia", "id"])
     half = corner.vdd_logic / 2
     feedback = crossings(*data["fb"], half)
     close = held_edge(feedback, arm_s) + CLOSE_AFTER_S

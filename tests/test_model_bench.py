@@ -232,14 +232,14 @@ def test_rows_missing_parts_fail(tmp_path, capsys, monkeypatch):
     measurements = tmp_path / "measurements.json"
     fit.write_record(synthetic(), measurements)
 
-    def no_jitter(corner, parameters):
+    def no_jitter(corner, parameters, pool):
         raise bench.RowError("no noise runs in this test")
 
-    def no_logic(parameters, ratio, sigma_t, folder):
+    def no_logic(folder, parameters, ratio):
         raise bench.RowError("no logic in this test")
 
     monkeypatch.setattr(bench, "jitter_estimate", no_jitter)
-    monkeypatch.setattr(bench, "logic_rows", no_logic)
+    monkeypatch.setattr(bench, "logic_run", no_logic)
     arguments = bench_arguments(tmp_path, measurements)
     assert bench.main(arguments[:-1]) == 1
     output = capsys.readouterr()
@@ -258,3 +258,36 @@ def test_figure_refuses_what_is_not_a_number(capsys):
             bench.figure("lock_time_us", value)
     bench.figure("lock_time_us", 7.25)
     assert capsys.readouterr().out == "lock_time_us = 7.25\n"
+
+
+def test_logic_runs_print_in_ratio_order_and_one_failure_fails_the_bench(tmp_path, capsys, monkeypatch):
+    import threading
+    from loopmodel import bench
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_VDD_LOGIC"):
+        monkeypatch.delenv(name, raising=False)
+    measurements = tmp_path / "measurements.json"
+    fit.write_record(synthetic(), measurements)
+    ended = threading.Event()
+    folders = []
+
+    def logic(folder, parameters, ratio):
+        folders.append(folder)
+        # N = 28 ends last, after N = 32
+        if ratio == 28:
+            assert ended.wait(10)
+        if ratio == 30:
+            raise bench.RowError("the logic never locked")
+        ended.set()
+        return {"lock_time_us": ratio / 4, "lor_flag_periods": 5.0, "holdover_error_pct": 0.03,
+                "relock_time_us": 1.5}
+
+    monkeypatch.setattr(bench, "jitter_estimate", lambda corner, parameters, pool: (2.5e-12, 28.0))
+    monkeypatch.setattr(bench, "logic_run", logic)
+    assert bench.main(bench_arguments(tmp_path, measurements)[:-1]) == 1
+    output = capsys.readouterr()
+    locks = [line for line in output.out.splitlines() if line.startswith("lock_time_us = ")]
+    assert locks == ["lock_time_us = 7", "lock_time_us = 8"]
+    assert "logic runs at N = 30 not made: the logic never locked" in output.err
+    assert "jitter_ps = 28" in output.out
+    assert sorted(folder.name for folder in folders) == ["logic_28", "logic_30", "logic_32"]
+    assert len({folder.parent for folder in folders}) == 1

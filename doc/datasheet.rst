@@ -190,7 +190,9 @@ dividers fitted to ring points that the same bench measures first on the
 extracted ring. It starts from the preset with a 1 ns phase step and runs 130
 reference cycles. The ten-cycle run holds every block on transistors, the ring
 extracted, trims the word from the whole deck's own free-running period, runs
-three locked cycles and then a 200 ps phase step. The slow column is from the
+three locked cycles and then a 200 ps phase step. The settling run's divider
+delay and fb rise come from a short run of the ten-cycle deck that ends 1 ns
+after the loop closes, so the two long runs go side by side. The slow column is from the
 last whole sign-off run, tt and fast from ``signoff sim`` of the mended bench
 on the same extraction (noiseless runs); doc/plots/lock_tt.png, lock_slow.png
 and lock_fast.png show the edge offsets of both runs.

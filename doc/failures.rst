@@ -1538,7 +1538,10 @@ step, cut with the ring frequency read before the loop closed. At fast the
 edges spanned 1.9996 periods, and the check refused anything under 2, so the
 ten-cycle figures failed and the settling run, which takes the divider timing
 from that run, was not made. The check now rounds the span, and the divider
-timing is read from the waveform even when a figure fails.
+timing is read from the waveform even when a figure fails. The settling run
+has since taken its divider timing from a short run of its own, the ten-cycle
+deck ended just after the close, so a failed ten-cycle figure no longer holds
+it back.
 
 Run: loop bench at fast, schematic (ten-cycle run complete, figures refused).
 

@@ -79,6 +79,30 @@ minute. The mended loop bench took 57.6 CPU minutes at tt and 69.0 at fast, and 
 2-core machine finish within 120 minutes, so the loop and ring benches must
 come down further (signoff/pending).
 
+The loop and model benches now run the runs that do not wait on each other
+side by side, at most four at a time and each in its own sub-folder of the
+bench's run folder (nilpace/pool.py). The loop bench runs the reference
+buffers beside the ring points, the two band ends and the two end codes of the
+chosen band in pairs, and the settling run beside the ten-cycle run. The model
+bench runs its ring points and held-tail runs in pairs where it can, and the
+logic runs at the three ratios beside the jitter estimate's runs. Each bench
+was run with `signoff sim` at tt on the extracted ring, with the code of this
+commit and with the serial code before it, on the same extraction. Every
+printed figure other than the CPU and wall minutes agreed in every digit. The
+loop bench prints one more line, the settling run's divider timing from its
+own run (574.71 ps and a 200.41 ps fb rise), and the delay matched the
+ten-cycle run's to the last digit. The times were these:
+
+| Bench at tt | Serial, wall | Serial, CPU | Side by side, wall | Side by side, CPU |
+|---|---|---|---|---|
+| loop | 55.4 min | 55.2 min | 38.5 min | 64.8 min |
+| model | 12.1 min | 12.0 min | 7.8 min | 11.6 min |
+
+The divider run is the part that is new, about 10 CPU minutes a corner. The
+ring points took 8.2 CPU minutes side by side against 5.6 serial, and the
+ten-cycle run 24.6 against 28.0. The decks are the same, so we put those
+differences down to the machine's load, which other runs shared in both cases.
+
 The lock rows come from the two runs of the loop bench at each corner, at
 N = 32. The settling run keeps the bandgap, bias, replica, pump, DAC, PFD and
 BBPD on transistors and runs the integral path in Icarus through d_cosim, with
@@ -93,7 +117,11 @@ and a 200 ps step then gives the count and sign errors. The loop model, fitted
 to the same bench's ring points and held tail currents, is started at the same
 offset and slip and stepped alike, and agreement_pct is its largest difference
 per cycle as a share of the step. All of these are noiseless runs, and the
-ring in them is the extraction.
+ring in them is the extraction. The stand-in divider's delay and fb rise time
+are read from the whole deck's free-running cycles before the loop closes. A
+short run of the ten-cycle deck that ends 1 ns after the close gives them, and
+it follows the ten-cycle run exactly up to there, so the settling run starts
+beside the ten-cycle run and need not wait for its waveform.
 
 The model rows come from the model bench at each corner. It measures the ring,
 pump and DAC through the corner's netlist, fits the edge-by-edge loop model
@@ -158,7 +186,7 @@ transistor lock run, hours of CPU).
 | rtl/ | the logic: sequencer, band search, lock and loss-of-reference detection, frequency monitor, registers, integral word and MASH 1-1 modulator (SystemVerilog) |
 | loopmodel/ | the edge-by-edge loop model, its fit and bench, the jitter estimate, and the cocotb harness that joins the logic to the model |
 | benches/ | ngspice decks, the bench wrapper of the logic for d_cosim, the logic's cocotb cases, and the behavioural stand-ins of the settling run |
-| nilpace/ | measurements (edges, phase error, spur, power, device stress, band plan), the loop bench, and the logic bench and reset test |
+| nilpace/ | measurements (edges, phase error, spur, power, device stress, band plan), the loop bench, the worker pool that the loop and model benches share, and the logic bench and reset test |
 | tests/ | pytest cases and the logic's unit benches; tests/faults holds the planted test bugs |
 | signoff/ | the sign-off configurations of the PLL (nilpace.toml) and of the drawn ring alone (ring.toml), the copies of the locked limits, and the pending list |
 | candidates/ | design changes measured by hand but not in the product yet, as patches |

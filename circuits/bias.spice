@@ -21,12 +21,15 @@ xrt t vss vss rppd w=0.5u l=130u                       $ tail about 5 uA
 xco o vdda cap_cmim w=20u l=20u                        $ dominant pole
 xopd o run vdda vdda sg13_hv_pmos w=1u l=0.45u         $ reference off in pd
 xgtd gt pd vss vss sg13_hv_nmos w=1u l=0.45u           $ sink gates held low in pd
+xgrd gr pd vss vss sg13_hv_nmos w=1u l=0.45u
 xghd gh pd vss vss sg13_hv_nmos w=1u l=0.45u
 
 * reference current vbg/R
 * Every lv PMOS leg has an hv PMOS cascode with its gate on vss, which holds the lv drain
-* above 0.6 V in power-down.
-xmr pr o vdda vdda sg13_lv_pmos w=8u l=1u               $ unit, 20 uA
+* above 0.6 V in power-down. Each leg drops 0.2 V on its source resistor, which divides
+* the mirror's own noise by about three.
+xmr pr o sr vdda sg13_lv_pmos w=16u l=2u               $ unit, 20 uA
+xdr vdda sr vss rppd w=0.5u l=19u                      $ 10 kOhm
 xcr x vss pr vdda sg13_hv_pmos w=8u l=0.45u
 xrr x vss vss rppd w=1u l=157u                         $ 41 kOhm, 0.81 V / 20 uA
 xwx x vss cparasitic c=5f
@@ -38,7 +41,8 @@ xwx x vss cparasitic c=5f
 * amplifier's noise is filtered at the PMOS gate instead.
 xrot o ot vss rppd w=0.5u l=38u                        $ 20 kOhm
 xcot ot vdda cap_cmim w=90u l=90u                      $ 12 pF, amplifier noise corner near 0.7 MHz
-xmt pt ot vdda vdda sg13_lv_pmos w=8u l=1u m=8
+xmt pt ot st vdda sg13_lv_pmos w=16u l=2u m=8
+xdt vdda st vss rppd w=4u l=19u                        $ 1.25 kOhm
 xct gt vss pt vdda sg13_hv_pmos w=8u l=0.45u m=8
 xnt gt gt vss vss sg13_lv_nmos w=40u l=0.5u ng=8       $ 5u fingers as in the sinks, 1/gm near 450 Ohm
 xwt gt vss cparasitic c=20f
@@ -47,19 +51,47 @@ xwt gt vss cparasitic c=20f
 xs0 tail0 gt vss vss sg13_lv_nmos w=370u l=0.5u ng=74  $ 1.625 mA, the DAC pedestal adds 75 uA
 xs1 tail1 gt vss vss sg13_lv_nmos w=370u l=0.5u ng=74
 xs2 tail2 gt vss vss sg13_lv_nmos w=370u l=0.5u ng=74
-xsr tailr gt vss vss sg13_lv_nmos w=92.5u l=0.5u ng=18 $ quarter
 xw0 tail0 vss cparasitic c=20f
 xw1 tail1 vss cparasitic c=20f
 xw2 tail2 vss cparasitic c=20f
-xwr tailr vss cparasitic c=20f
 
 * pump reference, 1.7 mA / 34
 xsp cp gt vss vss sg13_lv_nmos w=7.8u l=0.5u ng=2        $ 1/48 of a tail sink
 xcp ib_pump vdda cp vss sg13_hv_nmos w=10u l=0.45u     $ cascode, pin swings to vdda in pd
 xwp ib_pump vss cparasitic c=10f
 
+* replica group, 160 uA diode
+* The ring's frequency follows the replica tail current over the swing reference
+* current. Both hang on this one diode, with the DAC and the replica amplifier, so the
+* noise of the diode and of everything above it moves them alike and cancels in the
+* ratio. The 0.15 V source resistors divide each device's own noise by about four.
+xmtr ptr ot str vdda sg13_lv_pmos w=16u l=2u m=8
+xdtr vdda str vss rppd w=4u l=19u                      $ 1.25 kOhm
+xctr gr vss ptr vdda sg13_hv_pmos w=8u l=0.45u m=8
+xnr gr gr snr vss sg13_lv_nmos w=80u l=1u ng=8
+xrnr snr vss vss rppd w=1u l=3.35u                     $ 0.94 kOhm, 0.15 V
+xwgr gr vss cparasitic c=20f
+
+* replica group sinks
+xsr tailr gr ssr vss sg13_lv_nmos w=740u l=1u ng=74    $ a ring stage's 1.625 mA
+xrsr ssr vss vss rppd w=12u l=4u                       $ 92 Ohm
+xssw csw gr ssw vss sg13_lv_nmos w=370u l=1u ng=37     $ swing reference, half the replica sink
+xrsw ssw vss vss rppd w=6u l=4u                        $ 184 Ohm
+xcsw ib_sw vdda csw vss sg13_hv_nmos w=80u l=0.45u ng=8 $ cascode, pin swings to vdda in pd
+xsdc cdc gr sdc vss sg13_lv_nmos w=9.1u l=1u           $ 20 uA into the DAC
+xrdc sdc vss vss rppd w=0.5u l=14.2u                   $ 7.5 kOhm
+xcdc ib_dac vdda cdc vss sg13_hv_nmos w=4u l=0.45u
+xsam cam gr sam vss sg13_lv_nmos w=22.8u l=1u ng=2     $ 50 uA into the replica amplifier
+xram sam vss vss rppd w=0.5u l=5.5u                    $ 3 kOhm
+xcam ib_amp vdda cam vss sg13_hv_nmos w=8u l=0.45u
+xwr tailr vss cparasitic c=20f
+xwsw ib_sw vss cparasitic c=10f
+xwam ib_amp vss cparasitic c=10f
+xwdc ib_dac vss cparasitic c=10f
+
 * hv group, 20 uA diode
-xmh ph o vdda vdda sg13_lv_pmos w=8u l=1u
+xmh ph o sh vdda sg13_lv_pmos w=16u l=2u
+xdh vdda sh vss rppd w=0.5u l=19u                      $ 10 kOhm
 xch nh vss ph vdda sg13_hv_pmos w=8u l=0.45u
 xnh nh nh vss vss sg13_hv_nmos w=8u l=1u ng=2          $ 4u fingers
 xrhf nh gh vss rppd w=0.5u l=190u
@@ -67,14 +99,8 @@ xchf gh vss cap_cmim w=30u l=30u
 xwh gh vss cparasitic c=10f
 
 * hv sinks
-xhsw ib_sw gh vss vss sg13_hv_nmos w=38.5u l=1u ng=10  $ 4.8x at its 1.2 V drain, 100 uA
-xham ib_amp gh vss vss sg13_hv_nmos w=20u l=1u ng=5     $ 2.5x, 50 uA
-xhdv ib_div gh vss vss sg13_hv_nmos w=20u l=1u ng=5
+xhdv ib_div gh vss vss sg13_hv_nmos w=20u l=1u ng=5     $ 2.5x, 50 uA
 xhbf ib_buf gh vss vss sg13_hv_nmos w=20u l=1u ng=5
-xhdc ib_dac gh vss vss sg13_hv_nmos w=8u l=1u ng=2      $ 1x, 20 uA
-xwsw ib_sw vss cparasitic c=10f
-xwam ib_amp vss cparasitic c=10f
 xwdv ib_div vss cparasitic c=10f
 xwbf ib_buf vss cparasitic c=10f
-xwdc ib_dac vss cparasitic c=10f
 .ends bias

@@ -2,10 +2,15 @@
 .subckt dac d0 d1 d2 d3 d4 d5 d6 d7 ib_dac idac_ref tail0 tail1 tail2 tailr vdda vddd vss
 
 * unit cell reference
-xp0 ib_dac ib_dac vdda vdda sg13_lv_pmos w=8u l=1u                $ takes the 20 uA bias sink
-xp1 pu ib_dac vdda vdda sg13_lv_pmos w=8u l=1u
-xc1 nu vss pu vdda sg13_hv_pmos w=8u l=0.45u                     $ holds pu above 0.6 V
-xn0 nu nu vss vss sg13_lv_nmos w=1u l=4u m=37                     $ 37 units, 0.54 uA each
+* The reference runs at 80 uA into 148 units, and every mirror on the path to the
+* tails drops 0.1 to 0.3 V on source resistors: the DAC's share of the replica tail
+* current is frequency noise of weight one.
+xp0 ib_dac ib_dac s0 vdda sg13_lv_pmos w=8u l=2u                  $ takes the 20 uA bias sink
+xr0 vdda s0 vss rppd w=0.5u l=29u                                  $ 15 kOhm, 0.3 V
+xp1 pu ib_dac s1 vdda sg13_lv_pmos w=8u l=2u m=4                  $ 80 uA
+xr1 vdda s1 vss rppd w=0.5u l=7u                                   $ 3.75 kOhm
+xc1 nu vss pu vdda sg13_hv_pmos w=8u l=0.45u m=4                 $ holds pu above 0.6 V
+xn0 nu nu vss vss sg13_lv_nmos w=1u l=4u m=148                    $ 148 units, 0.54 uA each
 xwu nu vss cparasitic c=20f
 
 * pedestal of 32 units
@@ -96,15 +101,18 @@ xsc7 collect q7 cell7 vss sg13_hv_nmos w=0.3u l=0.45u m=128
 xsd7 vdda qb7 cell7 vss sg13_hv_nmos w=0.3u l=0.45u m=128
 
 * fold to the output diode
-xp2 collect collect vdda vdda sg13_lv_pmos w=48u l=1u              $ 145 uA full scale with the pedestal
-xp3 po collect vdda vdda sg13_lv_pmos w=48u l=1u
+xp2 collect collect s2 vdda sg13_lv_pmos w=48u l=1u                $ 145 uA full scale with the pedestal
+xr2 vdda s2 vss rppd w=1u l=6u                                     $ 1.6 kOhm, 0.23 V at full scale
+xp3 po collect s3 vdda sg13_lv_pmos w=48u l=1u
+xr3 vdda s3 vss rppd w=1u l=6u
 xc3 y vss po vdda sg13_hv_pmos w=64u l=0.45u                     $ wide, or xp3 drops out of saturation
 xwc collect vss cparasitic c=20f
 
 * output diode with its drain lifted to tail level
 * A source follower drives the diode gate, so its drain sits one Vgs higher, above the
 * tail voltage. The drain bias that partly cancels the fold mirror error was found by sweep.
-xn1 y g1 vss vss sg13_lv_nmos w=40u l=0.5u ng=10                 $ 4u fingers as in the outputs
+xn1 y g1 sn1 vss sg13_lv_nmos w=40u l=0.5u ng=10                 $ 4u fingers as in the outputs
+xrn1 sn1 vss vss rppd w=1u l=2.1u                                  $ 0.61 kOhm, 4.8 times an output's
 xmf f y g1 vss sg13_lv_nmos w=2u l=0.5u                          $ follower, lifts the drain by 0.4 V
 xcf1 vdda vdda f vss sg13_hv_nmos w=2u l=0.45u                    $ keeps f below 0.9 V
 xmfb g1 nu vss vss sg13_lv_nmos w=1u l=4u m=20                    $ 9 uA follower bias
@@ -112,16 +120,23 @@ xcy y vss cap_cmim w=30u l=30u                                   $ loop compensa
 xwy y vss cparasitic c=10f
 
 * 10 MHz filter
-xrf g1 gd vss rppd w=1u l=17u                                      $ 4.5 kOhm
-xcf gd vss cap_cmim w=20u l=20u                                    $ 0.6 pF beside 2.5 pF of gates
+xrf g1 gd vss rppd w=3u l=17u                                      $ 1.5 kOhm
+xcf gd vss cap_cmim w=77u l=77u                                    $ 8.9 pF beside 2.5 pF of gates
 xwg gd vss cparasitic c=20f
 
 * outputs
-xo0 tail0 gd vss vss sg13_lv_nmos w=192u l=0.5u ng=48             $ 4.8x, 2.35 uA per code
-xo1 tail1 gd vss vss sg13_lv_nmos w=192u l=0.5u ng=48
-xo2 tail2 gd vss vss sg13_lv_nmos w=192u l=0.5u ng=48
-xor tailr gd vss vss sg13_lv_nmos w=48u l=0.5u ng=12               $ quarter
-xoi ci gd vss vss sg13_lv_nmos w=3.8u l=0.5u                       $ 1/48 of a tail at its higher drain
+* The source resistors drop at most 85 mV, so that an output still holds its current
+* when a ring tail dips at a zero crossing at 1.425 V and -40 C.
+xo0 tail0 gd so0 vss sg13_lv_nmos w=192u l=0.5u ng=48             $ 4.8x, 2.35 uA per code
+xro0 so0 vss vss rppd w=9.6u l=4.5u                                $ 128 Ohm
+xo1 tail1 gd so1 vss sg13_lv_nmos w=192u l=0.5u ng=48
+xro1 so1 vss vss rppd w=9.6u l=4.5u
+xo2 tail2 gd so2 vss sg13_lv_nmos w=192u l=0.5u ng=48
+xro2 so2 vss vss rppd w=9.6u l=4.5u
+xor tailr gd sor vss sg13_lv_nmos w=192u l=0.5u ng=48             $ as a ring tail
+xror sor vss vss rppd w=9.6u l=4.5u
+xoi ci gd soi vss sg13_lv_nmos w=3.8u l=0.5u                       $ 1/48 of a tail at its higher drain
+xroi soi vss vss rppd w=0.5u l=11.5u                                $ 48 times an output's
 xci idac_ref vdda ci vss sg13_hv_nmos w=4u l=0.45u                 $ cascode, pin swings to vdda
 xw0 tail0 vss cparasitic c=20f
 xw1 tail1 vss cparasitic c=20f

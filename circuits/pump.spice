@@ -17,8 +17,8 @@ xca1 na0 sel1 pa1 vdda sg13_hv_pmos w=2.4u l=0.45u m=2
 xpa2 pa2 ib_pump vdda vdda sg13_lv_pmos w=2.4u l=1u m=4
 xca2 na0 sel2 pa2 vdda sg13_hv_pmos w=2.4u l=0.45u m=4
 xna na0 na0 vss vss sg13_lv_nmos w=8u l=0.5u ng=4               $ 2u fingers as in the sinks
-xrna na0 ga vss rppd w=0.5u l=100u                              $ 52 kOhm
-xcna ga vss cap_cmim w=45u l=45u                                $ 3 pF holds ga against drain kicks
+xrna na0 ga vss rppd w=2u l=100u                                $ 13 kOhm
+xcna ga vss cap_cmim w=90u l=90u                                $ 12 pF holds ga against drain kicks
 xwa ga vss cparasitic c=30f
 
 * alpha select level shift
@@ -39,11 +39,13 @@ xap2 sel2 selb2 vdda vdda sg13_hv_pmos w=0.3u l=0.45u
 xaq2 selb2 sel2 vdda vdda sg13_hv_pmos w=0.3u l=0.45u
 
 * standing source, equal to the dn sink
-xnc pc ga vss vss sg13_lv_nmos w=8u l=0.5u ng=4
-xcc pc1 vdda pc vss sg13_hv_nmos w=8u l=0.45u                    $ keeps pc below 0.8 V in pd
-xpc pc1 pc1 vdda vdda sg13_lv_pmos w=4u l=0.5u m=10              $ xnc runs 24% above xna at its higher drain
-xrpc pc1 gp vss rppd w=0.5u l=100u
-xcpc gp vdda cap_cmim w=20u l=20u
+* gp is not filtered: the standing source and the dn sink then carry the same noise
+* of ga at every frequency, and it cancels in the tail. The PMOS side drops 0.1 V on
+* its source resistors.
+xnc pc ga vss vss sg13_lv_nmos w=8u l=0.5u ng=4 m=4                $ four times xna, for a quieter source
+xcc gp vdda pc vss sg13_hv_nmos w=8u l=0.45u                     $ keeps pc below 0.8 V in pd
+xpc gp gp spc vdda sg13_lv_pmos w=4u l=0.5u m=40                 $ xnc runs 24% above xna at its higher drain
+xrspc vdda spc vss rppd w=0.5u l=1.4u                            $ 0.85 kOhm, 2.3 times a source's
 xwp gp vss cparasitic c=30f
 
 * up and dn drive
@@ -85,7 +87,8 @@ xkb0 tail0 up_qb tail0 vss sg13_hv_nmos w=12.0u l=0.45u
 xdb0 dump0 up_qb sb0 vss sg13_hv_nmos w=24u l=0.45u
 xqd0 vdda vdda dump0 vss npn13G2 Nx=1                     $ dump a Vbe below vdda, as the tail is
 xrd0 dump0 vss vss rppd w=0.5u l=70u                        $ 35 kOhm bleed keeps the dump biased during up
-xpp0 pp0 gp vdda vdda sg13_lv_pmos w=4u l=0.5u m=92
+xpp0 pp0 gp sp0 vdda sg13_lv_pmos w=4u l=0.5u m=92
+xrsp0 vdda sp0 vss rppd w=3u l=4u                             $ 0.37 kOhm, 0.1 V
 xcp0 tail0 vss pp0 vdda sg13_hv_pmos w=46.0u l=0.45u
 
 * tail1
@@ -99,7 +102,8 @@ xkb1 tail1 up_qb tail1 vss sg13_hv_nmos w=12.0u l=0.45u
 xdb1 dump1 up_qb sb1 vss sg13_hv_nmos w=24u l=0.45u
 xqd1 vdda vdda dump1 vss npn13G2 Nx=1
 xrd1 dump1 vss vss rppd w=0.5u l=70u
-xpp1 pp1 gp vdda vdda sg13_lv_pmos w=4u l=0.5u m=92
+xpp1 pp1 gp sp1 vdda sg13_lv_pmos w=4u l=0.5u m=92
+xrsp1 vdda sp1 vss rppd w=3u l=4u
 xcp1 tail1 vss pp1 vdda sg13_hv_pmos w=46.0u l=0.45u
 
 * tail2
@@ -113,21 +117,23 @@ xkb2 tail2 up_qb tail2 vss sg13_hv_nmos w=12.0u l=0.45u
 xdb2 dump2 up_qb sb2 vss sg13_hv_nmos w=24u l=0.45u
 xqd2 vdda vdda dump2 vss npn13G2 Nx=1
 xrd2 dump2 vss vss rppd w=0.5u l=70u
-xpp2 pp2 gp vdda vdda sg13_lv_pmos w=4u l=0.5u m=92
+xpp2 pp2 gp sp2 vdda sg13_lv_pmos w=4u l=0.5u m=92
+xrsp2 vdda sp2 vss rppd w=3u l=4u
 xcp2 tail2 vss pp2 vdda sg13_hv_pmos w=46.0u l=0.45u
 
-* tailr
-xsar sar ga vss vss sg13_lv_nmos w=24u l=0.5u ng=12          $ quarter
-xsbr sbr ga vss vss sg13_lv_nmos w=24u l=0.5u ng=12
-xtar tailr dn_qb sar vss sg13_hv_nmos w=6u l=0.45u
-xdar dumpr dn_q sar vss sg13_hv_nmos w=6u l=0.45u
-xtbr tailr up_q sbr vss sg13_hv_nmos w=6u l=0.45u
-xkar tailr dn_q tailr vss sg13_hv_nmos w=3.0u l=0.45u
-xkbr tailr up_qb tailr vss sg13_hv_nmos w=3.0u l=0.45u
-xdbr dumpr up_qb sbr vss sg13_hv_nmos w=6u l=0.45u
+* tailr, as a ring tail
+xsar sar ga vss vss sg13_lv_nmos w=96u l=0.5u ng=48
+xsbr sbr ga vss vss sg13_lv_nmos w=96u l=0.5u ng=48
+xtar tailr dn_qb sar vss sg13_hv_nmos w=24u l=0.45u
+xdar dumpr dn_q sar vss sg13_hv_nmos w=24u l=0.45u
+xtbr tailr up_q sbr vss sg13_hv_nmos w=24u l=0.45u
+xkar tailr dn_q tailr vss sg13_hv_nmos w=12.0u l=0.45u
+xkbr tailr up_qb tailr vss sg13_hv_nmos w=12.0u l=0.45u
+xdbr dumpr up_qb sbr vss sg13_hv_nmos w=24u l=0.45u
 xqdr vdda vdda dumpr vss npn13G2 Nx=1
 xrdr dumpr vss vss rppd w=0.5u l=70u
-xppr ppr gp vdda vdda sg13_lv_pmos w=4u l=0.5u m=23
-xcpr tailr vss ppr vdda sg13_hv_pmos w=11.5u l=0.45u
+xppr ppr gp spr vdda sg13_lv_pmos w=4u l=0.5u m=92
+xrspr vdda spr vss rppd w=3u l=4u
+xcpr tailr vss ppr vdda sg13_hv_pmos w=46.0u l=0.45u
 
 .ends pump

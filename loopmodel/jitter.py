@@ -23,6 +23,9 @@ WHITE_HIGH_HZ = 1e9
 SOURCES = ("ring outputs", "ring tails", "replica and bias", "DSM quantisation", "BBPD and integral dither")
 # The loop transfer adds the loop's own wander (DSM and decisions) to sigma_t, so sigma_t takes these only.
 RANDOM = SOURCES[:3]
+RING = SOURCES[:2]
+REPLICA = SOURCES[2:3]
+FREE_RUNNING_HZ = (100e3, 1e6)
 
 
 @dataclass
@@ -52,7 +55,18 @@ class Estimate:
         text += [f"estimate, {name}: {value:.3f} ps rms" for name, value in self.by_source_ps.items()]
         text += [f"estimate, total: {self.total_ps:.3f} ps rms, random sigma_t at the BBPD "
                  f"{self.sigma_t_s * 1e12:.3f} ps a reference cycle"]
+        for title, sources in (("ring's own devices (outputs and tails)", RING), ("replica and bias", REPLICA)):
+            levels = ", ".join(f"{self.free_dbc(sources, offset):.1f} dBc/Hz at {offset / 1e3:.0f} kHz"
+                               for offset in FREE_RUNNING_HZ)
+            text.append(f"estimate, free-running phase noise of the {title}: {levels}")
         return text + [f"estimate: {note}" for note in self.notes]
+
+    def free_dbc(self, sources, offset_hz):
+        """Single-sideband phase noise in dBc/Hz of the free-running sources named, at one offset."""
+        if not self.frequency_hz[0] <= offset_hz <= self.frequency_hz[-1]:
+            raise MeasurementError(f"{offset_hz:.3g} Hz lies outside the estimate's offsets")
+        density = sum(log_interp(offset_hz, self.frequency_hz, self.free_running[source]) for source in sources)
+        return float(10 * np.log10(density / 2))
 
 
 def offsets(low_hz=1e3, high_hz=OUTPUT_HZ / 2):

@@ -44,6 +44,9 @@ SETTLE_S = 0.4e-9
 VPL_STEP_A = 20e-6
 TAIL_STEP_A = 40e-6
 
+# the replica's load: its PMOS and its rppd, by their names in the netlist
+LOAD_CURRENTS = {"pmos": "@n.xreplica.xm0.nsg13_lv_pmos[ids]", "rppd": "@n.xreplica.xrp.nr1[ibody]"}
+
 # .noise
 HELD_POINTS = 8
 NOISE_POINTS_PER_DECADE = 5
@@ -81,6 +84,7 @@ class Measurement:
     numerical_floor_s: float
     cpu_seconds: dict = field(default_factory=dict)
     name: str = ""
+    load_share: float = float("nan")
 
     def to_json(self):
         return json.dumps(asdict(self), indent=1)
@@ -368,11 +372,35 @@ def replica_noise(corner, name, band, code, levels, nodeset, df_dvpl, df_dtail):
     lines += [f"bfrequency nfrequency 0 v = {df_dvpl:.6e} * v(vpl) + {df_dtail / TAILS:.6e} * "
               "(i(vsense0) + i(vsense1) + i(vsense2))",
               ".options sparse", ".control", "set num_threads=1",
+              "op", f"print {' '.join(LOAD_CURRENTS.values())}",
               noise_line("vpl", 0), noise_line("nfrequency", 0), ".endc", ".end"]
-    run_deck(corner, name, "\n".join(lines) + "\n")
+    text = run_deck(corner, name, "\n".join(lines) + "\n")
     frequency, vpl = noise_spectrum(corner.folder / "noise_vpl_00.txt")
     _, combined = noise_spectrum(corner.folder / "noise_nfrequency_00.txt")
-    return frequency, vpl, combined
+    return frequency, vpl, combined, load_share(text)
+
+
+def load_share(log_text):
+    """PMOS share s of the replica load's current at the operating point.
+
+    The replica loop sheds a dn pulse at the lowest DAC code from the PMOS
+    alone, because the rppd's current is fixed by the swing, so s is the
+    headroom of the proportional path. It is read from the op that the
+    replica's noise run prints before its .noise.
+    """
+    currents = {}
+    for key, vector in LOAD_CURRENTS.items():
+        found = re.findall(rf"^{re.escape(vector)} = (\S+)$", log_text, re.MULTILINE)
+        if len(found) != 1:
+            raise MeasurementError(f"the replica noise run printed {vector} {len(found)} times, not once")
+        try:
+            currents[key] = abs(float(found[0]))
+        except ValueError:
+            raise MeasurementError(f"unreadable {vector}: {found[0]!r}") from None
+    total = currents["pmos"] + currents["rppd"]
+    if not (np.isfinite(total) and total > 0):
+        raise MeasurementError("the replica load carries no current")
+    return currents["pmos"] / total, currents["pmos"], currents["rppd"]
 
 
 def clear_spectra(folder, outputs=("nout", "nring", "nsum")):
@@ -487,15 +515,17 @@ def from_transients(corner, band, code, frequency, reference_log, log, pool):
     levels, point_phase = held_levels(reference, edges, FIRST_KICK_S, measured_hz)
     start = pool.call("noise_probe", lambda folder: operating_start(corner.within(folder), band, code, levels,
                                                                     nodesets(reference_log)))
-    (noise_frequency, spectra, sink_sum), (_, vpl_noise, combined) = pool.run([
+    (noise_frequency, spectra, sink_sum), (_, vpl_noise, combined, share) = pool.run([
         ("noise_held", lambda folder: held_noise(corner.within(folder), "noise_held", band, code, levels, start)),
         ("noise_replica", lambda folder: replica_noise(corner.within(folder), "noise_replica", band, code, levels,
                                                        start, df_dvpl, df_dtail))])
 
+    log(f"replica load: PMOS share s = {share[0]:.3f} of its current ({share[1] * 1e3:.3f} mA PMOS, "
+        f"{share[2] * 1e3:.3f} mA rppd)")
     cpu = corner.cpu_seconds_of("noise_")
     log(f"noise runs: {sum(cpu.values()) / 60:.2f} CPU minutes")
     return Measurement(band, code, measured_hz, kick_phase, kick_sensitivity, double_phase, double_sensitivity,
                        point_phase, noise_frequency.tolist(), [s.tolist() for s in spectra["nout"]],
                        [s.tolist() for s in spectra["nring"]], sink_sum.tolist(), vpl_noise.tolist(),
                        combined.tolist(), float(df_dvpl), float(df_dtail), float(vpl), float(tail), float(floor), cpu,
-                       name=str(corner.folder))
+                       name=str(corner.folder), load_share=float(share[0]))

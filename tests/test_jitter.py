@@ -148,3 +148,18 @@ def test_loop_estimate_through_the_model_transfer():
     assert result.by_source_ps["DSM quantisation"] > 0
     assert result.by_source_ps["BBPD and integral dither"] > 0
     assert result.sigma_t_s > 0
+
+
+def test_free_running_phase_noise_of_white_frequency_noise():
+    # S_f = 400 Hz^2/Hz gives S_phi = 400 / f^2 rad^2/Hz, L = S_phi / 2: -77.0 dBc/Hz at 100 kHz
+    result = _estimate(_measurement(replica=400.0))
+    assert result.free_dbc(jitter.REPLICA, 100e3) == pytest.approx(10 * math.log10(200 / 1e10), abs=0.05)
+    assert result.free_dbc(jitter.REPLICA, 1e6) == pytest.approx(10 * math.log10(200 / 1e12), abs=0.05)
+    line = [text for text in result.lines() if "free-running phase noise of the replica" in text][0]
+    assert "-77.0 dBc/Hz at 100 kHz" in line and "-97.0 dBc/Hz at 1000 kHz" in line
+
+
+def test_free_running_phase_noise_outside_the_offsets_fails():
+    result = _estimate(_measurement(replica=400.0))
+    with pytest.raises(MeasurementError, match="outside"):
+        result.free_dbc(jitter.REPLICA, 1e2)

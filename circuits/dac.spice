@@ -120,8 +120,8 @@ xcy y vss cap_cmim w=30u l=30u                                   $ loop compensa
 xwy y vss cparasitic c=10f
 
 * 10 MHz filter
-xrf g1 gd vss rppd w=6u l=17u                                      $ 0.75 kOhm, with the degenerated diode near 1.5 kOhm
-xcf gd vss cap_cmim w=77u l=77u                                    $ 8.9 pF beside 2.5 pF of gates
+xrf g1 gd vss rppd w=1u l=17u                                      $ 4.5 kOhm
+xcf gd vss cap_cmim w=20u l=20u                                    $ 0.6 pF beside 2.5 pF of gates
 xwg gd vss cparasitic c=20f
 
 * outputs

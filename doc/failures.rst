@@ -307,6 +307,66 @@ operating point in these decks (L7).
 Run: the estimator's reference deck for 14 ns, tt and fast (schematic, hand
 runs on a copy of the circuits).
 
+Filtered swing reference kept the bias noise from cancelling
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the swing reference current moved to the tail group, the tail group's
+diode, mirror and filter resistor still gave 2 to 3 ps each. The reference
+node was filtered near 0.7 MHz and the replica sink was not, so their common
+noise cancelled only below the filter's corner. The reference filter was
+removed, the swing current raised to 0.78 mA so that its own noise stays
+small without it, and the replica sink, the swing reference and the DAC and
+amplifier references moved to one degenerated diode of their own (gr).
+
+Run: loopmodel.noise_runs with .noise device contributions, tt, band 9,
+hand runs on the extracted ring's netlist with copies of the blocks.
+
+Replica load at twice the length lost its loop at tt
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Loads of 32u/0.52u, for a higher overdrive and a quieter replica, could not
+carry their share of the tail current with vpl above 0.43 V, and the replica
+amplifier sat 0.19 V off balance with the ring 9% slow. The loads stay at
+32u/0.26u.
+
+Run: the estimator's reference and probe decks, tt, band 9 (hand runs).
+
+Cascode above the standing source's diode starved it
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+An hv PMOS cascode put between the pump's standing-source diode and xnc, when
+the gp filter was removed, left xnc at 0.12 V of drain voltage, so the
+standing source no longer followed the dn sink and the noise of ga reached
+the replica tail (1.7 ps). The diode now sits on the hv NMOS cascode's drain
+as before, and ga's noise cancels in the tail.
+
+Run: the estimator's probe deck with its operating point printed, tt.
+
+Degenerated DAC diode rang with a large filter capacitor
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the output mirror degenerated, a 1.5 or 0.75 kOhm filter resistor into
+8.9 pF loaded the follower that drives the output diode's gate, and a code
+step overshot by 14% at tt and was still ringing after 150 ns at slow, so the
+model bench could not read the DAC filter. The filter is back at 4.5 kOhm and
+0.6 pF: 18.0, 22.0 and 15.3 ns at tt, slow and fast, overshoot 3.2% or less.
+
+Run: the model bench's DAC step deck at tt, slow and fast with copies of the
+DAC (hand runs).
+
+Full-size replica put the top band at slow at 3.2 GHz
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The quarter replica's load carried 4 to 12% less current than a quarter of a
+ring load at the same gate voltage, so it set the ring's loads too strong and
+the ring ran at less than its 0.4 V swing. The full-size replica matches the
+ring exactly, the ring came down to its full swing, and the top band at mid
+code at slow fell to 3.20 GHz, against the plan's 3.3. The swing reference
+is now 0.34 V, which puts it at 3.45 GHz and the replica PMOS share near one
+half.
+
+Run: the model bench's ring points at slow, before and after.
+
 Ring layout
 -----------
 

@@ -34,17 +34,19 @@ xcr x vss pr vdda sg13_hv_pmos w=8u l=0.45u
 xrr x vss vss rppd w=1u l=157u                         $ 41 kOhm, 0.81 V / 20 uA
 xwx x vss cparasitic c=5f
 
-* tail group, 160 uA diode
+* tail group, 320 uA diode
 * The diode drives the sink gates with no series resistor. The tails step when the ring
 * starts, and through the sinks' gate-drain capacitance that kicks the gates. A stiff gate
 * recovers in a few ns, where a filter resistor holds the error for microseconds. The
 * amplifier's noise is filtered at the PMOS gate instead.
 xrot o ot vss rppd w=0.5u l=38u                        $ 20 kOhm
 xcot ot vdda cap_cmim w=90u l=90u                      $ 12 pF, amplifier noise corner near 0.7 MHz
-xmt pt ot st vdda sg13_lv_pmos w=16u l=2u m=8
-xdt vdda st vss rppd w=4u l=19u                        $ 1.25 kOhm
-xct gt vss pt vdda sg13_hv_pmos w=8u l=0.45u m=8
-xnt gt gt vss vss sg13_lv_nmos w=40u l=0.5u ng=8       $ 5u fingers as in the sinks, 1/gm near 450 Ohm
+* At slow the ring's frequency follows its tail current too (about 0.3 GHz/mA at
+* fixed vpl), so the diode runs at twice the first cut's current for less noise.
+xmt pt ot st vdda sg13_lv_pmos w=16u l=2u m=16
+xdt vdda st vss rppd w=8u l=19u                        $ 0.63 kOhm
+xct gt vss pt vdda sg13_hv_pmos w=8u l=0.45u m=16
+xnt gt gt vss vss sg13_lv_nmos w=80u l=0.5u ng=16      $ 5u fingers as in the sinks, 1/gm near 230 Ohm
 xwt gt vss cparasitic c=20f
 
 * tail sinks

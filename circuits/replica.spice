@@ -20,8 +20,8 @@ Xr6 vdda sp0 vss rppd w=0.5u l=10u                          ; 5.2 kOhm, 0.26 V
 Xp1 nbias ib_amp sp1 vdda sg13_lv_pmos w=4u l=0.5u ng=2
 Xr7 vdda sp1 vss rppd w=0.5u l=10u
 Xn0 nbias nbias vss vss sg13_lv_nmos w=8u l=1u ng=2          ; L=1u for flicker
-Xr5 nbias nfilter vss rppd w=2u l=97u                       ; 12.6 kOhm
-Xc2 nfilter vss cap_cmim w=103u l=103u                      ; 16 pF, mirror noise corner near 0.8 MHz
+Xr5 nbias nfilter vss rppd w=0.5u l=97u                     ; 50 kOhm
+Xc2 nfilter vss cap_cmim w=103u l=103u                      ; 16 pF, 0.2 MHz: the tails' noise falls where the PLL removes it
 Xn1 tail1 nfilter vss vss sg13_lv_nmos w=64u l=1u ng=16      ; 400 uA, 8x
 Xn2 tail2 nfilter vss vss sg13_lv_nmos w=32u l=1u ng=8       ; 200 uA, 4x
 

@@ -279,7 +279,7 @@ Address Name         Access Fields (reset value)
 0x00    CONTROL      r/w    1..0 ratio (2), 2 out_en (0), 5..3 alpha (6), 6 manual band
                             enable (0), 11..7 manual band (16)
 0x01    PRESET_STEP  r/w    15..0 acquisition start step, 2^-14 LSB (16384)
-0x02    TRACK_STEP   r/w    15..0 tracking step, 2^-14 LSB (6)
+0x02    TRACK_STEP   r/w    15..0 tracking step, 2^-14 LSB (10)
 0x10    STATUS       r      3..0 state, 4 lock, 5 lor, 6 cal_fail, 7 error, 12..8 band,
                             13 monitor valid
 0x11    SLOPE        r      9..0 count c1 at code 128, 19..10 count c2 at the end code,

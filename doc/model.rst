@@ -334,12 +334,12 @@ Estimate      Mapped at  Step   Bandwidth, N = 28 to 32 Peaking
 12 ps         6 ps       18     1.965 to 2.237 MHz      0.67 dB
 ============= ========== ====== ======================= ==============
 
-The logic keeps its tracking step of 6 (``TRACK_STEP_RESET`` in the logic,
-``TRACK_STEP`` of the loop bench) until the corners' jitter estimates are
-known. On ``model_tt`` at code 6 a step of 6 gives 0.52, 0.35 and 0.24 dB of
-peaking at these three estimates. The fit of the model bench at tt on the
-extracted ring, at code 6, asks for the same steps of 8, 12 and 18, and for
-36 at that run's own estimate of 24.6 ps.
+The logic's tracking step is 10 (``TRACK_STEP_RESET`` in the logic,
+``TRACK_STEP`` of the loop bench and the model). The command gave it from the
+model bench's fits of the extracted ring at tt, slow and fast with the full-size
+replica, at their estimates of 6.88, 7.64 and 6.46 ps: mapped at 3.23 ps on
+slow at its least gamma, where the judged bandwidth is 1.666 to 1.872 MHz and
+the peaking 0.57 dB.
 
 Typical figures
 ---------------

@@ -16,7 +16,7 @@ FRACTION_BITS = 14
 RUN_LENGTH = 8
 GEAR_CYCLES = 25
 GEAR_MAX = 48
-TRACK_STEP = 6
+TRACK_STEP = 10
 # fb rising edges from a BBPD decision to the DAC code that carries it
 CODE_LATENCY = 4
 

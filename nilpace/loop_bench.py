@@ -14,7 +14,7 @@ from .simulate import FRACTION_BITS, REFERENCE_HZ, compile_integral, environment
 from .waveform import MeasurementError
 
 ONE_LSB_STEP = 2 ** FRACTION_BITS
-TRACK_STEP = 6
+TRACK_STEP = 10
 # The settling run starts its gear at an eighth of an LSB a cycle, where the
 # chip starts at about 1 LSB because its preset carries the slope count's
 # error. Here the preset comes from the same ring points as the stand-in, and

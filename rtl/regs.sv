@@ -10,7 +10,7 @@ module regs #(
     parameter logic [1:0]  RATIO_RESET = 2'd2,
     parameter logic [2:0]  ALPHA_RESET = 3'd6,
     parameter logic [15:0] PRESET_STEP_RESET = 16'd16384,
-    parameter logic [15:0] TRACK_STEP_RESET = 16'd6
+    parameter logic [15:0] TRACK_STEP_RESET = 16'd10
 ) (
     input  logic        clk,
     input  logic        rst_n,

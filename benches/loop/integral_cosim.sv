@@ -5,7 +5,7 @@
 module integral_cosim #(
     parameter int PRESET_WORD = 128 << 14,
     parameter int PRESET_STEP = 6,
-    parameter int TRACK_STEP = 6,
+    parameter int TRACK_STEP = 10,
     parameter int ACQUIRE = 0
 ) (
     input  logic       fb,

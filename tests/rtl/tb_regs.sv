@@ -82,7 +82,7 @@ module tb_regs;
         // reset values
         expect_read("control after reset", CONTROL, {12'd0, 5'd16, 1'b0, 3'd6, 1'b0, 2'd2});
         expect_read("preset step after reset", PRESET_STEP, 24'd16384);
-        expect_read("track step after reset", TRACK_STEP, 24'd6);
+        expect_read("track step after reset", TRACK_STEP, 24'd10);
 
         // control write: ratio 1, output on, alpha 3, manual band 9
         write(CONTROL, {12'd0, 5'd9, 1'b1, 3'd3, 1'b1, 2'd1});

@@ -153,3 +153,46 @@ M5    A larger swing can spend the tail headroom where no CI  medium   swing jud
       corner looks                                                     low-supply crossing run with the headroom and alpha gamma     run): least tail 0.394 V at band 0 and 0.385 V at band 31, alpha
                                                                        shown                                                         times gamma 0.093 to 0.124
 ===== ======================================================= ======== ============================================================= ================================================================
+
+Review of the drawn ring and the loop over corners
+--------------------------------------------------
+
+The landings that brought the logic, the model, the corners and the drawn
+ring were read again as a design review, with a whole sign-off run on a clean
+clone. The second table holds the review of the repair plan that followed.
+
+===== ======================================================= ======== ============================================================= ================================================================
+ID    Failing case                                            Severity Fix                                                           Covered by
+===== ======================================================= ======== ============================================================= ================================================================
+N1    Every noise source inside the replica loop is           high     a whole half stage as the replica, with the ring's own load;  model bench at every corner: jitter by source, df/dVpl, the
+      frequency noise of weight one, and the estimate was              ring and replica loads at four times their gate area (32u/    replica load's PMOS share s and the free-running phase noise at
+      26.8 to 30.3 ps against 8                                        0.26u); replica sink, swing reference, DAC and amplifier      100 kHz and 1 MHz (doc/jitter.rst, attempt 4); range rows on the
+                                                                       references on one degenerated diode; degenerated mirrors in   extracted ring (ring bench)
+                                                                       the DAC path and the pump's standing source
+N2    The integral step was mapped at 2 ps of jitter, so the  medium   one tracking step (10) for every corner, mapped at half the   tests/test_model_mapping.py (hand-worked answer); the mapping
+      loop was nearly first order                                      least corner estimate, the least zeta and three cycles of     command's output in doc/model.rst; model bench peaking at every
+                                                                       latency                                                       corner and N
+N3    alpha*gamma was centred low, and bandwidth at slow fell medium   alpha code 6 as the reset value; the pump mirror at l=1u with model bench bandwidth at every corner and N; the ten-cycle run's
+      to 1.364 MHz                                                     wider switches, so that its share of the tail current moves   spur at code 6
+                                                                       1.19:1 over the corners, and 11.5x sinks to centre it
+N4    One mismatch sample's spur is set by the pump's up/dn   high     not taken yet                                                 not covered yet: spur_mismatch and the pump fault stay in
+      matching                                                                                                                       signoff/pending
+N5    Lock time had 2.4% margin at one phase and zero offset  high     not taken yet                                                 not covered yet: the model bench runs one phase and zero BBPD
+                                                                                                                                     offset
+N6    The TSPC prescaler's nodes are kicked past 1.32 V       high     not taken yet                                                 not covered yet: device_voltage stays in signoff/pending
+N7    The model and the benches import each other             low      not taken yet                                                 not covered yet
+N8    A reference that skips or adds a pulse upsets lock      high     not taken yet                                                 not covered yet: no logic-bench case for it
+===== ======================================================= ======== ============================================================= ================================================================
+
+===== ======================================================= ======== ============================================================= ================================================================
+ID    Failing case                                            Severity Fix                                                           Covered by
+===== ======================================================= ======== ============================================================= ================================================================
+P1    alpha chosen per part from the slope count is too       medium   the default code centres alpha*gamma (N3)                     model bench bandwidth at every corner
+      coarse
+P2    The ring's own line could not meet the revised budget   medium   ring loads at four times their gate area                      model bench ring-output line at every corner (doc/jitter.rst)
+P3    The PMOS share s cannot fall far                        medium   s kept near one half by the 0.34 V swing reference            model bench prints s at every corner
+P4    One step serves every corner, but peaking is judged at  medium   step mapped at the least estimate and least zeta (N2)         model bench peaking at every corner and N
+      each corner's own half estimate
+P5    Larger pump devices on RC-filtered gates settle slower  medium   the pump's ga filter resistor cut from 52 to 13 kOhm as its   not covered yet by a run of the pump's settling in the lock-time
+                                                                       gates grew                                                    budget
+===== ======================================================= ======== ============================================================= ================================================================

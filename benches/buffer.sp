@@ -2,9 +2,9 @@ outbuf enable bench
 .param period=312.5p top=0.06
 
 * least settled swing of the ring, a side
-* Ring bench on the schematic, one run a corner: 0.185 V at tt, 0.183 V at slow
-* and 0.184 V at fast.
-.param swing={vdd < 1.45 ? 0.183 : vdd > 1.55 ? 0.184 : 0.185}
+* Ring bench on the extracted ring with the full-size replica, one run a corner:
+* 0.171 V at tt, 0.161 V at slow and 0.177 V at fast.
+.param swing={vdd < 1.45 ? 0.161 : vdd > 1.55 ? 0.177 : 0.171}
 .param enable_period={16*period+period/20} enable_width={8*period}
 .csparam clock_period={period} enable_cycle={16+1/20}
 

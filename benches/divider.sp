@@ -1,8 +1,8 @@
 Feedback divider chain, CML divide-by-2 to fb
 
 .param fghz=3.2 r0v=0 r1v=0
-* single-ended peak amplitude, half the least settled ring swing (0.18 V a side)
-.param amp=0.09
+* single-ended peak amplitude, half the least settled ring swing (0.161 V a side at slow)
+.param amp=0.08
 .param fin={fghz*1e9}
 .param vcm={vdd-amp}
 .options method=trap

@@ -236,7 +236,8 @@ that power at 10 kHz and 38% at 1 MHz, almost all flicker, because the replica
 loop copies any change of its own load onto every ring load. The bias block's
 mirrors (xmh, xnt, xnh, xsr, xmr) give most of the rest. The amplifier's
 earlier input-noise figure, taken with the loop opened, did not include the
-replica load. This is the analysis behind the attempts below. Not fixed.
+replica load. This is the analysis behind the attempts below. Fixed by the
+whole replica chain of attempt 4 (doc/jitter.rst): 6.4 to 7.4 ps.
 
 Run: loopmodel.noise_runs.measure at tt, slow and fast, and .noise of vpl with
 its device contributions at tt (schematic).
@@ -249,7 +250,8 @@ white noise, so its flicker corner lies near 10 MHz. The mean of the output's
 impulse sensitivity (1.2 rad/pC against an rms of 7.0) converts it, and the
 ring outputs give 6.1 to 6.3 ps after the loop against the ring's 1.5 ps
 budget. The cause is the PMOS loads at the least length (w=16u l=0.13u).
-Not fixed.
+The loads are now 32u/0.26u, and the line is 3.8 to 4.6 ps, still over the
+plan's 3.2 ps because the loads carry more current at the lower swing.
 
 Run: loopmodel.noise_runs.measure at tt, slow and fast (schematic).
 

@@ -93,89 +93,139 @@ and bias terms from 1 kHz to 1.6 GHz. The loop transfer adds the loop's own
 DSM and decision wander to it, and the estimate is repeated until sigma_t holds
 within 1%.
 
+Replica load share
+------------------
+
+The replica's noise run also prints its operating point, and the model bench
+logs the PMOS share s of the replica load's current (PMOS current over PMOS
+plus rppd). The replica loop sheds a dn pulse at the lowest DAC code from the
+PMOS alone, because the rppd's current is fixed by the swing, so s must stay
+at or above (DAC reach / gamma_min + alpha_max) / 0.8. With the DAC's reach
+below mid code (11.5 to 14.2% of the tail current) and alpha at code 7 (15.1
+to 18.0%) that is 0.37 at tt and 0.40 at fast, against an s of 0.49 and 0.52
+(model bench runs below).
+
 Results
 -------
 
-The figures below come from hand runs of ``noise_runs.measure`` on the
-schematic with its estimated wire loads, with the corner header and cell
-netlist of a loop-bench run, each at the loop bench's preset band for 3.2 GHz
-and a code near its preset. The loop is that of the fitted
-typical parameters (``tests/cases/model_tt.json``) at every corner, because
-only the typical fit was at hand. They are estimates.
+All figures in this section are estimates. The present figures come from the
+model bench, ``signoff sim signoff/nilpace.toml model --samples 0`` on the
+commit that set the tracking step to 10: the extracted ring, every other
+block on its schematic, the corner's own fit, alpha code 6, N = 32, each at
+the band and code on which the fitted model locks at 3.2 GHz.
 
-At tt (band 13, code 118, ring at 3.197 GHz) the sensitivity of an output
-node peaks at +9.6 rad/pC just after the rising crossing of
-``v(ckp) - v(ckn)``, falls to -10.8 rad/pC at 2.5 rad and turns positive
-again near 4 rad. Its rms is 7.0 rad/pC and its mean 1.2 rad/pC, so flicker
-at the outputs does reach the phase. The tail's sensitivity repeats nearly
-every half cycle (-8.0 rad/pC at 2.5 rad, +5.4 rad/pC at 3.9 rad), with an
-rms of 4.7 rad/pC and a mean near zero. The large kicks agreed with the small
-ones within 8% (output) and 15% (tail) of the peak. An output node carries
-15 to 48 pA/√Hz of white noise over the cycle and 0.63 nA/√Hz at 10 kHz, so
-its flicker corner lies near 10 MHz. The ring's own devices put 33 to 45
-pA/√Hz into a tail, with no flicker to speak of. The load gate ``vpl``
-carries 675 nV/√Hz at 10 kHz, 87 nV/√Hz at 1 MHz and 19 nV/√Hz at 100 MHz,
-and the ring moves by -5.3 GHz/V with it. At fixed ``vpl`` the tail current
-moves the ring by only 2.8 MHz/mA (every tail together), so the sinks' noise
-adds little beside ``vpl``.
+===================================== ========== ========== ==========
+Source (ps rms, estimate)             tt         slow       fast
+===================================== ========== ========== ==========
+ring outputs                          4.09       4.64       3.77
+ring tails                            2.14       1.90       2.40
+replica and bias                      4.84       5.40       4.45
+DSM quantisation                      0.81       0.54       1.09
+BBPD and integral dither              0.25       0.25       0.24
+total (limit 8, stretch 5)            6.74       7.39       6.40
+random sigma_t at the BBPD            6.73       7.40       6.35
+ring band and code                    10, 112    2, 142     22, 133
+df/dVpl (GHz/V)                       -4.37      -2.99      -5.67
+df/dI, every tail together (MHz/mA)   86.8       331        -85.0
+replica load PMOS share s             0.493      0.486      0.518
+ring's own, free-running, 100 kHz     -60.3      -60.4      -60.0
+ring's own, free-running, 1 MHz       -83.0      -83.3      -82.4
+replica chain, free-running, 100 kHz  -53.9      -53.6      -54.1
+replica chain, free-running, 1 MHz    -83.3      -84.2      -82.6
+===================================== ========== ========== ==========
 
-=============================== ======== ======== ======== ========
-Source (ps rms, estimate)       tt       slow     fast     budget
-=============================== ======== ======== ======== ========
-ring outputs                    6.32     6.31     6.11     1.5
-ring tails                      2.61     2.04     2.97
-replica and bias                28.81    24.93    42.73    2.0
-DSM quantisation                0.97     0.97     0.97     1.0
-BBPD and integral dither        0.39     0.38     0.43     0.3
-total                           29.63    25.82    43.28    2.7
-random sigma_t at the BBPD      30.0     26.1     44.3
-ring band and code              13, 118  5, 130   25, 119
-ring frequency (GHz)            3.197    3.182    3.178
-vpl noise at 1 MHz (nV/√Hz)     87       90       80
-df/dVpl (GHz/V)                 -5.3     -4.4     -9.0
-CPU minutes of the runs         4.0      5.6      5.2
-=============================== ======== ======== ======== ========
-
-The budget column is the plan's, in which the ring's 1.5 ps covers outputs and
-tails together. The two transients take most of the CPU time. Every ``.noise``
-run finds its operating point afresh, so the held decks keep to two runs a
-point. A probe first tries the operating point from the plain run's nodesets.
-At slow the direct solution from them meets a NaN in an HBT's self-heating,
-and gmin stepping from there took about 20 s a run, against 5 s with no
-nodesets, so the decks then go without. At fast the point is found only with
-them.
-
-The estimate misses the specification's 8 ps by far, and the replica is the
-reason. With the ring held, ``.noise`` of ``vpl`` names the replica's own
-load device (``xreplica.xm0``, a quarter of a ring load at the least length)
-as 61% of the power at 10 kHz and 38% at 1 MHz, almost all of it flicker, and
-the bias block's mirrors (``xmh``, ``xnt``, ``xnh``, ``xsr``, ``xmr``) as most
-of the rest. The replica senses its own load, so that device's flicker is
-copied onto every load gate of the ring as frequency noise of weight one. The
-ring's own outputs come second, from the flicker of the least-length load
-devices. With sigma_t held at the plan's 2 ps in the loop transfer the tt
-total is still 24.8 ps, so the large sigma_t is not what makes the miss.
-
-The numerical floor (edge shift before the first kick) was 0 fs at every
-corner.
+The free-running lines are single-sideband phase noise in dBc/Hz of the ring's
+own devices (outputs and tails together) and of the replica chain, before the
+loop. At 100 kHz the replica chain still lies 6 dB above the ring's own
+devices, and at 1 MHz the two are equal. The total meets the specification's
+8 ps at every corner, with 8% margin at slow, and misses the 5 ps stretch
+figure. Slow is the worst corner because its loop is the narrowest (alpha
+times gamma 0.098 to 0.102) and because there the ring's frequency also
+follows its tail current at fixed vpl (331 MHz/mA), so the tail group's diode
+counts as well.
 
 .. figure:: plots/phase_noise.png
 
    Phase noise by source at 3.2 GHz, output-referred, tt run above
-   (estimate, schematic).
+   (estimate, extracted ring).
 
-The plot is made by ``loopmodel/noise_plot.py``. To make it again, take the
-corner header and cell netlist that ``signoff sim signoff/nilpace.toml loop
---corner tt --samples 0`` writes (``header.spice`` and ``cells.spice`` in its
-run folder) and run::
+The plot is made by ``loopmodel/noise_plot.py`` from the model bench's run
+folder at tt::
 
-   python3 -m loopmodel.noise_plot tests/cases/model_tt.json \
-       --header HEADER --netlist CELLS --folder RUN --vdd 1.5 --vdd-logic 1.2 \
-       --ratio 32 --band 13 --code 118 \
-       --run "tt, schematic, band 13, code 118; loop of tests/cases/model_tt.json"
+   python3 -m loopmodel.noise_plot RUN/logic_32/parameters.json \
+       --measurement RUN/noise_measurement.json \
+       --run "tt, extracted ring, band 10, code 112; model bench fit at tt, alpha code 6, tracking step 10"
 
-This takes about 4 CPU minutes and also leaves ``RUN/noise_measurement.json``,
-from which ``--measurement`` replots without running ngspice.
+Attempts
+--------
+
+Each attempt below is a design change, with its noise by source where it was
+run. The first two rows of each corner are the starting point.
+
+**First estimate, schematic.** Hand runs of ``noise_runs.measure`` on the
+schematic with its estimated wire loads, each at the loop bench's preset band,
+with the loop of the typical fit (``tests/cases/model_tt.json``) at every
+corner and alpha code 4.
+
+=============================== ======== ======== ========
+Source (ps rms, estimate)       tt       slow     fast
+=============================== ======== ======== ========
+ring outputs                    6.32     6.31     6.11
+ring tails                      2.61     2.04     2.97
+replica and bias                28.81    24.93    42.73
+DSM quantisation                0.97     0.97     0.97
+BBPD and integral dither        0.39     0.38     0.43
+total                           29.63    25.82    43.28
+=============================== ======== ======== ========
+
+At tt the output node's sensitivity peaked at +9.6 rad/pC just after the
+rising crossing and had a mean of 1.2 rad/pC against an rms of 7.0, so flicker
+at the outputs reaches the phase. An output node carried 0.63 nA/√Hz at
+10 kHz, and vpl 675 nV/√Hz at 10 kHz and 87 nV/√Hz at 1 MHz. ``.noise`` named
+the quarter-size, least-length replica load (61% at 10 kHz) and the bias
+mirrors.
+
+**Drawn ring, alpha code 4.** The model bench at tt on the extracted ring gave
+6.15 ps from the ring outputs, 2.68 from the tails, 28.13 from the replica
+and bias, 0.97 from the DSM and 0.39 from the BBPD, 28.9 ps in all (run
+``signoff sim signoff/nilpace.toml model --corner tt`` on the commit before
+attempt 4). The sign-off run of the drawn ring gave totals of 30.3 ps at slow
+and 26.8 ps at fast, whose split by source was not kept.
+
+**Attempts 1 to 3** (loads at twice the least length, tail group at l=1u, loads
+at three times the least length) reached 17.3, 16.0 and no estimate at tt,
+and 13.9 and 16.9 ps at slow and fast for attempt 2. They are described in
+doc/failures.rst.
+
+**Attempt 4, a whole replica chain.** The replica became a whole half stage
+with the ring's own load and a ring tail's share of bias, DAC and pump
+current; the ring's six loads and the replica's went to 32u/0.26u; the swing
+reference current (0.78 mA into 437 Ohm, unfiltered) and the replica sink
+moved to one degenerated diode with the DAC and replica-amplifier references;
+every mirror on the DAC's path, the pump's standing source and the bias PMOS
+legs got source resistors; the pump's standing-source gate lost its filter so
+that ga's noise cancels in the tail; the replica amplifier's tail filter went
+to 0.2 MHz and the tail group's diode to twice its current. The steps were
+found with hand runs of the estimator's replica noise run and ``.noise``
+device contributions on the extracted ring's netlist at tt, band 9, with
+copies of the blocks and the loop of an alpha-code-4 typical fit:
+
+======================================================================= ================
+Change, cumulative                                                      replica, tt (ps)
+======================================================================= ================
+extracted ring, first cut                                               28.1
+whole half-stage replica, 32u/0.26u loads, swing current from the tails 12.8
+swing current at a ring tail's size, unfiltered; DAC and amplifier
+references from the tail group                                          10.3
+0.3 V source resistors on the bias PMOS legs, DAC reference and filters 7.4
+DAC path and pump standing source degenerated, gp unfiltered            6.3
+one degenerated diode for the replica group, DAC reference at 80 uA     5.2
+======================================================================= ================
+
+The circuits as committed then went through the model bench at every corner,
+first with the tracking step of 6 and then with the mapped step of 10 (the
+table under Results). With the step of 6 the totals were 6.89, 7.62 and 6.50
+ps at tt, slow and fast.
 
 What the estimate leaves out
 ----------------------------
@@ -191,4 +241,5 @@ What the estimate leaves out
 * Nonlinear memory of a kick. After a kick the edge shift keeps creeping by
   about 2% a cycle while the bias network recovers, and only the first 1.5 to
   2.5 cycles are counted.
-* Layout. The runs are on the schematic with its estimated wire loads.
+* Layout of the other blocks. Only the ring is extracted; the bias, replica,
+  DAC and pump are schematics with their estimated wire loads.

@@ -80,37 +80,37 @@ Band plan
 
 The ring bench runs the least and greatest DAC code of all 32 bands, each
 point until its amplitude holds within 2% over five periods, with frequency
-over the next ten. The figures are from the extracted ring in the last whole
-sign-off run (.ci/run on a clean clone of the commit that brought in the drawn
-ring), with every other block on the schematic. Every one of the 64 points
-oscillates at every corner.
+over the next ten. The figures are from the extracted ring (32u/0.26u loads)
+with the full-size replica and every other block on the schematic, by
+``signoff sim signoff/nilpace.toml ring --samples 0`` on the commit that set
+the swing reference to 0.34 V. Every one of the 64 points oscillates at every
+corner.
 
 =================================== ============ ============ ============
 Figure                              tt           slow         fast
 =================================== ============ ============ ============
-Lowest band, least code (f_low)     1.674 GHz    1.238 GHz    2.302 GHz
-Highest band, greatest code         5.417 GHz    3.941 GHz    7.462 GHz
-Least overlap of adjacent bands     21.6%        19.2%        24.2%
-Least settled swing, a side         0.185 V      0.183 V      0.183 V
-gamma, band 0 to band 31            0.82 to 0.92 0.78 to 0.87 0.83 to 0.95
-CPU minutes of the run              17.3         17.7         23.3
+Lowest band, least code (f_low)     1.684 GHz    1.269 GHz    2.232 GHz
+Highest band, greatest code         5.085 GHz    3.709 GHz    6.872 GHz
+Least overlap of adjacent bands     17.9%        13.8%        21.7%
+Least DAC span over a band          22.4%        18.4%        26.1%
+Least settled swing, a side         0.171 V      0.161 V      0.177 V
+gamma, band 0 to band 31            0.80 to 0.92 0.74 to 0.83 0.82 to 0.97
+CPU minutes of the run              12.4         13.4         17.5
 =================================== ============ ============ ============
 
-The five tt mismatch samples give 20.0, 20.6, 21.2, 22.0 and 21.2% overlap in
-17.0 to 17.7 CPU minutes each. The gamma spread over bands and corners is
-0.948/0.784 = 1.21. On the schematic, before the ring was drawn, the same
-bench gave 1.700 to 6.102 GHz at tt, 1.256 to 4.419 GHz at slow and 2.342 to
-8.429 GHz at fast with the estimated wire loads, and 1.689 to 5.991 GHz at tt
-with those loads doubled. The tuning curves of the extracted ring are in
-doc/plots/tuning_tt.png, tuning_slow.png and tuning_fast.png.
+The mismatch samples were not run with these circuits. The top band at mid
+code reaches 3.45 GHz at slow (model bench ring points), against the plan's
+3.3 GHz. The buffer and divider benches are driven at the least swing of each
+corner. The tuning curves are in doc/plots/tuning_tt.png, tuning_slow.png and
+tuning_fast.png, drawn from these runs' logs.
 
-The table is from the first ring loads (16u/0.13u). With the loads at
-32u/0.26u, ``signoff sim signoff/nilpace.toml ring --corner tt --samples 0``
-on their extraction gives 1.721 to 5.255 GHz, 18.9% least overlap, a least
-settled swing of 0.170 V a side and gamma 0.74 to 0.84, in 15.7 CPU minutes.
-The swing is below what the divider and buffer benches are driven at (Design
-failures, Ring layout). The slow and fast corners have not been run with these
-loads.
+With the first ring loads (16u/0.13u) and the quarter-size replica, the last
+whole sign-off run gave 1.674 to 5.417 GHz at tt, 1.238 to 3.941 GHz at slow
+and 2.302 to 7.462 GHz at fast, with overlaps of 21.6, 19.2 and 24.2% and a
+least swing of 0.183 to 0.185 V a side. The quarter replica set the ring's
+loads 4 to 12% too strong, so the ring ran faster and at a smaller swing than
+its swing reference asked for (Design failures, Full-size replica put the top
+band at slow at 3.2 GHz).
 
 Ring layout
 -----------

@@ -49,30 +49,32 @@ xrspc vdda spc vss rppd w=0.5u l=1.4u                            $ 0.85 kOhm, 2.
 xwp gp vss cparasitic c=30f
 
 * up and dn drive
+* The drive stays as it was when the switches doubled, so their edges slow down: a
+* faster edge moves the ring through the replica's tail as a net pulse would.
 * The switches are hv NMOS gated at vddd level, so no level shifter sits in the pulse path.
 * Both chains are identical, so their delays cancel in the net charge.
 xgupn upn up pump_en vddd vss sg13g2_nand2_1
 xgup upg upn vddd vss sg13g2_inv_1
-xdupt1 uptm upg vddd vss sg13g2_inv_4
-xdupt2 up_q uptm vddd vddd sg13_lv_pmos w=48u l=0.13u ng=8   $ rise leads fall, so the pair overlaps
-xdupt3 up_q uptm vss vss sg13_lv_nmos w=20u l=0.13u ng=4
+xdupt1 uptm upg vddd vss sg13g2_inv_2
+xdupt2 up_q uptm vddd vddd sg13_lv_pmos w=24u l=0.13u ng=4   $ rise leads fall, so the pair overlaps
+xdupt3 up_q uptm vss vss sg13_lv_nmos w=10u l=0.13u ng=2
 xdupgn upnd vddd upn vss sg13_lv_nmos w=1.5u l=0.13u            $ pass gate in place of an inverter delay
 xdupgp upnd vss upn vddd sg13_lv_pmos w=2.24u l=0.13u
-xdupb1 upbm upnd vddd vss sg13g2_inv_4
-xdupb2 up_qb upbm vddd vddd sg13_lv_pmos w=48u l=0.13u ng=8
-xdupb3 up_qb upbm vss vss sg13_lv_nmos w=20u l=0.13u ng=4
+xdupb1 upbm upnd vddd vss sg13g2_inv_2
+xdupb2 up_qb upbm vddd vddd sg13_lv_pmos w=24u l=0.13u ng=4
+xdupb3 up_qb upbm vss vss sg13_lv_nmos w=10u l=0.13u ng=2
 xwupq up_q vss cparasitic c=30f
 xwupqb up_qb vss cparasitic c=30f
 xgdnn dnn dn pump_en vddd vss sg13g2_nand2_1
 xgdn dng dnn vddd vss sg13g2_inv_1
-xddnt1 dntm dng vddd vss sg13g2_inv_4
-xddnt2 dn_q dntm vddd vddd sg13_lv_pmos w=48u l=0.13u ng=8
-xddnt3 dn_q dntm vss vss sg13_lv_nmos w=20u l=0.13u ng=4
+xddnt1 dntm dng vddd vss sg13g2_inv_2
+xddnt2 dn_q dntm vddd vddd sg13_lv_pmos w=24u l=0.13u ng=4
+xddnt3 dn_q dntm vss vss sg13_lv_nmos w=10u l=0.13u ng=2
 xddngn dnnd vddd dnn vss sg13_lv_nmos w=1.5u l=0.13u
 xddngp dnnd vss dnn vddd sg13_lv_pmos w=2.24u l=0.13u
-xddnb1 dnbm dnnd vddd vss sg13g2_inv_4
-xddnb2 dn_qb dnbm vddd vddd sg13_lv_pmos w=48u l=0.13u ng=8
-xddnb3 dn_qb dnbm vss vss sg13_lv_nmos w=20u l=0.13u ng=4
+xddnb1 dnbm dnnd vddd vss sg13g2_inv_2
+xddnb2 dn_qb dnbm vddd vddd sg13_lv_pmos w=24u l=0.13u ng=4
+xddnb3 dn_qb dnbm vss vss sg13_lv_nmos w=10u l=0.13u ng=2
 xwdnq dn_q vss cparasitic c=30f
 xwdnqb dn_qb vss cparasitic c=30f
 

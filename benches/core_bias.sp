@@ -20,16 +20,19 @@ vtr tr 0 0.5
 
 * receiving blocks
 * Swing resistor of the replica, then diode PMOS inputs of the amplifier, divider, buffer, DAC and pump.
+* The amplifier and DAC diodes stand on their source resistors as in their blocks.
 vmsw swr sw 0
-xrsw vdda swr 0 rppd w=1u l=11.2u
+xrsw vdda swr 0 rppd w=2u l=3.7u
 vmam amr am 0
-xpam amr amr vdda vdda sg13_lv_pmos w=10u l=1u
+xpam amr amr sam vdda sg13_lv_pmos w=4u l=0.5u ng=2
+xram vdda sam 0 rppd w=0.5u l=10u
 vmdv dvr dv 0
 xpdv dvr dvr vdda vdda sg13_lv_pmos w=10u l=1u
 vmbf bfr bf 0
 xpbf bfr bfr vdda vdda sg13_lv_pmos w=10u l=1u
 vmdc dcr dc 0
-xpdc dcr dcr vdda vdda sg13_lv_pmos w=8u l=1u
+xpdc dcr dcr sdc vdda sg13_lv_pmos w=8u l=2u
+xrdc vdda sdc 0 rppd w=0.5u l=29u
 vmpp ppr pp 0
 xppp ppr ppr vdda vdda sg13_lv_pmos w=2u l=1u m=16
 
@@ -58,6 +61,8 @@ let x = -i(vt2)*1e3
 echo i_tail2_ma = $&x
 let x = -i(vtr)*1e3
 echo i_tailr_ma = $&x
+let x = i(vtr)/i(vt0)
+echo tailr_to_tail0 = $&x
 let x = i(vmsw)*1e6
 echo i_sw_ua = $&x
 let x = i(vmam)*1e6
@@ -80,6 +85,8 @@ let x = i(vmb)*1e6
 echo i_bias_supply_ua = $&x
 let x = v(xbias.gt)
 echo tail_gate_v = $&x
+let x = v(xbias.gr)
+echo replica_gate_v = $&x
 * start-up sense must have shut the injector off
 let x = v(vdda) - v(xbg.s)
 echo startup_sense_margin_v = $&x
@@ -88,15 +95,20 @@ let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(xbias.n1), v(xbias.t), v(
 let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(xbias.n2), v(xbias.t), v(xbias.x))))
 let lv_stress = mx(lv_stress, vecmax(span(v(vdda_b), v(xbias.d), v(xbias.d), v(vdda_b))))
 let lv_stress = mx(lv_stress, vecmax(span(v(vdda_b), v(xbias.o), v(xbias.d), v(vdda_b))))
-let lv_stress = mx(lv_stress, vecmax(span(v(vdda_b), v(xbias.pr), v(xbias.o), v(vdda_b))))
-let lv_stress = mx(lv_stress, vecmax(span(v(vdda_b), v(xbias.pt), v(xbias.ot), v(vdda_b))))
-let lv_stress = mx(lv_stress, vecmax(span(v(vdda_b), v(xbias.ph), v(xbias.o), v(vdda_b))))
+let lv_stress = mx(lv_stress, vecmax(span(v(vdda_b), v(xbias.pr), v(xbias.o), v(xbias.sr))))
+let lv_stress = mx(lv_stress, vecmax(span(v(vdda_b), v(xbias.pt), v(xbias.ot), v(xbias.st))))
+let lv_stress = mx(lv_stress, vecmax(span(v(vdda_b), v(xbias.ptr), v(xbias.ot), v(xbias.str))))
+let lv_stress = mx(lv_stress, vecmax(span(v(vdda_b), v(xbias.ph), v(xbias.o), v(xbias.sh))))
 let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(xbias.gt), v(xbias.gt), 0*v(vdda))))
 let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(t0), v(xbias.gt), 0*v(vdda))))
 let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(t1), v(xbias.gt), 0*v(vdda))))
 let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(t2), v(xbias.gt), 0*v(vdda))))
-let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(tr), v(xbias.gt), 0*v(vdda))))
 let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(xbias.cp), v(xbias.gt), 0*v(vdda))))
+let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(xbias.gr), v(xbias.gr), v(xbias.snr))))
+let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(tr), v(xbias.gr), v(xbias.ssr))))
+let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(xbias.csw), v(xbias.gr), v(xbias.ssw))))
+let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(xbias.cdc), v(xbias.gr), v(xbias.sdc))))
+let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(xbias.cam), v(xbias.gr), v(xbias.sam))))
 * tail headroom
 foreach vt 0.4 0.6
   alter vt0 dc=$vt
@@ -113,15 +125,20 @@ let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(xbias.n1), v(xbias.t), v(
 let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(xbias.n2), v(xbias.t), v(xbias.x))))
 let lv_stress = mx(lv_stress, vecmax(span(v(vdda_b), v(xbias.d), v(xbias.d), v(vdda_b))))
 let lv_stress = mx(lv_stress, vecmax(span(v(vdda_b), v(xbias.o), v(xbias.d), v(vdda_b))))
-let lv_stress = mx(lv_stress, vecmax(span(v(vdda_b), v(xbias.pr), v(xbias.o), v(vdda_b))))
-let lv_stress = mx(lv_stress, vecmax(span(v(vdda_b), v(xbias.pt), v(xbias.ot), v(vdda_b))))
-let lv_stress = mx(lv_stress, vecmax(span(v(vdda_b), v(xbias.ph), v(xbias.o), v(vdda_b))))
+let lv_stress = mx(lv_stress, vecmax(span(v(vdda_b), v(xbias.pr), v(xbias.o), v(xbias.sr))))
+let lv_stress = mx(lv_stress, vecmax(span(v(vdda_b), v(xbias.pt), v(xbias.ot), v(xbias.st))))
+let lv_stress = mx(lv_stress, vecmax(span(v(vdda_b), v(xbias.ptr), v(xbias.ot), v(xbias.str))))
+let lv_stress = mx(lv_stress, vecmax(span(v(vdda_b), v(xbias.ph), v(xbias.o), v(xbias.sh))))
 let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(xbias.gt), v(xbias.gt), 0*v(vdda))))
 let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(t0), v(xbias.gt), 0*v(vdda))))
 let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(t1), v(xbias.gt), 0*v(vdda))))
 let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(t2), v(xbias.gt), 0*v(vdda))))
-let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(tr), v(xbias.gt), 0*v(vdda))))
 let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(xbias.cp), v(xbias.gt), 0*v(vdda))))
+let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(xbias.gr), v(xbias.gr), v(xbias.snr))))
+let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(tr), v(xbias.gr), v(xbias.ssr))))
+let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(xbias.csw), v(xbias.gr), v(xbias.ssw))))
+let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(xbias.cdc), v(xbias.gr), v(xbias.sdc))))
+let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(xbias.cam), v(xbias.gr), v(xbias.sam))))
 end
 alter vt0 dc=0.5
 alter vt1 dc=0.5
@@ -157,20 +174,27 @@ let x = i(vmb)*1e6
 echo pd_bias_ua = $&x
 let x = -i(vt0)*1e6
 echo pd_tail0_ua = $&x
+let x = -i(vtr)*1e6
+echo pd_tailr_ua = $&x
 * largest sg13_lv terminal span
 let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(xbias.n1), v(xbias.t), v(xbias.vbgf))))
 let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(xbias.n2), v(xbias.t), v(xbias.x))))
 let lv_stress = mx(lv_stress, vecmax(span(v(vdda_b), v(xbias.d), v(xbias.d), v(vdda_b))))
 let lv_stress = mx(lv_stress, vecmax(span(v(vdda_b), v(xbias.o), v(xbias.d), v(vdda_b))))
-let lv_stress = mx(lv_stress, vecmax(span(v(vdda_b), v(xbias.pr), v(xbias.o), v(vdda_b))))
-let lv_stress = mx(lv_stress, vecmax(span(v(vdda_b), v(xbias.pt), v(xbias.ot), v(vdda_b))))
-let lv_stress = mx(lv_stress, vecmax(span(v(vdda_b), v(xbias.ph), v(xbias.o), v(vdda_b))))
+let lv_stress = mx(lv_stress, vecmax(span(v(vdda_b), v(xbias.pr), v(xbias.o), v(xbias.sr))))
+let lv_stress = mx(lv_stress, vecmax(span(v(vdda_b), v(xbias.pt), v(xbias.ot), v(xbias.st))))
+let lv_stress = mx(lv_stress, vecmax(span(v(vdda_b), v(xbias.ptr), v(xbias.ot), v(xbias.str))))
+let lv_stress = mx(lv_stress, vecmax(span(v(vdda_b), v(xbias.ph), v(xbias.o), v(xbias.sh))))
 let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(xbias.gt), v(xbias.gt), 0*v(vdda))))
 let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(t0), v(xbias.gt), 0*v(vdda))))
 let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(t1), v(xbias.gt), 0*v(vdda))))
 let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(t2), v(xbias.gt), 0*v(vdda))))
-let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(tr), v(xbias.gt), 0*v(vdda))))
 let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(xbias.cp), v(xbias.gt), 0*v(vdda))))
+let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(xbias.gr), v(xbias.gr), v(xbias.snr))))
+let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(tr), v(xbias.gr), v(xbias.ssr))))
+let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(xbias.csw), v(xbias.gr), v(xbias.ssw))))
+let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(xbias.cdc), v(xbias.gr), v(xbias.sdc))))
+let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(xbias.cam), v(xbias.gr), v(xbias.sam))))
 alter vpd dc=0
 
 * start-up from the supply ramp, then power down and restart
@@ -221,6 +245,11 @@ let away = abs(v(xbias.gt) - final)/(50u)
 meas tran last when away=1 cross=last from=30.05u
 let x = (last - 30.05u)*1e6
 echo settle_gt_us = $&x
+meas tran final find v(xbias.gr) at=44.9u
+let away = abs(v(xbias.gr) - final)/(50u)
+meas tran last when away=1 cross=last from=30.05u
+let x = (last - 30.05u)*1e6
+echo settle_gr_us = $&x
 meas tran final find v(xbias.gh) at=44.9u
 let away = abs(v(xbias.gh) - final)/(50u)
 meas tran last when away=1 cross=last from=30.05u
@@ -231,15 +260,20 @@ let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(xbias.n1), v(xbias.t), v(
 let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(xbias.n2), v(xbias.t), v(xbias.x))))
 let lv_stress = mx(lv_stress, vecmax(span(v(vdda_b), v(xbias.d), v(xbias.d), v(vdda_b))))
 let lv_stress = mx(lv_stress, vecmax(span(v(vdda_b), v(xbias.o), v(xbias.d), v(vdda_b))))
-let lv_stress = mx(lv_stress, vecmax(span(v(vdda_b), v(xbias.pr), v(xbias.o), v(vdda_b))))
-let lv_stress = mx(lv_stress, vecmax(span(v(vdda_b), v(xbias.pt), v(xbias.ot), v(vdda_b))))
-let lv_stress = mx(lv_stress, vecmax(span(v(vdda_b), v(xbias.ph), v(xbias.o), v(vdda_b))))
+let lv_stress = mx(lv_stress, vecmax(span(v(vdda_b), v(xbias.pr), v(xbias.o), v(xbias.sr))))
+let lv_stress = mx(lv_stress, vecmax(span(v(vdda_b), v(xbias.pt), v(xbias.ot), v(xbias.st))))
+let lv_stress = mx(lv_stress, vecmax(span(v(vdda_b), v(xbias.ptr), v(xbias.ot), v(xbias.str))))
+let lv_stress = mx(lv_stress, vecmax(span(v(vdda_b), v(xbias.ph), v(xbias.o), v(xbias.sh))))
 let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(xbias.gt), v(xbias.gt), 0*v(vdda))))
 let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(t0), v(xbias.gt), 0*v(vdda))))
 let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(t1), v(xbias.gt), 0*v(vdda))))
 let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(t2), v(xbias.gt), 0*v(vdda))))
-let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(tr), v(xbias.gt), 0*v(vdda))))
 let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(xbias.cp), v(xbias.gt), 0*v(vdda))))
+let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(xbias.gr), v(xbias.gr), v(xbias.snr))))
+let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(tr), v(xbias.gr), v(xbias.ssr))))
+let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(xbias.csw), v(xbias.gr), v(xbias.ssw))))
+let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(xbias.cdc), v(xbias.gr), v(xbias.sdc))))
+let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(xbias.cam), v(xbias.gr), v(xbias.sam))))
 echo lv_stress_v = $&lv_stress
 .endc
 

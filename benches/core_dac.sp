@@ -12,8 +12,9 @@ vb0 b0 0 0.5
 vb1 b1 0 0.5
 vb2 b2 0 0.5
 vbr br 0 0.5
-xrsw vdda sw 0 rppd w=1u l=11.2u
-xpam am am vdda vdda sg13_lv_pmos w=10u l=1u
+xrsw vdda sw 0 rppd w=2u l=3.7u
+xpam am am sam vdda sg13_lv_pmos w=4u l=0.5u ng=2
+xram vdda sam 0 rppd w=0.5u l=10u
 xpdv dv dv vdda vdda sg13_lv_pmos w=10u l=1u
 xpbf bf bf vdda vdda sg13_lv_pmos w=10u l=1u
 
@@ -73,6 +74,7 @@ xi7b d7 n7 vddd 0 sg13g2_inv_1
 set num_threads=1
 define mx(a,b) (a+b+abs(a-b))/2
 define mn(a,b) (a+b-abs(a-b))/2
+define span(w1,w2,w3,w4) mx(mx(w1,w2),mx(w3,w4)) - mn(mn(w1,w2),mn(w3,w4))
 let lv_stress = 0
 
 * transfer at 0.5 V tails
@@ -81,66 +83,72 @@ let it = -i(vt0)*1e6
 let itr = -i(vtr)*1e6
 let iir = i(vmir)*1e6
 let n = length(it)
-let lsb = (it[n-1]-it[0])/(n-1)
-let step = it[1,n-1] - it[0,n-2]
-let dnl = step/lsb - 1
-let codes = vector(n)
-let inl = (it - it[0] - codes*lsb)/lsb
-let x = it[0]
-echo i_code0_ua = $&x
-let x = it[128]
-echo i_code128_ua = $&x
-let x = it[n-1]
-echo i_code255_ua = $&x
-let x = it[n-1]-it[0]
-echo span_ua = $&x
-echo lsb_ua = $&lsb
-let x = vecmin(dnl)
-echo dnl_min_lsb = $&x
-let x = vecmax(dnl)
-echo dnl_max_lsb = $&x
-let x = vecmax(abs(inl))
-echo inl_max_lsb = $&x
-let x = vecmin(step)
-echo step_min_ua = $&x
-let x = (itr[n-1]-itr[0])/(it[n-1]-it[0])
-echo tailr_ratio = $&x
-let x = (iir[n-1]-iir[0])/(it[n-1]-it[0])
-echo idac_ref_ratio = $&x
-let x = it[128]-it[127]
-echo step_127_128_ua = $&x
-let x = i(vmd)[128]*v(vdda)[128]*1e6
-echo p_dac_mid_uw = $&x
-let x = (i(vmpp)[128]+i(vmir)[128])*1e6
-echo pump_sense_mid_ua = $&x
-let x = vecmin(step)
-if x > 0
-  echo monotonic = 1
+echo transfer_codes = $&n
+* A sweep that stops early gives no figures.
+if n eq 256
+  let lsb = (it[n-1]-it[0])/(n-1)
+  let step = it[1,n-1] - it[0,n-2]
+  let dnl = step/lsb - 1
+  let codes = vector(n)
+  let inl = (it - it[0] - codes*lsb)/lsb
+  let x = it[0]
+  echo i_code0_ua = $&x
+  let x = it[128]
+  echo i_code128_ua = $&x
+  let x = it[n-1]
+  echo i_code255_ua = $&x
+  let x = it[n-1]-it[0]
+  echo span_ua = $&x
+  echo lsb_ua = $&lsb
+  let x = vecmin(dnl)
+  echo dnl_min_lsb = $&x
+  let x = vecmax(dnl)
+  echo dnl_max_lsb = $&x
+  let x = vecmax(abs(inl))
+  echo inl_max_lsb = $&x
+  let x = vecmin(step)
+  echo step_min_ua = $&x
+  let x = (itr[n-1]-itr[0])/(it[n-1]-it[0])
+  echo tailr_ratio = $&x
+  let x = (iir[n-1]-iir[0])/(it[n-1]-it[0])
+  echo idac_ref_ratio = $&x
+  let x = it[128]-it[127]
+  echo step_127_128_ua = $&x
+  let x = i(vmd)[128]*v(vdda)[128]*1e6
+  echo p_dac_mid_uw = $&x
+  let x = (i(vmpp)[128]+i(vmir)[128])*1e6
+  echo pump_sense_mid_ua = $&x
+  let x = vecmin(step)
+  if x gt 0
+    echo monotonic = 1
+  else
+    echo monotonic = 0
+  end
 else
-  echo monotonic = 0
+  echo "transfer sweep stopped after $&n of 256 codes"
 end
-let lv_stress = mx(lv_stress, vecmax(mx(mx(v(dc),v(vdda_d)),mx(v(dc),v(dc))) - mn(mn(v(dc),v(vdda_d)),mn(v(dc),v(dc)))))
-let lv_stress = mx(lv_stress, vecmax(mx(mx(v(dc),v(vdda_d)),mx(v(xdac.pu),v(dc))) - mn(mn(v(dc),v(vdda_d)),mn(v(xdac.pu),v(dc)))))
-let lv_stress = mx(lv_stress, vecmax(mx(mx(0*v(vdda),v(xdac.nu)),mx(0*v(vdda),0*v(vdda))) - mn(mn(0*v(vdda),v(xdac.nu)),mn(0*v(vdda),0*v(vdda)))))
-let lv_stress = mx(lv_stress, vecmax(mx(mx(0*v(vdda),v(xdac.cellp)),mx(v(xdac.nu),0*v(vdda))) - mn(mn(0*v(vdda),v(xdac.cellp)),mn(v(xdac.nu),0*v(vdda)))))
-let lv_stress = mx(lv_stress, vecmax(mx(mx(0*v(vdda),v(xdac.cell0)),mx(v(xdac.nu),0*v(vdda))) - mn(mn(0*v(vdda),v(xdac.cell0)),mn(v(xdac.nu),0*v(vdda)))))
-let lv_stress = mx(lv_stress, vecmax(mx(mx(0*v(vdda),v(xdac.cell1)),mx(v(xdac.nu),0*v(vdda))) - mn(mn(0*v(vdda),v(xdac.cell1)),mn(v(xdac.nu),0*v(vdda)))))
-let lv_stress = mx(lv_stress, vecmax(mx(mx(0*v(vdda),v(xdac.cell2)),mx(v(xdac.nu),0*v(vdda))) - mn(mn(0*v(vdda),v(xdac.cell2)),mn(v(xdac.nu),0*v(vdda)))))
-let lv_stress = mx(lv_stress, vecmax(mx(mx(0*v(vdda),v(xdac.cell3)),mx(v(xdac.nu),0*v(vdda))) - mn(mn(0*v(vdda),v(xdac.cell3)),mn(v(xdac.nu),0*v(vdda)))))
-let lv_stress = mx(lv_stress, vecmax(mx(mx(0*v(vdda),v(xdac.cell4)),mx(v(xdac.nu),0*v(vdda))) - mn(mn(0*v(vdda),v(xdac.cell4)),mn(v(xdac.nu),0*v(vdda)))))
-let lv_stress = mx(lv_stress, vecmax(mx(mx(0*v(vdda),v(xdac.cell5)),mx(v(xdac.nu),0*v(vdda))) - mn(mn(0*v(vdda),v(xdac.cell5)),mn(v(xdac.nu),0*v(vdda)))))
-let lv_stress = mx(lv_stress, vecmax(mx(mx(0*v(vdda),v(xdac.cell6)),mx(v(xdac.nu),0*v(vdda))) - mn(mn(0*v(vdda),v(xdac.cell6)),mn(v(xdac.nu),0*v(vdda)))))
-let lv_stress = mx(lv_stress, vecmax(mx(mx(0*v(vdda),v(xdac.cell7)),mx(v(xdac.nu),0*v(vdda))) - mn(mn(0*v(vdda),v(xdac.cell7)),mn(v(xdac.nu),0*v(vdda)))))
-let lv_stress = mx(lv_stress, vecmax(mx(mx(v(vdda_d),v(xdac.collect)),mx(v(vdda_d),v(vdda_d))) - mn(mn(v(vdda_d),v(xdac.collect)),mn(v(vdda_d),v(vdda_d)))))
-let lv_stress = mx(lv_stress, vecmax(mx(mx(v(vdda_d),v(xdac.collect)),mx(v(xdac.po),v(vdda_d))) - mn(mn(v(vdda_d),v(xdac.collect)),mn(v(xdac.po),v(vdda_d)))))
-let lv_stress = mx(lv_stress, vecmax(mx(mx(0*v(vdda),v(xdac.g1)),mx(v(xdac.y),0*v(vdda))) - mn(mn(0*v(vdda),v(xdac.g1)),mn(v(xdac.y),0*v(vdda)))))
-let lv_stress = mx(lv_stress, vecmax(mx(mx(0*v(vdda),v(xdac.f)),mx(v(xdac.g1),v(xdac.y))) - mn(mn(0*v(vdda),v(xdac.f)),mn(v(xdac.g1),v(xdac.y)))))
-let lv_stress = mx(lv_stress, vecmax(mx(mx(0*v(vdda),v(xdac.g1)),mx(v(xdac.nu),0*v(vdda))) - mn(mn(0*v(vdda),v(xdac.g1)),mn(v(xdac.nu),0*v(vdda)))))
-let lv_stress = mx(lv_stress, vecmax(mx(mx(0*v(vdda),v(t0)),mx(v(xdac.gd),0*v(vdda))) - mn(mn(0*v(vdda),v(t0)),mn(v(xdac.gd),0*v(vdda)))))
-let lv_stress = mx(lv_stress, vecmax(mx(mx(0*v(vdda),v(t1)),mx(v(xdac.gd),0*v(vdda))) - mn(mn(0*v(vdda),v(t1)),mn(v(xdac.gd),0*v(vdda)))))
-let lv_stress = mx(lv_stress, vecmax(mx(mx(0*v(vdda),v(t2)),mx(v(xdac.gd),0*v(vdda))) - mn(mn(0*v(vdda),v(t2)),mn(v(xdac.gd),0*v(vdda)))))
-let lv_stress = mx(lv_stress, vecmax(mx(mx(0*v(vdda),v(tr)),mx(v(xdac.gd),0*v(vdda))) - mn(mn(0*v(vdda),v(tr)),mn(v(xdac.gd),0*v(vdda)))))
-let lv_stress = mx(lv_stress, vecmax(mx(mx(0*v(vdda),v(xdac.ci)),mx(v(xdac.gd),0*v(vdda))) - mn(mn(0*v(vdda),v(xdac.ci)),mn(v(xdac.gd),0*v(vdda)))))
+let lv_stress = mx(lv_stress, vecmax(span(v(vdda_d), v(dc), v(dc), v(xdac.s0))))
+let lv_stress = mx(lv_stress, vecmax(span(v(vdda_d), v(xdac.pu), v(dc), v(xdac.s1))))
+let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(xdac.nu), v(xdac.nu), 0*v(vdda))))
+let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(xdac.cellp), v(xdac.nu), 0*v(vdda))))
+let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(xdac.cell0), v(xdac.nu), 0*v(vdda))))
+let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(xdac.cell1), v(xdac.nu), 0*v(vdda))))
+let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(xdac.cell2), v(xdac.nu), 0*v(vdda))))
+let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(xdac.cell3), v(xdac.nu), 0*v(vdda))))
+let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(xdac.cell4), v(xdac.nu), 0*v(vdda))))
+let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(xdac.cell5), v(xdac.nu), 0*v(vdda))))
+let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(xdac.cell6), v(xdac.nu), 0*v(vdda))))
+let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(xdac.cell7), v(xdac.nu), 0*v(vdda))))
+let lv_stress = mx(lv_stress, vecmax(span(v(vdda_d), v(xdac.collect), v(xdac.collect), v(xdac.s2))))
+let lv_stress = mx(lv_stress, vecmax(span(v(vdda_d), v(xdac.po), v(xdac.collect), v(xdac.s3))))
+let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(xdac.y), v(xdac.g1), v(xdac.sn1))))
+let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(xdac.f), v(xdac.y), v(xdac.g1))))
+let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(xdac.g1), v(xdac.nu), 0*v(vdda))))
+let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(t0), v(xdac.gd), v(xdac.so0))))
+let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(t1), v(xdac.gd), v(xdac.so1))))
+let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(t2), v(xdac.gd), v(xdac.so2))))
+let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(tr), v(xdac.gd), v(xdac.sor))))
+let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(xdac.ci), v(xdac.gd), v(xdac.soi))))
 
 * headroom at 0.40 and 0.60 V tails
 foreach vt 0.4 0.6
@@ -149,10 +157,14 @@ foreach vt 0.4 0.6
   dc vcode 0 255 5
   let it = -i(vt0)*1e6
   let n = length(it)
-  let x = it[n-1]
-  echo i_code255_at_$vt = $&x
-  let x = (it[n-1]-it[0])/(n-1)/5
-  echo lsb_at_$vt = $&x
+  if n eq 52
+    let x = it[n-1]
+    echo i_code255_at_$vt = $&x
+    let x = (it[n-1]-it[0])/(n-1)/5
+    echo lsb_at_$vt = $&x
+  else
+    echo "sweep at $vt V stopped after $&n of 52 points"
+  end
 end
 alter vt0 dc=0.5
 alter vtr dc=0.5
@@ -178,28 +190,28 @@ let x = (t90-t10)*1e9
 echo step_128_0_10_90_ns = $&x
 let x = 1/(2*3.14159*(t63-500.02e-9))/1e6
 echo filter_corner_mhz = $&x
-let lv_stress = mx(lv_stress, vecmax(mx(mx(v(dc),v(vdda_d)),mx(v(dc),v(dc))) - mn(mn(v(dc),v(vdda_d)),mn(v(dc),v(dc)))))
-let lv_stress = mx(lv_stress, vecmax(mx(mx(v(dc),v(vdda_d)),mx(v(xdac.pu),v(dc))) - mn(mn(v(dc),v(vdda_d)),mn(v(xdac.pu),v(dc)))))
-let lv_stress = mx(lv_stress, vecmax(mx(mx(0*v(vdda),v(xdac.nu)),mx(0*v(vdda),0*v(vdda))) - mn(mn(0*v(vdda),v(xdac.nu)),mn(0*v(vdda),0*v(vdda)))))
-let lv_stress = mx(lv_stress, vecmax(mx(mx(0*v(vdda),v(xdac.cellp)),mx(v(xdac.nu),0*v(vdda))) - mn(mn(0*v(vdda),v(xdac.cellp)),mn(v(xdac.nu),0*v(vdda)))))
-let lv_stress = mx(lv_stress, vecmax(mx(mx(0*v(vdda),v(xdac.cell0)),mx(v(xdac.nu),0*v(vdda))) - mn(mn(0*v(vdda),v(xdac.cell0)),mn(v(xdac.nu),0*v(vdda)))))
-let lv_stress = mx(lv_stress, vecmax(mx(mx(0*v(vdda),v(xdac.cell1)),mx(v(xdac.nu),0*v(vdda))) - mn(mn(0*v(vdda),v(xdac.cell1)),mn(v(xdac.nu),0*v(vdda)))))
-let lv_stress = mx(lv_stress, vecmax(mx(mx(0*v(vdda),v(xdac.cell2)),mx(v(xdac.nu),0*v(vdda))) - mn(mn(0*v(vdda),v(xdac.cell2)),mn(v(xdac.nu),0*v(vdda)))))
-let lv_stress = mx(lv_stress, vecmax(mx(mx(0*v(vdda),v(xdac.cell3)),mx(v(xdac.nu),0*v(vdda))) - mn(mn(0*v(vdda),v(xdac.cell3)),mn(v(xdac.nu),0*v(vdda)))))
-let lv_stress = mx(lv_stress, vecmax(mx(mx(0*v(vdda),v(xdac.cell4)),mx(v(xdac.nu),0*v(vdda))) - mn(mn(0*v(vdda),v(xdac.cell4)),mn(v(xdac.nu),0*v(vdda)))))
-let lv_stress = mx(lv_stress, vecmax(mx(mx(0*v(vdda),v(xdac.cell5)),mx(v(xdac.nu),0*v(vdda))) - mn(mn(0*v(vdda),v(xdac.cell5)),mn(v(xdac.nu),0*v(vdda)))))
-let lv_stress = mx(lv_stress, vecmax(mx(mx(0*v(vdda),v(xdac.cell6)),mx(v(xdac.nu),0*v(vdda))) - mn(mn(0*v(vdda),v(xdac.cell6)),mn(v(xdac.nu),0*v(vdda)))))
-let lv_stress = mx(lv_stress, vecmax(mx(mx(0*v(vdda),v(xdac.cell7)),mx(v(xdac.nu),0*v(vdda))) - mn(mn(0*v(vdda),v(xdac.cell7)),mn(v(xdac.nu),0*v(vdda)))))
-let lv_stress = mx(lv_stress, vecmax(mx(mx(v(vdda_d),v(xdac.collect)),mx(v(vdda_d),v(vdda_d))) - mn(mn(v(vdda_d),v(xdac.collect)),mn(v(vdda_d),v(vdda_d)))))
-let lv_stress = mx(lv_stress, vecmax(mx(mx(v(vdda_d),v(xdac.collect)),mx(v(xdac.po),v(vdda_d))) - mn(mn(v(vdda_d),v(xdac.collect)),mn(v(xdac.po),v(vdda_d)))))
-let lv_stress = mx(lv_stress, vecmax(mx(mx(0*v(vdda),v(xdac.g1)),mx(v(xdac.y),0*v(vdda))) - mn(mn(0*v(vdda),v(xdac.g1)),mn(v(xdac.y),0*v(vdda)))))
-let lv_stress = mx(lv_stress, vecmax(mx(mx(0*v(vdda),v(xdac.f)),mx(v(xdac.g1),v(xdac.y))) - mn(mn(0*v(vdda),v(xdac.f)),mn(v(xdac.g1),v(xdac.y)))))
-let lv_stress = mx(lv_stress, vecmax(mx(mx(0*v(vdda),v(xdac.g1)),mx(v(xdac.nu),0*v(vdda))) - mn(mn(0*v(vdda),v(xdac.g1)),mn(v(xdac.nu),0*v(vdda)))))
-let lv_stress = mx(lv_stress, vecmax(mx(mx(0*v(vdda),v(t0)),mx(v(xdac.gd),0*v(vdda))) - mn(mn(0*v(vdda),v(t0)),mn(v(xdac.gd),0*v(vdda)))))
-let lv_stress = mx(lv_stress, vecmax(mx(mx(0*v(vdda),v(t1)),mx(v(xdac.gd),0*v(vdda))) - mn(mn(0*v(vdda),v(t1)),mn(v(xdac.gd),0*v(vdda)))))
-let lv_stress = mx(lv_stress, vecmax(mx(mx(0*v(vdda),v(t2)),mx(v(xdac.gd),0*v(vdda))) - mn(mn(0*v(vdda),v(t2)),mn(v(xdac.gd),0*v(vdda)))))
-let lv_stress = mx(lv_stress, vecmax(mx(mx(0*v(vdda),v(tr)),mx(v(xdac.gd),0*v(vdda))) - mn(mn(0*v(vdda),v(tr)),mn(v(xdac.gd),0*v(vdda)))))
-let lv_stress = mx(lv_stress, vecmax(mx(mx(0*v(vdda),v(xdac.ci)),mx(v(xdac.gd),0*v(vdda))) - mn(mn(0*v(vdda),v(xdac.ci)),mn(v(xdac.gd),0*v(vdda)))))
+let lv_stress = mx(lv_stress, vecmax(span(v(vdda_d), v(dc), v(dc), v(xdac.s0))))
+let lv_stress = mx(lv_stress, vecmax(span(v(vdda_d), v(xdac.pu), v(dc), v(xdac.s1))))
+let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(xdac.nu), v(xdac.nu), 0*v(vdda))))
+let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(xdac.cellp), v(xdac.nu), 0*v(vdda))))
+let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(xdac.cell0), v(xdac.nu), 0*v(vdda))))
+let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(xdac.cell1), v(xdac.nu), 0*v(vdda))))
+let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(xdac.cell2), v(xdac.nu), 0*v(vdda))))
+let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(xdac.cell3), v(xdac.nu), 0*v(vdda))))
+let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(xdac.cell4), v(xdac.nu), 0*v(vdda))))
+let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(xdac.cell5), v(xdac.nu), 0*v(vdda))))
+let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(xdac.cell6), v(xdac.nu), 0*v(vdda))))
+let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(xdac.cell7), v(xdac.nu), 0*v(vdda))))
+let lv_stress = mx(lv_stress, vecmax(span(v(vdda_d), v(xdac.collect), v(xdac.collect), v(xdac.s2))))
+let lv_stress = mx(lv_stress, vecmax(span(v(vdda_d), v(xdac.po), v(xdac.collect), v(xdac.s3))))
+let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(xdac.y), v(xdac.g1), v(xdac.sn1))))
+let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(xdac.f), v(xdac.y), v(xdac.g1))))
+let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(xdac.g1), v(xdac.nu), 0*v(vdda))))
+let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(t0), v(xdac.gd), v(xdac.so0))))
+let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(t1), v(xdac.gd), v(xdac.so1))))
+let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(t2), v(xdac.gd), v(xdac.so2))))
+let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(tr), v(xdac.gd), v(xdac.sor))))
+let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(xdac.ci), v(xdac.gd), v(xdac.soi))))
 echo lv_stress_v = $&lv_stress
 .endc
 

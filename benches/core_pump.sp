@@ -11,8 +11,9 @@ vb0 b0 0 0.5
 vb1 b1 0 0.5
 vb2 b2 0 0.5
 vbr br 0 0.5
-xrsw vdda sw 0 rppd w=1u l=11.2u
-xpam am am vdda vdda sg13_lv_pmos w=10u l=1u
+xrsw vdda sw 0 rppd w=2u l=3.7u
+xpam am am sam vdda sg13_lv_pmos w=4u l=0.5u ng=2
+xram vdda sam 0 rppd w=0.5u l=10u
 xpdv dv dv vdda vdda sg13_lv_pmos w=10u l=1u
 xpbf bf bf vdda vdda sg13_lv_pmos w=10u l=1u
 
@@ -55,6 +56,7 @@ vtr tr 0 0.5
 set num_threads=1
 define mx(a,b) (a+b+abs(a-b))/2
 define mn(a,b) (a+b-abs(a-b))/2
+define span(w1,w2,w3,w4) mx(mx(w1,w2),mx(w3,w4)) - mn(mn(w1,w2),mn(w3,w4))
 let lv_stress = 0
 
 * alpha per code from static currents
@@ -67,40 +69,44 @@ let x = itail*1e3
 echo i_tail_total_ma = $&x
 let x = -i(vt0)*1e6
 echo i_idle_tail0_ua = $&x
+let x = -i(vt1)*1e6
+echo i_idle_tail1_ua = $&x
+let x = -i(vt2)*1e6
+echo i_idle_tail2_ua = $&x
 let x = -i(vtr)*1e6
 echo i_idle_tailr_ua = $&x
 let x = i(vmp)*v(vdda)*1e6
 echo p_pump_idle_uw = $&x
-let lv_stress = mx(lv_stress, vecmax(mx(mx(v(pp),v(vdda_p)),mx(v(pp),v(pp))) - mn(mn(v(pp),v(vdda_p)),mn(v(pp),v(pp)))))
-let lv_stress = mx(lv_stress, vecmax(mx(mx(v(pp),v(vdda_p)),mx(v(xpump.pa),v(pp))) - mn(mn(v(pp),v(vdda_p)),mn(v(xpump.pa),v(pp)))))
-let lv_stress = mx(lv_stress, vecmax(mx(mx(v(pp),v(vdda_p)),mx(v(xpump.pa0),v(pp))) - mn(mn(v(pp),v(vdda_p)),mn(v(xpump.pa0),v(pp)))))
-let lv_stress = mx(lv_stress, vecmax(mx(mx(v(pp),v(vdda_p)),mx(v(xpump.pa1),v(pp))) - mn(mn(v(pp),v(vdda_p)),mn(v(xpump.pa1),v(pp)))))
-let lv_stress = mx(lv_stress, vecmax(mx(mx(v(pp),v(vdda_p)),mx(v(xpump.pa2),v(pp))) - mn(mn(v(pp),v(vdda_p)),mn(v(xpump.pa2),v(pp)))))
-let lv_stress = mx(lv_stress, vecmax(mx(mx(0*v(vdda),v(xpump.na0)),mx(0*v(vdda),0*v(vdda))) - mn(mn(0*v(vdda),v(xpump.na0)),mn(0*v(vdda),0*v(vdda)))))
-let lv_stress = mx(lv_stress, vecmax(mx(mx(0*v(vdda),v(xpump.ga)),mx(v(xpump.pc),0*v(vdda))) - mn(mn(0*v(vdda),v(xpump.ga)),mn(v(xpump.pc),0*v(vdda)))))
-let lv_stress = mx(lv_stress, vecmax(mx(mx(v(vdda_p),v(xpump.pc1)),mx(v(vdda_p),v(vdda_p))) - mn(mn(v(vdda_p),v(xpump.pc1)),mn(v(vdda_p),v(vdda_p)))))
-let lv_stress = mx(lv_stress, vecmax(mx(mx(v(vddd),v(xpump.up_q)),mx(v(xpump.uptm),v(vddd))) - mn(mn(v(vddd),v(xpump.up_q)),mn(v(xpump.uptm),v(vddd)))))
-let lv_stress = mx(lv_stress, vecmax(mx(mx(0*v(vdda),v(xpump.up_q)),mx(v(xpump.uptm),0*v(vdda))) - mn(mn(0*v(vdda),v(xpump.up_q)),mn(v(xpump.uptm),0*v(vdda)))))
-let lv_stress = mx(lv_stress, vecmax(mx(mx(0*v(vdda),v(vddd)),mx(v(xpump.upn),v(xpump.upnd))) - mn(mn(0*v(vdda),v(vddd)),mn(v(xpump.upn),v(xpump.upnd)))))
-let lv_stress = mx(lv_stress, vecmax(mx(mx(v(vddd),v(xpump.up_qb)),mx(v(xpump.upbm),v(vddd))) - mn(mn(v(vddd),v(xpump.up_qb)),mn(v(xpump.upbm),v(vddd)))))
-let lv_stress = mx(lv_stress, vecmax(mx(mx(0*v(vdda),v(xpump.up_qb)),mx(v(xpump.upbm),0*v(vdda))) - mn(mn(0*v(vdda),v(xpump.up_qb)),mn(v(xpump.upbm),0*v(vdda)))))
-let lv_stress = mx(lv_stress, vecmax(mx(mx(v(vddd),v(xpump.dn_q)),mx(v(xpump.dntm),v(vddd))) - mn(mn(v(vddd),v(xpump.dn_q)),mn(v(xpump.dntm),v(vddd)))))
-let lv_stress = mx(lv_stress, vecmax(mx(mx(0*v(vdda),v(xpump.dn_q)),mx(v(xpump.dntm),0*v(vdda))) - mn(mn(0*v(vdda),v(xpump.dn_q)),mn(v(xpump.dntm),0*v(vdda)))))
-let lv_stress = mx(lv_stress, vecmax(mx(mx(0*v(vdda),v(vddd)),mx(v(xpump.dnn),v(xpump.dnnd))) - mn(mn(0*v(vdda),v(vddd)),mn(v(xpump.dnn),v(xpump.dnnd)))))
-let lv_stress = mx(lv_stress, vecmax(mx(mx(v(vddd),v(xpump.dn_qb)),mx(v(xpump.dnbm),v(vddd))) - mn(mn(v(vddd),v(xpump.dn_qb)),mn(v(xpump.dnbm),v(vddd)))))
-let lv_stress = mx(lv_stress, vecmax(mx(mx(0*v(vdda),v(xpump.dn_qb)),mx(v(xpump.dnbm),0*v(vdda))) - mn(mn(0*v(vdda),v(xpump.dn_qb)),mn(v(xpump.dnbm),0*v(vdda)))))
-let lv_stress = mx(lv_stress, vecmax(mx(mx(0*v(vdda),v(xpump.ga)),mx(v(xpump.sa0),0*v(vdda))) - mn(mn(0*v(vdda),v(xpump.ga)),mn(v(xpump.sa0),0*v(vdda)))))
-let lv_stress = mx(lv_stress, vecmax(mx(mx(0*v(vdda),v(xpump.ga)),mx(v(xpump.sb0),0*v(vdda))) - mn(mn(0*v(vdda),v(xpump.ga)),mn(v(xpump.sb0),0*v(vdda)))))
-let lv_stress = mx(lv_stress, vecmax(mx(mx(v(vdda_p),v(xpump.gp)),mx(v(xpump.pp0),v(vdda_p))) - mn(mn(v(vdda_p),v(xpump.gp)),mn(v(xpump.pp0),v(vdda_p)))))
-let lv_stress = mx(lv_stress, vecmax(mx(mx(0*v(vdda),v(xpump.ga)),mx(v(xpump.sa1),0*v(vdda))) - mn(mn(0*v(vdda),v(xpump.ga)),mn(v(xpump.sa1),0*v(vdda)))))
-let lv_stress = mx(lv_stress, vecmax(mx(mx(0*v(vdda),v(xpump.ga)),mx(v(xpump.sb1),0*v(vdda))) - mn(mn(0*v(vdda),v(xpump.ga)),mn(v(xpump.sb1),0*v(vdda)))))
-let lv_stress = mx(lv_stress, vecmax(mx(mx(v(vdda_p),v(xpump.gp)),mx(v(xpump.pp1),v(vdda_p))) - mn(mn(v(vdda_p),v(xpump.gp)),mn(v(xpump.pp1),v(vdda_p)))))
-let lv_stress = mx(lv_stress, vecmax(mx(mx(0*v(vdda),v(xpump.ga)),mx(v(xpump.sa2),0*v(vdda))) - mn(mn(0*v(vdda),v(xpump.ga)),mn(v(xpump.sa2),0*v(vdda)))))
-let lv_stress = mx(lv_stress, vecmax(mx(mx(0*v(vdda),v(xpump.ga)),mx(v(xpump.sb2),0*v(vdda))) - mn(mn(0*v(vdda),v(xpump.ga)),mn(v(xpump.sb2),0*v(vdda)))))
-let lv_stress = mx(lv_stress, vecmax(mx(mx(v(vdda_p),v(xpump.gp)),mx(v(xpump.pp2),v(vdda_p))) - mn(mn(v(vdda_p),v(xpump.gp)),mn(v(xpump.pp2),v(vdda_p)))))
-let lv_stress = mx(lv_stress, vecmax(mx(mx(0*v(vdda),v(xpump.ga)),mx(v(xpump.sar),0*v(vdda))) - mn(mn(0*v(vdda),v(xpump.ga)),mn(v(xpump.sar),0*v(vdda)))))
-let lv_stress = mx(lv_stress, vecmax(mx(mx(0*v(vdda),v(xpump.ga)),mx(v(xpump.sbr),0*v(vdda))) - mn(mn(0*v(vdda),v(xpump.ga)),mn(v(xpump.sbr),0*v(vdda)))))
-let lv_stress = mx(lv_stress, vecmax(mx(mx(v(vdda_p),v(xpump.gp)),mx(v(xpump.ppr),v(vdda_p))) - mn(mn(v(vdda_p),v(xpump.gp)),mn(v(xpump.ppr),v(vdda_p)))))
+let lv_stress = mx(lv_stress, vecmax(span(v(vdda_p), v(pp), v(pp), v(vdda_p))))
+let lv_stress = mx(lv_stress, vecmax(span(v(vdda_p), v(xpump.pa), v(pp), v(vdda_p))))
+let lv_stress = mx(lv_stress, vecmax(span(v(vdda_p), v(xpump.pa0), v(pp), v(vdda_p))))
+let lv_stress = mx(lv_stress, vecmax(span(v(vdda_p), v(xpump.pa1), v(pp), v(vdda_p))))
+let lv_stress = mx(lv_stress, vecmax(span(v(vdda_p), v(xpump.pa2), v(pp), v(vdda_p))))
+let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(xpump.na0), v(xpump.na0), 0*v(vdda))))
+let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(xpump.pc), v(xpump.ga), 0*v(vdda))))
+let lv_stress = mx(lv_stress, vecmax(span(v(vdda_p), v(xpump.gp), v(xpump.gp), v(xpump.spc))))
+let lv_stress = mx(lv_stress, vecmax(span(v(vddd), v(xpump.up_q), v(xpump.uptm), v(vddd))))
+let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(xpump.up_q), v(xpump.uptm), 0*v(vdda))))
+let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(vddd), v(xpump.upn), v(xpump.upnd))))
+let lv_stress = mx(lv_stress, vecmax(span(v(vddd), v(xpump.up_qb), v(xpump.upbm), v(vddd))))
+let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(xpump.up_qb), v(xpump.upbm), 0*v(vdda))))
+let lv_stress = mx(lv_stress, vecmax(span(v(vddd), v(xpump.dn_q), v(xpump.dntm), v(vddd))))
+let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(xpump.dn_q), v(xpump.dntm), 0*v(vdda))))
+let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(vddd), v(xpump.dnn), v(xpump.dnnd))))
+let lv_stress = mx(lv_stress, vecmax(span(v(vddd), v(xpump.dn_qb), v(xpump.dnbm), v(vddd))))
+let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(xpump.dn_qb), v(xpump.dnbm), 0*v(vdda))))
+let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(xpump.sa0), v(xpump.ga), 0*v(vdda))))
+let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(xpump.sb0), v(xpump.ga), 0*v(vdda))))
+let lv_stress = mx(lv_stress, vecmax(span(v(vdda_p), v(xpump.pp0), v(xpump.gp), v(xpump.sp0))))
+let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(xpump.sa1), v(xpump.ga), 0*v(vdda))))
+let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(xpump.sb1), v(xpump.ga), 0*v(vdda))))
+let lv_stress = mx(lv_stress, vecmax(span(v(vdda_p), v(xpump.pp1), v(xpump.gp), v(xpump.sp1))))
+let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(xpump.sa2), v(xpump.ga), 0*v(vdda))))
+let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(xpump.sb2), v(xpump.ga), 0*v(vdda))))
+let lv_stress = mx(lv_stress, vecmax(span(v(vdda_p), v(xpump.pp2), v(xpump.gp), v(xpump.sp2))))
+let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(xpump.sar), v(xpump.ga), 0*v(vdda))))
+let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(xpump.sbr), v(xpump.ga), 0*v(vdda))))
+let lv_stress = mx(lv_stress, vecmax(span(v(vdda_p), v(xpump.ppr), v(xpump.gp), v(xpump.spr))))
 set vl = "$&vlogv"
 set it = "$&itail"
 alter va0 dc = 0
@@ -270,36 +276,36 @@ echo dn_current_ua = $&x
 meas tran iavg avg i(vmp) from=15n to=130n
 let x = iavg*v(vdda)[0]*1e6
 echo p_pump_uw = $&x
-let lv_stress = mx(lv_stress, vecmax(mx(mx(v(pp),v(vdda_p)),mx(v(pp),v(pp))) - mn(mn(v(pp),v(vdda_p)),mn(v(pp),v(pp)))))
-let lv_stress = mx(lv_stress, vecmax(mx(mx(v(pp),v(vdda_p)),mx(v(xpump.pa),v(pp))) - mn(mn(v(pp),v(vdda_p)),mn(v(xpump.pa),v(pp)))))
-let lv_stress = mx(lv_stress, vecmax(mx(mx(v(pp),v(vdda_p)),mx(v(xpump.pa0),v(pp))) - mn(mn(v(pp),v(vdda_p)),mn(v(xpump.pa0),v(pp)))))
-let lv_stress = mx(lv_stress, vecmax(mx(mx(v(pp),v(vdda_p)),mx(v(xpump.pa1),v(pp))) - mn(mn(v(pp),v(vdda_p)),mn(v(xpump.pa1),v(pp)))))
-let lv_stress = mx(lv_stress, vecmax(mx(mx(v(pp),v(vdda_p)),mx(v(xpump.pa2),v(pp))) - mn(mn(v(pp),v(vdda_p)),mn(v(xpump.pa2),v(pp)))))
-let lv_stress = mx(lv_stress, vecmax(mx(mx(0*v(vdda),v(xpump.na0)),mx(0*v(vdda),0*v(vdda))) - mn(mn(0*v(vdda),v(xpump.na0)),mn(0*v(vdda),0*v(vdda)))))
-let lv_stress = mx(lv_stress, vecmax(mx(mx(0*v(vdda),v(xpump.ga)),mx(v(xpump.pc),0*v(vdda))) - mn(mn(0*v(vdda),v(xpump.ga)),mn(v(xpump.pc),0*v(vdda)))))
-let lv_stress = mx(lv_stress, vecmax(mx(mx(v(vdda_p),v(xpump.pc1)),mx(v(vdda_p),v(vdda_p))) - mn(mn(v(vdda_p),v(xpump.pc1)),mn(v(vdda_p),v(vdda_p)))))
-let lv_stress = mx(lv_stress, vecmax(mx(mx(v(vddd),v(xpump.up_q)),mx(v(xpump.uptm),v(vddd))) - mn(mn(v(vddd),v(xpump.up_q)),mn(v(xpump.uptm),v(vddd)))))
-let lv_stress = mx(lv_stress, vecmax(mx(mx(0*v(vdda),v(xpump.up_q)),mx(v(xpump.uptm),0*v(vdda))) - mn(mn(0*v(vdda),v(xpump.up_q)),mn(v(xpump.uptm),0*v(vdda)))))
-let lv_stress = mx(lv_stress, vecmax(mx(mx(0*v(vdda),v(vddd)),mx(v(xpump.upn),v(xpump.upnd))) - mn(mn(0*v(vdda),v(vddd)),mn(v(xpump.upn),v(xpump.upnd)))))
-let lv_stress = mx(lv_stress, vecmax(mx(mx(v(vddd),v(xpump.up_qb)),mx(v(xpump.upbm),v(vddd))) - mn(mn(v(vddd),v(xpump.up_qb)),mn(v(xpump.upbm),v(vddd)))))
-let lv_stress = mx(lv_stress, vecmax(mx(mx(0*v(vdda),v(xpump.up_qb)),mx(v(xpump.upbm),0*v(vdda))) - mn(mn(0*v(vdda),v(xpump.up_qb)),mn(v(xpump.upbm),0*v(vdda)))))
-let lv_stress = mx(lv_stress, vecmax(mx(mx(v(vddd),v(xpump.dn_q)),mx(v(xpump.dntm),v(vddd))) - mn(mn(v(vddd),v(xpump.dn_q)),mn(v(xpump.dntm),v(vddd)))))
-let lv_stress = mx(lv_stress, vecmax(mx(mx(0*v(vdda),v(xpump.dn_q)),mx(v(xpump.dntm),0*v(vdda))) - mn(mn(0*v(vdda),v(xpump.dn_q)),mn(v(xpump.dntm),0*v(vdda)))))
-let lv_stress = mx(lv_stress, vecmax(mx(mx(0*v(vdda),v(vddd)),mx(v(xpump.dnn),v(xpump.dnnd))) - mn(mn(0*v(vdda),v(vddd)),mn(v(xpump.dnn),v(xpump.dnnd)))))
-let lv_stress = mx(lv_stress, vecmax(mx(mx(v(vddd),v(xpump.dn_qb)),mx(v(xpump.dnbm),v(vddd))) - mn(mn(v(vddd),v(xpump.dn_qb)),mn(v(xpump.dnbm),v(vddd)))))
-let lv_stress = mx(lv_stress, vecmax(mx(mx(0*v(vdda),v(xpump.dn_qb)),mx(v(xpump.dnbm),0*v(vdda))) - mn(mn(0*v(vdda),v(xpump.dn_qb)),mn(v(xpump.dnbm),0*v(vdda)))))
-let lv_stress = mx(lv_stress, vecmax(mx(mx(0*v(vdda),v(xpump.ga)),mx(v(xpump.sa0),0*v(vdda))) - mn(mn(0*v(vdda),v(xpump.ga)),mn(v(xpump.sa0),0*v(vdda)))))
-let lv_stress = mx(lv_stress, vecmax(mx(mx(0*v(vdda),v(xpump.ga)),mx(v(xpump.sb0),0*v(vdda))) - mn(mn(0*v(vdda),v(xpump.ga)),mn(v(xpump.sb0),0*v(vdda)))))
-let lv_stress = mx(lv_stress, vecmax(mx(mx(v(vdda_p),v(xpump.gp)),mx(v(xpump.pp0),v(vdda_p))) - mn(mn(v(vdda_p),v(xpump.gp)),mn(v(xpump.pp0),v(vdda_p)))))
-let lv_stress = mx(lv_stress, vecmax(mx(mx(0*v(vdda),v(xpump.ga)),mx(v(xpump.sa1),0*v(vdda))) - mn(mn(0*v(vdda),v(xpump.ga)),mn(v(xpump.sa1),0*v(vdda)))))
-let lv_stress = mx(lv_stress, vecmax(mx(mx(0*v(vdda),v(xpump.ga)),mx(v(xpump.sb1),0*v(vdda))) - mn(mn(0*v(vdda),v(xpump.ga)),mn(v(xpump.sb1),0*v(vdda)))))
-let lv_stress = mx(lv_stress, vecmax(mx(mx(v(vdda_p),v(xpump.gp)),mx(v(xpump.pp1),v(vdda_p))) - mn(mn(v(vdda_p),v(xpump.gp)),mn(v(xpump.pp1),v(vdda_p)))))
-let lv_stress = mx(lv_stress, vecmax(mx(mx(0*v(vdda),v(xpump.ga)),mx(v(xpump.sa2),0*v(vdda))) - mn(mn(0*v(vdda),v(xpump.ga)),mn(v(xpump.sa2),0*v(vdda)))))
-let lv_stress = mx(lv_stress, vecmax(mx(mx(0*v(vdda),v(xpump.ga)),mx(v(xpump.sb2),0*v(vdda))) - mn(mn(0*v(vdda),v(xpump.ga)),mn(v(xpump.sb2),0*v(vdda)))))
-let lv_stress = mx(lv_stress, vecmax(mx(mx(v(vdda_p),v(xpump.gp)),mx(v(xpump.pp2),v(vdda_p))) - mn(mn(v(vdda_p),v(xpump.gp)),mn(v(xpump.pp2),v(vdda_p)))))
-let lv_stress = mx(lv_stress, vecmax(mx(mx(0*v(vdda),v(xpump.ga)),mx(v(xpump.sar),0*v(vdda))) - mn(mn(0*v(vdda),v(xpump.ga)),mn(v(xpump.sar),0*v(vdda)))))
-let lv_stress = mx(lv_stress, vecmax(mx(mx(0*v(vdda),v(xpump.ga)),mx(v(xpump.sbr),0*v(vdda))) - mn(mn(0*v(vdda),v(xpump.ga)),mn(v(xpump.sbr),0*v(vdda)))))
-let lv_stress = mx(lv_stress, vecmax(mx(mx(v(vdda_p),v(xpump.gp)),mx(v(xpump.ppr),v(vdda_p))) - mn(mn(v(vdda_p),v(xpump.gp)),mn(v(xpump.ppr),v(vdda_p)))))
+let lv_stress = mx(lv_stress, vecmax(span(v(vdda_p), v(pp), v(pp), v(vdda_p))))
+let lv_stress = mx(lv_stress, vecmax(span(v(vdda_p), v(xpump.pa), v(pp), v(vdda_p))))
+let lv_stress = mx(lv_stress, vecmax(span(v(vdda_p), v(xpump.pa0), v(pp), v(vdda_p))))
+let lv_stress = mx(lv_stress, vecmax(span(v(vdda_p), v(xpump.pa1), v(pp), v(vdda_p))))
+let lv_stress = mx(lv_stress, vecmax(span(v(vdda_p), v(xpump.pa2), v(pp), v(vdda_p))))
+let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(xpump.na0), v(xpump.na0), 0*v(vdda))))
+let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(xpump.pc), v(xpump.ga), 0*v(vdda))))
+let lv_stress = mx(lv_stress, vecmax(span(v(vdda_p), v(xpump.gp), v(xpump.gp), v(xpump.spc))))
+let lv_stress = mx(lv_stress, vecmax(span(v(vddd), v(xpump.up_q), v(xpump.uptm), v(vddd))))
+let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(xpump.up_q), v(xpump.uptm), 0*v(vdda))))
+let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(vddd), v(xpump.upn), v(xpump.upnd))))
+let lv_stress = mx(lv_stress, vecmax(span(v(vddd), v(xpump.up_qb), v(xpump.upbm), v(vddd))))
+let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(xpump.up_qb), v(xpump.upbm), 0*v(vdda))))
+let lv_stress = mx(lv_stress, vecmax(span(v(vddd), v(xpump.dn_q), v(xpump.dntm), v(vddd))))
+let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(xpump.dn_q), v(xpump.dntm), 0*v(vdda))))
+let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(vddd), v(xpump.dnn), v(xpump.dnnd))))
+let lv_stress = mx(lv_stress, vecmax(span(v(vddd), v(xpump.dn_qb), v(xpump.dnbm), v(vddd))))
+let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(xpump.dn_qb), v(xpump.dnbm), 0*v(vdda))))
+let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(xpump.sa0), v(xpump.ga), 0*v(vdda))))
+let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(xpump.sb0), v(xpump.ga), 0*v(vdda))))
+let lv_stress = mx(lv_stress, vecmax(span(v(vdda_p), v(xpump.pp0), v(xpump.gp), v(xpump.sp0))))
+let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(xpump.sa1), v(xpump.ga), 0*v(vdda))))
+let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(xpump.sb1), v(xpump.ga), 0*v(vdda))))
+let lv_stress = mx(lv_stress, vecmax(span(v(vdda_p), v(xpump.pp1), v(xpump.gp), v(xpump.sp1))))
+let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(xpump.sa2), v(xpump.ga), 0*v(vdda))))
+let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(xpump.sb2), v(xpump.ga), 0*v(vdda))))
+let lv_stress = mx(lv_stress, vecmax(span(v(vdda_p), v(xpump.pp2), v(xpump.gp), v(xpump.sp2))))
+let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(xpump.sar), v(xpump.ga), 0*v(vdda))))
+let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(xpump.sbr), v(xpump.ga), 0*v(vdda))))
+let lv_stress = mx(lv_stress, vecmax(span(v(vdda_p), v(xpump.ppr), v(xpump.gp), v(xpump.spr))))
 echo lv_stress_v = $&lv_stress
 .endc
 

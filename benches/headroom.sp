@@ -66,6 +66,13 @@ Xload outp outn 0 rppd w=1u l=7.4u
 set num_threads=1
 save v(ckp) v(ckn) v(tail0) v(tail1) v(tail2) v(tailr)
 
+* sinks into the tails, by group
+* Each is in saturation while its own vds, inside any source resistor, stays above
+* the model's vdss.
+set bias_sinks = ( xbias.xs0 xbias.xs1 xbias.xs2 xbias.xsr )
+set dac_outputs = ( xdac.xo0 xdac.xo1 xdac.xo2 xdac.xor )
+set pump_sinks = ( xpump.xsa0 xpump.xsb0 xpump.xsa1 xpump.xsb1 xpump.xsa2 xpump.xsb2 xpump.xsar xpump.xsbr )
+
 * bands 0 and 31 at code 253, pump off, up and dn
 * Each run lasts 60 periods of its guess and is read over periods 25 to 35. The
 * guesses are the slow corner's periods less a tenth.
@@ -77,6 +84,9 @@ let guesses[1] = 560p
 let freq = vector(6)*0
 let least = vector(6)*0
 let failures = 0
+let saturation_bias = vector(6)*0
+let saturation_dac = vector(6)*0
+let saturation_pump = vector(6)*0
 
 let p = 0
 while p lt 6
@@ -96,6 +106,12 @@ while p lt 6
   let stop = 60*period
   let maxstep = period/50
   reset
+
+  * reset drops the save list, so it is given again before each run
+  save v(ckp) v(ckn) v(tail0) v(tail1) v(tail2) v(tailr)
+  foreach device $bias_sinks $dac_outputs $pump_sinks
+    save @n.{$device}.nsg13_lv_nmos[vds] @n.{$device}.nsg13_lv_nmos[vdss]
+  end
   tran 1p $&stop 0 $&maxstep
 
   let diff = v(ckp) - v(ckn)
@@ -118,6 +134,48 @@ while p lt 6
     let lowest = vecmin(lows)
     set ghz_text = "$&ghz"
     set low_text = "$&lowest"
+
+    * least saturation margin of each group over the same periods
+    let margins = vector(3) + 10
+    let worst = 10
+    set worst_device = none
+    foreach device $bias_sinks
+      let margin = @n.{$device}.nsg13_lv_nmos[vds] - @n.{$device}.nsg13_lv_nmos[vdss]
+      let low = -99
+      meas tran low min margin from=$&first to=$&last
+      let margins[0] = (margins[0] + low - abs(margins[0] - low))/2
+      if low lt worst
+        let worst = low
+        set worst_device = $device
+      end
+    end
+    foreach device $dac_outputs
+      let margin = @n.{$device}.nsg13_lv_nmos[vds] - @n.{$device}.nsg13_lv_nmos[vdss]
+      let low = -99
+      meas tran low min margin from=$&first to=$&last
+      let margins[1] = (margins[1] + low - abs(margins[1] - low))/2
+      if low lt worst
+        let worst = low
+        set worst_device = $device
+      end
+    end
+    foreach device $pump_sinks
+      let margin = @n.{$device}.nsg13_lv_nmos[vds] - @n.{$device}.nsg13_lv_nmos[vdss]
+      let low = -99
+      meas tran low min margin from=$&first to=$&last
+      let margins[2] = (margins[2] + low - abs(margins[2] - low))/2
+      if low lt worst
+        let worst = low
+        set worst_device = $device
+      end
+    end
+    echo "least saturation margin, band $&band, pump state $&state: $&worst V at $worst_device"
+    let margin = margins[0]
+    set bias_text = "$&margin"
+    let margin = margins[1]
+    set dac_text = "$&margin"
+    let margin = margins[2]
+    set pump_text = "$&margin"
     set good_text = "1"
   end
   setplot const
@@ -125,6 +183,9 @@ while p lt 6
   if $good_text
     let freq[p] = $ghz_text
     let least[p] = $low_text
+    let saturation_bias[p] = $bias_text
+    let saturation_dac[p] = $dac_text
+    let saturation_pump[p] = $pump_text
   else
     let failures = failures + 1
     echo "run failed: band $&band, pump state $&state"
@@ -157,6 +218,12 @@ while point lt 2
   echo "alpha_gamma_up_{$tag} = $&alpha_gamma_up"
   echo "alpha_gamma_dn_{$tag} = $&alpha_gamma_dn"
   echo "tail_min_{$tag}_v = $&tail"
+  let margin = vecmin(saturation_bias[base,base+2])
+  echo "saturation_margin_bias_{$tag}_v = $&margin"
+  let margin = vecmin(saturation_dac[base,base+2])
+  echo "saturation_margin_dac_{$tag}_v = $&margin"
+  let margin = vecmin(saturation_pump[base,base+2])
+  echo "saturation_margin_pump_{$tag}_v = $&margin"
   let point = point + 1
 end
 .endc

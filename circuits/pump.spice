@@ -44,8 +44,8 @@ xaq2 selb2 sel2 vdda vdda sg13_hv_pmos w=0.3u l=0.45u
 * its source resistors.
 xnc pc ga vss vss sg13_lv_nmos w=8u l=0.5u ng=4 m=4                $ four times xna, for a quieter source
 xcc gp vdda pc vss sg13_hv_nmos w=8u l=0.45u                     $ keeps pc below 0.8 V in pd
-xpc gp gp spc vdda sg13_lv_pmos w=4u l=0.5u m=40                 $ xnc runs 24% above xna at its higher drain
-xrspc vdda spc vss rppd w=0.5u l=1.4u                            $ 0.85 kOhm, 2.3 times a source's
+xpc gp gp spc vdda sg13_lv_pmos w=4u l=0.5u m=37                 $ 37 units, at 40 the source ran 9% under the dn sink
+xrspc vdda spc vss rppd w=0.5u l=1.54u                           $ 0.92 kOhm, 2.5 times a source's
 xwp gp vss cparasitic c=30f
 
 * up and dn drive

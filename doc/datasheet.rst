@@ -41,39 +41,168 @@ d_cosim and the static controls come from the bench.
 Block figures
 -------------
 
-Figures from hand runs and bench runs of the schematics at the typical corner
-(tt, 1.5 V and 1.2 V, 27 C) unless another corner is named. The ring figures
-in the rows below come from runs with the ring's schematic and its estimated
-wire loads, before it was drawn.
+The rows below come from the block benches on the present circuits: the
+full-size replica, its sink and the swing reference on their own bias diode,
+and the DAC and pump mirrors with source resistors, with the pump's standing
+source at 37 units (Design failures, Pump standing source 9% under the dn
+sink). The core bias, DAC and pump benches and the replica loop bench are not
+configured in sign-off, so they were run by hand with the corner header that
+``signoff sim`` writes and the cells of circuits/ (the replica loop bench with
+the extracted ring of ``make extract``). The tail headroom and pulse benches
+ran through ``signoff sim`` on the extracted ring. Every other block is its
+schematic. The core benches hold the tails at 0.5 V with ideal sources. Slow
+is ss at 1.425 V and 125 C with wcs passives, and fast is ff at 1.575 V and
+-40 C with bcs passives.
+
+Bias, from the core bias bench:
+
+========================================= ============= ============= =============
+Figure                                    tt            slow          fast
+========================================= ============= ============= =============
+Bandgap output                            0.813 V       0.815 V       0.807 V
+Bias settled after pd falls               5.9 to 7.5 us 7.2 to 9.4 us 4.9 to 6.2 us
+Ring tail, tail at 0.4 / 0.5 / 0.6 V      1.499 / 1.593 1.331 / 1.408 1.683 / 1.792
+                                          / 1.681 mA    / 1.480 mA    / 1.894 mA
+tailr, tail at 0.4 / 0.5 / 0.6 V          1.534 / 1.562 1.349 / 1.376 1.719 / 1.749
+                                          / 1.587 mA    / 1.399 mA    / 1.775 mA
+tailr over a ring tail, both at 0.5 V     0.980         0.977         0.976
+ib_sw, and its drop on the 515 Ohm load   783 uA,       676 uA,       891 uA,
+                                          0.402 V       0.385 V       0.413 V
+ib_amp                                    48.8 uA       41.8 uA       55.8 uA
+ib_dac                                    19.1 uA       16.3 uA       21.9 uA
+ib_pump                                   33.2 uA       28.3 uA       39.3 uA
+ib_div, ib_buf                            49.9 uA       43.5 uA       56.4 uA
+tail0, tailr in power-down                0.10, 0.38 uA 1.37, 4.69 uA 0.01, 0.05 uA
+Largest sg13_lv voltage, pd included      1.155 V       1.094 V       1.242 V
+========================================= ============= ============= =============
+
+The settling figure is the last node (vbgf, o, ot, gt, gr, gh) to come within
+its band after pd falls. The replica group (gr) runs 2 to 5% under its
+resistor ratios, and tailr sits 2% under a ring tail at the same drain
+voltage. The replica's emitter sits about 0.1 V above the ring's tails (0.51
+against 0.39 to 0.41 V at the lowest points of the headroom run), and with
+tailr at 0.6 V against a ring tail at 0.5 V the two agree within 0.4% at tt.
+ib_dac is 4.6% under its 20 uA at tt (Design failures, Replica group sinks
+under their ratios).
+
+DAC, from the core DAC bench, and pump, from the core pump bench:
+
+========================================= ============= ============= =============
+Figure                                    tt            slow          fast
+========================================= ============= ============= =============
+DAC current into a tail, codes 0 / 128    72.6 / 352.6  not read      91.3 / 446.3
+/ 255                                     / 584.9 uA                  / 748.3 uA
+DAC LSB                                   2.01 uA       not read      2.58 uA
+DAC DNL                                   -0.28 to      not read      -0.20 to
+                                          +0.12 LSB                   +0.11 LSB
+DAC INL                                   11.7 LSB      not read      9.9 LSB
+DAC monotonic, tailr step over a tail's   yes, 1.000    not read      yes, 1.000
+DAC step 128 to 0, 10 to 90% time         96 ns         136 ns        71 ns
+DAC filter corner from the 63% point      2.25 MHz      1.60 MHz      3.00 MHz
+DAC largest sg13_lv voltage               1.116 V       1.029 V       1.121 V
+Pump alpha, codes 0 to 7                  0.062 to      0.058 to      0.070 to
+                                          0.168         0.148         0.189
+Pump tailr over tail0, every code         1.000         1.000         1.000
+Pump idle current drawn from each tail    6.0 uA        2.6 uA        2.4 uA
+Pump up/dn mismatch, 1 / 0.5 / 0.2 ns,    -3.9 / -7.4 / -9.5 / -18.5%  -3.1 / -5.6 /
+alpha code 6                              -13.5%        / no charge   -12.1%
+Pump up and dn current, alpha code 6      298, 299 uA   234, 232 uA   385, 387 uA
+Pump largest sg13_lv voltage              1.252 V       1.186 V       1.314 V
+========================================= ============= ============= =============
+
+The DAC misses its old figures (2.33 uA LSB, 1.4 LSB INL, 10.5 MHz) because of
+the new source resistors. The 80 uA reference PMOS runs in triode and gives 71
+uA at tt, and the fold diode's resistor pulls the unit cells' drains down by
+0.48 V over the codes, which bows the transfer. With the fold pair on vdda and
+everything else unchanged, a hand run at tt gives INL 1.27 LSB. The 8.9 pF
+filter capacitor is discharged by the follower's 9 uA bias when the code
+falls, so a large step is slew-limited. At slow the transfer sweep finds no
+operating point at code 130 and the bench gives no transfer figures, so the
+slow DAC voltage covers the 130 codes solved and the step run. At slow a 0.2
+ns pulse delivers no charge. With xpc at 40 units, as the change brought it,
+the standing source ran 9% under the dn sink and the idle pump drew 27.6 uA
+from each tail at tt (19.6 uA at slow, 30.4 uA at fast), where the pump before
+the change drew 8.0 uA at tt. The other pump rows moved by no more than one in
+their last digit (Design failures, Bandgap, bias, DAC and pump).
+
+Replica loop and load share, from the replica loop bench at DAC codes 0, 128
+and 255, each with the pump off, held up and held down at alpha code 7:
+
+========================================= ============= ============= =============
+Figure                                    tt            slow          fast
+========================================= ============= ============= =============
+Unity-gain frequency, least to greatest   0.40 to       0.13 to       0.90 to
+                                          0.66 GHz      0.29 GHz      1.23 GHz
+Least phase margin                        70 deg        86 deg        53 deg
+Loop gain at 1 kHz                        17 to 24 dB   9 to 17 dB    24 to 29 dB
+PMOS share, code 128, pump off            0.411         0.396         0.425
+Least PMOS share, pump off                0.318         0.319         0.318
+Least PMOS share, pump held up            0.409         0.394         0.423
+Least PMOS share, pump held down          0.192         0.218         0.164
+Share the plan needs, down / up           0.392 / 0.357 0.351 / 0.311 0.439 / 0.404
+Least vpl (code 255, pump up)             0.536 V       0.475 V       0.627 V
+CPU minutes                               4.2           5.4           6.2
+========================================= ============= ============= =============
+
+The loop is broken at the replica's own load gate. vpl keeps the six ring load
+gates and a dummy of the replica's load, and the gate is driven through 1 F
+from the AC source while 1 GH closes the loop at DC. The bench holds a second,
+closed copy of every block, and the opened copy must sit at the closed copy's
+operating point within 1 mV. The least gain is at code 255 with the pump held
+up at every corner, where vpl is lowest, and so is the least unity gain at tt
+and slow (at fast it is at code 0 with the pump held down). The old figures
+(0.68 to 2.1 GHz, 78 deg or more) were taken on the quarter-size replica with
+its 0.15 pF on vpl (Design failures, Replica loop slowed by the larger load
+gates).
+
+The share is the PMOS current over the PMOS and rppd current of the replica's
+load. The plan's need is read in the same deck: the load current that the DAC
+(code 128 to 0, or to 255) and the pump (held down, or up) move, over the load
+current at code 128, divided by 0.8. At code 128 the share meets it at tt and
+slow and falls 0.014 short at fast. At code 0 with the pump held down the PMOS
+still carries 16 to 22% of the load, so it never cuts off. Note that the DAC's
+reach here is that of the present DAC, whose LSB is 14% under its former
+value. At the former LSB the need would be about 0.03 higher.
+
+Tail headroom at the cold low-supply crossing (``make headroom``: ss, 1.425 V,
+-40 C, wcs, extracted ring, code 253, pump at alpha code 7):
+
+========================================= ============= =============
+Figure                                    band 0        band 31
+========================================= ============= =============
+Frequency, pump off                       3.924 GHz     1.600 GHz
+Least ring tail voltage, pump off, up, dn 0.401 V       0.393 V
+Least tailr voltage                       0.513 V       0.513 V
+Least saturation margin, bias sinks       0.252 V       0.252 V
+Least saturation margin, DAC outputs      0.241 V       0.234 V
+Least saturation margin, pump sinks       5.5 mV        5.0 mV
+alpha times gamma, pump held up / down    0.100 / 0.113 0.116 / 0.132
+========================================= ============= =============
+
+The margin is the least of vds less the model's vdss over periods 25 to 35 of
+each run. Every sink, DAC output and pump sink stays in saturation, the bias
+sinks and DAC outputs by more than 0.23 V, but the pump's lv sinks (xsa, xsb,
+which have no source resistor) by only 5 mV.
+
+Pulse bench at tt (``make pulse``, alpha code 6, band 21, code 140, extracted
+ring), in 23.5 CPU minutes: the pump held up or down moves the ring by 0.128
+and 0.145 (alpha times gamma). A net pulse moves the ring, as a share of what
+that static figure predicts, by 0.70 (up) and 1.51 (dn) at 100 ps, 0.61 and
+1.90 at 300 ps, 0.78 and 1.34 at 1 ns and 0.89 and 1.17 at 2 ns, and a 20 ps
+pulse does not move it. At alpha code 4 on the earlier circuits the bench gave
+0.093 and 0.102, and 0.81 to 0.84 (up) and 1.92 to 2.32 (dn) for 100 to 300
+ps. A tapered drive and a DAC whose output gate the tails cannot kick have
+been designed and measured by hand (Design failures), but neither has been run
+in the loop yet, so neither is in the product.
+
+Other block figures, not run again on the present circuits:
 
 ==================================== =================== =========================================
 Figure                               Value               Run
 ==================================== =================== =========================================
-Bandgap output                       0.81 V              core bias bench, tt, ss and ff
-Bias settled after pd falls          5 to 8 us           bias bench, tt, slow and fast
-Tail current per stage, code 0..255  1.70 to 2.30 mA     core DAC bench
-DAC step per tail                    2.33 uA, DNL under  core DAC bench
-                                     0.1 LSB
-DAC filter corner                    10.5 MHz            core DAC bench
-Pump alpha, codes 0 to 7             0.062 to 0.167      core pump bench
-Pump up/dn mismatch, 1 ns / 0.2 ns   -4.5% / -16%        core pump bench, alpha code 4
-Static alpha times gamma, up / dn    0.093 / 0.102       pulse bench, alpha 4, band 21, code 140
-Replica loop unity gain              0.68 GHz (slow) to  replica loop-break run
-                                     2.1 GHz (fast),
-                                     78 deg or more
-Replica amplifier input noise        2.8 nV/rtHz, 10 MHz replica .noise run
+Replica amplifier input noise        2.8 nV/rtHz, 10 MHz replica .noise run, quarter-size replica
 Output buffer power                  5.17 mW             buffer bench
 ==================================== =================== =========================================
-
-The pump passes short pulses poorly. A net pulse of 100 to 300 ps moves the
-ring 81 to 84% (up) and 192 to 232% (dn) as far as its static alpha times
-gamma predicts, and pulses under about 100 ps pass nothing, because the kit
-NAND at the head of each drive chain turns them into runts (pulse bench, tt,
-hand runs). A tapered drive and a DAC whose output gate the tails cannot kick
-have been designed and measured by hand (doc/failures.rst), but neither has
-been run in the loop yet, so neither is in the product. The pulse, core pump
-and drift benches now hold the pump at alpha code 6, the logic's reset code,
-and have not been run at that code.
 
 Band plan
 ---------
@@ -381,7 +510,8 @@ Other recorded runs, all schematic:
   its operating point, reaches 20 mV at 6.2 ns and settles at 0.187 V a side
   and 1.2554 GHz, against 1.2556 GHz from the bench.
 * Tail headroom at the cold low-supply crossing (ss, 1.425 V, -40 C, wcs,
-  ``make headroom``), pump at its largest ratio: least tail voltage 0.396 V
+  ``make headroom``) on the circuits before the full-size replica, pump at
+  its largest ratio: least tail voltage 0.396 V
   (band 0) and 0.384 V (band 31); alpha times gamma with the pump held up and
   down 0.092 and 0.105 (band 0), 0.109 and 0.123 (band 31).
 * L2 covering run at tt, band 12, code 253, 150 ns: settled at 3.75063 GHz,
@@ -423,9 +553,10 @@ extraction with its fingers apart, and the middle two the netlist with the
 fingers joined; the GDS was written again by the same script between them,
 with no change in its geometry. At the cold low-supply crossing (ss, 1.425 V,
 -40 C, wcs) the headroom bench on the extracted ring, with the pump at its
-largest ratio, keeps every tail at 0.394 V or more at band 0 and 0.385 V at
-band 31. Alpha times gamma with the pump held up and down is 0.093 and 0.106
-at band 0 and 0.108 and 0.124 at band 31, within 2% of the schematic run.
+largest ratio and the circuits before the full-size replica, kept every tail
+at 0.394 V or more at band 0 and 0.385 V at band 31. Alpha times gamma with the pump held up and down was 0.093 and 0.106
+at band 0 and 0.108 and 0.124 at band 31, within 2% of the schematic run. The
+same bench on the present circuits is under Block figures.
 
 Each other block's shortest bench was run once at the same crossings, on the
 schematic. The temperature and supply crossings ran through ``signoff sim
@@ -457,7 +588,8 @@ first_edge   whole bench             measure     not run     not run     not run
 ============ ======================= =========== =========== =========== ===========
 
 The buffer keeps its shortest pulse above 45% and the detector its spur under
--32 dBc at every crossing. Two failures are open: the divider bench finds no
+-32 dBc at every crossing. The core_bias and core_dac rows were run on the
+bias and DAC before the full-size replica and their source resistors. Two failures are open: the divider bench finds no
 operating point at slow and cold (it runs with noopiter, which points at the
 divide-by-2's bias start), and the first_edge bench lost its closing measure
 at slow and cold. core_pump, divider_ring and pulse have not been run at the

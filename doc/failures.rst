@@ -307,6 +307,27 @@ operating point in these decks (L7).
 Run: the estimator's reference deck for 14 ns, tt and fast (schematic, hand
 runs on a copy of the circuits).
 
+Replica loop slowed by the larger load gates
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the seven load gates on vpl at four times their former area and the
+0.15 pF capacitor gone, the replica loop crosses unity gain at 0.40 to
+0.66 GHz at tt, 0.13 to 0.29 GHz at slow and 0.90 to 1.23 GHz at fast, where
+the quarter-size replica crossed at 0.68 GHz at slow. The least phase margin
+is 53 degrees at fast, against 78 before. The loop gain at low frequency is
+only 9 to 17 dB at slow, and both it and the unity gain are least at code 255
+with the pump held up, where vpl is lowest (0.47 V at slow). A unity gain of
+0.13 GHz is a time constant near 1.2 ns, so a pump pulse is unlikely to settle
+within the plan's 2 ns at slow. The pulse bench has been run at tt only. Not
+fixed. The unity gain goes as the output stage's transconductance over the
+capacitance on vpl, so more tail current in the output stage, with Xr4
+lowered to keep the floor of vpl 1.2 V below vdda, is the first change to
+try, with the phase margin at fast watched.
+
+Run: replica loop bench at tt, slow and fast, DAC codes 0, 128 and 255 with
+the pump off, held up and held down at alpha code 7 (extracted ring, hand runs
+with the corner header of signoff sim).
+
 Ring layout
 -----------
 
@@ -679,6 +700,90 @@ collapsing in the bandgap's xq1. The four ring runs before it converged. This
 is one more reason why neither change is in the product yet.
 
 Run: loop bench at typical with both candidate circuits (schematic).
+
+DAC reference and fold out of headroom after their source resistors
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The 80 uA reference PMOS xp1 has its drain held at 1.04 V by the hv cascode
+xc1 and its source at 1.23 V behind 3.75 kOhm, so it runs with 0.20 V across
+it against a vdss of 0.32 V (0.19 against 0.36 V at slow). It gives 71.4 uA
+at tt and 58.6 uA at slow instead of four times its 19.1 and 16.3 uA input.
+The fold diode's 1.6 kOhm pulls collect from 0.86 V at code 0 to 0.38 V at
+code 255 at tt, the unit cells lose 8.6% of their current over that range,
+and xp3 leaves saturation above code 192. The LSB is 2.01 uA at tt against
+2.33 uA before, and the INL 11.7 LSB at tt and 9.9 LSB at fast against 1.4.
+Not fixed. By hand at tt, the fold pair with its sources back on vdda gives an
+INL of 1.27 LSB and an LSB of 2.23 uA, with xp1 still in triode. xp0 and xp1
+twice as wide with xc1 at m=16 bring xp1 into saturation (2.10 uA LSB) but
+raise the INL to 14.9 LSB, and adding a fold pair twice as wide and four times
+the follower bias made the transfer non-monotonic. The fold needs its
+headroom back, or a lower drop on its resistors, before its noise can be
+traded against the bow.
+
+Run: core DAC bench at tt, slow and fast; the DAC's device operating points
+at codes 0 to 255 at tt and slow; the three variants at tt (schematic, hand
+runs with the corner header of signoff sim, variants on copies of the
+circuits).
+
+DAC step slewed by the follower
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The filter capacitor on gd went from 0.6 to 8.9 pF, and when the code falls
+it discharges through g1 into the follower's 9 uA bias. The 128 to 0 step of
+the core DAC bench then takes 96 ns from 10 to 90% at tt (136 ns at slow,
+71 ns at fast), and its 63% point reads as a corner of 2.25 MHz (1.60 and
+3.00 MHz) against 10.5 MHz before. Small steps, which are what the modulator
+makes in lock, have not been run. Not fixed.
+
+Run: core DAC bench at tt, slow and fast (schematic, hand runs).
+
+DAC transfer sweep stops at the slow corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At slow the core DAC bench's sweep of the code found no operating point at
+code 130. Dynamic and true gmin stepping, source stepping and the transient
+operating point all failed, and sweeps run after it in the same deck failed
+at their first point. The bench had printed its transfer figures from the 130
+codes it had, as if they were the whole transfer. It now prints
+transfer_codes and gives the transfer figures only when all 256 codes solved.
+A plain operating point at codes 120, 128, 136, 192 and 255 converges at slow
+after gmin stepping, so a sweep that solves each code afresh should run
+there. Not fixed.
+
+Run: core DAC bench and a sweep probe at slow; DAC operating points at seven
+codes at slow (schematic, hand runs).
+
+Replica group sinks under their ratios
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The sinks on the replica group's diode have 0.91 of the width that their
+source resistors ask for (xsr 740u against 812u, xssw 370u against 406u,
+xsdc 9.1u against 10u, xsam 22.8u against 25u). With the 0.15 V resistors
+the currents come 2 to 5% under the resistor ratios: tailr 1.562 mA against
+1.593 mA in a ring tail at 0.5 V (0.976 to 0.980 over the corners), ib_sw
+783 uA, ib_amp 48.8 uA and ib_dac 19.1 uA at tt. tailr and ib_sw share the
+error, so the swing stays at 0.40 V. ib_dac sets the DAC's unit current, which
+is 4.6% low from this alone. Not fixed. tailr runs about 0.1 V above the ring
+tails, where it comes within 0.4% of them at tt, and the DAC has larger errors
+of its own.
+
+Run: core bias bench at tt, slow and fast (schematic, hand runs).
+
+Pump standing source 9% under the dn sink
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With xnc at four times xna and xpc, the five xpp and their source resistors
+sized to it, the standing source came 9% under the dn sink that it should
+cancel. The idle pump drew 27.6 uA from every tail at tt (19.6 uA at slow,
+30.4 uA at fast), against 8.0 uA at tt before the change, and the same share
+of the noise on ga is left in each tail. xpc now has 37 units instead of 40,
+with its resistor raised in proportion, and the idle pump draws 6.0 uA at tt,
+2.6 uA at slow and 2.4 uA at fast. Alpha at every code and the up and dn
+currents are unchanged, and the charge mismatch moved by at most 0.03
+points.
+
+Run: core pump bench at tt, slow and fast with xpc at 40 and at 37 units, and
+at tt on the circuits before the change (schematic, hand runs).
 
 Detectors
 ---------

@@ -199,6 +199,16 @@ and -40 C), `make drift DRIFT_CORNER=tt` (the ring's frequency for 1.5 us
 after its start, 60 to 95 CPU minutes) and `make lock-transistor` (the whole
 transistor lock run, hours of CPU).
 
+The core bias, DAC and pump benches (benches/core_bias.sp, core_dac.sp and
+core_pump.sp) and the replica loop bench (benches/replica_loop.sp) are not
+configured in sign-off. They run by hand in a folder of their own, with the
+corner header that `signoff sim` writes (the kit's corner libraries, seed,
+temperature, vdd and vdd_logic) and the cells of circuits/ included before
+the deck, and with the kit's .spiceinit beside it. The replica loop bench
+also includes the extracted ring (build/layout/ring_merged.spice), and
+`python3 -m nilpace.replica_loop FOLDER` reads its unity gain, phase margin
+and PMOS share from the folder.
+
 ## Layout of the repository
 
 | Folder | Contents |

@@ -2,14 +2,14 @@
 .subckt dac d0 d1 d2 d3 d4 d5 d6 d7 ib_dac idac_ref tail0 tail1 tail2 tailr vdda vddd vss
 
 * unit cell reference
-* The reference runs at 80 uA into 148 units, and every mirror on the path to the
-* tails drops 0.1 to 0.3 V on source resistors: the DAC's share of the replica tail
+* The reference runs at 80 uA into 148 units, and the reference and output mirrors
+* drop 0.08 to 0.15 V on source resistors: the DAC's share of the replica tail
 * current is frequency noise of weight one.
 xp0 ib_dac ib_dac s0 vdda sg13_lv_pmos w=8u l=2u                  $ takes the 20 uA bias sink
-xr0 vdda s0 vss rppd w=0.5u l=29u                                  $ 15 kOhm, 0.3 V
+xr0 vdda s0 vss rppd w=0.5u l=14.2u                                $ 7.5 kOhm, 0.15 V
 xp1 pu ib_dac s1 vdda sg13_lv_pmos w=8u l=2u m=4                  $ 80 uA
-xr1 vdda s1 vss rppd w=0.5u l=7u                                   $ 3.75 kOhm
-xc1 nu vss pu vdda sg13_hv_pmos w=8u l=0.45u m=4                 $ holds pu above 0.6 V
+xr1 vdda s1 vss rppd w=0.5u l=3.4u                                 $ 1.9 kOhm
+xc1 nu vss pu vdda sg13_hv_pmos w=8u l=0.45u m=8                 $ holds pu above 0.6 V, wide for xp1's headroom
 xn0 nu nu vss vss sg13_lv_nmos w=1u l=4u m=148                    $ 148 units, 0.54 uA each
 xwu nu vss cparasitic c=20f
 
@@ -101,10 +101,10 @@ xsc7 collect q7 cell7 vss sg13_hv_nmos w=0.3u l=0.45u m=128
 xsd7 vdda qb7 cell7 vss sg13_hv_nmos w=0.3u l=0.45u m=128
 
 * fold to the output diode
-xp2 collect collect s2 vdda sg13_lv_pmos w=48u l=1u                $ 145 uA full scale with the pedestal
-xr2 vdda s2 vss rppd w=1u l=6u                                     $ 1.6 kOhm, 0.23 V at full scale
-xp3 po collect s3 vdda sg13_lv_pmos w=48u l=1u
-xr3 vdda s3 vss rppd w=1u l=6u
+* The fold pair has no source resistors: their drop grows with the code and took
+* the unit cells and xp3 out of saturation at the top codes.
+xp2 collect collect vdda vdda sg13_lv_pmos w=48u l=1u              $ 145 uA full scale with the pedestal
+xp3 po collect vdda vdda sg13_lv_pmos w=48u l=1u
 xc3 y vss po vdda sg13_hv_pmos w=64u l=0.45u                     $ wide, or xp3 drops out of saturation
 xwc collect vss cparasitic c=20f
 

@@ -363,9 +363,10 @@ The quarter replica's load carried 4 to 12% less current than a quarter of a
 ring load at the same gate voltage, so it set the ring's loads too strong and
 the ring ran at less than its 0.4 V swing. The full-size replica matches the
 ring exactly, the ring came down to its full swing, and the top band at mid
-code at slow fell to 3.20 GHz, against the plan's 3.3. The swing reference
-is now 0.34 V, which puts it at 3.45 GHz and the replica PMOS share near one
-half.
+code at slow fell to 3.20 GHz, against the plan's 3.3. A swing reference of
+0.34 V put it at 3.45 GHz, but then the PMOS carried half the load current and
+at slow the replica loop reached vpl's floor at the upper DAC codes with the
+pump held up (next note). It is now 0.37 V.
 
 Run: the model bench's ring points at slow, before and after.
 
@@ -380,15 +381,35 @@ is 53 degrees at fast, against 78 before. The loop gain at low frequency is
 only 9 to 17 dB at slow, and both it and the unity gain are least at code 255
 with the pump held up, where vpl is lowest (0.47 V at slow). A unity gain of
 0.13 GHz is a time constant near 1.2 ns, so a pump pulse is unlikely to settle
-within the plan's 2 ns at slow. The pulse bench has been run at tt only. Not
-fixed. The unity gain goes as the output stage's transconductance over the
-capacitance on vpl, so more tail current in the output stage, with Xr4
-lowered to keep the floor of vpl 1.2 V below vdda, is the first change to
-try, with the phase margin at fast watched.
+within the plan's 2 ns at slow. The output stage now runs 300 uA into 4 kOhm,
+which keeps vpl's floor 1.2 V below vdda. With 400 uA into 3 kOhm the phase
+margin at fast fell to 31 degrees; 300 uA gives 0.20 to 0.83 GHz at tt, 0.65
+to 1.43 GHz at fast with at least 39 degrees. At slow the loop still reaches
+vpl's floor at code 255 with the pump held up at alpha code 7 (loop gain 0.63
+at 1 kHz, vpl 0.41 V), and at code 128 held up it sits at 0.46 V. That corner
+case stays open: the floor is set by the fast corner's 1.32 V limit on the
+load gates, and a clamp that holds the load gates at that limit would free
+about 0.2 V at slow.
 
 Run: replica loop bench at tt, slow and fast, DAC codes 0, 128 and 255 with
 the pump off, held up and held down at alpha code 7 (extracted ring, hand runs
 with the corner header of signoff sim).
+
+Doubled pump switches starved short up pulses at slow
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Switches of twice the width, for a sink drain that moves less over the
+corners, narrowed the pump's share of the tail current from 1.26:1 to 1.19:1
+over the corners. With the drive doubled with them the ten-cycle run at slow
+gave -31.6 dBc of spur; with the drive at its first size it gave -37.5 dBc,
+but the loop then drifted by 8 ps a cycle after closing and agreement was
+41.5%, because the slower switch edges pass even less of a short up pulse at
+slow and each reset overlap leaves a net dn. The switches and drive are back
+at their first size. The sinks stay at l=1u (1.24:1) and at 12x, which
+centres alpha times gamma in the bandwidth row.
+
+Run: loop bench at slow, both drives (extracted ring); the model bench's
+held-pump deck at tt, slow and fast with copies of the pump.
 
 Ring layout
 -----------

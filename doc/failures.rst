@@ -801,7 +801,9 @@ twice as wide with xc1 at m=16 bring xp1 into saturation (2.10 uA LSB) but
 raise the INL to 14.9 LSB, and adding a fold pair twice as wide and four times
 the follower bias made the transfer non-monotonic. The fold needs its
 headroom back, or a lower drop on its resistors, before its noise can be
-traded against the bow.
+traded against the bow. Mended: the fold pair's sources are back on vdda, the
+reference pair drops 0.15 V and xc1 has 8 units, which gives 2.37 uA an LSB,
+DNL within -0.04 to +0.01 LSB and an INL of 1.58 LSB at tt, monotonic.
 
 Run: core DAC bench at tt, slow and fast; the DAC's device operating points
 at codes 0 to 255 at tt and slow; the three variants at tt (schematic, hand
@@ -816,7 +818,8 @@ it discharges through g1 into the follower's 9 uA bias. The 128 to 0 step of
 the core DAC bench then takes 96 ns from 10 to 90% at tt (136 ns at slow,
 71 ns at fast), and its 63% point reads as a corner of 2.25 MHz (1.60 and
 3.00 MHz) against 10.5 MHz before. Small steps, which are what the modulator
-makes in lock, have not been run. Not fixed.
+makes in lock, have not been run. Mended with the filter back at 4.5 kOhm and
+0.6 pF (Degenerated DAC diode rang with a large filter capacitor).
 
 Run: core DAC bench at tt, slow and fast (schematic, hand runs).
 
@@ -863,7 +866,7 @@ of the noise on ga is left in each tail. xpc now has 37 units instead of 40,
 with its resistor raised in proportion, and the idle pump draws 6.0 uA at tt,
 2.6 uA at slow and 2.4 uA at fast. Alpha at every code and the up and dn
 currents are unchanged, and the charge mismatch moved by at most 0.03
-points.
+points. With the sinks later at l=1u and 12x, xpc has 33 units.
 
 Run: core pump bench at tt, slow and fast with xpc at 40 and at 37 units, and
 at tt on the circuits before the change (schematic, hand runs).

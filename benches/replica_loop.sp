@@ -89,7 +89,7 @@ Ehold open_hold 0 open_ib_sw 0 1
 Xq0 rep vdda tailr vss npn13G2 Nx=4 le=0.9u
 Xm0 rep gate vdda vdda sg13_lv_pmos w=32u l=0.26u ng=8
 Xrp vdda rep vss rppd w=2u l=2.4u
-Xr0 vdda ib_sw vss rppd w=1u l=3.34u
+Xr0 vdda ib_sw vss rppd w=2u l=3.65u
 Xp0 ib_amp ib_amp sp0 vdda sg13_lv_pmos w=4u l=0.5u ng=2
 Xr6 vdda sp0 vss rppd w=0.5u l=10u
 Xp1 nbias ib_amp sp1 vdda sg13_lv_pmos w=4u l=0.5u ng=2
@@ -98,14 +98,14 @@ Xn0 nbias nbias vss vss sg13_lv_nmos w=8u l=1u ng=2
 Xr5 nbias nfilter vss rppd w=0.5u l=97u
 Xc2 nfilter vss cap_cmim w=103u l=103u
 Xn1 tail1 nfilter vss vss sg13_lv_nmos w=64u l=1u ng=16
-Xn2 tail2 nfilter vss vss sg13_lv_nmos w=48u l=1u ng=12
+Xn2 tail2 nfilter vss vss sg13_lv_nmos w=32u l=1u ng=8
 Xq1 xref ib_sw tail1 vss npn13G2 Nx=4 le=0.9u
 Xq2 xrep rep tail1 vss npn13G2 Nx=4 le=0.9u
 Xr2 vdda xref vss rppd w=2u l=9u
 Xr3 vdda xrep vss rppd w=2u l=9u
-Xn3 vpl xrep tail2 vss sg13_hv_nmos w=36u l=0.45u ng=9
-Xn4 vdda xref tail2 vss sg13_hv_nmos w=12u l=0.45u ng=3
-Xr4 vdda vpl vss rppd w=1.5u l=22.8u
+Xn3 vpl xrep tail2 vss sg13_hv_nmos w=24u l=0.45u ng=6
+Xn4 vdda xref tail2 vss sg13_hv_nmos w=8u l=0.45u ng=2
+Xr4 vdda vpl vss rppd w=1u l=22.8u
 .ends replica_open
 
 .control

@@ -77,9 +77,9 @@ xwgr gr vss cparasitic c=20f
 * replica group sinks
 xsr tailr gr ssr vss sg13_lv_nmos w=740u l=1u ng=74    $ a ring stage's 1.625 mA
 xrsr ssr vss vss rppd w=12u l=4u                       $ 92 Ohm
-xssw csw gr ssw vss sg13_lv_nmos w=180u l=1u ng=18     $ swing reference, a quarter of the replica sink
-xrsw ssw vss vss rppd w=3u l=4.1u                      $ 378 Ohm
-xcsw ib_sw vdda csw vss sg13_hv_nmos w=40u l=0.45u ng=4 $ cascode, pin swings to vdda in pd
+xssw csw gr ssw vss sg13_lv_nmos w=370u l=1u ng=37     $ swing reference, half the replica sink
+xrsw ssw vss vss rppd w=6u l=4u                        $ 184 Ohm
+xcsw ib_sw vdda csw vss sg13_hv_nmos w=80u l=0.45u ng=8 $ cascode, pin swings to vdda in pd
 xsdc cdc gr sdc vss sg13_lv_nmos w=9.1u l=1u           $ 20 uA into the DAC
 xrdc sdc vss vss rppd w=0.5u l=14.2u                   $ 7.5 kOhm
 xcdc ib_dac vdda cdc vss sg13_hv_nmos w=4u l=0.45u

@@ -5,9 +5,9 @@
 * The reference runs at 80 uA into 148 units, and the reference and output mirrors
 * drop 0.08 to 0.15 V on source resistors: the DAC's share of the replica tail
 * current is frequency noise of weight one.
-xp0 ib_dac ib_dac s0 vdda sg13_lv_pmos w=8u l=2u                  $ takes the 20 uA bias sink
+xp0 ib_dac ib_dac s0 vdda sg13_lv_pmos w=16u l=4u                 $ takes the 20 uA bias sink
 xr0 vdda s0 vss rppd w=0.5u l=14.2u                                $ 7.5 kOhm, 0.15 V
-xp1 pu ib_dac s1 vdda sg13_lv_pmos w=8u l=2u m=4                  $ 80 uA
+xp1 pu ib_dac s1 vdda sg13_lv_pmos w=16u l=4u m=4                 $ 80 uA
 xr1 vdda s1 vss rppd w=0.5u l=3.4u                                 $ 1.9 kOhm
 xc1 nu vss pu vdda sg13_hv_pmos w=8u l=0.45u m=8                 $ holds pu above 0.6 V, wide for xp1's headroom
 xn0 nu nu vss vss sg13_lv_nmos w=1u l=4u m=148                    $ 148 units, 0.54 uA each
@@ -101,10 +101,12 @@ xsc7 collect q7 cell7 vss sg13_hv_nmos w=0.3u l=0.45u m=128
 xsd7 vdda qb7 cell7 vss sg13_hv_nmos w=0.3u l=0.45u m=128
 
 * fold to the output diode
-* The fold pair has no source resistors: their drop grows with the code and took
-* the unit cells and xp3 out of saturation at the top codes.
-xp2 collect collect vdda vdda sg13_lv_pmos w=48u l=1u              $ 145 uA full scale with the pedestal
-xp3 po collect vdda vdda sg13_lv_pmos w=48u l=1u
+* The fold pair drops at most 0.1 V on its source resistors: a larger drop grows
+* with the code, bows the transfer and takes xp3 out of saturation at the top codes.
+xp2 collect collect s2 vdda sg13_lv_pmos w=96u l=2u                $ 145 uA full scale with the pedestal
+xr2 vdda s2 vss rppd w=1u l=2.4u                                   $ 0.69 kOhm
+xp3 po collect s3 vdda sg13_lv_pmos w=96u l=2u
+xr3 vdda s3 vss rppd w=1u l=2.4u
 xc3 y vss po vdda sg13_hv_pmos w=64u l=0.45u                     $ wide, or xp3 drops out of saturation
 xwc collect vss cparasitic c=20f
 

@@ -89,7 +89,7 @@ Ehold open_hold 0 open_ib_sw 0 1
 Xq0 rep vdda tailr vss npn13G2 Nx=4 le=0.9u
 Xm0 rep gate vdda vdda sg13_lv_pmos w=32u l=0.26u ng=8
 Xrp vdda rep vss rppd w=2u l=2.4u
-Xr0 vdda ib_sw vss rppd w=2u l=3.65u
+Xr0 vdda ib_sw vss rppd w=2u l=3.1u
 Xp0 ib_amp ib_amp sp0 vdda sg13_lv_pmos w=4u l=0.5u ng=2
 Xr6 vdda sp0 vss rppd w=0.5u l=10u
 Xp1 nbias ib_amp sp1 vdda sg13_lv_pmos w=4u l=0.5u ng=2

@@ -12,7 +12,7 @@ Xrp vdda rep vss rppd w=2u l=2.4u                          ; a ring rppd, 345 Oh
 * swing reference
 * No filter on ref: ib_sw and the replica tail share one diode, and filtering one
 * of them would stop their common noise from cancelling.
-Xr0 vdda ib_sw vss rppd w=2u l=3.65u                        ; 508 Ohm, 0.4 V at 0.79 mA
+Xr0 vdda ib_sw vss rppd w=2u l=3.1u                         ; 437 Ohm, 0.34 V at 0.78 mA
 
 * bias
 Xp0 ib_amp ib_amp sp0 vdda sg13_lv_pmos w=4u l=0.5u ng=2    ; 50 uA diode

@@ -139,8 +139,8 @@ let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(xdac.cell4), v(xdac.nu), 
 let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(xdac.cell5), v(xdac.nu), 0*v(vdda))))
 let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(xdac.cell6), v(xdac.nu), 0*v(vdda))))
 let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(xdac.cell7), v(xdac.nu), 0*v(vdda))))
-let lv_stress = mx(lv_stress, vecmax(span(v(vdda_d), v(xdac.collect), v(xdac.collect), v(xdac.s2))))
-let lv_stress = mx(lv_stress, vecmax(span(v(vdda_d), v(xdac.po), v(xdac.collect), v(xdac.s3))))
+let lv_stress = mx(lv_stress, vecmax(span(v(vdda_d), v(xdac.collect), v(xdac.collect), v(vdda_d))))
+let lv_stress = mx(lv_stress, vecmax(span(v(vdda_d), v(xdac.po), v(xdac.collect), v(vdda_d))))
 let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(xdac.y), v(xdac.g1), v(xdac.sn1))))
 let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(xdac.f), v(xdac.y), v(xdac.g1))))
 let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(xdac.g1), v(xdac.nu), 0*v(vdda))))
@@ -202,8 +202,8 @@ let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(xdac.cell4), v(xdac.nu), 
 let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(xdac.cell5), v(xdac.nu), 0*v(vdda))))
 let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(xdac.cell6), v(xdac.nu), 0*v(vdda))))
 let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(xdac.cell7), v(xdac.nu), 0*v(vdda))))
-let lv_stress = mx(lv_stress, vecmax(span(v(vdda_d), v(xdac.collect), v(xdac.collect), v(xdac.s2))))
-let lv_stress = mx(lv_stress, vecmax(span(v(vdda_d), v(xdac.po), v(xdac.collect), v(xdac.s3))))
+let lv_stress = mx(lv_stress, vecmax(span(v(vdda_d), v(xdac.collect), v(xdac.collect), v(vdda_d))))
+let lv_stress = mx(lv_stress, vecmax(span(v(vdda_d), v(xdac.po), v(xdac.collect), v(vdda_d))))
 let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(xdac.y), v(xdac.g1), v(xdac.sn1))))
 let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(xdac.f), v(xdac.y), v(xdac.g1))))
 let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(xdac.g1), v(xdac.nu), 0*v(vdda))))

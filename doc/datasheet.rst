@@ -41,18 +41,21 @@ d_cosim and the static controls come from the bench.
 Block figures
 -------------
 
-The rows below come from the block benches on the present circuits: the
-full-size replica, its sink and the swing reference on their own bias diode,
-and the DAC and pump mirrors with source resistors, with the pump's standing
-source at 37 units (Design failures, Pump standing source 9% under the dn
-sink). The core bias, DAC and pump benches and the replica loop bench are not
-configured in sign-off, so they were run by hand with the corner header that
-``signoff sim`` writes and the cells of circuits/ (the replica loop bench with
-the extracted ring of ``make extract``). The tail headroom and pulse benches
-ran through ``signoff sim`` on the extracted ring. Every other block is its
-schematic. The core benches hold the tails at 0.5 V with ideal sources. Slow
-is ss at 1.425 V and 125 C with wcs passives, and fast is ff at 1.575 V and
--40 C with bcs passives.
+The rows below come from the block benches on the present circuits. The
+replica's swing reference is 0.37 V (937 Ohm at 0.39 mA, from a swing sink a
+quarter of the replica sink), and its output stage runs 300 uA into 4 kOhm.
+The DAC's fold pair has no source resistors, its reference pair drops 0.15 V
+with xc1 at 8 units, and its filter is 4.5 kOhm and 0.6 pF. The pump's sinks
+are at l=1u and 12 times the alpha diode, with the switches and drive at their
+first size and the standing source at 33 units. The core bias, DAC and pump
+benches and the replica loop bench are not configured in sign-off, so they
+were run by hand with a corner header in the form that ``signoff sim`` writes
+and the cells of circuits/ (the replica loop bench with the extracted ring of
+``make extract``). The tail headroom and pulse benches ran through ``signoff
+sim`` on the extracted ring. Every other block is its schematic. The core
+benches hold the tails at 0.5 V with ideal sources and load ib_sw with the
+replica's 937 Ohm rppd. Slow is ss at 1.425 V and 125 C with wcs passives, and
+fast is ff at 1.575 V and -40 C with bcs passives.
 
 Bias, from the core bias bench:
 
@@ -60,70 +63,79 @@ Bias, from the core bias bench:
 Figure                                    tt            slow          fast
 ========================================= ============= ============= =============
 Bandgap output                            0.813 V       0.815 V       0.807 V
-Bias settled after pd falls               5.9 to 7.5 us 7.2 to 9.4 us 4.9 to 6.2 us
-Ring tail, tail at 0.4 / 0.5 / 0.6 V      1.499 / 1.593 1.331 / 1.408 1.683 / 1.792
-                                          / 1.681 mA    / 1.480 mA    / 1.894 mA
+Bias settled after pd falls               5.9 to 7.6 us 7.2 to 9.6 us 4.9 to 6.2 us
+Ring tail, tail at 0.4 / 0.5 / 0.6 V      1.498 / 1.592 1.330 / 1.407 1.681 / 1.790
+                                          / 1.680 mA    / 1.479 mA    / 1.892 mA
 tailr, tail at 0.4 / 0.5 / 0.6 V          1.534 / 1.562 1.349 / 1.376 1.719 / 1.749
                                           / 1.587 mA    / 1.399 mA    / 1.775 mA
-tailr over a ring tail, both at 0.5 V     0.980         0.977         0.976
-ib_sw, and its drop on the 515 Ohm load   783 uA,       676 uA,       891 uA,
-                                          0.402 V       0.385 V       0.413 V
+tailr over a ring tail, both at 0.5 V     0.981         0.978         0.977
+ib_sw, and its drop on the 937 Ohm load   383 uA,       331 uA,       436 uA,
+                                          0.355 V       0.339 V       0.366 V
 ib_amp                                    48.8 uA       41.8 uA       55.8 uA
 ib_dac                                    19.1 uA       16.3 uA       21.9 uA
 ib_pump                                   33.2 uA       28.3 uA       39.3 uA
 ib_div, ib_buf                            49.9 uA       43.5 uA       56.4 uA
-tail0, tailr in power-down                0.10, 0.38 uA 1.37, 4.69 uA 0.01, 0.05 uA
-Largest sg13_lv voltage, pd included      1.155 V       1.094 V       1.242 V
+tail0, tailr in power-down                0.10, 0.38 uA 1.38, 4.69 uA 0.01, 0.05 uA
+Largest sg13_lv voltage, pd included      1.156 V       1.096 V       1.244 V
 ========================================= ============= ============= =============
 
 The settling figure is the last node (vbgf, o, ot, gt, gr, gh) to come within
 its band after pd falls. The replica group (gr) runs 2 to 5% under its
 resistor ratios, and tailr sits 2% under a ring tail at the same drain
-voltage. The replica's emitter sits about 0.1 V above the ring's tails (0.51
-against 0.39 to 0.41 V at the lowest points of the headroom run), and with
+voltage. The replica's emitter sits about 0.1 V above the ring's tails (0.513
+against 0.403 to 0.410 V at the lowest points of the headroom run), and with
 tailr at 0.6 V against a ring tail at 0.5 V the two agree within 0.4% at tt.
 ib_dac is 4.6% under its 20 uA at tt (Design failures, Replica group sinks
-under their ratios).
+under their ratios). The swing sink gives 383 uA at tt against its nominal
+0.39 mA, so the drop on the 937 Ohm rppd is 0.355 V at tt, 0.339 V at slow and
+0.366 V at fast, under the nominal 0.37 V at every corner.
 
 DAC, from the core DAC bench, and pump, from the core pump bench:
 
 ========================================= ============= ============= =============
 Figure                                    tt            slow          fast
 ========================================= ============= ============= =============
-DAC current into a tail, codes 0 / 128    72.6 / 352.6  not read      91.3 / 446.3
-/ 255                                     / 584.9 uA                  / 748.3 uA
-DAC LSB                                   2.01 uA       not read      2.58 uA
-DAC DNL                                   -0.28 to      not read      -0.20 to
-                                          +0.12 LSB                   +0.11 LSB
-DAC INL                                   11.7 LSB      not read      9.9 LSB
-DAC monotonic, tailr step over a tail's   yes, 1.000    not read      yes, 1.000
-DAC step 128 to 0, 10 to 90% time         96 ns         136 ns        71 ns
-DAC filter corner from the 63% point      2.25 MHz      1.60 MHz      3.00 MHz
-DAC largest sg13_lv voltage               1.116 V       1.029 V       1.121 V
-Pump alpha, codes 0 to 7                  0.062 to      0.058 to      0.070 to
-                                          0.168         0.148         0.189
+DAC current into a tail, codes 0 / 128 /  77.1 / 383.1  66.5 / 318.5  93.7 / 468.8
+255                                       / 680.3 uA    / 551.0 uA    / 834.9 uA
+DAC LSB                                   2.37 uA       1.90 uA       2.91 uA
+DAC DNL                                   -0.04 to      -0.15 to      -0.05 to
+                                          +0.04 LSB     +0.06 LSB     +0.02 LSB
+DAC INL                                   1.58 LSB      5.04 LSB      1.21 LSB
+DAC monotonic, tailr step over a tail's   yes, 1.000    yes, 1.000    yes, 1.000
+DAC step 128 to 0, 10 to 90% time         21.8 ns       29.2 ns       17.8 ns
+DAC filter corner from the 63% point      8.09 MHz      6.03 MHz      9.99 MHz
+DAC largest sg13_lv voltage               0.933 V       0.956 V       0.914 V
+Pump alpha, codes 0 to 7                  0.064 to      0.060 to      0.072 to
+                                          0.176         0.154         0.195
 Pump tailr over tail0, every code         1.000         1.000         1.000
-Pump idle current drawn from each tail    6.0 uA        2.6 uA        2.4 uA
-Pump up/dn mismatch, 1 / 0.5 / 0.2 ns,    -3.9 / -7.4 / -9.5 / -18.5%  -3.1 / -5.6 /
-alpha code 6                              -13.5%        / no charge   -12.1%
-Pump up and dn current, alpha code 6      298, 299 uA   234, 232 uA   385, 387 uA
+Pump idle current fed into each tail      14.8 uA       15.3 uA       26.9 uA
+Pump up/dn mismatch, 1 / 0.5 / 0.2 ns,    -3.9 / -7.3 / -9.8 / -19.0% -3.5 / -6.3 /
+alpha code 6                              -10.7%        / no charge   -13.4%
+Pump up and dn current, alpha code 6      316, 317 uA   256, 248 uA   400, 402 uA
 Pump largest sg13_lv voltage              1.252 V       1.186 V       1.314 V
 ========================================= ============= ============= =============
 
-The DAC misses its old figures (2.33 uA LSB, 1.4 LSB INL, 10.5 MHz) because of
-the new source resistors. The 80 uA reference PMOS runs in triode and gives 71
-uA at tt, and the fold diode's resistor pulls the unit cells' drains down by
-0.48 V over the codes, which bows the transfer. With the fold pair on vdda and
-everything else unchanged, a hand run at tt gives INL 1.27 LSB. The 8.9 pF
-filter capacitor is discharged by the follower's 9 uA bias when the code
-falls, so a large step is slew-limited. At slow the transfer sweep finds no
-operating point at code 130 and the bench gives no transfer figures, so the
-slow DAC voltage covers the 130 codes solved and the step run. At slow a 0.2
-ns pulse delivers no charge. With xpc at 40 units, as the change brought it,
-the standing source ran 9% under the dn sink and the idle pump drew 27.6 uA
-from each tail at tt (19.6 uA at slow, 30.4 uA at fast), where the pump before
-the change drew 8.0 uA at tt. The other pump rows moved by no more than one in
-their last digit (Design failures, Bandgap, bias, DAC and pump).
+With the fold pair back on vdda and the reference pair at 0.15 V, the DAC is
+monotonic at every corner and the transfer sweep at slow solves all 256 codes.
+The LSB at tt is 2.37 uA, against 2.33 uA on the first DAC, but the INL misses
+the first DAC's 1.4 LSB at tt (1.58 LSB), and at slow the transfer bows to
+5.04 LSB while its DNL stays within -0.15 to +0.06 LSB. With the filter back
+at 4.5 kOhm and 0.6 pF the 128 to 0 step takes 21.8 ns at tt, where the 8.9 pF
+filter made it slew for 96 ns. Its 63% point reads as a corner of 8.09 MHz at
+tt and 6.03 MHz at slow, under the plan's 10 MHz and the first DAC's 10.5 MHz,
+and 9.99 MHz at fast.
+
+The pump's alpha at tt runs from 0.064 to 0.176 over codes 0 to 7, 4 to 5%
+above the 0.062 to 0.167 of the ports table, and tailr follows tail0 at every
+code. With the standing source at 33 units the idle pump no longer draws
+current from the tails but feeds them, 14.8 uA into each tail at tt, 15.3 uA
+at slow and 26.9 uA at fast. That is 4.7, 6.2 and 6.7% of the dn current at
+alpha code 6. At 37 units with the earlier sinks it drew 6.0 uA at tt, 2.6 uA
+at slow and 2.4 uA at fast (Design failures, Pump standing source 9% under the
+dn sink). Note that the bench holds the tails at 0.5 V, and the balance at the
+lower tail voltage of a running ring has not been run. At slow a 0.2 ns pulse
+still delivers almost no charge (0.18 fC up, 0.03 fC dn). The largest sg13_lv
+voltage in the pump is 1.314 V at fast, 6 mV under the 1.32 V limit.
 
 Replica loop and load share, from the replica loop bench at DAC codes 0, 128
 and 255, each with the pump off, held up and held down at alpha code 7:
@@ -131,38 +143,65 @@ and 255, each with the pump off, held up and held down at alpha code 7:
 ========================================= ============= ============= =============
 Figure                                    tt            slow          fast
 ========================================= ============= ============= =============
-Unity-gain frequency, least to greatest   0.40 to       0.13 to       0.90 to
-                                          0.66 GHz      0.29 GHz      1.23 GHz
-Least phase margin                        70 deg        86 deg        53 deg
-Loop gain at 1 kHz                        17 to 24 dB   9 to 17 dB    24 to 29 dB
-PMOS share, code 128, pump off            0.411         0.396         0.425
-Least PMOS share, pump off                0.318         0.319         0.318
-Least PMOS share, pump held up            0.409         0.394         0.423
-Least PMOS share, pump held down          0.192         0.218         0.164
-Share the plan needs, down / up           0.392 / 0.357 0.351 / 0.311 0.439 / 0.404
-Least vpl (code 255, pump up)             0.536 V       0.475 V       0.627 V
-CPU minutes                               4.2           5.4           6.2
+Unity-gain frequency, least to greatest   0.23 to 0.83  0.17 to 0.38  0.70 to 1.43
+                                          GHz           GHz           GHz
+Least phase margin                        57 deg        79 deg        39 deg
+Loop gain at 1 kHz                        7.6 to 23.5   -0.8 to 16.5  15.3 to 28.9
+                                          dB            dB            dB
+PMOS share, code 128, pump off            0.477         0.460         0.487
+Least PMOS share, pump off                0.388         0.386         0.387
+Least PMOS share, pump held up            0.472         0.455         0.485
+Least PMOS share, pump held down          0.268         0.290         0.241
+Share the plan needs, down / up           0.417 / 0.409 0.378 / 0.359 0.459 / 0.450
+Least vpl (code 255, pump up)             0.470 V       0.421 V       0.566 V
+CPU minutes                               4.0           3.7           4.5
 ========================================= ============= ============= =============
 
 The loop is broken at the replica's own load gate. vpl keeps the six ring load
 gates and a dummy of the replica's load, and the gate is driven through 1 F
 from the AC source while 1 GH closes the loop at DC. The bench holds a second,
-closed copy of every block, and the opened copy must sit at the closed copy's
-operating point within 1 mV. The least gain is at code 255 with the pump held
-up at every corner, where vpl is lowest, and so is the least unity gain at tt
-and slow (at fast it is at code 0 with the pump held down). The old figures
-(0.68 to 2.1 GHz, 78 deg or more) were taken on the quarter-size replica with
-its 0.15 pF on vpl (Design failures, Replica loop slowed by the larger load
-gates).
+closed copy of every block, and the opened copy sits at the closed copy's
+operating point within 1 mV at every point. Unity gain and margin come from
+``python3 -m nilpace.replica_loop`` on each run folder. The least gain at 1 kHz
+is at code 255 with the pump held up at every corner, where vpl is lowest, and
+so is the least unity gain at tt and fast.
+
+At slow that point reaches vpl's floor (Design failures, Replica loop slowed
+by the larger load gates). vpl stands at 0.421 V and the loop gain at 1 kHz
+is 0.91, so the loop no longer holds the replica's swing there, and the
+reduction refuses the slow run because that gain is not above unity. The slow
+unity gain and margin in the table are therefore read over the other eight
+points with the same functions of nilpace/replica_loop.py. Their least unity
+gain is 0.17 GHz, at code 128 with the pump held up (vpl 0.475 V, 8 dB at 1
+kHz), a time constant near 0.95 ns against the plan's 2 ns for a pump pulse to
+settle.
+
+At fast the least margin is 39 degrees, at code 0 with the pump off. With the
+pump held down at codes 128 and 255 the phase of the opened loop rises by
+about 245 degrees through a peak of 42 and 49 dB near 30 MHz, where at every
+other point it falls, and the reduction reads margins of 399.7 and 400.5
+degrees there (39.7 and 40.5 degrees less a turn). A rerun of the fast corner
+with 400 frequencies a decade from 5 to 200 MHz shows the same smooth rise
+(peaks of 41.7 and 50.6 dB) and no notch beside the peak. With the negative
+frequencies the locus then circles -1 twice counterclockwise, and by Nyquist's
+criterion that needs at least two right-half-plane poles in the opened path.
+Some loop other than the replica's is therefore unstable near 30 MHz while the
+replica loop is open. The closed loop is stable only if there are exactly two,
+and that has not been checked. A transient of the bench's deck at code 128
+with the pump held down ran 1.5 ns of its 150 ns in 1.7 minutes at this
+machine's load and was stopped. The least margin in the table does not depend
+on these two readings.
 
 The share is the PMOS current over the PMOS and rppd current of the replica's
 load. The plan's need is read in the same deck: the load current that the DAC
 (code 128 to 0, or to 255) and the pump (held down, or up) move, over the load
-current at code 128, divided by 0.8. At code 128 the share meets it at tt and
-slow and falls 0.014 short at fast. At code 0 with the pump held down the PMOS
-still carries 16 to 22% of the load, so it never cuts off. Note that the DAC's
-reach here is that of the present DAC, whose LSB is 14% under its former
-value. At the former LSB the need would be about 0.03 higher.
+current at code 128, divided by 0.8. At slow it was worked out with the same
+formula from the printed currents, since the reduction refused that run. At
+code 128 the share meets the larger need by 0.060 at tt, 0.082 at slow and
+0.028 at fast, where on the circuits of the previous figures it fell 0.014
+short at fast. At code 0 with the pump held down the PMOS still carries 24 to
+29% of the load, so it never cuts off. The larger share costs vpl, which at
+code 255 with the pump held up is 0.470 V at tt against 0.536 V before.
 
 Tail headroom at the cold low-supply crossing (``make headroom``: ss, 1.425 V,
 -40 C, wcs, extracted ring, code 253, pump at alpha code 7):
@@ -170,30 +209,36 @@ Tail headroom at the cold low-supply crossing (``make headroom``: ss, 1.425 V,
 ========================================= ============= =============
 Figure                                    band 0        band 31
 ========================================= ============= =============
-Frequency, pump off                       3.924 GHz     1.600 GHz
-Least ring tail voltage, pump off, up, dn 0.401 V       0.393 V
+Frequency, pump off                       4.218 GHz     1.747 GHz
+Least ring tail voltage, pump off, up, dn 0.410 V       0.403 V
 Least tailr voltage                       0.513 V       0.513 V
 Least saturation margin, bias sinks       0.252 V       0.252 V
-Least saturation margin, DAC outputs      0.241 V       0.234 V
-Least saturation margin, pump sinks       5.5 mV        5.0 mV
-alpha times gamma, pump held up / down    0.100 / 0.113 0.116 / 0.132
+Least saturation margin, DAC outputs      0.245 V       0.238 V
+Least saturation margin, pump sinks       -0.5 mV       -0.9 mV
+alpha times gamma, pump held up / down    0.096 / 0.109 0.110 / 0.125
 ========================================= ============= =============
 
 The margin is the least of vds less the model's vdss over periods 25 to 35 of
-each run. Every sink, DAC output and pump sink stays in saturation, the bias
-sinks and DAC outputs by more than 0.23 V, but the pump's lv sinks (xsa, xsb,
-which have no source resistor) by only 5 mV.
+each run. The bias sinks and DAC outputs stay in saturation by more than 0.23
+V, but the pump's lv sinks (xsa, xsb, which have no source resistor) leave it.
+Their least margin is -0.3 mV at band 0 and -0.8 mV at band 31 with the pump
+off, -0.5 and -0.9 mV with it held up and +2.3 and +2.4 mV with it held down.
+On the circuits of the previous figures, with the switches twice as wide and
+the sinks at 11.5 times the alpha diode, it was 5.5 and 5.0 mV. So at this
+crossing the pump's sinks are out of saturation by under 1 mV, which is an
+open fault. The tails themselves stand at 0.403 V or more.
 
-Pulse bench at tt (``make pulse``, alpha code 6, band 21, code 140, extracted
-ring), in 23.5 CPU minutes: the pump held up or down moves the ring by 0.128
-and 0.145 (alpha times gamma). A net pulse moves the ring, as a share of what
-that static figure predicts, by 0.70 (up) and 1.51 (dn) at 100 ps, 0.61 and
-1.90 at 300 ps, 0.78 and 1.34 at 1 ns and 0.89 and 1.17 at 2 ns, and a 20 ps
-pulse does not move it. At alpha code 4 on the earlier circuits the bench gave
-0.093 and 0.102, and 0.81 to 0.84 (up) and 1.92 to 2.32 (dn) for 100 to 300
-ps. A tapered drive and a DAC whose output gate the tails cannot kick have
-been designed and measured by hand (Design failures), but neither has been run
-in the loop yet, so neither is in the product.
+The pulse bench ran at tt (``make pulse``, alpha code 6, band 21, code 140,
+extracted ring) in 19.1 CPU minutes. The pump held up or down moves the ring
+by 0.121 and 0.139 (alpha times gamma). A net pulse moves the ring, as a share
+of what that static figure predicts, by 0.78 (up) and 1.76 (dn) at 100 ps,
+0.68 and 2.16 at 300 ps, 0.81 and 1.31 at 1 ns and 0.91 and 1.16 at 2 ns, and
+a 20 ps pulse does not move it. On the circuits of the previous figures the
+bench gave 0.128 and 0.145, with 0.70 and 1.51 at 100 ps and 0.61 and 1.90 at
+300 ps, so a short dn pulse now overshoots its static figure further. A
+tapered drive and a DAC whose output gate the tails cannot kick have been
+designed and measured by hand (Design failures), but neither has been run in
+the loop yet, so neither is in the product.
 
 Other block figures, not run again on the present circuits:
 

@@ -22,7 +22,7 @@ vtr tr 0 0.5
 * Swing resistor of the replica, then diode PMOS inputs of the amplifier, divider, buffer, DAC and pump.
 * The amplifier and DAC diodes stand on their source resistors as in their blocks.
 vmsw swr sw 0
-xrsw vdda swr 0 rppd w=1u l=3.34u
+xrsw vdda swr 0 rppd w=2u l=3.1u
 vmam amr am 0
 xpam amr amr sam vdda sg13_lv_pmos w=4u l=0.5u ng=2
 xram vdda sam 0 rppd w=0.5u l=10u

@@ -12,7 +12,7 @@ vb0 b0 0 0.5
 vb1 b1 0 0.5
 vb2 b2 0 0.5
 vbr br 0 0.5
-xrsw vdda sw 0 rppd w=1u l=3.34u
+xrsw vdda sw 0 rppd w=2u l=3.1u
 xpam am am sam vdda sg13_lv_pmos w=4u l=0.5u ng=2
 xram vdda sam 0 rppd w=0.5u l=10u
 xpdv dv dv vdda vdda sg13_lv_pmos w=10u l=1u
@@ -139,8 +139,8 @@ let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(xdac.cell4), v(xdac.nu), 
 let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(xdac.cell5), v(xdac.nu), 0*v(vdda))))
 let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(xdac.cell6), v(xdac.nu), 0*v(vdda))))
 let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(xdac.cell7), v(xdac.nu), 0*v(vdda))))
-let lv_stress = mx(lv_stress, vecmax(span(v(vdda_d), v(xdac.collect), v(xdac.collect), v(vdda_d))))
-let lv_stress = mx(lv_stress, vecmax(span(v(vdda_d), v(xdac.po), v(xdac.collect), v(vdda_d))))
+let lv_stress = mx(lv_stress, vecmax(span(v(xdac.s2), v(xdac.collect), v(xdac.collect), v(vdda_d))))
+let lv_stress = mx(lv_stress, vecmax(span(v(xdac.s3), v(xdac.po), v(xdac.collect), v(vdda_d))))
 let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(xdac.y), v(xdac.g1), v(xdac.sn1))))
 let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(xdac.f), v(xdac.y), v(xdac.g1))))
 let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(xdac.g1), v(xdac.nu), 0*v(vdda))))
@@ -202,8 +202,8 @@ let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(xdac.cell4), v(xdac.nu), 
 let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(xdac.cell5), v(xdac.nu), 0*v(vdda))))
 let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(xdac.cell6), v(xdac.nu), 0*v(vdda))))
 let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(xdac.cell7), v(xdac.nu), 0*v(vdda))))
-let lv_stress = mx(lv_stress, vecmax(span(v(vdda_d), v(xdac.collect), v(xdac.collect), v(vdda_d))))
-let lv_stress = mx(lv_stress, vecmax(span(v(vdda_d), v(xdac.po), v(xdac.collect), v(vdda_d))))
+let lv_stress = mx(lv_stress, vecmax(span(v(xdac.s2), v(xdac.collect), v(xdac.collect), v(vdda_d))))
+let lv_stress = mx(lv_stress, vecmax(span(v(xdac.s3), v(xdac.po), v(xdac.collect), v(vdda_d))))
 let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(xdac.y), v(xdac.g1), v(xdac.sn1))))
 let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(xdac.f), v(xdac.y), v(xdac.g1))))
 let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(xdac.g1), v(xdac.nu), 0*v(vdda))))

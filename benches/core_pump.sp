@@ -11,7 +11,7 @@ vb0 b0 0 0.5
 vb1 b1 0 0.5
 vb2 b2 0 0.5
 vbr br 0 0.5
-xrsw vdda sw 0 rppd w=1u l=3.34u
+xrsw vdda sw 0 rppd w=2u l=3.1u
 xpam am am sam vdda sg13_lv_pmos w=4u l=0.5u ng=2
 xram vdda sam 0 rppd w=0.5u l=10u
 xpdv dv dv vdda vdda sg13_lv_pmos w=10u l=1u

@@ -71,31 +71,34 @@ xsc4 collect q4 cell4 vss sg13_hv_nmos w=0.3u l=0.45u m=16
 xsd4 vdda qb4 cell4 vss sg13_hv_nmos w=0.3u l=0.45u m=16
 
 * bit 5
-xi5 db5 d5 vddd vss sg13g2_inv_1
-xln5 qb5 d5 vss vss sg13_hv_nmos w=4u l=0.45u
-xlm5 q5 db5 vss vss sg13_hv_nmos w=4u l=0.45u
-xlp5 q5 qb5 vdda vdda sg13_hv_pmos w=1u l=0.45u
-xlq5 qb5 q5 vdda vdda sg13_hv_pmos w=1u l=0.45u
+* The level shifters of the three upper bits grow with the switches they drive, so that
+* a switch turns on about as fast as its neighbours turn off: at the major carry a slow
+* turn-on leaves the output short of 128 units for its delay.
+xi5 db5 d5 vddd vss sg13g2_inv_2                 $ drives the 2x shifter
+xln5 qb5 d5 vss vss sg13_hv_nmos w=8u l=0.45u
+xlm5 q5 db5 vss vss sg13_hv_nmos w=8u l=0.45u
+xlp5 q5 qb5 vdda vdda sg13_hv_pmos w=2u l=0.45u      $ 2x, for 32 switch units
+xlq5 qb5 q5 vdda vdda sg13_hv_pmos w=2u l=0.45u
 xu5 cell5 nu vss vss sg13_lv_nmos w=1u l=4u m=32
 xsc5 collect q5 cell5 vss sg13_hv_nmos w=0.3u l=0.45u m=32
 xsd5 vdda qb5 cell5 vss sg13_hv_nmos w=0.3u l=0.45u m=32
 
 * bit 6
-xi6 db6 d6 vddd vss sg13g2_inv_1
-xln6 qb6 d6 vss vss sg13_hv_nmos w=4u l=0.45u
-xlm6 q6 db6 vss vss sg13_hv_nmos w=4u l=0.45u
-xlp6 q6 qb6 vdda vdda sg13_hv_pmos w=1u l=0.45u
-xlq6 qb6 q6 vdda vdda sg13_hv_pmos w=1u l=0.45u
+xi6 db6 d6 vddd vss sg13g2_inv_4                 $ drives the 4x shifter
+xln6 qb6 d6 vss vss sg13_hv_nmos w=16u l=0.45u
+xlm6 q6 db6 vss vss sg13_hv_nmos w=16u l=0.45u
+xlp6 q6 qb6 vdda vdda sg13_hv_pmos w=4u l=0.45u      $ 4x, for 64 switch units
+xlq6 qb6 q6 vdda vdda sg13_hv_pmos w=4u l=0.45u
 xu6 cell6 nu vss vss sg13_lv_nmos w=1u l=4u m=64
 xsc6 collect q6 cell6 vss sg13_hv_nmos w=0.3u l=0.45u m=64
 xsd6 vdda qb6 cell6 vss sg13_hv_nmos w=0.3u l=0.45u m=64
 
 * bit 7
-xi7 db7 d7 vddd vss sg13g2_inv_1
-xln7 qb7 d7 vss vss sg13_hv_nmos w=4u l=0.45u
-xlm7 q7 db7 vss vss sg13_hv_nmos w=4u l=0.45u
-xlp7 q7 qb7 vdda vdda sg13_hv_pmos w=1u l=0.45u
-xlq7 qb7 q7 vdda vdda sg13_hv_pmos w=1u l=0.45u
+xi7 db7 d7 vddd vss sg13g2_inv_8                 $ drives the 8x shifter
+xln7 qb7 d7 vss vss sg13_hv_nmos w=32u l=0.45u
+xlm7 q7 db7 vss vss sg13_hv_nmos w=32u l=0.45u
+xlp7 q7 qb7 vdda vdda sg13_hv_pmos w=8u l=0.45u      $ 8x, for 128 switch units
+xlq7 qb7 q7 vdda vdda sg13_hv_pmos w=8u l=0.45u
 xu7 cell7 nu vss vss sg13_lv_nmos w=1u l=4u m=128
 xsc7 collect q7 cell7 vss sg13_hv_nmos w=0.3u l=0.45u m=128
 xsd7 vdda qb7 cell7 vss sg13_hv_nmos w=0.3u l=0.45u m=128

@@ -1867,6 +1867,80 @@ both noise decks and four ring decks ran with the shunt, and five ring decks
 Run: ring deck band 0, code 128, fast, with the extracted ring, the schematic
 without and with wire loads and six option sets (hand runs).
 
+Settling run wandered at fast at the DAC's major carry
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At alpha code 6 the settling run at fast ended with 68.8 ps over its last 20
+cycles against 50 ps (tt and slow met): the edge offset stayed near -65 ps for
+ten cycles at a time and then jumped by 30 to 65 ps within two cycles. The
+integral word sat at 128.05 to 128.30 codes there, so the second-order MASH
+output visited 127 now and then, and a rerun of the same deck that saved the
+DAC's code lines showed every disturbance at those visits: within 6 ns of a
+change between 127 and 128 or 129 the stand-in ring fell by up to 19 MHz
+(about 5.7 LSB) below its level at 128, and it came back over the next 10 ns,
+while changes between 128 and 129 left it within 1 MHz. At the major carry
+bit 7 turns on as the six bits below it turn off. Each bit's level shifter
+pulls its dump switch's gate down through a 4 um NMOS but raises the
+collecting switch's gate through a 1 um hv PMOS, so 128 switch units turned
+on late against six bits that turned off at once, and the output was short
+by up to 128 units for that time. The three upper bits' level shifters now
+grow with the switches they drive (2, 4 and 8 times, with kit inv_2, inv_4
+and inv_8 ahead of them). The settling run at fast then ended at 37.1 ps,
+and the ten-cycle run's spur moved from -38.5 to -56.1 dBc at tt and from
+-41.3 to -41.9 dBc at fast (slow -37.0 dBc).
+
+Runs: loop bench at fast (whole sign-off run and ``signoff sim``); the
+settling deck at fast with the code lines saved (hand run); loop bench at tt,
+slow and fast with the scaled level shifters (``signoff sim``, extracted
+ring).
+
+Ten-cycle run drifts at slow after the loop closes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the full-size replica and the pump at alpha code 6, the ten-cycle run at
+slow drifted by about 8 ps a cycle from the moment the loop closed, before the
+step (offsets -1.8, -9.6 and -18.0 ps with a free-running slip of +0.3 ps), and
+the model, which starts at the same offset and slip, ended 83 ps above the
+transistors: agreement 41.5% in ``signoff sim`` and 46.6% in the whole run,
+against 20%. The PFD sees fb late. A hand run of the PFD, pump, bias, replica
+and DAC at slow, with the tails held by the stand-in and ref and fb crossing
+mid-supply together, put 1.3 uA more into the three tails than with the pump
+off when both edges took 50 ps (the up pulse 16 ps wider than dn), and 17.7 uA
+more when fb rose in 293 ps, as it does from the swallow counter's driver (the
+up pulse 118 ps wider). The loop then settles where the PFD's net charge is
+zero, about 80 ps from where the ten-cycle run starts it and the model holds
+it. At fast the same hand run put the zero net charge 36 ps before fb's
+crossing (fb rising in 134 ps).
+
+Three attempts, none kept:
+
+1. The PFD's reset stretched by two inverters of 0.5 um length, so that both
+   pulses reach the switches whole: agreement 18.4% at slow, but five sign
+   errors (the corrections fell under half of alpha times gamma) and the spur
+   at -32.8 dBc.
+2. fb driven about three times harder (0.7/1.05 um, then 2.2/3.3 um): fb rose
+   in 154 ps at slow and 73 ps at fast. At slow the drift went and the
+   settling run's error fell to 5.2 ps, but the transistor loop then pulled
+   in about 1.7 times faster than the model with the pump's static share
+   (agreement 30.9%), and the spur rose to -32.4 dBc. At fast the drift
+   turned round (+6 ps a cycle), agreement was 21.3%, the spur -32.9 dBc, and
+   the settling run stopped on "timestep too small" at 641 ns.
+3. fb driven as the loop runs drive ref (a kit inv_1, then an inv_2): fb rose
+   in 88 ps at fast, agreement 18.9% there with the drift turned round
+   (+5 ps a cycle), the spur at -34.4 dBc against -41.3 dBc, and the
+   settling run's error 45.9 ps. Slow was not run.
+
+What is left is the model: it moves the edge by the static alpha times gamma
+for every pulse, while the pulse bench has shown 100 to 300 ps pulses moving
+the ring by about twice their static share, and the hand runs here give a
+slope near zero offset 2 to 2.7 times the static share at fast. The row stays
+listed in signoff/pending until the model takes the pump's pulse response and
+the PFD's zero, measured at the corner.
+
+Runs: loop bench at slow (whole sign-off run and ``signoff sim``), at slow
+and fast with each attempt (``signoff sim``, extracted ring); hand runs of the
+PFD and pump with the held tails at slow and fast (schematic).
+
 Logic
 -----
 

@@ -1886,8 +1886,8 @@ on late against six bits that turned off at once, and the output was short
 by up to 128 units for that time. The three upper bits' level shifters now
 grow with the switches they drive (2, 4 and 8 times, with kit inv_2, inv_4
 and inv_8 ahead of them). The settling run at fast then ended at 37.1 ps,
-and the ten-cycle run's spur moved from -38.5 to -56.1 dBc at tt and from
--41.3 to -41.9 dBc at fast (slow -37.0 dBc).
+and the ten-cycle run's spur came to -56.1 dBc at tt, -41.9 dBc at fast
+(-41.3 dBc before) and -37.0 dBc at slow.
 
 Runs: loop bench at fast (whole sign-off run and ``signoff sim``); the
 settling deck at fast with the code lines saved (hand run); loop bench at tt,

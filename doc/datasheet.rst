@@ -393,48 +393,53 @@ reference cycles. The ten-cycle run holds every block on transistors, the ring
 extracted, trims the word from the whole deck's own free-running period, runs
 three locked cycles and then a 200 ps phase step. The settling run's divider
 delay and fb rise come from a short run of the ten-cycle deck that ends 1 ns
-after the loop closes, so the two long runs go side by side. The slow column is from the
-last whole sign-off run, tt and fast from ``signoff sim`` of the mended bench
-on the same extraction (noiseless runs); doc/plots/lock_tt.png, lock_slow.png
-and lock_fast.png show the edge offsets of both runs.
+after the loop closes, so the two long runs go side by side. Every column is
+from the whole run of .ci/run on a clean clone of the commit that scaled the
+DAC's upper level shifters, with the pump at alpha code 6 and the tracking
+step of 10 (noiseless runs on the extracted ring).
 
 ================================== ============ ============ ============
 Figure                             tt           slow         fast
 ================================== ============ ============ ============
-Settling run, last 20 cycles       22.0 ps      31.5 ps      25.1 ps
-Handover to the BBPD               251 ns       281 ns       241 ns
-Halvings of the step after it      4            4            4
-Trim error before closing          -0.343 LSB   -0.174 LSB   -0.418 LSB
+Preset band and code               11, 131.09   2, 120.78    22, 126.38
+alpha times gamma, pump held up    0.122        0.097        0.144
+Settling run, last 20 cycles       27.5 ps      30.6 ps      37.1 ps
+Handover to the BBPD               221 ns       241 ns       261 ns
+Halvings of the step after it      5            5            5
+Trim error before closing          -0.045 LSB   +0.164 LSB   +0.250 LSB
 Count errors / sign errors         0 / 0        0 / 0        0 / 0
-Spur, locked cycles                -38.6 dBc    -38.2 dBc    -45.9 dBc
-Power, both supplies               22.4 mW      18.6 mW      27.2 mW
-Largest sg13_lv voltage            1.380 V      1.298 V      1.458 V
-Model against the ten-cycle run    8.1%         19.1%        5.8%
-CPU minutes, whole bench           57.6         55.5         69.0
+Spur, locked cycles                -56.1 dBc    -37.0 dBc    -41.9 dBc
+Power, both supplies               27.4 mW      22.3 mW      33.4 mW
+Largest sg13_lv voltage            1.380 V      1.298 V      1.457 V
+Model against the ten-cycle run    15.1%        44.2%        10.7%
+CPU minutes, whole bench           53.7         50.6         63.9
 ================================== ============ ============ ============
 
 The settling run's integral is the logic's own, with the time gear: after the
-handover the step halved every 28 updates in these runs, down to the tracking
-step, so the four halvings after the handover brought it to 1/128 LSB within
-the 130 cycles. These runs were made with the pump at alpha code 4. The
-settling run now takes 25 updates, the logic's count at its reset code 6,
-and the loop bench has not been run at code 6.
-With the edge-arbiter BBPD, whose decision does not depend on its history, the
-phase settles within the limit at every corner. The model's agreement is the
-largest difference, as a share of the 200 ps step, between the ten-cycle run's
-edge offsets and those of the loop model fitted to the same bench's ring
-points and held tail currents (nilpace/agreement.py). The model stays above
-the transistors in every cycle at every corner, and on the extracted ring it
-meets the 20% row everywhere, with slow the closest at 19.1%; on the schematic
-with estimated wire loads slow had missed it at 23.3%.
+handover the step halves every 25 updates, the logic's count at its reset
+alpha code 6, and the five halvings within the 130 cycles bring it to 1/256
+LSB. The phase settles within the limit at every corner. At fast it had not
+before the DAC's upper level shifters were scaled (68.8 ps; Design failures,
+Settling run wandered at fast at the DAC's major carry). The model's
+agreement is the largest difference, as a share of the 200 ps step, between
+the ten-cycle run's edge offsets and those of the loop model fitted to the
+same bench's ring points and held tail currents (nilpace/agreement.py). It
+meets the 20% row at tt and fast and misses it at slow, where the ten-cycle
+run drifts by about 8 ps a cycle from the close because the PFD sees fb's
+293 ps edge late (Design failures, Ten-cycle run drifts at slow after the
+loop closes; signoff/pending). The spur meets its row at every corner, with
+the least margin at slow (5.0 dB). The power at tt is 27.4 mW against the
+30 mW limit. The largest sg13_lv voltage misses 1.32 V at tt and fast in the
+prescaler (Device voltage below).
 
 Loop model
 ----------
 
 The model bench measures the ring, pump and DAC at each corner, fits the
 edge-by-edge model (doc/model.rst), and runs it with the logic in Icarus under
-cocotb. Its block runs hold the extracted ring; tt and slow are from the last
-whole sign-off run and fast from ``signoff sim`` of the mended bench.
+cocotb. Its block runs hold the extracted ring, and every column is from the
+same whole run of .ci/run as the lock figures, with the pump at alpha code 6
+and the tracking step of 10.
 Bandwidth and peaking are the worst over the corner's least and greatest gamma
 and sigma_t at half and twice the estimate, and do not depend on N. The lock,
 loss-of-reference, holdover and relock figures are given for N = 28, 30 and
@@ -444,34 +449,29 @@ loss-of-reference, holdover and relock figures are given for N = 28, 30 and
 =================================== ================ ================ ================
 Figure                              tt               slow             fast
 =================================== ================ ================ ================
-alpha times gamma, up / dn          0.0982 / 0.1000  0.0817 / 0.0836  0.1174 / 0.1189
-DAC filter                          17.3 ns          19.9 ns          16.0 ns
-Bandwidth, least to greatest        1.581 to         1.364 to         1.785 to
-                                    1.781 MHz        1.526 MHz        2.059 MHz
-Peaking                             0.15 dB          0.18 dB          0.14 dB
-Lock after rst_n, N = 28, 30, 32    7.34, 7.32,      8.18, 8.15,      7.32, 7.20,
-                                    9.15 us          9.76 us          8.56 us
-Loss of reference flagged           5.33 periods     5.27 periods     5.40 periods
-Holdover error over 20 us           0.026 to 0.032%  0.023%  0.035 to 0.037%
-Relock after the reference returns  1.78 to 1.81 us  2.57 to 2.58 us  1.61 to 1.66 us
-Jitter estimate, 10 kHz to 50 MHz   28.9 ps          30.3 ps          26.8 ps
-CPU minutes                         14.4             16.5             22.1
+alpha times gamma, up / dn          0.1191 / 0.1227  0.0950 / 0.0990  0.1427 / 0.1458
+DAC filter                          21.1 ns          26.5 ns          18.0 ns
+Bandwidth, least to greatest        1.963 to         1.618 to         2.282 to
+                                    2.189 MHz        1.817 MHz        2.544 MHz
+Peaking                             0.60 dB          0.65 dB          0.55 dB
+Lock after rst_n, N = 28, 30, 32    7.17, 7.27,      7.31, 8.00,      6.87, 6.94,
+                                    7.94 us          9.30 us          7.58 us
+Loss of reference flagged           5.42 periods     5.33 periods     5.51 periods
+Holdover error over 20 us           0.025 to 0.029%  0.018 to 0.021%  0.031 to 0.035%
+Relock after the reference returns  1.66 to 1.69 us  2.45 to 2.46 us  1.57 to 1.58 us
+Jitter estimate, 10 kHz to 50 MHz   7.06 ps          7.75 ps          6.48 ps
+CPU minutes                         10.8             18.7             14.9
 =================================== ================ ================ ================
 
-These runs were made with the pump at alpha code 4, and bandwidth misses its
-row at slow because alpha times gamma at that code is 0.082 there against the
-plan's 0.115. The logic now resets the pump to code 6. At that code the model
-bench at tt (``signoff sim``, extracted ring, 14.4 CPU minutes) gives alpha
-times gamma of 0.1209 up and 0.1236 down, a bandwidth of 1.972 to 2.219 MHz,
-0.12 dB of peaking, lock 7.41, 7.41 and 8.80 us after rst_n release at
-N = 28, 30 and 32, loss of reference flagged at 5.42 periods, a holdover
-error of 0.029 to 0.034%, relock in 1.62 to 1.66 us and a jitter estimate of
-24.3 ps. Slow and fast have not been run at code 6. The jitter estimate
-misses its row by more than three times at every corner, almost all of it
-from the replica's load and the bias mirrors as frequency noise; a candidate
-with longer loads reaches 14 to 17 ps (candidates/replica_ring_noise.patch).
-Relock misses its stretch row at slow. doc/plots/phase_noise.png shows the
-phase noise by source at tt.
+Bandwidth lies within 1.618 to 2.544 MHz over every corner and N, inside the
+1.65 to 2.7 MHz that the plan asks for except at slow's least gamma, where it
+is 1.618 MHz (the row's own limit is 1.5 MHz). Peaking stays under 0.7 dB.
+Lock takes at most 9.30 us, at slow and N = 32, against 10 us. The jitter
+estimate meets 8 ps at every corner and misses the 5 ps stretch figure at
+every corner; by source, the replica and bias chain gives 4.6 to 5.8 ps and
+the ring's outputs 3.7 to 4.7 ps (doc/jitter.rst). Relock misses its 2 us
+stretch row at slow (2.46 us). doc/plots/phase_noise.png shows the phase noise
+by source at tt.
 
 Logic
 -----

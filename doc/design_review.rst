@@ -196,3 +196,20 @@ P4    One step serves every corner, but peaking is judged at  medium   step mapp
 P5    Larger pump devices on RC-filtered gates settle slower  medium   the pump's ga filter resistor cut from 52 to 13 kOhm as its   not covered yet by a run of the pump's settling in the lock-time
                                                                        gates grew                                                    budget
 ===== ======================================================= ======== ============================================================= ================================================================
+
+Found while closing the loop at alpha code 6
+--------------------------------------------
+
+Two further failing cases came out of the lock runs on the circuits above.
+
+===== ======================================================= ======== ============================================================= ================================================================
+ID    Failing case                                            Severity Fix                                                           Covered by
+===== ======================================================= ======== ============================================================= ================================================================
+D1    At the DAC's major carry bit 7 turned on late, so the   high     the three upper bits' level shifters scaled 2, 4 and 8 times  loop bench settling run at fast (lock_corners): 68.8 to 37.1 ps
+      ring fell by up to 19 MHz whenever the MASH visited              with kit inv_2, inv_4 and inv_8 ahead of them
+      127, and the settling run at fast wandered to 68.8 ps
+D2    The PFD sees fb's slow edge late, so the ten-cycle run  medium   not taken yet: three attempts on the PFD's reset and fb's     loop bench agreement at slow, unmet (44.2%) and listed in
+      drifts after the close at slow and the model misses              drive each broke another row (Design failures)                signoff/pending
+      it by 44%
+===== ======================================================= ======== ============================================================= ================================================================
+

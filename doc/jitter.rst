@@ -109,39 +109,40 @@ Results
 -------
 
 All figures in this section are estimates. The present figures come from the
-model bench, ``signoff sim signoff/nilpace.toml model --samples 0`` on the
-commit that set the tracking step to 10: the extracted ring, every other
-block on its schematic, the corner's own fit, alpha code 6, N = 32, each at
-the band and code on which the fitted model locks at 3.2 GHz.
+model bench in a whole run of .ci/run on a clean clone of the commit that
+scaled the DAC's upper level shifters (the last circuit change): the
+extracted ring, every other block on its schematic, the corner's own fit,
+alpha code 6, tracking step 10, N = 32, each at the band and code on which
+the fitted model locks at 3.2 GHz.
 
 ===================================== ========== ========== ==========
 Source (ps rms, estimate)             tt         slow       fast
 ===================================== ========== ========== ==========
-ring outputs                          4.09       4.64       3.77
-ring tails                            2.14       1.90       2.40
-replica and bias                      4.84       5.40       4.45
-DSM quantisation                      0.81       0.54       1.09
-BBPD and integral dither              0.25       0.25       0.24
-total (limit 8, stretch 5)            6.74       7.39       6.40
-random sigma_t at the BBPD            6.73       7.40       6.35
-ring band and code                    10, 112    2, 142     22, 133
-df/dVpl (GHz/V)                       -4.37      -2.99      -5.67
-df/dI, every tail together (MHz/mA)   86.8       331        -85.0
-replica load PMOS share s             0.493      0.486      0.518
-ring's own, free-running, 100 kHz     -60.3      -60.4      -60.0
-ring's own, free-running, 1 MHz       -83.0      -83.3      -82.4
-replica chain, free-running, 100 kHz  -53.9      -53.6      -54.1
-replica chain, free-running, 1 MHz    -83.3      -84.2      -82.6
+ring outputs                          4.15       4.74       3.74
+ring tails                            2.18       1.89       2.34
+replica and bias                      5.20       5.81       4.64
+DSM quantisation                      0.78       0.51       1.03
+BBPD and integral dither              0.27       0.28       0.25
+total (limit 8, stretch 5)            7.06       7.75       6.48
+random sigma_t at the BBPD            7.04       7.77       6.44
+ring band and code                    11, 132    2, 122     22, 125
+df/dVpl (GHz/V)                       -4.22      -2.98      -5.69
+df/dI, every tail together (MHz/mA)   87.4       335        -88.2
+replica load PMOS share s             0.509      0.486      0.517
+ring's own, free-running, 100 kHz     -60.2      -60.4      -60.1
+ring's own, free-running, 1 MHz       -82.9      -83.2      -82.6
+replica chain, free-running, 100 kHz  -53.3      -53.2      -53.8
+replica chain, free-running, 1 MHz    -82.6      -83.6      -82.2
 ===================================== ========== ========== ==========
 
 The free-running lines are single-sideband phase noise in dBc/Hz of the ring's
 own devices (outputs and tails together) and of the replica chain, before the
-loop. At 100 kHz the replica chain still lies 6 dB above the ring's own
-devices, and at 1 MHz the two are equal. The total meets the specification's
-8 ps at every corner, with 8% margin at slow, and misses the 5 ps stretch
-figure. Slow is the worst corner because its loop is the narrowest (alpha
-times gamma 0.098 to 0.102) and because there the ring's frequency also
-follows its tail current at fixed vpl (331 MHz/mA), so the tail group's diode
+loop. At 100 kHz the replica chain still lies 6.6 to 7.2 dB above the ring's own
+devices, and at 1 MHz the two are within 0.7 dB. The total meets the
+specification's 8 ps at every corner, with 3% margin at slow, and misses the
+5 ps stretch figure at every corner. Slow is the worst corner because its
+loop is the narrowest (alpha times gamma 0.095 to 0.099) and because there the ring's frequency also
+follows its tail current at fixed vpl (335 MHz/mA), so the tail group's diode
 counts as well.
 
 .. figure:: plots/phase_noise.png
@@ -154,7 +155,7 @@ folder at tt::
 
    python3 -m loopmodel.noise_plot RUN/logic_32/parameters.json \
        --measurement RUN/noise_measurement.json \
-       --run "tt, extracted ring, band 10, code 112; model bench fit at tt, alpha code 6, tracking step 10"
+       --run "tt, extracted ring, band 11, code 132, whole CI run, alpha code 6"
 
 Attempts
 --------
@@ -223,9 +224,13 @@ one degenerated diode for the replica group, DAC reference at 80 uA     5.2
 ======================================================================= ================
 
 The circuits as committed then went through the model bench at every corner,
-first with the tracking step of 6 and then with the mapped step of 10 (the
-table under Results). With the step of 6 the totals were 6.89, 7.62 and 6.50
-ps at tt, slow and fast.
+first with the tracking step of 6 and then with the mapped step of 10. With
+the step of 6 the totals were 6.89, 7.62 and 6.50 ps at tt, slow and fast,
+and with the step of 10 6.74, 7.39 and 6.40 ps (``signoff sim``). The lock
+runs then moved the swing reference to 0.34 V and the replica's output stage
+to 200 uA into 6 kOhm, doubled the pump's switches and scaled the DAC's upper
+level shifters; the table under Results is the whole run on those circuits,
+where replica and bias rose by 0.2 to 0.4 ps.
 
 What the estimate leaves out
 ----------------------------

@@ -42,20 +42,29 @@ Block figures
 -------------
 
 The rows below come from the block benches on the present circuits. The
-replica's swing reference is 0.37 V (937 Ohm at 0.39 mA, from a swing sink a
-quarter of the replica sink), and its output stage runs 300 uA into 4 kOhm.
-The DAC's fold pair has no source resistors, its reference pair drops 0.15 V
-with xc1 at 8 units, and its filter is 4.5 kOhm and 0.6 pF. The pump's sinks
-are at l=1u and 12 times the alpha diode, with the switches and drive at their
-first size and the standing source at 33 units. The core bias, DAC and pump
-benches and the replica loop bench are not configured in sign-off, so they
-were run by hand with a corner header in the form that ``signoff sim`` writes
-and the cells of circuits/ (the replica loop bench with the extracted ring of
-``make extract``). The tail headroom and pulse benches ran through ``signoff
-sim`` on the extracted ring. Every other block is its schematic. The core
-benches hold the tails at 0.5 V with ideal sources and load ib_sw with the
-replica's 937 Ohm rppd. Slow is ss at 1.425 V and 125 C with wcs passives, and
-fast is ff at 1.575 V and -40 C with bcs passives.
+replica's swing reference is 0.34 V (437 Ohm rppd at 0.78 mA, from a swing
+sink of 370u with 184 Ohm, half the replica sink), and its output stage runs
+200 uA into 6 kOhm. The DAC's fold pair is 96u/2u on source resistors of 690
+Ohm that drop 0.1 V, its reference pair is 16u/4u and drops 0.15 V with xc1 at
+8 units, and its filter is 4.5 kOhm and 0.6 pF. The level shifters of the
+three upper bits are scaled 2, 4 and 8 times, each behind a kit inverter of
+the same strength (inv_2, inv_4 and inv_8). The pump's switches are 48u, twice
+their first width, with the drive at its first size. Its sinks are 184u/1u at
+11.5 times the alpha diode, xna and xnc are 16u/1u, and the standing source
+xpc has 40 units. The core bias, DAC and pump benches and the replica loop
+bench are not configured in sign-off, so they were run by hand at tt, slow and
+fast, each in a folder of its own with the corner header that ``signoff sim``
+writes, the cells of circuits/ and the kit's .spiceinit. These blocks are
+schematics, and the replica loop bench holds the extracted ring of ``make
+extract``. The core benches hold the tails at 0.5 V with ideal sources and
+load ib_sw with the replica's 437 Ohm rppd. Slow is ss at 1.425 V and 125 C
+with wcs passives, and fast is ff at 1.575 V and -40 C with bcs passives.
+
+The tail headroom and pulse figures further down have not been run again on
+these circuits. They come from an earlier configuration: swing reference 0.37
+V on 937 Ohm, output stage 300 uA into 4 kOhm, DAC fold without source
+resistors, and pump sinks at l=1u and 12 times the alpha diode with the
+switches at their first size.
 
 Bias, from the core bias bench:
 
@@ -69,8 +78,8 @@ Ring tail, tail at 0.4 / 0.5 / 0.6 V      1.498 / 1.592 1.330 / 1.407 1.681 / 1.
 tailr, tail at 0.4 / 0.5 / 0.6 V          1.534 / 1.562 1.349 / 1.376 1.719 / 1.749
                                           / 1.587 mA    / 1.399 mA    / 1.775 mA
 tailr over a ring tail, both at 0.5 V     0.981         0.978         0.977
-ib_sw, and its drop on the 937 Ohm load   383 uA,       331 uA,       436 uA,
-                                          0.355 V       0.339 V       0.366 V
+ib_sw, and its drop on the 437 Ohm load   783 uA,       677 uA,       891 uA,
+                                          0.341 V       0.326 V       0.351 V
 ib_amp                                    48.8 uA       41.8 uA       55.8 uA
 ib_dac                                    19.1 uA       16.3 uA       21.9 uA
 ib_pump                                   33.2 uA       28.3 uA       39.3 uA
@@ -82,60 +91,89 @@ Largest sg13_lv voltage, pd included      1.156 V       1.096 V       1.244 V
 The settling figure is the last node (vbgf, o, ot, gt, gr, gh) to come within
 its band after pd falls. The replica group (gr) runs 2 to 5% under its
 resistor ratios, and tailr sits 2% under a ring tail at the same drain
-voltage. The replica's emitter sits about 0.1 V above the ring's tails (0.513
-against 0.403 to 0.410 V at the lowest points of the headroom run), and with
-tailr at 0.6 V against a ring tail at 0.5 V the two agree within 0.4% at tt.
-ib_dac is 4.6% under its 20 uA at tt (Design failures, Replica group sinks
-under their ratios). The swing sink gives 383 uA at tt against its nominal
-0.39 mA, so the drop on the 937 Ohm rppd is 0.355 V at tt, 0.339 V at slow and
-0.366 V at fast, under the nominal 0.37 V at every corner.
+voltage. With tailr at 0.6 V against a ring tail at 0.5 V the two agree within
+0.4% at tt. ib_dac is 4.6% under its 20 uA at tt (Design failures, Replica
+group sinks under their ratios). The swing sink, now half the replica sink,
+gives 783 uA at tt against its nominal 0.78 mA, so the drop on the 437 Ohm
+rppd is 0.341 V at tt, 0.326 V at slow and 0.351 V at fast. Every other bias
+figure is the same as on the earlier configuration to the digits shown, since
+only the swing sink and its load changed in this bench. Note that the bench
+still loads ib_dac with the DAC's former input diode (8u/2u on 15 kOhm), where
+the DAC now has 16u/4u on 7.5 kOhm. The sink is cascoded, so ib_dac should
+hardly move, but that has not been run.
 
 DAC, from the core DAC bench, and pump, from the core pump bench:
 
 ========================================= ============= ============= =============
 Figure                                    tt            slow          fast
 ========================================= ============= ============= =============
-DAC current into a tail, codes 0 / 128 /  77.1 / 383.1  66.5 / 318.5  93.7 / 468.8
-255                                       / 680.3 uA    / 551.0 uA    / 834.9 uA
-DAC LSB                                   2.37 uA       1.90 uA       2.91 uA
-DAC DNL                                   -0.04 to      -0.15 to      -0.05 to
-                                          +0.04 LSB     +0.06 LSB     +0.02 LSB
-DAC INL                                   1.58 LSB      5.04 LSB      1.21 LSB
+DAC current into a tail, codes 0 / 128 /  77.2 / 381.9  66.6 / 317.6  93.3 / 465.3
+255                                       / 661.1 uA    / 532.9 uA    / 808.6 uA
+DAC LSB                                   2.29 uA       1.83 uA       2.81 uA
+DAC DNL                                   -0.15 to      -0.36 to      -0.08 to
+                                          +0.05 LSB     +0.10 LSB     +0.05 LSB
+DAC INL                                   5.20 LSB      9.80 LSB      4.64 LSB
 DAC monotonic, tailr step over a tail's   yes, 1.000    yes, 1.000    yes, 1.000
-DAC step 128 to 0, 10 to 90% time         21.8 ns       29.2 ns       17.8 ns
-DAC filter corner from the 63% point      8.09 MHz      6.03 MHz      9.99 MHz
-DAC largest sg13_lv voltage               0.933 V       0.956 V       0.914 V
-Pump alpha, codes 0 to 7                  0.064 to      0.060 to      0.072 to
-                                          0.176         0.154         0.195
+DAC step 128 to 0, 10 to 90% time         26.3 ns       34.0 ns       22.1 ns
+DAC filter corner from the 63% point      6.22 MHz      4.74 MHz      7.59 MHz
+DAC largest sg13_lv voltage               1.023 V       1.024 V       0.999 V
+Pump alpha, codes 0 to 7                  0.064 to      0.060 to      0.071 to
+                                          0.177         0.165         0.195
 Pump tailr over tail0, every code         1.000         1.000         1.000
-Pump idle current fed into each tail      14.8 uA       15.3 uA       26.9 uA
-Pump up/dn mismatch, 1 / 0.5 / 0.2 ns,    -3.9 / -7.3 / -9.8 / -19.0% -3.5 / -6.3 /
-alpha code 6                              -10.7%        / no charge   -13.4%
-Pump up and dn current, alpha code 6      316, 317 uA   256, 248 uA   400, 402 uA
+Pump idle current fed into each tail      39.5 uA       38.3 uA       40.0 uA
+Pump up/dn mismatch, 1 / 0.5 / 0.2 ns,    -5.1 / -9.8 / -9.3 / -17.4% -5.0 / -9.2 /
+alpha code 6                              -17.5%        / no charge   -20.6%
+Pump up and dn current, alpha code 6      317, 318 uA   299, 261 uA   399, 402 uA
 Pump largest sg13_lv voltage              1.252 V       1.186 V       1.314 V
 ========================================= ============= ============= =============
 
-With the fold pair back on vdda and the reference pair at 0.15 V, the DAC is
-monotonic at every corner and the transfer sweep at slow solves all 256 codes.
-The LSB at tt is 2.37 uA, against 2.33 uA on the first DAC, but the INL misses
-the first DAC's 1.4 LSB at tt (1.58 LSB), and at slow the transfer bows to
-5.04 LSB while its DNL stays within -0.15 to +0.06 LSB. With the filter back
-at 4.5 kOhm and 0.6 pF the 128 to 0 step takes 21.8 ns at tt, where the 8.9 pF
-filter made it slew for 96 ns. Its 63% point reads as a corner of 8.09 MHz at
-tt and 6.03 MHz at slow, under the plan's 10 MHz and the first DAC's 10.5 MHz,
-and 9.99 MHz at fast.
+The DAC is monotonic at every corner, with its least step 1.94 uA at tt, 1.16
+uA at slow and 2.57 uA at fast, but its transfer bows far more than on the
+earlier configuration. The INL is 5.20 LSB at tt, 9.80 LSB at slow and 4.64
+LSB at fast, against 1.58, 5.04 and 1.21 LSB before and the first DAC's 1.4
+LSB at tt, while the DNL stays within -0.36 to +0.10 LSB. The upper codes take
+the smaller steps, so at slow code 128 stands 9 LSB above the straight line
+from code 0 to code 255. We probed the same deck's operating point at codes 0,
+128 and 255 at every corner (hand runs) to find the cause. As the code rises
+the node y under the output fold's hv cascode xc3 climbs from 0.69 to 0.93 V
+at tt, xc3 leaves saturation from mid code, and the drain of xp3 follows it
+up. The vds of xc3 less the model's vdss is -19 and -94 mV at codes 128 and
+255 at tt, -59 and -162 mV at slow and +17 and -58 mV at fast. xp3 itself is
+left with 38 mV at code 255 at tt and 0.12 V at fast, and at slow it is out
+of saturation by 40 mV there. At slow the reference pair's xp1 is only 8 mV in
+saturation at every code. These are open faults of the present DAC, and
+circuits/ has not been changed for them. The unit cells and the output sinks
+stay in saturation by 0.19 V or more at every corner.
 
-The pump's alpha at tt runs from 0.064 to 0.176 over codes 0 to 7, 4 to 5%
+With the filter at 4.5 kOhm and 0.6 pF the 128 to 0 step takes 26.3 ns at tt,
+34.0 ns at slow and 22.1 ns at fast, against 21.8, 29.2 and 17.8 ns before.
+Its 63% point reads as a corner of 6.22 MHz at tt, 4.74 MHz at slow and
+7.59 MHz at fast, under the plan's 10 MHz at every corner, where the
+earlier configuration gave 8.09, 6.03 and 9.99 MHz. At the major carry (127
+to 128) the tail current first dips by 5.98 uA at tt, 5.27 uA at slow and
+5.97 uA at fast, about 2.6 LSB at tt, before it settles one LSB higher.
+The largest sg13_lv voltage in the DAC is 1.02 V at tt and slow and 1.00 V at
+fast, against 0.91 to 0.96 V before, and stays under the 1.32 V limit.
+
+The pump's alpha at tt runs from 0.064 to 0.177 over codes 0 to 7, 3 to 6%
 above the 0.062 to 0.167 of the ports table, and tailr follows tail0 at every
-code. With the standing source at 33 units the idle pump no longer draws
-current from the tails but feeds them, 14.8 uA into each tail at tt, 15.3 uA
-at slow and 26.9 uA at fast. That is 4.7, 6.2 and 6.7% of the dn current at
-alpha code 6. At 37 units with the earlier sinks it drew 6.0 uA at tt, 2.6 uA
-at slow and 2.4 uA at fast (Design failures, Pump standing source 9% under the
-dn sink). Note that the bench holds the tails at 0.5 V, and the balance at the
-lower tail voltage of a running ring has not been run. At slow a 0.2 ns pulse
-still delivers almost no charge (0.18 fC up, 0.03 fC dn). The largest sg13_lv
-voltage in the pump is 1.314 V at fast, 6 mV under the 1.32 V limit.
+code. With the standing source at 40 units against the 11.5x sinks, the idle
+pump feeds 39.5 uA into each tail at tt, 38.3 uA at slow and 40.0 uA at fast.
+That is 12.4% of the dn current at alpha code 6 at tt, against 4.7% on the
+earlier configuration (33 units, 12x sinks, 14.8 uA). The bench holds the
+tails at 0.5 V, and the balance at the lower tail voltage of a running ring
+has not been run. The mismatch of short pulses is larger than before at tt
+(-9.8% at 0.5 ns and -17.5% at 0.2 ns, against -7.3 and -10.7%), and at slow a
+0.2 ns pulse still delivers almost no charge (0.20 fC up, -0.04 fC dn). At
+slow the up current read near the end of the 1 ns pulse is 299 uA against 261
+uA of dn, although the 1 ns up pulse delivers 9% less charge than the dn pulse.
+An operating-point probe of the same deck (hand runs) gives 260 uA for both
+when held, so the 299 uA is a transient above the static current. The probe
+also shows the pump's sinks (xsa, xsb) only 23 mV in saturation at slow with
+the tails at 0.5 V, against 0.12 V at tt and 0.22 V at fast. A running ring's
+tails sit below 0.5 V, so at slow these sinks have little to spare in the
+loop, and that has not been run. The largest sg13_lv voltage in the pump is
+1.314 V at fast, 6 mV under the 1.32 V limit.
 
 Replica loop and load share, from the replica loop bench at DAC codes 0, 128
 and 255, each with the pump off, held up and held down at alpha code 7:
@@ -143,18 +181,18 @@ and 255, each with the pump off, held up and held down at alpha code 7:
 ========================================= ============= ============= =============
 Figure                                    tt            slow          fast
 ========================================= ============= ============= =============
-Unity-gain frequency, least to greatest   0.23 to 0.83  0.17 to 0.38  0.70 to 1.43
+Unity-gain frequency, least to greatest   0.09 to 0.59  0.06 to 0.26  0.38 to 1.15
                                           GHz           GHz           GHz
-Least phase margin                        57 deg        79 deg        39 deg
-Loop gain at 1 kHz                        7.6 to 23.5   -0.8 to 16.5  15.3 to 28.9
+Least phase margin                        72 deg        88 deg        55 deg
+Loop gain at 1 kHz                        3.6 to 23.1   -7.0 to 16.5  11.6 to 28.8
                                           dB            dB            dB
-PMOS share, code 128, pump off            0.477         0.460         0.487
-Least PMOS share, pump off                0.388         0.386         0.387
-Least PMOS share, pump held up            0.472         0.455         0.485
-Least PMOS share, pump held down          0.268         0.290         0.241
-Share the plan needs, down / up           0.417 / 0.409 0.378 / 0.359 0.459 / 0.450
-Least vpl (code 255, pump up)             0.470 V       0.421 V       0.566 V
-CPU minutes                               4.0           3.7           4.5
+PMOS share, code 128, pump off            0.508         0.489         0.520
+Least PMOS share, pump off                0.426         0.422         0.428
+Least PMOS share, pump held up            0.503         0.484         0.516
+Least PMOS share, pump held down          0.318         0.333         0.297
+Share the plan needs, down / up           0.411 / 0.390 0.384 / 0.353 0.449 / 0.428
+Least vpl (code 255, pump up)             0.450 V       0.405 V       0.542 V
+CPU minutes                               2.9           3.0           3.8
 ========================================= ============= ============= =============
 
 The loop is broken at the replica's own load gate. vpl keeps the six ring load
@@ -162,49 +200,51 @@ gates and a dummy of the replica's load, and the gate is driven through 1 F
 from the AC source while 1 GH closes the loop at DC. The bench holds a second,
 closed copy of every block, and the opened copy sits at the closed copy's
 operating point within 1 mV at every point. Unity gain and margin come from
-``python3 -m nilpace.replica_loop`` on each run folder. The least gain at 1 kHz
-is at code 255 with the pump held up at every corner, where vpl is lowest, and
-so is the least unity gain at tt and fast.
+``python3 -m nilpace.replica_loop`` on each run folder. At every corner the
+least gain at 1 kHz is at code 255 with the pump held up, where vpl is lowest,
+and so is the least unity gain at tt and fast.
 
-At slow that point reaches vpl's floor (Design failures, Replica loop slowed
-by the larger load gates). vpl stands at 0.421 V and the loop gain at 1 kHz
-is 0.91, so the loop no longer holds the replica's swing there, and the
-reduction refuses the slow run because that gain is not above unity. The slow
-unity gain and margin in the table are therefore read over the other eight
-points with the same functions of nilpace/replica_loop.py. Their least unity
-gain is 0.17 GHz, at code 128 with the pump held up (vpl 0.475 V, 8 dB at 1
-kHz), a time constant near 0.95 ns against the plan's 2 ns for a pump pulse to
-settle.
+At slow, code 255 with the pump held up reaches vpl's floor, as it did on the
+earlier configuration (Design failures, Replica loop slowed by the larger load
+gates). vpl stands at 0.405 V and the loop gain at 1 kHz is 0.45 (-7.0 dB),
+so the loop no longer holds the replica's swing there, and the reduction
+refuses the slow run because that gain is not above unity. The slow unity
+gain and margin in the table are therefore read over the other eight points
+with the same functions of nilpace/replica_loop.py. Two of those points are
+close to the floor as well. Code 128 with the pump held up (vpl 0.445 V) has
+3.3 dB at 1 kHz and crosses unity at 0.059 GHz, and code 255 with the pump off
+(vpl 0.458 V) has 5.3 dB and 0.083 GHz. A unity gain of 0.059 GHz is a time
+constant near 2.7 ns, over the plan's 2 ns for a pump pulse to settle, where
+the earlier configuration's least was 0.17 GHz (0.95 ns). At tt the least is
+0.091 GHz at code 255 with the pump held up (vpl 0.450 V, 3.6 dB at 1 kHz), a
+time constant near 1.75 ns. So on the present circuits the loop keeps little
+gain at the upper codes with the pump held up, at tt as well as at slow.
 
-At fast the least margin is 39 degrees, at code 0 with the pump off. With the
-pump held down at codes 128 and 255 the phase of the opened loop rises by
-about 245 degrees through a peak of 42 and 49 dB near 30 MHz, where at every
-other point it falls, and the reduction reads margins of 399.7 and 400.5
-degrees there (39.7 and 40.5 degrees less a turn). A rerun of the fast corner
-with 400 frequencies a decade from 5 to 200 MHz shows the same smooth rise
-(peaks of 41.7 and 50.6 dB) and no notch beside the peak. With the negative
-frequencies the locus then circles -1 twice counterclockwise, and by Nyquist's
-criterion that needs at least two right-half-plane poles in the opened path.
-Some loop other than the replica's is therefore unstable near 30 MHz while the
-replica loop is open. The closed loop is stable only if there are exactly two,
-and that has not been checked. A transient of the bench's deck at code 128
-with the pump held down ran 1.5 ns of its 150 ns in 1.7 minutes at this
-machine's load and was stopped. The least margin in the table does not depend
-on these two readings.
+The least margin is 55 degrees, at fast with code 0 and the pump off, and no
+point at any corner is under 45 degrees. With the pump held down at fast the
+opened loop's gain peaks near 25 MHz, at 50.8 dB at code 128 against 28.8 dB
+at 1 kHz, and its phase falls by about 140 degrees through the peak, where
+with the pump off it falls by about 55. On the earlier configuration the
+phase at those points rose by about 245 degrees, and that rise is gone. The
+peak stays far below the unity-gain frequency and does not touch the margin,
+but some other loop in the opened copy is lightly damped near 25 MHz with the
+pump held down, and it has not been traced.
 
 The share is the PMOS current over the PMOS and rppd current of the replica's
 load. The plan's need is read in the same deck: the load current that the DAC
 (code 128 to 0, or to 255) and the pump (held down, or up) move, over the load
 current at code 128, divided by 0.8. At slow it was worked out with the same
 formula from the printed currents, since the reduction refused that run. At
-code 128 the share meets the larger need by 0.060 at tt, 0.082 at slow and
-0.028 at fast, where on the circuits of the previous figures it fell 0.014
-short at fast. At code 0 with the pump held down the PMOS still carries 24 to
-29% of the load, so it never cuts off. The larger share costs vpl, which at
-code 255 with the pump held up is 0.470 V at tt against 0.536 V before.
+code 128 the share meets the larger need by 0.097 at tt, 0.105 at slow and
+0.071 at fast, against 0.060, 0.082 and 0.028 on the earlier configuration. At
+code 0 with the pump held down the PMOS still carries 30 to 33% of the load,
+so it never cuts off. The larger share costs vpl, which at code 255 with the
+pump held up is 0.450 V at tt, 0.405 V at slow and 0.542 V at fast, against
+0.470, 0.421 and 0.566 V before.
 
 Tail headroom at the cold low-supply crossing (``make headroom``: ss, 1.425 V,
--40 C, wcs, extracted ring, code 253, pump at alpha code 7):
+-40 C, wcs, extracted ring, code 253, pump at alpha code 7), from the earlier
+configuration and not run on the present circuits:
 
 ========================================= ============= =============
 Figure                                    band 0        band 31
@@ -219,34 +259,37 @@ alpha times gamma, pump held up / down    0.096 / 0.109 0.110 / 0.125
 ========================================= ============= =============
 
 The margin is the least of vds less the model's vdss over periods 25 to 35 of
-each run. The bias sinks and DAC outputs stay in saturation by more than 0.23
-V, but the pump's lv sinks (xsa, xsb, which have no source resistor) leave it.
-Their least margin is -0.3 mV at band 0 and -0.8 mV at band 31 with the pump
-off, -0.5 and -0.9 mV with it held up and +2.3 and +2.4 mV with it held down.
-On the circuits of the previous figures, with the switches twice as wide and
-the sinks at 11.5 times the alpha diode, it was 5.5 and 5.0 mV. So at this
-crossing the pump's sinks are out of saturation by under 1 mV, which is an
-open fault. The tails themselves stand at 0.403 V or more.
+each run. On the earlier configuration the bias sinks and DAC outputs stayed
+in saturation by more than 0.23 V, but the pump's lv sinks (xsa, xsb, which
+have no source resistor) left it. Their least margin was -0.3 mV at band 0 and
+-0.8 mV at band 31 with the pump off, -0.5 and -0.9 mV with it held up and
++2.3 and +2.4 mV with it held down, so at this crossing the pump's sinks were
+out of saturation by under 1 mV. A run before that one, with the switches
+twice as wide and the sinks at 11.5 times the alpha diode as they are now,
+gave 5.5 and 5.0 mV, but on circuits that differed from the present ones
+elsewhere. Whether the present pump's sinks stay in saturation at this
+crossing is open until the bench is run again.
 
-The pulse bench ran at tt (``make pulse``, alpha code 6, band 21, code 140,
-extracted ring) in 19.1 CPU minutes. The pump held up or down moves the ring
-by 0.121 and 0.139 (alpha times gamma). A net pulse moves the ring, as a share
-of what that static figure predicts, by 0.78 (up) and 1.76 (dn) at 100 ps,
-0.68 and 2.16 at 300 ps, 0.81 and 1.31 at 1 ns and 0.91 and 1.16 at 2 ns, and
-a 20 ps pulse does not move it. On the circuits of the previous figures the
-bench gave 0.128 and 0.145, with 0.70 and 1.51 at 100 ps and 0.61 and 1.90 at
-300 ps, so a short dn pulse now overshoots its static figure further. A
-tapered drive and a DAC whose output gate the tails cannot kick have been
-designed and measured by hand (Design failures), but neither has been run in
-the loop yet, so neither is in the product.
+The pulse bench figures are also from the earlier configuration (``make
+pulse`` at tt, alpha code 6, band 21, code 140, extracted ring, 19.1 CPU
+minutes). The pump held up or down moved the ring by 0.121 and 0.139 (alpha
+times gamma). A net pulse moved the ring, as a share of what that static
+figure predicts, by 0.78 (up) and 1.76 (dn) at 100 ps, 0.68 and 2.16 at 300
+ps, 0.81 and 1.31 at 1 ns and 0.91 and 1.16 at 2 ns, and a 20 ps pulse did not
+move it. A tapered drive and a DAC whose output gate the tails cannot kick
+have been designed and measured by hand (Design failures), but neither has
+been run in the loop yet, so neither is in the product.
 
-Other block figures, not run again on the present circuits:
+The replica's noise below has not been run again on the present circuits. The
+buffer bench ran through ``signoff sim`` at each corner on the output buffer's
+schematic, which these changes did not touch.
 
 ==================================== =================== =========================================
 Figure                               Value               Run
 ==================================== =================== =========================================
 Replica amplifier input noise        2.8 nV/rtHz, 10 MHz replica .noise run, quarter-size replica
-Output buffer power                  5.17 mW             buffer bench
+Output buffer power, tt              5.14 mW             buffer bench
+Output buffer power, slow / fast     4.83 / 5.48 mW      buffer bench
 ==================================== =================== =========================================
 
 Band plan

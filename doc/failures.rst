@@ -871,6 +871,24 @@ points. With the sinks later at l=1u and 12x, xpc has 33 units.
 Run: core pump bench at tt, slow and fast with xpc at 40 and at 37 units, and
 at tt on the circuits before the change (schematic, hand runs).
 
+DAC's output cascode leaves saturation from mid code
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the fold pair at 96u/2u on 0.1 V source resistors, the core DAC bench on
+the present circuits gives an INL of 5.20 LSB at tt, 9.80 at slow and 4.64 at
+fast, against 1.58, 5.04 and 1.21 with the fold pair on vdda. An operating
+point probe of the same deck puts the output cascode xc3 below its saturation
+voltage from mid code (by 19 and 94 mV at codes 128 and 255 at tt, 59 and
+162 mV at slow), and the fold output xp3 40 mV out at code 255 at slow: the
+source resistors' drop comes out of the headroom that xp3 and xc3 share
+below the output diode's drain. The DAC stays monotonic (DNL -0.36 to +0.10
+LSB at slow), and the loop model takes the DAC's measured slope at mid code,
+so no row moves, but the transfer bows. Not fixed: xc3 needs a lower gate or
+the fold its drop back.
+
+Run: core DAC bench at tt, slow and fast with an operating point probe of
+the same deck at codes 0, 128 and 255 (hand runs, schematic).
+
 Detectors
 ---------
 

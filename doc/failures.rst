@@ -882,8 +882,8 @@ voltage from mid code (by 19 and 94 mV at codes 128 and 255 at tt, 59 and
 162 mV at slow), and the fold output xp3 40 mV out at code 255 at slow: the
 source resistors' drop comes out of the headroom that xp3 and xc3 share
 below the output diode's drain. The DAC stays monotonic (DNL -0.36 to +0.10
-LSB at slow), and the loop model takes the DAC's measured slope at mid code,
-so no row moves, but the transfer bows. Not fixed: xc3 needs a lower gate or
+LSB at slow), and the loop model takes the DAC's slope from held tail
+currents at codes 64, 128 and 192, but the transfer bows. Not fixed: xc3 needs a lower gate or
 the fold its drop back.
 
 Run: core DAC bench at tt, slow and fast with an operating point probe of

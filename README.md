@@ -26,58 +26,58 @@ and every bench that holds it simulates its capacitance-only extraction; the
 other blocks are schematics with junction areas and estimated wire loads.
 Limits are the specification's. The table gives the run that makes each row
 in sign-off and its figures from the last whole sign-off run (.ci/run on a
-clean clone of the commit that brought in the drawn ring), except the loop
-bench at tt and fast and the model bench at fast. In that run those three
-stopped: a note of ngspice's gmin stepping landed inside a printed line of
-the tail hold run at tt, and the first ring deck at fast found no operating
-point. Both are mended (doc/failures.rst), and their figures here come from
-`signoff sim` of the mended benches at those corners, on the same extraction.
-The hand runs behind other figures are in doc/datasheet.rst, and every row
-that is not met is listed with its reason in signoff/pending.
+clean clone of the commit that scaled the DAC's upper level shifters, the
+last circuit change). The hand runs behind other figures are in
+doc/datasheet.rst, and every row that is not met is listed with its reason in
+signoff/pending.
 
 | Row | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|
-| range_low, lowest band at least code | at most 2.8 GHz | 1.674 GHz | 1.238 GHz | 2.302 GHz | ring bench |
-| range_high, highest band at greatest code | at least 3.2 GHz | 5.417 GHz | 3.941 GHz | 7.462 GHz | ring bench |
-| band_overlap | at least 3% | 21.6% | 19.2% | 24.2% | ring bench |
-| band_overlap_mismatch, 5 samples at tt | at least 3% | 20.0 to 22.0% | | | ring bench |
-| ring_range_high, the drawn ring alone (signoff/ring.toml) | at least 3.2 GHz | 5.180 GHz | 3.987 GHz | 6.668 GHz | ringcell bench |
-| lock_typical, lock_corners: largest edge offset over the last 20 cycles | at most 50 ps | 22.0 ps | 31.5 ps | 25.1 ps | settling run |
+| range_low, lowest band at least code | at most 2.8 GHz | 1.688 GHz | 1.274 GHz | 2.235 GHz | ring bench |
+| range_high, highest band at greatest code | at least 3.2 GHz | 5.204 GHz | 3.793 GHz | 6.985 GHz | ring bench |
+| band_overlap | at least 3% | 20.4% | 16.0% | 23.6% | ring bench |
+| band_overlap_mismatch, 5 samples at tt | at least 3% | 20.2 to 20.6% | | | ring bench |
+| ring_range_high, the drawn ring alone (signoff/ring.toml) | at least 3.2 GHz | 5.664 GHz | 4.253 GHz | 7.475 GHz | ringcell bench |
+| lock_typical, lock_corners: largest edge offset over the last 20 cycles | at most 50 ps | 27.5 ps | 30.6 ps | 37.1 ps | settling run |
 | lock_count, periods other than N ring periods | 0 | 0 | 0 | 0 | ten-cycle transistor run |
 | lock_sign, cycles whose correction does not oppose the offset | 0 | 0 | 0 | 0 | ten-cycle transistor run |
-| spur, locked cycles before the step | at most -32 dBc | -38.6 dBc | -38.2 dBc | -45.9 dBc | ten-cycle transistor run |
-| power, both supplies at 3.2 GHz | at most 30 mW | 22.4 mW | | | ten-cycle transistor run |
-| device_voltage, largest sg13_lv terminal voltage | at most 1.32 V | 1.380 V (unmet) | 1.298 V | 1.458 V (unmet) | ten-cycle transistor run |
-| agreement, model against transistors after a 200 ps step | at most 20% | 8.1% | 19.1% | 5.8% | ten-cycle transistor run and model |
-| spur_mismatch, 10 samples at tt | at most -32 dBc | -60.5 to -30.8 dBc, sample 5 unmet | | | detector bench and the spur relation |
-| glitch_free, shortest output pulse | at least 45% | 48.7% | 48.0% | 49.0% | buffer bench at the least ring swing |
-| bandwidth, N = 28, 30, 32 | 1.5 to 3 MHz | 1.581 to 1.781 MHz | 1.364 MHz (unmet) to 1.526 MHz | 1.785 to 2.059 MHz | model |
-| peaking, N = 28, 30, 32 | at most 2 dB | 0.15 dB | 0.18 dB | 0.14 dB | model |
-| jitter, 10 kHz to 50 MHz at N = 32 | at most 8 ps (stretch 5) | 28.9 ps (unmet) | 30.3 ps (unmet) | 26.8 ps (unmet) | model, estimate |
-| lock_time after rst_n, N = 28, 30, 32 | at most 10 us | 7.34, 7.32, 9.15 us | 8.18, 8.15, 9.76 us | 7.32, 7.20, 8.56 us | model with the logic |
-| lor_flag | at most 8 periods | 5.33 | 5.27 | 5.40 | model with the logic |
-| holdover, error over 20 us | at most 0.5% | 0.032% | 0.023% | 0.037% | model with the logic |
-| relock_stretch | at most 2 us (stretch) | 1.81 us | 2.58 us (unmet) | 1.66 us | model with the logic |
+| spur, locked cycles before the step | at most -32 dBc | -56.1 dBc | -37.0 dBc | -41.9 dBc | ten-cycle transistor run |
+| power, both supplies at 3.2 GHz | at most 30 mW | 27.4 mW | | | ten-cycle transistor run |
+| device_voltage, largest sg13_lv terminal voltage | at most 1.32 V | 1.380 V (unmet) | 1.298 V | 1.457 V (unmet) | ten-cycle transistor run |
+| agreement, model against transistors after a 200 ps step | at most 20% | 15.1% | 44.2% (unmet) | 10.7% | ten-cycle transistor run and model |
+| spur_mismatch, 10 samples at tt | at most -32 dBc | -51.9 to -28.1 dBc, 6 samples unmet | | | detector bench and the spur relation |
+| glitch_free, shortest output pulse | at least 45% | 48.7% | 47.7% | 49.0% | buffer bench at the least ring swing |
+| bandwidth, N = 28, 30, 32 | 1.5 to 3 MHz | 1.963 to 2.189 MHz | 1.618 to 1.817 MHz | 2.282 to 2.544 MHz | model |
+| peaking, N = 28, 30, 32 | at most 2 dB | 0.60 dB | 0.65 dB | 0.55 dB | model |
+| jitter, 10 kHz to 50 MHz at N = 32 | at most 8 ps (stretch 5) | 7.06 ps | 7.75 ps | 6.48 ps | model, estimate |
+| lock_time after rst_n, N = 28, 30, 32 | at most 10 us | 7.17, 7.27, 7.94 us | 7.31, 8.00, 9.30 us | 6.87, 6.94, 7.58 us | model with the logic |
+| lor_flag | at most 8 periods | 5.42 | 5.33 | 5.51 | model with the logic |
+| holdover, error over 20 us | at most 0.5% | 0.029% | 0.021% | 0.035% | model with the logic |
+| relock_stretch | at most 2 us (stretch) | 1.69 us | 2.46 us (unmet) | 1.58 us | model with the logic |
 | logic_bench, failed checks | 0 | 0 | | | logic bench |
 | logic_reset, unknown outputs after reset | 0 | 0 | | | logic bench |
 | route, setup_slack, hold_slack | | not built | | | flow |
 
+The jitter figures are estimates from .noise and the ring's impulse
+sensitivity, not noise transients; the stretch figure of 5 ps is missed at
+every corner. Every loop figure is a noiseless run.
+
 The drawn ring passes its own sign-off (signoff/ring.toml): the kit's KLayout
 DRC deck finds no error, Magic and netgen match it to the schematic, and the
-ring alone reaches 3.99 GHz at the top band at slow. The layout factor, the
+ring alone reaches 4.25 GHz at the top band at slow. The layout factor, the
 wiring of each node and the crossings on the extraction are in
 doc/datasheet.rst.
 
-The last whole sign-off run took 84 minutes on this 8-core machine and 282
-CPU minutes, with the loop bench at tt and fast and the model bench at fast
-cut short as said above. The ring bench took 17.0 to 23.3 CPU minutes a run
-over eight runs (12.7 to 15.0 on the schematic), the loop bench 55.5 at slow
-(ring points 8.3, ten-cycle run 25.0, settling run 21.8), the model bench 14.4
-(tt) and 16.5 (slow), the detector bench 1.7 to 1.8 a sample over ten samples
-and the logic bench under a minute; the drawn ring's own sign-off took about a
-minute. The mended loop bench took 57.6 CPU minutes at tt and 69.0 at fast, and the model bench 22.1 at fast. That is over the 200 CPU minutes that would let a
-2-core machine finish within 120 minutes, so the loop and ring benches must
-come down further (signoff/pending).
+The last whole .ci/run on a clean clone of this machine (8 cores) took 65.7
+minutes of wall time and 379 CPU minutes, the pytest suite, the ring's
+extraction, both sign-off configurations and the model-row fault included;
+other runs shared the machine for part of it. The run before it, on the
+commit before the DAC change, took 60.5 minutes. The loop bench took 51.8,
+49.9 and 62.0 CPU minutes at tt, slow and fast (46.3, 45.7 and 50.8 minutes of
+wall time, its runs side by side), and the model bench 10.8, 18.7 and 14.9.
+That is over the 200 CPU minutes that would let a 2-core machine finish
+within 120 minutes, so the loop bench must come down further
+(signoff/pending).
 
 The loop and model benches now run the runs that do not wait on each other
 side by side, at most four at a time and each in its own sub-folder of the
@@ -108,10 +108,8 @@ N = 32. The settling run keeps the bandgap, bias, replica, pump, DAC, PFD and
 BBPD on transistors and runs the integral path in Icarus through d_cosim, with
 a behavioural oscillator and dividers fitted to ring points that the same
 bench measures first; it gives phase_error_ps after a 1 ns phase step. In the
-runs behind the table its integral ran the logic's time gear with gear_cycles
-at 28, the count that the logic took at alpha code 4 when the slope count
-differs by 6 (at tt the logic itself would have taken 24). At the reset code
-6 that count is 25, which the settling run now takes. The ten-cycle run holds every block on
+runs behind the table its integral runs the logic's time gear with
+gear_cycles at 25, the logic's count at its reset alpha code 6. The ten-cycle run holds every block on
 transistors, started in lock from the word trimmed to the whole deck's own
 free-running period; its locked cycles give spur, power and device voltage,
 and a 200 ps step then gives the count and sign errors. The loop model, fitted
@@ -137,26 +135,9 @@ typical fit (tests/cases/model_tt.json, written by the model bench from the
 schematic before the ring was drawn) through
 every case of doc/logic.rst, and also counts unknown outputs after reset.
 
-The logic now resets the pump's alpha code to 6, where it was 4 in every run
-of the table. Code 6 raises alpha times gamma by about 1.24 and centres the
-bandwidth spread of the corners in its row (loop model document, section
-Alpha code). At code 6 only the model bench at tt and the logic bench have
-been run so far, each by `signoff sim` on the extracted ring:
-
-| Figure at alpha code 6 | tt | Run |
-|---|---|---|
-| alpha times gamma, up / dn | 0.1209 / 0.1236 | model bench |
-| bandwidth, N = 28, 30, 32 | 1.972 to 2.219 MHz | model |
-| peaking, N = 28, 30, 32 | 0.12 dB | model |
-| lock_time after rst_n, N = 28, 30, 32 | 7.41, 7.41, 8.80 us | model with the logic |
-| lor_flag | 5.42 periods | model with the logic |
-| holdover, error over 20 us | 0.029 to 0.034% | model with the logic |
-| relock_stretch | 1.62 to 1.66 us | model with the logic |
-| jitter, 10 kHz to 50 MHz at N = 32 | 24.3 ps (unmet) | model, estimate |
-| logic_bench, logic_reset | 0 failures, 0 unknown outputs | logic bench |
-
-The model bench took 14.4 CPU minutes. The loop, ring and detector benches,
-and every bench at slow and fast, have not been run at code 6.
+Every run of the table is at the pump's reset alpha code 6, which centres
+the bandwidth spread of the corners in its row (loop model document, section
+Alpha code), and at the tracking step of 10.
 
 The whole transistor lock run (`make lock-transistor`) has not been run on the
 present circuits. Its last run, on the first landing's circuits, did not lock

@@ -20,19 +20,20 @@ vtr tr 0 0.5
 
 * receiving blocks
 * Swing resistor of the replica, then diode PMOS inputs of the amplifier, divider, buffer, DAC and pump.
-* The amplifier and DAC diodes stand on their source resistors as in their blocks.
+* Each is the diode of its block (div2 Xpd, outbuf Xbias_diode, dac xp0, pump xps); the
+* amplifier and DAC diodes stand on their source resistors as in their blocks.
 vmsw swr sw 0
 xrsw vdda swr 0 rppd w=2u l=3.1u
 vmam amr am 0
 xpam amr amr sam vdda sg13_lv_pmos w=4u l=0.5u ng=2
 xram vdda sam 0 rppd w=0.5u l=10u
 vmdv dvr dv 0
-xpdv dvr dvr vdda vdda sg13_lv_pmos w=10u l=1u
+xpdv dvr dvr vdda vdda sg13_lv_pmos w=4u l=0.5u ng=2
 vmbf bfr bf 0
-xpbf bfr bfr vdda vdda sg13_lv_pmos w=10u l=1u
+xpbf bfr bfr vdda vdda sg13_hv_pmos w=28u l=0.45u ng=4
 vmdc dcr dc 0
-xpdc dcr dcr sdc vdda sg13_lv_pmos w=8u l=2u
-xrdc vdda sdc 0 rppd w=0.5u l=29u
+xpdc dcr dcr sdc vdda sg13_lv_pmos w=16u l=4u
+xrdc vdda sdc 0 rppd w=0.5u l=14.2u
 vmpp ppr pp 0
 xppp ppr ppr vdda vdda sg13_lv_pmos w=2u l=1u m=16
 

@@ -81,9 +81,9 @@ tailr over a ring tail, both at 0.5 V     0.981         0.978         0.977
 ib_sw, and its drop on the 437 Ohm load   783 uA,       677 uA,       891 uA,
                                           0.341 V       0.326 V       0.351 V
 ib_amp                                    48.8 uA       41.8 uA       55.8 uA
-ib_dac                                    19.1 uA       16.3 uA       21.9 uA
+ib_dac                                    19.4 uA       16.3 uA       21.9 uA
 ib_pump                                   33.2 uA       28.3 uA       39.3 uA
-ib_div, ib_buf                            49.9 uA       43.5 uA       56.4 uA
+ib_div, ib_buf                            49.7, 49.3 uA 43.5 uA       56.4 uA
 tail0, tailr in power-down                0.10, 0.38 uA 1.38, 4.69 uA 0.01, 0.05 uA
 Largest sg13_lv voltage, pd included      1.156 V       1.096 V       1.244 V
 ========================================= ============= ============= =============
@@ -92,15 +92,18 @@ The settling figure is the last node (vbgf, o, ot, gt, gr, gh) to come within
 its band after pd falls. The replica group (gr) runs 2 to 5% under its
 resistor ratios, and tailr sits 2% under a ring tail at the same drain
 voltage. With tailr at 0.6 V against a ring tail at 0.5 V the two agree within
-0.4% at tt. ib_dac is 4.6% under its 20 uA at tt (Design failures, Replica
+0.4% at tt. ib_dac is 3% under its 20 uA at tt (Design failures, Replica
 group sinks under their ratios). The swing sink, now half the replica sink,
 gives 783 uA at tt against its nominal 0.78 mA, so the drop on the 437 Ohm
 rppd is 0.341 V at tt, 0.326 V at slow and 0.351 V at fast. Every other bias
 figure is the same as on the earlier configuration to the digits shown, since
-only the swing sink and its load changed in this bench. Note that the bench
-still loads ib_dac with the DAC's former input diode (8u/2u on 15 kOhm), where
-the DAC now has 16u/4u on 7.5 kOhm. The sink is cascoded, so ib_dac should
-hardly move, but that has not been run.
+only the swing sink and its load changed in this bench. The bench then loaded
+ib_dac, ib_div and ib_buf with diodes of earlier blocks; it now loads each
+with its block's own diode (the DAC's 16u/4u on 7.5 kOhm, div2's 4u/0.5u and
+the output buffer's hv 28u/0.45u). A hand run at tt with those loads gives
+ib_dac 19.4 uA, ib_div 49.7 uA and ib_buf 49.3 uA, and moves no other figure
+in the table. The slow and fast columns of those two rows are from the runs
+with the earlier loads, which have not been run again.
 
 DAC, from the core DAC bench, and pump, from the core pump bench:
 

@@ -1953,7 +1953,9 @@ for every pulse, while the pulse bench has shown 100 to 300 ps pulses moving
 the ring by about twice their static share, and the hand runs here give a
 slope near zero offset 2 to 2.7 times the static share at fast. The row stays
 listed in signoff/pending until the model takes the pump's pulse response and
-the PFD's zero, measured at the corner.
+the PFD's zero, measured at the corner. With the DAC's upper level shifters
+scaled (the note above) the whole run gives 44.2% at slow, 15.1% at tt and
+10.7% at fast.
 
 Runs: loop bench at slow (whole sign-off run and ``signoff sim``), at slow
 and fast with each attempt (``signoff sim``, extracted ring); hand runs of the

@@ -45,7 +45,7 @@ xaq2 selb2 sel2 vdda vdda sg13_hv_pmos w=0.3u l=0.45u
 xnc pc ga vss vss sg13_lv_nmos w=16u l=1u ng=4 m=4                 $ four times xna, for a quieter source
 xcc gp vdda pc vss sg13_hv_nmos w=8u l=0.45u                     $ keeps pc below 0.8 V in pd
 xpc gp gp spc vdda sg13_lv_pmos w=4u l=0.5u m=40                 $ xnc runs 24% above xna at its higher drain
-xrspc vdda spc vss rppd w=0.5u l=1.4u                            $ 0.85 kOhm, 2.3 times a source's
+xrspc vdda spc vss rppd w=0.5u l=1.4u                            $ 0.85 kOhm, 2.4 times a source's
 xwp gp vss cparasitic c=30f
 
 * up and dn drive
@@ -79,8 +79,8 @@ xwdnq dn_q vss cparasitic c=30f
 xwdnqb dn_qb vss cparasitic c=30f
 
 * tail0
-xsa0 sa0 ga vss vss sg13_lv_nmos w=184u l=1u ng=46          $ 11.5x the alpha diode, centres alpha*gamma over the corners
-xsb0 sb0 ga vss vss sg13_lv_nmos w=184u l=1u ng=46
+xsa0 sa0 ga vss vss sg13_lv_nmos w=192u l=1u ng=48          $ 12x the alpha diode, centres alpha*gamma over the corners
+xsb0 sb0 ga vss vss sg13_lv_nmos w=192u l=1u ng=48
 xta0 tail0 dn_qb sa0 vss sg13_hv_nmos w=48u l=0.45u          $ 0.85 V drive from vddd, wide so the sink's drain varies little over corners
 xda0 dump0 dn_q sa0 vss sg13_hv_nmos w=48u l=0.45u
 xtb0 tail0 up_q sb0 vss sg13_hv_nmos w=48u l=0.45u
@@ -89,13 +89,13 @@ xkb0 tail0 up_qb tail0 vss sg13_hv_nmos w=24.0u l=0.45u
 xdb0 dump0 up_qb sb0 vss sg13_hv_nmos w=48u l=0.45u
 xqd0 vdda vdda dump0 vss npn13G2 Nx=1                     $ dump a Vbe below vdda, as the tail is
 xrd0 dump0 vss vss rppd w=0.5u l=70u                        $ 35 kOhm bleed keeps the dump biased during up
-xpp0 pp0 gp sp0 vdda sg13_lv_pmos w=4u l=0.5u m=92
-xrsp0 vdda sp0 vss rppd w=3u l=4u                             $ 0.37 kOhm, 0.1 V
+xpp0 pp0 gp sp0 vdda sg13_lv_pmos w=4u l=0.5u m=96
+xrsp0 vdda sp0 vss rppd w=3.13u l=4u                          $ 0.36 kOhm, 0.1 V
 xcp0 tail0 vss pp0 vdda sg13_hv_pmos w=46.0u l=0.45u
 
 * tail1
-xsa1 sa1 ga vss vss sg13_lv_nmos w=184u l=1u ng=46
-xsb1 sb1 ga vss vss sg13_lv_nmos w=184u l=1u ng=46
+xsa1 sa1 ga vss vss sg13_lv_nmos w=192u l=1u ng=48
+xsb1 sb1 ga vss vss sg13_lv_nmos w=192u l=1u ng=48
 xta1 tail1 dn_qb sa1 vss sg13_hv_nmos w=48u l=0.45u
 xda1 dump1 dn_q sa1 vss sg13_hv_nmos w=48u l=0.45u
 xtb1 tail1 up_q sb1 vss sg13_hv_nmos w=48u l=0.45u
@@ -104,13 +104,13 @@ xkb1 tail1 up_qb tail1 vss sg13_hv_nmos w=24.0u l=0.45u
 xdb1 dump1 up_qb sb1 vss sg13_hv_nmos w=48u l=0.45u
 xqd1 vdda vdda dump1 vss npn13G2 Nx=1
 xrd1 dump1 vss vss rppd w=0.5u l=70u
-xpp1 pp1 gp sp1 vdda sg13_lv_pmos w=4u l=0.5u m=92
-xrsp1 vdda sp1 vss rppd w=3u l=4u
+xpp1 pp1 gp sp1 vdda sg13_lv_pmos w=4u l=0.5u m=96
+xrsp1 vdda sp1 vss rppd w=3.13u l=4u
 xcp1 tail1 vss pp1 vdda sg13_hv_pmos w=46.0u l=0.45u
 
 * tail2
-xsa2 sa2 ga vss vss sg13_lv_nmos w=184u l=1u ng=46
-xsb2 sb2 ga vss vss sg13_lv_nmos w=184u l=1u ng=46
+xsa2 sa2 ga vss vss sg13_lv_nmos w=192u l=1u ng=48
+xsb2 sb2 ga vss vss sg13_lv_nmos w=192u l=1u ng=48
 xta2 tail2 dn_qb sa2 vss sg13_hv_nmos w=48u l=0.45u
 xda2 dump2 dn_q sa2 vss sg13_hv_nmos w=48u l=0.45u
 xtb2 tail2 up_q sb2 vss sg13_hv_nmos w=48u l=0.45u
@@ -119,13 +119,13 @@ xkb2 tail2 up_qb tail2 vss sg13_hv_nmos w=24.0u l=0.45u
 xdb2 dump2 up_qb sb2 vss sg13_hv_nmos w=48u l=0.45u
 xqd2 vdda vdda dump2 vss npn13G2 Nx=1
 xrd2 dump2 vss vss rppd w=0.5u l=70u
-xpp2 pp2 gp sp2 vdda sg13_lv_pmos w=4u l=0.5u m=92
-xrsp2 vdda sp2 vss rppd w=3u l=4u
+xpp2 pp2 gp sp2 vdda sg13_lv_pmos w=4u l=0.5u m=96
+xrsp2 vdda sp2 vss rppd w=3.13u l=4u
 xcp2 tail2 vss pp2 vdda sg13_hv_pmos w=46.0u l=0.45u
 
 * tailr, as a ring tail
-xsar sar ga vss vss sg13_lv_nmos w=184u l=1u ng=46
-xsbr sbr ga vss vss sg13_lv_nmos w=184u l=1u ng=46
+xsar sar ga vss vss sg13_lv_nmos w=192u l=1u ng=48
+xsbr sbr ga vss vss sg13_lv_nmos w=192u l=1u ng=48
 xtar tailr dn_qb sar vss sg13_hv_nmos w=48u l=0.45u
 xdar dumpr dn_q sar vss sg13_hv_nmos w=48u l=0.45u
 xtbr tailr up_q sbr vss sg13_hv_nmos w=48u l=0.45u
@@ -134,8 +134,8 @@ xkbr tailr up_qb tailr vss sg13_hv_nmos w=24.0u l=0.45u
 xdbr dumpr up_qb sbr vss sg13_hv_nmos w=48u l=0.45u
 xqdr vdda vdda dumpr vss npn13G2 Nx=1
 xrdr dumpr vss vss rppd w=0.5u l=70u
-xppr ppr gp spr vdda sg13_lv_pmos w=4u l=0.5u m=92
-xrspr vdda spr vss rppd w=3u l=4u
+xppr ppr gp spr vdda sg13_lv_pmos w=4u l=0.5u m=96
+xrspr vdda spr vss rppd w=3.13u l=4u
 xcpr tailr vss ppr vdda sg13_hv_pmos w=46.0u l=0.45u
 
 .ends pump

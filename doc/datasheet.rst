@@ -49,9 +49,10 @@ Ohm that drop 0.1 V, its reference pair is 16u/4u and drops 0.15 V with xc1 at
 8 units, and its filter is 4.5 kOhm and 0.6 pF. The level shifters of the
 three upper bits are scaled 2, 4 and 8 times, each behind a kit inverter of
 the same strength (inv_2, inv_4 and inv_8). The pump's switches are 48u, twice
-their first width, with the drive at its first size. Its sinks are 184u/1u at
-11.5 times the alpha diode, xna and xnc are 16u/1u, and the standing source
-xpc has 40 units. The core bias, DAC and pump benches and the replica loop
+their first width, with the drive at its first size. Its sinks are 192u/1u at
+12 times the alpha diode (11.5 times before the bandwidth was centred, which
+the pump figures below were run on), xna and xnc are 16u/1u, and the standing
+source xpc has 40 units. The core bias, DAC and pump benches and the replica loop
 bench are not configured in sign-off, so they were run by hand at tt, slow and
 fast, each in a folder of its own with the corner header that ``signoff sim``
 writes, the cells of circuits/ and the kit's .spiceinit. These blocks are
@@ -268,7 +269,7 @@ have no source resistor) left it. Their least margin was -0.3 mV at band 0 and
 -0.8 mV at band 31 with the pump off, -0.5 and -0.9 mV with it held up and
 +2.3 and +2.4 mV with it held down, so at this crossing the pump's sinks were
 out of saturation by under 1 mV. A run before that one, with the switches
-twice as wide and the sinks at 11.5 times the alpha diode as they are now,
+twice as wide and the sinks at 11.5 times the alpha diode (12 times now),
 gave 5.5 and 5.0 mV, but on circuits that differed from the present ones
 elsewhere. Whether the present pump's sinks stay in saturation at this
 crossing is open until the bench is run again.

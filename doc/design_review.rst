@@ -174,7 +174,7 @@ N2    The integral step was mapped at 2 ps of jitter, so the  medium   one track
                                                                        latency                                                       corner and N
 N3    alpha*gamma was centred low, and bandwidth at slow fell medium   alpha code 6 as the reset value; the pump mirror at l=1u with model bench bandwidth at every corner and N; the ten-cycle run's
       to 1.364 MHz                                                     wider switches, so that its share of the tail current moves   spur at code 6
-                                                                       1.19:1 over the corners, and 11.5x sinks to centre it
+                                                                       1.19:1 over the corners, and 12x sinks to centre it
 N4    One mismatch sample's spur is set by the pump's up/dn   high     not taken yet                                                 not covered yet: spur_mismatch and the pump fault stay in
       matching                                                                                                                       signoff/pending
 N5    Lock time had 2.4% margin at one phase and zero offset  high     not taken yet                                                 not covered yet: the model bench runs one phase and zero BBPD

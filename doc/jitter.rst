@@ -8,7 +8,7 @@ sensitivities that noiseless transients measure and from device noise that
 the model bench prints for it says that it is an estimate. The jitter of a
 noiseless run (the ten-cycle run, the settling run) is never random jitter.
 
-The runs are in ``loopmodel/noise_runs.py`` and the arithmetic is in
+The runs are in ``nilpace/noise_runs.py`` and the arithmetic is in
 ``loopmodel/jitter.py``. The model bench calls both at every corner, with the
 ring at the band and code on which its fitted model locks at 3.2 GHz, writes
 the measurement to ``noise_measurement.json`` in its run folder, and prints
@@ -150,10 +150,10 @@ counts as well.
    Phase noise by source at 3.2 GHz, output-referred, tt run above
    (estimate, extracted ring).
 
-The plot is made by ``loopmodel/noise_plot.py`` from the model bench's run
+The plot is made by ``nilpace/noise_plot.py`` from the model bench's run
 folder at tt::
 
-   python3 -m loopmodel.noise_plot RUN/logic_32/parameters.json \
+   python3 -m nilpace.noise_plot RUN/logic_32/parameters.json \
        --measurement RUN/noise_measurement.json \
        --run "tt, extracted ring, band 11, code 132, whole CI run, alpha code 6"
 

@@ -9,6 +9,14 @@ Python copy of the integral path that matches the RTL bit for bit. The same
 figures also give a linearised loop, from which we take the jitter transfer,
 its bandwidth and peaking, and the integral coefficient.
 
+The package holds the model's equations only (parameters, plant, loop,
+mapping, transfer and the jitter arithmetic) and imports nothing but numpy,
+scipy and the standard library. Whatever runs ngspice or Icarus lives in the
+bench package ``nilpace``: the fit and its block runs (``nilpace.model_fit``),
+the noise runs and plot, the cocotb harness that joins the logic to the plant
+(``nilpace.cosim``) and the model bench itself (``nilpace.model_bench``). A
+pytest walks the model's files and fails on any other import.
+
 Every figure in this document comes from the model. Where a parameter set is
 named, ``nominal`` is the design centre in ``loopmodel.parameters.nominal``
 and ``model_tt`` is ``tests/cases/model_tt.json``, which holds the typical

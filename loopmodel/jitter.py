@@ -1,16 +1,15 @@
 """Random jitter estimate from the ring's impulse sensitivity, device noise and the loop."""
 
+import json
 import math
-from dataclasses import dataclass, field
+from dataclasses import asdict, dataclass, field
 
 import numpy as np
-
-from nilpace.waveform import MeasurementError
 
 from . import transfer
 from .loop import TRACK_STEP, band_for
 from .mapping import FRACTION_BITS, dac_gain
-from .noise_runs import HARMONICS, OUTPUT_NODES, TAILS, Measurement, fourier_fit
+from .parameters import DataError
 
 OUTPUT_HZ = 3.2e9
 BAND_LOW_HZ = 10e3
@@ -26,6 +25,66 @@ RANDOM = SOURCES[:3]
 RING = SOURCES[:2]
 REPLICA = SOURCES[2:3]
 FREE_RUNNING_HZ = (100e3, 1e6)
+
+# ring nodes and harmonics of the noise runs
+OUTPUT_NODES = 6
+TAILS = 3
+HARMONICS = {"output": 4, "tail": 4}
+
+
+@dataclass
+class Measurement:
+    """What the jitter estimate needs from one corner, band and code.
+
+    Phases are in radians from the rising zero crossing of v(ckp) - v(ckn),
+    sensitivities in radians of excess phase a coulomb. Noise densities are
+    one-sided against noise_frequency_hz: A^2/Hz for currents, V^2/Hz for
+    vpl and Hz^2/Hz for the replica's frequency noise.
+    """
+    band: int
+    code: int
+    frequency_hz: float
+    kick_phase: dict
+    kick_sensitivity: dict
+    double_phase: dict
+    double_sensitivity: dict
+    point_phase: list
+    noise_frequency_hz: list
+    output_noise: list
+    tail_noise: list
+    sink_sum_noise: list
+    vpl_noise: list
+    replica_frequency_noise: list
+    df_dvpl: float
+    df_dtail: float
+    vpl_v: float
+    tail_current_a: float
+    numerical_floor_s: float
+    cpu_seconds: dict = field(default_factory=dict)
+    name: str = ""
+    load_share: float = float("nan")
+
+    def to_json(self):
+        return json.dumps(asdict(self), indent=1)
+
+    @classmethod
+    def from_json(cls, text):
+        try:
+            data = json.loads(text)
+            return cls(**data)
+        except (ValueError, TypeError) as error:
+            raise DataError(f"unreadable noise measurement: {error}") from None
+
+
+def fourier_fit(phase, value, harmonics):
+    """Least-squares Fourier series; returns a function of phase."""
+    phase = np.asarray(phase, dtype=float)
+    columns = lambda x: np.column_stack([np.ones_like(x)] + [f(n * x) for n in range(1, harmonics + 1)
+                                                            for f in (np.cos, np.sin)])
+    if phase.size < 2 * harmonics + 1:
+        raise DataError(f"{phase.size} kicks cannot fit {harmonics} harmonics")
+    coefficients, *_ = np.linalg.lstsq(columns(phase), np.asarray(value, dtype=float), rcond=None)
+    return lambda x: columns(np.atleast_1d(np.asarray(x, dtype=float))) @ coefficients
 
 
 @dataclass
@@ -64,7 +123,7 @@ class Estimate:
     def free_dbc(self, sources, offset_hz):
         """Single-sideband phase noise in dBc/Hz of the free-running sources named, at one offset."""
         if not self.frequency_hz[0] <= offset_hz <= self.frequency_hz[-1]:
-            raise MeasurementError(f"{offset_hz:.3g} Hz lies outside the estimate's offsets")
+            raise DataError(f"{offset_hz:.3g} Hz lies outside the estimate's offsets")
         density = sum(log_interp(offset_hz, self.frequency_hz, self.free_running[source]) for source in sources)
         return float(10 * np.log10(density / 2))
 
@@ -79,7 +138,7 @@ def integrated_ps(frequency_hz, density, low_hz=BAND_LOW_HZ, high_hz=BAND_HIGH_H
     frequency_hz = np.asarray(frequency_hz, dtype=float)
     density = np.asarray(density, dtype=float)
     if frequency_hz[0] > low_hz * (1 + 1e-9) or frequency_hz[-1] < high_hz * (1 - 1e-9):
-        raise MeasurementError(f"the spectrum spans {frequency_hz[0]:.3g} to {frequency_hz[-1]:.3g} Hz, "
+        raise DataError(f"the spectrum spans {frequency_hz[0]:.3g} to {frequency_hz[-1]:.3g} Hz, "
                                f"not {low_hz:.3g} to {high_hz:.3g} Hz")
     # integrate on a log grid, where the density is close to a power law
     grid = np.logspace(math.log10(low_hz), math.log10(high_hz), 2001)
@@ -109,9 +168,9 @@ def isf_phase_noise(frequency_hz, sensitivity, white, excess):
     excess = np.asarray(excess, dtype=float)
     frequency_hz = np.asarray(frequency_hz, dtype=float)
     if sensitivity.shape != white.shape or excess.shape != (sensitivity.size, frequency_hz.size):
-        raise MeasurementError("sensitivity, white and excess noise do not describe the same points")
+        raise DataError("sensitivity, white and excess noise do not describe the same points")
     if np.any(white < 0) or np.any(excess < 0):
-        raise MeasurementError("a noise density is negative")
+        raise DataError("a noise density is negative")
     white_part = np.mean(sensitivity ** 2 * white)
     flicker_part = np.mean(sensitivity[:, None] * np.sqrt(excess), axis=0) ** 2
     return (white_part + flicker_part) / (2 * math.pi * frequency_hz) ** 2
@@ -143,37 +202,37 @@ def log_interp(x, xp, fp):
 def check(measurement):
     """Refuse a measurement with missing, mismatched or unphysical figures."""
     if not isinstance(measurement, Measurement):
-        raise MeasurementError("not a noise measurement")
+        raise DataError("not a noise measurement")
     frequency = np.asarray(measurement.noise_frequency_hz, dtype=float)
     points = len(measurement.point_phase)
     if frequency.ndim != 1 or frequency.size < 10 or np.any(np.diff(frequency) <= 0):
-        raise MeasurementError("the noise frequencies are missing or do not rise")
+        raise DataError("the noise frequencies are missing or do not rise")
     if points < 4:
-        raise MeasurementError(f"{points} held points, too few to cover the cycle")
+        raise DataError(f"{points} held points, too few to cover the cycle")
     for name in ("output_noise", "tail_noise"):
         values = np.asarray(getattr(measurement, name), dtype=float)
         if values.shape != (points, frequency.size):
-            raise MeasurementError(f"{name} holds {values.shape}, expected {(points, frequency.size)}")
+            raise DataError(f"{name} holds {values.shape}, expected {(points, frequency.size)}")
         if not np.all(np.isfinite(values)) or np.any(values < 0):
-            raise MeasurementError(f"{name} holds values that are not finite or negative")
+            raise DataError(f"{name} holds values that are not finite or negative")
     for name in ("sink_sum_noise", "vpl_noise", "replica_frequency_noise"):
         values = np.asarray(getattr(measurement, name), dtype=float)
         if values.shape != frequency.shape or not np.all(np.isfinite(values)) or np.any(values < 0):
-            raise MeasurementError(f"{name} is missing or garbled")
+            raise DataError(f"{name} is missing or garbled")
     for kind in HARMONICS:
         phase = np.asarray(measurement.kick_phase.get(kind, []), dtype=float)
         value = np.asarray(measurement.kick_sensitivity.get(kind, []), dtype=float)
         if phase.size < 2 * HARMONICS[kind] + 1 or phase.shape != value.shape:
-            raise MeasurementError(f"{kind} kicks: {phase.size} phases and {value.size} sensitivities")
+            raise DataError(f"{kind} kicks: {phase.size} phases and {value.size} sensitivities")
         if not (np.all(np.isfinite(value)) and np.all(np.isfinite(phase))):
-            raise MeasurementError(f"{kind} kicks hold values that are not finite")
+            raise DataError(f"{kind} kicks hold values that are not finite")
         if np.ptp(phase) < np.pi:
-            raise MeasurementError(f"{kind} kicks cover only {np.ptp(phase):.2f} rad of the cycle")
+            raise DataError(f"{kind} kicks cover only {np.ptp(phase):.2f} rad of the cycle")
     if not (measurement.frequency_hz > 0 and math.isfinite(measurement.frequency_hz)):
-        raise MeasurementError(f"ring frequency {measurement.frequency_hz} is not a frequency")
+        raise DataError(f"ring frequency {measurement.frequency_hz} is not a frequency")
     for name in ("df_dvpl", "df_dtail"):
         if not math.isfinite(getattr(measurement, name)):
-            raise MeasurementError(f"{name} is not finite")
+            raise DataError(f"{name} is not finite")
 
 
 def white_and_excess(frequency, spectra, offsets_hz):
@@ -181,7 +240,7 @@ def white_and_excess(frequency, spectra, offsets_hz):
     spectra = np.asarray(spectra, dtype=float)
     band = (frequency >= WHITE_LOW_HZ) & (frequency <= WHITE_HIGH_HZ)
     if np.count_nonzero(band) < 2:
-        raise MeasurementError("the noise spectra do not reach the white range")
+        raise DataError("the noise spectra do not reach the white range")
     white = np.median(spectra[:, band], axis=1)
     excess = np.array([np.maximum(log_interp(offsets_hz, frequency, s) - w, 0.0) for s, w in zip(spectra, white)])
     return white, excess
@@ -214,7 +273,7 @@ def estimate(measurement, vco_transfer, hz_per_code, dac_tau_s, step_lsb, clock_
     for name, value in (("hz_per_code", hz_per_code), ("dac_tau_s", dac_tau_s), ("step_lsb", step_lsb),
                         ("clock_hz", clock_hz)):
         if not (isinstance(value, (int, float)) and math.isfinite(value) and value >= 0):
-            raise MeasurementError(f"{name} must be a finite number, not {value!r}")
+            raise DataError(f"{name} must be a finite number, not {value!r}")
     grid = offsets(high_hz=carrier_hz / 2)
     frequency = np.asarray(measurement.noise_frequency_hz, dtype=float)
 
@@ -229,7 +288,7 @@ def estimate(measurement, vco_transfer, hz_per_code, dac_tau_s, step_lsb, clock_
     inside = grid <= clock_hz / 2 * (1 + 1e-9)
     shaping[inside] = np.abs(np.asarray(vco_transfer(grid[inside]), dtype=complex)) ** 2
     if not np.all(np.isfinite(shaping)):
-        raise MeasurementError("the loop transfer gave no finite value at every offset")
+        raise DataError("the loop transfer gave no finite value at every offset")
     shaped = {source: density * shaping for source, density in free.items()}
     by_source = {source: integrated_ps(grid, density, carrier_hz=carrier_hz) for source, density in shaped.items()}
     total = math.sqrt(sum(value ** 2 for value in by_source.values()))
@@ -254,7 +313,7 @@ def settled_sigma_t(measurement, transfer_for, sigma_t_s, iterations=6, **settin
         if abs(result.sigma_t_s / sigma_t_s - 1) < 0.01:
             return result
         sigma_t_s = result.sigma_t_s
-    raise MeasurementError(f"sigma_t did not settle in {iterations} estimates (last {sigma_t_s * 1e12:.3f} ps)")
+    raise DataError(f"sigma_t did not settle in {iterations} estimates (last {sigma_t_s * 1e12:.3f} ps)")
 
 
 def loop_estimate(measurement, parameters, ratio=32, start_sigma_t_s=2e-12):

@@ -5,9 +5,7 @@ from dataclasses import replace
 
 import numpy as np
 
-from nilpace.waveform import MeasurementError
-
-from .parameters import MID_CODE, ParameterError, check_ratio
+from .parameters import MID_CODE, DataError, ParameterError, check_ratio
 from .plant import Plant
 
 WORD_BITS = 22
@@ -193,7 +191,7 @@ def nearest_offsets(reference, feedback):
     """fb minus ref at every reference edge, from the nearest fb edge."""
     reference, feedback = np.asarray(reference), np.asarray(feedback)
     if feedback.size == 0:
-        raise MeasurementError("no fb edge to pair with the reference")
+        raise DataError("no fb edge to pair with the reference")
     index = np.clip(np.searchsorted(feedback, reference), 1, max(feedback.size - 1, 1))
     before, after = feedback[index - 1], feedback[np.minimum(index, feedback.size - 1)]
     nearest = np.where(np.abs(before - reference) <= np.abs(after - reference), before, after)
@@ -272,7 +270,7 @@ def step_offsets(parameters, ratio, step_s, slip_s, cycles, start_offset_s=0.0, 
     plant.schedule_reference(start_s=stepped)
     reference, feedback = run(plant, path, stepped + (cycles - 0.5) * period)
     if reference.size != cycles:
-        raise MeasurementError(f"{reference.size} reference edges after the step, expected {cycles}")
+        raise DataError(f"{reference.size} reference edges after the step, expected {cycles}")
     tail = run(plant, path, stepped + cycles * period)[1]
     return nearest_offsets(reference, np.concatenate([earlier, feedback, tail]))
 
@@ -282,15 +280,15 @@ def agreement_pct(model_offsets, transistor_offsets, step_s):
     model = np.asarray(model_offsets, dtype=float)
     transistor = np.asarray(transistor_offsets, dtype=float)
     if model.ndim != 1 or transistor.ndim != 1 or model.size == 0:
-        raise MeasurementError("offsets must be two non-empty lists, one value a cycle")
+        raise DataError("offsets must be two non-empty lists, one value a cycle")
     if model.size != transistor.size:
-        raise MeasurementError(f"{model.size} model cycles against {transistor.size} transistor cycles")
+        raise DataError(f"{model.size} model cycles against {transistor.size} transistor cycles")
     for name, values in (("model", model), ("transistor", transistor)):
         bad = np.flatnonzero(~np.isfinite(values))
         if bad.size:
-            raise MeasurementError(f"{name} offset of cycle {bad[0]} is not a number (a slipped or missing edge)")
+            raise DataError(f"{name} offset of cycle {bad[0]} is not a number (a slipped or missing edge)")
     if not math.isfinite(step_s) or step_s == 0:
-        raise MeasurementError(f"step must be a finite, non-zero time, got {step_s}")
+        raise DataError(f"step must be a finite, non-zero time, got {step_s}")
     return float(np.max(np.abs(model - transistor)) / abs(step_s) * 100)
 
 

@@ -18,6 +18,10 @@ class ParameterError(ValueError):
     """A parameter set or a ratio that the model cannot run with."""
 
 
+class DataError(ValueError):
+    """Measured figures or edge offsets that the model cannot work with."""
+
+
 def check_ratio(ratio):
     if ratio not in RATIOS:
         raise ParameterError(f"divide ratio {ratio!r} is not one of 28, 30, 32")

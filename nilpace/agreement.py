@@ -4,10 +4,10 @@ import math
 
 import numpy as np
 
-from loopmodel import fit as model_fit
 from loopmodel.loop import agreement_pct, step_offsets
-from loopmodel.parameters import BANDS, Parameters
+from loopmodel.parameters import BANDS, DataError, Parameters
 
+from . import model_fit
 from .waveform import MeasurementError
 
 # Not measured by the loop bench. Over the seven cycles after the step the
@@ -69,6 +69,9 @@ def compare(parameters, ratio, band, step_s, slip_s, offsets_s, before):
     if offsets_s.size <= before or not np.all(np.isfinite(offsets_s)):
         raise MeasurementError("the transistor run's offsets are missing or garbled")
     after = offsets_s[before:]
-    model = step_offsets(parameters, ratio, step_s, slip_s, after.size, start_offset_s=float(offsets_s[0]),
-                         before=before, band=band)
-    return model, agreement_pct(model, after, step_s)
+    try:
+        model = step_offsets(parameters, ratio, step_s, slip_s, after.size, start_offset_s=float(offsets_s[0]),
+                             before=before, band=band)
+        return model, agreement_pct(model, after, step_s)
+    except DataError as error:
+        raise MeasurementError(f"model comparison: {error}") from None

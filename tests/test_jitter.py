@@ -5,8 +5,8 @@ import numpy as np
 import pytest
 
 from loopmodel import jitter
-from loopmodel.noise_runs import Measurement
-from nilpace.waveform import MeasurementError
+from loopmodel.jitter import Measurement
+from loopmodel.parameters import DataError
 
 Q_MAX = 100e-15
 POINTS = 12
@@ -123,17 +123,17 @@ def test_every_figure_says_estimate():
     dict(df_dvpl=float("inf")),
 ])
 def test_garbled_measurement_is_refused(change):
-    with pytest.raises(MeasurementError):
+    with pytest.raises(DataError):
         _estimate(dataclasses.replace(_measurement(), **change))
 
 
 def test_missing_or_unreadable_measurement_is_refused():
-    with pytest.raises(MeasurementError, match="unreadable"):
+    with pytest.raises(DataError, match="unreadable"):
         Measurement.from_json("{")
     text = _measurement().to_json().replace('"vpl_noise"', '"vpl_noise_missing"')
-    with pytest.raises(MeasurementError, match="unreadable"):
+    with pytest.raises(DataError, match="unreadable"):
         Measurement.from_json(text)
-    with pytest.raises(MeasurementError):
+    with pytest.raises(DataError):
         _estimate({"band": 13})
 
 
@@ -161,5 +161,5 @@ def test_free_running_phase_noise_of_white_frequency_noise():
 
 def test_free_running_phase_noise_outside_the_offsets_fails():
     result = _estimate(_measurement(replica=400.0))
-    with pytest.raises(MeasurementError, match="outside"):
+    with pytest.raises(DataError, match="outside"):
         result.free_dbc(jitter.REPLICA, 1e2)

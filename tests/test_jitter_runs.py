@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from loopmodel import noise_runs
+from loopmodel.parameters import DataError
+from nilpace import noise_runs
 from nilpace.waveform import MeasurementError
 
 F = 3.2e9
@@ -68,7 +69,7 @@ def test_fourier_fit_recovers_a_known_sensitivity():
     fit = noise_runs.fourier_fit(phase, gamma, 4)
     x = np.linspace(0, 2 * np.pi, 7)
     assert fit(x) == pytest.approx(3e12 + 8e12 * np.cos(x - 0.4) - 2e12 * np.sin(2 * x), rel=1e-9)
-    with pytest.raises(MeasurementError):
+    with pytest.raises(DataError):
         noise_runs.fourier_fit(phase[:6], gamma[:6], 4)
 
 

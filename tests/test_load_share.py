@@ -1,6 +1,6 @@
 import pytest
 
-from loopmodel.noise_runs import LOAD_CURRENTS, load_share
+from nilpace.noise_runs import LOAD_CURRENTS, load_share
 from nilpace.waveform import MeasurementError
 
 

@@ -4,8 +4,8 @@ import math
 import numpy as np
 import pytest
 
-from loopmodel import fit
-from loopmodel.fit import FitError
+from nilpace import model_fit as fit
+from nilpace.model_fit import FitError
 from nilpace.waveform import MeasurementError
 
 BITS = (24.64e-15, 48.96e-15, 97.28e-15, 193.92e-15, 386.56e-15)
@@ -203,7 +203,7 @@ def bench_arguments(tmp_path, measurements):
 
 
 def test_bench_writes_case(tmp_path, capsys, monkeypatch):
-    from loopmodel import bench
+    from nilpace import model_bench as bench
     from loopmodel.parameters import Parameters
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_VDD_LOGIC"):
         monkeypatch.delenv(name, raising=False)
@@ -217,7 +217,7 @@ def test_bench_writes_case(tmp_path, capsys, monkeypatch):
 
 
 def test_bench_fails_on_garbled_measurements(tmp_path, capsys, monkeypatch):
-    from loopmodel import bench
+    from nilpace import model_bench as bench
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_VDD_LOGIC"):
         monkeypatch.delenv(name, raising=False)
     measurements = tmp_path / "measurements.json"
@@ -229,7 +229,7 @@ def test_bench_fails_on_garbled_measurements(tmp_path, capsys, monkeypatch):
 
 
 def test_rows_missing_parts_fail(tmp_path, capsys, monkeypatch):
-    from loopmodel import bench
+    from nilpace import model_bench as bench
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_VDD_LOGIC"):
         monkeypatch.delenv(name, raising=False)
     measurements = tmp_path / "measurements.json"
@@ -255,7 +255,7 @@ def test_rows_missing_parts_fail(tmp_path, capsys, monkeypatch):
 
 
 def test_figure_refuses_what_is_not_a_number(capsys):
-    from loopmodel import bench
+    from nilpace import model_bench as bench
     for value in (float("nan"), None, float("inf"), True):
         with pytest.raises(bench.RowError):
             bench.figure("lock_time_us", value)
@@ -265,7 +265,7 @@ def test_figure_refuses_what_is_not_a_number(capsys):
 
 def test_logic_runs_print_in_ratio_order_and_one_failure_fails_the_bench(tmp_path, capsys, monkeypatch):
     import threading
-    from loopmodel import bench
+    from nilpace import model_bench as bench
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_VDD_LOGIC"):
         monkeypatch.delenv(name, raising=False)
     measurements = tmp_path / "measurements.json"

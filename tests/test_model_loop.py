@@ -6,8 +6,7 @@ import numpy as np
 import pytest
 
 from loopmodel.loop import IntegralWord, Mash11, agreement_pct, step_offsets
-from loopmodel.parameters import ParameterError, nominal
-from nilpace.waveform import MeasurementError
+from loopmodel.parameters import DataError, ParameterError, nominal
 
 ROOT = Path(__file__).resolve().parent.parent
 WORD_MAX = (1 << 22) - 1
@@ -200,7 +199,7 @@ def test_agreement_known_answer_both_orders():
     ([[1e-12]], [[1e-12]], 200e-12, "one value a cycle"),
 ])
 def test_agreement_refuses_garbled_input(model, transistor, step, message):
-    with pytest.raises(MeasurementError, match=message):
+    with pytest.raises(DataError, match=message):
         agreement_pct(model, transistor, step)
 
 

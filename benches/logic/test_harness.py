@@ -5,7 +5,7 @@ import os
 import cocotb
 from cocotb.triggers import Timer
 
-from loopmodel.cosim import Cosim
+from nilpace.cosim import Cosim
 from loopmodel.parameters import Parameters
 from loopmodel.plant import Plant
 from record import Record

@@ -9,7 +9,7 @@ from pathlib import Path
 import cocotb
 from cocotb.triggers import Timer
 
-from loopmodel.cosim import RATIO_CODES, Cosim, find_handle
+from nilpace.cosim import RATIO_CODES, Cosim, find_handle
 from loopmodel.parameters import ALPHA_DEFAULT, Parameters
 from loopmodel.plant import Plant
 from record import Record

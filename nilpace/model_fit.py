@@ -9,12 +9,12 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import least_squares
 
-from nilpace import ring_points, settling_run
-from nilpace.pool import finished
-from nilpace.simulate import REFERENCE_HZ, initial_solution, run_deck, static_bit, step_source
-from nilpace.waveform import MeasurementError, read_wrdata
+from loopmodel.parameters import ALPHA_CODES, ALPHA_DEFAULT, BANDS, MID_CODE, Parameters
 
-from .parameters import ALPHA_CODES, ALPHA_DEFAULT, BANDS, MID_CODE, Parameters
+from . import ring_points, settling_run
+from .pool import finished
+from .simulate import REFERENCE_HZ, initial_solution, run_deck, static_bit, step_source
+from .waveform import MeasurementError, read_wrdata
 
 BAND_BITS = 5
 GAMMA_CODES = (64, 192)
@@ -287,7 +287,7 @@ def fit(record):
         sigma_t_s=0.0,
         alpha_default_code=ALPHA_DEFAULT,
         corner=record["corner"],
-        generator="python3 -m loopmodel.bench (loopmodel.fit from the corner's block runs)",
+        generator="python3 -m nilpace.model_bench (nilpace.model_fit from the corner's block runs)",
     )
     point_errors = [parameters.ring_hz(p["band"], p["code"]) / p["frequency_hz"] - 1 for p in record["points"]]
     figures = {

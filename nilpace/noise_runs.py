@@ -1,22 +1,20 @@
 """ngspice runs behind the jitter estimate: kicks, steps and .noise of the ring deck."""
 
-import json
 import re
-from dataclasses import asdict, dataclass, field
 
 import numpy as np
 
-from nilpace.pool import Pool
-from nilpace.ring_points import ring_deck
-from nilpace.simulate import initial_solution, run_deck
-from nilpace.waveform import MeasurementError, crossings, read_wrdata
+from loopmodel.jitter import HARMONICS, TAILS, Measurement, fourier_fit
+
+from .pool import Pool
+from .ring_points import ring_deck
+from .simulate import initial_solution, run_deck
+from .waveform import MeasurementError, crossings, read_wrdata
 
 # ring nodes held at the points of the cycle, by their names in the ring deck
 HELD = {"ckp": "ckp", "ckn": "ckn", "bufp": "bufp", "bufn": "bufn",
         "ring3p": "xring.ring3p", "ring3n": "xring.ring3n",
         "tail0": "ringtail0", "tail1": "ringtail1", "tail2": "ringtail2", "vpl": "vpl"}
-OUTPUT_NODES = 6
-TAILS = 3
 
 # charge kicks
 KICK_CHARGE_C = 2e-15
@@ -33,7 +31,6 @@ FIRST_KICK_S = 2.5e-9
 # 2% a cycle as the bias network recovers. Each step is read from the edges
 # of the last 0.6 cycle before the next kick.
 SETTLED_CYCLES = 0.6
-HARMONICS = {"output": 4, "tail": 4}
 STEPS_PER_CYCLE = 50
 # a double kick may miss the single kicks' fit by this share of the fit's peak
 LINEARITY_TOLERANCE = 0.2
@@ -52,50 +49,6 @@ HELD_POINTS = 8
 NOISE_POINTS_PER_DECADE = 5
 NOISE_START_HZ = 1e3
 NOISE_STOP_HZ = 1e10
-
-
-@dataclass
-class Measurement:
-    """What the jitter estimate needs from one corner, band and code.
-
-    Phases are in radians from the rising zero crossing of v(ckp) - v(ckn),
-    sensitivities in radians of excess phase a coulomb. Noise densities are
-    one-sided against noise_frequency_hz: A^2/Hz for currents, V^2/Hz for
-    vpl and Hz^2/Hz for the replica's frequency noise.
-    """
-    band: int
-    code: int
-    frequency_hz: float
-    kick_phase: dict
-    kick_sensitivity: dict
-    double_phase: dict
-    double_sensitivity: dict
-    point_phase: list
-    noise_frequency_hz: list
-    output_noise: list
-    tail_noise: list
-    sink_sum_noise: list
-    vpl_noise: list
-    replica_frequency_noise: list
-    df_dvpl: float
-    df_dtail: float
-    vpl_v: float
-    tail_current_a: float
-    numerical_floor_s: float
-    cpu_seconds: dict = field(default_factory=dict)
-    name: str = ""
-    load_share: float = float("nan")
-
-    def to_json(self):
-        return json.dumps(asdict(self), indent=1)
-
-    @classmethod
-    def from_json(cls, text):
-        try:
-            data = json.loads(text)
-            return cls(**data)
-        except (ValueError, TypeError) as error:
-            raise MeasurementError(f"unreadable noise measurement: {error}") from None
 
 
 def kick_schedule(frequency_hz):
@@ -226,17 +179,6 @@ def phase_steps(shifts, kick_times, frequency_hz, stop_s):
     floor = settled(kick_times[0])
     levels = np.array([floor] + [settled(end) for end in ends])
     return -2 * np.pi * frequency_hz * np.diff(levels), floor
-
-
-def fourier_fit(phase, value, harmonics):
-    """Least-squares Fourier series; returns a function of phase."""
-    phase = np.asarray(phase, dtype=float)
-    columns = lambda x: np.column_stack([np.ones_like(x)] + [f(n * x) for n in range(1, harmonics + 1)
-                                                            for f in (np.cos, np.sin)])
-    if phase.size < 2 * harmonics + 1:
-        raise MeasurementError(f"{phase.size} kicks cannot fit {harmonics} harmonics")
-    coefficients, *_ = np.linalg.lstsq(columns(phase), np.asarray(value, dtype=float), rcond=None)
-    return lambda x: columns(np.atleast_1d(np.asarray(x, dtype=float))) @ coefficients
 
 
 def check_linearity(single_phase, single, double_phase, double, harmonics, kind):

@@ -10,12 +10,12 @@ import time
 from argparse import Namespace
 from pathlib import Path
 
-from nilpace.pool import Pool
-from nilpace.simulate import environment, ring_view
-from nilpace.waveform import MeasurementError
+from loopmodel.parameters import RATIOS, ParameterError
 
-from . import fit
-from .parameters import ParameterError, RATIOS
+from . import model_fit as fit
+from .pool import Pool
+from .simulate import environment, ring_view
+from .waveform import MeasurementError
 
 # The jitter estimate gives sigma_t, and the loop figures are swept over half
 # and twice it. Without an estimate the plan's design figure stands in.
@@ -145,7 +145,7 @@ def write_case(parameters, path, view):
     """The fitted set as a test case, its generator named in the first key."""
     data = json.loads(parameters.to_json())
     data.pop("generator")
-    generator = (f"python3 -m loopmodel.bench --write-case {path}: parameters fitted to the block runs of the "
+    generator = (f"python3 -m nilpace.model_bench --write-case {path}: parameters fitted to the block runs of the "
                  f"{parameters.corner} corner (ring {view}, other blocks schematic)")
     data = {"generator": generator, **data}
     Path(path).write_text(json.dumps(data, indent=1) + "\n")
@@ -182,7 +182,7 @@ def report_fit(record, parameters, figures, view):
 
 def loop_rows(parameters, ratio, sigma_t):
     try:
-        from . import transfer
+        from loopmodel import transfer
     except ImportError as error:
         raise RowError(f"the jitter transfer is not there ({error})") from None
     result = transfer.worst_figures(parameters, ratio, sigma_t)
@@ -200,7 +200,7 @@ def logic_run(folder, parameters, ratio):
     except ImportError as error:
         raise RowError(f"the logic harness is not there ({error})") from None
     if not hasattr(cosim, "model_rows"):
-        raise RowError("loopmodel.cosim has no model_rows yet")
+        raise RowError("nilpace.cosim has no model_rows yet")
     return cosim.model_rows(parameters, ratio, folder)
 
 
@@ -214,8 +214,10 @@ def logic_rows(job):
 def jitter_estimate(corner, parameters, pool):
     """Noise runs at the band and code that N = 32 locks on, and the estimate through the fitted loop."""
     try:
-        from . import jitter, noise_runs
-        from .loop import band_for, word_for
+        from loopmodel import jitter
+        from loopmodel.loop import band_for, word_for
+
+        from . import noise_runs
     except ImportError as error:
         raise RowError(f"the jitter estimator is not there ({error})") from None
     target = TARGET_RATIO * parameters.reference_hz

@@ -6,12 +6,13 @@ from pathlib import Path
 
 import numpy as np
 
-from nilpace.simulate import environment
-from nilpace.waveform import MeasurementError
+from loopmodel import jitter
+from loopmodel.jitter import Measurement
+from loopmodel.parameters import Parameters
 
-from . import jitter, noise_runs
-from .noise_runs import Measurement
-from .parameters import Parameters
+from . import noise_runs
+from .simulate import environment
+from .waveform import MeasurementError
 
 
 def plot(result, out_path, title):

@@ -2172,3 +2172,18 @@ corner.
 
 Run: loop bench at tt, slow and fast in the whole sign-off run (ten-cycle run
 and the model from nilpace/agreement.py, schematic).
+
+Lock time over offset and phase has under 10% margin at slow
+------------------------------------------------------------
+
+Cause: at slow, N = 32, some BBPD offsets and starting phases leave the first
+64-cycle lock window unbalanced after the gear, so lock detection takes two
+windows (1.29 us in place of 0.65), and the slow fb makes the bias settle
+1.52 us. The worst case is 9.066 us against the 9 us that 10% margin needs.
+
+Fix: the preset division takes three quotient bits a clock (0.14 us less).
+Faster gear schedules failed to lock, and a fourth coarse search bit missed
+the nearest band, so neither was kept. Not fixed yet.
+
+Run: ``python3 -m nilpace.lock_sweep`` on the model bench's slow fit of the
+extracted ring, first-edge flag at +35.9 ps, 72 cases.

@@ -26,27 +26,30 @@ corner; the model bench makes those.
 Parameters
 ----------
 
-================== ==========================================================
-Field              Meaning
-================== ==========================================================
-reference_hz       reference frequency
-band_hz            32 ring frequencies at mid code (128), pump off
-gamma              32 values of d ln f / d ln I, one a band
-tail_current_a     tail current at code 128
-dac_lsb_a          tail current a DAC code
-dac_tau_s          DAC filter time constant
-alpha_gamma_up     relative frequency rise while up alone is high
-alpha_gamma_dn     relative frequency fall while dn alone is high (positive)
-alpha_steps        pump ratio of each alpha code (only ratios to the default
-                   code are used)
-alpha_default_code the alpha code at which the two figures above were taken
-                   (the model bench takes them at the logic's reset code, 6)
-bbpd_offset_s      BBPD decision point after the reference edge
-pfd_reset_s        PFD reset delay (up and dn overlap this long)
-divider_delay_s    ring crossing to fb pin edge
-fb_duty            fb high time as a share of N ring periods
-sigma_t_s          Gaussian jitter on each BBPD decision (0 for noiseless runs)
-================== ==========================================================
+==================== ==========================================================
+Field                Meaning
+==================== ==========================================================
+reference_hz         reference frequency
+band_hz              32 ring frequencies at mid code (128), pump off
+gamma                32 values of d ln f / d ln I, one a band
+tail_current_a       tail current at code 128
+dac_lsb_a            tail current a DAC code
+dac_tau_s            DAC filter time constant
+alpha_gamma_up       relative frequency rise while up alone is high
+alpha_gamma_dn       relative frequency fall while dn alone is high (positive)
+alpha_steps          pump ratio of each alpha code (only ratios to the default
+                     code are used)
+alpha_default_code   the alpha code at which the two figures above were taken
+                     (the model bench takes them at the logic's reset code, 6)
+bbpd_offset_s        BBPD decision point after the reference edge
+pfd_reset_s          PFD reset delay (up and dn overlap this long)
+divider_delay_s      ring crossing to fb pin edge
+fb_duty              fb high time as a share of N ring periods
+sigma_t_s            Gaussian jitter on each BBPD decision (0 for noiseless runs)
+first_edge_offset_s  the first-edge flag's decision point, fb against ref, from
+                     the nominal BBPD's (positive when the flag calls fb late
+                     only beyond that point; default 0)
+==================== ==========================================================
 
 ``Parameters.from_json`` refuses a missing or unknown key, a band list that
 is not 32 long, a negative time and a divide ratio other than 28, 30 or 32,
@@ -72,7 +75,10 @@ crossing time is exact to double precision and no time step is involved.
 fb rises ``divider_delay_s`` after the phase passes a multiple of N and falls
 after ``fb_duty`` times N more ring cycles. The PFD sets up on a reference
 rising edge and dn on an fb rising edge, the first of the two sets
-``up_first``, and both clear ``pfd_reset_s`` after the second. While
+``up_first``, and both clear ``pfd_reset_s`` after the second. With a
+non-zero ``first_edge_offset_s`` the second edge sets the flag again, to 1
+when fb rose more than that offset after ref, so the flag and the BBPD
+disagree for edges that fall between their two decision points. While
 ``pfd_reset`` is held both stay low, and the pump acts only while
 ``pump_enabled``. The BBPD reads the fb level at each reference edge plus
 ``bbpd_offset_s`` (and a Gaussian draw of ``sigma_t_s`` from the seeded
@@ -379,6 +385,51 @@ The measured alpha times gamma is below the design centre of 0.115, so the
 mapping asks for a step of 4 (5 by model 2) where the logic has 6. At 6 the
 damping is 1.27 by the prototype and by the sampled loop's dominant poles,
 against the 1.5 of the plan.
+
+Lock time over offset and starting phase
+----------------------------------------
+
+The model bench takes ``lock_time_us`` as the worst of 24 cases at each N:
+BBPD offsets of -20, 0 and +20 ps, each with eight reference starts spread
+over one reference period (5 ns plus k/8 of a period). The cases of one
+offset run one after another in one Icarus run (``nilpace.lock_sweep``), and
+each case ends at its own lock flag. A case that has not locked after 40 us
+is printed as a failure and no ``lock_time_us`` is printed for that N, so the
+row fails. The first-edge flag decides at its own point, set by
+``first_edge_offset_s`` from the BBPD's (+4.7 ps at tt, +35.9 ps at slow and
+-39.1 ps at fast, the figures of the flag circuit being reworked, entered by
+hand in ``nilpace.model_fit``). A case costs about 1.2 CPU seconds, so the 72
+cases add about 1.5 CPU minutes a corner.
+
+The budget below is the worst case at slow, N = 32 (offset +20 ps, phase 1
+of 8), from ``python3 -m nilpace.lock_sweep`` on the parameters that the
+model bench fitted at slow on the extracted ring, with the first-edge flag at
++35.9 ps and the preset division at three quotient bits a clock.
+
+=================================== ========
+Step                                us
+=================================== ========
+bias and ring start                 1.518
+band search                         3.142
+slope count and preset              0.749
+pump pull-in, word held             0.159
+acquisition on the first-edge flag  0.289
+BBPD gear                           1.920
+lock detection (two windows)        1.290
+total                               9.066
+=================================== ========
+
+The band search is the longest step, and the worst cases are those whose
+first 64-cycle lock window is not balanced, so lock detection takes two
+windows. The preset division now takes 7 clocks instead of 21, which saves
+about 0.14 us at every corner. Three further changes were tried and not
+kept. A quarter step for the gear's larger stages, and half the gear count
+for steps of 16 tracking steps or more, both left a residual that the
+tracking step could not remove, so most cases at slow never locked. Raising
+``settled`` only at the tracking step did not stop the second lock window
+and made the worst case at slow 9.235 us. A fourth coarse search bit (bit 1
+on a 32-cycle count) saves 0.32 us but picked band 18 in place of the
+nearest band 17 in the sequence unit bench, so it was not adopted.
 
 What the model leaves out
 -------------------------

@@ -44,6 +44,7 @@ class Parameters:
     divider_delay_s: float
     fb_duty: float
     sigma_t_s: float = 0.0
+    first_edge_offset_s: float = 0.0
     alpha_default_code: int = ALPHA_DEFAULT
     corner: str = ""
     generator: str = ""
@@ -60,6 +61,7 @@ class Parameters:
             if self._number(name) < 0:
                 raise ParameterError(f"{name} is a time and must not be negative, got {getattr(self, name)}")
         self._number("bbpd_offset_s")
+        self._number("first_edge_offset_s")
         if not 0 < self._number("fb_duty") < 1:
             raise ParameterError(f"fb_duty must lie between 0 and 1, got {self.fb_duty}")
 

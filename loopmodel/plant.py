@@ -57,6 +57,7 @@ class Plant:
         self.dn = 0
         self.up_first = 0
         self.early = 0
+        self.edge_times = {"up": None, "dn": None}
         self.clear_time = None
 
         self._crossing = None
@@ -308,9 +309,15 @@ class Plant:
         if getattr(self, side):
             return
         setattr(self, side, 1)
+        self.edge_times[side] = self.time_s
         if other:
             if self.clear_time is None:
                 self.clear_time = self.time_s + self.parameters.pfd_reset_s
+            # The flag decides at its own point, first_edge_offset_s of fb
+            # against ref, so edges closer than that are settled by the second.
+            offset = self.parameters.first_edge_offset_s
+            if offset:
+                self.up_first = int(self.edge_times["dn"] - self.edge_times["up"] > offset)
         else:
             self.up_first = int(side == "up")
 

@@ -12,6 +12,7 @@ from pathlib import Path
 
 from loopmodel.parameters import RATIOS, ParameterError
 
+from . import lock_sweep
 from . import model_fit as fit
 from .pool import Pool
 from .simulate import environment, ring_view
@@ -21,6 +22,7 @@ from .waveform import MeasurementError
 # and twice it. Without an estimate the plan's design figure stands in.
 DESIGN_SIGMA_T_S = 2e-12
 TARGET_RATIO = 32
+LOCK_CASES = len(lock_sweep.OFFSETS_PS) * lock_sweep.PHASES
 
 
 class RowError(RuntimeError):
@@ -98,6 +100,8 @@ def run(arguments, corner, pool, started, failed):
     # The logic runs do not wait on the jitter estimate, so they go first into
     # the pool, and their figures are printed where the serial bench printed them.
     logic = {ratio: pool.submit(f"logic_{ratio}", logic_run, parameters, ratio) for ratio in RATIOS}
+    locks = {ratio: [pool.submit(lock_sweep.folder_name(ratio, offset), lock_run, parameters, ratio, offset)
+                     for offset in lock_sweep.OFFSETS_PS] for ratio in RATIOS}
 
     # jitter first, because its sigma_t sets the loop figures' sweep
     sigma_t, jitter_ps = None, None
@@ -115,6 +119,7 @@ def run(arguments, corner, pool, started, failed):
     for ratio in RATIOS:
         log(f"N = {ratio}")
         for title, rows in (("loop figures", lambda: loop_rows(parameters, ratio, sigma_t)),
+                            ("lock cases", lambda: lock_rows(locks[ratio], parameters)),
                             ("logic runs", lambda: logic_rows(logic[ratio]))):
             try:
                 rows()
@@ -176,6 +181,8 @@ def report_fit(record, parameters, figures, view):
     log(f"alpha steps {' '.join(f'{s:.3f}' for s in parameters.alpha_steps)} ({figures['steps_source']})")
     for name, (value, reason) in fit.DESIGN.items():
         log(f"{name} = {value:.4g}, not measured: {reason}")
+    log(f"first_edge_offset_s = {parameters.first_edge_offset_s:.4g}, not measured: the first-edge flag's "
+        "decision point from the BBPD's at this corner, entered by hand while the flag is reworked")
     if "cpu_minutes" in record:
         log(f"measurement {record['cpu_minutes']:.2f} CPU minutes")
 
@@ -204,10 +211,37 @@ def logic_run(folder, parameters, ratio):
     return cosim.model_rows(parameters, ratio, folder)
 
 
+def lock_run(folder, parameters, ratio, offset_ps):
+    """The starting phases at one ratio and BBPD offset, in a worker."""
+    return lock_sweep.lock_run(folder, parameters, ratio, offset_ps)
+
+
+def lock_rows(jobs, parameters):
+    """lock_time_us as the worst case over offsets and phases; any case that did not lock leaves no figure."""
+    log("logic in Icarus around the fitted plant, noiseless, each lock case ended at its lock")
+    cases, errors = [], []
+    for job in jobs:
+        try:
+            cases += job.result()
+        except Exception as error:
+            errors.append(str(error))
+    for line in lock_sweep.summary_lines(cases, parameters):
+        log(line)
+    if errors:
+        raise RowError(f"lock runs not made: {'; '.join(errors)}")
+    unlocked = [case for case in cases if not case.locked]
+    if unlocked:
+        raise RowError(f"{len(unlocked)} of {len(cases)} lock cases did not lock")
+    if len(cases) != LOCK_CASES:
+        raise RowError(f"{len(cases)} lock cases, expected {LOCK_CASES}")
+    figure("lock_time_us", lock_sweep.worst(cases).lock_us)
+
+
 def logic_rows(job):
     log("logic in Icarus around the fitted plant, noiseless")
     result = job.result()
-    for name in ("lock_time_us", "lor_flag_periods", "holdover_error_pct", "relock_time_us"):
+    log(f"lock before the holdover stops (offset 0, first phase) {result['lock_time_us']:.3f} us")
+    for name in ("lor_flag_periods", "holdover_error_pct", "relock_time_us"):
         figure(name, result[name])
 
 

@@ -40,6 +40,11 @@ DESIGN = {
     "fb_duty": (0.46, "middle of the divider bench's feedback duty at tt (42.6 to 49.7%)"),
 }
 
+# The first-edge flag's decision point from the BBPD's, fb against ref, as the
+# flag circuit stood when these were taken. The flag is being reworked, so the
+# figures are entered by hand here and not measured by this bench.
+FIRST_EDGE_OFFSET_S = {"tt": 4.7e-12, "slow": 35.9e-12, "fast": -39.1e-12}
+
 
 class FitError(MeasurementError):
     """Block measurements that the model's laws do not fit."""
@@ -226,6 +231,12 @@ def step_time_constant(time, current, step_s):
     return area, rise, float(np.max(settling) - 1)
 
 
+def first_edge_offset(corner):
+    if corner not in FIRST_EDGE_OFFSET_S:
+        raise FitError(f"no first-edge flag offset is entered for the {corner!r} corner")
+    return FIRST_EDGE_OFFSET_S[corner]
+
+
 def fit(record):
     """Parameters and the fit's figures from one corner's measurement record."""
     check_record(record)
@@ -285,6 +296,7 @@ def fit(record):
         divider_delay_s=DESIGN["divider_delay_s"][0],
         fb_duty=DESIGN["fb_duty"][0],
         sigma_t_s=0.0,
+        first_edge_offset_s=first_edge_offset(record["corner"]),
         alpha_default_code=ALPHA_DEFAULT,
         corner=record["corner"],
         generator="python3 -m nilpace.model_bench (nilpace.model_fit from the corner's block runs)",

@@ -81,6 +81,7 @@ module sequencer #(
     localparam int STEP_LOW = 128 - SLOPE_CODE_LOW;
     localparam int PRODUCT_BITS = COUNT_BITS + 7;
     localparam int QUOTIENT_BITS = 21;
+    localparam int DIVIDE_BITS = 3;
     localparam int CYCLE_BITS = 16;
     localparam int TICK_BITS = $clog2(FINE_TICKS + SETTLE_TICKS + 1);
 
@@ -112,6 +113,9 @@ module sequencer #(
     logic [COUNT_BITS:0]      remainder_shifted;
     logic [COUNT_BITS-1:0]    divisor;
     logic [21:0]              quotient;
+    logic [QUOTIENT_BITS-1:0] dividend_next;
+    logic [COUNT_BITS:0]      remainder_next;
+    logic [21:0]              quotient_next;
     logic [5:0]               divide_left;
     logic                     reachable;
     logic                     end_band;
@@ -119,7 +123,6 @@ module sequencer #(
 
     assign slope_end = state == SLOPE && slope_counting && tick && ticks_left == TICK_BITS'(1);
     assign slope_result = slope_cycles == COUNT_MAX ? COUNT_MAX : slope_cycles + 1'b1;
-    assign remainder_shifted = {remainder[COUNT_BITS-1:0], dividend[QUOTIENT_BITS-1]};
     assign product = PRODUCT_BITS'(slope_up ? TARGET - mid_count : mid_count - TARGET)
                    * PRODUCT_BITS'(slope_up ? STEP_HIGH : STEP_LOW);
     assign preset_done = state == PRESET && divide_left == 6'd0;
@@ -279,6 +282,24 @@ module sequencer #(
         end
     end
 
+    // three quotient bits a clock
+    always_comb begin
+        dividend_next  = dividend;
+        remainder_next = remainder;
+        quotient_next  = quotient;
+        for (int k = 0; k < DIVIDE_BITS; k++) begin
+            remainder_shifted = {remainder_next[COUNT_BITS-1:0], dividend_next[QUOTIENT_BITS-1]};
+            if (remainder_shifted >= {1'b0, divisor}) begin
+                remainder_next = remainder_shifted - {1'b0, divisor};
+                quotient_next  = {quotient_next[20:0], 1'b1};
+            end else begin
+                remainder_next = remainder_shifted;
+                quotient_next  = {quotient_next[20:0], 1'b0};
+            end
+            dividend_next = dividend_next << 1;
+        end
+    end
+
     // preset word: mid code plus the residual over the slope, 14 fraction bits
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -293,16 +314,11 @@ module sequencer #(
             divisor     <= slope_up ? slope_result - mid_count : mid_count - slope_result;
             remainder   <= {1'b0, product[PRODUCT_BITS-1:7]};
             quotient    <= '0;
-            divide_left <= 6'(QUOTIENT_BITS);
+            divide_left <= 6'(QUOTIENT_BITS / DIVIDE_BITS);
         end else if (state == PRESET && divide_left != 6'd0) begin
-            if (remainder_shifted >= {1'b0, divisor}) begin
-                remainder <= remainder_shifted - {1'b0, divisor};
-                quotient  <= {quotient[20:0], 1'b1};
-            end else begin
-                remainder <= remainder_shifted;
-                quotient  <= {quotient[20:0], 1'b0};
-            end
-            dividend    <= dividend << 1;
+            remainder   <= remainder_next;
+            quotient    <= quotient_next;
+            dividend    <= dividend_next;
             divide_left <= divide_left - 6'd1;
         end else if (preset_done) begin
             if (!reachable)

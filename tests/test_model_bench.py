@@ -243,6 +243,7 @@ def test_rows_missing_parts_fail(tmp_path, capsys, monkeypatch):
 
     monkeypatch.setattr(bench, "jitter_estimate", no_jitter)
     monkeypatch.setattr(bench, "logic_run", no_logic)
+    monkeypatch.setattr(bench, "lock_run", no_logic)
     arguments = bench_arguments(tmp_path, measurements)
     assert bench.main(arguments[:-1]) == 1
     output = capsys.readouterr()
@@ -250,7 +251,7 @@ def test_rows_missing_parts_fail(tmp_path, capsys, monkeypatch):
     assert sum(line.startswith("bandwidth_mhz = ") for line in lines) == 6
     assert sum(line.startswith("peaking_db = ") for line in lines) == 3
     assert not any(line.startswith(("jitter_ps", "lock_time_us")) for line in lines)
-    assert "jitter" in output.err and "logic runs at N = 28" in output.err
+    assert "jitter" in output.err and "logic runs at N = 28" in output.err and "lock cases at N = 28" in output.err
     assert "the plan's 2.0 ps" in output.out
 
 
@@ -261,6 +262,19 @@ def test_figure_refuses_what_is_not_a_number(capsys):
             bench.figure("lock_time_us", value)
     bench.figure("lock_time_us", 7.25)
     assert capsys.readouterr().out == "lock_time_us = 7.25\n"
+
+
+def lock_cases(folder, parameters, ratio, offset_ps):
+    """Eight cases whose slowest, ratio / 4 + 0.5 us, sits at +20 ps and phase 5; one case at N = 30 fails."""
+    from nilpace.lock_sweep import Case
+    cases = []
+    for phase in range(8):
+        slowest = offset_ps == 20 and phase == 5
+        lock_us = ratio / 4 + (0.5 if slowest else -0.1 * phase)
+        cases.append(Case(ratio, offset_ps, phase, lock_us, {"searches": 1, "lock_us": lock_us}))
+    if ratio == 30 and offset_ps == -20:
+        cases[2] = Case(ratio, offset_ps, 2, None, None, "no lock within 40 us")
+    return cases
 
 
 def test_logic_runs_print_in_ratio_order_and_one_failure_fails_the_bench(tmp_path, capsys, monkeypatch):
@@ -286,11 +300,16 @@ def test_logic_runs_print_in_ratio_order_and_one_failure_fails_the_bench(tmp_pat
 
     monkeypatch.setattr(bench, "jitter_estimate", lambda corner, parameters, pool: (2.5e-12, 28.0))
     monkeypatch.setattr(bench, "logic_run", logic)
+    monkeypatch.setattr(bench, "lock_run", lock_cases)
     assert bench.main(bench_arguments(tmp_path, measurements)[:-1]) == 1
     output = capsys.readouterr()
     locks = [line for line in output.out.splitlines() if line.startswith("lock_time_us = ")]
-    assert locks == ["lock_time_us = 7", "lock_time_us = 8"]
+    assert locks == ["lock_time_us = 7.5", "lock_time_us = 8.5"]
+    lors = [line for line in output.out.splitlines() if line.startswith("lor_flag_periods = ")]
+    assert len(lors) == 2
     assert "logic runs at N = 30 not made: the logic never locked" in output.err
+    assert "lock cases at N = 30 not made: 1 of 24 lock cases did not lock" in output.err
+    assert "FAIL, no lock within 40 us" in output.out
     assert "jitter_ps = 28" in output.out
     assert sorted(folder.name for folder in folders) == ["logic_28", "logic_30", "logic_32"]
     assert len({folder.parent for folder in folders}) == 1

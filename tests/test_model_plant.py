@@ -111,6 +111,36 @@ def test_bbpd_offset_moves_decision():
     assert run_until(plant, "bbpd")["early"] == 1
 
 
+
+def first_edge_flag(lead_s, offset_s):
+    """up_first after one reference edge placed lead_s ahead of the first fb edge (negative: after it)."""
+    parameters = nominal(first_edge_offset_s=offset_s)
+    plant = Plant(parameters, ratio=32, band=13)
+    first = 32 / plant.frequency_hz() + parameters.divider_delay_s
+    plant.schedule_reference(start_s=first - lead_s, stop_s=first - lead_s)
+    while plant.time_s < first + 1e-9:
+        levels = plant.fire()
+    return levels["up_first"]
+
+
+@pytest.mark.parametrize("lead_s, offset_s, flag", [
+    (30e-12, 0.0, 1), (30e-12, 20e-12, 1), (30e-12, 35.9e-12, 0),
+    (-30e-12, 0.0, 0), (-30e-12, -20e-12, 0), (-30e-12, -39.1e-12, 1),
+    (100e-12, 35.9e-12, 1), (-100e-12, -39.1e-12, 0)])
+def test_first_edge_flag_decides_at_its_offset(lead_s, offset_s, flag):
+    # ref leads fb by lead_s; the flag calls ref first only when fb comes more than offset_s after ref
+    assert first_edge_flag(lead_s, offset_s) == flag
+
+
+def test_first_edge_offset_leaves_the_bbpd_alone():
+    parameters = nominal(first_edge_offset_s=35.9e-12)
+    plant = Plant(parameters, ratio=32, band=13)
+    first = 32 / plant.frequency_hz() + parameters.divider_delay_s
+    plant.schedule_reference(start_s=first - 20e-12, stop_s=first - 20e-12)
+    assert run_until(plant, "bbpd")["early"] == 0
+    with pytest.raises(ParameterError):
+        nominal(first_edge_offset_s=float("nan"))
+
 def test_dac_step_settles_with_filter():
     parameters = nominal()
     tau = parameters.dac_tau_s

@@ -39,6 +39,8 @@ UPDATE = "u_integral_path.update"
 STEP = "u_integral_path.step"
 TRACK_STEP = "u_integral_path.track_step"
 SIGN_CHANGED = "u_integral_path.u_integral.sign_changed"
+BBPD_SIGN = "u_integral_path.bbpd_sign"
+SETTLED = "u_integral_path.settled"
 
 # register port
 READ_FLAG = 1
@@ -586,4 +588,79 @@ async def model_rows(dut):
         record.value("lor_flag_periods", max(periods for periods, _, _ in results))
         record.value("holdover_error_pct", max(error for _, error, _ in results))
         record.value("relock_time_us", max(relock for _, _, relock in results) * 1e6)
+    record.finish()
+
+
+# lock over BBPD offset and starting phase
+
+LOCK_PHASES = 8
+
+
+class Timeline:
+    """Entry times of the sequencer's states, and the handover to the BBPD and the gear's end, per fb cycle."""
+
+    def __init__(self, cosim):
+        self.entries = []
+        self.handovers = []
+        self.settles = []
+        self.bbpd_sign = find_handle(cosim.dut, BBPD_SIGN)
+        self.settled = find_handle(cosim.dut, SETTLED)
+        self.last = (1, 0)
+        cosim.listeners.append(self.cycle)
+
+    def cycle(self, cycle):
+        name = NAMES.get(cycle.state, str(cycle.state))
+        if not self.entries or self.entries[-1][1] != name:
+            self.entries.append((cycle.time_s, name))
+        levels = (int(self.bbpd_sign.value), int(self.settled.value))
+        if levels[0] and not self.last[0]:
+            self.handovers.append(cycle.time_s)
+        if levels[1] and not self.last[1]:
+            self.settles.append(cycle.time_s)
+        self.last = levels
+
+    def marks(self, release_s, lock_s):
+        """Times from reset release of the last attempt's steps before lock, and the number of searches."""
+        searches = [time for time, name in self.entries if name == "SEARCH" and time <= lock_s]
+        if not searches:
+            return None
+        marks = {"search": searches[-1]}
+        for key, name in (("slope", "SLOPE"), ("arm", "ARM"), ("acquire", "ACQUIRE")):
+            later = [time for time, state in self.entries if state == name and marks["search"] <= time <= lock_s]
+            marks[key] = later[0] if later else float("nan")
+        handovers = [time for time in self.handovers if marks["acquire"] <= time <= lock_s]
+        marks["handover"] = handovers[0] if handovers else float("nan")
+        settles = [time for time in self.settles if marks["handover"] <= time <= lock_s]
+        marks["settled"] = settles[0] if settles else float("nan")
+        marks["lock"] = lock_s
+        result = {f"{key}_us": (time - release_s) * 1e6 for key, time in marks.items()}
+        result["searches"] = len(searches)
+        return result
+
+
+@cocotb.test()
+async def lock_cases(dut):
+    """Lock from reset release at one ratio and BBPD offset over starting phases, each case ended at its lock.
+
+    NILPACE_PHASES lists the phases, each a reference start 5 ns plus k/8 of a reference period later.
+    """
+    record = Record("lock_cases")
+    ratio = int(os.environ.get("NILPACE_RATIO", "32"))
+    offset_ps = float(os.environ.get("NILPACE_BBPD_OFFSET_PS", "0"))
+    phases = [int(value) for value in os.environ.get("NILPACE_PHASES", "0 1 2 3 4 5 6 7").split()]
+    parameters = replace(PARAMETERS, bbpd_offset_s=offset_ps * 1e-12)
+    for phase in phases:
+        start_s = 5e-9 + phase * REFERENCE_S / LOCK_PHASES
+        cosim, watch = await bring_up(dut, parameters, ratio=ratio, reference_start_s=start_s)
+        timeline = Timeline(cosim)
+        lock_s = await watch.lock_after(watch.release_s, LOCK_WAIT_S)
+        title = f"phase {phase}"
+        if record.check(f"{title}: lock", lock_s is not None, f"no lock within {LOCK_WAIT_S * 1e6:.0f} us"):
+            marks = timeline.marks(watch.release_s, watch.release_s + lock_s)
+            if record.check(f"{title}: steps seen", marks is not None, "no search before lock"):
+                for key, value in marks.items():
+                    record.value(f"{key}_{phase}", value)
+        record.check(f"{title}: cal_fail low", watch.cal_fail_s is None)
+        record.check(f"{title}: no holdover before the first lock", not watch.holdover_before_lock)
+        shut_down(cosim)
     record.finish()

@@ -1,4 +1,4 @@
-// Band search on a ring whose fb frequency falls 6% a band.
+// Band search on a ring whose fb frequency falls 6% a band, and 2.8% a band as drawn.
 `timescale 1ns/1fs
 
 module tb_band_search;
@@ -14,8 +14,9 @@ module tb_band_search;
     logic       busy, done;
     int         failures = 0;
 
-    // fb frequency of band 0 over the reference, band b runs 0.94^b of it
+    // fb frequency of band 0 over the reference, band b runs band_step^b of it
     real top_ratio = 1.0;
+    real band_step = 0.94;
 
     // reference and its quarter-rate toggle
     logic [1:0] ref_count = 0;
@@ -29,7 +30,7 @@ module tb_band_search;
     // fb from the band
     real fb_half_ns;
     always begin
-        fb_half_ns = 5.0 / (top_ratio * (0.94 ** band));
+        fb_half_ns = 5.0 / (top_ratio * (band_step ** band));
         #(fb_half_ns) fb = ~fb;
     end
 
@@ -50,7 +51,7 @@ module tb_band_search;
 
     // ratio that puts band b exactly on the reference, times an offset
     function automatic real ratio_for(input int b, input real offset);
-        return offset / (0.94 ** b);
+        return offset / (band_step ** b);
     endfunction
 
     task automatic search(input string name, input real ratio, input int expected,
@@ -74,6 +75,19 @@ module tb_band_search;
         $display("%s: band %0d count %0d in %0.1f reference cycles", name, band, count, took);
     endtask
 
+    // a band within one of the expected, for bands closer than the count's resolution
+    task automatic search_near(input string name, input real ratio, input int expected);
+        top_ratio = ratio;
+        @(posedge fb) start <= 1;
+        @(posedge fb) start <= 0;
+        @(posedge done);
+        #0.01;
+        if (int'(band) < expected - 1 || int'(band) > expected + 1) begin
+            $display("FAIL %s: band %0d, expected %0d or a neighbour", name, band, expected);
+            failures++;
+        end
+    endtask
+
     task automatic check_time(input string name, input real low, input real high);
         realtime started, took;
         @(posedge fb) start <= 1;
@@ -86,6 +100,8 @@ module tb_band_search;
             failures++;
         end
     endtask
+
+    real offsets[5] = '{0.986, 0.995, 1.0, 1.005, 1.014};
 
     initial begin
         #1 rst_n = 0;
@@ -110,6 +126,14 @@ module tb_band_search;
         search("slower than band 31", ratio_for(31, 1.2), 31, -1);
         search("faster than band 0", ratio_for(0, 0.8), 0, -1);
 
+        // Bands 2.8% apart, finer than the 3.1% of a 32-cycle count, so that a wrong coarse decision
+        // must still end next to the nearest band after bit 0 and the neighbour.
+        band_step = 0.972;
+        for (int b = 0; b < 32; b++)
+            foreach (offsets[k])
+                search_near($sformatf("2.8%% bands, band %0d times %0.3f", b, offsets[k]), ratio_for(b, offsets[k]), b);
+        band_step = 0.94;
+
         // five trials and the neighbour: 3 x (4 + 32) + 3 x (4 + 64) reference cycles, and up to 4 more
         // before the first
         top_ratio = ratio_for(12, 1.0);
@@ -126,7 +150,7 @@ module tb_band_search;
     end
 
     initial begin
-        #200000;
+        #1000000;
         $display("FAIL time-out");
         $display("%0d failures", failures + 1);
         $finish;

@@ -4,8 +4,8 @@ import math
 import numpy as np
 import pytest
 
-from loopmodel import fit
-from loopmodel.fit import FitError
+from nilpace import model_fit as fit
+from nilpace.model_fit import FitError
 from nilpace.waveform import MeasurementError
 
 BITS = (24.64e-15, 48.96e-15, 97.28e-15, 193.92e-15, 386.56e-15)
@@ -203,7 +203,7 @@ def bench_arguments(tmp_path, measurements):
 
 
 def test_bench_writes_case(tmp_path, capsys, monkeypatch):
-    from loopmodel import bench
+    from nilpace import model_bench as bench
     from loopmodel.parameters import Parameters
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_VDD_LOGIC"):
         monkeypatch.delenv(name, raising=False)
@@ -217,7 +217,7 @@ def test_bench_writes_case(tmp_path, capsys, monkeypatch):
 
 
 def test_bench_fails_on_garbled_measurements(tmp_path, capsys, monkeypatch):
-    from loopmodel import bench
+    from nilpace import model_bench as bench
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_VDD_LOGIC"):
         monkeypatch.delenv(name, raising=False)
     measurements = tmp_path / "measurements.json"
@@ -229,7 +229,7 @@ def test_bench_fails_on_garbled_measurements(tmp_path, capsys, monkeypatch):
 
 
 def test_rows_missing_parts_fail(tmp_path, capsys, monkeypatch):
-    from loopmodel import bench
+    from nilpace import model_bench as bench
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_VDD_LOGIC"):
         monkeypatch.delenv(name, raising=False)
     measurements = tmp_path / "measurements.json"
@@ -243,6 +243,7 @@ def test_rows_missing_parts_fail(tmp_path, capsys, monkeypatch):
 
     monkeypatch.setattr(bench, "jitter_estimate", no_jitter)
     monkeypatch.setattr(bench, "logic_run", no_logic)
+    monkeypatch.setattr(bench, "lock_run", no_logic)
     arguments = bench_arguments(tmp_path, measurements)
     assert bench.main(arguments[:-1]) == 1
     output = capsys.readouterr()
@@ -250,12 +251,12 @@ def test_rows_missing_parts_fail(tmp_path, capsys, monkeypatch):
     assert sum(line.startswith("bandwidth_mhz = ") for line in lines) == 6
     assert sum(line.startswith("peaking_db = ") for line in lines) == 3
     assert not any(line.startswith(("jitter_ps", "lock_time_us")) for line in lines)
-    assert "jitter" in output.err and "logic runs at N = 28" in output.err
+    assert "jitter" in output.err and "logic runs at N = 28" in output.err and "lock cases at N = 28" in output.err
     assert "the plan's 2.0 ps" in output.out
 
 
 def test_figure_refuses_what_is_not_a_number(capsys):
-    from loopmodel import bench
+    from nilpace import model_bench as bench
     for value in (float("nan"), None, float("inf"), True):
         with pytest.raises(bench.RowError):
             bench.figure("lock_time_us", value)
@@ -263,9 +264,22 @@ def test_figure_refuses_what_is_not_a_number(capsys):
     assert capsys.readouterr().out == "lock_time_us = 7.25\n"
 
 
+def lock_cases(folder, parameters, ratio, offset_ps):
+    """Eight cases whose slowest, ratio / 4 + 0.5 us, sits at +20 ps and phase 5; one case at N = 30 fails."""
+    from nilpace.lock_sweep import Case
+    cases = []
+    for phase in range(8):
+        slowest = offset_ps == 20 and phase == 5
+        lock_us = ratio / 4 + (0.5 if slowest else -0.1 * phase)
+        cases.append(Case(ratio, offset_ps, phase, lock_us, {"searches": 1, "lock_us": lock_us}))
+    if ratio == 30 and offset_ps == -20:
+        cases[2] = Case(ratio, offset_ps, 2, None, None, "no lock within 40 us")
+    return cases
+
+
 def test_logic_runs_print_in_ratio_order_and_one_failure_fails_the_bench(tmp_path, capsys, monkeypatch):
     import threading
-    from loopmodel import bench
+    from nilpace import model_bench as bench
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_VDD_LOGIC"):
         monkeypatch.delenv(name, raising=False)
     measurements = tmp_path / "measurements.json"
@@ -286,11 +300,16 @@ def test_logic_runs_print_in_ratio_order_and_one_failure_fails_the_bench(tmp_pat
 
     monkeypatch.setattr(bench, "jitter_estimate", lambda corner, parameters, pool: (2.5e-12, 28.0))
     monkeypatch.setattr(bench, "logic_run", logic)
+    monkeypatch.setattr(bench, "lock_run", lock_cases)
     assert bench.main(bench_arguments(tmp_path, measurements)[:-1]) == 1
     output = capsys.readouterr()
     locks = [line for line in output.out.splitlines() if line.startswith("lock_time_us = ")]
-    assert locks == ["lock_time_us = 7", "lock_time_us = 8"]
+    assert locks == ["lock_time_us = 7.5", "lock_time_us = 8.5"]
+    lors = [line for line in output.out.splitlines() if line.startswith("lor_flag_periods = ")]
+    assert len(lors) == 2
     assert "logic runs at N = 30 not made: the logic never locked" in output.err
+    assert "lock cases at N = 30 not made: 1 of 24 lock cases did not lock" in output.err
+    assert "FAIL, no lock within 40 us" in output.out
     assert "jitter_ps = 28" in output.out
     assert sorted(folder.name for folder in folders) == ["logic_28", "logic_30", "logic_32"]
     assert len({folder.parent for folder in folders}) == 1

@@ -9,12 +9,12 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import least_squares
 
-from nilpace import ring_points, settling_run
-from nilpace.pool import finished
-from nilpace.simulate import REFERENCE_HZ, initial_solution, run_deck, static_bit, step_source
-from nilpace.waveform import MeasurementError, read_wrdata
+from loopmodel.parameters import ALPHA_CODES, ALPHA_DEFAULT, BANDS, MID_CODE, Parameters
 
-from .parameters import ALPHA_CODES, ALPHA_DEFAULT, BANDS, MID_CODE, Parameters
+from . import ring_points, settling_run
+from .pool import finished
+from .simulate import REFERENCE_HZ, initial_solution, run_deck, static_bit, step_source
+from .waveform import MeasurementError, read_wrdata
 
 BAND_BITS = 5
 GAMMA_CODES = (64, 192)
@@ -39,6 +39,11 @@ DESIGN = {
                                  "every corner; it only adds latency of 6% of a reference period"),
     "fb_duty": (0.46, "middle of the divider bench's feedback duty at tt (42.6 to 49.7%)"),
 }
+
+# The first-edge flag's decision point from the BBPD's, fb against ref, as the
+# flag circuit stood when these were taken. The flag is being reworked, so the
+# figures are entered by hand here and not measured by this bench.
+FIRST_EDGE_OFFSET_S = {"tt": 4.7e-12, "slow": 35.9e-12, "fast": -39.1e-12}
 
 
 class FitError(MeasurementError):
@@ -226,6 +231,12 @@ def step_time_constant(time, current, step_s):
     return area, rise, float(np.max(settling) - 1)
 
 
+def first_edge_offset(corner):
+    if corner not in FIRST_EDGE_OFFSET_S:
+        raise FitError(f"no first-edge flag offset is entered for the {corner!r} corner")
+    return FIRST_EDGE_OFFSET_S[corner]
+
+
 def fit(record):
     """Parameters and the fit's figures from one corner's measurement record."""
     check_record(record)
@@ -285,9 +296,10 @@ def fit(record):
         divider_delay_s=DESIGN["divider_delay_s"][0],
         fb_duty=DESIGN["fb_duty"][0],
         sigma_t_s=0.0,
+        first_edge_offset_s=first_edge_offset(record["corner"]),
         alpha_default_code=ALPHA_DEFAULT,
         corner=record["corner"],
-        generator="python3 -m loopmodel.bench (loopmodel.fit from the corner's block runs)",
+        generator="python3 -m nilpace.model_bench (nilpace.model_fit from the corner's block runs)",
     )
     point_errors = [parameters.ring_hz(p["band"], p["code"]) / p["frequency_hz"] - 1 for p in record["points"]]
     figures = {

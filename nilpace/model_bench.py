@@ -10,17 +10,19 @@ import time
 from argparse import Namespace
 from pathlib import Path
 
-from nilpace.pool import Pool
-from nilpace.simulate import environment, ring_view
-from nilpace.waveform import MeasurementError
+from loopmodel.parameters import RATIOS, ParameterError
 
-from . import fit
-from .parameters import ParameterError, RATIOS
+from . import lock_sweep
+from . import model_fit as fit
+from .pool import Pool
+from .simulate import environment, ring_view
+from .waveform import MeasurementError
 
 # The jitter estimate gives sigma_t, and the loop figures are swept over half
 # and twice it. Without an estimate the plan's design figure stands in.
 DESIGN_SIGMA_T_S = 2e-12
 TARGET_RATIO = 32
+LOCK_CASES = len(lock_sweep.OFFSETS_PS) * lock_sweep.PHASES
 
 
 class RowError(RuntimeError):
@@ -98,6 +100,8 @@ def run(arguments, corner, pool, started, failed):
     # The logic runs do not wait on the jitter estimate, so they go first into
     # the pool, and their figures are printed where the serial bench printed them.
     logic = {ratio: pool.submit(f"logic_{ratio}", logic_run, parameters, ratio) for ratio in RATIOS}
+    locks = {ratio: [pool.submit(lock_sweep.folder_name(ratio, offset), lock_run, parameters, ratio, offset)
+                     for offset in lock_sweep.OFFSETS_PS] for ratio in RATIOS}
 
     # jitter first, because its sigma_t sets the loop figures' sweep
     sigma_t, jitter_ps = None, None
@@ -115,6 +119,7 @@ def run(arguments, corner, pool, started, failed):
     for ratio in RATIOS:
         log(f"N = {ratio}")
         for title, rows in (("loop figures", lambda: loop_rows(parameters, ratio, sigma_t)),
+                            ("lock cases", lambda: lock_rows(locks[ratio], parameters)),
                             ("logic runs", lambda: logic_rows(logic[ratio]))):
             try:
                 rows()
@@ -145,7 +150,7 @@ def write_case(parameters, path, view):
     """The fitted set as a test case, its generator named in the first key."""
     data = json.loads(parameters.to_json())
     data.pop("generator")
-    generator = (f"python3 -m loopmodel.bench --write-case {path}: parameters fitted to the block runs of the "
+    generator = (f"python3 -m nilpace.model_bench --write-case {path}: parameters fitted to the block runs of the "
                  f"{parameters.corner} corner (ring {view}, other blocks schematic)")
     data = {"generator": generator, **data}
     Path(path).write_text(json.dumps(data, indent=1) + "\n")
@@ -176,13 +181,15 @@ def report_fit(record, parameters, figures, view):
     log(f"alpha steps {' '.join(f'{s:.3f}' for s in parameters.alpha_steps)} ({figures['steps_source']})")
     for name, (value, reason) in fit.DESIGN.items():
         log(f"{name} = {value:.4g}, not measured: {reason}")
+    log(f"first_edge_offset_s = {parameters.first_edge_offset_s:.4g}, not measured: the first-edge flag's "
+        "decision point from the BBPD's at this corner, entered by hand while the flag is reworked")
     if "cpu_minutes" in record:
         log(f"measurement {record['cpu_minutes']:.2f} CPU minutes")
 
 
 def loop_rows(parameters, ratio, sigma_t):
     try:
-        from . import transfer
+        from loopmodel import transfer
     except ImportError as error:
         raise RowError(f"the jitter transfer is not there ({error})") from None
     result = transfer.worst_figures(parameters, ratio, sigma_t)
@@ -200,22 +207,51 @@ def logic_run(folder, parameters, ratio):
     except ImportError as error:
         raise RowError(f"the logic harness is not there ({error})") from None
     if not hasattr(cosim, "model_rows"):
-        raise RowError("loopmodel.cosim has no model_rows yet")
+        raise RowError("nilpace.cosim has no model_rows yet")
     return cosim.model_rows(parameters, ratio, folder)
+
+
+def lock_run(folder, parameters, ratio, offset_ps):
+    """The starting phases at one ratio and BBPD offset, in a worker."""
+    return lock_sweep.lock_run(folder, parameters, ratio, offset_ps)
+
+
+def lock_rows(jobs, parameters):
+    """lock_time_us as the worst case over offsets and phases; any case that did not lock leaves no figure."""
+    log("logic in Icarus around the fitted plant, noiseless, each lock case ended at its lock")
+    cases, errors = [], []
+    for job in jobs:
+        try:
+            cases += job.result()
+        except Exception as error:
+            errors.append(str(error))
+    for line in lock_sweep.summary_lines(cases, parameters):
+        log(line)
+    if errors:
+        raise RowError(f"lock runs not made: {'; '.join(errors)}")
+    unlocked = [case for case in cases if not case.locked]
+    if unlocked:
+        raise RowError(f"{len(unlocked)} of {len(cases)} lock cases did not lock")
+    if len(cases) != LOCK_CASES:
+        raise RowError(f"{len(cases)} lock cases, expected {LOCK_CASES}")
+    figure("lock_time_us", lock_sweep.worst(cases).lock_us)
 
 
 def logic_rows(job):
     log("logic in Icarus around the fitted plant, noiseless")
     result = job.result()
-    for name in ("lock_time_us", "lor_flag_periods", "holdover_error_pct", "relock_time_us"):
+    log(f"lock before the holdover stops (offset 0, first phase) {result['lock_time_us']:.3f} us")
+    for name in ("lor_flag_periods", "holdover_error_pct", "relock_time_us"):
         figure(name, result[name])
 
 
 def jitter_estimate(corner, parameters, pool):
     """Noise runs at the band and code that N = 32 locks on, and the estimate through the fitted loop."""
     try:
-        from . import jitter, noise_runs
-        from .loop import band_for, word_for
+        from loopmodel import jitter
+        from loopmodel.loop import band_for, word_for
+
+        from . import noise_runs
     except ImportError as error:
         raise RowError(f"the jitter estimator is not there ({error})") from None
     target = TARGET_RATIO * parameters.reference_hz

@@ -146,27 +146,22 @@ while which < 2
 end
 let flag_flip_ps = decision[0]*1e12
 let bbpd_flip_ps = decision[1]*1e12
-let flag_to_bbpd_ps = flag_flip_ps - bbpd_flip_ps
-* A bisection that ran into an end found no decision, so it prints none.
-let inside = (abs(flag_flip_ps) lt 95) & (abs(bbpd_flip_ps) lt 95)
-if inside
-  echo "flag_flip_ps = $&flag_flip_ps"
-  echo "bbpd_flip_ps = $&bbpd_flip_ps"
-  echo "flag_to_bbpd_ps = $&flag_to_bbpd_ps"
-else
-  echo "a decision lies beyond 100 ps: flag $&flag_flip_ps ps, BBPD $&bbpd_flip_ps ps"
-end
+* The reduction refuses a decision at an end of the bisection.
+echo "flag_flip_ps = $&flag_flip_ps"
+echo "bbpd_flip_ps = $&bbpd_flip_ps"
 
 * reset overlap and pulse height at zero offset
+* At slow the phase flops take about 1.6 ns from the ref edge, so the run
+* goes to 16 ns. A 12 ns run ended while up was still rising.
 alterparam te=0
 reset
-tran 5p 12n 0 100p
+tran 5p 16n 0 100p
 meas tran supply find v(vddd) at=0.1n
 let half = supply/2
 meas tran up_width trig v(up) val=$&half rise=1 targ v(up) val=$&half fall=1
 meas tran dn_width trig v(dn) val=$&half rise=1 targ v(dn) val=$&half fall=1
-meas tran up_peak max v(up) from=10.4n to=12.4n
-meas tran dn_peak max v(dn) from=10.4n to=12.4n
+meas tran up_peak max v(up) from=10.4n to=16n
+meas tran dn_peak max v(dn) from=10.4n to=16n
 
 let pfd_reset_ps = up_width*1e12
 let pfd_reset_dn_ps = dn_width*1e12

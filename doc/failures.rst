@@ -2172,3 +2172,18 @@ corner.
 
 Run: loop bench at tt, slow and fast in the whole sign-off run (ten-cycle run
 and the model from nilpace/agreement.py, schematic).
+
+First-edge bench closing measure lost at slow
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The closing run of the first_edge bench measures the reset overlap from a ref
+and fb pair at 10.4 ns and ended at 12 ns. At slow the phase flops bring up to
+half rail only at about 12 ns (up at 0.58 V and dn at 0.45 V at the end of the
+run), so the overlap measures found no fall and the bench printed no
+pfd_reset_ps. The run now goes to 16 ns. The flag and BBPD decision points are
+also reduced outside the deck, which refuses a point at an end of the
+bisection. The longer run has not been simulated yet at any corner.
+
+Run: first_edge bench at slow through signoff sim (68 minutes), schematic,
+before the change. The same run gave the flag at +35.9 ps, the BBPD at +1.6 ps
+and one wrong flag at te = +30 ps.

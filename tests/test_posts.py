@@ -2,6 +2,7 @@ import pytest
 
 from nilpace.bench_log import read_figures
 from nilpace.detector_post import reduce
+from nilpace.first_edge_post import reduce as first_edge_reduce
 from nilpace.ring_post import reduce as ring_reduce
 from nilpace.waveform import MeasurementError
 
@@ -86,3 +87,27 @@ def test_ring_missing_frequency():
 def test_ring_bad_swing(value):
     with pytest.raises(MeasurementError):
         ring_reduce(_ring_figures(swings={"swing_b03_c0_v": value}))
+
+
+# first_edge bench
+
+
+def test_first_edge_known_answer():
+    figures = read_figures("flag_flip_ps = 35.9375\nbbpd_flip_ps = 1.5625\n")
+    assert first_edge_reduce(figures)["flag_to_bbpd_ps"] == pytest.approx(34.375)
+
+
+@pytest.mark.parametrize("flag, bbpd, expected", [(-39.0, 2.0, -41.0), (2.0, -39.0, 41.0)])
+def test_first_edge_sign_follows_the_flag(flag, bbpd, expected):
+    result = first_edge_reduce({"flag_flip_ps": flag, "bbpd_flip_ps": bbpd})
+    assert result["flag_to_bbpd_ps"] == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("text", ["bbpd_flip_ps = 1.5\n", "flag_flip_ps = 4.7\n",
+                                  "flag_flip_ps = nan\nbbpd_flip_ps = 1.5\n",
+                                  "flag_flip_ps = 96.875\nbbpd_flip_ps = 1.5\n",
+                                  "flag_flip_ps = 4.7\nbbpd_flip_ps = -96.875\n",
+                                  "flag_flip_ps = x\nbbpd_flip_ps = 1.5\n", ""])
+def test_first_edge_bad_logs(text):
+    with pytest.raises(MeasurementError):
+        first_edge_reduce(read_figures(text))

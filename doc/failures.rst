@@ -2172,3 +2172,30 @@ corner.
 
 Run: loop bench at tt, slow and fast in the whole sign-off run (ten-cycle run
 and the model from nilpace/agreement.py, schematic).
+
+Pump matching
+-------------
+
+Mismatch spur set by the switch drive, not the sink currents
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the sinks at 12 times the alpha diode, six of ten mismatch samples at tt
+were over -32 dBc (te_ps 5.9 to 105.3, worst at sample 8, where mismatch_ps is
+77.3 and offset_ps 28.1). The offset follows the mismatch in sign and size, so
+the pump's zero net charge sets both. We reran samples 8 and 9 and the
+mismatch-free tt models with one edge pair at zero offset and read the pulse
+widths at 0.6 V. The up pulse at the PFD is wider than the dn pulse by 12 ps
+without mismatch and by 35 and 22 ps in samples 8 and 9, but at the switch
+gates (up_q, dn_q) the difference grows to 37, 80 and 95 ps. Most of the
+spread is therefore added by the switch drive chains, whose edges are slow
+into the doubled switches (about 1.25 ns from ref to up_q), and the dn
+chain's falling edge moves most. The up and dn sink currents were not
+separated in these runs, because the windows of the dn-alone current missed
+the pulse.
+
+Not fixed. The next step is faster, larger drive stages into the switches, or
+a retimed pair that aligns up_q and dn_q, checked on all ten samples.
+
+Run: detector bench at tt, 10 samples (schematic); hand runs of that deck
+with a 0, 1.5 ns and -1.5 ns edge pair at samples 8 and 9 and without
+mismatch (schematic).

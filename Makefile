@@ -3,7 +3,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/nilpace.toml
 
-.PHONY: setup lock lock-transistor check test signoff pending ring detector buffer divider divider_ring first_edge pulse logic model drift headroom layout extract layout-plot
+.PHONY: setup lock lock-transistor check test signoff pending ring detector buffer divider divider_ring first_edge pulse logic model drift headroom powerdown layout extract layout-plot
 
 setup:
 	$(PYTHON) -m pip install -r requirements.txt
@@ -52,6 +52,12 @@ drift: extract
 # recorded run outside CI: tail headroom at the cold low-supply crossing
 headroom: extract
 	$(SIGNOFF) sim $(CONFIG) headroom --corner slow --at temp=-40 --samples 0
+
+# recorded run outside CI: both supply orders with pd asserted, then pd released
+# (make powerdown POWERDOWN_CORNER=fast)
+POWERDOWN_CORNER ?= tt
+powerdown: extract
+	$(SIGNOFF) sim $(CONFIG) powerdown --corner $(POWERDOWN_CORNER) --samples 0
 
 # drawn ring from the kit's PCells (build/ is not kept)
 PYTHON_EXE ?= /opt/eda/bin/python3

@@ -2172,3 +2172,18 @@ corner.
 
 Run: loop bench at tt, slow and fast in the whole sign-off run (ten-cycle run
 and the model from nilpace/agreement.py, schematic).
+
+Power-down bench stops during the analog ramp
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With vdda ramped first over 20 us and vddd still at 0 V, the run stopped at
+15.5 us (vdda near 1.09 V) with the time step collapsed in an HBT's
+self-heating, in the divider, the buffer or the ring depending on the solver
+settings (trap, trap with 1e-12 S from every node, gear with a 20 ns step).
+Note that pd is a vddd-level input, so with vddd at 0 V it cannot be asserted,
+and the bias, bandgap and ring come up as if released while the logic supply
+is off. With vddd ramped first the first try stopped at 13.6 us on ib_div,
+which has no DC path while vdda is 0 V. Not fixed. No stress figure exists yet
+for either order.
+
+Run: make powerdown at tt (extracted ring, schematic for every other block).

@@ -1,9 +1,10 @@
 Design failures
 ===============
 
-Each entry is a design or bench failure met while bringing up a block or the
-loop, with its cause, the fix, and the run that showed it. Every run named here
-was a schematic run, except those of the ring layout, which name the drawn ring.
+Each note gives a design or bench failure met while bringing up a block or the
+loop, its cause, the fix or the reason there is none, and the run that showed
+it. Transistor runs are schematic runs unless the note names the drawn or the
+extracted ring.
 
 Oscillator and replica
 ----------------------
@@ -11,405 +12,306 @@ Oscillator and replica
 Single-ended band switches starved the ring
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The first bank switched every cap_cmim bit to vss through its own sg13_hv_nmos.
-With a 1.2 V gate the switch resistance times the bit capacitance came to about
-15 ps, and with all bits on the ring either stopped or ran at 4.4 GHz with 62 mV
-of swing instead of near 2.5 GHz. Each bit now switches a pair of caps between
-the two outputs of a stage, so each side sees half the switch resistance, and
-the switch widths were sized for about 10 ps a side.
-
-Shown by a hand run of the ring with an ideal vpl source at codes 0 and 31
-(schematic, typical corner).
+The first bank switched every cap_cmim bit to vss through its own sg13_hv_nmos,
+and with a 1.2 V gate the switch resistance times the bit capacitance came to
+about 15 ps. With all bits on, the ring either stopped or ran at 4.4 GHz with
+62 mV of swing instead of near 2.5 GHz. Each bit now switches a pair of caps
+between the two outputs of a stage, so each side sees half the switch
+resistance, and the switches are sized for about 10 ps a side. Run: hand run of
+the ring with an ideal vpl source at codes 0 and 31 (schematic, typical
+corner).
 
 Replica output stage could not pull vpl down fast enough
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-With a 50 uA output tail and a 24 kOhm pull-up on vpl, a 13% tail-current step
-took 2.8 ns to settle within 3 mV. The stage sat at about 75% steering, which
-left only 13 uA to discharge the load gates. The tail was raised to 150 uA with
-an 8 kOhm pull-up, so the floor of vpl stays 1.2 V below vdda, and the step now
-settles in 0.8 ns.
-
-Shown by a hand run of ring and replica with a 13% step on every tail for 4 ns
-(schematic, typical corner).
+With a 50 uA output tail and a 24 kOhm pull-up on vpl, a 13% step of the tail
+current took 2.8 ns to settle within 3 mV, because the stage sat at about 75%
+steering and left only 13 uA to discharge the load gates. The tail was raised
+to 150 uA with an 8 kOhm pull-up, which keeps the floor of vpl 1.2 V below
+vdda, and the step now settles in 0.8 ns. Run: hand run of ring and replica
+with a 13% step on every tail for 4 ns (schematic, typical corner).
 
 Bias mirror noise reached vpl
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The output stage runs unbalanced, so noise on its tail current goes straight to
-vpl. The 50 uA mirror and the tail device added about 10 nV/rtHz at the
+vpl, and the 50 uA mirror and the tail device added about 10 nV/rtHz at the
 amplifier input at 10 MHz. An RC filter (50 kOhm, 4 pF) now sits between the
 mirror diode and the tail gates, and the mirror devices use L=1u, which brings
-the amplifier alone to about 3.7 nV/rtHz.
-
-Shown by .noise of the replica loop opened at the replica load gate
-(schematic, typical corner).
+the amplifier alone to about 3.7 nV/rtHz. Run: .noise of the replica loop
+opened at the replica load gate (schematic, typical corner).
 
 Ring bench measure failed after a band change
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The bench sets each transient from the period measured in the run before. Moving
-from the greatest DAC current of one band to the least of the next made the
-stop time too short, so the tenth rising crossing was not found and the band
-was lost. The stop time now covers 16 periods of the previous run, and a failed
-measure is counted and suppresses the figures.
-
-Shown by a trial of the ring bench on bands 0 and 1 (schematic, typical corner).
+The bench sets each transient from the period of the run before, so a move from
+the greatest DAC current of one band to the least of the next made the stop
+time too short. The tenth rising crossing was not found and the band was lost.
+The stop time now covers 16 periods of the previous run, and a failed measure
+is counted and suppresses the figures. Run: trial of the ring bench on bands 0
+and 1 (schematic, typical corner).
 
 Ring gain-starved, dead at the slow corner
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The first ring swung only 0.09 to 0.11 V a side at speed against the 0.3 V
-that the replica held at DC, so it ran as a near-linear oscillator with little
-excess loop gain. At slow the sign-off ring bench counted 62 of 96 points as
-failed, with bands 13 to 31 not oscillating: the bands with the most switched
-capacitance died first, because a series switch and cap add a loss of about
-1/(w^2 Ron Cb^2) across the load. Three causes were found. The triode PMOS
-loads gave the running ring half the swing that the replica set (see "Triode
-PMOS loads kept the ring at half its swing"), the sg13_hv band switches had a
-poor Ron times Coff, and the fixed caps were small against the switched ones.
-Each load is now an rppd in parallel with a PMOS, the swing reference is
-0.4 V, the band switches are sg13_lv NMOS with both terminals held at 0 V by
-rppd, and the fixed caps are 244 fF. The ring now oscillates at every band and
-code at every corner with 0.18 to 0.21 V a side, and starts by itself at slow
-with the most switched capacitance.
-
-Run: ring bench at tt, slow and fast in sign-off runs before the change (slow:
-62 of 96 points failed) and signoff sim after it (64 of 64 points at each
-corner and in five mismatch samples); start run at slow, band 31, code 1.
+The first ring swung only 0.09 to 0.11 V a side at speed against the replica's
+0.3 V at DC, and at slow the ring bench failed 62 of 96 points, with bands 13
+to 31 dead. The causes were the triode PMOS loads (next note), the poor Ron
+times Coff of the sg13_hv band switches and small fixed caps. Each load is now
+an rppd in parallel with a PMOS, the swing reference is 0.4 V, the band
+switches are sg13_lv NMOS held at 0 V by rppd and the fixed caps are 244 fF.
+Run: ring bench at every corner before the change, and ``signoff sim`` after it
+(64 of 64 points at each corner and in five mismatch samples).
 
 Triode PMOS loads kept the ring at half its swing
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-With the swing reference raised to 0.5 V and PMOS loads alone, the ring still swung
-only 0.17 to 0.20 V a side at speed. At 0.13 um the PMOS is close to saturation at
-the full swing, so the replica sets a large-signal resistance that the running ring
-never sees: near vdda the PMOS conducts about twice as much, and the nodes stay in
-that region. A narrower PMOS made it worse, with gamma falling to 0.40. Each load
-is now an rppd carrying about 60% of the tail in parallel with a smaller PMOS, and
-the swing reference is 0.4 V. The ring swings 0.18 to 0.21 V a side, and gamma is
-0.78 to 0.95 over bands and corners.
-
-Run: hand runs of ring, replica and bias with div2 and outbuf as loads, band 0 and 31,
-tail current 0.85 and 1.15 of nominal (schematic, typical).
+With the swing reference raised to 0.5 V and PMOS loads alone, the ring still
+swung only 0.17 to 0.20 V a side at speed. The PMOS is close to saturation at
+the full swing and conducts about twice as much near vdda, where the running
+ring's nodes stay, so the replica sets a resistance that the ring never sees.
+Each load is now an rppd carrying about 60% of the tail in parallel with a
+smaller PMOS, and at a 0.4 V reference the ring swings 0.18 to 0.21 V with
+gamma at 0.78 to 0.95. Run: hand runs of ring, replica and bias, bands 0 and
+31, tails at 0.85 and 1.15 of nominal (schematic, typical corner).
 
 Parallel load slowed the replica loop
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-With the rppd carrying most of the replica current, the PMOS transconductance in the
-replica loop fell by half, and the loop crossed unity gain at 141 MHz at the slow
-corner. A 12% step on every tail then took about 4 ns to settle in frequency, where
-2 ns is the target. The dominant-pole cap on vpl went from 0.9 pF to 0.15 pF. The
-loop now crosses unity at 0.68 GHz (slow) to 2.1 GHz (fast) with at least 78 degrees
-of phase margin, and the step settles to 96% in 2 ns at the slow corner.
-
-Run: replica loop broken at the load gates, ac at tt, ss, ff and the slow-cold
-crossing; ring and replica with a 12% tail step at ss and ff (schematic).
+With the rppd carrying most of the replica current, the PMOS transconductance
+in the replica loop fell by half, the loop crossed unity gain at 141 MHz at
+slow, and a 12% step on every tail took about 4 ns to settle in frequency
+against a 2 ns target. The dominant-pole cap on vpl went from 0.9 to 0.15 pF,
+and the loop now crosses unity at 0.68 GHz (slow) to 2.1 GHz (fast) with at
+least 78 degrees, settling to 96% in 2 ns at slow. Run: ac of the replica loop
+broken at the load gates at every corner, and a 12% tail step at ss and ff
+(schematic).
 
 Ring bench start kicked the DAC gate
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The first settled-point bench started each point from a snapshot of the running
-ring, with stage 1 at its peak. That held stage 2 fully switched at the operating
-point, so its tail stepped down by 47 mV when the ring was released. The step
-reached the DAC's filtered gate through the output devices' gate-drain capacitance
-and took some 70 ns to recover, and the bench read 0.67% below the frequency of a
-150 ns run although the amplitude was steady within 2% from the first period.
-Every stage now starts with 0.1 V across its inputs, which puts each tail at its
-running level. The bench's reading and the 150 ns run then agree within 0.02%.
-
-Run: ring bench and a 150 ns single-point run at band 13, code 253, with the DAC and
-bias nodes probed (schematic, typical).
+ring with stage 2 fully switched, so that tail stepped down by 47 mV at
+release. The step reached the DAC's filtered gate through the output devices'
+gate-drain capacitance and took some 70 ns to recover, and the bench read 0.67%
+below a 150 ns run. Every stage now starts with 0.1 V across its inputs, which
+puts each tail at its running level, and the two agree within 0.02%. Run: ring
+bench and a 150 ns run at band 13, code 253, DAC and bias nodes probed
+(schematic, typical corner).
 
 Ring bench point looped without end
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-A comparison written with ">" in an ngspice let statement was taken as an output
-redirection, so the step count check never passed and the first point repeated its
-run until the job was stopped. Every comparison in the control section now uses gt,
-lt, ge and le, and a point gives up after four runs.
-
-Run: ring bench on bands 30 and 31 at tt (schematic, hand run).
+A comparison written with ">" in an ngspice let statement was taken as an
+output redirection, so the step count check never passed and the first point
+repeated its run until the job was stopped. Every comparison in the control
+section now uses gt, lt, ge and le, and a point gives up after four runs. Run:
+ring bench on bands 30 and 31 at tt (schematic, hand run).
 
 Ring bench twice as slow at the fast corner
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-At ff, 1.575 V and -40 C every operating point of the ring bench failed dynamic and
-true gmin stepping and was found by source stepping, so the bench took 30 CPU minutes
-against 15 at typical. The cause is the bandgap's operating point, not the ring.
-
-Run: ring bench at ff with the bandgap of the first landing (schematic, hand run).
+At ff, 1.575 V and -40 C every operating point of the ring bench failed dynamic
+and true gmin stepping and was found by source stepping, so the bench took
+30 CPU minutes against 15 at typical. The cause lies in the bandgap's operating
+point, not in the ring. Run: ring bench at ff with the bandgap of the first
+landing (schematic, hand run).
 
 Ring bench operating point lost in one mismatch sample
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-In mismatch sample 5 at typical, the ring bench found no operating point for band 1
-at code 1. Dynamic and true gmin stepping, source stepping and the transient
-operating point all failed, with NaN at the bandgap's npn. The deck then held both
-noopiter and the initial condition on the ring outputs. With noopiter the operating
-point goes straight to gmin stepping, and with the ring outputs held there it failed
-in that sample. Without noopiter the same sample and point converge, with the earlier
-bandgap and with the present one, and noopiter with the initial condition still fails
-with the present bandgap. The bench keeps the initial condition and has no noopiter,
-and all 64 points of every sample now run.
-
-Run: ring bench, tt mismatch sample 5, band 1 at code 1, operating point with and
-without noopiter and the initial condition, earlier and present bandgap (schematic,
-hand run); ring bench, tt mismatch samples 1 to 5 (schematic, hand runs).
+In tt mismatch sample 5 the ring bench found no operating point for band 1 at
+code 1, with NaN at the bandgap's npn after every method had failed. The deck
+held both noopiter, which sends the operating point straight to gmin stepping,
+and the initial condition on the ring outputs. That pair fails in this sample
+with either bandgap, and without noopiter it converges. The bench keeps the
+initial condition and drops noopiter, and all 64 points of every sample now
+run. Run: ring bench, sample 5, band 1, code 1, with and without each, both
+bandgaps, then samples 1 to 5 (schematic, hand runs).
 
 Current kick start read the ring 1.3% high
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-To drop the initial condition, the ring bench was started by a 0.3 mA differential
-current through the first stage's outputs, held in the operating point and released
-at 1 ps. The first point of each run then read 1.3% above the earlier bench (band 0
-at code 253, 6.181 against 6.100 GHz) with the tails 1.6% above their running
-level, and the following points fell back over some 10 ns as the DAC's gate
-recovered. The bench went back to the initial condition, which puts each tail at its
-running level.
-
-Run: ring bench, bands 0 to 3 at codes 253 and 1, tt (schematic, hand run).
+To drop the initial condition, the ring bench was started by a 0.3 mA
+differential current through the first stage's outputs, held in the operating
+point and released at 1 ps. The first point of each run then read 1.3% above
+the earlier bench (band 0 at code 253, 6.181 against 6.100 GHz) with the tails
+1.6% above their running level, and the following points fell back over some
+10 ns as the DAC's gate recovered. The bench went back to the initial
+condition, which puts each tail at its running level. Run: ring bench, bands 0
+to 3 at codes 253 and 1, tt (schematic, hand run).
 
 Ring bench over its CPU budget
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The ring bench took 16 to 20 CPU minutes a run against about 6. Each of the 64 points
-needs about 17 periods at 50 steps, about 3.5 Newton iterations a step, and device
-evaluation is 80% of the run. The bench now holds four bands of one code in one
-transient and moves the band while the ring runs, so 16 operating points replace 64,
-and the divider and buffer are represented by their input stages. This brought it to
-10.0 to 14.6 CPU minutes. Of the time per iteration, the ring, replica and the input
-stages take a third, the bandgap and bias a third and the DAC a third, so the bench
-cannot reach 6 minutes with the whole bias and DAC at 64 points of 17 periods. Not
-met yet.
-
-Run: ring bench at tt, slow, fast and tt mismatch samples 1 to 5; one 3.2 ns point
-with the DAC and then the bias replaced by ideal sources, load time per iteration
-compared (schematic, hand runs).
+The ring bench took 16 to 20 CPU minutes a run against about 6. Holding four
+bands of one code in one transient, so that 16 operating points replace 64, and
+the divider and buffer as their input stages brought it to 10.0 to 14.6 CPU
+minutes. The ring with the replica, the bandgap with the bias, and the DAC each
+take a third of the time per iteration, so the bench cannot reach 6 minutes
+with the whole bias and DAC at 64 points of 17 periods. Not met yet. Run: ring
+bench at every corner and tt mismatch samples 1 to 5, and one point with the
+DAC and the bias ideal in turn (schematic, hand runs).
 
 Initial condition broke the headroom deck's operating point
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-At the cold low-supply crossing (ss, 1.425 V, -40 C, wcs), the headroom deck with the
-ring bench's initial condition found no operating point at band 31 (gmin and source
-stepping and the transient operating point failed, NaN at the bandgap's npn), with
-no noopiter in the deck. Band 0 converged. The deck now lets the ring start by
-itself from the operating point, which converged at both bands.
-
-Run: headroom bench, ss, 1.425 V, -40 C, bands 0 and 31 at code 253 (schematic).
+At the cold low-supply crossing (ss, 1.425 V, -40 C, wcs) the headroom deck
+with the ring bench's initial condition found no operating point at band 31,
+with NaN at the bandgap's npn and no noopiter in the deck, while band 0
+converged. The deck now lets the ring start by itself from the operating point,
+which converged at both bands. Run: headroom bench at ss, 1.425 V, -40 C, bands
+0 and 31 at code 253 (schematic).
 
 Ring bench start held too stiffly for fast devices and slow passives
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 At ff, 1.575 V, -40 C with wcs res, cap and hbt the ring bench found no
-operating point in the runs that start at bands 0 and 28 ("trouble with
-xring.xq1a" at the initial timepoint), and once the schematic wire loads were
-gone it failed in 15 of its 16 run starts. The direct Newton iteration ends in
-NaN at every corner, and dynamic gmin stepping normally finds the point. The
-.ic pinned base and collector of all six ring transistors, and with both held,
-gmin, source and transient stepping all failed with NaN in the transistors'
-self-heating. Pinning one stage, or holding all six nodes through 5 or 10 Ohm,
-converged, and a 1 Ohm hold failed like the .ic. The bench now pulls the six
-nodes to the former levels through 5 Ohm and lets go over the first
-picosecond, which leaves them within 7 mV of those levels. All 16 starts
-converge at tt, slow, fast, the other three crossings and tt mismatch samples
-1 to 5. At tt every frequency moved by at most 0.007% and the least swing by
-0.13%, and on the extracted ring with fast devices and slow passives the bench
-read all 64 points.
-
-Run: operating point of the ring bench's 16 run starts with the .ic, with the
-.ic on one and on two stages, and with 1, 5, 10 and 20 Ohm holds, ff with wcs
-passives; the 5 and 10 Ohm holds at every corner, crossing and tt mismatch
-samples 1 to 5 (schematic, hand runs); ring bench at tt with the .ic and with
-the hold (schematic); ring bench at ff with wcs passives (extracted ring, hand
-header).
+operating point at bands 0 and 28, and without the wire loads in 15 of its 16
+run starts. Its .ic pinned base and collector of all six ring transistors, and
+every stepping method then ended in NaN, while a hold through 5 or 10 Ohm
+converged. The bench now pulls the six nodes to their levels through 5 Ohm and
+lets go over the first picosecond, and every start converges at every corner
+and crossing. Run: the 16 starts with the .ic and with 1 to 20 Ohm holds
+(schematic, hand runs), and the ring bench at ff (extracted ring).
 
 Replica load flicker sets the jitter estimate
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The jitter estimate came to 29.6 ps at tt, 25.8 ps at slow and 43.3 ps at fast
-against the specification's 8 ps, 25 to 43 ps of it from the replica and bias.
-With the replica loop closed and the ring held, vpl carries 675 nV/rtHz at
-10 kHz and 87 nV/rtHz at 1 MHz, and the ring moves by -4.4 to -9.0 GHz/V with
-vpl. The replica's own load device (xreplica.xm0, w=4u l=0.13u) gives 61% of
-that power at 10 kHz and 38% at 1 MHz, almost all flicker, because the replica
-loop copies any change of its own load onto every ring load. The bias block's
-mirrors (xmh, xnt, xnh, xsr, xmr) give most of the rest. The amplifier's
-earlier input-noise figure, taken with the loop opened, did not include the
-replica load. This is the analysis behind the attempts below. Fixed by the
-whole replica chain of attempt 4 (doc/jitter.rst): 6.4 to 7.4 ps.
-
-Run: loopmodel.noise_runs.measure at tt, slow and fast, and .noise of vpl with
-its device contributions at tt (schematic).
+against 8 ps, 25 to 43 ps of it from the replica and bias. The replica's own
+load device (xreplica.xm0) gave 61% of the noise on vpl at 10 kHz, almost all
+flicker, because the replica loop copies any change of its load onto every ring
+load. The attempts below rest on this, and the whole replica chain of attempt 4
+(Random jitter estimate, section Attempts) brought the estimate to 6.4 to
+7.4 ps. Run: loopmodel.noise_runs.measure at every corner, and .noise of vpl by
+device at tt (schematic).
 
 Least-length ring loads put flicker on the outputs up to 10 MHz
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-An output node carries 0.63 nA/rtHz at 10 kHz against 15 to 48 pA/rtHz of
-white noise, so its flicker corner lies near 10 MHz. The mean of the output's
-impulse sensitivity (1.2 rad/pC against an rms of 7.0) converts it, and the
-ring outputs give 6.1 to 6.3 ps after the loop against the ring's 1.5 ps
-budget. The cause is the PMOS loads at the least length (w=16u l=0.13u).
-The loads are now 32u/0.26u, and the line is 3.8 to 4.6 ps, still over the
-plan's 3.2 ps because the loads carry more current at the lower swing.
-
-Run: loopmodel.noise_runs.measure at tt, slow and fast (schematic).
+An output node carries 0.63 nA/rtHz at 10 kHz against 15 to 48 pA/rtHz of white
+noise, so its flicker corner lies near 10 MHz, and through the mean of the
+output's impulse sensitivity the ring outputs gave 6.1 to 6.3 ps after the loop
+against the ring's 1.5 ps budget. The cause is the PMOS loads at the least
+length (w=16u l=0.13u). The loads are now 32u/0.26u, and the line is 3.8 to
+4.6 ps, still over the plan's 3.2 ps because the loads carry more current at
+the lower swing. Run: loopmodel.noise_runs.measure at tt, slow and fast
+(schematic).
 
 jitter, attempt 1: longer ring and replica loads left the replica at 17 ps
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The ring loads and the replica load went to twice the least length (32u/0.26u
-and 8u/0.26u), the swing reference current was taken from the tail group
-through an lv sink with an hv cascode, and the reference, tail and hv mirror
-PMOS went to 16u/2u. The estimate fell from 29.6 to 17.3 ps at tt (ring
-outputs 4.80, ring tails 2.56, replica and bias 16.40, DSM 0.97, BBPD 0.33 ps),
-against the 8 ps limit. At 10 kHz the replica load still gave 38% of the vpl
-noise and the new 23u/0.5u swing sink 21%, so the sink's own flicker undid part
-of what its correlation with the tails gained. The least settled swing also
-fell from 0.185 to 0.177 V a side, below what the divider and buffer were run
-at.
-
-Run: noise_runs.measure and jitter.loop_estimate, tt, band 13, code 118
-(3.142 GHz), loop of tests/cases/model_tt.json; ring bench, tt (schematic,
-hand runs on a copy of the circuits).
+The ring and replica loads went to twice the least length (32u/0.26u and
+8u/0.26u), the swing reference current came from the tail group through an lv
+sink with an hv cascode, and the mirror PMOS went to 16u/2u. The estimate fell
+from 29.6 to 17.3 ps at tt against 8 ps, 16.40 ps of it still from the replica
+and bias, as the replica load gave 38% of the vpl noise at 10 kHz and the new
+sink's flicker 21%. The least swing fell to 0.177 V a side. Run:
+noise_runs.measure and jitter.loop_estimate at tt on tests/cases/model_tt.json,
+and the ring bench at tt (schematic, hand runs on a copy).
 
 jitter, attempt 2: tail group at l=1u and larger bias filters stayed at 14 to 17 ps
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 On top of attempt 1, the tail diode, sinks, pump reference and swing sink went
-to l=1u at twice the width, the swing current to 105 uA, the ot filter to
-24 pF and the gh filter to 5.4 pF. The estimate came to 16.0 ps at tt, 16.9 ps
-at fast and 13.9 ps at slow. The replica and bias term was 15.2, 16.1 and
-13.0 ps, the ring outputs 4.3, 4.2 and 4.5 ps, the ring tails 2.1, 2.6 and
-1.7 ps, the DSM 0.97 ps and the BBPD 0.3 ps. The replica load at l=0.26u still
-gave 47% of the vpl noise at 10 kHz at tt. The DAC filter, the pump reference,
-xsr and the tail diode and mirror at 10 MHz came next. A quarter-size load that
-sets six full loads copies its flicker onto all of them, and only more gate
-length in both removes it. The ring bench at tt still met its rows (1.645 to
-5.246 GHz, overlap 21.5%, least swing 0.215 V). Kept as
-candidates/replica_ring_noise.patch, not adopted.
-
-Run: noise_runs.measure and jitter.loop_estimate, tt band 9 code 118, fast
-band 20 code 119, slow band 3 code 130, with bandgap nodesets at fast and
-slow; ring bench, tt; headroom bench, slow at -40 C (schematic, hand runs on a
-copy of the circuits).
+to l=1u at twice the width, the swing current to 105 uA and the ot and gh
+filters to 24 and 5.4 pF. The estimate came to 16.0 ps at tt, 16.9 ps at fast
+and 13.9 ps at slow. The replica load still gave 47% of the vpl noise at 10 kHz
+at tt, because a quarter-size load copies its flicker onto all six ring loads,
+and only more gate length in both removes it. Kept as
+candidates/replica_ring_noise.patch, not adopted. Run: noise_runs.measure and
+jitter.loop_estimate at every corner (schematic, hand runs on a copy).
 
 jitter, attempt 3: loads at three times the least length lost the operating point
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-With the ring loads at 48u/0.39u and the replica load at 12u/0.39u, both with
-the replica's output stage doubled to 300 uA into 4 kOhm without Xc1 and with
-it unchanged, the plain operating point of the estimator's ring deck failed
-in the bandgap npn (timestep too small) at bands 7, 8 and 9 at tt. No estimate
-was made. A 4.2 kOhm swing resistor failed the same way at bands 10 and 13,
-and the attempt 2 circuits did too at tt band 10 and at fast bands 20, 21, 22
-and 25 until bandgap nodesets were given. The bandgap still has no robust
-operating point in these decks (L7).
-
-Run: the estimator's reference deck for 14 ns, tt and fast (schematic, hand
-runs on a copy of the circuits).
+With the ring loads at 48u/0.39u and the replica load at 12u/0.39u, with and
+without a doubled replica output stage, the plain operating point of the
+estimator's ring deck failed in the bandgap npn at bands 7, 8 and 9 at tt, so
+no estimate was made. A 4.2 kOhm swing resistor failed the same way, and so did
+the attempt 2 circuits at some bands until bandgap nodesets were given. The
+bandgap still has no robust operating point in these decks (design review,
+finding L7). Run: the estimator's reference deck for 14 ns at tt and fast
+(schematic, hand runs on a copy of the circuits).
 
 Filtered swing reference kept the bias noise from cancelling
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-With the swing reference current moved to the tail group, the tail group's
-diode, mirror and filter resistor still gave 2 to 3 ps each. The reference
+With the swing reference current moved to the tail group, the group's diode,
+mirror and filter resistor still gave 2 to 3 ps each, because the reference
 node was filtered near 0.7 MHz and the replica sink was not, so their common
-noise cancelled only below the filter's corner. The reference filter was
-removed, the swing current raised to 0.78 mA so that its own noise stays
-small without it, and the replica sink, the swing reference and the DAC and
-amplifier references moved to one degenerated diode of their own (gr).
-
-Run: loopmodel.noise_runs with .noise device contributions, tt, band 9,
-hand runs on the extracted ring's netlist with copies of the blocks.
+noise cancelled only below that corner. The filter was removed, the swing
+current raised to 0.78 mA so that its own noise stays small, and the replica
+sink, the swing reference and the DAC and amplifier references moved to one
+degenerated diode of their own (gr). Run: loopmodel.noise_runs with .noise by
+device at tt, band 9 (hand runs on the extracted ring's netlist).
 
 Replica load at twice the length lost its loop at tt
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Loads of 32u/0.52u, for a higher overdrive and a quieter replica, could not
-carry their share of the tail current with vpl above 0.43 V, and the replica
-amplifier sat 0.19 V off balance with the ring 9% slow. The loads stay at
-32u/0.26u.
-
-Run: the estimator's reference and probe decks, tt, band 9 (hand runs).
+Loads of 32u/0.52u, tried for a higher overdrive and a quieter replica, could
+not carry their share of the tail current with vpl above 0.43 V, and the
+replica amplifier sat 0.19 V off balance with the ring 9% slow. The loads stay
+at 32u/0.26u. Run: the estimator's reference and probe decks at tt, band 9
+(hand runs).
 
 Cascode above the standing source's diode starved it
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 An hv PMOS cascode put between the pump's standing-source diode and xnc, when
-the gp filter was removed, left xnc at 0.12 V of drain voltage, so the
-standing source no longer followed the dn sink and the noise of ga reached
-the replica tail (1.7 ps). The diode now sits on the hv NMOS cascode's drain
-as before, and ga's noise cancels in the tail.
-
-Run: the estimator's probe deck with its operating point printed, tt.
+the gp filter was removed, left xnc at 0.12 V of drain voltage. The standing
+source then no longer followed the dn sink, and the noise of ga reached the
+replica tail (1.7 ps). The diode sits on the hv NMOS cascode's drain again,
+where ga's noise cancels in the tail. Run: the estimator's probe deck with its
+operating point printed, tt.
 
 Degenerated DAC diode rang with a large filter capacitor
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 With the output mirror degenerated, a 1.5 or 0.75 kOhm filter resistor into
-8.9 pF loaded the follower that drives the output diode's gate, and a code
-step overshot by 14% at tt and was still ringing after 150 ns at slow, so the
-model bench could not read the DAC filter. The filter is back at 4.5 kOhm and
-0.6 pF: 18.0, 22.0 and 15.3 ns at tt, slow and fast, overshoot 3.2% or less.
-
-Run: the model bench's DAC step deck at tt, slow and fast with copies of the
-DAC (hand runs).
+8.9 pF loaded the follower that drives the output diode's gate. A code step
+overshot by 14% at tt and was still ringing after 150 ns at slow, so the model
+bench could not read the DAC filter. The filter is back at 4.5 kOhm and 0.6 pF,
+and the step deck reads 18.0, 22.0 and 15.3 ns at tt, slow and fast with an
+overshoot of 3.2% or less. Run: the model bench's DAC step deck at tt, slow and
+fast with copies of the DAC (hand runs).
 
 Full-size replica put the top band at slow at 3.2 GHz
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The quarter replica's load carried 4 to 12% less current than a quarter of a
-ring load at the same gate voltage, so it set the ring's loads too strong and
-the ring ran at less than its 0.4 V swing. The full-size replica matches the
-ring exactly, the ring came down to its full swing, and the top band at mid
-code at slow fell to 3.20 GHz, against the plan's 3.3. A swing reference of
-0.34 V put it at 3.45 GHz, but then the PMOS carried half the load current and
-at slow the replica loop reached vpl's floor at the upper DAC codes with the
-pump held up (next note). It is now 0.37 V.
-
-Run: the model bench's ring points at slow, before and after.
+The quarter replica's load carried 4 to 12% less than a quarter of a ring load
+at the same gate voltage, so it set the ring's loads too strong and the ring
+ran below its 0.4 V swing. The full-size replica matches the ring exactly, and
+at full swing the top band at mid code at slow fell to 3.20 GHz against the
+plan's 3.3. A 0.34 V swing reference gave 3.45 GHz, but at slow the replica
+loop then reached vpl's floor at the upper codes with the pump held up (next
+note). The reference is now 0.37 V. Run: the model bench's ring points at slow,
+before and after.
 
 Replica loop slowed by the larger load gates
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-With the seven load gates on vpl at four times their former area and the
-0.15 pF capacitor gone, the replica loop crosses unity gain at 0.40 to
-0.66 GHz at tt, 0.13 to 0.29 GHz at slow and 0.90 to 1.23 GHz at fast, where
-the quarter-size replica crossed at 0.68 GHz at slow. The least phase margin
-is 53 degrees at fast, against 78 before. The loop gain at low frequency is
-only 9 to 17 dB at slow, and both it and the unity gain are least at code 255
-with the pump held up, where vpl is lowest (0.47 V at slow). A unity gain of
-0.13 GHz is a time constant near 1.2 ns, so a pump pulse is unlikely to settle
-within the plan's 2 ns at slow. The output stage now runs 300 uA into 4 kOhm,
-which keeps vpl's floor 1.2 V below vdda. With 400 uA into 3 kOhm the phase
-margin at fast fell to 31 degrees; 300 uA gives 0.20 to 0.83 GHz at tt, 0.65
-to 1.43 GHz at fast with at least 39 degrees. At slow the loop still reaches
-vpl's floor at code 255 with the pump held up at alpha code 7 (loop gain 0.63
-at 1 kHz, vpl 0.41 V), and at code 128 held up it sits at 0.46 V. That corner
-case stays open: the floor is set by the fast corner's 1.32 V limit on the
-load gates, and a clamp that holds the load gates at that limit would free
-about 0.2 V at slow.
-
-Run: replica loop bench at tt, slow and fast, DAC codes 0, 128 and 255 with
-the pump off, held up and held down at alpha code 7 (extracted ring, hand runs
-with the corner header of signoff sim).
+With the load gates on vpl at four times their area and the 0.15 pF capacitor
+gone, the replica loop crossed unity gain at only 0.13 to 0.29 GHz at slow, too
+slow for a pump pulse to settle in the plan's 2 ns. The output stage now runs
+300 uA into 4 kOhm, for 0.20 to 0.83 GHz at tt and 0.65 to 1.43 GHz at fast
+with 39 degrees or more. At slow the loop still reaches vpl's floor at code 255
+with the pump held up (vpl 0.41 V), which stays open because the floor is set
+by the 1.32 V limit on the load gates at fast. Run: replica loop bench at every
+corner, three codes, pump off, up and down (extracted ring, hand runs).
 
 Doubled pump switches starved short up pulses at slow
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Switches of twice the width, for a sink drain that moves less over the
-corners, narrowed the pump's share of the tail current from 1.26:1 to 1.19:1
-over the corners. With the drive doubled with them the ten-cycle run at slow
-gave -31.6 dBc of spur; with the drive at its first size it gave -37.5 dBc,
-but the loop then drifted by 8 ps a cycle after closing and agreement was
-41.5%, because the slower switch edges pass even less of a short up pulse at
-slow and each reset overlap leaves a net dn. The switches and drive are back
-at their first size. The sinks stay at l=1u (1.24:1) and at 12x, which
-centres alpha times gamma in the bandwidth row.
-
-Run: loop bench at slow, both drives (extracted ring); the model bench's
-held-pump deck at tt, slow and fast with copies of the pump.
+Switches of twice the width narrowed the pump's share of the tail current from
+1.26:1 to 1.19:1 over the corners. With the drive doubled too, the ten-cycle
+run at slow gave -31.6 dBc of spur, and with the first drive -37.5 dBc but a
+drift of 8 ps a cycle and 41.5% agreement, because the slower edges pass even
+less of a short up pulse at slow. The switches and drive are back at their
+first size, and the sinks stay at l=1u (1.24:1) and at 12x, which centres alpha
+times gamma in the bandwidth row. Run: loop bench at slow with both drives
+(extracted ring), and the model bench's held-pump deck at every corner.
 
 Ring layout
 -----------
@@ -421,27 +323,24 @@ LVS of the first drawn ring found that ckp and ckn each lacked one npn13G2
 base, and two unmatched nets held only a base. The links from stage 1 to stage
 2 were drawn as if they crossed the channel like the other links, so their legs
 ran toward stage 3 and never reached the stage 2 base taps. Each link now names
-the channel edge at both of its ends.
-
-Run: signoff run signoff/ring.toml --only drc,lvs,pex, drawn ring.
+the channel edge at both of its ends. Run: signoff run signoff/ring.toml --only
+drc,lvs,pex, drawn ring.
 
 Via stacks too close where two stages abut
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-DRC flagged M2.b, M3.b, V1.b and V2.b at the joint between stages 1 and 2.
-Each stage cell carried its own vdda and vpl drops at both edges, so the drops
-of the two stages met their mirror images 0.2 to 0.6 um apart. The drops to
-stage 3 are now drawn in the ring cell, on the outer edges only.
-
-Run: signoff run signoff/ring.toml --only drc,lvs,pex, drawn ring.
+DRC flagged M2.b, M3.b, V1.b and V2.b at the joint between stages 1 and 2. Each
+stage cell carried its own vdda and vpl drops at both edges, so the drops of
+the two stages met their mirror images 0.2 to 0.6 um apart. The drops to stage
+3 are now drawn in the ring cell, on the outer edges only. Run: signoff run
+signoff/ring.toml --only drc,lvs,pex, drawn ring.
 
 Dummy load strap under the TopMetal1 width
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 DRC flagged TM1.a on the strap from the ring3 dummy load to the load column,
-which was 1.6 um wide against 1.64 um. It was widened.
-
-Run: signoff run signoff/ring.toml --only drc,lvs,pex, drawn ring.
+which was 1.6 um wide against 1.64 um. The strap was widened. Run: signoff run
+signoff/ring.toml --only drc,lvs,pex, drawn ring.
 
 Gate contacts, via pads and ties in the first test cell
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -451,91 +350,68 @@ contacts overhung the ends of the poly bar (Cnt.g), the inner metals of
 single-via stacks were under their minimum area (M2.d to M4.d), and an NMOS sat
 more than 20 um from a substrate tie (LU.b). The gate bar now runs 0.15 um past
 the outer gates, every via stack gets 0.4 um landing pads on its inner metals,
-and every band switch has a ptap1 beside it on the stage axis.
-
-Run: signoff run --only drc,lvs,pex on a test cell drawn by hand outside the
-repository.
+and every band switch has a ptap1 beside it on the stage axis. Run: signoff run
+--only drc,lvs,pex on a test cell drawn by hand outside the repository.
 
 Output node capacitance four times the schematic estimate
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The extracted ring carries 23.4 to 23.9 fF on ckp, ckn, bufp and bufn and 25.5
 to 26.0 fF on ring3p and ring3n, where the schematic estimated 6 and 11 fF.
-About 12 fF comes from the capacitor column itself, because Magic gives the MIM
-top plates 6.4 fF to the substrate and 5.3 fF to the bottom plates. About 2 fF
-is the coupling between the PMOS load's fingers and vdda, and about 4 fF is the
-70 um channel link. We moved the ckp and ckn tracks from 1.5 to 4 um apart,
-which cut their mutual coupling from 2.07 to 0.73 fF. The extracted ring still
-reaches 3.99 GHz at the top band and the greatest code at the slow corner,
-against 4.42 GHz on the schematic.
-
-Run: signoff extract signoff/ring.toml ring, then signoff sim signoff/ring.toml
-ringcell --corner slow, extracted layout.
+About 12 fF is the capacitor column, whose MIM top plates Magic gives 6.4 fF to
+the substrate and 5.3 fF to the bottom plates. Moving the ckp and ckn tracks
+from 1.5 to 4 um apart cut their coupling from 2.07 to 0.73 fF, and the ring
+still reaches 3.99 GHz at the top band and code at slow, against 4.42 GHz on
+the schematic. Run: signoff extract signoff/ring.toml ring, then signoff sim
+signoff/ring.toml ringcell --corner slow.
 
 Ring-alone bench without sink capacitance
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The first form of the ring-alone bench fed each tail from a bare ideal current
-source and read the top band at 4.951 GHz, where the ring with its bias and
-DAC on transistors reads 6.175 GHz at nearly the same current. The tails of a
-CML stage draw their switching charge from the sinks' drain capacitance, and
-an ideal source has none. Off copies of the bias and DAC output devices with
-their 40 fF wire load on every tail brought the bench to 5.942 GHz, within 4%
-of the ring with its bias and DAC.
-
-Run: benches/ringcell.sp and hand variants of it, tt, schematic.
+The first ring-alone bench fed each tail from a bare ideal current source and
+read the top band at 4.951 GHz, where the ring with its bias and DAC on
+transistors reads 6.175 GHz at nearly the same current. The tails of a CML
+stage draw their switching charge from the sinks' drain capacitance, and an
+ideal source has none. Off copies of the bias and DAC output devices with their
+40 fF wire load on every tail brought the bench to 5.942 GHz, within 4% of the
+ring with its bias and DAC. Run: benches/ringcell.sp and hand variants of it,
+tt, schematic.
 
 Replica tail above a quarter
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 With the bias and DAC on transistors at code 253 the replica tail carried
 0.616 mA against 2.339 mA in a ring tail, 0.263 of it rather than a quarter.
-The replica's emitter node sits about 0.1 V above the ring's tails because its
-base is on vdda, and the quarter sinks (l = 0.5 um) follow their drain
-voltage. The replica then sets loads that are too strong for the ring: with
-bare ideal sinks the ring ran at a 6.6% smaller swing and 5.3% faster with
-the replica at 0.263 than at an exact quarter (5.301 against 5.033 GHz). It is
-not mended yet; a cascode or a matched drain level on the quarter sinks would
-remove it.
-
-Run: hand deck of the ring with bandgap, bias and DAC, band 0, code 253, tt,
-schematic.
+The replica's emitter sits about 0.1 V above the ring's tails because its base
+is on vdda, and the quarter sinks follow their drain voltage. The replica then
+sets loads too strong for the ring, which with ideal sinks ran at a 6.6%
+smaller swing and 5.3% faster than at an exact quarter. Not mended yet. A
+cascode or a matched drain level on the quarter sinks would remove it. Run:
+hand deck, band 0, code 253, tt (schematic).
 
 Extracted ring simulated finger by finger
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Magic writes each gate stripe as its own device, so the extracted ring held
-210 PSP instances against 21 in the schematic, and the ring bench took 24.8
-CPU minutes at tt against 10.4 on the schematic. Joining parallel fingers
-into one multi-finger device (ng) read the ring-alone bench 3.4% fast (5.356
-against 5.180 GHz), because the kit's model splits the junction perimeter by
-finger count, so that form was dropped. Fingers with the same nets, sizes and
-junctions now become one instance with m set to their count (39 devices),
-which reads exactly 5.17959 GHz again in 30 s against 91 s.
-
-Run: benches/ringcell.sp by hand on Magic's netlist, the ng form and the m
-form, tt, extracted ring.
+Magic writes each gate stripe as its own device, so the extracted ring held 210
+PSP instances against 21 in the schematic, and the ring bench took 24.8 CPU
+minutes at tt against 10.4. Joining parallel fingers into one multi-finger
+device (ng) read the ring-alone bench 3.4% fast, because the kit's model splits
+the junction perimeter by finger count. Fingers with the same nets, sizes and
+junctions now become one instance with m set to their count (39 devices), which
+reads exactly 5.17959 GHz again in 30 s against 91 s. Run: benches/ringcell.sp
+by hand on Magic's netlist, the ng form and the m form, tt (extracted ring).
 
 Longer ring loads lowered the least swing to 0.170 V
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-With the six ring loads at 32u/0.26u and the replica load left at 4u/0.13u,
-the ring bench at tt gave a least settled swing of 0.170 V a side, against
-0.185 V with the first loads and below the 0.18 to 0.185 V at which the
-divider and buffer benches are driven. Every row of the bench is still met.
-The least swings fall at the least code (bands 16 to 28), while the greatest
-code gives 0.187 to 0.190 V. Part of the cause is the replica. At the same
-gate voltage and with 0.185 V across it, a 32u/0.26u load carries 4% (vpl at
-0.5 V) to 12% (vpl at 0.7 V) more than four 4u/0.13u replica loads, and the
-replica therefore sets the ring loads stronger than its own. A hand run with
-the replica load at 8u/0.26u brought the least swing to 0.177 V (1.667 to
-5.184 GHz, overlap 20.3%), as in jitter attempt 1. The remaining 8 mV has not
-been traced. Not fixed. The replica load at 8u/0.26u is the first step, and
-the divider and buffer benches must then be run at the swing that remains.
-
-Run: signoff sim signoff/nilpace.toml ring --corner tt --samples 0 on the
-extraction of the drawn ring, and the same on a copy of the circuits with the
-replica load at 8u/0.26u; a DC sweep of vpl on the three load sizes, tt.
+With the ring loads at 32u/0.26u and the replica load left at 4u/0.13u, the
+ring bench at tt met every row but gave a least swing of 0.170 V a side, below
+the 0.18 to 0.185 V that drives the divider and buffer benches. Part of the
+cause is the replica, since a ring load carries 4 to 12% more than four replica
+loads at the same gate voltage. A replica load at 8u/0.26u gave 0.177 V, and
+the other 8 mV has not been traced. Not fixed. The divider and buffer benches
+must then run at the swing that remains. Run: ``signoff sim`` ring bench at tt
+on the extraction, also with the larger replica load, and a DC sweep of vpl.
 
 Bandgap, bias, DAC and pump
 ---------------------------
@@ -545,110 +421,101 @@ Mirror ratio set by finger width
 
 The first tail sink came out at 2.45 mA instead of 1.70 mA. Its diode had 4 um
 fingers and the sinks 10 um fingers, and the PSP model gives narrow fingers a
-noticeably higher threshold, so the width ratio was not the current ratio. Every
-mirror now uses one finger width per family, and ratios are set by finger count.
-Seen in a hand run of the bias at the typical corner with ideal tail sources.
+noticeably higher threshold, so the width ratio was not the current ratio.
+Every mirror now uses one finger width per family, and ratios are set by finger
+count. Run: hand run of the bias at the typical corner with ideal tail sources.
 
 Level shifter too slow for pump pulses
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The first pump drove its hv NMOS switches through cross-coupled hv level
-shifters to vdda. The hv PMOS pull-ups are so weak that a 1 ns up pulse left the
-switch gates unchanged and a 150 ps pulse could never pass. The switches are now
-hv NMOS gated directly by vddd-level drivers, which satisfies the level rules
-without a shifter in the pulse path. Seen in a hand transient of the pump at the
-typical corner, and in a level shifter test with 150 ps and 1 ns pulses.
+shifters to vdda, whose hv PMOS pull-ups are so weak that a 1 ns up pulse left
+the switch gates unchanged and a 150 ps pulse could never pass. The switches
+are now hv NMOS gated directly by vddd-level drivers, which satisfies the level
+rules without a shifter in the pulse path. Run: hand transient of the pump at
+the typical corner, and a level shifter test with 150 ps and 1 ns pulses.
 
 Pump sense cascode in triode
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The standing PMOS source came out 16% low because the hv PMOS placed above its
-reference NMOS, gate on vss, needed more than 1 V of source-gate voltage and left
-the NMOS at 0.13 V drain voltage. The reference NMOS is now protected by an hv
-NMOS cascode with its gate on vdda, and the PMOS ratio absorbs the remaining
-drain-voltage difference. Seen in the pump operating point at the typical corner.
+The standing PMOS source came out 16% low, because the hv PMOS placed above its
+reference NMOS, gate on vss, needed more than 1 V of source-gate voltage and
+left the NMOS at 0.13 V of drain voltage. The reference NMOS is now protected
+by an hv NMOS cascode with its gate on vdda, and the PMOS ratio absorbs the
+remaining drain-voltage difference. Run: pump operating point at the typical
+corner.
 
 Pump charge lost to common-node shift
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 With the pump dumps tied to vdda, up delivered 10% less charge than dn for 1 ns
-pulses. The sink drain node of each steering pair settled 25 mV apart in the tail
-and dump states, and that charge moved at each edge in the direction that shortens
-up and lengthens dn. The dumps now go to an npn emitter a Vbe below vdda, close to
-the tail level, which halved the error. About 7 fC per pulse remains, see the pump
-bench.
+pulses. The sink drain node of each steering pair settled 25 mV apart in the
+tail and dump states, and that charge moved at each edge in the direction that
+shortens up and lengthens dn. The dumps now go to an npn emitter a Vbe below
+vdda, close to the tail level, which halved the error. About 7 fC per pulse
+remains. Run: the pump bench, which gives the remaining 7 fC (the run behind
+the 10% is not recorded).
 
 DAC bowed by its output diode
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The first DAC had an integral nonlinearity of 20 LSB. At low codes its output
-diode ran in weak inversion at 0.25 V drain voltage while the tail outputs sat at
-0.5 V, which raised the low-code gain by more than half. A 32 LSB pedestal keeps
-the diode in moderate inversion, the bias tails give up the same 75 uA, and a
-source follower now lifts the diode drain above its gate. The integral
-nonlinearity is 1.4 LSB. Seen in the DAC bench static sweep at the typical corner.
+diode ran in weak inversion at 0.25 V drain voltage while the tail outputs sat
+at 0.5 V, which raised the low-code gain by more than half. A 32 LSB pedestal
+keeps the diode in moderate inversion, the bias tails give up the same 75 uA,
+and a source follower lifts the diode drain above its gate. The integral
+nonlinearity is 1.4 LSB. Run: DAC bench static sweep at the typical corner.
 
 Fold mirror out of saturation
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The DAC top codes were compressed because the fold PMOS fed an hv PMOS cascode
-that needed 1.2 V of source-gate voltage at 140 uA, which left the mirror with
-0.3 V across it. The cascode and the fold pair were widened. Seen in the DAC
-operating point at code 255, typical corner.
+The DAC's top codes were compressed because the fold PMOS fed an hv PMOS
+cascode that needed 1.2 V of source-gate voltage at 140 uA, which left the
+mirror with 0.3 V across it. The cascode and the fold pair were widened. Run:
+DAC operating point at code 255, typical corner.
 
 Operating point at the slow, cold crossing
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-At ss and -40 C the bias bench operating point did not converge and ngspice fell
-back to an all-off state, although the transient start-up from a supply ramp
-came up correctly. The benches now set a 1 TOhm shunt on every node, with which
-the operating point converges at every corner tried. The level shift pull-up in
-the bandgap and bias was also made stronger at the same time. Seen in the bias
+At ss and -40 C the bias bench's operating point did not converge and ngspice
+fell back to an all-off state, although the transient start-up from a supply
+ramp came up correctly. The benches now set a 1 TOhm shunt on every node, with
+which the operating point converges at every corner tried, and the level shift
+pull-up in the bandgap and bias was made stronger at the same time. Run: bias
 bench at ss, 1.425 V, -40 C.
 
 Pass gate overshoot at the fast corner
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-At ff, 1.575 V and 1.26 V, the largest sg13_lv terminal voltage in the pump bench
-was 1.34 V. The small pass gate that balances the two drive paths let its output
-and the nand2 output ring about 70 mV beyond the vddd rails. A pass gate three
-times wider holds the overshoot to about 50 mV and the largest terminal voltage to
-1.31 V. Seen in the pump bench at the fast corner.
+At ff, 1.575 V and 1.26 V the largest sg13_lv terminal voltage in the pump
+bench was 1.34 V, because the small pass gate that balances the two drive paths
+let its output and the nand2 output ring about 70 mV beyond the vddd rails. A
+pass gate three times wider holds the overshoot to about 50 mV and the largest
+terminal voltage to 1.31 V. Run: pump bench at the fast corner.
 
 Tail sink gate kicked at the ring start
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The ring drifted up by 3.3% over 1.5 us after it started, which the first lock
-run could not follow. The sink gate gt sat behind a 100 kOhm filter. When the
-ring left its static operating point the average of its tails fell from 0.65 V
-to 0.59 V, and through the sinks' gate-drain capacitance gt fell 4.2 mV within
-1 ns. The filter then brought it back with a 0.77 us time constant, and the tail
-current and the frequency rose with it. Self-heating played no part, and the
-gate's DC level with the ring running equals its operating point. The mirror
-diode now drives the sink gates directly at 160 uA, so the kick decays in a few
-ns, and the amplifier's noise is filtered at the PMOS mirror gate instead
-(20 kOhm, 12 pF).
-
-Run: ring deck of the loop bench at band 21, code 140, tt, 30 ns from the
-operating point with gt, its diode node and the tails probed (schematic, hand
-run); drift bench after the change.
+run could not follow. The mean of its tails fell by 60 mV at the start and
+kicked the sink gate gt down 4.2 mV through the sinks' gate-drain capacitance,
+and gt's 100 kOhm filter brought it back, the frequency following, over
+0.77 us. The mirror diode now drives the sink gates directly at 160 uA, so the
+kick decays in a few ns, and the amplifier's noise is filtered at the PMOS
+mirror gate instead. Run: the loop bench's ring deck at band 21, code 140, tt
+(schematic, hand run), and the drift bench after the change.
 
 Start-up sense fooled by leakage at the core's PMOS gate
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The bandgap start-up copied the core current from the PMOS gate g and compared
-it with a pull-down of about 100 nA. Any current into g reads as core current,
-and in the ring deck at ss and -40 C the gmin stepping stopped at a fold near
-2e-7 S. There the shunts on the internal nodes of the eight xq2 collectors put
-2.5 uA into the sense copy while the core ran at 60 nA, and the injector stayed
-off. Junction leakage at g does the same on silicon. The core current is now
-sensed by an npn copy of xq1 with its own PMOS diode, against a 400 kOhm
-threshold near 1.7 uA, so a shunt on the diode side turns the injector on
-rather than off.
-
-Run: ring deck of the loop bench, band 21 code 140, operating point at ss,
-1.425 V, -40 C with the gmin trace on, and the nodes at the fold read with a
-matching rshunt (schematic, hand runs).
+The bandgap start-up copied the core current from the PMOS gate g against a
+pull-down of about 100 nA, so any current into g read as core current. In the
+ring deck at ss and -40 C gmin stepping stopped where the shunts on the xq2
+collectors put 2.5 uA into the sense copy while the core ran at 60 nA, and
+junction leakage at g does the same on silicon. The core current is now sensed
+by an npn copy of xq1 with its own PMOS diode against a threshold near 1.7 uA,
+so a shunt turns the injector on rather than off. Run: the loop bench's ring
+deck, operating point at ss, 1.425 V, -40 C (schematic, hand runs).
 
 Start-up loop collapsed the time step at a restart
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -657,237 +524,172 @@ With the new sense path the bandgap restart after pd stopped with "timestep too
 small" in xq1 at slow and at ff, 1.425 V, 125 C, 20 ns after pd fell. The loop
 from the injector through the core, the sense npn and its mirror back to the
 injector gate had no dominant pole. A 0.15 pF cap_cmim on the injector gate
-gives it one near 60 ns, and the restart then completes at every corner.
-
-Run: bias bench at slow and at the fast and hot crossing, pd high from 25 to
-30 us (schematic, hand runs).
+gives it one near 60 ns, and the restart then completes at every corner. Run:
+bias bench at slow and at the fast and hot crossing, pd high from 25 to 30 us
+(schematic, hand runs).
 
 Initial conditions on the ring outputs break the operating point
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The ring and loop decks of the loop bench set .ic on ckp and ckn. During gmin
 stepping every other node is shunted towards ground, so the forced outputs hold
-the bases of the second ring stage and of the divider's input pair about a volt
-above their emitters, and the homotopy folds near 6e-3 S. The same decks with
-ideal stand-ins for the bandgap and the bias still failed at fast and on one
-mismatch sample, so the bandgap was not the cause there. With a 200 uA, 50 ps
-current kick on ckp in place of the .ic, the ring deck found its operating
-point with plain options at all five corners and crossings and on all five
-mismatch samples.
-
-Run: ring and loop decks built by the loop bench at tt, slow, fast, the two
-crossings and five mismatch samples, plain options, with and without the .ic,
-and with ideal stand-ins for the bandgap and bias (schematic, hand runs).
+the second stage's and the divider's bases about a volt above their emitters
+and the homotopy folds, also with ideal stand-ins for the bandgap and bias.
+With a 200 uA, 50 ps current kick on ckp in place of the .ic, the ring deck
+found its operating point with plain options at every corner and crossing and
+in all five mismatch samples. Run: the loop bench's decks at every corner,
+crossing and sample, with and without the .ic (schematic, hand runs).
 
 Filter resistors are the largest noise at the tails
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-.noise of a tail sink current put 1.06 nA/rtHz at 100 kHz and 228 pA/rtHz at
-1 MHz on 1.62 mA. The 100 kOhm gate resistor alone gave the sink gates about
-40 nV/rtHz below its corner, and vbg carries about 110 nV/rtHz from the 260 kOhm
-output divider up to a few MHz. Taken as frequency noise of weight one through
-the loop's error response, that is about 22 ps rms from 10 kHz to 50 MHz at
-3.2 GHz, against a budget of 2 ps for bias and replica together. The new gate
-drive brings the estimate to about 15 ps. The rest needs a quieter reference.
-
-Run: .noise of the bias bench with the tails held at 0.55 V, at tt, slow and
-fast (schematic, hand runs), folded into an estimate with gamma taken as 1.
+A tail sink current carried 1.06 nA/rtHz at 100 kHz and 228 pA/rtHz at 1 MHz on
+1.62 mA. The 100 kOhm gate resistor alone gave the sink gates about 40 nV/rtHz
+below its corner, and vbg carries about 110 nV/rtHz from its 260 kOhm divider.
+Through the loop's error response that is about 22 ps rms from 10 kHz to 50 MHz
+at 3.2 GHz, against 2 ps for bias and replica together. The new gate drive
+brings the estimate to about 15 ps, and the rest needs a quieter reference.
+Run: .noise of the bias bench with the tails held at 0.55 V at every corner,
+folded into an estimate with gamma at 1 (schematic, hand runs).
 
 Pump up leg left the bandgap without an operating point
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The tail headroom deck held up or dn high through the operating point. At the
-slow-cold crossing the operating point failed with up held high in every try (gmin
-and source stepping, then the transient op, with the bandgap's npn receiving NaN),
-while the same deck with up and dn low converged. Up and dn now switch on 0.5 ns
-into the run.
-
-Run: headroom deck with ring, bias, DAC and pump at ss, 1.425 V, -40 C (schematic,
-hand run).
+slow-cold crossing the operating point failed in every try with up held high,
+with NaN at the bandgap's npn, while the same deck with up and dn low
+converged. Up and dn now switch on 0.5 ns into the run. Run: headroom deck with
+ring, bias, DAC and pump at ss, 1.425 V, -40 C (schematic, hand run).
 
 Pump pulses under 200 ps never reach the switches
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Each drive chain of the pump starts with a kit nand2_1 that loads about 45 fF
-with its two series 0.74 um NMOS, so its output falls at about 7 mV/ps and
-every later stage sees a runt. For a 170 ps pulse at the pump input up_q peaks
-at 0.1 V, so the PFD's 150 ps reset pulses and any small net pulse on top of
-them pass nothing. A 300 ps net pulse moves the ring 81% (up) and 192% (dn) as
-far as the static response predicts, because the longer of the two pulses
-passes in part and the shorter not at all. A tapered drive (1 um input
-inverter, own NAND, 64/24 um final stage) passes 150 ps pulses at full swing at
-typical and fast, but not at slow, and with it equal reset pulses move the
-ring (next entry). It is not adopted yet, because the loop has not been run
-with it.
-
-Run: pulse bench by hand, typical, fast and slow, the ring at band 21, code
-140, net pulses of 0 to 2 ns on 150 ps reset pulses; pump probe deck with tails
-held at 0.6 V (schematic).
+Each drive chain of the pump starts with a kit nand2_1 whose output falls at
+about 7 mV/ps into 45 fF, so for a 170 ps pulse up_q peaks at 0.1 V and the
+PFD's 150 ps reset pulses pass nothing, while a 300 ps net pulse moves the ring
+81% (up) and 192% (dn) as far as the static response predicts. A tapered drive
+passes 150 ps pulses at full swing at typical and fast but not at slow, and
+with it equal reset pulses move the ring (next note). Not adopted, because the
+loop has not been run with it. Run: pulse bench by hand at every corner, and a
+pump probe deck with held tails (schematic).
 
 Equal reset pulses move the ring with a fast pump drive
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-With the tapered drive a pair of equal 150 ps up and dn pulses leaves only
-1 to 5 fC net on a held tail, yet in the ring it moves the edges 2.3 to 10.9 ps
-later, as a net dn pulse of 24 to 112 ps would. The figure changes with the
-pump's delay by 40 ps and with the ring phase at which the pair arrives, so the
-ring answers the fast current doublet of the switch edges (a 140 uA spike on
-the replica's tail, with vpl moving 14 mV) rather than its net charge. A final
-stage skewed for make-before-break made it worse, because the dummies then no
-longer cancel the gate feedthrough edge by edge. Not mended yet. A reset width
-near 300 ps would keep both pulses in the pump's linear region at every corner.
-
-Run: pulse bench by hand, typical, reset pulses alone with three drive
-variants; the same deck with a current sense in the pump's tail0 and tailr
-legs (schematic).
+With the tapered drive a pair of equal 150 ps up and dn pulses leaves only 1 to
+5 fC net on a held tail, yet it moves the ring's edges 2.3 to 10.9 ps later, as
+a net dn pulse of 24 to 112 ps would. The shift changes with the pump's delay
+and the ring phase, so the ring answers the current doublet of the switch edges
+rather than the net charge, and a final stage skewed for make-before-break made
+it worse. Not mended yet. A reset width near 300 ps would keep both pulses in
+the pump's linear region at every corner. Run: pulse bench by hand at typical,
+reset pulses alone, three drive variants (schematic).
 
 Driver undershoot put 1.35 V across the pump's input inverter
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The tapered drive first had a bare 1 um input inverter on up and dn. At fast
-(vddd 1.26 V) the kit inverter that drives up undershot by about 90 mV through
-its own gate-drain capacitance while the input inverter's drain sat at vddd, so
-it saw 1.350 V and the next stage 1.333 V. A 14 fF cap on each input held the
-largest lv voltage to 1.313 V but slowed the edge so much that the 150 ps reset
+the kit inverter that drives up undershot by about 90 mV through its own
+gate-drain capacitance, so the input inverter saw 1.350 V. A 14 fF cap on each
+input held it to 1.313 V but slowed the edge so much that the 150 ps reset
 pulses fell on the steep part of the charge curve. Each input now reaches its
-first gate through 5 kOhm of rppd, which filters the undershoot without loading
-the driver, and the largest lv voltage at fast is 1.310 V.
-
-Run: core pump bench by hand at fast with the tapered drive, every lv device's
-largest terminal voltage printed; pump probe deck and pulse bench at typical
-(schematic).
+gate through 5 kOhm of rppd, which filters the undershoot without loading the
+driver, and the largest lv voltage at fast is 1.310 V. Run: core pump bench by
+hand at fast, and the pulse bench at typical (schematic).
 
 DAC output gate kicked by the tail drop at ring start
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The DAC's 10 MHz filter sits between the output diode and the output gates, so
-a 60 mV drop of the tails at ring start kicks gd by 7.5 mV through the output
-devices' gate-drain capacitance, and gd takes 55 ns to return within 50 uV.
-With the filter moved to the gate of the diode's follower, and a second
-follower matched to the first in current density driving gd, the kick falls to
-2.9 mV and settles within 50 uV in 4.7 ns at typical (4.1 ns fast, 6.0 ns
-slow), with the step response corner at 8.7 MHz. That version is not adopted
-yet, because the loop has not been run with it; the loop bench reads its
-preset 40 ns after the ring start meanwhile.
-
-Run: core DAC bench by hand, typical, fast and slow, tails stepped from 0.5 to
-0.44 V in 2 ns (schematic).
+a 60 mV drop of the tails at ring start kicks gd by 7.5 mV, and gd takes 55 ns
+to return within 50 uV. With the filter at the gate of the diode's follower and
+a second, matched follower driving gd, the kick falls to 2.9 mV and settles in
+4.7 ns at typical (4.1 ns fast, 6.0 ns slow). That version is not adopted,
+because the loop has not been run with it, and the loop bench reads its preset
+40 ns after the ring start. Run: core DAC bench by hand at every corner, tails
+stepped by 60 mV (schematic).
 
 Follower-driven DAC gate left a ring deck without an operating point
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 With the follower-driven DAC gate and the tapered pump drive in place, the loop
-bench at typical stopped at its fifth ring run (band 13, code 96): gmin and
-source stepping and the transient operating point failed, with the time step
-collapsing in the bandgap's xq1. The four ring runs before it converged. This
-is one more reason why neither change is in the product yet.
-
-Run: loop bench at typical with both candidate circuits (schematic).
+bench at typical stopped at its fifth ring run (band 13, code 96), where every
+operating point method failed with the time step collapsing in the bandgap's
+xq1. The four ring runs before it converged. This is one more reason why
+neither change is in the product yet. Run: loop bench at typical with both
+candidate circuits (schematic).
 
 DAC reference and fold out of headroom after their source resistors
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The 80 uA reference PMOS xp1 has its drain held at 1.04 V by the hv cascode
-xc1 and its source at 1.23 V behind 3.75 kOhm, so it runs with 0.20 V across
-it against a vdss of 0.32 V (0.19 against 0.36 V at slow). It gives 71.4 uA
-at tt and 58.6 uA at slow instead of four times its 19.1 and 16.3 uA input.
-The fold diode's 1.6 kOhm pulls collect from 0.86 V at code 0 to 0.38 V at
-code 255 at tt, the unit cells lose 8.6% of their current over that range,
-and xp3 leaves saturation above code 192. The LSB is 2.01 uA at tt against
-2.33 uA before, and the INL 11.7 LSB at tt and 9.9 LSB at fast against 1.4.
-Not fixed. By hand at tt, the fold pair with its sources back on vdda gives an
-INL of 1.27 LSB and an LSB of 2.23 uA, with xp1 still in triode. xp0 and xp1
-twice as wide with xc1 at m=16 bring xp1 into saturation (2.10 uA LSB) but
-raise the INL to 14.9 LSB, and adding a fold pair twice as wide and four times
-the follower bias made the transfer non-monotonic. The fold needs its
-headroom back, or a lower drop on its resistors, before its noise can be
-traded against the bow. Mended: the fold pair's sources are back on vdda, the
-reference pair drops 0.15 V and xc1 has 8 units, which gives 2.37 uA an LSB,
-DNL within -0.04 to +0.01 LSB and an INL of 1.58 LSB at tt, monotonic.
-
-Run: core DAC bench at tt, slow and fast; the DAC's device operating points
-at codes 0 to 255 at tt and slow; the three variants at tt (schematic, hand
-runs with the corner header of signoff sim, variants on copies of the
-circuits).
+With its source resistor the reference PMOS xp1 ran with 0.20 V across it
+against a vdss of 0.32 V, and the fold diode's drop pushed xp3 out of
+saturation above code 192, so the INL came to 11.7 LSB at tt and 9.9 LSB at
+fast against 1.4. At tt the fold pair back on vdda gave 1.27 LSB, a wider xp0
+and xp1 gave 14.9 LSB, and a wider fold pair was not monotonic. Mended with the
+fold pair on vdda, a 0.15 V drop on the reference pair and xc1 at 8 units, for
+2.37 uA an LSB and an INL of 1.58 LSB at tt. Run: core DAC bench at every
+corner and its operating points at tt and slow (schematic, hand runs).
 
 DAC step slewed by the follower
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The filter capacitor on gd went from 0.6 to 8.9 pF, and when the code falls
-it discharges through g1 into the follower's 9 uA bias. The 128 to 0 step of
-the core DAC bench then takes 96 ns from 10 to 90% at tt (136 ns at slow,
-71 ns at fast), and its 63% point reads as a corner of 2.25 MHz (1.60 and
-3.00 MHz) against 10.5 MHz before. Small steps, which are what the modulator
-makes in lock, have not been run. Mended with the filter back at 4.5 kOhm and
-0.6 pF (Degenerated DAC diode rang with a large filter capacitor).
-
-Run: core DAC bench at tt, slow and fast (schematic, hand runs).
+The filter capacitor on gd went from 0.6 to 8.9 pF, and when the code falls it
+discharges through g1 into the follower's 9 uA bias. The 128 to 0 step of the
+core DAC bench then took 96 ns from 10 to 90% at tt (136 ns at slow, 71 ns at
+fast), and its 63% point read as a corner of 2.25 MHz against 10.5 MHz before.
+Small steps, which are what the modulator makes in lock, were not run. Mended
+with the filter back at 4.5 kOhm and 0.6 pF ("Degenerated DAC diode rang with a
+large filter capacitor"). Run: core DAC bench at tt, slow and fast (schematic,
+hand runs).
 
 DAC transfer sweep stops at the slow corner
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-At slow the core DAC bench's sweep of the code found no operating point at
-code 130. Dynamic and true gmin stepping, source stepping and the transient
-operating point all failed, and sweeps run after it in the same deck failed
-at their first point. The bench had printed its transfer figures from the 130
-codes it had, as if they were the whole transfer. It now prints
-transfer_codes and gives the transfer figures only when all 256 codes solved.
-A plain operating point at codes 120, 128, 136, 192 and 255 converges at slow
-after gmin stepping, so a sweep that solves each code afresh should run
-there. Not fixed.
-
-Run: core DAC bench and a sweep probe at slow; DAC operating points at seven
-codes at slow (schematic, hand runs).
+At slow the core DAC bench's sweep of the code found no operating point at code
+130, and later sweeps in the same deck failed at their first point, yet the
+bench had printed its transfer figures from the 130 codes it had. It now prints
+transfer_codes and gives the transfer figures only when all 256 codes solved. A
+plain operating point at codes 120, 128, 136, 192 and 255 converges at slow
+after gmin stepping, so a sweep that solves each code afresh should run there.
+Not fixed. Run: core DAC bench and a sweep probe at slow, and DAC operating
+points at seven codes (schematic, hand runs).
 
 Replica group sinks under their ratios
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The sinks on the replica group's diode have 0.91 of the width that their
-source resistors ask for (xsr 740u against 812u, xssw 370u against 406u,
-xsdc 9.1u against 10u, xsam 22.8u against 25u). With the 0.15 V resistors
-the currents come 2 to 5% under the resistor ratios: tailr 1.562 mA against
-1.593 mA in a ring tail at 0.5 V (0.976 to 0.980 over the corners), ib_sw
-783 uA, ib_amp 48.8 uA and ib_dac 19.1 uA at tt. tailr and ib_sw share the
-error, so the swing stays at 0.40 V. ib_dac sets the DAC's unit current, which
-is 4.6% low from this alone. Not fixed. tailr runs about 0.1 V above the ring
-tails, where it comes within 0.4% of them at tt, and the DAC has larger errors
-of its own.
-
-Run: core bias bench at tt, slow and fast (schematic, hand runs).
+The sinks on the replica group's diode have 0.91 of the width that their source
+resistors ask for (xsr 740u against 812u, the others alike), so with the 0.15 V
+resistors the currents come 2 to 5% under the resistor ratios. At tt tailr
+carries 1.562 mA against 1.593 mA in a ring tail, and ib_dac 19.1 uA, leaving
+the DAC's unit current 4.6% low. The swing stays at 0.40 V because tailr and
+ib_sw share the error. Not fixed. tailr runs about 0.1 V above the ring tails,
+where it comes within 0.4% of them at tt, and the DAC has larger errors of its
+own. Run: core bias bench at every corner (schematic, hand runs).
 
 Pump standing source 9% under the dn sink
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-With xnc at four times xna and xpc, the five xpp and their source resistors
-sized to it, the standing source came 9% under the dn sink that it should
-cancel. The idle pump drew 27.6 uA from every tail at tt (19.6 uA at slow,
-30.4 uA at fast), against 8.0 uA at tt before the change, and the same share
-of the noise on ga is left in each tail. xpc now has 37 units instead of 40,
-with its resistor raised in proportion, and the idle pump draws 6.0 uA at tt,
-2.6 uA at slow and 2.4 uA at fast. Alpha at every code and the up and dn
-currents are unchanged, and the charge mismatch moved by at most 0.03
-points. With the sinks later at l=1u and 12x, xpc has 33 units.
-
-Run: core pump bench at tt, slow and fast with xpc at 40 and at 37 units, and
-at tt on the circuits before the change (schematic, hand runs).
+With xnc at four times xna, and xpc and the five xpp sized to it, the standing
+source came 9% under the dn sink that it should cancel, so the idle pump drew
+27.6 uA from every tail at tt against 8.0 uA before, leaving the same share of
+ga's noise in each tail. With xpc at 37 units instead of 40 the idle pump draws
+6.0 uA at tt, 2.6 uA at slow and 2.4 uA at fast, with alpha and the up and dn
+currents unchanged. With the sinks later at l=1u and 12x, xpc has 33 units.
+Run: core pump bench at every corner with xpc at 40 and 37 units, and at tt
+before the change (schematic, hand runs).
 
 DAC's output cascode leaves saturation from mid code
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-With the fold pair at 96u/2u on 0.1 V source resistors, the core DAC bench on
-the present circuits gives an INL of 5.20 LSB at tt, 9.80 at slow and 4.64 at
-fast, against 1.58, 5.04 and 1.21 with the fold pair on vdda. An operating
-point probe of the same deck puts the output cascode xc3 below its saturation
-voltage from mid code (by 19 and 94 mV at codes 128 and 255 at tt, 59 and
-162 mV at slow), and the fold output xp3 40 mV out at code 255 at slow: the
-source resistors' drop comes out of the headroom that xp3 and xc3 share
-below the output diode's drain. The DAC stays monotonic (DNL -0.36 to +0.10
-LSB at slow), and the loop model takes the DAC's slope from held tail
-currents at codes 64, 128 and 192, but the transfer bows. Not fixed: xc3 needs a lower gate or
-the fold its drop back.
-
-Run: core DAC bench at tt, slow and fast with an operating point probe of
-the same deck at codes 0, 128 and 255 (hand runs, schematic).
+With the fold pair at 96u/2u on 0.1 V source resistors, the core DAC bench
+gives an INL of 5.20 LSB at tt, 9.80 at slow and 4.64 at fast, against 1.58,
+5.04 and 1.21 with the fold pair on vdda. The resistors' drop comes out of the
+headroom of xp3 and xc3, and the output cascode xc3 leaves saturation from mid
+code (by 19 and 94 mV at codes 128 and 255 at tt). The DAC stays monotonic (DNL
+-0.36 to +0.10 LSB at slow), but the transfer bows. Not fixed. xc3 needs a
+lower gate, or the fold its drop back. Run: core DAC bench at every corner with
+an operating point probe at codes 0, 128 and 255 (schematic, hand runs).
 
 Detectors
 ---------
@@ -900,25 +702,21 @@ and an AND, and took up and dn straight from the flop outputs. The flop needs
 about 300 ps from RESET_B to Q, so up and dn overlapped for 500 ps at zero
 offset instead of about 150 ps. The outputs are now gated by the delayed reset
 itself through an AND each, with four inverters in the chain, and the overlap
-came to 170 ps on up and 166 ps on dn.
-
-Shown by a hand run of the sweep deck with the first PFD at zero offset, and by
-the pfd_sweep bench for the figure after the fix (schematic, typical corner).
+came to 170 ps on up and 166 ps on dn. Run: hand run of the sweep deck with the
+first PFD at zero offset, and the pfd_sweep bench for the figure after the fix
+(schematic, typical corner).
 
 A 170 ps overlap left a dead zone in the pump
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 With the pump on up and dn, the net charge stayed within 1 fC for every offset
-from -16 ps to +16 ps. The pump's switch drivers shortened a 176 ps up pulse to
-53 ps at the switch gates, and a 165 ps dn pulse lifted its switch gate to
-0.34 V only. The reset chain was lengthened to eight inverters, which sets the
-overlap near 280 ps, and both switch gates then reach the full 1.2 V with
-widths within 7 ps of the PFD pulses. The longer overlap raises the charge
-that the mismatch of the pump's up and dn currents leaves at zero offset in
-proportion.
-
-Shown by the detector bench and a hand run of it at offsets of -16, 0 and
-+16 ps, both with the pump (schematic, typical corner).
+from -16 to +16 ps, because the switch drivers shortened a 176 ps up pulse to
+53 ps and a 165 ps dn pulse lifted its switch gate to 0.34 V only. The reset
+chain was lengthened to eight inverters, which sets the overlap near 280 ps,
+and both switch gates then reach the full 1.2 V with widths within 7 ps of the
+PFD pulses. The longer overlap raises in proportion the charge that the pump's
+up and dn mismatch leaves at zero offset. Run: detector bench and a hand run of
+it at -16, 0 and +16 ps (schematic, typical corner).
 
 First-edge flag from up and dn inherits the blind zone
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -926,70 +724,58 @@ First-edge flag from up and dn inherits the blind zone
 The first flag was a kit flop clocked by dn that sampled up. A ref edge that
 arrives while the phase flops are being reset is lost, so with fb about a
 period late the PFD pairs each fb edge with the next ref edge and reports the
-wrong order. With the plain delayed reset the flag was wrong at +9.0, +9.5,
-+9.7 and +9.9 ns and at -9.7 ns. The flag now counts edges in its own toggle
-flops, as in the next entry. The pump outputs keep the blind zone, which the
-pfd_sweep bench reports as pump_sign_errors.
-
-Shown by the pfd_sweep bench run with the first PFD at six offsets (schematic,
-typical corner).
+wrong order, and the flag was wrong at +9.0, +9.5, +9.7 and +9.9 ns and at
+-9.7 ns. The flag now counts edges in its own toggle flops (next note). The
+pump outputs keep the blind zone, which the pfd_sweep bench reports as
+pump_sign_errors. Run: pfd_sweep bench with the first PFD at six offsets
+(schematic, typical corner).
 
 Toggle parity sampled by kit flops depended on the edge direction
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The flag was then taken from toggle flops on ref and fb that only rst_n
-clears, with a kit flop sampling the ref toggle at each fb toggle. The
-aperture of a kit flop differs by about 60 ps between a rising and a falling D,
-and near zero and near a full period the ref toggle moves in opposite
-directions. The flag flipped at +16 ps and +13 ps of offset near zero but at
--46 ps and +79 ps from a full period, so an offset 30 ps short of a period read
-the wrong sign. Each toggle now has a twin flop that holds its previous state,
-and a sense amplifier compares the complementary pair at each fb toggle, so
-both directions see the same crossing. The four apertures then lay between
--5 ps and +3 ps.
-
-Shown by a hand bisection deck of the PFD and BBPD at the first, second and
-third edge pairs near zero and near one period (schematic, typical corner).
+The flag was then taken from toggle flops on ref and fb, with a kit flop
+sampling the ref toggle at each fb toggle. A kit flop's aperture differs by
+about 60 ps between a rising and a falling D, and the ref toggle moves in
+opposite directions near zero and near a full period, so the flag flipped at
+-46 ps and +79 ps from a full period. Each toggle now has a twin flop that
+holds its previous state, and a sense amplifier compares the pair at each fb
+toggle, so the four apertures lie between -5 ps and +3 ps. Run: hand bisection
+deck of PFD and BBPD near zero and one period (schematic, typical corner).
 
 Sense amplifier against a mid-rail reference decided too late
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The first BBPD compared fb with a 0.5 V reference from a self-biased inverter.
-With the reference transistor barely above threshold the latch resolved up to
-340 ps after the clock, and fb still won when it arrived 100 ps after ref. The
-sense pair now takes fb and its complement from the data buffer chain, which
-decides within about 70 ps of the clock. The data chain was then lengthened to
-six inverters and a cap_cmim trim was placed on the clock buffer to bring the
-decision onto the zero net charge point of PFD and pump.
-
-Shown by a hand run of the BBPD alone with kit inverter drivers, offsets from
--100 ps to +200 ps (schematic, typical corner).
+The first BBPD compared fb with a 0.5 V reference from a self-biased inverter,
+and with the reference transistor barely above threshold the latch resolved up
+to 340 ps after the clock, so fb still won when it came 100 ps after ref. The
+sense pair now takes fb and its complement from the data buffer chain and
+decides within about 70 ps. The data chain then went to six inverters, and a
+cap_cmim trim on the clock buffer brings the decision onto the zero net charge
+of PFD and pump. Run: hand run of the BBPD alone, offsets from -100 to +200 ps
+(schematic, typical corner).
 
 Coarse time steps moved the edges by several picoseconds
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 With a 50 ps step limit and default tolerances over 22 ns runs, the PFD's
-output edges moved by up to 5 ps from one offset to the next and the net
-charge was not monotonic in the offset. The benches now set trtol=1 and
-measure one edge pair shortly after reset release, and the edge times then
-agreed within 1 ps with a run at a 5 ps step limit.
-
-Shown by hand runs of the detector bench with a stand-in load for the pump at
-offsets of 0, 4 ps and 8 ps (schematic, typical corner).
+output edges moved by up to 5 ps from one offset to the next, and the net
+charge was not monotonic in the offset. The benches now set trtol=1 and measure
+one edge pair shortly after reset release, and the edge times then agreed
+within 1 ps with a run at a 5 ps step limit. Run: hand runs of the detector
+bench with a stand-in load for the pump at offsets of 0, 4 ps and 8 ps
+(schematic, typical corner).
 
 Detector bench gave no value for a mismatch sample
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The bench scanned te from -40 to 40 ps and interpolated the zero net charge
 between scan points. Mismatch sample 1 had no sign change inside the scan, so
-zero_charge stayed at its 1 us default and te_ps came out as 1.00004e6. Its
-first edge pair also came 1.5 ns after rst_n rose, while the PFD's reset takes
-about 1.2 ns to clear through its buffer chain. The bench now releases the
-reset at 0.1 ns, widens a missing bracket in 80 ps steps and prints no te_ps
-when a bracket is never closed. Sample 1 now gives te_ps = 14.7 ps.
-
-Run: detector bench, tt mismatch sample 1, schematic, hand runs of the old and
-the new deck.
+zero_charge kept its 1 us default and te_ps came out as 1.00004e6. Its first
+edge pair also came 1.5 ns after rst_n rose, while the PFD's reset takes about
+1.2 ns to clear through its buffer chain. The bench now releases the reset at
+0.1 ns, widens a missing bracket in 80 ps steps and prints no te_ps when a
+bracket is never closed. Sample 1 now gives te_ps = 14.7 ps. Run: detector
+bench, tt mismatch sample 1, hand runs of the old and the new deck (schematic).
 
 Detector bench over its CPU budget
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1000,10 +786,8 @@ Each run now holds four edge pairs 4 ns apart, and three runs give the coarse
 points and two narrowing steps. A first try with 50 ps steps everywhere put the
 up current 20% and the mismatch 2x off at fast, because the net charge is a
 small difference of two large pulse charges, so the coarse run keeps short
-steps.
-
-Run: detector bench at tt and fast, schematic, against a deck with trtol=1 and
-one with 10 ps steps throughout.
+steps. Run: detector bench at tt and fast against a deck with trtol=1 and one
+with 10 ps steps throughout (schematic).
 
 BBPD decision up to 28 ps after the zero net charge
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1012,10 +796,8 @@ The BBPD decided 15 ps (tt) and 28 ps (fast) after the pump's zero net charge,
 against 20 ps. A minimum MIM trim on one of the small inverters of the data
 delay moved the decision by 55 to 75 ps, far too coarse. A 10 fF MIM cap on
 each of data and data_b moves it by -12.5 ps, to 1.8 ps (tt) and 17 ps (fast)
-from the zero.
-
-Run: detector bench at tt and fast, schematic, four trim variants, the fast
-figure checked against a deck with trtol=1 (15 ps).
+from the zero. Run: detector bench at tt and fast with four trim variants, the
+fast figure checked against a deck with trtol=1, 15 ps there (schematic).
 
 BBPD sense amplifier does not resolve at slow
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1024,59 +806,45 @@ At slow the delayed fb edge reaches the sense amplifier about 0.4 ns after its
 clock when te is near zero. By then sa_out_p has fallen only to 0.44 V, and
 once data flips the falling side loses its path to the tail, so both outputs
 stall between the rails and the hold latch keeps its old state. The decision
-then depends on history: the first_edge bench puts it at -52 ps and the
-detector bench at +6 ps. The fix is a latch that regenerates through its own
-path to the tail, or a data delay that holds the sampled level until the latch
-has resolved. The edge-arbiter BBPD that replaced it resolves at every corner.
-
-Run: first_edge and detector bench decks at slow with te = 0, schematic,
-waveforms of data, clock, sa_out_p, sa_out_n and hold.
+then depends on history, at -52 ps in the first_edge bench and +6 ps in the
+detector bench. The edge-arbiter BBPD that replaced this one resolves at every
+corner. Run: first_edge and detector bench decks at slow with te = 0, waveforms
+of data, clock, sa_out_p, sa_out_n and hold (schematic).
 
 BBPD decision depends on the previous decision at every corner
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Approached from an early and from a late previous edge pair, the BBPD changes
-its decision at 0 to 10 ps and -40 to -20 ps (tt), 10 to 20 ps and -20 to
--10 ps (fast), and 0 to 10 ps and below -40 ps (slow). The sense amplifier
-regenerates only through its data inputs, so a data edge that arrives while
-the outputs are still separating leaves both of them between the rails and the
-hold latch keeps its old state. The detector bench places its points in one
-order, which hides the hysteresis. Fixed by the edge-arbiter BBPD, which
-decides at -1 to -0.5 ps from either history at every corner ("Stack caps made
-the BBPD's near-tie decision depend on history").
-
-Run: BBPD-only hand deck (ref and fb through two kit inverters and 10 fF,
-pairs 4 ns apart, each te preceded by a pair at -150 ps and at +150 ps) at
-tt, slow and fast, schematic.
+Approached from an early and from a late previous pair, the BBPD changed its
+decision at 0 to 10 ps and -40 to -20 ps (tt), 10 to 20 ps and -20 to -10 ps
+(fast), and 0 to 10 ps and below -40 ps (slow). Its sense amplifier regenerates
+only through its data inputs, so a data edge that arrives while the outputs
+separate leaves both between the rails and the hold latch keeps its old state.
+Fixed by the edge-arbiter BBPD, which decides at -1 to -0.5 ps from either
+history at every corner ("Stack caps made the BBPD's near-tie decision depend
+on history"). Run: BBPD-only hand deck at every corner (schematic).
 
 Regeneration path moves the BBPD decision off the zero net charge
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 A 0.3 um path from each drain to the tail, clocked two inverters after the
-sample clock, made the decision the same from either history at every corner.
-With the present data path, however, the decision sat at about -70 ps (tt),
--100 ps (slow) and -30 ps (fast). With two data stages removed it sat at
-+100, +150 and +60 ps, and with four removed at +125, +175 and +80 ps. The
-spread of 70 to 95 ps across the corners comes from the fixed data and
-regeneration delays, and it exceeds the 40 ps window. Gating the path from
-the outputs, or clocking it four inverters late, kept slow below -60 ps.
-Not adopted.
-
-Run: BBPD-only hand deck as above, tt, slow and fast, schematic, variants
-with regeneration widths 0.3 and 0.6 um and data paths of 4 to 8 stages.
+sample clock, made the decision the same from either history, but it then sat
+at about -70 ps (tt), -100 ps (slow) and -30 ps (fast). With two or four data
+stages removed it sat at +100 to +175 ps. The spread of 70 to 95 ps across the
+corners comes from the fixed data and regeneration delays and exceeds the 40 ps
+window, and gating the path or clocking it later kept slow below -60 ps. Not
+adopted. Run: BBPD-only hand deck at tt, slow and fast, regeneration widths of
+0.3 and 0.6 um and data paths of 4 to 8 stages (schematic).
 
 First-edge flag of the first cycle after reset is arbitrary
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Both ref parity flops of the PFD reset to 0, so before the first ref edge the
-sense amplifiers see data equal to data_b. An fb edge that comes first then
-gives a flag that the amplifier's own offset decides: at te = -50 ps the first
+sense amplifiers see data equal to data_b, and an fb edge that comes first
+gives a flag that the amplifier's own offset decides. At te = -50 ps the first
 cycle flagged ref first, and the second cycle was right. The first_edge bench
 reads the flag from the second cycle on. Resetting the older parity flop to 1
-would make the first flag right.
-
-Run: first_edge bench deck at tt with te = -50 and 50 ps, schematic, waveforms
-of up_first, odd and even_b.
+would make the first flag right. Run: first_edge bench deck at tt with te = -50
+and 50 ps, waveforms of up_first, odd and even_b (schematic).
 
 First-edge flag does not track the BBPD over the corners
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1086,120 +854,88 @@ the BBPD decides at +4.7 ps (tt) and +14.1 ps (fast), so the two are 53 ps
 apart at fast against 20 ps. The flag's data path has two more small inverters
 and a MIM trim than its sample clock path, a fixed extra delay that grows and
 shrinks with the corner. Matching the two paths stage for stage would let them
-track.
-
-Run: first_edge bench decision points at tt, slow and fast, schematic.
+track. Run: first_edge bench decision points at tt, slow and fast (schematic).
 
 Mismatch sample 10 exceeds the detector spur limit
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-With the rebuilt pump, tt mismatch sample 10 gives zero net charge at
-+37.5 ps, the BBPD decision at -38.8 ps and a mismatch of -44.6 ps, so te is
-120.8 ps and the spur -27.0 dBc against at most -32 dBc. The other nine samples
-give -32.7 to -60.8 dBc. Sample 6 (BBPD at -38.8 ps, zero at +7.9 ps) shows
-that the BBPD's own offset is a large part of it. Not fixed.
-
-Run: detector bench, tt and mismatch samples 1 to 10, schematic, with the
-pump's rebuilt drive chains.
+With the rebuilt pump, tt mismatch sample 10 gives zero net charge at +37.5 ps,
+the BBPD decision at -38.8 ps and a mismatch of -44.6 ps, so te is 120.8 ps and
+the spur -27.0 dBc against at most -32 dBc. The other nine samples give -32.7
+to -60.8 dBc. Sample 6 (BBPD at -38.8 ps, zero at +7.9 ps) shows that the
+BBPD's own offset is a large part of it. Not fixed. Run: detector bench at tt
+and mismatch samples 1 to 10 with the pump's rebuilt drive chains (schematic).
 
 BBPD arbiter stack nodes beyond the rails at fast
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The first edge-arbiter BBPD put 1.431 V across the upper NMOS of each arbiter
-NAND at fast. When the other side wins, the lower NMOS turns off while the
-upper one is already off, and its falling gate pulls the isolated stack node to
--0.17 V. A 0.15 um PMOS tie from the stack node to the output, as in the other
-NAND stacks of the detectors, left 1.345 V, now with the node pushed above
-vddd by the next rising input. The tie together with a 1.1 um by 1.1 um
-cap_cmim on each stack node brought the BBPD-only deck to 1.315 V at fast. In
-the loop-like drive with PFD and pump, the PMOS stacks of the gated set and
-reset NORs then reached 1.324 V at fast (stack node at -0.06 V), and the same
-cap on those two stack nodes brings the BBPD-only deck back to 1.315 V.
-
-Run: BBPD-only hand deck (pairs 4 ns apart, each te preceded by pairs at -150
-and +150 ps) at fast, five variants, and the loop-like drive of PFD, BBPD and
-pump (ref and fb behind 50 ohm and kit cells) at fast, schematic.
+NAND at fast, where the falling gate pulled the isolated stack node to -0.17 V.
+A 0.15 um PMOS tie from the stack node to the output left 1.345 V, and the tie
+with a 1.1 um by 1.1 um cap_cmim on each stack node brought the BBPD-only deck
+to 1.315 V. Driven with PFD and pump, the set and reset NORs' PMOS stacks then
+reached 1.324 V at fast, and the same cap on those nodes brings the BBPD-only
+deck back to 1.315 V. Run: BBPD-only hand deck at fast, five variants, and PFD,
+BBPD and pump together at fast (schematic).
 
 Stack caps made the BBPD's near-tie decision depend on history
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-With the 2.5 fF caps on the arbiter's stack nodes, the arbiter regenerates
-more slowly, and a near tie was not settled when the seven-gate capture window
-closed. The latch then kept the previous decision: after an early pair the BBPD
-still said early at +1.5 to +3 ps at fast, after a late pair it said late from
--1 ps. The window now lasts eleven gate delays, and the decision lies between
--1 and -0.5 ps from either history at tt, slow and fast.
-
-Run: BBPD-only hand deck as above at tt, slow and fast, seven- and
-eleven-stage windows, schematic.
+With the 2.5 fF caps on the arbiter's stack nodes the arbiter regenerates more
+slowly, and a near tie was not settled when the seven-gate capture window
+closed, so the latch kept the previous decision. After an early pair the BBPD
+still said early at +1.5 to +3 ps at fast, and after a late pair it said late
+from -1 ps. The window now lasts eleven gate delays, and the decision lies
+between -1 and -0.5 ps from either history at tt, slow and fast. Run: BBPD-only
+hand deck as above at tt, slow and fast with seven- and eleven-stage windows
+(schematic).
 
 First-edge flag from an arbiter on the phase flops
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-A first-edge flag made of cross-coupled NANDs on the phase flops' outputs qu
-and qd, latched while the flops are not being reset, decided at -10.9 ps at tt
-against +1.6 ps for the BBPD, but was wrong at 8 of the 30 points of the
-whole-period sweep (te beyond +8.2 ns and -8.2 ns, and the first pair at
--9.9 ns). The phase flops need about 0.7 ns from clock to output and about
-1.1 ns more to reset after the second edge, and a ref edge inside that time is
-lost, so the flag follows the pump's own wrong sign near a whole period. The
-flag must count edges from reset, as the parity flops do. Not adopted.
-
-Run: first_edge bench deck at tt, schematic, hand run, and the same deck at
-te = +8.18 ns with qu, qd and the reset probed.
+A flag made of cross-coupled NANDs on the phase flops' outputs qu and qd
+decided at -10.9 ps at tt against +1.6 ps for the BBPD, but was wrong at 8 of
+the 30 points of the whole-period sweep (te beyond +8.2 ns and -8.2 ns). The
+phase flops need about 0.7 ns from clock to output and about 1.1 ns more to
+reset, and a ref edge inside that time is lost, so the flag follows the pump's
+own wrong sign near a whole period. The flag must count edges from reset, as
+the parity flops do. Not adopted. Run: first_edge bench deck at tt by hand, and
+the same deck at te = +8.18 ns with qu, qd and the reset probed (schematic).
 
 Older parity flop reset to 1 by swapping its gates
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The older ref parity flop was made to reset to 1 by turning its master gate
 into a NOR with rst and its slave gate into a NAND with rst_i. The first flag
-after reset was then still wrong, and at te = +50 ps the flag alternated from
-cycle to cycle. The changed flop switched trb 40 ps before tr at odd ref edges
-and 60 ps after it at even ones, so the odd and even sense amplifiers saw data
-and data_b cross at different times. A reset to 1 needs a flop with the same
-rise and fall delays as the tr flop. Not adopted.
-
-Run: first_edge bench deck at tt, te = +50 ps, schematic, hand run with tr,
-trb, up_first and first_q probed.
+after reset was still wrong, and at te = +50 ps the flag alternated from cycle
+to cycle, because the changed flop switched trb 40 ps before tr at odd ref
+edges and 60 ps after it at even ones. A reset to 1 needs a flop with the same
+rise and fall delays as the tr flop. Not adopted. Run: first_edge bench deck at
+tt, te = +50 ps, by hand with tr, trb, up_first and first_q probed (schematic).
 
 Parity arbiters for the first-edge flag skewed by a shared buffer
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-A flag built from two arbiters on the parity toggles (one for the rising pair
-of tr and tf, one for the falling pair), each latched in a window of seven gate
-delays from the first edge of its pair, decided at -2 to 0 ps on odd pairs at
-tt from either history. On even pairs it moved by 7 ps with the history, first
-15 ps when the arbiters hung directly on the slow toggle outputs. An arbiter
-loads its inputs differently depending on the side that won last, and the
-other arbiter's race went through the same nets. Separate buffer chains for
-the two arbiters gave -2 to -1 ps on even pairs from either history. The
-window NANDs then put 1.39 V across a stack device at tt when both parities
-fell together. Not adopted, and the PFD's flag is unchanged: it still decides
-at about +5, +36 and -39 ps at tt, slow and fast.
-
-Run: PFD and BBPD hand deck (pairs 4 ns apart, each te preceded by pairs at
--150 and +150 ps, odd and even pairs) at tt, schematic, three variants.
+A flag built from two arbiters on the parity toggles decided at -2 to 0 ps on
+odd pairs at tt from either history, but on even pairs it moved by 7 ps with
+the history, because each arbiter loads its inputs according to the side that
+won last and both races shared the same nets. Separate buffer chains gave -2 to
+-1 ps, but the window NANDs then put 1.39 V across a stack device at tt. Not
+adopted, and the PFD's flag still decides at about +5, +36 and -39 ps at tt,
+slow and fast. Run: PFD and BBPD hand deck, odd and even pairs from either
+history, three variants, tt (schematic).
 
 spur_mismatch, attempt 2: sample 5 with the edge-arbiter BBPD
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Attempt 1 is "Mismatch sample 10 exceeds the detector spur limit". With the
-BBPD rebuilt as an edge arbiter, its seven-gate window version met the row on
-all ten tt samples (-54.2 to -34.4 dBc). The final version, with stack caps and
-an eleven-gate window, misses it on sample 5 at -30.8 dBc: zero net charge at
-+29.5 ps, BBPD at -8.75 ps and a mismatch of -40.5 ps, so te is 78.8 ps. The
-other nine give -60.5 to -33.6 dBc. The BBPD decided at the same te in every
-sample of both runs, but the added devices moved the pump's mismatch draws, so
-its sample 5 went from a mismatch of -25.4 to -40.5 ps. Over the ten samples
-the pump's up current spans 921 to 1534 uA and its mismatch -40.5 to +32.5 ps
-(sigma 27.6 ps). Because te adds the offset to the mismatch and the zero moves
-with the mismatch, a sample fails once its mismatch passes about 40 ps,
-wherever a BBPD sits that decides near the nominal zero. The remedy lies in the
-pump's up and dn matching. A shorter PFD overlap (275 ps now) would cut the
-part of the mismatch that scales with it, which was not measured. Not fixed.
-
-Run: detector bench, tt mismatch samples 1 to 10, schematic, both BBPD
-versions (signoff sim, one worker).
+Attempt 1 is "Mismatch sample 10 exceeds the detector spur limit". The
+edge-arbiter BBPD with a seven-gate window met the row on all ten tt samples
+(-54.2 to -34.4 dBc), but the final version misses it on sample 5 at -30.8 dBc
+(te 78.8 ps). The BBPD decided at the same te in every sample, but the devices
+it added moved the pump's mismatch draws. As the zero moves with the mismatch,
+a sample fails once its mismatch passes about 40 ps for any BBPD that decides
+near the nominal zero, so the remedy lies in the pump's matching. Not fixed.
+Run: detector bench, tt samples 1 to 10, both versions (schematic).
 
 Feedback divider
 ----------------
@@ -1207,234 +943,209 @@ Feedback divider
 Converter dummy input below ground
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The first converter balanced the divider outputs with a dummy gate load on d2n whose input was
-tied to vss through a resistor. The coupled swing then took that input to -0.19 V, and the dummy
-PMOS saw 1.39 V from gate to source. The dummy is now a copy of the self-biased first stage, so
-its input sits near vddd/2 like the real one.
-
-Run: divider bench at tt, schematic, hand run.
+The first converter balanced the divider outputs with a dummy gate load on d2n
+whose input was tied to vss through a resistor. The coupled swing took that
+input to -0.19 V, and the dummy PMOS saw 1.39 V from gate to source. The dummy
+is now a copy of the self-biased first stage, so its input sits near vddd/2
+like the real one. Run: divider bench at tt (schematic, hand run).
 
 Prescaler stack nodes kicked beyond the rails
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-In the first TSPC prescaler the clocked devices sat next to the dynamic nodes. Clock edges pushed
-a1 to -0.28 V and q2 to 1.46 V, so 1.48 V appeared across sg13_lv devices on a 1.2 V supply. The
-clocked devices now sit at the rail end of each stack, the clocked NMOS is half the width of the
-data NMOS above it, and the dynamic nodes carry their wire loads, which brought the figure to
-1.38 V. Moving the clocked NMOS to the output end instead made it worse (1.49 V). The remaining
-kicks land on the floating nodes between stacked devices and still exceed 1.32 V at tt and ff.
-
-Run: divider bench at tt, schematic, hand runs with a per-pair printout.
+In the first TSPC prescaler the clocked devices sat next to the dynamic nodes,
+and clock edges pushed a1 to -0.28 V and q2 to 1.46 V, putting 1.48 V across
+sg13_lv devices. The clocked devices now sit at the rail end of each stack, the
+clocked NMOS is half the width of the data NMOS above it, and the dynamic nodes
+carry their wire loads, which brought the figure to 1.38 V. The kicks that
+remain land on the floating nodes between stacked devices and still exceed
+1.32 V at tt and ff. Run: divider bench at tt, hand runs with a per-pair
+printout (schematic).
 
 Modulus control too late
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-mc was first decoded from the counter flops through an a22oi and a nor2. The prescaler reads mc
-about two input periods after its output edge, and with the flop delay and the two gates mc fell
-too late, so one extra divide-by-3 cycle gave 17 instead of 16 at 3.35 GHz (tt) and 2.6 GHz (ss)
-into the prescaler. mc is now decoded one state ahead and registered in a fifth kit flop, and the
-pck buffer is stronger. The prescaler with the counter then divided correctly up to 3.6 GHz at tt
-and 2.6 GHz at ss.
-
-Run: prescaler and swallow driven through kit inverters at tt and ss, schematic, hand runs.
+mc was first decoded from the counter flops through an a22oi and a nor2. The
+prescaler reads mc about two input periods after its output edge, and with the
+flop delay and the two gates mc fell too late, so one extra divide-by-3 cycle
+gave 17 instead of 16 at 3.35 GHz (tt) and 2.6 GHz (ss) into the prescaler. mc
+is now decoded one state ahead and registered in a fifth kit flop, and the pck
+buffer is stronger. The prescaler with the counter then divided correctly up to
+3.6 GHz at tt and 2.6 GHz at ss. Run: prescaler and swallow driven through kit
+inverters at tt and ss (schematic, hand runs).
 
 Slow corner lost its 2.6 GHz point again
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-After the divider tails were given the finger width of their reference diode, the converter
-output edges moved a little and the chain divided by 36 instead of 32 at 5.2 GHz (ss). The margin
-on the mc path was only one gate delay. The mc flop is now the double-drive kit flop, the q2b and
-mc PMOS are narrower to lighten mc, and the q1 pull-up is wider. The chain divides by 32 at
-5.2 GHz again and fails at 5.6 GHz (ss), so the margin is still small.
-
-Run: divider bench at ss, schematic, hand runs (sweep points 5.2 and 5.6 GHz).
+After the divider tails were given the finger width of their reference diode,
+the converter output edges moved a little and the chain divided by 36 instead
+of 32 at 5.2 GHz (ss), because the margin on the mc path was only one gate
+delay. The mc flop is now the double-drive kit flop, the q2b and mc PMOS are
+narrower to lighten mc, and the q1 pull-up is wider. The chain divides by 32 at
+5.2 GHz again and fails at 5.6 GHz (ss), so the margin is still small. Run:
+divider bench at ss, sweep points 5.2 and 5.6 GHz (schematic, hand runs).
 
 Ratio measured during counter recovery
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The first frequency sweep measured fb over the first period after 6 ns. At the slow corner and
-2.2 GHz the counter was still leaving its power-up state then, and the bench printed a ratio of
-20. The bench now measures the last whole fb period of each run, and a hand run from the state
-1001 showed fb periodic from its third edge.
-
-Run: divider bench at ss, schematic, hand run (sweep point 2.2 GHz).
+The first frequency sweep measured fb over the first period after 6 ns, and at
+slow and 2.2 GHz the counter was still leaving its power-up state then, so the
+bench printed a ratio of 20. The bench now measures the last whole fb period of
+each run, and a hand run from the state 1001 showed fb periodic from its third
+edge. Run: divider bench at ss, sweep point 2.2 GHz (schematic, hand run).
 
 Divide-by-2 free-running on the real ring
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The divide-by-2 was sized for a 0.3 V clock, but the ring swings about 90 mV a side. Coupled
-straight onto the tail gates, that swing could not pull the latches off their own oscillation
-near 4.8 GHz, so at 3.3 GHz (tt) the outputs ran free and the ratio was 0.69. The ring now drives
-one npn13G2 pair at 0.4 mA with resistive loads, and its 0.3 V outputs are coupled to the tails
-instead. The ratio is 2 at both ring points at tt and ff, and the converter duty at the top point
-rose from 35% to 46% at tt.
-
-Run: divider and ring bench at tt and ff, schematic, hand runs.
+The divide-by-2 was sized for a 0.3 V clock, but the ring swings about 90 mV a
+side. Coupled straight onto the tail gates, that swing could not pull the
+latches off their own oscillation near 4.8 GHz, so at 3.3 GHz (tt) the outputs
+ran free and the ratio was 0.69. The ring now drives one npn13G2 pair at 0.4 mA
+with resistive loads, and its 0.3 V outputs are coupled to the tails instead.
+The ratio is 2 at both ring points at tt and ff, and the converter duty at the
+top point rose from 35% to 46% at tt. Run: divider and ring bench at tt and ff
+(schematic, hand runs).
 
 Kit NOR in the swallow counter lifted its inner node to 1.42 V
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The ten-cycle transistor run at tt measured 1.421 V across the lower PMOS of
-the kit NOR that makes mc_next (mc_next against the NOR's inner node). When
-q2b rises while sel is high, both series PMOS are off, and the channel charge
-and overlap of the device at the rail lift the floating inner node to 1.42 V
-while mc_next sits at 0 V. The kit flops of the counter did the same on their
-own inner stack nodes (1.40 to 1.42 V). The counter is now built from own gates
-and transmission-gate flops, with a tie device on every stack node and a driver
-on every latch node, and reaches 1.25 V at tt.
-
-Run: hand chain run (div2, cml2cmos, prescaler, swallow, ring stand-in at 0.2 V
-a side, 3.2 GHz, r = 16) at tt, schematic, 1.421 V on the same pair as the loop.
+the kit NOR that makes mc_next. When q2b rises while sel is high both series
+PMOS are off, and the device at the rail lifts the floating inner node to
+1.42 V while mc_next sits at 0 V, and the counter's kit flops did the same
+(1.40 to 1.42 V). The counter is now built from own gates and transmission-gate
+flops, with a tie device on every stack node and a driver on every latch node,
+and reaches 1.25 V at tt. Run: hand chain run (div2, cml2cmos, prescaler,
+swallow, ring stand-in at 0.2 V a side, 3.2 GHz, r = 16) at tt, schematic.
 
 Own counter flops overshot at the fast corner
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 With vddd at 1.26 V only 60 mV of overshoot is allowed. The first own counter
 reached 1.339 V on every master node, lifted by the ckb edge that leads cki by
-one inverter delay, mc fell to -72 mV when the prescaler's first stage switched
-under its gates, and the stack node of the mc_next NAND reached 1.324 V on the
-rising edge of q2. A 5 fF MIM cap on each master node, a wider mc driver, a
-narrower tie in the NAND and 5 fF of wire on its output bring the block to
-1.316 V at fast.
-
-Run: hand chain runs at fast, 3.2 GHz, r = 16, 0.18 V a side, schematic, and
-the divider bench at fast (lv_stress_swallow_v = 1.316 V).
+one inverter delay, and the stack node of the mc_next NAND reached 1.324 V. A
+5 fF MIM cap on each master node, a wider mc driver, a narrower tie in the NAND
+and 5 fF of wire on its output bring the block to 1.316 V at fast. Run: hand
+chain runs at fast, 3.2 GHz, r = 16, 0.18 V a side, and the divider bench at
+fast, which gives lv_stress_swallow_v = 1.316 V (schematic).
 
 Own counter too slow at slow above 4 GHz
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-At slow the own counter divides by 28, 30 and 32 at 3.2 GHz but not at 4.2 GHz
-(fb ratio 54, 52 with 2.5 fF hold caps), while the kit-cell counter still gives
-32 there and the ring reaches 4.4 GHz at slow. The master node of the first
-flop needs about 0.5 ns to charge its 5 fF hold cap and 5 fF of wire through
-the 0.3/0.45 um input transmission gate from the weak NOR that makes d0, and
-pck is low for only 0.45 ns. Not fixed: a wider input gate and NOR left the
-operating point of the chain deck unsolved at slow in the hand run, and
-without the hold caps the master nodes reach 1.34 V at fast.
-
-Run: hand chain runs at slow, 4.2 GHz, r = 16, 0.18 V a side, own and kit
-counters, and the divider bench at slow (chain_fmax_ghz = 3.2), schematic.
+At slow the own counter divides correctly at 3.2 GHz but not at 4.2 GHz (fb
+ratio 54), while the kit-cell counter still gives 32 there and the ring reaches
+4.4 GHz. The first flop's master node needs about 0.5 ns to charge through the
+small input gate from the weak NOR that makes d0, and pck is low for only
+0.45 ns. Not fixed, because a wider gate and NOR left the chain deck without an
+operating point at slow, and without the hold caps the master nodes reach
+1.34 V at fast. Run: hand chain runs at slow, 4.2 GHz, both counters, and the
+divider bench at slow (chain_fmax_ghz = 3.2), schematic.
 
 Divide-by-2 without its input amplifier
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 With the ring's swing doubled, the divide-by-2 was tried with the ring coupled
-straight onto its tail gates. It divided at 6.1 and 3.2 GHz, but at band 16, code 1
-(2.56 GHz, 0.187 V a side) the latches ran on their own oscillation and the ratio was
-1.14. The HBT input amplifier stays.
-
-Run: divider_ring bench at tt with the amplifier removed from div2 (schematic, hand run).
+straight onto its tail gates. It divided at 6.1 and 3.2 GHz, but at band 16,
+code 1 (2.56 GHz, 0.187 V a side) the latches ran on their own oscillation and
+the ratio was 1.14. The HBT input amplifier stays. Run: divider_ring bench at
+tt with the amplifier removed from div2 (schematic, hand run).
 
 Divider bench start from an initial condition
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 With the ring started from an initial condition, the ring-driven divider bench
-reported a least HBT collector-emitter voltage of 0.27 V. It occurred 0.25 ns into the
-run, when the released ring stepped the divider's clock amplifier; after 3 ns the
-least was 0.45 V. The bench now lets the ring start by itself from the operating
-point, as on the chip, and waits 5 ns.
-
-Run: divider_ring bench at tt, HBT nodes of div2 probed (schematic, hand run).
+reported a least HBT collector-emitter voltage of 0.27 V. It occurred 0.25 ns
+into the run, when the released ring stepped the divider's clock amplifier, and
+after 3 ns the least was 0.45 V. The bench now lets the ring start by itself
+from the operating point, as on the chip, and waits 5 ns. Run: divider_ring
+bench at tt with the HBT nodes of div2 probed (schematic, hand run).
 
 Divide-by-2 runs on its own below 1.6 GHz at the slow corner
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Driven by the ring at its least settled swing at slow, band 24 at code 1 (1.53 GHz,
-0.183 V a side), the divide-by-2 gave a ratio of 1.78, and at band 31 at code 1
-(1.31 GHz) 1.27. The latches toggle on their own while the slow sinusoidal clock
-crosses, so the output runs near 0.9 to 1.0 GHz whatever the input. Halving the
-tail current at the clock crossing (tail bias diode from 1.25 to 2.5 um) made it
-worse (ratio 0.61). The same bench divides by 2.000 at the top and middle of the
-range at every corner and at the least-swing points of tt (2.04 GHz) and fast
-(3.39 GHz). The divider is not fixed yet. A sharper clock at the latch tails, from
-a second amplifier stage, is the likely cure.
-
-Run: divider_ring bench at slow, least-swing point, and a hand run at band 31 at
-code 1 with and without the wider bias diode (schematic).
+Driven by the ring at its least settled swing at slow (band 24, code 1,
+1.53 GHz, 0.183 V a side), the divide-by-2 gave a ratio of 1.78, and 1.27 at
+1.31 GHz, because its latches toggle on their own while the slow clock crosses.
+Halving the tail current at the crossing made it worse (0.61). It divides by
+2.000 at the top and middle of the range at every corner and at the least-swing
+points of tt and fast. Not fixed yet. A sharper clock from a second amplifier
+stage is the likely cure. Run: divider_ring bench at slow, and a hand run at
+band 31, code 1 (schematic).
 
 Divider bench too short for its lowest point
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-With the least-swing point moved to band 24 at code 1, the ring-driven divider bench
-at slow found no 21st ring crossing, because 12 ns after the settling time holds
-fewer than 20 periods at 1.5 GHz. Each point now runs 24 periods of its guess after
-the settling time, and at least 12 ns.
-
-Run: divider_ring bench at slow (schematic).
+With the least-swing point moved to band 24 at code 1, the ring-driven divider
+bench at slow found no 21st ring crossing, because 12 ns after the settling
+time holds fewer than 20 periods at 1.5 GHz. Each point now runs 24 periods of
+its guess after the settling time, and at least 12 ns. Run: divider_ring bench
+at slow (schematic).
 
 TSPC prescaler nodes beyond 1.32 V
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The prescaler's stack and dynamic nodes are kicked by every clock and data
-edge: s0 to 1.45 V and b2 to -0.16 V at tt, which puts 1.38 V across xp23 (tt),
-1.46 V at fast in the hand chain run and 1.54 V in the divider bench at fast.
-A 5 fF MIM cap on each of the eight stack nodes left 1.43 V at fast and broke
-division (26 instead of 32 at 3.2 GHz). Not fixed.
-
-Run: hand chain runs at tt, slow and fast (3.2 GHz, r = 16, 0.18 V a side) and
-the divider bench at fast, schematic.
+The prescaler's stack and dynamic nodes are kicked by every clock and data edge
+(s0 to 1.45 V and b2 to -0.16 V at tt), which puts 1.38 V across xp23 at tt,
+1.46 V at fast in the hand chain run and 1.54 V in the divider bench at fast. A
+5 fF MIM cap on each of the eight stack nodes left 1.43 V at fast and broke
+division (26 instead of 32 at 3.2 GHz). Not fixed. Run: hand chain runs at tt,
+slow and fast (3.2 GHz, r = 16, 0.18 V a side) and the divider bench at fast
+(schematic).
 
 Static latch prescaler too slow at the slow corner
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The 2/3 prescaler was redrawn from transmission-gate latches with always-on weak
-keepers, a NOR with a tie on its stack node, and mc gated by a second NOR, so that
-every node has a driver. With 4 fF of wire on each node, 10 fF on each clock phase
-and 5 fF MIM caps on the latch nodes it divided by 32 at fast (4.2 GHz) with its
-largest sg13_lv terminal voltage at 1.339 V, against 1.530 V for the TSPC in the
-same run. At slow it lost pck edges (pck stuck high at 4.4 GHz), and a lighter
-version without the caps gave one pck per five ck periods at 3.6 GHz. The loop
-passes five stages a ck period where the TSPC passes three, and the slow top leaves
-455 ps. It also took 23 to 43% more transient CPU. The TSPC stays and its overshoot
-is not fixed.
-
-Run: hand chain runs (div2, cml2cmos, prescaler, swallow, ring stand-in at 0.09 V a
-side, r = 16) at fast 4.2 GHz and slow 2.2, 3.6 and 4.4 GHz, schematic.
+The 2/3 prescaler was redrawn from transmission-gate latches with weak keepers
+and NORs, so that every node has a driver. It divided by 32 at fast (4.2 GHz)
+with its largest sg13_lv terminal voltage at 1.339 V, against 1.530 V for the
+TSPC. At slow it lost pck edges at 4.4 GHz, and a lighter version at 3.6 GHz,
+because its loop passes five stages a ck period where the TSPC passes three,
+and it took 23 to 43% more CPU. The TSPC stays, and its overshoot is not fixed.
+Run: hand chain runs (div2, cml2cmos, prescaler, swallow, ring stand-in,
+r = 16) at fast 4.2 GHz and slow 2.2 to 4.4 GHz (schematic).
 
 Tie device of an AOI stack passed a low badly
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-In the first static candidate the merged gate not(q1 or (q2 and mc)) was an AOI21.
-The PMOS tie on its NMOS stack node holds the node only while the output is high,
-but the output can be low through the q1 device while the mc device is off. The
-node then floated at 0 V and the falling edge of mc took it to -0.18 V at tt and
--0.22 V at fast. A tie is only safe where the output is at the level the tie passes
-well whenever the rail-side device is off, as in a plain NAND or NOR, so mc was
-gated by its own NOR in the later candidates.
-
-Run: hand chain runs at tt 3.2 GHz and fast 4.2 GHz, r = 16, schematic.
+In the first static candidate the merged gate not(q1 or (q2 and mc)) was an
+AOI21. The PMOS tie on its NMOS stack node holds the node only while the output
+is high, but the output can be low through the q1 device while the mc device is
+off, and the node then floated at 0 V until the falling edge of mc took it to
+-0.18 V at tt and -0.22 V at fast. A tie is only safe where the output is at
+the level the tie passes well whenever the rail-side device is off, as in a
+plain NAND or NOR, so mc was gated by its own NOR in the later candidates. Run:
+hand chain runs at tt 3.2 GHz and fast 4.2 GHz, r = 16 (schematic).
 
 Converter output at the limit at fast
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-At fast the cml2cmos output ck swings from -0.036 to 1.317 V with the TSPC as its
-load, and to 1.320 V with the static candidate (about 20 fF either way). Every
-prescaler device with ck on one terminal and the opposite rail on another sits at
-1.317 to 1.320 V before the prescaler adds its own overshoot, so no prescaler has
-margin at fast until the converter's output edge overshoots less. Not fixed.
-
-Run: hand chain runs at fast 4.2 GHz, r = 16, schematic (v(ck) extremes).
+At fast the cml2cmos output ck swings from -0.036 to 1.317 V with the TSPC as
+its load, and to 1.320 V with the static candidate (about 20 fF either way).
+Every prescaler device with ck on one terminal and the opposite rail on another
+sits at 1.317 to 1.320 V before the prescaler adds its own overshoot, so no
+prescaler has margin at fast until the converter's output edge overshoots less.
+Not fixed. Run: hand chain runs at fast 4.2 GHz, r = 16, with the extremes of
+v(ck) (schematic).
 
 Divider bench operating point lost at the slow, cold crossing
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-At ss, 1.425 V, -40 C with wcs passives the divider bench found no operating point.
-Gmin and source stepping failed, the HBT temperature limiter received NaN, and ckp,
-ckn, ib_div and the div2 amplifier nodes came out NaN. The same deck converges with
-.option noopiter and then runs, which points at the div2 bias start, not the logic.
-Not mended, because the workaround is one that the benches are to drop.
-
-Run: divider bench at the slow, cold crossing (signoff sim --corner slow --at
-temp=-40), and a hand op of the same deck with and without noopiter, schematic.
+At ss, 1.425 V, -40 C with wcs passives the divider bench found no operating
+point. Gmin and source stepping failed, the HBT temperature limiter received
+NaN, and ckp, ckn, ib_div and the div2 amplifier nodes came out NaN. The same
+deck converges with .option noopiter and then runs, which points at the div2
+bias start, not the logic. Not mended, because the workaround is one that the
+benches are to drop. Run: divider bench at the slow, cold crossing (signoff sim
+--corner slow --at temp=-40), and a hand operating point of the same deck with
+and without noopiter (schematic).
 
 First-edge bench found no reset pulse at the slow, cold crossing
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 At ss, 1.425 V, -40 C the closing measure of the first-edge bench (up and dn
-pulse widths at zero offset) found no half-supply crossing, so no figure that rests
-on it was printed. The log was lost before it was read, and the cause is not known.
-
-Run: first_edge bench, signoff sim --corner slow --at temp=-40, schematic.
+pulse widths at zero offset) found no half-supply crossing, so no figure that
+rests on it was printed. The log was lost before it was read, and the cause is
+not known. Run: first_edge bench, signoff sim --corner slow --at temp=-40
+(schematic).
 
 Output buffer
 -------------
@@ -1442,46 +1153,45 @@ Output buffer
 Coupled clock gates started off centre
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The first buffer bench drove the clock from a pulse source, which starts at its low level, so
-the operating point charged the coupling caps in the buffer with the full clock offset. The
-NMOS clock pairs then switched off centre until the gate bias had settled, with a time constant
-of about 12 ns, and low output pulses fell to 23% of a period in the first enable burst. The
-bench clock now starts at its common mode on a repeating PWL source, and the gate bias
-resistors were halved to 10k.
-
-Run: buffer bench at tt, schematic, hand run (min_pulse_pct 22.9).
+The first buffer bench drove the clock from a pulse source, which starts at its
+low level, so the operating point charged the coupling caps in the buffer with
+the full clock offset. The NMOS clock pairs then switched off centre until the
+gate bias had settled, with a time constant of about 12 ns, and low output
+pulses fell to 23% of a period in the first enable burst. The bench clock now
+starts at its common mode on a repeating PWL source, and the gate bias
+resistors were halved to 10k. Run: buffer bench at tt, hand run, min_pulse_pct
+22.9 (schematic).
 
 Tail mirror off its ratio
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The output tail was drawn with 13 um fingers and copied a diode with a single 4 um finger. The
-different finger width most likely moved the threshold, and the tail gave 1.56 mA where 1.3 mA
-was meant, so the buffer drew 4.05 mA from vdda (6.1 mW). The diode and every tail source now
-use 2 um fingers, and the output tail was sized from the measured current.
-
-Run: operating point of outbuf at tt, schematic, hand run.
+The output tail was drawn with 13 um fingers and copied a diode with a single
+4 um finger. The different finger width most likely moved the threshold, and
+the tail gave 1.56 mA where 1.3 mA was meant, so the buffer drew 4.05 mA from
+vdda (6.1 mW). The diode and every tail source now use 2 um fingers, and the
+output tail was sized from the measured current. Run: operating point of outbuf
+at tt (schematic, hand run).
 
 Output clock pair steered only in part
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-With 0.8 mA in the clock receiver and 17 um coupling caps, the output clock pair saw 0.18 V at
-its gates and left about a tenth of its current on the wrong side. The enabled output swung
-0.225 V instead of 0.3 V. The receiver now runs at 1 mA, the coupling caps are 22 um square and
-the clock pair is 60 um wide.
-
-Run: buffer bench at tt, schematic, hand run (swing_v 0.225).
+With 0.8 mA in the clock receiver and 17 um coupling caps, the output clock
+pair saw 0.18 V at its gates and left about a tenth of its current on the wrong
+side, so the enabled output swung 0.225 V instead of 0.3 V. The receiver now
+runs at 1 mA, the coupling caps are 22 um square and the clock pair is 60 um
+wide. Run: buffer bench at tt, hand run, swing_v 0.225 (schematic).
 
 Level shifter kicked above vdda
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The hv NMOS pair of the enable level shifter was widened to 10 um for tail headroom at the slow
-corner. Its gate to drain capacitance then kicked the 6k loads 0.15 V above vdda on each enable
-edge, and the first master latch saw 0.48 V of forward base to collector bias with 0.16 V
-across collector and emitter. The pair went back to 4 um and each shifter output got a 40 fF
-cap_cmim to vdda, which holds the kick near 20 mV.
-
-Run: buffer bench at ss (1.425 V, 125 C), schematic, hand run of the first 20 ns with the HBT
-node voltages logged.
+The hv NMOS pair of the enable level shifter was widened to 10 um for tail
+headroom at the slow corner. Its gate-drain capacitance then kicked the 6k
+loads 0.15 V above vdda on each enable edge, and the first master latch saw
+0.48 V of forward base-collector bias with 0.16 V across collector and emitter.
+The pair went back to 4 um, and each shifter output got a 40 fF cap_cmim to
+vdda, which holds the kick near 20 mV. Run: buffer bench at ss (1.425 V,
+125 C), hand run of the first 20 ns with the HBT node voltages logged
+(schematic).
 
 Loop bring-up
 -------------
@@ -1494,9 +1204,9 @@ did not use rst_n, so dn was still high from the last feedback edge when the
 pump opened. The first reference edge then cleared the state, and the loop saw
 a lead of 8.5 ns where the step was a lag of 1.5 ns and slowed the ring for a
 whole cycle. The stand-in now clears both flops on rst_n, as the transistor PFD
-does, and the bench releases rst_n 2 ns before the pump opens.
-
-Run: behavioural loop bench at typical (fb drifted from 1.5 ns late to 0.8 ns early in 20 cycles).
+does, and the bench releases rst_n 2 ns before the pump opens. Run: behavioural
+loop bench at typical (fb drifted from 1.5 ns late to 0.8 ns early in
+20 cycles).
 
 DAC started from an unknown code
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1505,98 +1215,79 @@ The integral path's outputs were unknown at the operating point, so the DAC
 filter started far from the preset and settled over 80 ns, well into the closed
 loop. The bench wrapper of the logic now drives the preset code until the word
 is loaded on the second feedback edge, and the loop closes at 60 ns, after
-about four filter time constants.
-
-Run: behavioural loop bench at typical (DAC filter at 93 LSB 30 ns into a run preset to 115).
+about four filter time constants. Run: behavioural loop bench at typical (DAC
+filter at 93 LSB 30 ns into a run preset to 115).
 
 Time step collapsed at source corners
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Runs stopped with "timestep too small" at the bench supply, first at the
-corners of pulse and pwl sources, then at edges of kit cells driven from the
-bridges. Gear integration cleared the source corners but not the rest. The
+corners of pulse and pwl sources and then at edges of kit cells driven from the
+bridges, and Gear integration cleared the source corners but not the rest. The
 bench sources are now smooth functions of time (tanh steps and a tanh-squared
 sine for the reference) with no breakpoints, the code bits reach the DAC
 through 500 ohm rather than kit buffers, and the logic takes the reference from
-the source side.
-
-Run: behavioural and part-transistor loop benches at typical (failures at 60, 240, 260 and 445 ns).
+the source side. Run: behavioural and part-transistor loop benches at typical
+(failures at 60, 240, 260 and 445 ns).
 
 Operating point of the whole deck failed
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The whole deck found no operating point, with the npn self-heating model
-receiving NaN during source stepping. Without the prescaler it converged. The
-converter's self-biased inverters put the prescaler clock at the TSPC's trip
-point, where the dynamic stages have no stable DC state. The bench now holds the
-prescaler clock low for the operating point with an initial condition, which
-is released at the first time step.
-
-Run: operating point of the whole transistor deck at typical, and the same deck with blocks removed one at a time.
+receiving NaN during source stepping, and without the prescaler it converged.
+The converter's self-biased inverters put the prescaler clock at the TSPC's
+trip point, where the dynamic stages have no stable DC state. The bench now
+holds the prescaler clock low for the operating point with an initial
+condition, which is released at the first time step. Run: operating point of
+the whole transistor deck at typical, and the same deck with blocks removed one
+at a time.
 
 Divider miscounted the real ring
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The first whole-deck lock run never locked: the ring ran at 3.2 to 3.47 GHz
-while fb came every 10.6 to 11.8 ns, so the divider was dividing by about 36.
-The divide-by-2 had been designed for a 0.3 V clock, and the ring swings only
-about 90 mV a side at 3.2 GHz, so its latches free-ran. The divide-by-2 now has
-an npn input amplifier, and a bench that drives it from the ring itself shows a
-ratio of exactly 2 at typical and fast.
-
-Run: whole-deck lock run at typical by hand, and the ring-driven divider bench at tt, ss and ff.
+The first whole-deck lock run never locked. The ring ran at 3.2 to 3.47 GHz
+while fb came every 10.6 to 11.8 ns, so the divider was dividing by about 36,
+because the divide-by-2's latches free-ran on the ring's swing of about 90 mV a
+side ("Divide-by-2 free-running on the real ring"). The divide-by-2 now has an
+npn input amplifier, and a bench that drives it from the ring itself shows a
+ratio of exactly 2 at typical and fast. Run: whole-deck lock run at typical by
+hand, and the ring-driven divider bench at tt, ss and ff.
 
 Bandgap fell into its dead state
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Some ring runs of the preset search, one mismatch sample of the ring bench and
-one of the detector bench found no operating point: the npn self-heating model
-received NaN and the bandgap sat at zero current. A nodeset on vbg fixed the ring
-runs but broke the whole deck's operating point, which converged again with
-noopiter. The benches then started Newton with noopiter and the nodeset, and the
-loop bench tried the other ways in turn. Even so the loop bench at the fast
-corner found no operating point in any way. Two causes were found. The
-start-up circuit sensed the core current through the PMOS mirror gate, so any
-current into that gate, from the homotopy's shunts or from junction leakage,
-read as a running core and held the injector off (see "Start-up sense fooled
-by leakage at the core's PMOS gate"). And the loop bench's .ic on the ring
-outputs folded the homotopy even with ideal stand-ins for the bandgap and the
-bias (see "Initial conditions on the ring outputs break the operating point").
-With the core current sensed by an npn copy of xq1 and the ring started by a
-current kick, the decks find their operating point with plain options.
-
-Run: ring run at band 21, code 192 (typical), ring bench sample 5 and detector bench sample 6 in the sign-off run, whole-deck operating point by hand.
+Ring runs of the preset search and one mismatch sample each of the ring and
+detector benches found no operating point, with the bandgap at zero current. A
+nodeset on vbg fixed the ring runs but broke the whole deck, and the loop bench
+at fast found no operating point in any way. The two causes are in "Start-up
+sense fooled by leakage at the core's PMOS gate" and "Initial conditions on the
+ring outputs break the operating point", and with both mended the decks
+converge with plain options. Run: ring run at band 21, code 192, the two
+samples in sign-off, and the whole deck by hand.
 
 Slow-corner ring dies in the slower bands
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-At slow (ss, 1.425 V, 125 C) the ring does not sustain oscillation at band 21
-and slower: the start-up ringing decays from 6.5 mV to 0.9 mV in 14 ns, and
+At slow (ss, 1.425 V, 125 C) the ring did not sustain oscillation at band 21
+and slower. The start-up ringing decayed from 6.5 mV to 0.9 mV in 14 ns, and
 the first ring bench measured that ring-down as a frequency. The bench now
 counts a point only when the swing over its last three periods is 20 mV or
-more, and the loop bench refuses a ring-down the same way. The ring itself is
-not fixed yet: the slow corner needs more loop gain at low tail current.
-
-Run: ring bench at slow in the sign-off run, and the ring-driven divider bench at ss.
+more, and the loop bench refuses a ring-down the same way. The ring itself was
+not fixed in this step, because the slow corner needed more loop gain at low
+tail current. Run: ring bench at slow in the sign-off run, and the ring-driven
+divider bench at ss.
 
 Whole-deck loop does not hold lock
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 With the divider fixed, the typical-corner lock run pulled a 959 ps step
 through zero in 12 cycles, but the ring then stayed 0.3 to 0.8% fast and fb
-drifted on to 1.6 ns early. The dn path between the PFD and the pump was
-suspected first. The cause was the ring's own drift after it starts (see "Tail
-sink gate kicked at the ring start"): a proportional-only loop holds an edge
-offset of df/(f alpha gamma) of a period, and the -1.6 ns matched the 1.8%
-that the ring had drifted since its preset, while the integral ran at its
-tracking step with gearing off and could not follow. The sink gates are now
-driven directly, the lock run is split into a settling run and a ten-cycle
-transistor run started from a settled deck, and acquisition uses the
-first-edge flag and the gear.
-
-Run: loop bench at typical by hand (phase error 1607 ps, static offset -1232
-ps), and an open-loop run of its ring deck for 1.5 us (3.199 GHz at 20 ns,
-3.306 GHz at 1.48 us).
+drifted on to 1.6 ns early. The cause was the ring's drift of 1.8% after its
+start ("Tail sink gate kicked at the ring start"), which the integral, at its
+tracking step with gearing off, could not follow. The sink gates are now driven
+directly, the lock run is split into a settling run and a ten-cycle run, and
+acquisition uses the first-edge flag and the gear. Run: loop bench at typical
+by hand (phase error 1607 ps), and its ring deck open loop for 1.5 us.
 
 DAC at code 0 at the whole deck's operating point
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1605,10 +1296,9 @@ d_cosim drives no digital output for the operating point, so every whole-deck
 run of the first landing started with the DAC at code 0, and its 10 MHz filter
 took some 50 ns to reach the preset while the bench read the ring as if it sat
 there. Each code line of the loop bench now blends from the preset bit to the
-bridge during the first 0.3 ns.
-
-Run: whole deck open loop at band 21, code 139.6, typical, schematic (initial
-transient solution with d0 to d7 at 0 V).
+bridge during the first 0.3 ns. Run: whole deck open loop at band 21, code
+139.6, typical, with d0 to d7 at 0 V in the initial transient solution
+(schematic).
 
 Integral path unknown after reset in the cosimulation
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1617,20 +1307,18 @@ The bridge holds rst_n low from time zero, which Icarus does not take as a
 falling edge, so the word and the modulator never reset. Once the wrapper let
 the modulator through after the load, the DAC code was unknown, and the first
 landing's lock run drove the DAC from it. The wrapper now gives the flops a
-reset pulse at start, and its unit bench holds rst_n low from time zero.
-
-Run: Icarus run of the cosimulation wrapper with rst_n low from time zero
-(code unknown from the third fb edge).
+reset pulse at start, and its unit bench holds rst_n low from time zero. Run:
+Icarus run of the cosimulation wrapper with rst_n low from time zero (code
+unknown from the third fb edge).
 
 Unknown bridge state counted as a second fb edge
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The adc_bridge had a low and a high threshold. A time point between them gave
-an unknown state, which the logic took as a second rising edge of fb, so the
+The adc_bridge had a low and a high threshold, and a time point between them
+gave an unknown state that the logic took as a second rising edge of fb, so the
 integral updated twice within 35 ps and skipped later cycles. Each bridge now
-has one threshold at half the logic supply.
-
-Run: settling run at typical with 200 ps steps (updates at 51.868 and 51.903 ns).
+has one threshold at half the logic supply. Run: settling run at typical with
+200 ps steps (updates at 51.868 and 51.903 ns).
 
 First-edge flag read before the PFD ran
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1639,19 +1327,17 @@ The flag passes a half-cycle capture and two flops, so the first decision after
 the load still came from before the PFD's reset was released, and it pointed
 the wrong way. The integral then saw a sign change on its second decision and
 handed over to the BBPD with fb still 1 ns late. The settling run now releases
-the PFD at its start with the pump off, three cycles before acquisition.
-
-Run: settling run at typical, 30 cycles.
+the PFD at its start with the pump off, three cycles before acquisition. Run:
+settling run at typical, 30 cycles.
 
 Divider stand-in glitched when the pump switched
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The first divider stand-in took the chain's delay as the present frequency
-times the delay. A pump edge steps the frequency by about 10%, so it stepped the
-delayed phase by 40 ps, and at an fb edge that gave a second edge. The phase now
-reaches fb through a matched line as long as the delay.
-
-Run: settling run at typical (double integral updates at the end of up pulses).
+times the delay. A pump edge steps the frequency by about 10%, so it stepped
+the delayed phase by 40 ps, and at an fb edge that gave a second edge. The
+phase now reaches fb through a matched line as long as the delay. Run: settling
+run at typical (double integral updates at the end of up pulses).
 
 Ideal sources on the tails left no operating point
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1659,24 +1345,20 @@ Ideal sources on the tails left no operating point
 With the three tails held by ideal sources at their levels from the ring runs,
 the settling deck found no operating point in any of the bench's ways (a NaN at
 the HBT temperature limit, then gmin and source stepping failed). Each tail now
-hangs from its source through the slope of its level with current that the
-ring points give (about 35 ohm).
-
-Run: settling deck operating point at typical.
+hangs from its source through the slope of its level with current that the ring
+points give (about 35 ohm). Run: settling deck operating point at typical.
 
 Held tails draw more than the running ring
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The ring's tails ripple at twice its frequency, and the sinks leave saturation
+The ring's tails ripple at twice its frequency and the sinks leave saturation
 for part of it, so at the same code the running ring drew 2.009 mA a tail
 against 2.129 mA for a tail held at the ring's mean level, 6% less at every
 code. The behavioural ring is therefore fitted to the currents that held tails
 draw at the codes of the ring points, not to the ring's own currents. A ring
 point with the pump held up then agrees with the stand-in within 2% of the
-pump's effect.
-
-Run: ring points at band 21, codes 96, 140, 160 and 141 with the pump up, and
-the tail-hold deck, typical.
+pump's effect. Run: ring points at band 21, codes 96, 140, 160 and 141 with the
+pump up, and the tail-hold deck, typical.
 
 Acquisition from 1 LSB turned the 1 ns step into a frequency error
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1685,10 +1367,9 @@ Started at 1 LSB a cycle, the first-edge flag raised the word for 16 cycles
 while the proportional path pulled in the 1 ns step, 13 LSB past its final
 value. The halving gear then needed about 200 cycles to bring the offset under
 50 ps, and 160 cycles left 89 ps. The settling run now starts the gear at an
-eighth of an LSB, since its preset comes from the corner's own ring points.
-On silicon the same happens after any phase error at acquisition.
-
-Run: settling run at typical, 160 cycles, and the gear model fitted to it.
+eighth of an LSB, since its preset comes from the corner's own ring points. On
+silicon the same happens after any phase error at acquisition. Run: settling
+run at typical, 160 cycles, and the gear model fitted to it.
 
 Coarse time steps moved edge crossings by 25 ps
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1697,269 +1378,194 @@ With a 200 ps bound on the step, crossings of the ref and fb pins interpolated
 between coarse points moved by up to 25 ps from run to run, although the loop's
 own response agreed within 3 ps of a run with a 20 ps bound. The settling run
 now takes the edges from the reference source and from the oscillator's phase,
-moved by the median delay of each pin.
-
-Run: settling runs at typical with 20 ps and 200 ps bounds, 12 cycles.
+moved by the median delay of each pin. Run: settling runs at typical with 20 ps
+and 200 ps bounds, 12 cycles.
 
 Ten-cycle reference phased to the free run's fb
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The first ten-cycle run froze the reference phase at a time taken from the
-free run's fb edges. The divider woke up in another phase with the trimmed
-word, the freeze fell while fb was low, and the reference started 2.2 ns off.
-Flops clocked by fb now time the reference, pump, PFD reset and logic from the
-first fb edge after an arm time.
-
-Run: ten-cycle run at typical (9 fb edges against 10 reference edges).
+The first ten-cycle run froze the reference phase at a time taken from the free
+run's fb edges. The divider woke up in another phase with the trimmed word, the
+freeze fell while fb was low, and the reference started 2.2 ns off. Flops
+clocked by fb now time the reference, pump, PFD reset and logic from the first
+fb edge after an arm time. Run: ten-cycle run at typical (9 fb edges against 10
+reference edges).
 
 fb gains on the reference once the pump is enabled in lock
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-In the ten-cycle run the ring ran 0.7 ps a cycle slow before the loop closed,
-and once the pump and PFD were enabled fb gained about 30 ps a cycle on the
-reference whatever the offset, as a net up pulse of about 300 ps every cycle
-would. The static pump is balanced (up +10.2%, dn -10.2%, enabled with neither
-+0.0%), so the excess comes with the PFD's pulses. It gave one sign error
-after the 200 ps step and -26.5 dBc. It was not seen again once the PFD and
-BBPD had been reworked for device voltage: the ten-cycle runs at all three
-corners then slipped less than 0.7 ps a cycle. The cause was not isolated.
-
-Run: ten-cycle run at typical with the circuits of the first landing (offsets
--63, -54, -52 ps, then 151, 123, 93, 64, 28, -8, -42 ps after the step), and
-ring points at band 21, code 141 with the pump held up, down and enabled alone.
+In the ten-cycle run, once the pump and PFD were enabled, fb gained about 30 ps
+a cycle on the reference whatever the offset, as a net up pulse of about 300 ps
+every cycle would. The static pump is balanced (up +10.2%, dn -10.2%), so the
+excess comes with the PFD's pulses. It gave one sign error after the 200 ps
+step and -26.5 dBc. It was not seen again after the PFD and BBPD were reworked
+for device voltage, when the ten-cycle runs slipped less than 0.7 ps a cycle,
+and the cause was not isolated. Run: ten-cycle run at typical on the first
+landing's circuits, and ring points with the pump held (schematic).
 
 Detector decisions displaced in the settling run
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 With the PFD and BBPD as mended for device voltage, the first-edge flag still
-read ref first with fb 150 ps early, and the BBPD read early with fb 137 ps
+read ref first with fb 150 ps early and the BBPD read early with fb 137 ps
 late, so the loop wandered between -314 and +149 ps and ended 149 ps off after
 130 cycles. With the PFD and BBPD of the next round the settling runs left
 14.3 ps (tt), 38.5 ps (slow) and 24.9 ps (fast), without the cause having been
-isolated; the BBPD's remaining dependence on its previous decision is in "BBPD
-decision depends on the previous decision at every corner".
-
-Run: settling run at typical, 130 cycles, gear trace against the edge offsets.
+isolated. The BBPD's remaining dependence on its previous decision is in "BBPD
+decision depends on the previous decision at every corner". Run: settling run
+at typical, 130 cycles, gear trace against the edge offsets.
 
 Ring points read while the ring still drifted after its start
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The loop bench read each ring point once the amplitude held within 2% over
-five periods, about 2 ns after the start, while the DAC filter and vpl were
-still recovering from it. In the earlier lock run at typical the whole deck's
-free run at band 12, code 126 went from 3.161 GHz in its first 3 ns to
-3.314 GHz at 37 ns, and the slope taken from the early points was 8% low, so
-the word trimmed across 37 codes left the ten-cycle run 3.2 LSB off, with fb
-slipping 30.5 ps a cycle. Started by a current kick, the early reading sits
-about 1.05% off the settled one, by the same share at both end codes (-1.039%
-at code 96, -1.065% at code 160). The preset's own point is now read from
-40 ns on, and the band's early points are scaled by the drift of that run. The
-ten-cycle run then found the whole deck 0.021 LSB from the target at typical
-and -0.064 LSB at fast.
-
-Run: loop bench at typical (band 12), ring points at band 13, codes 96 and 160
-read from 2 ns and from 40 ns, loop bench at typical and fast, schematic.
+The loop bench read each ring point about 2 ns after the start, while the DAC
+filter and vpl were still recovering. The whole deck's free run at band 12 went
+from 3.161 GHz at first to 3.314 GHz at 37 ns, so the slope was 8% low and the
+trimmed word left the ten-cycle run 3.2 LSB off. The preset's point is now read
+from 40 ns on, and the band's early points, about 1.05% off the settled ones,
+are scaled by that run's drift. The ten-cycle run then found the deck 0.021 LSB
+from the target at typical and -0.064 LSB at fast. Run: loop bench at typical
+and fast, and ring points at band 13 read from 2 and from 40 ns (schematic).
 
 Spur window a hair short of two reference periods
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The spur is fitted over the ring edges of the two locked cycles before the
-step, cut with the ring frequency read before the loop closed. At fast the
-edges spanned 1.9996 periods, and the check refused anything under 2, so the
-ten-cycle figures failed and the settling run, which takes the divider timing
-from that run, was not made. The check now rounds the span, and the divider
-timing is read from the waveform even when a figure fails. The settling run
-has since taken its divider timing from a short run of its own, the ten-cycle
-deck ended just after the close, so a failed ten-cycle figure no longer holds
-it back.
-
-Run: loop bench at fast, schematic (ten-cycle run complete, figures refused).
+step. At fast the edges spanned 1.9996 periods and the check refused anything
+under 2, so the ten-cycle figures failed, and the settling run, which took its
+divider timing from that run, was not made. The check now rounds the span, and
+the divider timing is read even when a figure fails. The settling run has since
+taken its divider timing from a short run of its own, so a failed ten-cycle
+figure no longer holds it back. Run: loop bench at fast, its ten-cycle figures
+refused (schematic).
 
 Acquisition from 1 LSB still leaves the step unsettled
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 With the present detectors the proportional path pulls a 1 ns step in at about
-11% a cycle. Started at 1 LSB a cycle, the first-edge flag still raised the word
-14 LSB above the preset, fb swung to 692 ps early and then 249 ps late, and
-55.9 ps remained over the last 20 of 130 cycles. From 1/8 LSB the same run left
-14.3 ps.
-
-Run: settling run at typical, 130 cycles, preset step 1 LSB and 1/8 LSB,
-schematic.
+11% a cycle. Started at 1 LSB a cycle, the first-edge flag still raised the
+word 14 LSB above the preset, fb swung to 692 ps early and then 249 ps late,
+and 55.9 ps remained over the last 20 of 130 cycles. From 1/8 LSB the same run
+left 14.3 ps. Run: settling run at typical, 130 cycles, preset step 1 LSB and
+1/8 LSB (schematic).
 
 sg13_lv stress in the divider in the ten-cycle run
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Over the locked cycles of the ten-cycle run the largest sg13_lv stress was
 1.421 V at typical and 1.332 V at slow, across the kit-cell swallow's mc_next
-and xg2.net1, and 1.458 V at fast, across ck and the prescaler's b2. The limit
-is 1.32 V. The swallow counter has since been rebuilt from own gates (see "Kit
-NOR in the swallow counter lifted its inner node to 1.42 V"); the prescaler is
-not mended yet.
-
-Run: ten-cycle runs at typical, slow and fast, schematic.
+and xg2.net1, and 1.458 V at fast, across ck and the prescaler's b2, against
+the limit of 1.32 V. The swallow counter has since been rebuilt from own gates
+("Kit NOR in the swallow counter lifted its inner node to 1.42 V"), and the
+prescaler is not mended yet ("TSPC prescaler nodes beyond 1.32 V"). Run:
+ten-cycle runs at typical, slow and fast (schematic).
 
 Settling run at slow closes too slowly after the handover
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 With the own-gate swallow counter and the trimmed BBPD, the settling run at
-slow overshot to -163 ps after the handover at 281 ns and then closed at about
-1 ps a cycle, so -112.6 ps remained over the last 20 of 130 cycles. At typical
-the same run overshot to about -100 ps and ended at 48.3 ps, just inside the
-limit, where the hand runs with the kit-cell counter and the earlier BBPD had
-left 38.5 ps (slow) and 14.3 ps (tt). The step had halved two to three times
-by then, and the BBPD's decision near te = 0 depends on its previous decision
-and does not always resolve at slow (see the detector entries), so the integral
-moves slowly and not always the right way. With the edge-arbiter BBPD the
-settling deck at slow, run by hand with only the BBPD changed, left 16.6 ps,
-and the loop bench at slow in a copy of the tree 18.9 ps.
-
-Run: loop bench at tt, slow and fast in the whole sign-off run (schematic).
+slow overshot to -163 ps after the handover and then closed at about 1 ps a
+cycle, leaving -112.6 ps over the last 20 of 130 cycles (48.3 ps at typical).
+The BBPD's decision near te = 0 depended on its previous one and did not always
+resolve at slow, so the integral moved slowly and not always the right way.
+With the edge-arbiter BBPD alone changed the settling deck at slow left 16.6 ps
+by hand, and the loop bench in a copy 18.9 ps. Run: loop bench at every corner
+in the whole sign-off run (schematic).
 
 KLU left the logic's flops in other states at the operating point
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-With KLU the whole deck's operating point at the fast corner held the PFD, BBPD
-and swallow flops in the opposite states from the default solver's, with the
-analog bias the same to six digits. fb ran 1.25 ns later, the modulator took
-one more clock after its reset, the trim error read -0.428 instead of
--0.064 LSB and the spur -47.00 instead of -46.46 dBc. KLU with any .nodeset or
-.ic stopped ngspice with "out of memory", so the ten-cycle run keeps the
-default solver.
-
-Run: ten-cycle deck at fast, default solver against KLU, schematic.
+With KLU the whole deck's operating point at fast held the PFD, BBPD and
+swallow flops in the opposite states from the default solver's, with the analog
+bias the same to six digits. fb ran 1.25 ns later, the modulator took one more
+clock after its reset, the trim error read -0.428 instead of -0.064 LSB and the
+spur -47.00 instead of -46.46 dBc. KLU with any .nodeset or .ic stopped ngspice
+with "out of memory", so the ten-cycle run keeps the default solver. Run:
+ten-cycle deck at fast, default solver against KLU (schematic).
 
 An initial condition on the ring stopped the loop decks' operating point
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-A start with 0.1 V across each stage's inputs cut the ring's drift from
-+0.160% to +0.024% 15 ns after the start, but the operating point then failed
-in gmin and source stepping for the ring-point deck at band 0 (tt) and band 25
-(fast), and for the whole deck at slow and fast, also with the second stage
-left free. The loop decks keep the current kick.
-
-Run: ring-point and whole decks at tt, slow and fast, operating point only,
-schematic.
+A start with 0.1 V across each stage's inputs cut the ring's drift from +0.160%
+to +0.024% 15 ns after the start, but the operating point then failed in gmin
+and source stepping for the ring-point deck at band 0 (tt) and band 25 (fast)
+and for the whole deck at slow and fast, also with the second stage left free.
+The loop decks keep the current kick. Run: ring-point and whole decks at tt,
+slow and fast, operating point only (schematic).
 
 The settling run's phase error moves with the solver's tolerances
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-With reltol 2e-3 or chgtol 1e-13 the settling run took 22% or 45% less CPU,
-but the phase step at the pins read 994 or 996 ps against 980 ps, and the
-error over the last 20 cycles 60.2 or 94.5 ps against 48.3 ps. The first offset
-moves because edges get fewer steps, and the later cycles follow the bang-bang
-decisions. Default tolerances stay.
-
-Run: settling deck at tt, three tolerance settings, schematic.
+With reltol 2e-3 or chgtol 1e-13 the settling run took 22% or 45% less CPU, but
+the phase step at the pins read 994 or 996 ps against 980 ps, and the error
+over the last 20 cycles 60.2 or 94.5 ps against 48.3 ps. The first offset moves
+because edges get fewer steps, and the later cycles follow the bang-bang
+decisions. Default tolerances stay. Run: settling deck at tt with three
+tolerance settings (schematic).
 
 ngspice notes inside a printed line of the tail hold run
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 In a whole sign-off run the loop bench at tt stopped with "5 of 6 operating
-points printed their currents". All six had printed, but ngspice's note on
-the next operating point's gmin stepping went to stderr while the printed
-line still sat in the stdout buffer, and both streams shared one log file, so
-the note landed inside the line. The bench's ngspice runs now keep stdout,
-which the figures are read from, and stderr in separate files, and failures
-are looked for in both.
-
-Run: loop bench, tail hold run, tt, extracted ring (.ci/run).
+points printed their currents". All six had printed, but ngspice's note on the
+next operating point's gmin stepping went to stderr while the printed line
+still sat in the stdout buffer, and with both streams in one log file the note
+landed inside the line. The bench's ngspice runs now keep stdout, which the
+figures are read from, and stderr in separate files, and failures are looked
+for in both. Run: loop bench, tail hold run, tt, extracted ring (.ci/run).
 
 Ring deck operating point lost at fast without the ring's wire loads
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 With the estimated wire loads gone from the ring, the first ring deck of the
-loop and model benches at fast (band 0, codes 128 and 192) found no operating
-point ("initial timepoint: trouble with xbandgap.xq1", NaN in the self-heating
-after the first Newton step), on the extracted ring and on the schematic
-alike. The same deck with the old ring and its wire capacitors converged,
-although capacitors carry nothing in the operating point, so the Newton path
-is what changed. itl, gminsteps, srcsteps, rshunt and pivrel did not help;
-gshunt = 1e-12 and KLU converged, and at band 24 only KLU did. A deck whose
-operating point is lost now runs once more with gshunt = 1e-12, which carries
-under 2 pA at the supply, and then, unless it is a noise deck, with KLU. In
-the loop and model benches at fast on the extracted ring, the ten-cycle deck,
-both noise decks and four ring decks ran with the shunt, and five ring decks
-(bands 12, 24 and 25) needed KLU as well; tt and slow needed neither.
-
-Run: ring deck band 0, code 128, fast, with the extracted ring, the schematic
-without and with wire loads and six option sets (hand runs).
+loop and model benches at fast found no operating point, on the extracted ring
+and the schematic alike, while the old ring with its wire capacitors converged,
+so the Newton path is what changed. Five other options did not help,
+gshunt = 1e-12 and KLU converged, and at band 24 only KLU did. A lost deck now
+runs once more with gshunt = 1e-12, under 2 pA at the supply, and then, unless
+it is a noise deck, with KLU. tt and slow needed neither. Run: ring deck at
+band 0, code 128, fast, on both rings with six option sets (hand runs).
 
 Settling run wandered at fast at the DAC's major carry
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-At alpha code 6 the settling run at fast ended with 68.8 ps over its last 20
-cycles against 50 ps (tt and slow met): the edge offset stayed near -65 ps for
-ten cycles at a time and then jumped by 30 to 65 ps within two cycles. The
-integral word sat at 128.05 to 128.30 codes there, so the second-order MASH
-output visited 127 now and then, and a rerun of the same deck that saved the
-DAC's code lines showed every disturbance at those visits: within 6 ns of a
-change between 127 and 128 or 129 the stand-in ring fell by up to 19 MHz
-(about 5.7 LSB) below its level at 128, and it came back over the next 10 ns,
-while changes between 128 and 129 left it within 1 MHz. At the major carry
-bit 7 turns on as the six bits below it turn off. Each bit's level shifter
-pulls its dump switch's gate down through a 4 um NMOS but raises the
-collecting switch's gate through a 1 um hv PMOS, so 128 switch units turned
-on late against six bits that turned off at once, and the output was short
-by up to 128 units for that time. The three upper bits' level shifters now
-grow with the switches they drive (2, 4 and 8 times, with kit inv_2, inv_4
-and inv_8 ahead of them). The settling run at fast then ended at 37.1 ps,
-and the ten-cycle run's spur came to -56.1 dBc at tt, -41.9 dBc at fast
-(-41.3 dBc before) and -37.0 dBc at slow.
-
-Runs: loop bench at fast (whole sign-off run and ``signoff sim``); the
-settling deck at fast with the code lines saved (hand run); loop bench at tt,
-slow and fast with the scaled level shifters (``signoff sim``, extracted
-ring).
+At alpha code 6 the settling run at fast ended with 68.8 ps over its last
+20 cycles against 50 ps. A rerun put every disturbance within 6 ns of a code
+change between 127 and 128 or 129, where the stand-in ring fell by up to
+19 MHz. At this major carry each level shifter raises its switch's gate through
+a 1 um hv PMOS, so bit 7's 128 units came late. The three upper bits' level
+shifters now grow with their switches (2, 4 and 8 times), and the run at fast
+ends at 37.1 ps. Run: loop bench at fast before and at every corner after
+(``signoff sim``, extracted ring), and the settling deck by hand.
 
 Ten-cycle run drifts at slow after the loop closes
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 With the full-size replica and the pump at alpha code 6, the ten-cycle run at
-slow drifted by about 8 ps a cycle from the moment the loop closed, before the
-step (offsets -1.8, -9.6 and -18.0 ps with a free-running slip of +0.3 ps), and
-the model, which starts at the same offset and slip, ended 83 ps above the
-transistors: agreement 41.5% in ``signoff sim`` and 46.6% in the whole run,
-against 20%. The PFD sees fb late. A hand run of the PFD, pump, bias, replica
-and DAC at slow, with the tails held by the stand-in and ref and fb crossing
-mid-supply together, put 1.3 uA more into the three tails than with the pump
-off when both edges took 50 ps (the up pulse 16 ps wider than dn), and 17.7 uA
-more when fb rose in 293 ps, as it does from the swallow counter's driver (the
-up pulse 118 ps wider). The loop then settles where the PFD's net charge is
-zero, about 80 ps from where the ten-cycle run starts it and the model holds
-it. At fast the same hand run put the zero net charge 36 ps before fb's
-crossing (fb rising in 134 ps).
+slow drifted by about 8 ps a cycle from the close, and the model, started at
+the same offset and slip, ended 83 ps above it (agreement 41.5% in
+``signoff sim`` and 46.6% in the whole run, against 20%). The PFD sees fb late.
+With held tails at slow, the PFD and pump put 1.3 uA more into the tails than
+with the pump off when both edges took 50 ps, and 17.7 uA more when fb rose in
+293 ps, as it does from the swallow counter's driver, so the loop settles about
+80 ps from where the run starts it. None of three attempts was kept:
 
-Three attempts, none kept:
+1. The PFD's reset stretched by two inverters of 0.5 um length gave 18.4% at
+   slow, but five sign errors and a spur of -32.8 dBc.
+2. fb driven about three times harder took the drift away at slow, with 30.9%
+   and -32.4 dBc, and gave 21.3% and -32.9 dBc at fast, where the settling run
+   stopped on "timestep too small".
+3. fb driven as the loop runs drive ref gave 18.9% at fast, with -34.4 dBc
+   against -41.3 dBc and a settling error of 45.9 ps. Slow was not run.
 
-1. The PFD's reset stretched by two inverters of 0.5 um length, so that both
-   pulses reach the switches whole: agreement 18.4% at slow, but five sign
-   errors (the corrections fell under half of alpha times gamma) and the spur
-   at -32.8 dBc.
-2. fb driven about three times harder (0.7/1.05 um, then 2.2/3.3 um): fb rose
-   in 154 ps at slow and 73 ps at fast. At slow the drift went and the
-   settling run's error fell to 5.2 ps, but the transistor loop then pulled
-   in about 1.7 times faster than the model with the pump's static share
-   (agreement 30.9%), and the spur rose to -32.4 dBc. At fast the drift
-   turned round (+6 ps a cycle), agreement was 21.3%, the spur -32.9 dBc, and
-   the settling run stopped on "timestep too small" at 641 ns.
-3. fb driven as the loop runs drive ref (a kit inv_1, then an inv_2): fb rose
-   in 88 ps at fast, agreement 18.9% there with the drift turned round
-   (+5 ps a cycle), the spur at -34.4 dBc against -41.3 dBc, and the
-   settling run's error 45.9 ps. Slow was not run.
-
-What is left is the model: it moves the edge by the static alpha times gamma
-for every pulse, while the pulse bench has shown 100 to 300 ps pulses moving
-the ring by about twice their static share, and the hand runs here give a
-slope near zero offset 2 to 2.7 times the static share at fast. The row stays
-listed in signoff/pending until the model takes the pump's pulse response and
-the PFD's zero, measured at the corner. With the DAC's upper level shifters
-scaled (the note above) the whole run gives 44.2% at slow, 15.1% at tt and
-10.7% at fast.
-
-Runs: loop bench at slow (whole sign-off run and ``signoff sim``), at slow
-and fast with each attempt (``signoff sim``, extracted ring); hand runs of the
-PFD and pump with the held tails at slow and fast (schematic).
+The model moves the edge by the static alpha times gamma for every pulse, while
+short pulses move the ring by about twice that, so the agreement row stays on
+the pending list until the model takes the pump's pulse response and the PFD's
+zero at the corner. With the DAC's upper level shifters scaled the whole run
+gives 44.2% at slow, 15.1% at tt and 10.7% at fast. Run: loop bench at slow
+(whole run and ``signoff sim``) and at slow and fast with each attempt
+(``signoff sim``, extracted ring), and hand runs of the PFD and pump with held
+tails (schematic).
 
 Logic
 -----
@@ -1967,31 +1573,26 @@ Logic
 Integral gear too slow for the lock-time row
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-With the logic closed around the model's typical fit, the integral's step
-halved only at sign changes, and each halving waited for a relay half-cycle of
-about 44 reference cycles, so twelve halvings from 1 LSB to the tracking step
-needed about 5 us. The 4 us acquisition time-out came first, the search
-restarted, the second try timed out as well and cal_fail rose at 17.8 us. With
-the time-out lengthened in a copy, lock came 10.0 to 12.8 us after the start.
-The step now halves at the handover and then every gear_cycles updates, and a
-16-cycle pull-in with the word held precedes acquisition.
-
-Run: logic bench (python3 -m nilpace.logic_bench), lock_n28, lock_n30 and
-lock_n32, model with the logic in Icarus under cocotb, tests/cases/model_tt.json,
-logic before the time gear.
+With the logic around the model's typical fit, the integral's step halved only
+at sign changes, each after about 44 reference cycles, so twelve halvings from
+1 LSB needed about 5 us. The 4 us acquisition time-out came first and cal_fail
+rose at 17.8 us, and with the time-out lengthened in a copy lock came 10.0 to
+12.8 us after the start. The step now halves at the handover and then every
+gear_cycles updates, after a 16-cycle pull-in with the word held. Run: logic
+bench cases lock_n28, lock_n30 and lock_n32 on tests/cases/model_tt.json, logic
+before the time gear.
 
 Time gear shorter than the relay lag
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 With a halving every 20 or 24 updates, the steps still to come after the
-handover summed to less than the overshoot at gamma/sqrt(2) (a lag of 24 to 26
-cycles), the word stopped 0.1 to 0.5 LSB short and the tracking step needed
-microseconds for the rest. A fixed count of 28 then missed lock at alpha code 2
-at the least gamma and at code 0 even on the typical fit, so the count follows
-the pump ratio and the slope count.
-
-Run: Python closed loop of the plant and the integral twin, typical and
-gamma/sqrt(2) fits, preset 2 to 20 LSB off, eight starting phases.
+handover summed to less than the overshoot at gamma/sqrt(2) (a lag of 24 to
+26 cycles), so the word stopped 0.1 to 0.5 LSB short and the tracking step
+needed microseconds for the rest. A fixed count of 28 then missed lock at alpha
+code 2 at the least gamma and at code 0 even on the typical fit, so the count
+follows the pump ratio and the slope count. Run: Python closed loop of the
+plant and the integral twin, typical and gamma/sqrt(2) fits, preset 2 to 20 LSB
+off, eight starting phases.
 
 Word driven the wrong way by the starting phase
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -2001,21 +1602,17 @@ not the frequency error, and moved the word up to 25 LSB the wrong way before
 the first sign change, which then marked the end of the phase transient. The
 pump now pulls the phase in for 16 reference cycles with the preset word held
 before the word moves. Pull-ins of 8 and 12 cycles left some starts without
-lock within 10 us.
-
-Run: Python closed loop, typical and gamma/sqrt(2) fits, preset +16 LSB,
-start phase a quarter period, pull-in of 8, 12 and 16 cycles.
+lock within 10 us. Run: Python closed loop, typical and gamma/sqrt(2) fits,
+preset +16 LSB, start phase a quarter period, pull-in of 8, 12 and 16 cycles.
 
 Step collapse on dithered decisions
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Halving at sign changes on top of the time gear, with or without a minimum run
-of 4 to 12 equal decisions, halved on decision flips from the modulator's dither
-near the right value and left the word off by more than the tracking step could
-remove within the lock-time limit. After the handover only the count halves the
-step.
-
-Run: Python closed loop, typical and gamma/sqrt(2) fits.
+of 4 to 12 equal decisions, halved on decision flips from the modulator's
+dither near the right value and left the word off by more than the tracking
+step could remove within the lock-time limit. After the handover only the count
+halves the step. Run: Python closed loop, typical and gamma/sqrt(2) fits.
 
 Gear count from the slope too close to the lag
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -2024,41 +1621,37 @@ With a count of ceil(640 / ((alpha + 4) d)) + 12, gamma/sqrt(2) gave 24 when
 both slope counts read at their far integers (d = 7 for a true 5.4), and some
 starts then missed lock because the step shrank faster than the word could
 travel (the model needs 26). The offset is now 14, which covers a d that reads
-up to two away from the truth.
-
-Run: Python closed loop, gamma/sqrt(2) fit, every reading the counts can give.
+up to two away from the truth. Run: Python closed loop, gamma/sqrt(2) fit,
+every reading the counts can give.
 
 Registers undefined without pd at power-up
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 With the register block reset by pd alone, a bench that held pd low from time
 zero left alpha unknown and every case failed. The start-up sequence now
-requires pd high at power-up, and the logic bench raises it first.
-
-Run: logic bench, logic with the pd-only register reset.
+requires pd high at power-up, and the logic bench raises it first. Run: logic
+bench, logic with the pd-only register reset.
 
 Ratio written after reset release delayed the lock
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The ratio reset to N = 32 and another could only be written after reset
+The ratio reset to N = 32, and another could only be written after reset
 release. The 32-bit frame at sclk = fref/8 takes 2.68 us and restarted the
-search, so N = 28 locked 12.2 us after release. The register block is now
-reset by pd alone and the ratio is written with rst_n low.
-
-Run: logic bench case lock_n28 with the acquisition time-out lengthened in a
-copy, model, first typical parameter set.
+search, so N = 28 locked 12.2 us after release. The register block is now reset
+by pd alone, and the ratio is written with rst_n low. Run: logic bench case
+lock_n28 with the acquisition time-out lengthened in a copy, model, first
+typical parameter set.
 
 Lowest-gamma midway target over the lock-time limit
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 With every gamma at the fit's least divided by sqrt(2) and bands 13 and 14
 moved to +5.40% and -5.40% of 3.2 GHz, the first time gear left a frequency
-residual that kept every BBPD decision early, the 64-decision lock window never
-balanced and cal_fail rose; with a count of 28 the lock came 10.025 us after
-rst_n release. The gear count from the slope and alpha and a lock window that
-starts on the step before the tracking step brought it to 8.8 us.
-
-Run: logic bench case midway_low_gamma, model, typical fit.
+residual that kept every BBPD decision early, so the 64-decision lock window
+never balanced and cal_fail rose, and with a count of 28 the lock came
+10.025 us after rst_n release. The gear count from the slope and alpha and a
+lock window that starts on the step before the tracking step brought it to
+8.8 us. Run: logic bench case midway_low_gamma, model, typical fit.
 
 Relock beyond the stretch
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -2068,10 +1661,8 @@ Relock from holdover on the first-edge flag at the tracking step took 2.3 to
 the flag walked the word 0.03 LSB away, and the tracking step needed 0.8 us
 more to bring it back. The sequencer now pulls the phase in for 64 reference
 cycles with the pump on and the word frozen, then starts the integral on the
-BBPD, and relock takes 1.7 to 1.9 us at tt.
-
-Run: logic bench case holdover_phases, typical fit, acquisition time-out
-lengthened in a copy, model.
+BBPD, and relock takes 1.7 to 1.9 us at tt. Run: logic bench case
+holdover_phases, typical fit, acquisition time-out lengthened in a copy, model.
 
 Modulator code reached the DAC before the preset
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -2079,19 +1670,16 @@ Modulator code reached the DAC before the preset
 When the DAC was switched from the search code to the modulator, the modulator
 still ran on the integral word left by reset, so code 2 reached the DAC for a
 cycle before the preset load took effect. The code select now follows the load
-by two fb cycles.
-
-Run: hand run of the logic top with a behavioural test ring in Icarus, state
-log at the start of ARM.
+by two fb cycles. Run: hand run of the logic top with a behavioural test ring
+in Icarus, state log at the start of ARM.
 
 One settle tick after a search start
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 With one settle tick a start could fall one fb cycle before a toggle change, so
-a window began before the band switch had settled, and a fixed band read 52
-for a true 53.16. A start now waits one change more than a window end does.
-
-Run: tests/rtl/tb_band_search.sv (Icarus), band_search with SETTLE_TICKS = 1.
+a window began before the band switch had settled, and a fixed band read 52 for
+a true 53.16. A start now waits one change more than a window end does. Run:
+tests/rtl/tb_band_search.sv (Icarus), band_search with SETTLE_TICKS = 1.
 
 Loop model and estimates
 ------------------------
@@ -2102,10 +1690,9 @@ Band law straight in the bank capacitance
 The model first took the ring's period as straight in the switched bank
 capacitance (1/f = a + s C). Against all 32 bands of the ring bench at tt this
 missed by up to 2.6% at band 0 and 2.1% at band 31, because the frequency falls
-faster than 1/C as the bank grows. A power law in the whole node capacitance,
-f proportional to (C0 + C) to the power -p, fits every band within 0.42% from
+faster than 1/C as the bank grows. A power law in the whole node capacitance, f
+proportional to (C0 + C) to the power -p, fits every band within 0.42% from
 bands 0, 13, 22 and 31 alone, and the model bench fits that law at each corner.
-
 Run: ring bench at tt, codes 1 and 253 (schematic, last whole sign-off run),
 refitted by hand.
 
@@ -2117,34 +1704,29 @@ pulled the held tail current down by about 10 uA for some 5 ns before it rose
 by 76 uA, and the time constant taken from the area of the step came to
 20.6 ns. The model bench now steps from 128 to 160, where one bit turns on, and
 reads 17.3 ns with 0.1% overshoot. The glitch itself stays in the DAC, and the
-model leaves it out.
-
-Run: model bench DAC step deck, held tails, tt (schematic, hand run).
+model leaves it out. Run: model bench DAC step deck, held tails, tt (schematic,
+hand run).
 
 Bandwidth under 1.5 MHz at the slow corner
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-At slow the pump held up or down moves the ring by 8.2 and 8.4% at alpha code
-4 (9.9 and 10.0% at tt), and gamma runs from 0.768 (band 0) to 0.860 (band 31).
-At the least gamma the model's jitter transfer then has a -3 dB bandwidth of
-1.34 MHz at every ratio, below the 1.5 MHz of the bandwidth row. At tt the
-least is 1.57 MHz, near the same edge. Not fixed. By the same model an alpha
-default of code 6 gives 1.64 to 1.85 MHz at slow and 1.96 to 2.22 MHz at tt
-with the estimated sigma_t, closer to the 2.1 MHz centre of the plan.
-
-Run: model bench at slow and tt, N = 28, 30 and 32 (schematic block runs,
-signoff sim); the code 6 figures from the same fits with alpha scaled.
+At slow the pump held up or down moves the ring by 8.2 and 8.4% at alpha code 4
+(9.9 and 10.0% at tt), and gamma runs from 0.768 (band 0) to 0.860 (band 31).
+At the least gamma the model's -3 dB bandwidth is 1.34 MHz at every ratio,
+below the row's 1.5 MHz, and 1.57 MHz at tt. Not fixed. By the same model an
+alpha default of code 6 gives 1.64 to 1.85 MHz at slow and 1.96 to 2.22 MHz at
+tt with the estimated sigma_t, closer to the plan's 2.1 MHz centre. Run: model
+bench at slow and tt, N = 28, 30 and 32 (``signoff sim``), and the code 6
+figures from the same fits.
 
 Model warnings split a line of the ngspice log
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The alpha deck of the model bench printed its 16 tail currents with echo into
-the log, and one of them came out cut by a "dynamic gmin stepping" note, so
-15 of 16 were read and the bench stopped. The kit's models write to stderr,
-which shares the log with stdout. The deck now writes its currents with echo
-into a file of its own.
-
-Run: model bench alpha deck, tt (schematic, hand run).
+the log, and one of them came out cut by a "dynamic gmin stepping" note, so 15
+of 16 were read and the bench stopped. The kit's models write to stderr, which
+shared the log with stdout. The deck now writes its currents with echo into a
+file of its own. Run: model bench alpha deck, tt (schematic, hand run).
 
 Noise operating points at slow fell back to gmin stepping
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -2154,21 +1736,16 @@ ring deck at slow met a NaN in an HBT's self-heating and fell back to gmin
 stepping, about 20 s a run, so the noise runs took 9.2 CPU minutes. Without
 nodesets the same point takes about 5 s, while at fast it is not found without
 them. The noise runs now probe first and drop the nodesets where they fail.
-
 Run: noise_held.sp of loopmodel.noise_runs at slow (schematic).
 
 Model pulls in slower than the ten-cycle run at slow
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-After the same 200 ps step, started at the same offset and slip, the model
-fitted to the loop bench's own ring points and held tail currents stayed above
-the ten-cycle run's offsets in every cycle, and the largest difference came to
-23.3% of the step at slow against the agreement row's 20% (18.3% at tt, 6.1%
-at fast). The model's pump moves the edge by the static alpha times gamma for
-any pulse width, while the pulse bench shows 100 to 300 ps dn pulses moving
-the ring by about twice their static share, so the transistor loop pulls in
-faster. Not fixed. The model needs the pump's pulse response, measured at the
-corner.
-
-Run: loop bench at tt, slow and fast in the whole sign-off run (ten-cycle run
-and the model from nilpace/agreement.py, schematic).
+After the same 200 ps step from the same offset and slip, the model fitted to
+the loop bench's ring points and held tail currents stayed above the ten-cycle
+run's offsets in every cycle, by up to 23.3% of the step at slow against the
+row's 20% (18.3% at tt, 6.1% at fast). The model's pump moves the edge by the
+static alpha times gamma for any pulse width, while the pulse bench shows 100
+to 300 ps dn pulses moving the ring by about twice that. Not fixed. The model
+needs the pump's pulse response, measured at the corner. Run: loop bench at
+every corner in the whole sign-off run (nilpace/agreement.py, schematic).

@@ -58,6 +58,18 @@ signoff/pending.
 | logic_reset, unknown outputs after reset | 0 | 0 | | | logic bench |
 | route, setup_slack, hold_slack | | not built | | | flow |
 
+Two changes came after that whole run, and no whole run has been made on
+them yet. The pump's sinks went from 11.5 to 12 times the alpha diode to
+centre alpha times gamma, and the model bench's lock_time became the worst of
+24 cases a ratio (BBPD offsets of -20, 0 and +20 ps, eight starting phases,
+the first-edge flag at its measured offset). The model bench at slow on the
+new pump gave bandwidth 1.682 to 1.885 MHz and peaking 0.62 dB (one phase,
+before the lock cases), and with the lock cases lock_time 7.784, 7.834 and
+9.066 us at N = 28, 30 and 32 (worst case +20 ps, phase 1). Both are model
+runs on the extracted ring with the other blocks schematic. The 9.066 us
+misses the 9 us that a 10% margin asks for, and the lock-time budget in
+doc/model.rst shows the band search (3.1 us) as its longest step.
+
 The jitter figures are estimates from .noise and the ring's impulse
 sensitivity, not noise transients; the stretch figure of 5 ps is missed at
 every corner. Every loop figure is a noiseless run.
@@ -197,9 +209,9 @@ and PMOS share from the folder.
 | circuits/ | one SPICE subcircuit a block, and the top level nilpace.spice |
 | layout/ | the ring's layout script and the script that draws its plot |
 | rtl/ | the logic: sequencer, band search, lock and loss-of-reference detection, frequency monitor, registers, integral word and MASH 1-1 modulator (SystemVerilog) |
-| loopmodel/ | the edge-by-edge loop model, its fit and bench, the jitter estimate, and the cocotb harness that joins the logic to the model |
+| loopmodel/ | the edge-by-edge loop model's equations alone: parameters, plant, loop, mapping, jitter transfer and the jitter arithmetic (numpy and scipy only) |
 | benches/ | ngspice decks, the bench wrapper of the logic for d_cosim, the logic's cocotb cases, and the behavioural stand-ins of the settling run |
-| nilpace/ | measurements (edges, phase error, spur, power, device stress, band plan), the loop bench, the worker pool that the loop and model benches share, and the logic bench and reset test |
+| nilpace/ | measurements (edges, phase error, spur, power, device stress, band plan), the loop bench, the model bench with its fit, block and noise runs, the cocotb harness that joins the logic to the model, the worker pool that the benches share, the power-down bench, and the logic bench and reset test |
 | tests/ | pytest cases and the logic's unit benches; tests/faults holds the planted test bugs |
 | signoff/ | the sign-off configurations of the PLL (nilpace.toml) and of the drawn ring alone (ring.toml), the copies of the locked limits, and the pending list |
 | candidates/ | design changes measured by hand but not in the product yet, as patches |
@@ -210,7 +222,7 @@ The plots in doc/plots are generated files. tuning_CORNER.png is made by
 that corner, and lock_CORNER.png by `python3 -m nilpace.plots lock LOOP_FOLDER
 OUT` from the loop bench's run folder, both from the last whole sign-off run.
 phase_noise.png is made by `python3 -m
-loopmodel.noise_plot` from a hand run of the noise runs at tt, as doc/jitter.rst
+nilpace.noise_plot` from a hand run of the noise runs at tt, as doc/jitter.rst
 describes. ring_layout.png is drawn from build/layout/ring.gds by layout/plot.py
 (`make layout-plot`).
 The plots need matplotlib, which `make setup` installs.

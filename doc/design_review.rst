@@ -177,10 +177,12 @@ N3    alpha*gamma was centred low, and bandwidth at slow fell medium   alpha cod
                                                                        1.19:1 over the corners, and 12x sinks to centre it
 N4    One mismatch sample's spur is set by the pump's up/dn   high     not taken yet                                                 not covered yet: spur_mismatch and the pump fault stay in
       matching                                                                                                                       signoff/pending
-N5    Lock time had 2.4% margin at one phase and zero offset  high     not taken yet                                                 not covered yet: the model bench runs one phase and zero BBPD
-                                                                                                                                     offset
+N5    Lock time had 2.4% margin at one phase and zero offset  high     lock_time as the worst of BBPD offsets -20, 0, +20 ps and     model bench lock cases at every corner and N (slow, N = 32:
+                                                                       eight starting phases; preset division at three bits a clock  9.066 us, worst +20 ps, phase 1). Open: the 9 us margin, and
+                                                                                                                                     the first-edge flag still 34.4 ps from the BBPD at slow
 N6    The TSPC prescaler's nodes are kicked past 1.32 V       high     not taken yet                                                 not covered yet: device_voltage stays in signoff/pending
-N7    The model and the benches import each other             low      not taken yet                                                 not covered yet
+N7    The model and the benches import each other             low      fit, block and noise runs, harness and model bench moved into tests/test_model_imports.py (loopmodel imports only numpy, scipy
+                                                                       the bench package; the failure notes shortened                and the standard library)
 N8    A reference that skips or adds a pulse upsets lock      high     not taken yet                                                 not covered yet: no logic-bench case for it
 ===== ======================================================= ======== ============================================================= ================================================================
 

@@ -273,12 +273,8 @@ def model_rows(parameters, ratio, folder, seed=1):
     """
     from nilpace import logic_bench
 
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    parameter_path = folder / "parameters.json"
-    parameters.save(parameter_path)
     try:
-        runner = logic_bench.build(folder, logic_bench.rtl_sources(), logic_bench.TOP)
+        runner, parameter_path = logic_bench.build_around(folder, parameters)
     except logic_bench.BenchError as error:
         raise CosimError(str(error)) from None
     _, message, record = logic_bench.run_case(runner, folder, "test_logic", logic_bench.TOP, "model_rows",

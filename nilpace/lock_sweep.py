@@ -83,11 +83,8 @@ def cases_from(record, ratio, offset_ps, phases):
 def lock_run(folder, parameters, ratio, offset_ps, phases=range(PHASES)):
     """One Icarus run of the starting phases at one ratio and BBPD offset; returns its cases."""
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    parameter_path = folder / "parameters.json"
-    parameters.save(parameter_path)
     try:
-        runner = logic_bench.build(folder, logic_bench.rtl_sources(), logic_bench.TOP)
+        runner, parameter_path = logic_bench.build_around(folder, parameters)
     except logic_bench.BenchError as error:
         raise SweepError(str(error)) from None
     phases = list(phases)

@@ -53,6 +53,15 @@ def build(folder, sources, toplevel, parameters=None):
     return runner
 
 
+def build_around(folder, parameters):
+    """Saves the fitted parameters in folder and builds the logic top there; returns (runner, parameter path)."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    parameter_path = folder / "parameters.json"
+    parameters.save(parameter_path)
+    return build(folder, rtl_sources(), TOP), parameter_path
+
+
 def run_case(runner, folder, module, toplevel, case, environment=None):
     """Runs one cocotb test in its own simulation; returns (passed, message, record)."""
     folder = Path(folder)

@@ -40,9 +40,9 @@ DESIGN = {
     "fb_duty": (0.46, "middle of the divider bench's feedback duty at tt (42.6 to 49.7%)"),
 }
 
-# The first-edge flag's decision point from the BBPD's, fb against ref, as the
-# flag circuit stood when these were taken. The flag is being reworked, so the
-# figures are entered by hand here and not measured by this bench.
+# The first-edge flag's decision point, fb against ref, from the first_edge
+# bench on the schematic at each corner. This bench does not run the flag, so
+# the figures are entered by hand and must follow any change to the flag.
 FIRST_EDGE_OFFSET_S = {"tt": 4.7e-12, "slow": 35.9e-12, "fast": -39.1e-12}
 
 

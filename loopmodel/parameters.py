@@ -46,6 +46,10 @@ class Parameters:
     sigma_t_s: float = 0.0
     first_edge_offset_s: float = 0.0
     alpha_default_code: int = ALPHA_DEFAULT
+    # tail current after pd falls as a share of its final value; None for a set
+    # that is never powered down, and a saved set must carry the table
+    startup_time_s: list = None
+    startup_share: list = None
     corner: str = ""
     generator: str = ""
 
@@ -76,6 +80,29 @@ class Parameters:
         # the code 0 and 255 ends of the DAC must leave current in the tails
         if self.dac_lsb_a * MID_CODE >= self.tail_current_a:
             raise ParameterError("dac_lsb_a * 128 must be less than tail_current_a")
+        self._startup()
+
+    def _startup(self):
+        if self.startup_time_s is None and self.startup_share is None:
+            return
+        if self.startup_time_s is None or self.startup_share is None:
+            raise ParameterError("the start-up table needs both startup_time_s and startup_share")
+        for name in ("startup_time_s", "startup_share"):
+            if not isinstance(getattr(self, name), (list, tuple)):
+                raise ParameterError(f"{name} must be a list of numbers")
+        times = self._series("startup_time_s", self.startup_time_s, len(self.startup_time_s))
+        shares = self._series("startup_share", self.startup_share, len(self.startup_share))
+        if len(times) < 2 or len(times) != len(shares):
+            raise ParameterError(f"the start-up table holds {len(times)} times and {len(shares)} shares, "
+                                 "need two or more of each and as many of one as of the other")
+        if times[0] != 0 or any(b <= a for a, b in zip(times, times[1:])):
+            raise ParameterError("startup_time_s must start at 0 and rise")
+        if any(not 0 <= share <= 2 for share in shares):
+            raise ParameterError("every startup_share must lie in 0 .. 2")
+        # the plant runs at the fitted frequency beyond the table's end
+        if abs(shares[-1] - 1) > 1e-9:
+            raise ParameterError(f"the start-up table must end at a share of 1, not {shares[-1]!r}")
+        self.startup_time_s, self.startup_share = times, shares
 
     @staticmethod
     def _series(name, values, length):
@@ -127,6 +154,8 @@ class Parameters:
         unknown = sorted(data.keys() - names)
         if unknown:
             raise ParameterError(f"unknown parameters {', '.join(unknown)}")
+        if data.get("startup_time_s") is None or data.get("startup_share") is None:
+            raise ParameterError("parameters lack the start-up table (startup_time_s and startup_share)")
         return cls(**data)
 
     @classmethod
@@ -147,6 +176,7 @@ def nominal(**changes):
     2.33 uA a DAC code on 2.0 mA of tail (3.2 MHz a code at 3.2 GHz), a
     10.5 MHz DAC filter, and alpha times gamma of 0.093 up and 0.102 down.
     The pump figures are those of alpha code 4, and the set names that code.
+    The tails carry their whole current from the instant pd falls.
     A corner's own set comes from the fit of its block runs.
     """
     values = dict(reference_hz=100e6,
@@ -164,6 +194,8 @@ def nominal(**changes):
                   fb_duty=0.46,
                   sigma_t_s=0.0,
                   alpha_default_code=4,
+                  startup_time_s=[0.0, 1e-6],
+                  startup_share=[1.0, 1.0],
                   corner="tt",
                   generator="loopmodel.parameters.nominal")
     values.update(changes)

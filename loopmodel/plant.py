@@ -1,5 +1,6 @@
 """The analog side of the loop as the logic sees it, one edge at a time."""
 
+import bisect
 import math
 
 import numpy as np
@@ -9,6 +10,9 @@ from .parameters import ALPHA_CODES, BANDS, MID_CODE, ParameterError, check_rati
 RATIO_CODES = {0: 28, 1: 30, 2: 32}
 # order of events that fall on the same instant
 PRIORITY = {"pfd_clear": 0, "fb_rise": 1, "fb_fall": 2, "ref_rise": 3, "ref_fall": 4, "bbpd": 5}
+# Gauss-Legendre nodes and weights on 0 .. 1 for the ring phase during start-up
+_NODES, _WEIGHTS = np.polynomial.legendre.leggauss(8)
+GAUSS = [((float(x) + 1) / 2, float(w) / 2) for x, w in zip(_NODES, _WEIGHTS)]
 
 
 class Plant:
@@ -16,10 +20,13 @@ class Plant:
 
     The ring phase is counted in ring cycles since the last fb rising crossing.
     Between events the ring frequency changes only through the DAC filter,
-    whose exponential is integrated in closed form to double precision.
+    whose exponential is integrated in closed form to double precision, and
+    after pd falls through the tails' start-up, integrated on the grid of the
+    start-up table. With pd high the ring stands still. A plant made with pd
+    low has its bias settled from the start.
     """
 
-    def __init__(self, parameters, ratio=32, seed=1, band=16, code=MID_CODE, phase_cycles=0.0):
+    def __init__(self, parameters, ratio=32, seed=1, band=16, code=MID_CODE, phase_cycles=0.0, pd=False):
         self.parameters = parameters
         self.ratio = check_ratio(ratio)
         self.random = np.random.default_rng(seed)
@@ -60,9 +67,35 @@ class Plant:
         self.edge_times = {"up": None, "dn": None}
         self.clear_time = None
 
+        # power-down: the time pd fell, None while it is high
+        self.pd_fall_s = None if pd else -math.inf
+        if pd:
+            self._startup_table()
+
         self._crossing = None
 
     # controls
+
+    def _startup_table(self):
+        parameters = self.parameters
+        if parameters.startup_time_s is None or parameters.startup_share is None:
+            raise ParameterError("the parameters carry no start-up table, so the plant cannot be powered down")
+        return parameters.startup_time_s, parameters.startup_share
+
+    def set_pd(self, level, time_s=None):
+        """pd from time_s on (the present plant time when None); the ring stands still while it is high."""
+        time_s = self.time_s if time_s is None else float(time_s)
+        if time_s < self.time_s:
+            raise ParameterError(f"pd change at {time_s:.4e} s lies before the present time {self.time_s:.4e} s")
+        self._startup_table()
+        if level:
+            if self.pd_fall_s is not None:
+                self._advance(time_s)
+                self.pd_fall_s = None
+        elif self.pd_fall_s is None:
+            # the phase from now to time_s is zero, so the plant need not move
+            self.pd_fall_s = time_s
+        self._crossing = None
 
     def _band(self, band):
         if isinstance(band, bool) or band not in range(BANDS):
@@ -151,6 +184,7 @@ class Plant:
                 parameters.dac_tau_s)
 
     def _frequency_after(self, delay, law):
+        """Ring frequency delay after now with the tails settled."""
         scale, share, gamma, tau = law
         level = self.code if tau == 0 else self.code + (self.dac_level - self.code) * math.exp(-delay / tau)
         current = 1.0 + (level - MID_CODE) * share
@@ -158,11 +192,77 @@ class Plant:
             raise ParameterError(f"tail current falls to zero at DAC level {level:.2f}")
         return scale * current ** gamma
 
+    def _startup_factor(self, time, gamma):
+        """Frequency factor of the tails' start-up at an absolute time.
+
+        The ring goes as the tail current to the power gamma, the exponent
+        fitted to the DAC's codes. Far below the fitted currents, early in
+        the start-up, that is an extrapolation.
+        """
+        if self.pd_fall_s is None:
+            return 0.0
+        if self.pd_fall_s == -math.inf:
+            return 1.0
+        after = time - self.pd_fall_s
+        times, shares = self.parameters.startup_time_s, self.parameters.startup_share
+        if after >= times[-1]:
+            return 1.0
+        if after < 0:
+            return 0.0
+        k = bisect.bisect_right(times, after) - 1
+        share = shares[k] + (shares[k + 1] - shares[k]) * (after - times[k]) / (times[k + 1] - times[k])
+        return share ** gamma
+
+    def _rate(self, delay, law):
+        return self._frequency_after(delay, law) * self._startup_factor(self.time_s + delay, law[2])
+
     def _settled(self, law):
         return law[3] == 0 or self.dac_level == self.code
 
+    def _startup_end(self):
+        """Delay from now to the end of the start-up: 0 once past it, inf while pd is high."""
+        if self.pd_fall_s is None:
+            return math.inf
+        if self.pd_fall_s == -math.inf:
+            return 0.0
+        return max(0.0, self.pd_fall_s + self.parameters.startup_time_s[-1] - self.time_s)
+
+    def _startup_pieces(self, delay):
+        """Piece ends from now to min(delay, the start-up's end): pd's fall and every table time on the way."""
+        end = min(delay, self._startup_end())
+        origin = self.pd_fall_s - self.time_s
+        ends = [origin + value for value in self.parameters.startup_time_s]
+        ends = [value for value in ends if 0 < value < end]
+        if origin > 0 and origin < end and (not ends or ends[0] != origin):
+            ends.insert(0, origin)
+        return ends + [end]
+
+    def _piece_cycles(self, start, end, law):
+        """Ring cycles between two delays inside one piece of the start-up."""
+        width = end - start
+        if width <= 0:
+            return 0.0
+        return width * sum(weight * self._rate(start + node * width, law) for node, weight in GAUSS)
+
     def _advance_cycles(self, delay, law):
-        """Ring cycles from now to now + delay with the present controls.
+        """Ring cycles from now to now + delay with the present controls."""
+        if delay <= 0:
+            return 0.0
+        startup = self._startup_end()
+        if startup <= 0:
+            return self._settled_cycles(delay, law)
+        if self.pd_fall_s is None:
+            return 0.0
+        total, start = 0.0, 0.0
+        for end in self._startup_pieces(delay):
+            total += self._piece_cycles(start, end, law)
+            start = end
+        if delay > startup:
+            total += self._settled_cycles(delay, law) - self._settled_cycles(startup, law)
+        return total
+
+    def _settled_cycles(self, delay, law):
+        """Ring cycles from now to now + delay with the tails settled.
 
         With u the filter's remaining share of the tail current, the frequency
         goes as (1 + u exp(-t/tau))^gamma, whose binomial series integrates
@@ -192,14 +292,54 @@ class Plant:
         return steady * total
 
     def _time_to(self, cycles, law):
-        """Delay until the ring has run the given number of cycles."""
+        """Delay until the ring has run the given number of cycles; inf while pd is high."""
         if cycles <= 0:
             return 0.0
-        delay = cycles / self._frequency_after(0.0, law)
+        startup = self._startup_end()
+        if startup <= 0:
+            return self._settled_time_to(0.0, cycles, law)
+        if self.pd_fall_s is None:
+            return math.inf
+        start, done = 0.0, 0.0
+        for end in self._startup_pieces(math.inf):
+            piece = self._piece_cycles(start, end, law)
+            if done + piece >= cycles:
+                return self._piece_time_to(start, end, cycles - done, law)
+            done += piece
+            start = end
+        return self._settled_time_to(startup, cycles - done, law)
+
+    def _piece_time_to(self, start, end, cycles, law):
+        """Delay inside one start-up piece at which the ring has run cycles more than at start."""
+        low, high = start, end
+        delay = start + (end - start) * 0.5
+        for _ in range(100):
+            error = self._piece_cycles(start, delay, law) - cycles
+            if error > 0:
+                high = delay
+            else:
+                low = delay
+            rate = self._rate(delay, law)
+            step = error / rate if rate > 0 else math.inf
+            if abs(step) <= max(1e-15 * delay, 1e-18):
+                return delay - step
+            if high - low <= max(1e-15 * high, 1e-18):
+                return high
+            # Newton while it stays inside the bracket, halving otherwise
+            guess = delay - step
+            delay = guess if low < guess < high else (low + high) / 2
+        raise ParameterError("ring crossing in the start-up did not converge")
+
+    def _settled_time_to(self, start, cycles, law):
+        """Delay at which the settled ring has run cycles more than at the delay start."""
+        if cycles <= 0:
+            return start
+        delay = start + cycles / self._frequency_after(start, law)
         if self._settled(law):
             return delay
+        base = self._settled_cycles(start, law)
         for _ in range(60):
-            error = self._advance_cycles(delay, law) - cycles
+            error = self._settled_cycles(delay, law) - base - cycles
             step = error / self._frequency_after(delay, law)
             delay -= step
             # an absolute floor, because a crossing a picosecond away cannot meet
@@ -326,5 +466,5 @@ class Plant:
                 "up": self.up, "dn": self.dn, "kind": kind}
 
     def frequency_hz(self):
-        """Present ring frequency, pump included."""
-        return self._frequency_after(0.0, self._law())
+        """Present ring frequency, pump and start-up included."""
+        return self._rate(0.0, self._law())

@@ -1,5 +1,6 @@
 """cocotb harness that closes the logic top's loops around the plant."""
 
+import math
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -12,6 +13,8 @@ STATUS_PINS = ("lock", "lor", "cal_fail", "out_en")
 RATIO_CODES = {0: 28, 1: 30, 2: 32}
 PICOSECOND = 1e-12
 STUCK_EVENTS = 1000
+# look again this often while the plant has no event ahead (pd high and no reference)
+IDLE_POLL_PS = 10_000
 
 
 class CosimError(RuntimeError):
@@ -145,6 +148,15 @@ class Cosim:
         self._drive("up_first", int(levels["up_first"]))
         self._drive("dn", int(levels["dn"]))
 
+    def set_pd(self, level):
+        """Drives pd and tells the plant, whose ring stands still while pd is high."""
+        self.dut.pd.value = int(level)
+        self.plant.set_pd(level, self.now_s())
+        # the loop may be waiting on an event that the change has moved
+        if self._task is not None:
+            self._task.cancel()
+            self._task = cocotb.start_soon(self._run())
+
     def read_outputs(self):
         values = {name: read_int(getattr(self.dut, name), name) for name in CONTROL_PINS + STATUS_PINS}
         values["state"] = read_int(self.state_handle, "state") if self.state_handle is not None else -1
@@ -177,7 +189,11 @@ class Cosim:
     async def _run(self):
         read_only = False
         while True:
-            target_ps = self._event_ps(self.plant.next_event_time())
+            next_s = self.plant.next_event_time()
+            if not math.isfinite(next_s):
+                await Timer(IDLE_POLL_PS, "ps")
+                continue
+            target_ps = self._event_ps(next_s)
             now_ps = get_sim_time("ps")
             if target_ps > now_ps:
                 await Timer(target_ps - now_ps, "ps")
@@ -198,7 +214,8 @@ class Cosim:
                 elif kind == "fb_rise":
                     feedback_rose = True
                     self._count_feedback(ratio)
-                if self._event_ps(self.plant.next_event_time()) > get_sim_time("ps"):
+                next_s = self.plant.next_event_time()
+                if not math.isfinite(next_s) or self._event_ps(next_s) > get_sim_time("ps"):
                     break
             else:
                 raise CosimError(f"the plant fired {STUCK_EVENTS} events at {get_sim_time('ns'):.3f} ns")

@@ -9,6 +9,8 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
+
 from loopmodel.parameters import RATIOS, ParameterError, Parameters
 
 from . import logic_bench
@@ -120,10 +122,46 @@ def summary_lines(cases, parameters):
             lines.append(f"lock case {case.name()}: FAIL, {case.failure}")
     slowest = worst(cases)
     if slowest is not None:
-        lines.append(f"worst lock {slowest.lock_us:.3f} us at offset {slowest.offset_ps:+.0f} ps, phase "
-                     f"{slowest.phase} of {PHASES}, after {int(slowest.marks.get('searches', 1))} search(es)")
+        written = "port_pd_us" in slowest.marks
+        start = "the end of the ratio write" if written else "pd and rst_n released together"
+        lines.append(f"worst lock {slowest.lock_us:.3f} us from {start}, at offset {slowest.offset_ps:+.0f} ps, "
+                     f"phase {slowest.phase} of {PHASES}, after {int(slowest.marks.get('searches', 1))} search(es)")
         lines.append("budget of the worst case: " + ", ".join(f"{title} {value:.3f} us"
                                                                for title, value in slowest.budget()))
+        lines += start_up_lines([case for case in cases if case.locked], parameters)
+    return lines
+
+
+def share_at(parameters, time_us):
+    """Tail share of the start-up table time_us after pd falls."""
+    if parameters.startup_time_s is None:
+        raise SweepError("the parameters carry no start-up table")
+    return float(np.interp(time_us * 1e-6, parameters.startup_time_s, parameters.startup_share))
+
+
+def spread(cases, key):
+    values = [case.marks[key] for case in cases if key in case.marks]
+    if len(values) != len(cases):
+        raise SweepError(f"{len(cases) - len(values)} of {len(cases)} lock cases lack {key}")
+    return min(values), max(values)
+
+
+def start_up_lines(cases, parameters):
+    """Lock from pd's fall, when the port answered, and the tail share at the end of the bias wait."""
+    lines = []
+    if not cases:
+        return lines
+    early, late = spread(cases, "lock_pd_us")
+    lines.append(f"lock from pd and rst_n released together {early:.3f} to {late:.3f} us")
+    if any("port_pd_us" in case.marks for case in cases):
+        early, late = spread(cases, "port_pd_us")
+        lines.append(f"CONTROL read back its reset value {early:.3f} to {late:.3f} us after pd fell, and the "
+                     "ratio write that followed restarted the search")
+    for key, title in (("wait_end_pd_us", "bias wait ended"), ("window_pd_us", "first count window of the search")):
+        early, late = spread(cases, key)
+        shares = [share_at(parameters, case.marks[key]) for case in cases]
+        lines.append(f"{title} {early:.3f} to {late:.3f} us after pd fell, tail share {min(shares) * 100:.3f} "
+                     f"to {max(shares) * 100:.3f}% of its final value")
     return lines
 
 

@@ -179,6 +179,8 @@ def report_fit(record, parameters, figures, view):
     log(f"alpha gamma up {parameters.alpha_gamma_up:.4f}, down {parameters.alpha_gamma_dn:.4f} "
         f"(pump held, band {record['preset_band']}, alpha code {parameters.alpha_default_code})")
     log(f"alpha steps {' '.join(f'{s:.3f}' for s in parameters.alpha_steps)} ({figures['steps_source']})")
+    for line in fit.startup_lines(record["startup"]):
+        log(line)
     for name, (value, reason) in fit.DESIGN.items():
         log(f"{name} = {value:.4g}, not measured: {reason}")
     log(f"first_edge_offset_s = {parameters.first_edge_offset_s:.4g}, not measured: the first-edge flag's "

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import least_squares
 
-from loopmodel.parameters import ALPHA_CODES, ALPHA_DEFAULT, BANDS, MID_CODE, Parameters
+from loopmodel.parameters import ALPHA_CODES, ALPHA_DEFAULT, BANDS, MID_CODE, ParameterError, Parameters
 
 from . import ring_points, settling_run
 from .pool import finished
@@ -25,6 +25,15 @@ DAC_STEP_CODES = (128, 160)
 DAC_STEP_AT_S = 5e-9
 DAC_STEP_STOP_S = 150e-9
 DAC_STEP_MAX_S = 0.1e-9
+# bias start-up: pd falls at 0.1 us, the table runs to 12 us and the final
+# current is read 2 us later
+STARTUP_FALL_S = 0.1e-6
+STARTUP_STOP_S = 14e-6
+STARTUP_MAX_STEP_S = 5e-9
+STARTUP_FINE = (20e-9, 3e-6)
+STARTUP_COARSE = (100e-9, 12e-6)
+# the tails may still move this much over the last 2 us of the run
+STARTUP_DRIFT = 2e-4
 
 # kit cap_cmim at its typical corner: area and perimeter terms
 CMIM_AREA_F_PER_UM2 = 1.5e-15
@@ -281,26 +290,31 @@ def fit(record):
         steps = [(4 + 1.2 * code) / (4 + 1.2 * ALPHA_DEFAULT) for code in range(ALPHA_CODES)]
         steps_source = "design legs of the pump (4 units and 1.2 a step), not measured"
 
-    parameters = Parameters(
-        reference_hz=REFERENCE_HZ,
-        band_hz=[law.frequency(b) for b in range(BANDS)],
-        gamma=gamma,
-        tail_current_a=reference,
-        dac_lsb_a=lsb,
-        dac_tau_s=record["dac_step"]["tau_s"],
-        alpha_gamma_up=up,
-        alpha_gamma_dn=down,
-        alpha_steps=steps,
-        bbpd_offset_s=DESIGN["bbpd_offset_s"][0],
-        pfd_reset_s=DESIGN["pfd_reset_s"][0],
-        divider_delay_s=DESIGN["divider_delay_s"][0],
-        fb_duty=DESIGN["fb_duty"][0],
-        sigma_t_s=0.0,
-        first_edge_offset_s=first_edge_offset(record["corner"]),
-        alpha_default_code=ALPHA_DEFAULT,
-        corner=record["corner"],
-        generator="python3 -m nilpace.model_bench (nilpace.model_fit from the corner's block runs)",
-    )
+    try:
+        parameters = Parameters(
+            reference_hz=REFERENCE_HZ,
+            band_hz=[law.frequency(b) for b in range(BANDS)],
+            gamma=gamma,
+            tail_current_a=reference,
+            dac_lsb_a=lsb,
+            dac_tau_s=record["dac_step"]["tau_s"],
+            alpha_gamma_up=up,
+            alpha_gamma_dn=down,
+            alpha_steps=steps,
+            bbpd_offset_s=DESIGN["bbpd_offset_s"][0],
+            pfd_reset_s=DESIGN["pfd_reset_s"][0],
+            divider_delay_s=DESIGN["divider_delay_s"][0],
+            fb_duty=DESIGN["fb_duty"][0],
+            sigma_t_s=0.0,
+            first_edge_offset_s=first_edge_offset(record["corner"]),
+            alpha_default_code=ALPHA_DEFAULT,
+            startup_time_s=record["startup"]["time_s"],
+            startup_share=record["startup"]["share"],
+            corner=record["corner"],
+            generator="python3 -m nilpace.model_bench (nilpace.model_fit from the corner's block runs)",
+        )
+    except ParameterError as error:
+        raise FitError(f"the fitted set is refused: {error}") from None
     point_errors = [parameters.ring_hz(p["band"], p["code"]) / p["frequency_hz"] - 1 for p in record["points"]]
     figures = {
         "law": law,
@@ -336,6 +350,10 @@ def check_record(record):
     for code in HELD_CODES:
         if not record["held_current_a"].get(str(code), 0) > 0:
             raise MeasurementError(f"the record has no held tail current at code {code}")
+    startup = record.get("startup")
+    if not isinstance(startup, dict) or "time_s" not in startup or "share" not in startup:
+        raise MeasurementError("the record has no bias start-up table (time_s and share after pd falls); "
+                               "the block runs must be made again")
 
 
 def write_record(record, path):
@@ -437,13 +455,16 @@ def measure(corner, corner_name, log, pool):
         f"down {pump['dn'] * 1e3:.4f} mA")
     deck = (hold_folder / "tail_hold.sp").read_text()
     futures = finished([pool.submit("alpha_hold", lambda folder: alpha_currents(corner.within(folder), deck)),
-                        pool.submit("dac_step", lambda folder: dac_step(corner.within(folder), deck))])
+                        pool.submit("dac_step", lambda folder: dac_step(corner.within(folder), deck)),
+                        pool.submit("startup", lambda folder: startup_run(corner.within(folder), deck))])
     alpha = futures[0].result()
     log("alpha codes 0 to 7, pump share held up: "
         + ", ".join(f"{(on / off - 1) * 100:.2f}%" for off, on in alpha))
     tau, rise, overshoot = futures[1].result()
     log(f"DAC step {DAC_STEP_CODES[0]} to {DAC_STEP_CODES[1]}: area time constant {tau * 1e9:.2f} ns, "
         f"63% after {rise * 1e9:.2f} ns, overshoot {overshoot * 100:.1f}%")
+    startup = futures[2].result()
+    startup["cpu_minutes"] = corner.cpu_minutes("startup")
 
     return {
         "corner": corner_name,
@@ -456,6 +477,7 @@ def measure(corner, corner_name, log, pool):
         "pump_current_a": pump,
         "alpha_current_a": alpha,
         "dac_step": {"tau_s": tau, "rise_63_s": rise, "overshoot": overshoot, "codes": list(DAC_STEP_CODES)},
+        "startup": startup,
     }
 
 
@@ -517,3 +539,89 @@ def dac_step(corner, deck):
     time = data["i0"][0]
     current = (data["i0"][1] + data["i1"][1] + data["i2"][1]) / 3
     return step_time_constant(time, current, DAC_STEP_AT_S)
+
+
+def startup_grid():
+    """Times after pd falls at which the start-up table is read."""
+    fine_step, fine_end = STARTUP_FINE
+    coarse_step, coarse_end = STARTUP_COARSE
+    fine = np.arange(round(fine_end / fine_step) + 1) * fine_step
+    coarse = fine_end + np.arange(1, round((coarse_end - fine_end) / coarse_step) + 1) * coarse_step
+    return np.concatenate([fine, coarse])
+
+
+def share_table(time, current, fall_s, stop_s):
+    """The tails' share of their final current after pd falls, on startup_grid() and then at the run's end.
+
+    The final current is the one at the end of the run, which must lie within
+    STARTUP_DRIFT of the current 2 us earlier.
+    """
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if time.ndim != 1 or time.shape != current.shape or time.size < 10:
+        raise MeasurementError("the start-up run needs equal time and current lists")
+    if not np.all(np.isfinite(current)) or np.any(np.diff(time) <= 0):
+        raise MeasurementError("the start-up run holds unusable samples")
+    grid = startup_grid()
+    end = stop_s - fall_s
+    if time[0] > fall_s or time[-1] < stop_s * (1 - 1e-9) or end <= grid[-1] + 1e-6:
+        raise MeasurementError(f"the start-up run spans {time[0] * 1e6:.3f} to {time[-1] * 1e6:.3f} us, "
+                               f"need {fall_s * 1e6:.3f} to {stop_s * 1e6:.3f} us")
+    final = float(current[-1])
+    if not final > 0:
+        raise MeasurementError(f"the tails carry {final * 1e3:.4f} mA at the end of the start-up run")
+    earlier = float(np.interp(stop_s - 2e-6, time, current))
+    if abs(earlier / final - 1) > STARTUP_DRIFT:
+        raise MeasurementError(f"the tails still move {(final / earlier - 1) * 100:+.3f}% over the last 2 us of "
+                               "the start-up run")
+    shares = np.interp(grid + fall_s, time, current) / final
+    return {"time_s": [float(value) for value in grid] + [float(end)],
+            "share": [float(value) for value in shares] + [1.0],
+            "final_current_a": final}
+
+
+def settle_time(table, within):
+    """First time after pd falls from which the share stays within `within` of 1."""
+    time, share = table["time_s"], table["share"]
+    outside = [k for k, value in enumerate(share) if abs(value - 1) > within]
+    if not outside:
+        return 0.0
+    last = outside[-1]
+    if last + 1 >= len(time):
+        return float("nan")
+    # crossing between the last sample outside and the next one inside
+    a, b = share[last], share[last + 1]
+    bound = 1 - within if a < 1 else 1 + within
+    return time[last] + (time[last + 1] - time[last]) * (bound - a) / (b - a)
+
+
+def startup_lines(startup):
+    times = (1.0e-6, 1.5e-6, 2.0e-6, 2.5e-6, 3.0e-6, 4.0e-6)
+    shares = np.interp(times, startup["time_s"], startup["share"])
+    lines = [f"bias start-up, code {MID_CODE} and the pump off, tail share after pd falls: "
+             + ", ".join(f"{t * 1e6:.1f} us {s * 100:.2f}%" for t, s in zip(times, shares)),
+             f"bias start-up: tails within 1% from {settle_time(startup, 0.01) * 1e6:.3f} us, 0.1% from "
+             f"{settle_time(startup, 0.001) * 1e6:.3f} us, final {startup['final_current_a'] * 1e3:.4f} mA"]
+    if "cpu_minutes" in startup:
+        lines.append(f"bias start-up run {startup['cpu_minutes']:.2f} CPU minutes")
+    return lines
+
+
+def startup_run(corner, deck):
+    """Tail current after pd falls, bias, bandgap, pump and DAC on transistors, as a share table.
+
+    The held-tail deck starts at code 64 with the pump off. The run sets code
+    128, where the logic holds the DAC until the search, and steps pd down.
+    """
+    level = corner.vdd_logic
+    for k in range(8):
+        deck = replace_line(deck, static_bit(f"d{k}", (HELD_CODES[0] >> k) & 1, corner),
+                            static_bit(f"d{k}", (MID_CODE >> k) & 1, corner))
+    deck = replace_line(deck, static_bit("pd", 0, corner), step_source("pd", STARTUP_FALL_S, rising=False, level=level))
+    senses = " ".join(f"v.xoscillator.vsense{k}#branch" for k in range(3))
+    lines = [f"save {senses}", f"tran 1n {STARTUP_STOP_S:.4e} 0 {STARTUP_MAX_STEP_S:.4e}",
+             f"wrdata startup.txt {senses}"]
+    run_deck(corner, "startup", control_section(deck, lines))
+    data = read_wrdata(corner.folder / "startup.txt", ["i0", "i1", "i2"])
+    current = (data["i0"][1] + data["i1"][1] + data["i2"][1]) / 3
+    return share_table(data["i0"][0], current, STARTUP_FALL_S, STARTUP_STOP_S)

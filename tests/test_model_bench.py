@@ -47,6 +47,7 @@ def synthetic(low=0.81, high=0.92, off=None):
         "pump_current_a": {"off": 2.0e-3, "up": 2.232e-3, "dn": 1.766e-3},
         "alpha_current_a": [(2.0e-3, 2.0e-3 * (1 + 0.05 + 0.015 * k)) for k in range(8)],
         "dac_step": {"tau_s": 15e-9},
+        "startup": {"time_s": [0.0, 1e-6, 2e-6, 3e-6], "share": [0.0, 0.2, 0.9, 1.0], "final_current_a": 2.0e-3},
     }
 
 
@@ -216,6 +217,59 @@ def test_bench_writes_case(tmp_path, capsys, monkeypatch):
     assert "worst miss" in capsys.readouterr().out
 
 
+def test_record_without_start_up_fails(tmp_path, capsys, monkeypatch):
+    from nilpace import model_bench as bench
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_VDD_LOGIC"):
+        monkeypatch.delenv(name, raising=False)
+    record = synthetic()
+    del record["startup"]
+    measurements = tmp_path / "measurements.json"
+    measurements.write_text(json.dumps(record))
+    assert bench.main(bench_arguments(tmp_path, measurements)) == 1
+    assert "no bias start-up table" in capsys.readouterr().err
+
+
+def test_fitted_start_up_table():
+    parameters, _ = fit.fit(synthetic())
+    assert parameters.startup_time_s == [0.0, 1e-6, 2e-6, 3e-6]
+    assert parameters.startup_share == [0.0, 0.2, 0.9, 1.0]
+    record = synthetic()
+    record["startup"]["share"][-1] = 0.98
+    with pytest.raises(FitError, match="end at a share of 1"):
+        fit.fit(record)
+
+
+def startup_current(time, fall_s=0.1e-6, final=2.0e-3, tau=1e-6):
+    return final * (1 - np.exp(-np.clip(time - fall_s, 0, None) / tau))
+
+
+def test_share_table_known_answer():
+    time = np.linspace(0, 14e-6, 5601)
+    table = fit.share_table(time, startup_current(time), 0.1e-6, 14e-6)
+    assert len(table["time_s"]) == len(fit.startup_grid()) + 1
+    assert table["time_s"][:3] == pytest.approx([0, 20e-9, 40e-9])
+    assert table["share"][-1] == 1.0
+    # one time constant after pd falls, 1 - 1/e of the final current
+    share = np.interp(1e-6, table["time_s"], table["share"])
+    assert share == pytest.approx(1 - math.exp(-1), rel=1e-3)
+    assert table["final_current_a"] == pytest.approx(2.0e-3, rel=1e-5)
+    assert fit.settle_time(table, 0.01) == pytest.approx(math.log(100) * 1e-6, rel=0.01)
+
+
+def test_share_table_refuses_unsettled_or_short_runs():
+    time = np.linspace(0, 14e-6, 5601)
+    with pytest.raises(MeasurementError, match="still move"):
+        fit.share_table(time, startup_current(time, tau=3e-6), 0.1e-6, 14e-6)
+    with pytest.raises(MeasurementError, match="spans"):
+        fit.share_table(time[:3000], startup_current(time[:3000]), 0.1e-6, 14e-6)
+    garbled = startup_current(time)
+    garbled[100] = np.nan
+    with pytest.raises(MeasurementError, match="unusable"):
+        fit.share_table(time, garbled, 0.1e-6, 14e-6)
+    with pytest.raises(MeasurementError, match="carry"):
+        fit.share_table(time, -startup_current(time), 0.1e-6, 14e-6)
+
+
 def test_bench_fails_on_garbled_measurements(tmp_path, capsys, monkeypatch):
     from nilpace import model_bench as bench
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_VDD_LOGIC"):
@@ -271,7 +325,9 @@ def lock_cases(folder, parameters, ratio, offset_ps):
     for phase in range(8):
         slowest = offset_ps == 20 and phase == 5
         lock_us = ratio / 4 + (0.5 if slowest else -0.1 * phase)
-        cases.append(Case(ratio, offset_ps, phase, lock_us, {"searches": 1, "lock_us": lock_us}))
+        cases.append(Case(ratio, offset_ps, phase, lock_us, {"searches": 1, "lock_us": lock_us,
+                                                             "lock_pd_us": lock_us + 0.2, "wait_end_pd_us": 1.1,
+                                                             "window_pd_us": 1.3}))
     if ratio == 30 and offset_ps == -20:
         cases[2] = Case(ratio, offset_ps, 2, None, None, "no lock within 40 us")
     return cases

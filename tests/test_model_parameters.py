@@ -83,3 +83,20 @@ def test_ring_law():
     # one code at 3.2 GHz is about 3.2 MHz
     assert parameters.ring_hz(13, 129) - parameters.ring_hz(13, 128) == pytest.approx(3.23e6, rel=0.01)
     assert parameters.ring_hz(12, 128) > parameters.ring_hz(13, 128)
+
+
+@pytest.mark.parametrize("name", ["startup_time_s", "startup_share"])
+def test_case_file_without_start_up_table_fails(name):
+    data = json.loads(nominal().to_json())
+    del data[name]
+    with pytest.raises(ParameterError, match="lack the start-up table"):
+        Parameters.from_json(json.dumps(data))
+    data[name] = None
+    with pytest.raises(ParameterError, match="lack the start-up table"):
+        Parameters.from_json(json.dumps(data))
+
+
+def test_start_up_table_round_trip():
+    parameters = nominal(startup_time_s=[0.0, 2e-8, 3e-6], startup_share=[0.001, 0.3, 1.0])
+    again = Parameters.from_json(parameters.to_json())
+    assert again.startup_share == [0.001, 0.3, 1.0] and again == parameters

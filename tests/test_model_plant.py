@@ -220,3 +220,100 @@ def test_pfd_reset_holds_both_outputs_low():
     plant.set_controls(pfd_reset=False)
     levels = run_until(plant, "ref_rise")
     assert levels["up"] == 1 or levels["dn"] == 1
+
+
+def startup(times_us, shares, **changes):
+    return nominal(startup_time_s=[t * 1e-6 for t in times_us], startup_share=shares, **changes)
+
+
+def test_share_of_one_gives_the_settled_edges():
+    settled = Plant(nominal(), ratio=32, band=13, code=140)
+    started = Plant(startup([0, 1, 2], [1.0, 1.0, 1.0]), ratio=32, band=13, code=140, pd=True)
+    started.set_pd(0)
+    for plant in (settled, started):
+        plant.set_controls(code=200)
+    assert fb_rises(started, 400) == pytest.approx(fb_rises(settled, 400), rel=1e-12, abs=1e-20)
+
+
+def test_quarter_share_gives_a_quarter_of_the_frequency():
+    parameters = startup([0, 4.9, 5], [0.25, 0.25, 1.0], gamma=[1.0] * 32)
+    plant = Plant(parameters, ratio=32, band=13, code=128, pd=True)
+    plant.set_pd(0)
+    rises = fb_rises(plant, 12)
+    assert np.diff(rises) == pytest.approx(4 * 32 / 3.2e9, rel=1e-9)
+    assert plant.frequency_hz() == pytest.approx(0.25 * 3.2e9, rel=1e-12)
+
+
+def test_share_goes_with_gamma():
+    # share 0.5 at gamma 0.866 runs the ring at 0.5 ** 0.866 = 0.5487 of its frequency
+    plant = Plant(startup([0, 4.9, 5], [0.5, 0.5, 1.0]), ratio=32, band=13, code=128, pd=True)
+    plant.set_pd(0)
+    rises = fb_rises(plant, 6)
+    assert np.diff(rises) == pytest.approx(32 / (3.2e9 * 0.5 ** 0.866), rel=1e-9)
+
+
+def test_rising_share_is_integrated():
+    # share rising linearly from 0 at pd's fall with gamma 1: cycles = f t^2 / (2 T)
+    ramp_s = 4e-6
+    plant = Plant(startup([0, ramp_s * 1e6], [0.0, 1.0], gamma=[1.0] * 32), ratio=32, band=13, code=128, pd=True)
+    plant.set_pd(0, 0.0)
+    rises = fb_rises(plant, 3)
+    expected = [math.sqrt(2 * ramp_s * 32 * k / 3.2e9) + nominal().divider_delay_s for k in (1, 2, 3)]
+    assert rises == pytest.approx(expected, rel=1e-9)
+
+
+def test_no_fb_edge_while_pd_is_high():
+    plant = Plant(startup([0, 1], [1.0, 1.0]), ratio=32, band=13, pd=True)
+    plant.schedule_reference(start_s=5e-9)
+    kinds = set()
+    while plant.time_s < 1e-6:
+        kinds.add(plant.fire()["kind"])
+    assert "fb_rise" not in kinds and "ref_rise" in kinds
+    assert plant.frequency_hz() == 0
+    plant.set_pd(0)
+    released = plant.time_s
+    run_until(plant, "fb_rise")
+    assert plant.time_s == pytest.approx(released + 32 / 3.2e9 + nominal().divider_delay_s, rel=1e-12)
+    # pd high again stops the ring where it stands
+    plant.set_pd(1)
+    phase = plant.phase
+    end = plant.time_s + 1e-6
+    kinds = set()
+    while plant.time_s < end:
+        kinds.add(plant.fire()["kind"])
+    assert "fb_rise" not in kinds and plant.phase == phase
+
+
+def test_pd_falls_later_than_the_plant_time():
+    plant = Plant(startup([0, 1], [1.0, 1.0]), ratio=32, band=13, pd=True)
+    plant.set_pd(0, 2e-6)
+    run_until(plant, "fb_rise")
+    assert plant.time_s == pytest.approx(2e-6 + 32 / 3.2e9 + nominal().divider_delay_s, rel=1e-12)
+    with pytest.raises(ParameterError, match="before the present time"):
+        plant.set_pd(1, 1e-6)
+
+
+def test_plant_without_start_up_table_cannot_power_down():
+    parameters = nominal()
+    parameters.startup_time_s = parameters.startup_share = None
+    with pytest.raises(ParameterError, match="no start-up table"):
+        Plant(parameters, pd=True)
+    plant = Plant(parameters)
+    with pytest.raises(ParameterError, match="no start-up table"):
+        plant.set_pd(0)
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"startup_share": [0.1, 0.5]}, "end at a share of 1"),
+    ({"startup_share": [0.1, float("nan")]}, "not a finite number"),
+    ({"startup_share": [-0.1, 1.0]}, "0 .. 2"),
+    ({"startup_time_s": [1e-6, 2e-6]}, "start at 0 and rise"),
+    ({"startup_time_s": [0.0, 0.0]}, "start at 0 and rise"),
+    ({"startup_time_s": [0.0, 1e-6, 2e-6]}, "2 shares"),
+    ({"startup_time_s": None}, "needs both"),
+    ({"startup_share": "1, 1"}, "list of numbers"),
+])
+def test_garbled_start_up_table_fails(changes, message):
+    values = {"startup_time_s": [0.0, 1e-6], "startup_share": [0.2, 1.0], **changes}
+    with pytest.raises(ParameterError, match=message):
+        nominal(**values)

@@ -18,7 +18,6 @@ ROOT = Path(__file__).resolve().parents[2]
 PARAMETERS = Parameters.load(os.environ.get("NILPACE_PARAMETERS", ROOT / "tests" / "cases" / "model_tt.json"))
 REFERENCE_S = 1 / PARAMETERS.reference_hz
 PD_RELEASE_S = 50e-9
-RELEASE_S = 0.1e-6
 LOCK_LIMIT_S = 10e-6
 LOR_LIMIT_PERIODS = 8
 HOLDOVER_LIMIT = 0.005
@@ -34,6 +33,8 @@ SEARCH_STEP = "u_band_search.bit_index"
 SEARCH_BUSY = "u_band_search.busy"
 SEARCH_STAGE = "u_band_search.step"
 NEIGHBOUR_STAGE = 1
+SEARCH_PHASE = "u_band_search.phase"
+SEARCH_COUNTING = 2
 QUARTER = "ref_count"
 UPDATE = "u_integral_path.update"
 STEP = "u_integral_path.step"
@@ -46,6 +47,10 @@ SETTLED = "u_integral_path.settled"
 READ_FLAG = 1
 CONTROL, STATUS, MONITOR = 0x00, 0x10, 0x13
 MONITOR_WINDOW = 1024
+# manual band 16, manual off, alpha at reset, out_en low, N = 32
+CONTROL_RESET = (16 << 7) | (ALPHA_DEFAULT << 3) | CODES_FOR_RATIO[32]
+# reads of CONTROL before the port is given up, about 2.7 us each
+PORT_READS = 12
 
 
 def state_codes():
@@ -67,6 +72,9 @@ class Watch:
 
     def __init__(self, cosim):
         self.cosim = cosim
+        self.pd_fall_s = None
+        self.port_s = None
+        self.timeline = None
         self.release_s = None
         self.first_lock_s = None
         self.lock_falls = []
@@ -108,11 +116,16 @@ class Watch:
         return times[0] - start_s if times and times[0] - start_s <= limit_s else None
 
 
-async def bring_up(dut, parameters=PARAMETERS, ratio=32, reference_start_s=5e-9, seed=1):
-    """Power-down, then reset with the registers awake, a fresh plant, and reset release.
+class PortError(RuntimeError):
+    """A register port that never answered."""
 
-    The register block is reset by pd alone, so a ratio other than the reset N = 32 is written while
-    rst_n is still low and the search starts with it. The lock time counts from watch.release_s.
+
+async def bring_up(dut, parameters=PARAMETERS, ratio=32, reference_start_s=5e-9, seed=1):
+    """Power-down, then pd and rst_n released together, with a fresh plant whose bias starts as pd falls.
+
+    The port runs on fb, so a ratio other than the reset N = 32 is written once a read of CONTROL
+    returns its reset value. The write restarts the search. The lock time counts from watch.release_s,
+    which is pd's fall at N = 32 and the end of the write at N = 28 and 30.
     """
     dut.rst_n.value = 0
     dut.pd.value = 1
@@ -120,19 +133,31 @@ async def bring_up(dut, parameters=PARAMETERS, ratio=32, reference_start_s=5e-9,
     dut.sclk.value = 0
     dut.mosi.value = 0
     await Timer(10, "ns")
-    plant = Plant(parameters, ratio=32, seed=seed)
+    plant = Plant(parameters, ratio=32, seed=seed, pd=True)
     plant.schedule_reference(start_s=reference_start_s)
     cosim = Cosim(dut, plant, state_path=STATE)
     watch = Watch(cosim)
+    watch.timeline = Timeline(cosim)
     cosim.start()
     await cosim.wait_until_s(PD_RELEASE_S)
-    dut.pd.value = 0
-    await cosim.wait_until_s(RELEASE_S)
-    if ratio != 32:
-        await set_ratio(cosim, ratio)
-    watch.release_s = cosim.now_s()
+    cosim.set_pd(0)
     dut.rst_n.value = 1
+    watch.pd_fall_s = watch.release_s = cosim.now_s()
+    if ratio != 32:
+        watch.port_s = await wait_for_port(cosim)
+        await set_ratio(cosim, ratio)
+        # the write takes effect as csn rises, one port period before the transfer returns
+        watch.release_s = cosim.now_s() - cosim.spi_period_s
     return cosim, watch
+
+
+async def wait_for_port(cosim):
+    """Reads CONTROL until it returns its reset value; returns the end of that read."""
+    for _ in range(PORT_READS):
+        if await read_register(cosim, CONTROL) == CONTROL_RESET:
+            return cosim.now_s()
+    raise PortError(f"CONTROL did not read {CONTROL_RESET:06x} in {PORT_READS} reads, "
+                    f"{cosim.now_s() * 1e6:.3f} us after the start")
 
 
 BRING_UPS = []
@@ -208,10 +233,12 @@ async def timed_lock(record, watch, start_s, title):
 async def normal_lock(dut, ratio):
     record = Record(f"lock_n{ratio}")
     cosim, watch = await bring_up(dut, ratio=ratio)
-    lock_s = await timed_lock(record, watch, watch.release_s, "lock within 10 us of reset release")
+    start = "reset release" if ratio == 32 else "the ratio write"
+    lock_s = await timed_lock(record, watch, watch.release_s, f"lock within 10 us of {start}")
     if lock_s is not None:
-        record.figure(f"lock {lock_s * 1e6:.3f} us after reset release, band {cosim.controls['band']}, "
-                      f"code {cosim.controls['code']}")
+        from_pd_s = watch.release_s + lock_s - watch.pd_fall_s
+        record.figure(f"lock {lock_s * 1e6:.3f} us after {start} ({from_pd_s * 1e6:.3f} us after pd and rst_n "
+                      f"fell and rose), band {cosim.controls['band']}, code {cosim.controls['code']}")
         await cosim.wait_s(8e-6)
         check_lock_held(record, watch, cosim.now_s())
         check_locked_frequency(record, cosim, ratio)
@@ -288,7 +315,7 @@ async def reference_gap(dut, record, title, stop_when, gap_s, settle_s=100e-9):
 @cocotb.test()
 async def reference_late(dut):
     record = Record("reference_late")
-    return_s = RELEASE_S + 3e-6 + 3.3e-9
+    return_s = PD_RELEASE_S + 3e-6 + 3.3e-9
     cosim, watch = await bring_up(dut, reference_start_s=return_s)
     lock_s = await timed_lock(record, watch, return_s, "lock within 10 us of the first reference edge")
     if lock_s is not None:
@@ -547,7 +574,9 @@ async def ratio_change(dut):
 async def registers(dut):
     record = Record("registers")
     cosim, watch = await bring_up(dut)
-    await cosim.wait_s(0.5e-6)
+    # the port runs on fb, so the reads wait until the bias has come up
+    started = await cosim.wait_for(lambda: NAMES.get(cosim.controls["state"]) != "SETTLE", 12e-6)
+    record.check("bias wait ended", started is not None, "still in SETTLE 12 us after pd fell")
 
     control = await read_register(cosim, CONTROL)
     record.check("ratio resets to N = 32", control & 0x3 == CODES_FOR_RATIO[32], f"control {control:06x}")
@@ -605,13 +634,17 @@ class Timeline:
         self.settles = []
         self.bbpd_sign = find_handle(cosim.dut, BBPD_SIGN)
         self.settled = find_handle(cosim.dut, SETTLED)
+        self.search_phase = find_handle(cosim.dut, SEARCH_PHASE)
         self.last = (1, 0)
+        self.first_window_s = None
         cosim.listeners.append(self.cycle)
 
     def cycle(self, cycle):
         name = NAMES.get(cycle.state, str(cycle.state))
         if not self.entries or self.entries[-1][1] != name:
             self.entries.append((cycle.time_s, name))
+        if self.first_window_s is None and int(self.search_phase.value) == SEARCH_COUNTING:
+            self.first_window_s = cycle.time_s
         levels = (int(self.bbpd_sign.value), int(self.settled.value))
         if levels[0] and not self.last[0]:
             self.handovers.append(cycle.time_s)
@@ -637,12 +670,24 @@ class Timeline:
         result["searches"] = len(searches)
         return result
 
+    def start_up(self, pd_fall_s):
+        """Times from pd's fall to the end of the bias wait and to the first count window of the search."""
+        leaves = [time for time, name in self.entries if name != "SETTLE"]
+        result = {}
+        if leaves:
+            result["wait_end_pd_us"] = (leaves[0] - pd_fall_s) * 1e6
+        if self.first_window_s is not None:
+            result["window_pd_us"] = (self.first_window_s - pd_fall_s) * 1e6
+        return result
+
 
 @cocotb.test()
 async def lock_cases(dut):
-    """Lock from reset release at one ratio and BBPD offset over starting phases, each case ended at its lock.
+    """Lock at one ratio and BBPD offset over starting phases, each case ended at its lock.
 
-    NILPACE_PHASES lists the phases, each a reference start 5 ns plus k/8 of a reference period later.
+    pd and rst_n are released together. The lock time counts from then at N = 32, and from the end of
+    the ratio write at N = 28 and 30. NILPACE_PHASES lists the phases, each a reference start 5 ns plus
+    k/8 of a reference period later.
     """
     record = Record("lock_cases")
     ratio = int(os.environ.get("NILPACE_RATIO", "32"))
@@ -652,12 +697,16 @@ async def lock_cases(dut):
     for phase in phases:
         start_s = 5e-9 + phase * REFERENCE_S / LOCK_PHASES
         cosim, watch = await bring_up(dut, parameters, ratio=ratio, reference_start_s=start_s)
-        timeline = Timeline(cosim)
+        timeline = watch.timeline
         lock_s = await watch.lock_after(watch.release_s, LOCK_WAIT_S)
         title = f"phase {phase}"
         if record.check(f"{title}: lock", lock_s is not None, f"no lock within {LOCK_WAIT_S * 1e6:.0f} us"):
             marks = timeline.marks(watch.release_s, watch.release_s + lock_s)
             if record.check(f"{title}: steps seen", marks is not None, "no search before lock"):
+                marks.update(timeline.start_up(watch.pd_fall_s))
+                marks["lock_pd_us"] = (watch.release_s + lock_s - watch.pd_fall_s) * 1e6
+                if watch.port_s is not None:
+                    marks["port_pd_us"] = (watch.port_s - watch.pd_fall_s) * 1e6
                 for key, value in marks.items():
                     record.value(f"{key}_{phase}", value)
         record.check(f"{title}: cal_fail low", watch.cal_fail_s is None)

@@ -606,6 +606,31 @@ async def registers(dut):
 
 
 @cocotb.test()
+async def early_write(dut):
+    record = Record("early_write")
+    cosim, watch = await bring_up(dut)
+    started_s = cosim.now_s()
+    await set_ratio(cosim, 28)
+    ended_s = cosim.now_s()
+    try:
+        port_s = await wait_for_port(cosim)
+    except PortError as error:
+        record.check("port answers", False, str(error))
+    else:
+        control = await read_register(cosim, CONTROL)
+        status = await read_register(cosim, STATUS)
+        record.check("write from pd's fall lost", control == CONTROL_RESET and cosim.controls["ratio"]
+                     == CODES_FOR_RATIO[32], f"control {control:06x}, ratio pins {cosim.controls['ratio']}")
+        fall_s = watch.pd_fall_s
+        first_s = cosim.cycles[0].time_s - fall_s
+        record.figure(f"write {(started_s - fall_s) * 1e6:.3f} to {(ended_s - fall_s) * 1e6:.3f} us after pd fell, "
+                      f"first fb rise at {first_s * 1e6:.3f} us, CONTROL read back its reset value by "
+                      f"{(port_s - fall_s) * 1e6:.3f} us, error bit {(status >> 7) & 1}")
+    shut_down(cosim)
+    record.finish()
+
+
+@cocotb.test()
 async def model_rows(dut):
     """Lock, loss-of-reference, holdover and relock figures at the ratio of NILPACE_RATIO, for the model bench."""
     record = Record("model_rows")

@@ -19,9 +19,9 @@ pytest walks the model's files and fails on any other import.
 
 Every figure in this document comes from the model. Where a parameter set is
 named, ``nominal`` is the design centre in ``loopmodel.parameters.nominal``
-and ``model_tt`` is ``tests/cases/model_tt.json``, which holds the typical
-schematic figures of the ring bench and the datasheet. Neither is a fit of a
-corner; the model bench makes those.
+and ``model_tt`` is ``tests/cases/model_tt.json``, the set that the model
+bench fitted at tt on the extracted ring with the other blocks on the
+schematic, saved by its ``--write-case`` option. The logic bench runs it.
 
 Parameters
 ----------
@@ -49,11 +49,18 @@ sigma_t_s            Gaussian jitter on each BBPD decision (0 for noiseless runs
 first_edge_offset_s  the first-edge flag's decision point, fb against ref, from
                      the nominal BBPD's (positive when the flag calls fb late
                      only beyond that point; default 0)
+startup_time_s       times after pd falls at which the start-up is tabled,
+                     from 0
+startup_share        tail current at those times as a share of its final
+                     value, ending at 1
 ==================== ==========================================================
 
 ``Parameters.from_json`` refuses a missing or unknown key, a band list that
 is not 32 long, a negative time and a divide ratio other than 28, 30 or 32,
-each with a message that names it.
+each with a message that names it. A saved set must carry the start-up table,
+and a table whose times do not rise from 0 or whose shares do not end at 1 is
+refused as well. A set made in code may leave the table out (``None``), but
+then the plant cannot be powered down.
 
 Plant
 -----
@@ -71,6 +78,17 @@ code. The filtered DAC level :math:`x` relaxes to the code with time constant
 ``dac_tau_s``. The phase integral of this law is summed in closed form
 (a binomial series in the filter's remaining share of the current), so a
 crossing time is exact to double precision and no time step is involved.
+
+While pd is high the ring stands still. After pd falls at :math:`t_{pd}` the
+law above is multiplied by :math:`s(t - t_{pd})^{\gamma_b}`, where :math:`s` is
+the tail share of the start-up table, taken straight between its points and 1
+beyond its end. The exponent is the band's gamma from the DAC codes, which
+reaches well below the fitted currents early in the start-up, so the ring's
+speed there is an extrapolation. The phase is summed over the table's pieces
+by an eight-point Gauss-Legendre rule, and a crossing is found inside its
+piece by Newton steps kept within a bracket. Once the table has ended the
+closed form above takes over. The harness calls ``Plant.set_pd`` when it
+drives pd, and a plant made without ``pd=True`` starts with its bias settled.
 
 fb rises ``divider_delay_s`` after the phase passes a multiple of N and falls
 after ``fb_duty`` times N more ring cycles. The PFD sets up on a reference
@@ -100,10 +118,9 @@ row's 1.5. Code 6 raises the pump current by (4 + 1.2 x 6) / (4 + 1.2 x 4) =
 centres the spread of the corners in the row. The slope count is too coarse
 to choose the code for each part, so the reset value itself moved.
 
-The nominal set and ``model_tt`` hold figures taken at code 4 and name that
-code. The plant scales the pump by the ratio of ``alpha_steps`` whenever the
-logic drives another code, so the logic bench, which runs ``model_tt``, runs
-its pump at code 6. The linear loop of the transfer calculation takes the
+The nominal set holds figures taken at code 4 and names that code, while
+``model_tt`` names code 6. The plant scales the pump by the ratio of
+``alpha_steps`` whenever the logic drives another code than the set's own. The linear loop of the transfer calculation takes the
 set's own code unless it is given one (``alpha_code`` of
 ``transfer.loop_figures`` and ``transfer.worst_figures``), and the tracking
 step below is always mapped at code 6.
@@ -343,9 +360,9 @@ On ``model_tt`` alone at code 6 it gives:
 ============= ========== ====== ======================= ==============
 Estimate      Mapped at  Step   Bandwidth, N = 28 to 32 Peaking
 ============= ========== ====== ======================= ==============
-5 ps          2.5 ps     8      1.966 to 2.238 MHz      0.68 dB
-8 ps          4 ps       12     1.965 to 2.237 MHz      0.66 dB
-12 ps         6 ps       18     1.965 to 2.237 MHz      0.67 dB
+5 ps          2.5 ps     9      2.046 to 2.277 MHz      0.69 dB
+8 ps          4 ps       13     2.046 to 2.276 MHz      0.64 dB
+12 ps         6 ps       20     2.046 to 2.276 MHz      0.66 dB
 ============= ========== ====== ======================= ==============
 
 The logic's tracking step is 10 (``TRACK_STEP_RESET`` in the logic,
@@ -391,7 +408,15 @@ Lock time over offset and starting phase
 
 The model bench takes ``lock_time_us`` as the worst of 24 cases at each N:
 BBPD offsets of -20, 0 and +20 ps, each with eight reference starts spread
-over one reference period (5 ns plus k/8 of a period). The cases of one
+over one reference period (5 ns plus k/8 of a period). Every case releases
+pd and rst_n together, 50 ns after the start. At N = 32 nothing is written and
+the lock time counts from that release. At N = 28 and 30 the bench reads
+CONTROL until the port returns its reset value and then writes the ratio,
+which restarts the search, so the lock time counts from the end of that write
+(csn rising). The time from pd's fall is printed beside it, together with the
+span of the port's first answer, the end of the bias wait and the start of the
+first count window, each with the tail share of the start-up table at that
+time. The cases of one
 offset run one after another in one Icarus run (``nilpace.lock_sweep``), and
 each case ends at its own lock flag. A case that has not locked after 40 us
 is printed as a failure and no ``lock_time_us`` is printed for that N, so the

@@ -64,15 +64,16 @@ module nilpace_logic #(
     // The bias and the ring start when pd falls and run at band 16 and code
     // 128 while rst_n is low, so an rst_n released later (after a register
     // write) finds them settled and the sequencer does not wait again.
-    logic [7:0] bias_cycles;
-    logic       bias_ready;
+    localparam int BIAS_BITS = $clog2(BIAS_SETTLE_CYCLES + 1);
+    logic [BIAS_BITS-1:0] bias_cycles;
+    logic                 bias_ready;
     always_ff @(posedge fb or negedge power_n)
         if (!power_n) begin
             bias_cycles <= '0;
             bias_ready  <= 1'b0;
         end else if (!bias_ready) begin
-            bias_cycles <= bias_cycles + 8'd1;
-            bias_ready  <= bias_cycles == 8'(BIAS_SETTLE_CYCLES - 1);
+            bias_cycles <= bias_cycles + 1'b1;
+            bias_ready  <= bias_cycles == BIAS_BITS'(BIAS_SETTLE_CYCLES - 1);
         end
 
     // quarter-rate reference toggle

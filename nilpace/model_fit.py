@@ -618,6 +618,11 @@ def startup_run(corner, deck):
         deck = replace_line(deck, static_bit(f"d{k}", (HELD_CODES[0] >> k) & 1, corner),
                             static_bit(f"d{k}", (MID_CODE >> k) & 1, corner))
     deck = replace_line(deck, static_bit("pd", 0, corner), step_source("pd", STARTUP_FALL_S, rising=False, level=level))
+    # Gear integration, because the trapezoidal rule stalled in the replica's
+    # transistor with a vanishing time step just after pd fell. On the bias
+    # that started 2 us late both rules gave shares within 0.3% of each other.
+    title, _, body = deck.partition("\n")
+    deck = f"{title}\n.options method=gear\n{body}"
     senses = " ".join(f"v.xoscillator.vsense{k}#branch" for k in range(3))
     lines = [f"save {senses}", f"tran 1n {STARTUP_STOP_S:.4e} 0 {STARTUP_MAX_STEP_S:.4e}",
              f"wrdata startup.txt {senses}"]

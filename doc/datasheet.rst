@@ -325,6 +325,19 @@ code reaches 3.45 GHz at slow (model bench ring points), against the plan's
 corner. The tuning curves are in doc/plots/tuning_tt.png, tuning_slow.png and
 tuning_fast.png, drawn from these runs' logs.
 
+The band is chosen once, by the search, and the loop then follows temperature
+with the DAC alone. At a held band and code the ring slows as it warms. Band 0
+at code 253 runs at 4.341 GHz at -40 C and 3.709 GHz at 125 C (ss, 1.425 V,
+wcs; ring bench on the extracted ring, Crossings and the slow column above),
+which is 0.095% per degree. The least DAC span of 18.4% (slow) reaches at least
+8.3% either side of code 128, and the search leaves the target up to 3.3% from
+the kept band's code 128 (half of a 3.4% band step and one count in 64). The
+word therefore stays inside its range for a temperature change of about 50 C
+after the search, in either direction. Beyond that the word runs into its end
+and lock is lost. A PHY that expects a wider change pulses rst_n, which
+starts a new search, at a moment when it can spare about 10 us of clock. A
+CONTROL write with an unchanged ratio does not restart the search.
+
 With the first ring loads (16u/0.13u) and the quarter-size replica, the last
 whole sign-off run gave 1.674 to 5.417 GHz at tt, 1.238 to 3.941 GHz at slow
 and 2.302 to 7.462 GHz at fast, with overlaps of 21.6, 19.2 and 24.2% and a

@@ -147,6 +147,17 @@ nearer 64 (R7). A tie keeps the last trial. When the last trial is band 31 and
 still fast there is no neighbour to count. With the manual band enabled, only
 that band is counted.
 
+The search runs only after a reset release, a new ratio or an acquisition
+time-out, never while locked, so temperature is followed by the integral word
+alone. The ring slows by about 0.095% per degree at a held band and code, the
+DAC reaches at least 8.3% either side of code 128, and the search leaves up to
+3.3%, so the word stays in range for about 50 C of change after the search
+(figures and runs in the datasheet, Band plan). Beyond that the word reaches
+its end and lock drops. The loop then sits in ACQUIRE until the 500-cycle
+time-out sends it back to SEARCH, which we have not run. A PHY that expects a
+wider change pulses rst_n to search again at a time of its choosing. Writing
+CONTROL with the ratio it already holds does not restart the search.
+
 Slope count and preset
 ----------------------
 

@@ -7,6 +7,8 @@ import cocotb
 from cocotb.simtime import get_sim_time
 from cocotb.triggers import ReadOnly, Timer
 
+from nilpace import wiring
+
 CONTROL_PINS = ("band", "code", "pump_en", "alpha", "ratio", "pfd_reset")
 STATUS_PINS = ("lock", "lor", "cal_fail", "out_en")
 RATIO_CODES = {0: 28, 1: 30, 2: 32}
@@ -74,6 +76,7 @@ class Cosim:
         self._period = None
         self._period_ratio = plant.ratio
         self._task = None
+        self.feeds = self._analog_feeds()
 
     # time
 
@@ -132,6 +135,17 @@ class Cosim:
 
     # pins
 
+    def _analog_feeds(self):
+        """Logic inputs from the analog side, each driven only through its port of the top level."""
+        try:
+            feeds = wiring.analog_feeds(wiring.top_ports())
+        except wiring.WiringError as error:
+            raise CosimError(str(error)) from None
+        for name, port in feeds.items():
+            if port is None:
+                self.dut._log.warning(f"logic input {name} tied low: {wiring.TOP_LEVEL.name} has no port for it")
+        return feeds
+
     def _drive(self, name, level):
         if self._driven.get(name) != level:
             getattr(self.dut, name).value = level
@@ -139,11 +153,13 @@ class Cosim:
 
     def drive_levels(self, levels):
         held = self._hold_high_from_s is not None and self.plant.time_s >= self._hold_high_from_s
-        self._drive("ref_clk", 1 if held else int(levels["ref"]))
-        self._drive("fb", int(levels["fb"]))
-        self._drive("early", int(levels["early"]))
-        self._drive("up_first", int(levels["up_first"]))
-        self._drive("dn", int(levels["dn"]))
+        for name, port in self.feeds.items():
+            if port is None:
+                self._drive(name, 0)
+            elif port == "ref" and held:
+                self._drive(name, 1)
+            else:
+                self._drive(name, int(levels[port]))
 
     def read_outputs(self):
         values = {name: read_int(getattr(self.dut, name), name) for name in CONTROL_PINS + STATUS_PINS}

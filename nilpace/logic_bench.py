@@ -18,7 +18,7 @@ RTL_SOURCES = ("integral.sv", "dsm.sv", "integral_path.sv", "sequencer.sv", "ban
 TOP = "nilpace_logic"
 CASES = ("lock_n28", "lock_n30", "lock_n32", "calibration_fails", "reference_late",
          "reference_lost_in_search", "reference_lost_in_acquisition", "holdover_phases",
-         "midway_low_gamma", "updates_per_cycle", "gear", "ratio_change", "registers")
+         "midway_low_gamma", "updates_per_cycle", "gear", "ratio_change", "registers", "top_level_ports")
 
 
 class BenchError(RuntimeError):

@@ -9,6 +9,7 @@ from pathlib import Path
 import cocotb
 from cocotb.triggers import Timer
 
+from nilpace import wiring
 from nilpace.cosim import RATIO_CODES, Cosim, find_handle
 from loopmodel.parameters import ALPHA_DEFAULT, Parameters
 from loopmodel.plant import Plant
@@ -573,6 +574,29 @@ async def registers(dut):
     record.check("status band", (status >> 8) & 0x1F == cosim.controls["band"],
                  f"status {status:06x}, band pins {cosim.controls['band']}")
     shut_down(cosim)
+    record.finish()
+
+
+@cocotb.test()
+async def top_level_ports(dut):
+    """The logic's ports against the analog top level that a chip joins them to."""
+    record = Record("top_level_ports")
+    absent = [connection.logic for connection in wiring.WIRING if not hasattr(dut, connection.logic)]
+    record.check("every wired port on the logic top", not absent, f"no {', '.join(absent)}" if absent else "")
+    try:
+        ports = wiring.top_ports()
+    except wiring.WiringError as error:
+        record.check("top level read", False, str(error))
+        record.finish()
+        return
+    for side, title in (("analog", "every logic input from the analog side"),
+                        ("control", "every logic control")):
+        missing = wiring.missing_ports(ports, side)
+        record.check(f"{title} is a port of {wiring.TOP_LEVEL.name}", not missing,
+                     ", ".join(f"{logic}: {' '.join(gap)} missing" for logic, gap in missing))
+    tied = [name for name, port in wiring.analog_feeds(ports).items() if port is None]
+    record.figure(f"{len(ports)} top-level ports, logic inputs tied low: {', '.join(tied) or 'none'}")
+    await Timer(1, "ns")
     record.finish()
 
 

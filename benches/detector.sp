@@ -37,7 +37,7 @@ Xwire_ref ref 0 cparasitic c=10f
 Xwire_fb fb 0 cparasitic c=10f
 
 * detectors and pump
-Xpfd ref fb rst_n up dn up_first vddd_pfd 0 pfd
+Xpfd ref fb rst_n up dn up_first dn_logic vddd_pfd 0 pfd
 Xbbpd ref fb early vddd_bbpd 0 bbpd
 Xpump up dn vddd 0 0 vddd ib_pump idac_ref tail0 tail1 tail2 tailr vdda vddd 0 pump
 
@@ -56,7 +56,7 @@ Xreference_toggle ref_q ref_qn ref ref_qn rst_n vddd 0 sg13g2_dfrbp_1
 Xsample_clock fb_n fb vddd 0 sg13g2_inv_1
 Xsample_early early_q early_qn fb_n early rst_n vddd 0 sg13g2_dfrbp_1
 Xsample_first first_q first_qn fb_n up_first rst_n vddd 0 sg13g2_dfrbp_1
-Xsample_dn dn_q dn_qn fb_n dn rst_n vddd 0 sg13g2_dfrbp_1
+Xsample_dn dn_q dn_qn fb_n dn_logic rst_n vddd 0 sg13g2_dfrbp_1
 
 .control
 set num_threads=1

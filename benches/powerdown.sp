@@ -46,7 +46,7 @@ ren 0 en 100
 * reference held low, its driver is off chip
 rref 0 ref 50
 
-xpll vdda vddd 0 pd ref rst_n fb early up_first d0 d1 d2 d3 d4 d5 d6 d7
+xpll vdda vddd 0 pd ref rst_n fb early up_first dn d0 d1 d2 d3 d4 d5 d6 d7
 + b0 b1 b2 b3 b4 a0 a1 a2 pump_en r0 r1 en outp outn nilpace
 cloadp outp 0 50f
 cloadn outn 0 50f

@@ -1,5 +1,5 @@
 * Nilpace transmit-clock PLL, analog and mixed-signal top level
-.subckt nilpace vdda vddd vss pd ref rst_n fb early up_first d0 d1 d2 d3 d4 d5 d6 d7
+.subckt nilpace vdda vddd vss pd ref rst_n fb early up_first dn d0 d1 d2 d3 d4 d5 d6 d7
 + b0 b1 b2 b3 b4 a0 a1 a2 pump_en r0 r1 en outp outn
 
 * reference and bias
@@ -11,8 +11,8 @@ xring tail0 tail1 tail2 vpl b0 b1 b2 b3 b4 ckp ckn bufp bufn vdda vss ring
 xreplica tailr vpl ib_sw ib_amp vdda vss replica
 
 * proportional path
-xpfd ref fb rst_n up dn up_first vddd vss pfd
-xpump up dn pump_en a0 a1 a2 ib_pump idac_ref tail0 tail1 tail2 tailr vdda vddd vss pump
+xpfd ref fb rst_n pump_up pump_dn up_first dn vddd vss pfd
+xpump pump_up pump_dn pump_en a0 a1 a2 ib_pump idac_ref tail0 tail1 tail2 tailr vdda vddd vss pump
 
 * integral path, analog side
 xbbpd ref fb early vddd vss bbpd

@@ -1,6 +1,6 @@
 * pfd: tri-state phase-frequency detector with first-edge flag
 
-.subckt pfd ref fb rst_n up dn up_first vddd vss
+.subckt pfd ref fb rst_n up dn up_first dn_logic vddd vss
 
 * input wiring
 Xwref ref vss cparasitic c=8f
@@ -133,6 +133,22 @@ Xwupb up_b vss cparasitic c=20f
 Xwdnb dn_b vss cparasitic c=20f
 Xwup up vss cparasitic c=5f
 Xwdn dn vss cparasitic c=5f
+
+* dn level for the logic, and its twin on up
+* The tap buffers dn so that the logic's flop and wire stay off the pump's
+* switch drive. The dummy on up is the same pair, so up and dn see equal loads.
+Xtap_dn1n dn_tap dn vss vss sg13_lv_nmos w=0.15u l=0.13u                ; minimum, one small gate on dn
+Xtap_dn1p dn_tap dn vddd vddd sg13_lv_pmos w=0.3u l=0.13u
+Xtap_dn2n dn_logic dn_tap vss vss sg13_lv_nmos w=0.15u l=0.13u          ; minimum, into one logic flop
+Xtap_dn2p dn_logic dn_tap vddd vddd sg13_lv_pmos w=0.3u l=0.13u
+Xtap_up1n up_tap up vss vss sg13_lv_nmos w=0.15u l=0.13u                ; dummy, as Xtap_dn1
+Xtap_up1p up_tap up vddd vddd sg13_lv_pmos w=0.3u l=0.13u
+Xtap_up2n up_logic up_tap vss vss sg13_lv_nmos w=0.15u l=0.13u          ; dummy, as Xtap_dn2
+Xtap_up2p up_logic up_tap vddd vddd sg13_lv_pmos w=0.3u l=0.13u
+Xwdntap dn_tap vss cparasitic c=3f
+Xwuptap up_tap vss cparasitic c=3f
+Xwdnlogic dn_logic vss cparasitic c=5f
+Xwuplogic up_logic vss cparasitic c=5f
 
 * edge parity
 Xprc1n pr_ckb ref vss vss sg13_lv_nmos w=0.15u l=0.13u

@@ -24,6 +24,7 @@ ref            in         vddd CMOS    100 MHz reference
 fb             out        vddd CMOS    divided feedback clock, the logic's clock
 early          out        vddd CMOS    BBPD decision, 1 when fb led ref
 up_first       out        vddd CMOS    PFD first-edge flag, 1 when ref came first
+dn             out        vddd CMOS    PFD dn level, buffered from the pump's drive
 d0..d7         in         vddd CMOS    DAC code from the modulator
 b0..b4         in         vddd CMOS    band, 0 is the fastest band
 a0..a2         in         vddd CMOS    pump ratio alpha, 0.062 to 0.167 in 8 steps
@@ -33,10 +34,52 @@ en             in         vddd CMOS    output enable, glitch free
 outp, outn     out        CML, vdda    output clock
 ============== ========== ============ ===========================================
 
-The logic drives d0..d7, b0..b4, a0..a2, pump_en and r0, r1. Its own ports,
-the register map and the start-up sequence that a PHY integrator follows are
-in doc/logic.rst. In the lock runs the integral path runs in Icarus through
-d_cosim and the static controls come from the bench.
+The logic drives d0..d7, b0..b4, a0..a2, pump_en, r0, r1, en and rst_n, and
+reads ref, fb, early, up_first and dn. Its own ports, the register map and the
+start-up sequence that a PHY integrator follows are in doc/logic.rst. In the
+lock runs the integral path runs in Icarus through d_cosim and the static
+controls come from the bench.
+
+The PFD's dn is brought out through a pair of minimum inverters inside the
+PFD, and up carries an identical pair as a dummy, so the logic's input and
+wire stay off the pump's switch drive and up and dn stay equally loaded.
+
+Logic connections
+-----------------
+
+Every port of the logic top and the top-level port that it is joined to on
+the chip. Buses are listed from the most significant bit down. Ports marked
+chip pin are not on the analog top level. The logic bench drives the logic's
+inputs from the analog side through these top-level ports only, and its case
+top_level_ports fails when one of them is missing from the top level.
+
+=========== ========= ======================= =========== ==========================================
+Logic port  Direction Top-level port          Polarity    Notes
+=========== ========= ======================= =========== ==========================================
+ref_clk     in        ref                     same        shared with the reference input
+fb          in        fb                      same
+early       in        early                   same
+up_first    in        up_first                same
+dn          in        dn                      same
+pd          in        pd                      same        chip pin, shared with the analog side
+rst_n       in        none                    none        chip pin
+sclk        in        none                    none        chip pin
+csn         in        none                    none        chip pin
+mosi        in        none                    none        chip pin
+miso        out       none                    none        chip pin
+band        out       b4 b3 b2 b1 b0          same
+code        out       d7 d6 d5 d4 d3 d2 d1 d0 same
+alpha       out       a2 a1 a0                same
+pump_en     out       pump_en                 same
+pfd_reset   out       rst_n                   inverted    pfd_reset high holds the PFD in reset,
+                                                          rst_n low clears it
+ratio       out       r1 r0                   same        codes 0, 1, 2 are decoded by the swallow
+                                                          counter as N = 28, 30, 32
+out_en      out       en                      same
+lock        out       none                    none        chip pin
+lor         out       none                    none        chip pin
+cal_fail    out       none                    none        chip pin
+=========== ========= ======================= =========== ==========================================
 
 Block figures
 -------------
@@ -525,7 +568,9 @@ Logic
 
 The logic bench runs the logic in Icarus around the model's typical fit
 (tests/cases/model_tt.json) through every case of doc/logic.rst, in 0.85 CPU
-minutes, and reports no failure in the last whole sign-off run. Its main
+minutes, and reports no failure in the last whole sign-off run. The harness
+drives the logic's inputs from the analog side through the top level's ports
+(Logic connections). Its main
 figures are lock at 7.5, 8.1 and 8.2 us after rst_n release for N = 28, 30
 and 32, cal_fail raised with lock low when no band can reach the target, lock
 7.3 to 8.0 us after the reference returns when it arrives late or is removed

@@ -202,7 +202,8 @@ P5    Larger pump devices on RC-filtered gates settle slower  medium   the pump'
 Found while closing the loop at alpha code 6
 --------------------------------------------
 
-Two further failing cases came out of the lock runs on the circuits above.
+Further failing cases came out of the lock runs on the circuits above and
+of the logic's wiring to the top level.
 
 ===== ======================================================= ======== ============================================================= ================================================================
 ID    Failing case                                            Severity Fix                                                           Covered by
@@ -213,5 +214,7 @@ D1    At the DAC's major carry bit 7 turned on late, so the   high     the three
 D2    The PFD sees fb's slow edge late, so the ten-cycle run  medium   not taken yet: three attempts on the PFD's reset and fb's     loop bench agreement at slow, unmet (44.2%) and listed in
       drifts after the close at slow and the model misses              drive each broke another row (Design failures)                signoff/pending
       it by 44%
+D3    No dn port on the top level, so a chip ties dn low and  high     PFD's dn buffered out as port dn, dummy load on up            logic bench top_level_ports, model rows at tt (5.42 periods)
+      lor comes after 30.7 periods
 ===== ======================================================= ======== ============================================================= ================================================================
 

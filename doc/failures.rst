@@ -1681,6 +1681,30 @@ a window began before the band switch had settled, and a fixed band read 52 for
 a true 53.16. A start now waits one change more than a window end does. Run:
 tests/rtl/tb_band_search.sv (Icarus), band_search with SETTLE_TICKS = 1.
 
+Loss of reference flagged late: dn not on the top level
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The fast loss rule and the lock rule read the PFD's dn level, but the top
+level brought out fb, early and up_first and not dn, so a chip built from these
+views could only tie the logic's dn low. The logic bench did not see it,
+because its harness fed the plant's dn straight into the logic. With dn tied
+low the pump stayed on after the reference stopped, lor came 27.2 to 30.7
+periods after the last edge, and the frequency was 12.4% off in holdover. The
+PFD now brings dn out through a pair of minimum inverters, with the same pair
+on up as a dummy, the top level has a dn port, and the harness drives the
+logic's inputs from the analog side through the top level's ports only. lor
+then comes after 5.42 periods at N = 28, 30 and 32, with holdover within
+0.034%. The tap leaves the pump's matching where it was. The detector bench
+at tt gives -42.3 dBc against -41.5 dBc before and 13.7 ps of mismatch
+against 15.1 ps, since the bench's dn flop now hangs on the tap. Over ten
+mismatch samples the spur spans -56.0 to -27.9 dBc against -53.3 to -28.2 dBc.
+The samples are compared only as a spread, because the added devices can
+change the draws of each sample.
+Run: model rows of the logic bench (cosim.model_rows) on
+tests/cases/model_tt.json at N = 28, 30 and 32 before and after the change
+(model), and the detector bench at tt without mismatch and with ten samples,
+before and after (schematic).
+
 Loop model and estimates
 ------------------------
 

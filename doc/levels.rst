@@ -21,7 +21,7 @@ ring        tail0 tail1 tail2 vpl b0 b1 b2 b3 b4 ckp ckn bufp bufn vdda vss
 replica     tailr vpl ib_sw ib_amp vdda vss
 pump        up dn pump_en a0 a1 a2 ib_pump idac_ref tail0 tail1 tail2 tailr vdda vddd vss
 dac         d0 d1 d2 d3 d4 d5 d6 d7 ib_dac idac_ref tail0 tail1 tail2 tailr vdda vddd vss
-pfd         ref fb rst_n up dn up_first vddd vss
+pfd         ref fb rst_n up dn up_first dn_logic vddd vss
 bbpd        ref fb early vddd vss
 div2        ckp ckn d2p d2n ib_div vdda vss
 cml2cmos    d2p d2n ck vdda vddd vss
@@ -55,7 +55,11 @@ vbg                 vdda      0.81 V                         bandgap voltage int
 d2p/d2n             vdda      CML, 0.28 V swing, 1.6 GHz     divide-by-2 output
 ck, pck, fb, mc     vddd      0 to vddd                      CMOS, 1.6 GHz, 0.53 to 0.8 GHz, 100 MHz
 ref                 vddd      0 to vddd                      100 MHz reference
-up, dn, up_first    vddd      0 to vddd                      PFD outputs
+pump_up, pump_dn    vddd      0 to vddd                      PFD outputs into the pump (the
+                                                             pfd's and the pump's up and dn)
+up_first, dn        vddd      0 to vddd                      PFD outputs to the logic, top-level
+                                                             ports (dn is pump_dn behind the
+                                                             PFD's tap buffer, dn_logic)
 early               vddd      0 to vddd                      BBPD decision, 1 when fb led ref
 d0..d7, b0..b4,     vddd      0 to vddd, static or 100 MHz   DSM code, band, pump ratio and enable
 a0..a2, pump_en,                                             from the logic

@@ -9,7 +9,7 @@ from .pool import Pool
 from .simulate import ROOT, environment, run_deck, stdcell_files
 from .waveform import MeasurementError
 
-TOP = ("xpll vdda vddd 0 pd ref rst_n fb early up_first d0 d1 d2 d3 d4 d5 d6 d7 "
+TOP = ("xpll vdda vddd 0 pd ref rst_n fb early up_first dn d0 d1 d2 d3 d4 d5 d6 d7 "
        "b0 b1 b2 b3 b4 a0 a1 a2 pump_en r0 r1 en outp outn nilpace")
 ORDERS = {"analog_first": ("vdda", "vddd"), "logic_first": ("vddd", "vdda")}
 START_S = 1e-6

@@ -149,7 +149,7 @@ def deck(corner, name, band, preset_code, oscillator, divider, enable_s, first_f
         "xrstn rst_n rst_n_source vbench 0 sg13g2_buf_1",
         *integral_lines(corner, name, preset_code, reset_s=0.3e-9),
         step_source("load", enable_s, rising=False, level=vl),
-        "xpll vdda vddd 0 pd ref rst_n fb early up_first d0 d1 d2 d3 d4 d5 d6 d7",
+        "xpll vdda vddd 0 pd ref rst_n fb early up_first dn d0 d1 d2 d3 d4 d5 d6 d7",
         "+ b0 b1 b2 b3 b4 a0 a1 a2 pump_en r0 r1 en outp outn nilpace_settling",
         ".control",
         "set num_threads=1",

@@ -8,7 +8,7 @@ from .simulate import (REFERENCE_HZ, ROOT, controls, includes, integral_lines, k
                        stdcell_files, step_source, supplies)
 from .waveform import MeasurementError, crossings, read_wrdata, rise_times
 
-TOP = ("xpll vdda vddd 0 pd ref rst_n fb early up_first d0 d1 d2 d3 d4 d5 d6 d7 "
+TOP = ("xpll vdda vddd 0 pd ref rst_n fb early up_first dn d0 d1 d2 d3 d4 d5 d6 d7 "
        "b0 b1 b2 b3 b4 a0 a1 a2 pump_en r0 r1 en outp outn nilpace")
 CYCLES_BEFORE_STEP = 3
 CYCLES_AFTER_STEP = 7
@@ -95,7 +95,7 @@ def reference_lead(corner, periods=2, max_step_s=20e-12):
              "xrefb ref refbar vbench 0 sg13g2_inv_2",
              "vfb fb 0 0",
              "vrst_n rst_n 0 0",
-             "xpfd ref fb rst_n up dn up_first vddd 0 pfd",
+             "xpfd ref fb rst_n up dn up_first dn_logic vddd 0 pfd",
              "xbbpd ref fb early vddd 0 bbpd",
              ".control",
              "set num_threads=1",

@@ -75,3 +75,31 @@ def test_polarities():
     assert by_name["code"].top[0] == "d7" and by_name["band"].top[-1] == "b0"
     assert {connection.logic for connection in wiring.WIRING if connection.side == "analog"} == \
         {"ref_clk", "fb", "early", "up_first", "dn"}
+
+
+def datasheet_rows():
+    """Rows of the datasheet's Logic connections table, continuation lines dropped."""
+    lines = (wiring.ROOT / "doc" / "datasheet.rst").read_text().splitlines()
+    start = lines.index("Logic connections")
+    borders = [index for index in range(start, len(lines)) if lines[index].startswith("=====")][:3]
+    assert len(borders) == 3, "the Logic connections table is not whole"
+    spans, column = [], 0
+    for width in map(len, lines[borders[0]].split(" ")):
+        spans.append((column, column + width))
+        column += width + 1
+    rows = []
+    for line in lines[borders[1] + 1:borders[2]]:
+        cells = [line[begin:end].strip() if index < len(spans) - 1 else line[begin:].strip()
+                 for index, (begin, end) in enumerate(spans)]
+        if cells[0]:
+            rows.append(cells)
+    return rows
+
+
+def test_datasheet_table_matches_the_wiring():
+    rows = datasheet_rows()
+    assert [row[0] for row in rows] == [connection.logic for connection in wiring.WIRING]
+    for row, connection in zip(rows, wiring.WIRING):
+        assert row[1] == connection.direction, connection.logic
+        assert row[2] == (" ".join(connection.top) or "none"), connection.logic
+        assert row[3] == connection.polarity, connection.logic

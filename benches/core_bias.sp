@@ -110,6 +110,10 @@ let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(tr), v(xbias.gr), v(xbias
 let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(xbias.csw), v(xbias.gr), v(xbias.ssw))))
 let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(xbias.cdc), v(xbias.gr), v(xbias.sdc))))
 let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(xbias.cam), v(xbias.gr), v(xbias.sam))))
+let lv_stress = mx(lv_stress, vecmax(span(v(vbg), v(xbias.vbgf), v(xbias.fg), v(vbg))))
+let lv_stress = mx(lv_stress, vecmax(span(v(xbias.nh), v(xbias.gh), v(xbias.fg), v(xbias.nh))))
+let lv_stress = mx(lv_stress, vecmax(span(v(xbias.ot), v(xbias.o), v(xbias.fo), v(xbias.ot))))
+let lv_stress = mx(lv_stress, vecmax(span(v(xbias.ot), v(xbias.o), v(xbias.fs), v(xbias.ot))))
 * tail headroom
 foreach vt 0.4 0.6
   alter vt0 dc=$vt
@@ -140,6 +144,10 @@ let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(tr), v(xbias.gr), v(xbias
 let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(xbias.csw), v(xbias.gr), v(xbias.ssw))))
 let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(xbias.cdc), v(xbias.gr), v(xbias.sdc))))
 let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(xbias.cam), v(xbias.gr), v(xbias.sam))))
+let lv_stress = mx(lv_stress, vecmax(span(v(vbg), v(xbias.vbgf), v(xbias.fg), v(vbg))))
+let lv_stress = mx(lv_stress, vecmax(span(v(xbias.nh), v(xbias.gh), v(xbias.fg), v(xbias.nh))))
+let lv_stress = mx(lv_stress, vecmax(span(v(xbias.ot), v(xbias.o), v(xbias.fo), v(xbias.ot))))
+let lv_stress = mx(lv_stress, vecmax(span(v(xbias.ot), v(xbias.o), v(xbias.fs), v(xbias.ot))))
 end
 alter vt0 dc=0.5
 alter vt1 dc=0.5
@@ -196,6 +204,10 @@ let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(tr), v(xbias.gr), v(xbias
 let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(xbias.csw), v(xbias.gr), v(xbias.ssw))))
 let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(xbias.cdc), v(xbias.gr), v(xbias.sdc))))
 let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(xbias.cam), v(xbias.gr), v(xbias.sam))))
+let lv_stress = mx(lv_stress, vecmax(span(v(vbg), v(xbias.vbgf), v(xbias.fg), v(vbg))))
+let lv_stress = mx(lv_stress, vecmax(span(v(xbias.nh), v(xbias.gh), v(xbias.fg), v(xbias.nh))))
+let lv_stress = mx(lv_stress, vecmax(span(v(xbias.ot), v(xbias.o), v(xbias.fo), v(xbias.ot))))
+let lv_stress = mx(lv_stress, vecmax(span(v(xbias.ot), v(xbias.o), v(xbias.fs), v(xbias.ot))))
 alter vpd dc=0
 
 * start-up from the supply ramp, then power down and restart
@@ -256,6 +268,93 @@ let away = abs(v(xbias.gh) - final)/(50u)
 meas tran last when away=1 cross=last from=30.05u
 let x = (last - 30.05u)*1e6
 echo settle_gh_us = $&x
+
+* tail currents after pd falls at 30.05 us
+* Each band's time is the last moment the current stands outside it, and the shares
+* are taken against the value at 44.9 us. A failed measure leaves its line empty
+* rather than repeating the figure before it.
+let it = -i(vt0)
+unlet final
+meas tran final find it at=44.9u
+let away = abs(it - final)/(0.01*final)
+unlet last
+meas tran last when away=1 cross=last from=30.05u
+unlet x
+let x = (last - 30.05u)*1e6
+echo tail0_settle_1pct_us = $&x
+let away = abs(it - final)/(0.001*final)
+unlet last
+meas tran last when away=1 cross=last from=30.05u
+unlet x
+let x = (last - 30.05u)*1e6
+echo tail0_settle_0p1pct_us = $&x
+let away = abs(it - final)/(0.0005*final)
+unlet last
+meas tran last when away=1 cross=last from=30.05u
+unlet x
+let x = (last - 30.05u)*1e6
+echo tail0_settle_0p05pct_us = $&x
+unlet share
+meas tran share find it at=30.55u
+unlet x
+let x = share/final*100
+echo tail0_share_0p5us_pct = $&x
+unlet share
+meas tran share find it at=31.05u
+unlet x
+let x = share/final*100
+echo tail0_share_1p0us_pct = $&x
+unlet share
+meas tran share find it at=31.55u
+unlet x
+let x = share/final*100
+echo tail0_share_1p5us_pct = $&x
+unlet share
+meas tran share find it at=32.05u
+unlet x
+let x = share/final*100
+echo tail0_share_2p0us_pct = $&x
+let it = -i(vtr)
+unlet final
+meas tran final find it at=44.9u
+let away = abs(it - final)/(0.01*final)
+unlet last
+meas tran last when away=1 cross=last from=30.05u
+unlet x
+let x = (last - 30.05u)*1e6
+echo tailr_settle_1pct_us = $&x
+let away = abs(it - final)/(0.001*final)
+unlet last
+meas tran last when away=1 cross=last from=30.05u
+unlet x
+let x = (last - 30.05u)*1e6
+echo tailr_settle_0p1pct_us = $&x
+let away = abs(it - final)/(0.0005*final)
+unlet last
+meas tran last when away=1 cross=last from=30.05u
+unlet x
+let x = (last - 30.05u)*1e6
+echo tailr_settle_0p05pct_us = $&x
+unlet share
+meas tran share find it at=30.55u
+unlet x
+let x = share/final*100
+echo tailr_share_0p5us_pct = $&x
+unlet share
+meas tran share find it at=31.05u
+unlet x
+let x = share/final*100
+echo tailr_share_1p0us_pct = $&x
+unlet share
+meas tran share find it at=31.55u
+unlet x
+let x = share/final*100
+echo tailr_share_1p5us_pct = $&x
+unlet share
+meas tran share find it at=32.05u
+unlet x
+let x = share/final*100
+echo tailr_share_2p0us_pct = $&x
 * largest sg13_lv terminal span
 let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(xbias.n1), v(xbias.t), v(xbias.vbgf))))
 let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(xbias.n2), v(xbias.t), v(xbias.x))))
@@ -275,6 +374,10 @@ let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(tr), v(xbias.gr), v(xbias
 let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(xbias.csw), v(xbias.gr), v(xbias.ssw))))
 let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(xbias.cdc), v(xbias.gr), v(xbias.sdc))))
 let lv_stress = mx(lv_stress, vecmax(span(0*v(vdda), v(xbias.cam), v(xbias.gr), v(xbias.sam))))
+let lv_stress = mx(lv_stress, vecmax(span(v(vbg), v(xbias.vbgf), v(xbias.fg), v(vbg))))
+let lv_stress = mx(lv_stress, vecmax(span(v(xbias.nh), v(xbias.gh), v(xbias.fg), v(xbias.nh))))
+let lv_stress = mx(lv_stress, vecmax(span(v(xbias.ot), v(xbias.o), v(xbias.fo), v(xbias.ot))))
+let lv_stress = mx(lv_stress, vecmax(span(v(xbias.ot), v(xbias.o), v(xbias.fs), v(xbias.ot))))
 echo lv_stress_v = $&lv_stress
 .endc
 

@@ -23,11 +23,12 @@ xcg g vdda cap_cmim w=10u l=10u                        $ core loop pole
 
 * output, scaled to 0.81 V
 * Rd shunts part of the PTAT current to ground, which scales the bandgap sum down
-* without changing its zero temperature coefficient.
-xm3 vbg g vdda vdda sg13_hv_pmos w=10u l=2u
-xr2 vbg c3 vss rppd w=0.5u l=120u                      $ sets the PTAT share
-xq3 c3 c3 vss vss npn13G2 Nx=1
-xrd vbg vss vss rppd w=0.5u l=500u                     $ sets the scale, 0.81 V
+* without changing its zero temperature coefficient. The stage is eight core units
+* wide, so vbg has a 6 kOhm source and charges the bias filter within 0.3 us of pd falling.
+xm3 vbg g vdda vdda sg13_hv_pmos w=10u l=2u m=8        $ 43 uA
+xr2 vbg c3 vss rppd w=0.5u l=120u m=8                  $ sets the PTAT share
+xq3 c3 c3 vss vss npn13G2 Nx=1 m=8
+xrd vbg vss vss rppd w=0.5u l=500u m=8                 $ sets the scale, 0.81 V
 xcv vbg vss cap_cmim w=10u l=10u
 xwv vbg vss cparasitic c=20f
 
@@ -41,7 +42,7 @@ xsen s m vdda vdda sg13_hv_pmos w=10u l=2u
 xrs s sr vss rppd w=0.5u l=770u                        $ 400 kOhm, injects below about 1.7 uA
 xss sr run vss vss sg13_hv_nmos w=1u l=0.45u           $ no current in pd
 xinj b s vdda vdda sg13_hv_pmos w=1u l=1u
-xcs s vdda cap_cmim w=10u l=10u                        $ start-up loop pole, 60 ns with xrs
+xcs s vdda cap_cmim w=7u l=7u                          $ start-up loop pole, 30 ns with xrs
 
 * power down
 xgpd g run vdda vdda sg13_hv_pmos w=1u l=0.45u

@@ -5,9 +5,48 @@
 xlsn run pd vss vss sg13_hv_nmos w=1u l=0.45u
 xlsp run vss vdda vdda sg13_hv_pmos w=0.5u l=2u        $ weak pull-up, a few uA in pd
 
+* start-up windows
+* From pd falling, wa is high until the delayed run wd crosses the NOR threshold, and wl
+* until the later copy we does. wa boosts the amplifier, wl bypasses the filters. Both
+* are low in power-down and in the operating point, where the gates draw no current.
+xwi1n rb run vss vss sg13_hv_nmos w=1u l=0.45u
+xwi1p rb run vdda vdda sg13_hv_pmos w=1u l=0.45u
+xwi2n rq rb vss vss sg13_hv_nmos w=1u l=0.45u
+xwi2p rq rb vdda vdda sg13_hv_pmos w=1u l=0.45u
+xwr1 rq wd vss rppd w=0.5u l=500u                      $ 260 kOhm
+xwc1 wd vss cap_cmim w=36u l=36u                       $ 1.9 pF
+xwr2 wd we vss rppd w=0.5u l=400u                      $ 200 kOhm
+xwc2 we vss cap_cmim w=30u l=30u                       $ 1.35 pF
+xan1 wa rb vss vss sg13_hv_nmos w=1u l=0.45u
+xan2 wa wd vss vss sg13_hv_nmos w=1u l=0.45u
+xap1 am rb vdda vdda sg13_hv_pmos w=2u l=0.45u
+xap2 wa wd am vdda sg13_hv_pmos w=2u l=0.45u
+xln1 wl rb vss vss sg13_hv_nmos w=1u l=0.45u
+xln2 wl we vss vss sg13_hv_nmos w=1u l=0.45u
+xlp1 lm rb vdda vdda sg13_hv_pmos w=2u l=0.45u
+xlp2 wl we lm vdda sg13_hv_pmos w=2u l=0.45u
+
+* lv switch gates
+* fg is low in the window and in power-down, so the lv switches on vbgf and gh never
+* see vdda while those nodes sit at 0. fo and fs follow ot one hv PMOS threshold down
+* while wa is high, which holds the lv switches across xrot below 1.1 V while ot starts
+* from vdda. Once wa falls they float low until their pull-ups turn on.
+xfn1 fg rb vss vss sg13_hv_nmos w=1u l=0.45u
+xfn2 fg wl vss vss sg13_hv_nmos w=1u l=0.45u
+xfp1 fm rb vdda vdda sg13_hv_pmos w=2u l=0.45u
+xfp2 fg wl fm vdda sg13_hv_pmos w=2u l=0.45u
+xfop fo wa vdda vdda sg13_hv_pmos w=1u l=0.45u
+xfod fo fo ot vdda sg13_hv_pmos w=60u l=0.45u
+xfos fo wa vss vss sg13_hv_nmos w=1u l=1u              $ about 80 uA, pulls ot down until near 0.8 V
+xfsp fs wl vdda vdda sg13_hv_pmos w=1u l=0.45u
+xfsd fs fs ot vdda sg13_hv_pmos w=1u l=0.45u
+xfss fs wa vss vss sg13_hv_nmos w=1u l=10u
+
 * bandgap input filter
 xrf vbg vbgf vss rppd w=0.5u l=500u                    $ 260 kOhm
 xcf vbgf vss cap_cmim w=40u l=40u                      $ 2.4 pF, 250 kHz
+xfbp vbgf fg vbg vbg sg13_lv_pmos w=1u l=0.13u          $ bypass in the window, 3 kOhm
+xfbn vbgf wl vbg vss sg13_hv_nmos w=1u l=0.45u          $ and below 0.5 V
 
 * reference amplifier
 * Cascodes with their gates on vdda keep the lv input pair below 0.8 V when everything is off.
@@ -18,6 +57,8 @@ xcn2 d vdda n2 vss sg13_hv_nmos w=4u l=0.45u
 xld d d vdda vdda sg13_lv_pmos w=2u l=1u
 xlo o d vdda vdda sg13_lv_pmos w=2u l=1u
 xrt t vss vss rppd w=0.5u l=130u                       $ tail about 5 uA
+xtbs tb wa vss vss sg13_hv_nmos w=4u l=0.45u
+xtbr t tb vss rppd w=0.5u l=8u                         $ 7 kOhm, about 45 uA more, what the mirror load can carry
 xco o vdda cap_cmim w=20u l=20u                        $ dominant pole
 xopd o run vdda vdda sg13_hv_pmos w=1u l=0.45u         $ reference off in pd
 xgtd gt pd vss vss sg13_hv_nmos w=1u l=0.45u           $ sink gates held low in pd
@@ -40,6 +81,8 @@ xwx x vss cparasitic c=5f
 * recovers in a few ns, where a filter resistor holds the error for microseconds. The
 * amplifier's noise is filtered at the PMOS gate instead.
 xrot o ot vss rppd w=0.5u l=38u                        $ 20 kOhm
+xob o fo ot ot sg13_lv_pmos w=10u l=0.13u               $ bypass while wa is high, 0.7 kOhm at the end
+xobs o fs ot ot sg13_lv_pmos w=2u l=0.13u               $ small, so its charge kicks ot by only 0.2 mV
 xcot ot vdda cap_cmim w=90u l=90u                      $ 12 pF, amplifier noise corner near 0.7 MHz
 * At slow the ring's frequency follows its tail current too (about 0.3 GHz/mA at
 * fixed vpl), so the diode runs at twice the first cut's current for less noise.
@@ -97,6 +140,8 @@ xdh vdda sh vss rppd w=0.5u l=19u                      $ 10 kOhm
 xch nh vss ph vdda sg13_hv_pmos w=8u l=0.45u
 xnh nh nh vss vss sg13_hv_nmos w=8u l=1u ng=2          $ 4u fingers
 xrhf nh gh vss rppd w=0.5u l=190u
+xhbp gh fg nh nh sg13_lv_pmos w=1u l=0.13u             $ bypass in the window
+xhbn gh wl nh vss sg13_hv_nmos w=1u l=0.45u
 xchf gh vss cap_cmim w=30u l=30u
 xwh gh vss cparasitic c=10f
 

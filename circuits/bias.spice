@@ -14,9 +14,9 @@ xwi1p rb run vdda vdda sg13_hv_pmos w=1u l=0.45u
 xwi2n rq rb vss vss sg13_hv_nmos w=1u l=0.45u
 xwi2p rq rb vdda vdda sg13_hv_pmos w=1u l=0.45u
 xwr1 rq wd vss rppd w=0.5u l=500u                      $ 260 kOhm
-xwc1 wd vss cap_cmim w=36u l=36u                       $ 1.9 pF
+xwc1 wd vss cap_cmim w=36u l=36u                       $ 1.9 pF, wa closes about 0.5 us after pd falls
 xwr2 wd we vss rppd w=0.5u l=400u                      $ 200 kOhm
-xwc2 we vss cap_cmim w=30u l=30u                       $ 1.35 pF
+xwc2 we vss cap_cmim w=30u l=30u                       $ 1.35 pF, wl about 0.3 us later
 xan1 wa rb vss vss sg13_hv_nmos w=1u l=0.45u
 xan2 wa wd vss vss sg13_hv_nmos w=1u l=0.45u
 xap1 am rb vdda vdda sg13_hv_pmos w=2u l=0.45u
@@ -36,17 +36,17 @@ xfn2 fg wl vss vss sg13_hv_nmos w=1u l=0.45u
 xfp1 fm rb vdda vdda sg13_hv_pmos w=2u l=0.45u
 xfp2 fg wl fm vdda sg13_hv_pmos w=2u l=0.45u
 xfop fo wa vdda vdda sg13_hv_pmos w=1u l=0.45u
-xfod fo fo ot vdda sg13_hv_pmos w=60u l=0.45u
-xfos fo wa vss vss sg13_hv_nmos w=1u l=1u              $ about 80 uA, pulls ot down until near 0.8 V
+xfod fo fo ot vdda sg13_hv_pmos w=60u l=0.45u          $ wide, so the pull stops just above the final ot
+xfos fo wa vss vss sg13_hv_nmos w=1u l=1u              $ pulls ot down from vdda while the bandgap starts
 xfsp fs wl vdda vdda sg13_hv_pmos w=1u l=0.45u
 xfsd fs fs ot vdda sg13_hv_pmos w=1u l=0.45u
-xfss fs wa vss vss sg13_hv_nmos w=1u l=10u
+xfss fs wa vss vss sg13_hv_nmos w=1u l=10u             $ weak, it only sets fs
 
 * bandgap input filter
 xrf vbg vbgf vss rppd w=0.5u l=500u                    $ 260 kOhm
 xcf vbgf vss cap_cmim w=40u l=40u                      $ 2.4 pF, 250 kHz
-xfbp vbgf fg vbg vbg sg13_lv_pmos w=1u l=0.13u          $ bypass in the window, 3 kOhm
-xfbn vbgf wl vbg vss sg13_hv_nmos w=1u l=0.45u          $ and below 0.5 V
+xfbp vbgf fg vbg vbg sg13_lv_pmos w=1u l=0.13u          $ bypass while wl is high, 3 kOhm, small for little charge
+xfbn vbgf wl vbg vss sg13_hv_nmos w=1u l=0.45u          $ conducts below 0.5 V, where the lv one cannot
 
 * reference amplifier
 * Cascodes with their gates on vdda keep the lv input pair below 0.8 V when everything is off.
@@ -58,7 +58,7 @@ xld d d vdda vdda sg13_lv_pmos w=2u l=1u
 xlo o d vdda vdda sg13_lv_pmos w=2u l=1u
 xrt t vss vss rppd w=0.5u l=130u                       $ tail about 5 uA
 xtbs tb wa vss vss sg13_hv_nmos w=4u l=0.45u
-xtbr t tb vss rppd w=0.5u l=8u                         $ 7 kOhm, about 45 uA more, what the mirror load can carry
+xtbr t tb vss rppd w=0.5u l=8u                         $ 4.5 kOhm, near what the 2u/1u mirror load can carry
 xco o vdda cap_cmim w=20u l=20u                        $ dominant pole
 xopd o run vdda vdda sg13_hv_pmos w=1u l=0.45u         $ reference off in pd
 xgtd gt pd vss vss sg13_hv_nmos w=1u l=0.45u           $ sink gates held low in pd
@@ -140,7 +140,7 @@ xdh vdda sh vss rppd w=0.5u l=19u                      $ 10 kOhm
 xch nh vss ph vdda sg13_hv_pmos w=8u l=0.45u
 xnh nh nh vss vss sg13_hv_nmos w=8u l=1u ng=2          $ 4u fingers
 xrhf nh gh vss rppd w=0.5u l=190u
-xhbp gh fg nh nh sg13_lv_pmos w=1u l=0.13u             $ bypass in the window
+xhbp gh fg nh nh sg13_lv_pmos w=1u l=0.13u             $ bypass while wl is high
 xhbn gh wl nh vss sg13_hv_nmos w=1u l=0.45u
 xchf gh vss cap_cmim w=30u l=30u
 xwh gh vss cparasitic c=10f

@@ -73,7 +73,9 @@ Bias, from the core bias bench:
 Figure                                    tt            slow          fast
 ========================================= ============= ============= =============
 Bandgap output                            0.813 V       0.815 V       0.807 V
-Bias settled after pd falls               5.9 to 7.6 us 7.2 to 9.6 us 4.9 to 6.2 us
+Tails within 1% after pd falls            0.44 us       0.64 us       0.47 us
+Tails within 0.1% after pd falls          0.54 us       1.12 us       0.95 us
+Bias settled after pd falls               1.22 us       2.48 us       1.52 us
 Ring tail, tail at 0.4 / 0.5 / 0.6 V      1.498 / 1.592 1.330 / 1.407 1.681 / 1.790
                                           / 1.680 mA    / 1.479 mA    / 1.892 mA
 tailr, tail at 0.4 / 0.5 / 0.6 V          1.534 / 1.562 1.349 / 1.376 1.719 / 1.749
@@ -86,11 +88,17 @@ ib_dac                                    19.4 uA       16.3 uA       21.9 uA
 ib_pump                                   33.2 uA       28.3 uA       39.3 uA
 ib_div, ib_buf                            49.7, 49.3 uA 43.5 uA       56.4 uA
 tail0, tailr in power-down                0.10, 0.38 uA 1.38, 4.69 uA 0.01, 0.05 uA
-Largest sg13_lv voltage, pd included      1.156 V       1.096 V       1.244 V
+Largest sg13_lv voltage, pd included      0.979 V       0.921 V       1.071 V
 ========================================= ============= ============= =============
 
-The settling figure is the last node (vbgf, o, ot, gt, gr, gh) to come within
-its band after pd falls. The replica group (gr) runs 2 to 5% under its
+The tail rows take the later of tail0 and tailr, and the settling figure is the
+last node (vbgf, o, ot, gt, gr, gh) to come within its band after pd falls
+(Nets between blocks, section Bias settling). These rows, the bandgap power of 93 uW
+at tt (86 to 104 uW over the corners, with the output stage eight units wide)
+and the largest sg13_lv voltage come from the core bias bench run with
+``signoff sim`` at tt, slow and fast on the present bandgap and bias
+(schematic). Power-down current is unchanged at 2.9 uA into each of the bandgap
+and the bias at tt (1.8 to 4.7 uA over the corners). The replica group (gr) runs 2 to 5% under its
 resistor ratios, and tailr sits 2% under a ring tail at the same drain
 voltage. With tailr at 0.6 V against a ring tail at 0.5 V the two agree within
 0.4% at tt. ib_dac is 3% under its 20 uA at tt (Design failures, Replica

@@ -116,7 +116,7 @@ L5    The transistor lock run took 55 CPU minutes at tt and   high     settling 
                                                                        lock-transistor                                               46.0 a corner. Open: over 25 a corner, listed; a goal cannot
                                                                                                                                      hold a bench figure in this sign-off kind (tool row in
                                                                                                                                      signoff/pending)
-L6    Bias filters of 0.2 to 0.6 us met benches that read     medium   settling time of each filtered node stated; benches start     doc/levels.rst (bias bench, 5 to 8 us after pd); ring bench and
+L6    Bias filters of 0.2 to 0.6 us met benches that read     medium   settling time of each filtered node stated; benches start     doc/levels.rst (core bias bench, 1.2 to 2.5 us after pd); ring bench and
       within nanoseconds                                               from the operating point and the loop reads its preset 40 ns  loop bench
                                                                        after the ring start
 L7    The bandgap had no robust operating point: the loop     high     bandgap start-up sensed by an npn copy of xq1; the ring       bias bench operating point at every corner, both crossings and

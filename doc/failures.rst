@@ -691,6 +691,22 @@ code (by 19 and 94 mV at codes 128 and 255 at tt). The DAC stays monotonic (DNL
 lower gate, or the fold its drop back. Run: core DAC bench at every corner with
 an operating point probe at codes 0, 128 and 255 (schematic, hand runs).
 
+Bias starts 2 us late after pd falls
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+After pd fell, the ring tails carried almost nothing for 1.5 to 2 us and came
+within 1% of their final value only after 3.8 to 5.8 us. The bandgap output, a
+5.4 uA PMOS source, charged the 2.4 pF filter through 260 kOhm, and the
+reference amplifier, whose output is held at vdda in power-down, then slewed
+the 12 pF noise filter with its 5 uA tail. The bandgap's output stage is now
+eight units wide, and two start-up windows from the bias's run node bypass
+xrf, xrot and xrhf, add to the amplifier tail and pull ot down from vdda for
+about 0.5 and 0.8 us. An injector three times wider was tried as well, and at
+fast the bench's time step collapsed in xq1 as pd fell, so the injector kept its
+size. The tails now come within 1% in 0.44 to 0.64 us and within 0.1% in 0.54
+to 1.12 us. Run: core bias bench at tt, slow and fast (schematic), and hand
+transients of the bandgap and bias with the tails held at 0.5 V.
+
 Detectors
 ---------
 

@@ -74,29 +74,71 @@ and the ring starting to oscillate. When the ring leaves its static state the
 average level of its tails shifts by 7 to 60 mV, depending on how the deck starts
 it, and that step reaches every gate whose drain sits on a tail.
 
-After pd falls the bias is limited by the bandgap filter, because vbg charges the
-filter capacitor through 260 kOhm from its own high source impedance. Every node
-behind it follows, so the whole bias needs 5 to 8 us to come within 0.05% of its
-final value. The sequencer must allow for this before the band search.
+After pd falls, three things would hold the bias back: the bandgap filter
+(260 kOhm, 2.4 pF) charged from vbg, the reference amplifier's output o, which
+sits at vdda in power-down and must then move about 0.85 V with the 12 pF noise
+filter behind xrot, and the hv group's 100 kOhm filter. We start all of them
+quickly with a start-up window in the bias. The power-down level shifter's run
+node drives two RC delays (260 kOhm with 1.9 pF, then 200 kOhm with 1.35 pF), and
+two NOR gates turn them into two windows that open when pd falls and close
+about 0.5 us (wa) and 0.8 us (wl) later at tt. Both are low in power-down and in
+the operating point, and the gates draw no current once they have closed.
+
+While wa is high, a 4.5 kOhm resistor adds some tens of uA to the amplifier's
+5 uA tail, xrot is bypassed, and an hv PMOS diode with a sink behind it pulls ot down from vdda while
+the bandgap starts, and it fades as ot nears its final level. The amplifier
+finishes the approach. wl
+bypasses xrf and xrhf, and it keeps a small switch across xrot for another
+0.3 us, so the amplifier settles at its normal tail with both filter nodes
+still joined before they separate. The bandgap's output stage is eight core
+units wide (43 uA), which gives vbg a source of about 6 kOhm, so vbg and the
+filter capacitor reach 0.05% within 0.44 to 0.73 us. In normal operation every
+filter has its own corner (xrf and xcf at 250 kHz, xrot and xcot near 0.7 MHz).
+
+The lv bypass switches never see more than 1.1 V. Their gates are held at 0 in
+power-down, where vbgf and gh sit at 0, and the two switches across xrot take
+their gates from ot one hv PMOS threshold down while ot starts from vdda.
 
 =========== ============================== ======== ======== ======== ========
 Node        Filter                         tt       slow     fast     Band
 =========== ============================== ======== ======== ======== ========
-vbgf        260 kOhm, 2.4 pF               5.9 us   7.2 us   5.0 us   0.05%
-o           0.6 pF dominant pole           6.2 us   7.7 us   5.1 us   50 uV
-ot          20 kOhm, 12 pF                 6.5 us   8.1 us   5.4 us   50 uV
-gt          160 uA diode, no filter        6.0 us   7.6 us   4.9 us   50 uV
-gh          100 kOhm, 1.35 pF and gates    6.3 us   7.9 us   5.2 us   50 uV
-ref         10 kOhm, 16 pF (replica)       7.2 us   8.8 us   none     50 uV
+vbgf        260 kOhm, 2.4 pF               0.53 us  0.73 us  0.44 us  0.05%
+o           0.6 pF dominant pole           0.91 us  1.87 us  0.98 us  50 uV
+ot          20 kOhm, 12 pF                 1.22 us  2.48 us  1.52 us  50 uV
+gt          160 uA diode, no filter        0.56 us  1.46 us  1.00 us  50 uV
+gr          replica group diode            1.07 us  2.09 us  1.39 us  50 uV
+gh          100 kOhm, 1.35 pF and gates    0.95 us  1.08 us  0.63 us  50 uV
 =========== ============================== ======== ======== ======== ========
 
 The figures are the time from pd falling to the last moment outside the band
-(bias bench, schematic, pd high from 25 to 30 us after the supply ramp). A band of
-50 uV on a gate is about 0.05% of the current it sets. The replica's ref comes from
-the same bench with the replica in place of its load resistor and 0.5 pF standing
-for the ring load gates on vpl. At fast that run
-stopped 2 us after pd fell, with the time step collapsing in the replica's half
-stage, so it has no figure.
+(core bias bench, schematic, pd high from 25 to 30 us after the supply ramp, runs
+at tt, slow and fast). A band of 50 uV at gt is about 0.05% of the tail current.
+At ot the same band is tighter, since 1 mV there moves the tails by about 0.25%.
+
+The tails themselves, from the same runs:
+
+=========================== ============= ============= =============
+Figure                      tt            slow          fast
+=========================== ============= ============= =============
+tail0 within 1%             0.43 us       0.63 us       0.46 us
+tail0 within 0.1%           0.54 us       1.08 us       0.93 us
+tail0 within 0.05%          0.83 us       1.50 us       1.14 us
+tailr within 1%             0.44 us       0.64 us       0.47 us
+tailr within 0.1%           0.54 us       1.12 us       0.95 us
+tailr within 0.05%          0.59 us       1.54 us       1.16 us
+tail0 at 0.5 / 1.0 us       100.60 /      89.60 /       99.35 /
+                            99.98%        99.91%        99.92%
+tail0 at 1.5 / 2.0 us       100.00 /      99.95 /       99.99 /
+                            100.00%       99.98%        100.00%
+tailr at 0.5 / 1.0 us       100.71 /      88.24 /       99.29 /
+                            99.97%        99.90%        99.92%
+=========================== ============= ============= =============
+
+A share is the current over its value 14.9 us after pd falls. At tt the tails
+overshoot by 0.6 to 0.7% while wa is high, because the boosted amplifier has a
+smaller offset than at its normal tail. At slow the amplifier approaches last,
+so the tails reach 1% only at 0.63 us, and the 0.05% band takes 1.5 us. The
+replica's ref (10 kOhm, 16 pF) has not been run again with this bias.
 
 At the ring start the tail sink gate gt is the node that matters, because the
 frequency moves by about 0.8% for each mV on gt. It is driven by its mirror diode

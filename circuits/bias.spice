@@ -7,8 +7,9 @@ xlsp run vss vdda vdda sg13_hv_pmos w=0.5u l=2u        $ weak pull-up, a few uA 
 
 * start-up windows
 * From pd falling, wa is high until the delayed run wd crosses the NOR threshold, and wl
-* until the later copy we does. wa boosts the amplifier, wl bypasses the filters. Both
-* are low in power-down and in the operating point, where the gates draw no current.
+* until the later copy we does. wa boosts the amplifier and joins o to ot, and wl
+* bypasses xrf and xrhf and keeps a small switch across xrot. Both are low in
+* power-down and in the operating point, where the gates draw no current.
 xwi1n rb run vss vss sg13_hv_nmos w=1u l=0.45u
 xwi1p rb run vdda vdda sg13_hv_pmos w=1u l=0.45u
 xwi2n rq rb vss vss sg13_hv_nmos w=1u l=0.45u
@@ -36,7 +37,7 @@ xfn2 fg wl vss vss sg13_hv_nmos w=1u l=0.45u
 xfp1 fm rb vdda vdda sg13_hv_pmos w=2u l=0.45u
 xfp2 fg wl fm vdda sg13_hv_pmos w=2u l=0.45u
 xfop fo wa vdda vdda sg13_hv_pmos w=1u l=0.45u
-xfod fo fo ot vdda sg13_hv_pmos w=60u l=0.45u          $ wide, so the pull stops just above the final ot
+xfod fo fo ot vdda sg13_hv_pmos w=60u l=0.45u          $ wide, so the pull fades near the final ot
 xfos fo wa vss vss sg13_hv_nmos w=1u l=1u              $ pulls ot down from vdda while the bandgap starts
 xfsp fs wl vdda vdda sg13_hv_pmos w=1u l=0.45u
 xfsd fs fs ot vdda sg13_hv_pmos w=1u l=0.45u

@@ -24,6 +24,7 @@ ref            in         vddd CMOS    100 MHz reference
 fb             out        vddd CMOS    divided feedback clock, the logic's clock
 early          out        vddd CMOS    BBPD decision, 1 when fb led ref
 up_first       out        vddd CMOS    PFD first-edge flag, 1 when ref came first
+dn             out        vddd CMOS    PFD dn level, buffered from the pump's drive
 d0..d7         in         vddd CMOS    DAC code from the modulator
 b0..b4         in         vddd CMOS    band, 0 is the fastest band
 a0..a2         in         vddd CMOS    pump ratio alpha, 0.062 to 0.167 in 8 steps
@@ -33,10 +34,52 @@ en             in         vddd CMOS    output enable, glitch free
 outp, outn     out        CML, vdda    output clock
 ============== ========== ============ ===========================================
 
-The logic drives d0..d7, b0..b4, a0..a2, pump_en and r0, r1. Its own ports,
-the register map and the start-up sequence that a PHY integrator follows are
-in doc/logic.rst. In the lock runs the integral path runs in Icarus through
-d_cosim and the static controls come from the bench.
+The logic drives d0..d7, b0..b4, a0..a2, pump_en, r0, r1, en and rst_n, and
+reads ref, fb, early, up_first and dn. Its own ports, the register map and the
+start-up sequence that a PHY integrator follows are in doc/logic.rst. In the
+lock runs the integral path runs in Icarus through d_cosim and the static
+controls come from the bench.
+
+The PFD's dn is brought out through a pair of minimum inverters inside the
+PFD, and up carries an identical pair as a dummy, so the logic's input and
+wire stay off the pump's switch drive and up and dn stay equally loaded.
+
+Logic connections
+-----------------
+
+Every port of the logic top and the top-level port that it is joined to on
+the chip. Buses are listed from the most significant bit down. Ports marked
+chip pin are not on the analog top level. The logic bench drives the logic's
+inputs from the analog side through these top-level ports only, and its case
+top_level_ports fails when one of them is missing from the top level.
+
+=========== ========= ======================= =========== ==========================================
+Logic port  Direction Top-level port          Polarity    Notes
+=========== ========= ======================= =========== ==========================================
+ref_clk     in        ref                     same        shared with the reference input
+fb          in        fb                      same
+early       in        early                   same
+up_first    in        up_first                same
+dn          in        dn                      same
+pd          in        pd                      same        chip pin, shared with the analog side
+rst_n       in        none                    none        chip pin
+sclk        in        none                    none        chip pin
+csn         in        none                    none        chip pin
+mosi        in        none                    none        chip pin
+miso        out       none                    none        chip pin
+band        out       b4 b3 b2 b1 b0          same
+code        out       d7 d6 d5 d4 d3 d2 d1 d0 same
+alpha       out       a2 a1 a0                same
+pump_en     out       pump_en                 same
+pfd_reset   out       rst_n                   inverted    pfd_reset high holds the PFD in reset,
+                                                          rst_n low clears it
+ratio       out       r1 r0                   same        codes 0, 1, 2 are decoded by the swallow
+                                                          counter as N = 28, 30, 32
+out_en      out       en                      same
+lock        out       none                    none        chip pin
+lor         out       none                    none        chip pin
+cal_fail    out       none                    none        chip pin
+=========== ========= ======================= =========== ==========================================
 
 Block figures
 -------------
@@ -73,7 +116,9 @@ Bias, from the core bias bench:
 Figure                                    tt            slow          fast
 ========================================= ============= ============= =============
 Bandgap output                            0.813 V       0.815 V       0.807 V
-Bias settled after pd falls               5.9 to 7.6 us 7.2 to 9.6 us 4.9 to 6.2 us
+Tails within 1% after pd falls            0.44 us       0.64 us       0.47 us
+Tails within 0.1% after pd falls          0.54 us       1.12 us       0.95 us
+Bias settled after pd falls               1.22 us       2.48 us       1.52 us
 Ring tail, tail at 0.4 / 0.5 / 0.6 V      1.498 / 1.592 1.330 / 1.407 1.681 / 1.790
                                           / 1.680 mA    / 1.479 mA    / 1.892 mA
 tailr, tail at 0.4 / 0.5 / 0.6 V          1.534 / 1.562 1.349 / 1.376 1.719 / 1.749
@@ -86,11 +131,17 @@ ib_dac                                    19.4 uA       16.3 uA       21.9 uA
 ib_pump                                   33.2 uA       28.3 uA       39.3 uA
 ib_div, ib_buf                            49.7, 49.3 uA 43.5 uA       56.4 uA
 tail0, tailr in power-down                0.10, 0.38 uA 1.38, 4.69 uA 0.01, 0.05 uA
-Largest sg13_lv voltage, pd included      1.156 V       1.096 V       1.244 V
+Largest sg13_lv voltage, pd included      0.979 V       0.921 V       1.071 V
 ========================================= ============= ============= =============
 
-The settling figure is the last node (vbgf, o, ot, gt, gr, gh) to come within
-its band after pd falls. The replica group (gr) runs 2 to 5% under its
+The tail rows take the later of tail0 and tailr, and the settling figure is the
+last node (vbgf, o, ot, gt, gr, gh) to come within its band after pd falls
+(Nets between blocks, section Bias settling). These rows, the bandgap power of 93 uW
+at tt (86 to 104 uW over the corners, with the output stage eight units wide)
+and the largest sg13_lv voltage come from the core bias bench run with
+``signoff sim`` at tt, slow and fast on the present bandgap and bias
+(schematic). Power-down current is unchanged at 2.9 uA into each of the bandgap
+and the bias at tt (1.8 to 4.7 uA over the corners). The replica group (gr) runs 2 to 5% under its
 resistor ratios, and tailr sits 2% under a ring tail at the same drain
 voltage. With tailr at 0.6 V against a ring tail at 0.5 V the two agree within
 0.4% at tt. ib_dac is 3% under its 20 uA at tt (Design failures, Replica
@@ -325,6 +376,19 @@ code reaches 3.45 GHz at slow (model bench ring points), against the plan's
 corner. The tuning curves are in doc/plots/tuning_tt.png, tuning_slow.png and
 tuning_fast.png, drawn from these runs' logs.
 
+The band is chosen once, by the search, and the loop then follows temperature
+with the DAC alone. At a held band and code the ring slows as it warms. Band 0
+at code 253 runs at 4.341 GHz at -40 C and 3.709 GHz at 125 C (ss, 1.425 V,
+wcs; ring bench on the extracted ring, Crossings and the slow column above),
+which is 0.095% per degree. The least DAC span of 18.4% (slow) reaches at least
+8.3% either side of code 128, and the search leaves the target up to 3.3% from
+the kept band's code 128 (half of a 3.4% band step and one count in 64). The
+word therefore stays inside its range for a temperature change of about 50 C
+after the search, in either direction. Beyond that the word runs into its end
+and lock is lost. A PHY that expects a wider change pulses rst_n, which
+starts a new search, at a moment when it can spare about 10 us of clock. A
+CONTROL write with an unchanged ratio does not restart the search.
+
 With the first ring loads (16u/0.13u) and the quarter-size replica, the last
 whole sign-off run gave 1.674 to 5.417 GHz at tt, 1.238 to 3.941 GHz at slow
 and 2.302 to 7.462 GHz at fast, with overlaps of 21.6, 19.2 and 24.2% and a
@@ -525,7 +589,9 @@ Logic
 
 The logic bench runs the logic in Icarus around the model's typical fit
 (tests/cases/model_tt.json) through every case of doc/logic.rst, in 0.85 CPU
-minutes, and reports no failure in the last whole sign-off run. Its main
+minutes, and reports no failure in the last whole sign-off run. The harness
+drives the logic's inputs from the analog side through the top level's ports
+(Logic connections). Its main
 figures are lock at 7.5, 8.1 and 8.2 us after rst_n release for N = 28, 30
 and 32, cal_fail raised with lock low when no band can reach the target, lock
 7.3 to 8.0 us after the reference returns when it arrives late or is removed

@@ -116,7 +116,7 @@ L5    The transistor lock run took 55 CPU minutes at tt and   high     settling 
                                                                        lock-transistor                                               46.0 a corner. Open: over 25 a corner, listed; a goal cannot
                                                                                                                                      hold a bench figure in this sign-off kind (tool row in
                                                                                                                                      signoff/pending)
-L6    Bias filters of 0.2 to 0.6 us met benches that read     medium   settling time of each filtered node stated; benches start     doc/levels.rst (bias bench, 5 to 8 us after pd); ring bench and
+L6    Bias filters of 0.2 to 0.6 us met benches that read     medium   settling time of each filtered node stated; benches start     doc/levels.rst (core bias bench, 1.2 to 2.5 us after pd); ring bench and
       within nanoseconds                                               from the operating point and the loop reads its preset 40 ns  loop bench
                                                                        after the ring start
 L7    The bandgap had no robust operating point: the loop     high     bandgap start-up sensed by an npn copy of xq1; the ring       bias bench operating point at every corner, both crossings and
@@ -202,7 +202,8 @@ P5    Larger pump devices on RC-filtered gates settle slower  medium   the pump'
 Found while closing the loop at alpha code 6
 --------------------------------------------
 
-Two further failing cases came out of the lock runs on the circuits above.
+Further failing cases came out of the lock runs on the circuits above and
+of the logic's wiring to the top level.
 
 ===== ======================================================= ======== ============================================================= ================================================================
 ID    Failing case                                            Severity Fix                                                           Covered by
@@ -213,5 +214,7 @@ D1    At the DAC's major carry bit 7 turned on late, so the   high     the three
 D2    The PFD sees fb's slow edge late, so the ten-cycle run  medium   not taken yet: three attempts on the PFD's reset and fb's     loop bench agreement at slow, unmet (44.2%) and listed in
       drifts after the close at slow and the model misses              drive each broke another row (Design failures)                signoff/pending
       it by 44%
+D3    No dn port on the top level, so a chip ties dn low and  high     PFD's dn buffered out as port dn, dummy load on up            logic bench top_level_ports, model rows at tt (5.42 periods)
+      lor comes after 30.7 periods
 ===== ======================================================= ======== ============================================================= ================================================================
 

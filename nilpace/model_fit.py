@@ -34,6 +34,8 @@ STARTUP_FINE = (20e-9, 3e-6)
 STARTUP_COARSE = (100e-9, 12e-6)
 # the tails may still move this much over the last 2 us of the run
 STARTUP_DRIFT = 2e-4
+# reverse tail current, as a share, that the table takes as none
+STARTUP_REVERSE = 0.01
 
 # kit cap_cmim at its typical corner: area and perimeter terms
 CMIM_AREA_F_PER_UM2 = 1.5e-15
@@ -575,6 +577,12 @@ def share_table(time, current, fall_s, stop_s):
         raise MeasurementError(f"the tails still move {(final / earlier - 1) * 100:+.3f}% over the last 2 us of "
                                "the start-up run")
     shares = np.interp(grid + fall_s, time, current) / final
+    # At fast the held tails give back a little current as pd falls. The ring
+    # cannot run backwards, so such a share is tabled as 0.
+    if shares.min() < -STARTUP_REVERSE:
+        raise MeasurementError(f"the tails give back {-shares.min() * 100:.2f}% of their final current after pd "
+                               f"falls, beyond the {STARTUP_REVERSE * 100:.0f}% that is tabled as none")
+    shares = np.maximum(shares, 0.0)
     return {"time_s": [float(value) for value in grid] + [float(end)],
             "share": [float(value) for value in shares] + [1.0],
             "final_current_a": final}

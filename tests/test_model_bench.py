@@ -268,6 +268,19 @@ def test_share_table_refuses_unsettled_or_short_runs():
         fit.share_table(time, garbled, 0.1e-6, 14e-6)
     with pytest.raises(MeasurementError, match="carry"):
         fit.share_table(time, -startup_current(time), 0.1e-6, 14e-6)
+    reverse = startup_current(time)
+    reverse[(time > 0.15e-6) & (time < 0.25e-6)] = -0.5e-3
+    with pytest.raises(MeasurementError, match="give back 25.00%"):
+        fit.share_table(time, reverse, 0.1e-6, 14e-6)
+
+
+def test_share_table_takes_a_small_reverse_current_as_none():
+    time = np.linspace(0, 14e-6, 5601)
+    current = startup_current(time)
+    current[(time > 0.15e-6) & (time < 0.25e-6)] = -10e-6
+    table = fit.share_table(time, current, 0.1e-6, 14e-6)
+    assert table["share"][3:7] == [0.0] * 4
+    assert table["share"][10] == pytest.approx(1 - math.exp(-0.2), rel=1e-3)
 
 
 def test_bench_fails_on_garbled_measurements(tmp_path, capsys, monkeypatch):

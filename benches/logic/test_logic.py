@@ -52,6 +52,7 @@ MONITOR_WINDOW = 1024
 CONTROL_RESET = (16 << 7) | (ALPHA_DEFAULT << 3) | CODES_FOR_RATIO[32]
 # reads of CONTROL before the port is given up, about 2.7 us each
 PORT_READS = 12
+PORT_DELAYS_US = (0.0, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.8, 1.0, 1.5, 2.0, 3.0)
 
 
 def state_codes():
@@ -628,6 +629,20 @@ async def early_write(dut):
                       f"first fb rise at {first_s * 1e6:.3f} us, CONTROL read back its reset value by "
                       f"{(port_s - fall_s) * 1e6:.3f} us, error bit {(status >> 7) & 1}")
     shut_down(cosim)
+
+    # reads started later and later after pd's fall, each after a bring-up of its own
+    answers = []
+    for delay_us in PORT_DELAYS_US:
+        cosim, watch = await bring_up(dut)
+        await cosim.wait_s(delay_us * 1e-6)
+        answers.append(await read_register(cosim, CONTROL) == CONTROL_RESET)
+        shut_down(cosim)
+    first = next((k for k in range(len(answers)) if all(answers[k:])), None)
+    if record.check("port answers a read started 3 us after pd fell", first is not None,
+                    f"answers {answers}"):
+        record.figure(f"a read of CONTROL started {PORT_DELAYS_US[first]:.1f} us or more after pd fell returns its "
+                      "reset value" + (f", one started {PORT_DELAYS_US[first - 1]:.1f} us after does not"
+                                       if first else ""))
     record.finish()
 
 

@@ -1697,6 +1697,26 @@ a window began before the band switch had settled, and a fixed band read 52 for
 a true 53.16. A start now waits one change more than a window end does. Run:
 tests/rtl/tb_band_search.sv (Icarus), band_search with SETTLE_TICKS = 1.
 
+Late lock with rst_n released together with pd
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model's plant ran the ring at full speed from the instant pd fell, so the
+model bench never saw the bias start. With the tail current of a transistor
+run of bandgap, bias, pump and DAC after pd falls in the plant, the tails
+carried 0.03% of their final current up to 1.5 us and 72% at 3.0 us at tt, fb
+first rose 1.97 us after pd fell, and the 100-cycle bias count ended at
+3.83 us with the tails still 5.3% short. With rst_n released together with pd
+the worst lock at N = 32 came 11.03 us after the release, and a CONTROL write
+made from pd's fall was lost because the register port runs on fb. The bias
+now starts within about 0.5 us (see Bias starts 2 us late after pd falls), the
+plant follows the start-up table from pd's fall, the bias count is 120 fb
+cycles, and the start-up sequence reads CONTROL until its reset value before
+writing. Lock at N = 32 now comes 8.93, 9.95 and 8.10 us after the release at
+tt, slow and fast. Run: model bench at tt with the old bias
+(start_model_tt_before) and at tt, slow and fast with the mended one
+(start_model_tt_after, start_model_slow_after, start_model_fast_after), ring
+extracted, other blocks schematic, and the logic bench case early_write.
+
 Loss of reference flagged late: dn not on the top level
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

@@ -48,39 +48,72 @@ Start-up
 --------
 
 The divide ratio and the other controls are written before the search, so
-that the first search already runs at the right N. A PHY integrator brings the
-PLL up as follows:
+that the first search already runs at the right N. The register block runs on
+fb, and fb runs only once the bias has started after pd falls. In the model
+with the start-up table of the bias at tt (logic bench case early_write on
+``model_tt``), fb first rises 0.22 us after pd falls, and a read of CONTROL
+started 0.3 us or more after pd falls returns the reset value, while one
+started at 0.2 us does not. The block is held in reset until fb has run two
+cycles, so a write made before fb runs is lost without an error bit. A frame
+that fb's start cuts short is lost too, and it sets the error bit (the
+early_write case writes from pd's fall and reads the error bit set). The user
+therefore reads CONTROL until it returns its reset value (0x000832) before
+writing. A PHY integrator brings the PLL up as follows:
 
 1. Hold pd high and rst_n low while the supplies and the reference come up.
    pd must be high at power-up, because it is the only reset of the register
    block.
-2. Release pd with rst_n still low. The ring then runs at band 16 and code 128
-   with the pump off, so fb runs at about 90 MHz and the register port works.
+2. Release pd, with rst_n low or together with it. The bias starts and the
+   ring runs at band 16 and code 128 with the pump off. Read CONTROL until it
+   returns 0x000832, which shows that fb runs and the port takes writes.
 3. Write CONTROL (ratio, alpha, out_en) and, if needed, PRESET_STEP and
    TRACK_STEP, at most at sclk = fref/8.
-4. Release rst_n. The search starts with the written ratio, and the lock time
-   is counted from here. The bias settle is counted from the release of pd, so
-   after a write the search starts at once.
+4. Release rst_n if it is still low. The search starts with the written
+   ratio, and the lock time is counted from here. The bias wait is counted
+   from the release of pd, so after a write the search starts at once.
 5. Wait for lock, or for cal_fail.
 
-A ratio written later, in any state after SETTLE, restarts the search. A
-write during step 3 does not, because the sequencer is held in reset.
+With rst_n released together with pd, N = 32 needs no write and the lock
+time counts from the release. At N = 28 or 30 the write of step 3 then falls
+after the sequencer has left SETTLE and restarts the search, so the lock time
+counts from the end of that write. A ratio written later, in any state after
+SETTLE, restarts the search in the same way. A write with rst_n low does not,
+because the sequencer is held in reset, and neither does one in SETTLE, whose
+search starts with the new ratio anyway.
 
 Sequence
 --------
 
 The bias and the ring start when pd falls, and they run at band 16 and code 128
 with the pump off and the PFD held in reset for as long as rst_n stays low. A
-counter on the register block's reset marks the bias settled 100 fb cycles
-after pd falls (1.0 to 1.1 us at 88 to 100 MHz, the plan's start-up budget).
+counter on the register block's reset marks the bias settled 120 fb cycles
+after fb starts, which covers the tails' start-up to about 0.1% of their
+final current before the first count window of the search. In the model bench
+with the start-up tables of the bias (ring extracted, other blocks schematic)
+the results are:
+
+====== ============== ============================ ====================
+Corner Wait ends (us) Tails short at first window  Run
+====== ============== ============================ ====================
+tt     1.72           0.09 to 0.10%                start_model_tt_after
+slow   2.28           0.05%                        start_model_slow_after
+fast   1.29           0.16%                        start_model_fast_after
+====== ============== ============================ ====================
+
+The wait ends are counted from pd's fall. The fb cycles are longest at slow
+(15 ns a cycle at the end of the count), where the wait also sets the worst
+lock (9.95 us at N = 32). Bringing fast within 0.1% would take about 18 cycles
+more, which by that rate puts slow at about 10.2 us, so the count stays at
+120. These two figures are estimates from the runs above and were not run.
+
 The sequencer leaves SETTLE when the bias is settled and the reference is
 present, so when rst_n follows pd at once it waits the whole count, and when
-rst_n comes after a register write it waits only for the reference. The band
-search and the slope count follow, still with the pump off, and give the band
-and a preset for the integral word. The sequencer then releases the PFD and
-opens the pump with the preset word held for 16 reference cycles (pull-in), and
-loads the word with acquire set. The lock detector ends acquisition. The state
-is readable in the status register and as ``u_sequencer.state``.
+rst_n comes after a register write it waits only for the reference. The band search and the slope count follow,
+still with the pump off, and give the band and a preset for the integral
+word. The sequencer then releases the PFD and opens the pump with the preset
+word held for 16 reference cycles (pull-in), and loads the word with acquire
+set. The lock detector ends acquisition. The state is readable in the status
+register and as ``u_sequencer.state``.
 
 == ========= ============================================ ==========================================
 #  State     Outputs                                      Leaves for
@@ -100,7 +133,7 @@ is readable in the status register and as ``u_sequencer.state``.
 
 SEARCH, SLOPE, PRESET, ARM and ACQUIRE go to WAIT_REF when the reference is
 missing, and only LOCK goes to HOLDOVER (R6). SETTLE goes to WAIT_REF when the
-reference is still missing 100 fb cycles after rst_n release and the bias is
+reference is still missing 120 fb cycles after rst_n release and the bias is
 settled. A new ratio written to the control register restarts the search from
 any state but SETTLE, and clears cal_fail.
 
@@ -113,8 +146,10 @@ path), and a restart would throw that lock away.
 With the default constants the path to lock takes, in reference cycles at
 fref = 100 MHz, about 316 for the search (three trials of 4 + 32, three of
 4 + 64 and up to 4 before the first), 68 for the slope count and 21 fb cycles
-for the preset. After 1.1 us of bias settle (rst_n released with pd) the pump
-opens 5.2 us after reset release, and after a register write 4.2 us after it.
+for the preset. With rst_n released with pd the pump opens 5.6 us after the
+release at tt, 1.7 us of it the bias wait, and with the ratio written
+afterwards it opens 4.0 us after the end of the write (the worst lock cases
+at N = 32 and 28 of start_model_tt_after, model).
 The pull-in, acquisition and lock detection then take 2.9 to 4.3 us in the
 model at the typical fit and up to 4.9 us at gamma/sqrt(2) (see Integral path).
 
@@ -310,7 +345,7 @@ The top's parameters carry these constants, and the benches use the defaults.
 ======================= ======= ======================================================
 Parameter               Default Meaning
 ======================= ======= ======================================================
-BIAS_SETTLE_CYCLES      100     fb cycles of bias and ring settling after pd release
+BIAS_SETTLE_CYCLES      120     fb cycles of bias and ring settling after pd release
 SETTLE_TICKS            1       toggle changes of settling before each count window
 COARSE_TICKS            8       toggle changes in a window of the three upper bits
 FINE_TICKS              16      toggle changes in the other windows (64 cycles)

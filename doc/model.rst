@@ -427,21 +427,21 @@ hand in ``nilpace.model_fit``). A case costs about 1.2 CPU seconds, so the 72
 cases add about 1.5 CPU minutes a corner.
 
 The budget below is the worst case at slow, N = 32 (offset +20 ps, phase 1
-of 8), from ``python3 -m nilpace.lock_sweep`` on the parameters that the
-model bench fitted at slow on the extracted ring, with the first-edge flag at
-+35.9 ps and the preset division at three quotient bits a clock.
+of 8), from the model bench at slow on the extracted ring with the other
+blocks on the schematic (start_model_slow_after), with pd and rst_n released
+together and the bias wait at 120 fb cycles.
 
 =================================== ========
 Step                                us
 =================================== ========
-bias and ring start                 1.518
-band search                         3.142
-slope count and preset              0.749
-pump pull-in, word held             0.159
-acquisition on the first-edge flag  0.289
-BBPD gear                           1.920
+bias wait and ring start            2.278
+band search                         3.147
+slope count and preset              0.760
+pump pull-in, word held             0.162
+acquisition on the first-edge flag  0.148
+BBPD gear                           2.160
 lock detection (two windows)        1.290
-total                               9.066
+total                               9.946
 =================================== ========
 
 The band search is the longest step, and the worst cases are those whose

@@ -239,8 +239,8 @@ async def normal_lock(dut, ratio):
     lock_s = await timed_lock(record, watch, watch.release_s, f"lock within 10 us of {start}")
     if lock_s is not None:
         from_pd_s = watch.release_s + lock_s - watch.pd_fall_s
-        record.figure(f"lock {lock_s * 1e6:.3f} us after {start} ({from_pd_s * 1e6:.3f} us after pd and rst_n "
-                      f"fell and rose), band {cosim.controls['band']}, code {cosim.controls['code']}")
+        record.figure(f"lock {lock_s * 1e6:.3f} us after {start} ({from_pd_s * 1e6:.3f} us after pd fell "
+                      f"and rst_n rose), band {cosim.controls['band']}, code {cosim.controls['code']}")
         await cosim.wait_s(8e-6)
         check_lock_held(record, watch, cosim.now_s())
         check_locked_frequency(record, cosim, ratio)

@@ -588,22 +588,21 @@ Logic
 -----
 
 The logic bench runs the logic in Icarus around the model's typical fit
-(tests/cases/model_tt.json) through every case of doc/logic.rst, in 0.85 CPU
-minutes, and reports no failure in the last whole sign-off run. The harness
-drives the logic's inputs from the analog side through the top level's ports
-(Logic connections). Its main
-figures are lock at 7.5, 8.1 and 8.2 us after rst_n release for N = 28, 30
-and 32, cal_fail raised with lock low when no band can reach the target, lock
-7.3 to 8.0 us after the reference returns when it arrives late or is removed
-during any search step or acquisition, loss of reference at 5.33 periods from
-every phase of the divide-by-4 counter with the pump off at least a cycle
-before, 1024 integral updates in 1024 reference cycles, and lock 8.8 us after
-release for a target midway between bands on the least-gamma fit. The reset
-test finds no unknown output. These figures are from the logic at alpha code
-4. At its reset code 6 (``signoff sim`` of the logic bench, 0.87 CPU minutes)
-the bench again reports no failure and no unknown output, with lock at 7.3,
-7.3 and 8.1 us after rst_n release for N = 28, 30 and 32, loss of reference
-at 5.42 periods and lock 8.5 us after release in the midway case.
+(tests/cases/model_tt.json, the tt block runs on the extracted ring with the
+start-up table of the present bias) through every case of doc/logic.rst. The
+harness drives the logic's inputs from the analog side through the top
+level's ports (Logic connections), and every case releases rst_n together
+with pd. In ``signoff sim`` of the logic bench with the 100-cycle bias wait it
+reports no failure and no unknown output after reset. Its main figures are
+lock 8.69 us after the release at N = 32, and 7.60 and 7.00 us after the
+ratio write at N = 28 and 30, cal_fail raised with lock low when no band can
+reach the target, lock 6.86 to 7.70 us after the reference returns when it
+arrives late or is removed during any search step or acquisition, loss of
+reference at 5.44 periods from every phase of the divide-by-4 counter,
+holdover error up to 0.028% and relock 1.54 to 1.66 us, 1024 integral
+updates in 1024 reference cycles, lock 8.81 us after release for a target
+midway between bands on the least-gamma fit, and fb's first rise 0.22 us
+after pd falls with a read of CONTROL answering from 0.3 us.
 
 Device voltage
 --------------

@@ -178,7 +178,7 @@ N3    alpha*gamma was centred low, and bandwidth at slow fell medium   alpha cod
 N4    One mismatch sample's spur is set by the pump's up/dn   high     not taken yet                                                 not covered yet: spur_mismatch and the pump fault stay in
       matching                                                                                                                       signoff/pending
 N5    Lock time had 2.4% margin at one phase and zero offset  high     lock_time as the worst of BBPD offsets -20, 0, +20 ps and     model bench lock cases at every corner and N (slow, N = 32:
-                                                                       eight starting phases; preset division at three bits a clock  9.066 us, worst +20 ps, phase 1). Open: the 9 us margin, and
+                                                                       eight starting phases; preset division at three bits a clock  9.736 us, worst -20 ps, phase 1). Open: the 9 us margin, and
                                                                                                                                      the first-edge flag still 34.4 ps from the BBPD at slow
 N6    The TSPC prescaler's nodes are kicked past 1.32 V       high     not taken yet                                                 not covered yet: device_voltage stays in signoff/pending
 N7    The model and the benches import each other             low      fit, block and noise runs, harness and model bench moved into tests/test_model_imports.py (loopmodel imports only numpy, scipy
@@ -216,5 +216,7 @@ D2    The PFD sees fb's slow edge late, so the ten-cycle run  medium   not taken
       it by 44%
 D3    No dn port on the top level, so a chip ties dn low and  high     PFD's dn buffered out as port dn, dummy load on up            logic bench top_level_ports, model rows at tt (5.42 periods)
       lor comes after 30.7 periods
+D4    The bias started 2 us after pd fell, so lock with rst_n high     start-up windows bypass the bias filters and boost the        model bench lock cases, rst_n with pd (slow 9.74 us)
+      with pd took 10.4 to 11.3 us                                     reference amplifier
 ===== ======================================================= ======== ============================================================= ================================================================
 

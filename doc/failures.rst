@@ -1709,13 +1709,14 @@ first rose 1.97 us after pd fell, and the 100-cycle bias count ended at
 the worst lock at N = 32 came 11.03 us after the release, and a CONTROL write
 made from pd's fall was lost because the register port runs on fb. The bias
 now starts within about 0.5 us (see Bias starts 2 us late after pd falls), the
-plant follows the start-up table from pd's fall, the bias count is 120 fb
-cycles, and the start-up sequence reads CONTROL until its reset value before
-writing. Lock at N = 32 now comes 8.93, 9.95 and 8.10 us after the release at
-tt, slow and fast. Run: model bench at tt with the old bias
-(start_model_tt_before) and at tt, slow and fast with the mended one
-(start_model_tt_after, start_model_slow_after, start_model_fast_after), ring
-extracted, other blocks schematic, and the logic bench case early_write.
+plant follows the start-up table from pd's fall, the bias count stays at 100
+fb cycles, and the start-up sequence reads CONTROL until its reset value
+before writing. Lock at N = 32 now comes 8.96, 9.74 and 7.86 us after the
+release at tt, slow and fast. A count of 120 cycles gave 8.93, 9.95 and 8.10
+us. Run: model bench at tt with the old bias, model bench at tt, slow and fast
+with the mended one, and the lock sweep on those fits with the 100-cycle count
+(ring extracted, other blocks schematic), and the logic bench case
+early_write.
 
 Loss of reference flagged late: dn not on the top level
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1815,8 +1816,9 @@ Lock time over offset and phase has under 10% margin at slow
 
 Cause: at slow, N = 32, some BBPD offsets and starting phases leave the first
 64-cycle lock window unbalanced after the gear, so lock detection takes two
-windows (1.29 us in place of 0.65), and the slow fb makes the bias settle
-1.52 us. The worst case is 9.066 us against the 9 us that 10% margin needs.
+windows (1.29 us in place of 0.65), and the slow fb makes the bias wait
+long. With pd and rst_n released together the worst case is 9.736 us (bias
+wait 1.97 us) against the 9 us that 10% margin needs.
 
 Fix: the preset division takes three quotient bits a clock (0.14 us less).
 Faster gear schedules failed to lock, and a fourth coarse search bit missed

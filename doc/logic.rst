@@ -86,25 +86,27 @@ Sequence
 
 The bias and the ring start when pd falls, and they run at band 16 and code 128
 with the pump off and the PFD held in reset for as long as rst_n stays low. A
-counter on the register block's reset marks the bias settled 120 fb cycles
-after fb starts, which covers the tails' start-up to about 0.1% of their
-final current before the first count window of the search. In the model bench
-with the start-up tables of the bias (ring extracted, other blocks schematic)
-the results are:
+counter on the register block's reset marks the bias settled 100 fb cycles
+after fb starts. The search then starts with the tails within 0.3% of their
+final current, a fifth of one count in a 64-cycle window, so no band decision
+and no slope count moves by it. The lock cases of the model give (N = 32,
+pd and rst_n released together):
 
-====== ============== ============================ ====================
-Corner Wait ends (us) Tails short at first window  Run
-====== ============== ============================ ====================
-tt     1.72           0.09 to 0.10%                start_model_tt_after
-slow   2.28           0.05%                        start_model_slow_after
-fast   1.29           0.16%                        start_model_fast_after
-====== ============== ============================ ====================
+====== ============== ============================ ==========
+Corner Wait ends (us) Tails short at first window  Worst lock
+====== ============== ============================ ==========
+tt     1.49           0.18%                        8.96 us
+slow   1.97           0.09 to 0.10%                9.74 us
+fast   1.11           0.30%                        7.86 us
+====== ============== ============================ ==========
 
-The wait ends are counted from pd's fall. The fb cycles are longest at slow
-(15 ns a cycle at the end of the count), where the wait also sets the worst
-lock (9.95 us at N = 32). Bringing fast within 0.1% would take about 18 cycles
-more, which by that rate puts slow at about 10.2 us, so the count stays at
-120. These two figures are estimates from the runs above and were not run.
+The wait ends are counted from pd's fall. The runs are the model bench's
+block runs at each corner (ring extracted, other blocks schematic) with the
+start-up table of the present bias, fitted again from their record and swept
+by ``python3 -m nilpace.lock_sweep``. The fb cycles are longest at slow (15 ns
+a cycle at the end of the count), so the count costs most there. A count of
+120 brought every corner within 0.16% but put the worst lock at slow at
+9.95 us, which leaves no margin to the 10 us limit.
 
 The sequencer leaves SETTLE when the bias is settled and the reference is
 present, so when rst_n follows pd at once it waits the whole count, and when
@@ -133,7 +135,7 @@ register and as ``u_sequencer.state``.
 
 SEARCH, SLOPE, PRESET, ARM and ACQUIRE go to WAIT_REF when the reference is
 missing, and only LOCK goes to HOLDOVER (R6). SETTLE goes to WAIT_REF when the
-reference is still missing 120 fb cycles after rst_n release and the bias is
+reference is still missing 100 fb cycles after rst_n release and the bias is
 settled. A new ratio written to the control register restarts the search from
 any state but SETTLE, and clears cal_fail.
 
@@ -146,10 +148,10 @@ path), and a restart would throw that lock away.
 With the default constants the path to lock takes, in reference cycles at
 fref = 100 MHz, about 316 for the search (three trials of 4 + 32, three of
 4 + 64 and up to 4 before the first), 68 for the slope count and 21 fb cycles
-for the preset. With rst_n released with pd the pump opens 5.6 us after the
-release at tt, 1.7 us of it the bias wait, and with the ratio written
+for the preset. With rst_n released with pd the pump opens 5.4 us after the
+release at tt, 1.5 us of it the bias wait, and with the ratio written
 afterwards it opens 4.0 us after the end of the write (the worst lock cases
-at N = 32 and 28 of start_model_tt_after, model).
+at N = 32 and 28 of the lock sweep at tt, model).
 The pull-in, acquisition and lock detection then take 2.9 to 4.3 us in the
 model at the typical fit and up to 4.9 us at gamma/sqrt(2) (see Integral path).
 
@@ -345,7 +347,7 @@ The top's parameters carry these constants, and the benches use the defaults.
 ======================= ======= ======================================================
 Parameter               Default Meaning
 ======================= ======= ======================================================
-BIAS_SETTLE_CYCLES      120     fb cycles of bias and ring settling after pd release
+BIAS_SETTLE_CYCLES      100     fb cycles of bias and ring settling after pd release
 SETTLE_TICKS            1       toggle changes of settling before each count window
 COARSE_TICKS            8       toggle changes in a window of the three upper bits
 FINE_TICKS              16      toggle changes in the other windows (64 cycles)

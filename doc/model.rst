@@ -426,22 +426,23 @@ row fails. The first-edge flag decides at its own point, set by
 hand in ``nilpace.model_fit``). A case costs about 1.2 CPU seconds, so the 72
 cases add about 1.5 CPU minutes a corner.
 
-The budget below is the worst case at slow, N = 32 (offset +20 ps, phase 1
+The budget below is the worst case at slow, N = 32 (offset -20 ps, phase 1
 of 8), from the model bench at slow on the extracted ring with the other
-blocks on the schematic (start_model_slow_after), with pd and rst_n released
-together and the bias wait at 120 fb cycles.
+blocks on the schematic (the model bench's block runs at slow, fitted again
+from their record and swept by ``python3 -m nilpace.lock_sweep``), with pd and
+rst_n released together and the bias wait at 100 fb cycles.
 
 =================================== ========
 Step                                us
 =================================== ========
-bias wait and ring start            2.278
-band search                         3.147
+bias wait and ring start            1.973
+band search                         3.174
 slope count and preset              0.760
-pump pull-in, word held             0.162
-acquisition on the first-edge flag  0.148
+pump pull-in, word held             0.159
+acquisition on the first-edge flag  0.220
 BBPD gear                           2.160
 lock detection (two windows)        1.290
-total                               9.946
+total                               9.736
 =================================== ========
 
 The band search is the longest step, and the worst cases are those whose

@@ -203,6 +203,17 @@ def gamma_law(gammas, law):
     return [float(intercept + slope * math.log(law.frequency(b))) for b in range(BANDS)]
 
 
+def sampled_current(time, current, name):
+    """Time and current of a transient as arrays, with a clear error for unusable samples."""
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if time.ndim != 1 or time.shape != current.shape or time.size < 10:
+        raise MeasurementError(f"{name} needs equal time and current lists")
+    if not np.all(np.isfinite(current)) or np.any(np.diff(time) <= 0):
+        raise MeasurementError(f"{name} holds unusable samples")
+    return time, current
+
+
 def step_time_constant(time, current, step_s):
     """First-order equivalent of a settling step: (area time constant, 63% time, overshoot).
 
@@ -210,12 +221,7 @@ def step_time_constant(time, current, step_s):
     in the path, which is what a single pole must carry to give the same
     phase at low frequency.
     """
-    time = np.asarray(time, dtype=float)
-    current = np.asarray(current, dtype=float)
-    if time.ndim != 1 or time.shape != current.shape or time.size < 10:
-        raise MeasurementError("the step response needs equal time and current lists")
-    if not np.all(np.isfinite(current)) or np.any(np.diff(time) <= 0):
-        raise MeasurementError("the step response holds unusable samples")
+    time, current = sampled_current(time, current, "the step response")
     before = (time > step_s - 3e-9) & (time <= step_s)
     tail = time >= time[-1] - 0.1 * (time[-1] - step_s)
     if np.count_nonzero(before) < 2 or np.count_nonzero(tail) < 2 or step_s <= time[0]:
@@ -558,12 +564,7 @@ def share_table(time, current, fall_s, stop_s):
     The final current is the one at the end of the run, which must lie within
     STARTUP_DRIFT of the current 2 us earlier.
     """
-    time = np.asarray(time, dtype=float)
-    current = np.asarray(current, dtype=float)
-    if time.ndim != 1 or time.shape != current.shape or time.size < 10:
-        raise MeasurementError("the start-up run needs equal time and current lists")
-    if not np.all(np.isfinite(current)) or np.any(np.diff(time) <= 0):
-        raise MeasurementError("the start-up run holds unusable samples")
+    time, current = sampled_current(time, current, "the start-up run")
     grid = startup_grid()
     end = stop_s - fall_s
     if time[0] > fall_s or time[-1] < stop_s * (1 - 1e-9) or end <= grid[-1] + 1e-6:

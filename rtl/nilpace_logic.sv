@@ -6,7 +6,7 @@
 `timescale 1ns/1ps
 
 module nilpace_logic #(
-    parameter int BIAS_SETTLE_CYCLES = 120,
+    parameter int BIAS_SETTLE_CYCLES = 100,
     parameter int SETTLE_TICKS = 1,
     parameter int GEAR_MAX = 48,
     parameter int COARSE_TICKS = 8,

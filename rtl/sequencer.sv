@@ -8,7 +8,7 @@
 `timescale 1ns/1ps
 
 module sequencer #(
-    parameter int BIAS_SETTLE_CYCLES = 120,
+    parameter int BIAS_SETTLE_CYCLES = 100,
     parameter int SETTLE_TICKS = 1,
     parameter int FINE_TICKS = 16,
     parameter int ARM_CYCLES = 16,

@@ -73,11 +73,13 @@ doc/model.rst shows the band search (3.1 us) as its longest step.
 Later still, the plant follows the tail current's start-up after pd falls
 (a transistor run in the model bench's block runs), the lock cases release
 rst_n together with pd, N = 28 and 30 are timed from the ratio write that
-follows the port's first answer, and the bias wait is 120 fb cycles. With the
-bias that starts within 0.5 us, the model bench gave lock_time 7.60, 7.37 and
-8.93 us at tt, 7.61, 7.62 and 9.95 us at slow, and 6.72, 6.79 and 8.10 us at
-fast (N = 28, 30, 32; runs start_model_tt_after, start_model_slow_after and
-start_model_fast_after, extracted ring, other blocks schematic).
+follows the port's first answer, and the bias wait is 100 fb cycles. With the
+bias that starts within 0.5 us, the lock cases gave lock_time 7.65, 7.00 and
+8.96 us at tt, 7.61, 7.62 and 9.74 us at slow, and 6.72, 7.29 and 7.86 us at
+fast (N = 28, 30, 32; ``python3 -m nilpace.lock_sweep`` on the model bench's
+block runs at each corner fitted again from their record, extracted ring,
+other blocks schematic). These are model runs outside the whole sign-off
+run.
 
 The jitter figures are estimates from .noise and the ring's impulse
 sensitivity, not noise transients; the stretch figure of 5 ps is missed at

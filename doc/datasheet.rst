@@ -505,25 +505,25 @@ extracted, trims the word from the whole deck's own free-running period, runs
 three locked cycles and then a 200 ps phase step. The settling run's divider
 delay and fb rise come from a short run of the ten-cycle deck that ends 1 ns
 after the loop closes, so the two long runs go side by side. Every column is
-from the whole run of .ci/run on a clean clone of the commit that scaled the
-DAC's upper level shifters, with the pump at alpha code 6 and the tracking
+from the whole run of .ci/run on a clean clone of the commit that set the
+bias wait to 100 fb cycles, with the pump at alpha code 6 and the tracking
 step of 10 (noiseless runs on the extracted ring).
 
 ================================== ============ ============ ============
 Figure                             tt           slow         fast
 ================================== ============ ============ ============
-Preset band and code               11, 131.09   2, 120.78    22, 126.38
-alpha times gamma, pump held up    0.122        0.097        0.144
-Settling run, last 20 cycles       27.5 ps      30.6 ps      37.1 ps
-Handover to the BBPD               221 ns       241 ns       261 ns
+Preset band and code               11, 130.77   2, 120.37    22, 126.25
+alpha times gamma, pump held up    0.126        0.101        0.149
+Settling run, last 20 cycles       30.9 ps      35.0 ps      41.2 ps
+Handover to the BBPD               221 ns       241 ns       281 ns
 Halvings of the step after it      5            5            5
-Trim error before closing          -0.045 LSB   +0.164 LSB   +0.250 LSB
+Trim error before closing          -0.082 LSB   +0.483 LSB   +0.375 LSB
 Count errors / sign errors         0 / 0        0 / 0        0 / 0
-Spur, locked cycles                -56.1 dBc    -37.0 dBc    -41.9 dBc
-Power, both supplies               27.4 mW      22.3 mW      33.4 mW
-Largest sg13_lv voltage            1.380 V      1.298 V      1.457 V
-Model against the ten-cycle run    15.1%        44.2%        10.7%
-CPU minutes, whole bench           53.7         50.6         63.9
+Spur, locked cycles                -50.2 dBc    -36.2 dBc    -42.9 dBc
+Power, both supplies               27.6 mW      22.5 mW      33.7 mW
+Largest sg13_lv voltage            1.380 V      1.298 V      1.458 V
+Model against the ten-cycle run    14.3%        51.9%        9.0%
+CPU minutes, whole bench           30.2         30.2         36.3
 ================================== ============ ============ ============
 
 The settling run's integral is the logic's own, with the time gear: after the
@@ -539,7 +539,7 @@ meets the 20% row at tt and fast and misses it at slow, where the ten-cycle
 run drifts by about 8 ps a cycle from the close because the PFD sees fb's
 293 ps edge late (Design failures, Ten-cycle run drifts at slow after the
 loop closes; signoff/pending). The spur meets its row at every corner, with
-the least margin at slow (5.0 dB). The power at tt is 27.4 mW against the
+the least margin at slow (4.2 dB). The power at tt is 27.6 mW against the
 30 mW limit. The largest sg13_lv voltage misses 1.32 V at tt and fast in the
 prescaler (Device voltage below).
 
@@ -560,28 +560,29 @@ loss-of-reference, holdover and relock figures are given for N = 28, 30 and
 =================================== ================ ================ ================
 Figure                              tt               slow             fast
 =================================== ================ ================ ================
-alpha times gamma, up / dn          0.1191 / 0.1227  0.0950 / 0.0990  0.1427 / 0.1458
+alpha times gamma, up / dn          0.1238 / 0.1276  0.0985 / 0.1030  0.1484 / 0.1517
 DAC filter                          21.1 ns          26.5 ns          18.0 ns
-Bandwidth, least to greatest        1.963 to         1.618 to         2.282 to
-                                    2.189 MHz        1.817 MHz        2.544 MHz
-Peaking                             0.60 dB          0.65 dB          0.55 dB
-Lock after rst_n, N = 28, 30, 32    7.17, 7.27,      7.31, 8.00,      6.87, 6.94,
-                                    7.94 us          9.30 us          7.58 us
-Loss of reference flagged           5.42 periods     5.33 periods     5.51 periods
-Holdover error over 20 us           0.025 to 0.029%  0.018 to 0.021%  0.031 to 0.035%
-Relock after the reference returns  1.66 to 1.69 us  2.45 to 2.46 us  1.57 to 1.58 us
-Jitter estimate, 10 kHz to 50 MHz   7.06 ps          7.75 ps          6.48 ps
-CPU minutes                         10.8             18.7             14.9
+Bandwidth, least to greatest        2.045 to         1.682 to         2.379 to
+                                    2.275 MHz        1.885 MHz        2.654 MHz
+Peaking                             0.57 dB          0.62 dB          0.52 dB
+Lock, N = 28, 30 after the ratio    7.65, 7.00,      7.61, 7.62,      6.72, 7.29,
+write, N = 32 after the release     8.96 us          9.74 us          7.86 us
+Loss of reference flagged           5.44 periods     5.34 periods     5.54 periods
+Holdover error over 20 us           0.023 to 0.028%  0.019 to 0.021%  0.030 to 0.036%
+Relock after the reference returns  1.63 to 1.74 us  2.42 to 2.44 us  1.57 to 1.60 us
+Jitter estimate, 10 kHz to 50 MHz   6.87 ps          7.56 ps          6.34 ps
+CPU minutes                         8.3              13.9             10.0
 =================================== ================ ================ ================
 
-Bandwidth lies within 1.618 to 2.544 MHz over every corner and N, inside the
-1.65 to 2.7 MHz that the plan asks for except at slow's least gamma, where it
-is 1.618 MHz (the row's own limit is 1.5 MHz). Peaking stays under 0.7 dB.
-Lock takes at most 9.30 us, at slow and N = 32, against 10 us. The jitter
+Bandwidth lies within 1.682 to 2.654 MHz over every corner and N, inside the
+1.65 to 2.7 MHz that the plan asks for. Peaking stays under 0.7 dB. Lock takes
+at most 9.74 us, at slow and N = 32 with pd and rst_n released together,
+against 10 us (72 cases a corner over BBPD offset and starting phase; N = 28
+and 30 are timed from the ratio write that restarts the search). The jitter
 estimate meets 8 ps at every corner and misses the 5 ps stretch figure at
-every corner; by source, the replica and bias chain gives 4.6 to 5.8 ps and
+every corner; by source, the replica and bias chain gives 4.5 to 5.6 ps and
 the ring's outputs 3.7 to 4.7 ps (doc/jitter.rst). Relock misses its 2 us
-stretch row at slow (2.46 us). doc/plots/phase_noise.png shows the phase noise
+stretch row at slow (2.44 us). doc/plots/phase_noise.png shows the phase noise
 by source at tt.
 
 Logic

@@ -26,60 +26,44 @@ and every bench that holds it simulates its capacitance-only extraction; the
 other blocks are schematics with junction areas and estimated wire loads.
 Limits are the specification's. The table gives the run that makes each row
 in sign-off and its figures from the last whole sign-off run (.ci/run on a
-clean clone of the commit that scaled the DAC's upper level shifters, the
-last circuit change). The hand runs behind other figures are in
-doc/datasheet.rst, and every row that is not met is listed with its reason in
-signoff/pending.
+clean clone of the commit that set the bias wait to 100 fb cycles, after the
+bias start-up windows and the PFD's dn port). The hand runs behind other
+figures are in doc/datasheet.rst, and every row that is not met is listed with
+its reason in signoff/pending.
 
 | Row | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|
-| range_low, lowest band at least code | at most 2.8 GHz | 1.688 GHz | 1.274 GHz | 2.235 GHz | ring bench |
+| range_low, lowest band at least code | at most 2.8 GHz | 1.688 GHz | 1.273 GHz | 2.235 GHz | ring bench |
 | range_high, highest band at greatest code | at least 3.2 GHz | 5.204 GHz | 3.793 GHz | 6.985 GHz | ring bench |
 | band_overlap | at least 3% | 20.4% | 16.0% | 23.6% | ring bench |
-| band_overlap_mismatch, 5 samples at tt | at least 3% | 20.2 to 20.6% | | | ring bench |
+| band_overlap_mismatch, 5 samples at tt | at least 3% | 19.9 to 20.7% | | | ring bench |
 | ring_range_high, the drawn ring alone (signoff/ring.toml) | at least 3.2 GHz | 5.664 GHz | 4.253 GHz | 7.475 GHz | ringcell bench |
-| lock_typical, lock_corners: largest edge offset over the last 20 cycles | at most 50 ps | 27.5 ps | 30.6 ps | 37.1 ps | settling run |
+| lock_typical, lock_corners: largest edge offset over the last 20 cycles | at most 50 ps | 30.9 ps | 35.0 ps | 41.2 ps | settling run |
 | lock_count, periods other than N ring periods | 0 | 0 | 0 | 0 | ten-cycle transistor run |
 | lock_sign, cycles whose correction does not oppose the offset | 0 | 0 | 0 | 0 | ten-cycle transistor run |
-| spur, locked cycles before the step | at most -32 dBc | -56.1 dBc | -37.0 dBc | -41.9 dBc | ten-cycle transistor run |
-| power, both supplies at 3.2 GHz | at most 30 mW | 27.4 mW | | | ten-cycle transistor run |
-| device_voltage, largest sg13_lv terminal voltage | at most 1.32 V | 1.380 V (unmet) | 1.298 V | 1.457 V (unmet) | ten-cycle transistor run |
-| agreement, model against transistors after a 200 ps step | at most 20% | 15.1% | 44.2% (unmet) | 10.7% | ten-cycle transistor run and model |
-| spur_mismatch, 10 samples at tt | at most -32 dBc | -51.9 to -28.1 dBc, 6 samples unmet | | | detector bench and the spur relation |
+| spur, locked cycles before the step | at most -32 dBc | -50.2 dBc | -36.2 dBc | -42.9 dBc | ten-cycle transistor run |
+| power, both supplies at 3.2 GHz | at most 30 mW | 27.6 mW | | | ten-cycle transistor run |
+| device_voltage, largest sg13_lv terminal voltage | at most 1.32 V | 1.380 V (unmet) | 1.298 V | 1.458 V (unmet) | ten-cycle transistor run |
+| agreement, model against transistors after a 200 ps step | at most 20% | 14.3% | 51.9% (unmet) | 9.0% | ten-cycle transistor run and model |
+| spur_mismatch, 10 samples at tt | at most -32 dBc | -56.0 to -27.9 dBc, 2 samples unmet | | | detector bench and the spur relation |
 | glitch_free, shortest output pulse | at least 45% | 48.7% | 47.7% | 49.0% | buffer bench at the least ring swing |
-| bandwidth, N = 28, 30, 32 | 1.5 to 3 MHz | 1.963 to 2.189 MHz | 1.618 to 1.817 MHz | 2.282 to 2.544 MHz | model |
-| peaking, N = 28, 30, 32 | at most 2 dB | 0.60 dB | 0.65 dB | 0.55 dB | model |
-| jitter, 10 kHz to 50 MHz at N = 32 | at most 8 ps (stretch 5) | 7.06 ps | 7.75 ps | 6.48 ps | model, estimate |
-| lock_time after rst_n, N = 28, 30, 32 | at most 10 us | 7.17, 7.27, 7.94 us | 7.31, 8.00, 9.30 us | 6.87, 6.94, 7.58 us | model with the logic |
-| lor_flag | at most 8 periods | 5.42 | 5.33 | 5.51 | model with the logic |
-| holdover, error over 20 us | at most 0.5% | 0.029% | 0.021% | 0.035% | model with the logic |
-| relock_stretch | at most 2 us (stretch) | 1.69 us | 2.46 us (unmet) | 1.58 us | model with the logic |
+| bandwidth, N = 28, 30, 32 | 1.5 to 3 MHz | 2.045 to 2.275 MHz | 1.682 to 1.885 MHz | 2.379 to 2.654 MHz | model |
+| peaking, N = 28, 30, 32 | at most 2 dB | 0.57 dB | 0.62 dB | 0.52 dB | model |
+| jitter, 10 kHz to 50 MHz at N = 32 | at most 8 ps (stretch 5) | 6.87 ps | 7.56 ps | 6.34 ps | model, estimate |
+| lock_time, N = 28, 30 from the ratio write, N = 32 from pd and rst_n released together | at most 10 us | 7.65, 7.00, 8.96 us | 7.61, 7.62, 9.74 us | 6.72, 7.29, 7.86 us | model with the logic, 72 cases a corner |
+| lor_flag | at most 8 periods | 5.44 | 5.34 | 5.54 | model with the logic |
+| holdover, error over 20 us | at most 0.5% | 0.028% | 0.021% | 0.036% | model with the logic |
+| relock_stretch | at most 2 us (stretch) | 1.74 us | 2.44 us (unmet) | 1.60 us | model with the logic |
 | logic_bench, failed checks | 0 | 0 | | | logic bench |
 | logic_reset, unknown outputs after reset | 0 | 0 | | | logic bench |
 | route, setup_slack, hold_slack | | not built | | | flow |
 
-Two changes came after that whole run, and no whole run has been made on
-them yet. The pump's sinks went from 11.5 to 12 times the alpha diode to
-centre alpha times gamma, and the model bench's lock_time became the worst of
-24 cases a ratio (BBPD offsets of -20, 0 and +20 ps, eight starting phases,
-the first-edge flag at its measured offset). The model bench at slow on the
-new pump gave bandwidth 1.682 to 1.885 MHz and peaking 0.62 dB (one phase,
-before the lock cases), and with the lock cases lock_time 7.784, 7.834 and
-9.066 us at N = 28, 30 and 32 (worst case +20 ps, phase 1). Both are model
-runs on the extracted ring with the other blocks schematic. The 9.066 us
-misses the 9 us that a 10% margin asks for, and the lock-time budget in
-doc/model.rst shows the band search (3.1 us) as its longest step.
-
-Later still, the plant follows the tail current's start-up after pd falls
-(a transistor run in the model bench's block runs), the lock cases release
-rst_n together with pd, N = 28 and 30 are timed from the ratio write that
-follows the port's first answer, and the bias wait is 100 fb cycles. With the
-bias that starts within 0.5 us, the lock cases gave lock_time 7.65, 7.00 and
-8.96 us at tt, 7.61, 7.62 and 9.74 us at slow, and 6.72, 7.29 and 7.86 us at
-fast (N = 28, 30, 32; ``python3 -m nilpace.lock_sweep`` on the model bench's
-block runs at each corner fitted again from their record, extracted ring,
-other blocks schematic). These are model runs outside the whole sign-off
-run.
+The lock cases release rst_n together with pd, and the plant follows a
+transistor run of the bias start-up after pd falls. At N = 28 and 30 the
+ratio is written once the register port answers, which restarts the search,
+so those lock times count from the end of that write. The lock-time budget
+is in doc/model.rst; the worst case misses the 9 us that a 10% margin asks
+for.
 
 The jitter figures are estimates from .noise and the ring's impulse
 sensitivity, not noise transients; the stretch figure of 5 ps is missed at
@@ -91,16 +75,14 @@ ring alone reaches 4.25 GHz at the top band at slow. The layout factor, the
 wiring of each node and the crossings on the extraction are in
 doc/datasheet.rst.
 
-The last whole .ci/run on a clean clone of this machine (8 cores) took 65.7
-minutes of wall time and 379 CPU minutes, the pytest suite, the ring's
-extraction, both sign-off configurations and the model-row fault included;
-other runs shared the machine for part of it. The run before it, on the
-commit before the DAC change, took 60.5 minutes. The loop bench took 51.8,
-49.9 and 62.0 CPU minutes at tt, slow and fast (46.3, 45.7 and 50.8 minutes of
-wall time, its runs side by side), and the model bench 10.8, 18.7 and 14.9.
-That is over the 200 CPU minutes that would let a 2-core machine finish
-within 120 minutes, so the loop bench must come down further
-(signoff/pending).
+The last whole .ci/run on a clean clone of this machine (8 cores) took 38.2
+minutes of wall time and 237 CPU minutes, the pytest suite, the ring's
+extraction, both sign-off configurations and the model-row faults included.
+The loop bench took 30.2, 30.2 and 36.3 CPU minutes at tt, slow and fast
+(24.4, 25.1 and 27.0 minutes of wall time, its runs side by side), and the
+model bench 8.3, 13.9 and 10.0. That is over the 200 CPU minutes that would
+let a 2-core machine finish within 120 minutes, so the loop bench must come
+down further (signoff/pending).
 
 The loop and model benches now run the runs that do not wait on each other
 side by side, at most four at a time and each in its own sub-folder of the

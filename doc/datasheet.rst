@@ -596,7 +596,8 @@ level's ports (Logic connections), and every case releases rst_n together
 with pd. In ``signoff sim`` of the logic bench with the 100-cycle bias wait it
 reports no failure and no unknown output after reset. Its main figures are
 lock 8.69 us after the release at N = 32, and 7.60 and 7.00 us after the
-ratio write at N = 28 and 30, cal_fail raised with lock low when no band can
+ratio write at N = 28 and 30, lock 7.02 us after rst_n release at N = 28 when
+the ratio is written with rst_n low as in Start-up (doc/logic.rst), cal_fail raised with lock low when no band can
 reach the target, lock 6.86 to 7.70 us after the reference returns when it
 arrives late or is removed during any search step or acquisition, loss of
 reference at 5.44 periods from every phase of the divide-by-4 counter,

@@ -16,7 +16,7 @@ PARAMETERS = ROOT / "tests" / "cases" / "model_tt.json"
 RTL_SOURCES = ("integral.sv", "dsm.sv", "integral_path.sv", "sequencer.sv", "band_search.sv", "lock_detect.sv",
                "lor_detect.sv", "freq_monitor.sv", "regs.sv", "nilpace_logic.sv")
 TOP = "nilpace_logic"
-CASES = ("lock_n28", "lock_n30", "lock_n32", "calibration_fails", "reference_late",
+CASES = ("lock_n28", "written_before_release", "lock_n30", "lock_n32", "calibration_fails", "reference_late",
          "reference_lost_in_search", "reference_lost_in_acquisition", "holdover_phases",
          "midway_low_gamma", "updates_per_cycle", "gear", "ratio_change", "registers", "early_write",
          "top_level_ports")

@@ -122,12 +122,13 @@ class PortError(RuntimeError):
     """A register port that never answered."""
 
 
-async def bring_up(dut, parameters=PARAMETERS, ratio=32, reference_start_s=5e-9, seed=1):
+async def bring_up(dut, parameters=PARAMETERS, ratio=32, reference_start_s=5e-9, seed=1, written_first=False):
     """Power-down, then pd and rst_n released together, with a fresh plant whose bias starts as pd falls.
 
     The port runs on fb, so a ratio other than the reset N = 32 is written once a read of CONTROL
     returns its reset value. The write restarts the search. The lock time counts from watch.release_s,
-    which is pd's fall at N = 32 and the end of the write at N = 28 and 30.
+    which is pd's fall at N = 32 and the end of the write at N = 28 and 30. With written_first, rst_n
+    stays low through the write and is released after it, and the lock time counts from that release.
     """
     dut.rst_n.value = 0
     dut.pd.value = 1
@@ -143,8 +144,15 @@ async def bring_up(dut, parameters=PARAMETERS, ratio=32, reference_start_s=5e-9,
     cosim.start()
     await cosim.wait_until_s(PD_RELEASE_S)
     cosim.set_pd(0)
-    dut.rst_n.value = 1
     watch.pd_fall_s = watch.release_s = cosim.now_s()
+    if written_first:
+        watch.port_s = await wait_for_port(cosim)
+        if ratio != 32:
+            await set_ratio(cosim, ratio)
+        watch.release_s = cosim.now_s()
+        dut.rst_n.value = 1
+        return cosim, watch
+    dut.rst_n.value = 1
     if ratio != 32:
         watch.port_s = await wait_for_port(cosim)
         await set_ratio(cosim, ratio)
@@ -253,6 +261,26 @@ async def normal_lock(dut, ratio):
 @cocotb.test()
 async def lock_n28(dut):
     await normal_lock(dut, 28)
+
+
+@cocotb.test()
+async def written_before_release(dut):
+    """The start-up sequence of the documents: ratio written with rst_n low, then rst_n released."""
+    record = Record("written_before_release")
+    cosim, watch = await bring_up(dut, ratio=28, written_first=True)
+    lock_s = await timed_lock(record, watch, watch.release_s, "lock within 10 us of rst_n release")
+    if lock_s is not None:
+        record.figure(f"port answered {(watch.port_s - watch.pd_fall_s) * 1e6:.3f} us after pd fell, rst_n released "
+                      f"{(watch.release_s - watch.pd_fall_s) * 1e6:.3f} us after it, lock {lock_s * 1e6:.3f} us "
+                      f"after the release, band {cosim.controls['band']}, code {cosim.controls['code']}")
+        await cosim.wait_s(2e-6)
+        check_locked_frequency(record, cosim, 28)
+    searches = sum(1 for earlier, later in zip(watch.cosim.cycles, watch.cosim.cycles[1:])
+                   if NAMES.get(later.state) == "SEARCH" and NAMES.get(earlier.state) != "SEARCH")
+    record.check("one search, started by the release", searches == 1, f"{searches} searches")
+    record.check("cal_fail low", watch.cal_fail_s is None)
+    shut_down(cosim)
+    record.finish()
 
 
 @cocotb.test()

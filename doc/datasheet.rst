@@ -425,7 +425,14 @@ left side of the cell.
 
 Sign-off of the drawing is its own configuration, signoff/ring.toml: the
 kit's KLayout deck finds no DRC error, Magic and netgen match 101 devices and
-15 ports, and the capacitance-only extraction holds 835.5 fF of wiring. Magic
+15 ports, and the capacitance-only extraction holds 830.0 fF of wiring. The
+kit's deck checks the space beside wide metal (M1.e, M1.f, Mn.e, Mn.f) between
+a layer and its own wide part, which leaves out a pair of shapes that are both
+wide, so ``python3 -m nilpace.metal_space build/layout/ring.gds`` measures
+those rules on the merged layers as well and finds no fault. The main
+capacitor and bank bit 4, the one pair of plates both over 10 um wide, stand
+2.0 um apart (plates 0.8 um apart against 0.6 um); the other capacitors of a
+column stand 1.6 um apart (plates 0.4 um apart against 0.24 um). Magic
 writes each gate stripe as its own device, 234 PSP instances where the
 schematic has 21, which on the first drawing made the ring bench take 2.4
 times as long. ``make extract`` therefore joins fingers that share nets, sizes
@@ -467,15 +474,17 @@ the outputs as the divider and buffer inputs do.
 =================================== ============ ============ ============
 Figure                              tt           slow         fast
 =================================== ============ ============ ============
-Top band, schematic                 5.744 GHz    4.439 GHz    7.366 GHz
-Top band, extracted                 5.048 GHz    3.918 GHz    6.455 GHz
-Layout factor                       0.879        0.883        0.876
+Top band, schematic                 6.431 GHz    4.811 GHz    8.514 GHz
+Top band, extracted                 5.670 GHz    4.257 GHz    7.483 GHz
+Layout factor                       0.882        0.885        0.879
 =================================== ============ ============ ============
 
 These are from ``signoff run signoff/ring.toml`` (extracted) and ``signoff sim
 signoff/ring.toml ringcell --schematic`` at the three corners, with the loads
-at 32u/0.26u. With the first loads (16u/0.13u) the same bench gave 5.942,
-4.553 and 7.673 GHz on the schematic and 5.180, 3.987 and 6.668 GHz extracted.
+at 32u/0.26u and the sink capacitance on the tails, on the drawing with the
+main capacitor 2.0 um from bank bit 4. With the first loads (16u/0.13u) the
+same bench gave 5.942, 4.553 and 7.673 GHz on the schematic and 5.180, 3.987
+and 6.668 GHz extracted.
 
 With the first loads, the layout factor over the band plan, from the ring
 bench at tt (extracted against schematic, both without estimated wire loads),

@@ -342,6 +342,25 @@ DRC flagged TM1.a on the strap from the ring3 dummy load to the load column,
 which was 1.6 um wide against 1.64 um. The strap was widened. Run: signoff run
 signoff/ring.toml --only drc,lvs,pex, drawn ring.
 
+Main and bit-4 capacitor plates under the wide-metal space
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The Metal5 bottom plates of the 244 fF load capacitor and of bank bit 4 stood
+0.4 um apart over a 13.9 um run in all six columns, where rule M5.f asks 0.6 um
+beside a line wider than 10 um over more than 10 um. Each plate runs 0.6 um
+past its MIM, so the 1.6 um MIM gap of the column left 0.4 um, which meets the
+narrow-line rule M5.e (0.24 um) but not M5.f: both plates are over 10 um wide
+(13.9 and 17.2 um). The kit's KLayout deck, which signoff runs, checks each
+metal against its own wide part and does not report a pair of shapes that are
+both wide, so it passed the drawing. The gap between these two capacitors is
+now 2.0 um (plates 0.8 um apart); the other gaps keep 1.6 um, since at most
+one plate of each of those pairs is wide and their common run is under 10 um.
+nilpace/metal_space.py measures M1.e, M1.f and Mn.e, Mn.f with both shapes
+wide counted, and tests/test_metal_space.py runs it on the drawn ring. Run:
+python3 -m nilpace.metal_space build/layout/ring.gds (6 faults at 0.400 um
+before, 0 after), then signoff run signoff/ring.toml (pass, ring_range_high
+4.257 GHz at slow on the extraction, against 4.253 GHz before).
+
 Gate contacts, via pads and ties in the first test cell
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

@@ -106,7 +106,8 @@ LOAD_X, RESISTOR_X = 3.0, 9.4   # PMOS and rppd origins
 VPL_Y, VDDA_Y, VSS_Y = 6.65, 12.5, -4.5
 VSS_X, VPL_X, VDDA_X = 30.5, 29.6, 31.3
 CAP_X = 4.8                    # inner edge of every MIM of the column
-GAP = 1.6                      # MIM to MIM
+GAP = 1.6                      # MIM to MIM: plates (MIM + 0.6 each side) 0.4 apart, Mn.e 0.24
+WIDE_GAP = 2.0                 # main to bit 4, both plates over 10 um: 0.8 apart, Mn.f 0.6
 MAIN = 12.7
 BANK = [(4, 4), (4, 8), (8, 8), (8, 16), (16, 16)]   # (w, l) of bits 0 to 4
 LANE_X = [22.6 + 1.5 * bit for bit in range(5)]       # 20 kOhm bank resistors
@@ -120,7 +121,7 @@ def bank_rows():
     """MIM bottom edge of the main cap and of bits 4 down to 0, stacked up the column."""
     rows, y = {}, 14.5
     rows["main"] = y
-    y += MAIN + GAP
+    y += MAIN + WIDE_GAP
     for bit in (4, 3, 2, 1, 0):
         rows[bit] = y
         y += BANK[bit][1] + GAP

@@ -37,7 +37,7 @@ its reason in signoff/pending.
 | range_high, highest band at greatest code | at least 3.2 GHz | 5.204 GHz | 3.793 GHz | 6.985 GHz | ring bench |
 | band_overlap | at least 3% | 20.4% | 16.0% | 23.6% | ring bench |
 | band_overlap_mismatch, 5 samples at tt | at least 3% | 19.9 to 20.7% | | | ring bench |
-| ring_range_high, the drawn ring alone (signoff/ring.toml) | at least 3.2 GHz | 5.664 GHz | 4.253 GHz | 7.475 GHz | ringcell bench |
+| ring_range_high, the drawn ring alone (signoff/ring.toml) | at least 3.2 GHz | 5.670 GHz | 4.257 GHz | 7.483 GHz | ringcell bench |
 | lock_typical, lock_corners: largest edge offset over the last 20 cycles | at most 50 ps | 30.9 ps | 35.0 ps | 41.2 ps | settling run |
 | lock_count, periods other than N ring periods | 0 | 0 | 0 | 0 | ten-cycle transistor run |
 | lock_sign, cycles whose correction does not oppose the offset | 0 | 0 | 0 | 0 | ten-cycle transistor run |
@@ -71,7 +71,11 @@ every corner. Every loop figure is a noiseless run.
 
 The drawn ring passes its own sign-off (signoff/ring.toml): the kit's KLayout
 DRC deck finds no error, Magic and netgen match it to the schematic, and the
-ring alone reaches 4.25 GHz at the top band at slow. The layout factor, the
+ring alone reaches 4.26 GHz at the top band at slow. The kit's deck does not
+report two shapes that are both wider than a wide-metal rule's width, so the
+space rules beside wide metal (M1.e, M1.f, Mn.e, Mn.f) are also measured by
+`python3 -m nilpace.metal_space build/layout/ring.gds`, which the tests run on
+the drawn ring (no fault; signoff/pending keeps the row). The layout factor, the
 wiring of each node and the crossings on the extraction are in
 doc/datasheet.rst.
 
@@ -204,7 +208,7 @@ and PMOS share from the folder.
 | rtl/ | the logic: sequencer, band search, lock and loss-of-reference detection, frequency monitor, registers, integral word and MASH 1-1 modulator (SystemVerilog) |
 | loopmodel/ | the edge-by-edge loop model's equations alone: parameters, plant, loop, mapping, jitter transfer and the jitter arithmetic (numpy and scipy only) |
 | benches/ | ngspice decks, the bench wrapper of the logic for d_cosim, the logic's cocotb cases, and the behavioural stand-ins of the settling run |
-| nilpace/ | measurements (edges, phase error, spur, power, device stress, band plan), the loop bench, the model bench with its fit, block and noise runs, the cocotb harness that joins the logic to the model, the worker pool that the benches share, the power-down bench, and the logic bench and reset test |
+| nilpace/ | measurements (edges, phase error, spur, power, device stress, band plan, space beside wide metal on the drawn ring), the loop bench, the model bench with its fit, block and noise runs, the cocotb harness that joins the logic to the model, the worker pool that the benches share, the power-down bench, and the logic bench and reset test |
 | tests/ | pytest cases and the logic's unit benches; tests/faults holds the planted test bugs |
 | signoff/ | the sign-off configurations of the PLL (nilpace.toml) and of the drawn ring alone (ring.toml), the copies of the locked limits, and the pending list |
 | candidates/ | design changes measured by hand but not in the product yet, as patches |

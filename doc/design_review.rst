@@ -17,7 +17,7 @@ R1    A schematic band plan aimed at the fast corner leaves   high     32 bands 
       the slow corner and the extracted ring below 3.2 GHz             node capacitance mostly cap_cmim, logic rated at the highest  range_high, band_overlap, gamma per band): 1.238 to 7.462 GHz
                                                                        frequency the loop can reach                                  over the corners, overlap 19.2% or more, layout factor 0.869 at
                                                                                                                                      band 0 and 0.978 at band 31 at tt; ringcell bench on the drawn
-                                                                                                                                     ring alone (ring_range_high, 3.99 GHz at slow); the four
+                                                                                                                                     ring alone (ring_range_high, 4.26 GHz at slow); the four
                                                                                                                                      crossings on the extracted ring (hand runs); the schematic run
                                                                                                                                      with doubled wire loads is recorded in the datasheet against the
                                                                                                                                      extraction

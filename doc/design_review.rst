@@ -121,8 +121,10 @@ L6    Bias filters of 0.2 to 0.6 us met benches that read     medium   settling 
                                                                        after the ring start
 L7    The bandgap had no robust operating point: the loop     high     bandgap start-up sensed by an npn copy of xq1; the ring       bias bench operating point at every corner, both crossings and
       bench at fast failed in all four ways                            started by a current kick instead of an .ic in the loop       five samples with plain options; ring and loop benches at tt,
-                                                                       bench; nodeset, noopiter and rshunt removed from the ring and slow and fast with plain options. Open: the detector bench still
-                                                                       loop benches                                                  carries noopiter and a 1 TOhm rshunt, and the divider_ring and
+                                                                       bench; nodeset, noopiter and rshunt removed from the ring and slow and fast. Open: the ring bench holds gshunt (1e-12 S), and
+                                                                       loop benches                                                  the loop decks fall back to gshunt, KLU and rshunt where the
+                                                                                                                                     plain operating point is lost at fast; the detector bench still
+                                                                                                                                     carries noopiter and a 1 TOhm rshunt, and the divider_ring and
                                                                                                                                      core benches rshunt
 ===== ======================================================= ======== ============================================================= ================================================================
 

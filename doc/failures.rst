@@ -361,6 +361,27 @@ python3 -m nilpace.metal_space build/layout/ring.gds (6 faults at 0.400 um
 before, 0 after), then signoff run signoff/ring.toml (pass, ring_range_high
 4.257 GHz at slow on the extraction, against 4.253 GHz before).
 
+Operating point lost at fast on the extraction with the wider gap
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+On the extraction of the ring with the 2.0 um gap, the whole sign-off run
+(.ci/run on a clean clone) lost two operating points at ff, 1.575 V, -40 C: the
+ring bench's run from band 20 at code 1 (NaN at a ring transistor, xq3a, then
+dynamic and true gmin and source stepping failed), and the loop bench's ring
+point at band 22, code 123, which failed its plain, gshunt and gshunt-with-KLU
+tries (NaN in the node voltages, time step collapsed at the bandgap's npn). No
+device changed and the wiring capacitance moved by 5.5 fF; both benches found
+every operating point at fast on the extraction before, so these decks lie
+close to where the Newton start ends in NaN; the bandgap still has no robust
+operating point in these decks (design review, finding L7). The ring bench now
+holds gshunt=1e-12 (under 2 pA at the supply), with which all 16 run starts
+converged at tt, slow, fast and in the five tt mismatch samples; the loop
+bench's decks get a fourth try that adds rshunt=1e12, which solved band 22,
+code 123. Run: the two failing decks from the run folders with each option in
+turn, then the 16 run starts of the ring bench with gshunt at each corner and
+sample (extracted ring, hand runs), then signoff sim of the ring and loop
+benches at fast.
+
 Gate contacts, via pads and ties in the first test cell
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

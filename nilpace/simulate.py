@@ -94,6 +94,7 @@ class OperatingPointLost(MeasurementError):
 OPERATING_POINT_LOST = re.compile(r"initial timepoint: trouble|operating point could not be simulated", re.IGNORECASE)
 SHUNT = ".options gshunt=1e-12"
 SOLVER = ".options klu"
+RESISTOR_SHUNT = ".options rshunt=1e12"
 
 
 def run_deck(corner, name, deck):
@@ -103,12 +104,18 @@ def run_deck(corner, name, deck):
     bandgap's self-heating, after which gmin, source and transient stepping all
     fail. Such a deck runs once more with 1e-12 S from every node to ground,
     which carries under 2 pA at the supply, and where that fails too and the
-    deck has no .noise (which KLU breaks), once more with the KLU solver.
+    deck has no .noise (which KLU breaks), once more with the KLU solver. The
+    last try adds ngspice's rshunt, 1e12 Ohm from every node to ground, to the
+    try before it: a ring point of the loop bench at fast (band 22, code 123,
+    on the extracted ring) lost its operating point in the three tries before
+    it and was solved with it.
     """
     title, _, body = deck.partition("\n")
     tries = [deck, f"{title}\n{SHUNT}\n{body}"]
     if not re.search(r"^\s*\.?noise\b", deck, re.MULTILINE | re.IGNORECASE):
         tries.append(f"{title}\n{SHUNT}\n{SOLVER}\n{body}")
+    head = tries[-1].partition("\n")[2]
+    tries.append(f"{title}\n{RESISTOR_SHUNT}\n{head}")
     for attempt, text in enumerate(tries, 1):
         try:
             return ngspice(corner, name, text)

@@ -46,21 +46,32 @@ def test_third_try_with_klu(monkeypatch):
     assert simulate.SOLVER not in decks[1]
 
 
-def test_every_try_lost_fails(monkeypatch):
+def test_fourth_try_adds_the_resistor_shunt(monkeypatch):
     lost = "Error: The operating point could not be simulated successfully."
     decks = fake_runs(monkeypatch, [lost, lost, lost])
+    assert simulate.run_deck(None, "r", "Title\nv1 a 0 1\n.end\n") == "log"
+    assert len(decks) == 4
+    assert decks[3].splitlines()[:5] == ["Title", simulate.RESISTOR_SHUNT, simulate.SHUNT, simulate.SOLVER,
+                                         "v1 a 0 1"]
+    assert not any(simulate.RESISTOR_SHUNT in deck for deck in decks[:3])
+
+
+def test_every_try_lost_fails(monkeypatch):
+    lost = "Error: The operating point could not be simulated successfully."
+    decks = fake_runs(monkeypatch, [lost, lost, lost, lost])
     with pytest.raises(MeasurementError, match="operating point"):
         simulate.run_deck(None, "r", "Title\n.end\n")
-    assert len(decks) == 3
+    assert len(decks) == 4
 
 
 def test_noise_deck_never_runs_with_klu(monkeypatch):
     lost = "Error: The operating point could not be simulated successfully."
-    decks = fake_runs(monkeypatch, [lost, lost])
+    decks = fake_runs(monkeypatch, [lost, lost, lost])
     with pytest.raises(MeasurementError, match="operating point"):
         simulate.run_deck(None, "r", "Title\n.control\nnoise v(a) vin dec 5 1k 1g\n.endc\n.end\n")
-    assert len(decks) == 2
+    assert len(decks) == 3
     assert not any(simulate.SOLVER in deck for deck in decks)
+    assert decks[2].splitlines()[:3] == ["Title", simulate.RESISTOR_SHUNT, simulate.SHUNT]
 
 
 def test_ngspice_tells_a_lost_operating_point_apart(tmp_path, monkeypatch):

@@ -373,8 +373,10 @@ CPU minutes of the run              12.4         13.4         17.5
 The mismatch samples were not run with these circuits. The top band at mid
 code reaches 3.45 GHz at slow (model bench ring points), against the plan's
 3.3 GHz. The buffer and divider benches are driven at the least swing of each
-corner. The tuning curves are in doc/plots/tuning_tt.png, tuning_slow.png and
-tuning_fast.png, drawn from these runs' logs.
+corner. The tuning curves in doc/plots/tuning_tt.png, tuning_slow.png and
+tuning_fast.png are drawn from the ring bench's logs of the last whole
+sign-off run, on the ring drawn with its main capacitor 2.0 um from bank bit 4
+(range and overlap in the README's Results).
 
 The band is chosen once, by the search, and the loop then follows temperature
 with the DAC alone. At a held band and code the ring slows as it warms. Band 0
@@ -514,25 +516,27 @@ extracted, trims the word from the whole deck's own free-running period, runs
 three locked cycles and then a 200 ps phase step. The settling run's divider
 delay and fb rise come from a short run of the ten-cycle deck that ends 1 ns
 after the loop closes, so the two long runs go side by side. Every column is
-from the whole run of .ci/run on a clean clone of the commit that set the
-bias wait to 100 fb cycles, with the pump at alpha code 6 and the tracking
-step of 10 (noiseless runs on the extracted ring).
+from the whole run of .ci/run on a clean clone of the commit that gave the
+ring bench its shunt conductance and the loop bench's decks their fourth
+operating-point try, with the pump at alpha code 6 and the tracking step of
+10 (noiseless runs on the extracted ring, the main capacitor 2.0 um from bank
+bit 4).
 
 ================================== ============ ============ ============
 Figure                             tt           slow         fast
 ================================== ============ ============ ============
-Preset band and code               11, 130.77   2, 120.37    22, 126.25
+Preset band and code               11, 130.01   2, 119.16    22, 126.45
 alpha times gamma, pump held up    0.126        0.101        0.149
-Settling run, last 20 cycles       30.9 ps      35.0 ps      41.2 ps
-Handover to the BBPD               221 ns       241 ns       281 ns
+Settling run, last 20 cycles       26.6 ps      32.7 ps      43.0 ps
+Handover to the BBPD               221 ns       241 ns       271 ns
 Halvings of the step after it      5            5            5
-Trim error before closing          -0.082 LSB   +0.483 LSB   +0.375 LSB
+Trim error before closing          -0.111 LSB   +0.311 LSB   +0.315 LSB
 Count errors / sign errors         0 / 0        0 / 0        0 / 0
-Spur, locked cycles                -50.2 dBc    -36.2 dBc    -42.9 dBc
+Spur, locked cycles                -53.8 dBc    -36.5 dBc    -41.7 dBc
 Power, both supplies               27.6 mW      22.5 mW      33.7 mW
 Largest sg13_lv voltage            1.380 V      1.298 V      1.458 V
-Model against the ten-cycle run    14.3%        51.9%        9.0%
-CPU minutes, whole bench           30.2         30.2         36.3
+Model against the ten-cycle run    13.9%        45.9%        10.7%
+CPU minutes, whole bench           36.3         36.1         44.5
 ================================== ============ ============ ============
 
 The settling run's integral is the logic's own, with the time gear: after the
@@ -548,7 +552,7 @@ meets the 20% row at tt and fast and misses it at slow, where the ten-cycle
 run drifts by about 8 ps a cycle from the close because the PFD sees fb's
 293 ps edge late (Design failures, Ten-cycle run drifts at slow after the
 loop closes; signoff/pending). The spur meets its row at every corner, with
-the least margin at slow (4.2 dB). The power at tt is 27.6 mW against the
+the least margin at slow (4.5 dB). The power at tt is 27.6 mW against the
 30 mW limit. The largest sg13_lv voltage misses 1.32 V at tt and fast in the
 prescaler (Device voltage below).
 
@@ -569,28 +573,28 @@ loss-of-reference, holdover and relock figures are given for N = 28, 30 and
 =================================== ================ ================ ================
 Figure                              tt               slow             fast
 =================================== ================ ================ ================
-alpha times gamma, up / dn          0.1238 / 0.1276  0.0985 / 0.1030  0.1484 / 0.1517
+alpha times gamma, up / dn          0.1238 / 0.1276  0.0985 / 0.1029  0.1484 / 0.1517
 DAC filter                          21.1 ns          26.5 ns          18.0 ns
-Bandwidth, least to greatest        2.045 to         1.682 to         2.379 to
+Bandwidth, least to greatest        2.045 to         1.682 to         2.378 to
                                     2.275 MHz        1.885 MHz        2.654 MHz
-Peaking                             0.57 dB          0.62 dB          0.52 dB
-Lock, N = 28, 30 after the ratio    7.65, 7.00,      7.61, 7.62,      6.72, 7.29,
-write, N = 32 after the release     8.96 us          9.74 us          7.86 us
+Peaking                             0.58 dB          0.62 dB          0.52 dB
+Lock, N = 28, 30 after the ratio    6.68, 7.39,      7.60, 7.59,      6.72, 7.40,
+write, N = 32 after the release     8.98 us          9.67 us          8.50 us
 Loss of reference flagged           5.44 periods     5.34 periods     5.54 periods
-Holdover error over 20 us           0.023 to 0.028%  0.019 to 0.021%  0.030 to 0.036%
-Relock after the reference returns  1.63 to 1.74 us  2.42 to 2.44 us  1.57 to 1.60 us
-Jitter estimate, 10 kHz to 50 MHz   6.87 ps          7.56 ps          6.34 ps
-CPU minutes                         8.3              13.9             10.0
+Holdover error over 20 us           0.025 to 0.027%  0.020 to 0.021%  0.028 to 0.036%
+Relock after the reference returns  1.59 to 1.67 us  1.79 to 2.44 us  1.56 to 1.58 us
+Jitter estimate, 10 kHz to 50 MHz   6.87 ps          7.56 ps          6.43 ps
+CPU minutes                         10.7             16.9             12.5
 =================================== ================ ================ ================
 
 Bandwidth lies within 1.682 to 2.654 MHz over every corner and N, inside the
 1.65 to 2.7 MHz that the plan asks for. Peaking stays under 0.7 dB. Lock takes
-at most 9.74 us, at slow and N = 32 with pd and rst_n released together,
+at most 9.67 us, at slow and N = 32 with pd and rst_n released together,
 against 10 us (72 cases a corner over BBPD offset and starting phase; N = 28
 and 30 are timed from the ratio write that restarts the search). The jitter
 estimate meets 8 ps at every corner and misses the 5 ps stretch figure at
 every corner; by source, the replica and bias chain gives 4.5 to 5.6 ps and
-the ring's outputs 3.7 to 4.7 ps (doc/jitter.rst). Relock misses its 2 us
+the ring's outputs 3.8 to 4.7 ps (doc/jitter.rst). Relock misses its 2 us
 stretch row at slow (2.44 us). doc/plots/phase_noise.png shows the phase noise
 by source at tt.
 

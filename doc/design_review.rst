@@ -105,15 +105,15 @@ L3    The ring drifted +3.3% over 1.5 us after its start and  high     sink gate
       the lock run could not follow                                    filter; the lock run split into a settling run and a ten-     during the ring's re-size, not repeated on the final ring); ring
                                                                        cycle run from a settled preset; acquisition from the first-  bench short reading within 0.02% at tt and 0.11% at fast (first
                                                                        edge flag with the gear                                       point of a run; the DAC gate's kick, whose fix is not adopted
-                                                                                                                                     yet); settling run at every corner with the time gear (23.8,
-                                                                                                                                     24.7 and 28.3 ps in the last whole run)
+                                                                                                                                     yet); settling run at every corner with the time gear (26.6,
+                                                                                                                                     32.7 and 43.0 ps in the last whole run)
 L4    sg13_lv devices over 1.32 V: 1.52 V in a kit NAND of    high     PFD and BBPD reworked, swallow counter rebuilt from own gates device_voltage row of the ten-cycle run at every corner; divider
       the PFD, 1.33 to 1.45 V in the prescaler and kit flops           and transmission-gate flops (1.25 V tt, 1.32 V fast)          bench per block. Open: the TSPC prescaler (1.38 to 1.54 V; a
                                                                                                                                      static latch candidate lost edges at slow), listed in
                                                                                                                                      signoff/pending
 L5    The transistor lock run took 55 CPU minutes at tt and   high     settling run with a fitted behavioural oscillator and         loop bench prints the CPU minutes of each run; last whole sign-
-      CI 106 minutes                                                   dividers, ten-cycle run on transistors; the whole run is make off run 66 minutes on 8 cores, 303 CPU minutes, loop 41.0 to
-                                                                       lock-transistor                                               46.0 a corner. Open: over 25 a corner, listed; a goal cannot
+      CI 106 minutes                                                   dividers, ten-cycle run on transistors; the whole run is make off run 46 minutes on 8 cores, 283 CPU minutes, loop 36.1 to
+                                                                       lock-transistor                                               44.5 a corner. Open: over 25 a corner, listed; a goal cannot
                                                                                                                                      hold a bench figure in this sign-off kind (tool row in
                                                                                                                                      signoff/pending)
 L6    Bias filters of 0.2 to 0.6 us met benches that read     medium   settling time of each filtered node stated; benches start     doc/levels.rst (core bias bench, 1.2 to 2.5 us after pd); ring bench and
@@ -213,12 +213,12 @@ ID    Failing case                                            Severity Fix      
 D1    At the DAC's major carry bit 7 turned on late, so the   high     the three upper bits' level shifters scaled 2, 4 and 8 times  loop bench settling run at fast (lock_corners): 68.8 to 37.1 ps
       ring fell by up to 19 MHz whenever the MASH visited              with kit inv_2, inv_4 and inv_8 ahead of them
       127, and the settling run at fast wandered to 68.8 ps
-D2    The PFD sees fb's slow edge late, so the ten-cycle run  medium   not taken yet: three attempts on the PFD's reset and fb's     loop bench agreement at slow, unmet (44.2%) and listed in
+D2    The PFD sees fb's slow edge late, so the ten-cycle run  medium   not taken yet: three attempts on the PFD's reset and fb's     loop bench agreement at slow, unmet (45.9%) and listed in
       drifts after the close at slow and the model misses              drive each broke another row (Design failures)                signoff/pending
       it by 44%
 D3    No dn port on the top level, so a chip ties dn low and  high     PFD's dn buffered out as port dn, dummy load on up            logic bench top_level_ports, model rows at tt (5.42 periods)
       lor comes after 30.7 periods
-D4    The bias started 2 us after pd fell, so lock with rst_n high     start-up windows bypass the bias filters and boost the        model bench lock cases, rst_n with pd (slow 9.74 us)
+D4    The bias started 2 us after pd fell, so lock with rst_n high     start-up windows bypass the bias filters and boost the        model bench lock cases, rst_n with pd (slow 9.67 us)
       with pd took 10.4 to 11.3 us                                     reference amplifier
 ===== ======================================================= ======== ============================================================= ================================================================
 

@@ -109,40 +109,40 @@ Results
 -------
 
 All figures in this section are estimates. The present figures come from the
-model bench in a whole run of .ci/run on a clean clone of the commit that
-scaled the DAC's upper level shifters (the last circuit change): the
-extracted ring, every other block on its schematic, the corner's own fit,
+model bench in the last whole run of .ci/run on a clean clone, with the ring
+drawn with its main capacitor 2.0 um from bank bit 4: the extracted ring,
+every other block on its schematic, the corner's own fit,
 alpha code 6, tracking step 10, N = 32, each at the band and code on which
 the fitted model locks at 3.2 GHz.
 
 ===================================== ========== ========== ==========
 Source (ps rms, estimate)             tt         slow       fast
 ===================================== ========== ========== ==========
-ring outputs                          4.15       4.74       3.74
-ring tails                            2.18       1.89       2.34
-replica and bias                      5.20       5.81       4.64
+ring outputs                          4.08       4.68       3.79
+ring tails                            2.11       1.84       2.31
+replica and bias                      5.04       5.62       4.53
 DSM quantisation                      0.78       0.51       1.03
-BBPD and integral dither              0.27       0.28       0.25
-total (limit 8, stretch 5)            7.06       7.75       6.48
-random sigma_t at the BBPD            7.04       7.77       6.44
-ring band and code                    11, 132    2, 122     22, 125
-df/dVpl (GHz/V)                       -4.22      -2.98      -5.69
-df/dI, every tail together (MHz/mA)   87.4       335        -88.2
-replica load PMOS share s             0.509      0.486      0.517
-ring's own, free-running, 100 kHz     -60.2      -60.4      -60.1
-ring's own, free-running, 1 MHz       -82.9      -83.2      -82.6
-replica chain, free-running, 100 kHz  -53.3      -53.2      -53.8
-replica chain, free-running, 1 MHz    -82.6      -83.6      -82.2
+BBPD and integral dither              0.26       0.27       0.24
+total (limit 8, stretch 5)            6.87       7.56       6.43
+random sigma_t at the BBPD            6.86       7.58       6.39
+ring band and code                    11, 131    2, 121     22, 125
+df/dVpl (GHz/V)                       -4.20      -2.95      -5.71
+df/dI, every tail together (MHz/mA)   89.3       343        -93.6
+replica load PMOS share s             0.509      0.485      0.517
+ring's own, free-running, 100 kHz     -60.2      -60.3      -60.0
+ring's own, free-running, 1 MHz       -82.9      -83.2      -82.3
+replica chain, free-running, 100 kHz  -53.4      -53.2      -53.8
+replica chain, free-running, 1 MHz    -82.7      -83.6      -82.2
 ===================================== ========== ========== ==========
 
 The free-running lines are single-sideband phase noise in dBc/Hz of the ring's
 own devices (outputs and tails together) and of the replica chain, before the
-loop. At 100 kHz the replica chain still lies 6.6 to 7.2 dB above the ring's own
-devices, and at 1 MHz the two are within 0.7 dB. The total meets the
-specification's 8 ps at every corner, with 3% margin at slow, and misses the
+loop. At 100 kHz the replica chain still lies 6.2 to 7.1 dB above the ring's own
+devices, and at 1 MHz the two are within 0.4 dB. The total meets the
+specification's 8 ps at every corner, with 5% margin at slow, and misses the
 5 ps stretch figure at every corner. Slow is the worst corner because its
-loop is the narrowest (alpha times gamma 0.095 to 0.099) and because there the ring's frequency also
-follows its tail current at fixed vpl (335 MHz/mA), so the tail group's diode
+loop is the narrowest (alpha times gamma 0.099 to 0.103) and because there the ring's frequency also
+follows its tail current at fixed vpl (343 MHz/mA), so the tail group's diode
 counts as well.
 
 .. figure:: plots/phase_noise.png
@@ -155,7 +155,7 @@ folder at tt::
 
    python3 -m nilpace.noise_plot RUN/logic_32/parameters.json \
        --measurement RUN/noise_measurement.json \
-       --run "tt, extracted ring, band 11, code 132, whole CI run, alpha code 6"
+       --run "tt, extracted ring, band 11, code 131, whole CI run, alpha code 6"
 
 Attempts
 --------
@@ -229,8 +229,10 @@ the step of 6 the totals were 6.89, 7.62 and 6.50 ps at tt, slow and fast,
 and with the step of 10 6.74, 7.39 and 6.40 ps (``signoff sim``). The lock
 runs then moved the swing reference to 0.34 V and the replica's output stage
 to 200 uA into 6 kOhm, doubled the pump's switches and scaled the DAC's upper
-level shifters; the table under Results is the whole run on those circuits,
-where replica and bias rose by 0.2 to 0.4 ps.
+level shifters; a whole run on those circuits gave replica and bias 0.2 to
+0.4 ps above the step-of-10 runs. The table under Results is a later whole
+run, after the bias start-up windows, the PFD's dn tap and the wider gap
+between the ring's main capacitor and bank bit 4.
 
 What the estimate leaves out
 ----------------------------

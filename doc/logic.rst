@@ -95,18 +95,19 @@ pd and rst_n released together):
 ====== ============== ============================ ==========
 Corner Wait ends (us) Tails short at first window  Worst lock
 ====== ============== ============================ ==========
-tt     1.49           0.18%                        8.96 us
-slow   1.97           0.09 to 0.10%                9.74 us
-fast   1.11           0.30%                        7.86 us
+tt     1.49           0.18%                        8.98 us
+slow   1.97           0.09 to 0.10%                9.67 us
+fast   1.11           0.30%                        8.50 us
 ====== ============== ============================ ==========
 
-The wait ends are counted from pd's fall. The runs are the model bench's
-block runs at each corner (ring extracted, other blocks schematic) with the
-start-up table of the present bias, fitted again from their record and swept
-by ``python3 -m nilpace.lock_sweep``. The fb cycles are longest at slow (15 ns
-a cycle at the end of the count), so the count costs most there. A count of
-120 brought every corner within 0.16% but put the worst lock at slow at
-9.95 us, which leaves no margin to the 10 us limit.
+The wait ends are counted from pd's fall. The figures are the model bench's
+in the last whole sign-off run (ring extracted, the main capacitor 2.0 um from
+bank bit 4, other blocks schematic), with the start-up table of the present
+bias. The fb cycles are longest at slow (15 ns a cycle at the end of the
+count), so the count costs most there. A count of 120, swept by ``python3 -m
+nilpace.lock_sweep`` on the model bench's block runs with the ring drawn
+before that gap, brought every corner within 0.16% but put the worst lock at
+slow at 9.95 us, which leaves no margin to the 10 us limit.
 
 The sequencer leaves SETTLE when the bias is settled and the reference is
 present, so when rst_n follows pd at once it waits the whole count, and when

@@ -26,34 +26,35 @@ and every bench that holds it simulates its capacitance-only extraction; the
 other blocks are schematics with junction areas and estimated wire loads.
 Limits are the specification's. The table gives the run that makes each row
 in sign-off and its figures from the last whole sign-off run (.ci/run on a
-clean clone of the commit that set the bias wait to 100 fb cycles, after the
-bias start-up windows and the PFD's dn port). The hand runs behind other
+clean clone of the commit that gave the ring bench its shunt conductance and
+the loop bench's decks their fourth operating-point try, on the ring drawn
+with the main capacitor 2.0 um from bank bit 4). The hand runs behind other
 figures are in doc/datasheet.rst, and every row that is not met is listed with
 its reason in signoff/pending.
 
 | Row | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|
 | range_low, lowest band at least code | at most 2.8 GHz | 1.688 GHz | 1.273 GHz | 2.235 GHz | ring bench |
-| range_high, highest band at greatest code | at least 3.2 GHz | 5.204 GHz | 3.793 GHz | 6.985 GHz | ring bench |
+| range_high, highest band at greatest code | at least 3.2 GHz | 5.209 GHz | 3.797 GHz | 6.993 GHz | ring bench |
 | band_overlap | at least 3% | 20.4% | 16.0% | 23.6% | ring bench |
 | band_overlap_mismatch, 5 samples at tt | at least 3% | 19.9 to 20.7% | | | ring bench |
 | ring_range_high, the drawn ring alone (signoff/ring.toml) | at least 3.2 GHz | 5.670 GHz | 4.257 GHz | 7.483 GHz | ringcell bench |
-| lock_typical, lock_corners: largest edge offset over the last 20 cycles | at most 50 ps | 30.9 ps | 35.0 ps | 41.2 ps | settling run |
+| lock_typical, lock_corners: largest edge offset over the last 20 cycles | at most 50 ps | 26.6 ps | 32.7 ps | 43.0 ps | settling run |
 | lock_count, periods other than N ring periods | 0 | 0 | 0 | 0 | ten-cycle transistor run |
 | lock_sign, cycles whose correction does not oppose the offset | 0 | 0 | 0 | 0 | ten-cycle transistor run |
-| spur, locked cycles before the step | at most -32 dBc | -50.2 dBc | -36.2 dBc | -42.9 dBc | ten-cycle transistor run |
+| spur, locked cycles before the step | at most -32 dBc | -53.8 dBc | -36.5 dBc | -41.7 dBc | ten-cycle transistor run |
 | power, both supplies at 3.2 GHz | at most 30 mW | 27.6 mW | | | ten-cycle transistor run |
 | device_voltage, largest sg13_lv terminal voltage | at most 1.32 V | 1.380 V (unmet) | 1.298 V | 1.458 V (unmet) | ten-cycle transistor run |
-| agreement, model against transistors after a 200 ps step | at most 20% | 14.3% | 51.9% (unmet) | 9.0% | ten-cycle transistor run and model |
+| agreement, model against transistors after a 200 ps step | at most 20% | 13.9% | 45.9% (unmet) | 10.7% | ten-cycle transistor run and model |
 | spur_mismatch, 10 samples at tt | at most -32 dBc | -56.0 to -27.9 dBc, 2 samples unmet | | | detector bench and the spur relation |
 | glitch_free, shortest output pulse | at least 45% | 48.7% | 47.7% | 49.0% | buffer bench at the least ring swing |
-| bandwidth, N = 28, 30, 32 | 1.5 to 3 MHz | 2.045 to 2.275 MHz | 1.682 to 1.885 MHz | 2.379 to 2.654 MHz | model |
-| peaking, N = 28, 30, 32 | at most 2 dB | 0.57 dB | 0.62 dB | 0.52 dB | model |
-| jitter, 10 kHz to 50 MHz at N = 32 | at most 8 ps (stretch 5) | 6.87 ps | 7.56 ps | 6.34 ps | model, estimate |
-| lock_time, N = 28, 30 from the ratio write, N = 32 from pd and rst_n released together | at most 10 us | 7.65, 7.00, 8.96 us | 7.61, 7.62, 9.74 us | 6.72, 7.29, 7.86 us | model with the logic, 72 cases a corner |
+| bandwidth, N = 28, 30, 32 | 1.5 to 3 MHz | 2.045 to 2.275 MHz | 1.682 to 1.885 MHz | 2.378 to 2.654 MHz | model |
+| peaking, N = 28, 30, 32 | at most 2 dB | 0.58 dB | 0.62 dB | 0.52 dB | model |
+| jitter, 10 kHz to 50 MHz at N = 32 | at most 8 ps (stretch 5) | 6.87 ps | 7.56 ps | 6.43 ps | model, estimate |
+| lock_time, N = 28, 30 from the ratio write, N = 32 from pd and rst_n released together | at most 10 us | 6.68, 7.39, 8.98 us | 7.60, 7.59, 9.67 us | 6.72, 7.40, 8.50 us | model with the logic, 72 cases a corner |
 | lor_flag | at most 8 periods | 5.44 | 5.34 | 5.54 | model with the logic |
-| holdover, error over 20 us | at most 0.5% | 0.028% | 0.021% | 0.036% | model with the logic |
-| relock_stretch | at most 2 us (stretch) | 1.74 us | 2.44 us (unmet) | 1.60 us | model with the logic |
+| holdover, error over 20 us | at most 0.5% | 0.027% | 0.021% | 0.036% | model with the logic |
+| relock_stretch | at most 2 us (stretch) | 1.67 us | 2.44 us (unmet) | 1.58 us | model with the logic |
 | logic_bench, failed checks | 0 | 0 | | | logic bench |
 | logic_reset, unknown outputs after reset | 0 | 0 | | | logic bench |
 | route, setup_slack, hold_slack | | not built | | | flow |
@@ -79,14 +80,19 @@ the drawn ring (no fault; signoff/pending keeps the row). The layout factor, the
 wiring of each node and the crossings on the extraction are in
 doc/datasheet.rst.
 
-The last whole .ci/run on a clean clone of this machine (8 cores) took 38.2
-minutes of wall time and 237 CPU minutes, the pytest suite, the ring's
+The last whole .ci/run on a clean clone of this machine (8 cores) took 45.6
+minutes of wall time and 283 CPU minutes, the pytest suite, the ring's
 extraction, both sign-off configurations and the model-row faults included.
-The loop bench took 30.2, 30.2 and 36.3 CPU minutes at tt, slow and fast
-(24.4, 25.1 and 27.0 minutes of wall time, its runs side by side), and the
-model bench 8.3, 13.9 and 10.0. That is over the 200 CPU minutes that would
-let a 2-core machine finish within 120 minutes, so the loop bench must come
-down further (signoff/pending).
+The loop bench took 36.3, 36.1 and 44.5 CPU minutes at tt, slow and fast
+(29.4, 29.6 and 33.0 minutes of wall time, its runs side by side), and the
+model bench 10.7, 16.9 and 12.5. At fast the loop bench's ring point at band
+22 and code 123 needed all four operating-point tries (ring points 5.9 CPU
+minutes). The run before it, on the ring drawn before the wider capacitor
+gap, took 38.2 minutes and 237 CPU minutes, with the loop bench at 30.2 CPU
+minutes at tt; the decks at tt differ only in the extraction, and how much of
+the difference comes from the machine was not measured. 283 CPU minutes is
+over the 200 that would let a 2-core machine finish within 120 minutes, so
+the loop bench must come down further (signoff/pending).
 
 The loop and model benches now run the runs that do not wait on each other
 side by side, at most four at a time and each in its own sub-folder of the
@@ -219,7 +225,7 @@ The plots in doc/plots are generated files. tuning_CORNER.png is made by
 that corner, and lock_CORNER.png by `python3 -m nilpace.plots lock LOOP_FOLDER
 OUT` from the loop bench's run folder, both from the last whole sign-off run.
 phase_noise.png is made by `python3 -m
-nilpace.noise_plot` from a hand run of the noise runs at tt, as doc/jitter.rst
-describes. ring_layout.png is drawn from build/layout/ring.gds by layout/plot.py
+nilpace.noise_plot` from the model bench's run folder at tt in the last whole
+sign-off run, as doc/jitter.rst describes. ring_layout.png is drawn from build/layout/ring.gds by layout/plot.py
 (`make layout-plot`).
 The plots need matplotlib, which `make setup` installs.

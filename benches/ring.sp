@@ -4,8 +4,8 @@ Ring tuning curves, every band at the least and greatest integral code
 * No nodeset, noopiter or rshunt: with the present bandgap each of them makes the
 * operating point fail in some of the mismatch samples.
 * gshunt puts 1e-12 S from every node to ground, under 2 pA at the supply. Without
-* it the plain operating point at ff, 1.575 V, -40 C, band 20, code 1, ended in NaN
-* at a ring transistor and every stepping failed; with it each of the 16 run starts
+* it the plain operating point at ff, 1.575 V, -40 C, band 20, code 1, ends in NaN
+* at a ring transistor and every stepping fails; with it each of the 16 run starts
 * converges at tt, slow, fast and in the five tt mismatch samples.
 .options method=trap gshunt=1e-12
 

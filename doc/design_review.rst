@@ -111,11 +111,11 @@ L4    sg13_lv devices over 1.32 V: 1.52 V in a kit NAND of    high     PFD and B
       the PFD, 1.33 to 1.45 V in the prescaler and kit flops           and transmission-gate flops (1.25 V tt, 1.32 V fast)          bench per block. Open: the TSPC prescaler (1.38 to 1.54 V; a
                                                                                                                                      static latch candidate lost edges at slow), listed in
                                                                                                                                      signoff/pending
-L5    The transistor lock run took 55 CPU minutes at tt and   high     settling run with a fitted behavioural oscillator and         loop bench prints the CPU minutes of each run; last whole sign-
-      CI 106 minutes                                                   dividers, ten-cycle run on transistors; the whole run is make off run 46 minutes on 8 cores, 283 CPU minutes, loop 36.1 to
-                                                                       lock-transistor                                               44.5 a corner. Open: over 25 a corner, listed; a goal cannot
-                                                                                                                                     hold a bench figure in this sign-off kind (tool row in
-                                                                                                                                     signoff/pending)
+L5    The transistor lock run took 55 CPU minutes at tt and   high     settling run with a fitted behavioural oscillator and         loop bench prints the CPU minutes of each run; the sign-off run
+      CI 106 minutes                                                   dividers, ten-cycle run on transistors; the whole run is make of the ring bench's gshunt: 46 minutes on 8 cores, 283 CPU
+                                                                       lock-transistor                                               minutes, loop 36.1 to 44.5 a corner. Open: over 25 a corner,
+                                                                                                                                     listed; a goal cannot hold a bench figure in this sign-off kind
+                                                                                                                                     (tool row in signoff/pending)
 L6    Bias filters of 0.2 to 0.6 us met benches that read     medium   settling time of each filtered node stated; benches start     doc/levels.rst (core bias bench, 1.2 to 2.5 us after pd); ring bench and
       within nanoseconds                                               from the operating point and the loop reads its preset 40 ns  loop bench
                                                                        after the ring start

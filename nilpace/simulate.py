@@ -107,8 +107,8 @@ def run_deck(corner, name, deck):
     deck has no .noise (which KLU breaks), once more with the KLU solver. The
     last try adds ngspice's rshunt, 1e12 Ohm from every node to ground, to the
     try before it: a ring point of the loop bench at fast (band 22, code 123,
-    on the extracted ring) lost its operating point in the three tries before
-    it and was solved with it.
+    on the extracted ring) loses its operating point in the three tries before
+    it and is solved with it.
     """
     title, _, body = deck.partition("\n")
     tries = [deck, f"{title}\n{SHUNT}\n{body}"]

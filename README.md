@@ -80,19 +80,20 @@ the drawn ring (no fault; signoff/pending keeps the row). The layout factor, the
 wiring of each node and the crossings on the extraction are in
 doc/datasheet.rst.
 
-The last whole .ci/run on a clean clone of this machine (8 cores) took 45.6
-minutes of wall time and 283 CPU minutes, the pytest suite, the ring's
-extraction, both sign-off configurations and the model-row faults included.
-The loop bench took 36.3, 36.1 and 44.5 CPU minutes at tt, slow and fast
-(29.4, 29.6 and 33.0 minutes of wall time, its runs side by side), and the
-model bench 10.7, 16.9 and 12.5. At fast the loop bench's ring point at band
-22 and code 123 needed all four operating-point tries (ring points 5.9 CPU
-minutes). The run before it, on the ring drawn before the wider capacitor
-gap, took 38.2 minutes and 237 CPU minutes, with the loop bench at 30.2 CPU
-minutes at tt; the decks at tt differ only in the extraction, and how much of
-the difference comes from the machine was not measured. 283 CPU minutes is
-over the 200 that would let a 2-core machine finish within 120 minutes, so
-the loop bench must come down further (signoff/pending).
+The whole .ci/run on a clean clone of the commit that gave the ring bench its
+shunt conductance, on this machine (8 cores), took 45.6 minutes of wall time
+and 283 CPU minutes, the pytest suite, the ring's extraction, both sign-off
+configurations and the model-row faults included. The loop bench took 36.3,
+36.1 and 44.5 CPU minutes at tt, slow and fast (29.4, 29.6 and 33.0 minutes of
+wall time, its runs side by side), and the model bench 10.7, 16.9 and 12.5. At
+fast the loop bench's ring point at band 22 and code 123 needed all four
+operating-point tries (ring points 5.9 CPU minutes). The run before it, on the
+ring drawn before the wider capacitor gap, took 38.2 minutes and 237 CPU
+minutes, with the loop bench at 30.2 CPU minutes at tt; the decks at tt differ
+only in the extraction, and how much of the difference comes from the machine
+was not measured. 283 CPU minutes is over the 200 that would let a 2-core
+machine finish within 120 minutes, so the loop bench must come down further
+(signoff/pending).
 
 The loop and model benches now run the runs that do not wait on each other
 side by side, at most four at a time and each in its own sub-folder of the
